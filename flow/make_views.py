@@ -1,11 +1,13 @@
-"""The main job: every view of every cell into build/lib/{gds,lef,lib,verilog,cdl,doc}.
+"""The main job: every view of every registry cell into build/lib/{gds,lef,lib,verilog,cdl,doc}.
 
-    python -m flow.make_views [--cells ls_up_x1] [--corners typ slow fast]
+    python -m flow.make_views [--cells ls_up_x1 ...] [--corners typ slow fast]
 
-Per cell: bslice draws GDS + LEF (+ CDL copy); Magic extracts it (devices + C); ngspice
-characterises the extracted netlist per corner; bslice runs again with the tables and
-writes Liberty, Verilog and the datasheet. bslice stages its files and replaces nothing
-unless all were written, so a failing step leaves the previous views intact.
+Per cell (flow.cells: cells/<cell>.cdl + cells/<cell>.recipe): bslice draws GDS + LEF + the
+CDL as drawn; Magic extracts the GDS (devices + C); ngspice characterises every arc of the
+extracted netlist per corner; bslice runs again with the tables and writes Liberty, Verilog
+and the datasheet. bslice stages its files and replaces nothing unless all were written, so
+a failing step leaves the previous views intact. The placement is solved twice (bslice is
+one command); making it once is issue 6's work.
 """
 from __future__ import annotations
 
@@ -13,26 +15,25 @@ import argparse
 import shutil
 import subprocess
 import sys
-from concurrent.futures import ThreadPoolExecutor
 from pathlib import Path
 
 if __package__ in (None, ""):
     sys.path.insert(0, str(Path(__file__).resolve().parent.parent))
 from flow.kit import REPO, kit_root  # noqa: E402
-from flow import characterize, extract  # noqa: E402
+from flow import cells, characterize, extract  # noqa: E402
 
-BSLICE = REPO / "build" / "bin" / "bslice"
-TEMPLATE = REPO / "templates" / "sg13g2_slice.tmpl"
+BSLICE = cells.BSLICE
+TEMPLATE = cells.TEMPLATE
 OUT = REPO / "build" / "lib"
 CHAR = REPO / "build" / "char"
 EXT = REPO / "build" / "ext"
-CELLS = ("ls_up_x1",)
-PORTS = ("A", "X", "VDD", "VDDH", "VSS")
 
 
-def bslice(cell: str, out: Path = OUT, chars=(), extra=()) -> subprocess.CompletedProcess:
-    """Run the generator; raises CalledProcessError with its numbered message on failure."""
-    cmd = [str(BSLICE), "--template", str(TEMPLATE), "--cdl", str(REPO / "cells" / f"{cell}.cdl"),
+def bslice(cell: str, out: Path = OUT, chars=(), extra=(), folder: Path = cells.CELLS_DIR) -> subprocess.CompletedProcess:
+    """Run the generator on a registry cell (or one in `folder`); raises CalledProcessError
+    with its numbered message on failure."""
+    recipe, cdl = cells.files(cell, folder)
+    cmd = [str(BSLICE), "--template", str(TEMPLATE), "--cdl", str(cdl), "--recipe", str(recipe),
            "--cell", cell, "--out", str(out), "--kit", str(kit_root())]
     for c in chars:
         cmd += ["--char", str(c)]
@@ -40,10 +41,12 @@ def bslice(cell: str, out: Path = OUT, chars=(), extra=()) -> subprocess.Complet
     return subprocess.run(cmd, check=True, capture_output=True, text=True)
 
 
-def extracted_netlist(cell: str) -> Path:
-    """Extract build/lib/gds/<cell>.gds with Magic (C) and keep it as build/ext/<cell>.spice."""
-    ex = extract.extract(OUT / "gds" / f"{cell}.gds", cell, PORTS, run_name=f"views_extract_{cell}",
-                         schematic=REPO / "cells" / f"{cell}.cdl")
+def extracted_netlist(rec: cells.Recipe) -> Path:
+    """Extract build/lib/gds/<cell>.gds with Magic (C) and keep it as build/ext/<cell>.spice;
+    its devices per model must equal the drawn CDL's fingers."""
+    cell = rec.cell
+    ex = extract.extract(OUT / "gds" / f"{cell}.gds", cell, rec.ports, run_name=f"views_extract_{cell}",
+                         schematic=OUT / "cdl" / f"{cell}.cdl")
     EXT.mkdir(parents=True, exist_ok=True)
     dest = EXT / f"{cell}.spice"
     shutil.copyfile(ex.spice, dest)
@@ -51,16 +54,16 @@ def extracted_netlist(cell: str) -> Path:
 
 
 def make_cell(cell: str, corners) -> None:
+    rec = cells.recipe(cell)
     r = bslice(cell)
     print(r.stdout.strip())
-    netlist = extracted_netlist(cell)
+    netlist = extracted_netlist(rec)
     CHAR.mkdir(parents=True, exist_ok=True)
     # Corners one after another: each runs its own 2 ngspice workers.
     chars = []
     for corner in corners:
         out = CHAR / f"{cell}_{corner}.char"
-        characterize.characterize(netlist, cell, corner, out=out, ports=PORTS,
-                                  run_name=f"views_char_{cell}_{corner}")
+        characterize.characterize(netlist, rec, corner, out=out, run_name=f"views_char_{cell}_{corner}")
         chars.append(out)
         print(f"make_views: {cell} {corner} -> {out}")
     r = bslice(cell, chars=chars)
@@ -69,15 +72,15 @@ def make_cell(cell: str, corners) -> None:
 
 def main(argv=None) -> int:
     ap = argparse.ArgumentParser(description=__doc__.splitlines()[0])
-    ap.add_argument("--cells", nargs="+", default=list(CELLS))
+    ap.add_argument("--cells", nargs="+", default=cells.names())
     ap.add_argument("--corners", nargs="+", default=["typ", "slow", "fast"])
     args = ap.parse_args(argv)
     kit_root()
     for cell in args.cells:
         try:
             make_cell(cell, args.corners)
-        except subprocess.CalledProcessError as err:
-            print(err.stderr.strip(), file=sys.stderr)
+        except (subprocess.CalledProcessError, cells.RecipeError) as err:
+            print(getattr(err, "stderr", None) or str(err), file=sys.stderr)
             return 1
     return 0
 

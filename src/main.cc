@@ -1,4 +1,5 @@
-// bslice: writes the views of a boundary slice from a template, the kit rules and a schematic.
+// bslice: writes the views of a boundary slice from a template, the kit, a schematic and a recipe.
+#include <algorithm>
 #include <cstdio>
 #include <cstdlib>
 #include <filesystem>
@@ -12,9 +13,13 @@
 #include "cell/slice_plan.h"
 #include "check/geom_check.h"
 #include "core/error.h"
+#include "core/format.h"
 #include "core/gds_writer.h"
 #include "solve/placer.h"
 #include "tech/cdl.h"
+#include "tech/kit_models.h"
+#include "tech/netlist_check.h"
+#include "tech/recipe.h"
 #include "tech/rules.h"
 #include "tech/slice_template.h"
 #include "views/char_data.h"
@@ -28,10 +33,13 @@ using namespace bs;
 namespace {
 
 const char* kUsageText =
-    "usage: bslice --template FILE --cdl FILE --cell NAME --out DIR [--kit DIR] [--seed N]\n"
-    "              [--rlimit N] [--char FILE]... [--damage drop-nwell-gap|open-n4|short-vddh-vdd|drop-ears]\n"
+    "usage: bslice --template FILE --cdl FILE --recipe FILE --cell NAME --out DIR [--kit DIR]\n"
+    "              [--seed N] [--rlimit N] [--char FILE]...\n"
+    "              [--damage drop-nwell-gap|open-drain=DEVICE|short-vddh-vdd|drop-ears]\n"
+    "       bslice --describe --template FILE --cdl FILE --recipe FILE --cell NAME [--kit DIR]\n"
     "Writes DIR/{gds,lef,cdl}/NAME.*, and with --char also DIR/lib/NAME_<corner>.lib,\n"
-    "DIR/verilog/NAME.v and DIR/doc/NAME.md. Nothing is replaced unless every view is made.\n";
+    "DIR/verilog/NAME.v and DIR/doc/NAME.md. Nothing is replaced unless every view is made.\n"
+    "--describe checks the recipe against the schematic and the kit and prints the cell as JSON.\n";
 
 // Files staged beside their targets and renamed only when all were written.
 struct Staging {
@@ -42,14 +50,14 @@ struct Staging {
     std::ofstream f(tmp, std::ios::binary | std::ios::trunc);
     f << body;
     f.close();
-    if (!f) throw Error(kWriteFailed, "cannot write " + tmp.string());
+    if (!f) throw Error(501, "cannot write " + tmp.string());
     files.push_back({tmp, target});
   }
   void gds(const fs::path& target, const Cell& cell) {
     fs::create_directories(target.parent_path());
     fs::path tmp = target.parent_path() / ("." + target.filename().string() + ".tmp");
     std::string err;
-    if (!write_gds(cell, cell.name, tmp.string(), &err)) throw Error(kWriteFailed, err);
+    if (!write_gds(cell, cell.name, tmp.string(), &err)) throw Error(502, err);
     files.push_back({tmp, target});
   }
   void commit() {
@@ -62,68 +70,151 @@ struct Staging {
   }
 };
 
-std::string read_file(const fs::path& p) {
-  std::ifstream f(p, std::ios::binary);
-  if (!f) throw Error(kCdlFile, "cannot read " + p.string());
-  std::stringstream ss;
-  ss << f.rdbuf();
-  return ss.str();
+std::string json_str(const std::string& s) {
+  std::string o = "\"";
+  for (char c : s) {
+    if (c == '"' || c == '\\') o += '\\';
+    o += c;
+  }
+  return o + "\"";
+}
+
+std::string json_nums(const std::vector<double>& v) {
+  std::string o = "[";
+  for (size_t k = 0; k < v.size(); ++k) o += (k ? ", " : "") + fmt("%.9g", v[k]);
+  return o + "]";
+}
+
+// The cell as the Python drivers need it (flow/cells.py reads this; it never parses a recipe).
+std::string describe(const Recipe& r, const Subckt& sc) {
+  std::ostringstream o;
+  o << "{\n  \"cell\": " << json_str(r.cell) << ",\n  \"recipe\": " << json_str(fs::absolute(r.path).string())
+    << ",\n  \"cdl\": " << json_str(fs::absolute(sc.path).string()) << ",\n  \"kind\": " << json_str(r.kind)
+    << ",\n  \"level_shifter\": " << json_str(r.level_shifter) << ",\n  \"ports\": [";
+  for (size_t k = 0; k < sc.ports.size(); ++k) o << (k ? ", " : "") << json_str(sc.ports[k]);
+  o << "],\n  \"pins\": [";
+  for (size_t k = 0; k < r.pins.size(); ++k)
+    o << (k ? ", " : "") << "{\"name\": " << json_str(r.pins[k].name) << ", \"direction\": " << json_str(r.pins[k].direction)
+      << ", \"domain\": " << json_str(r.pins[k].domain) << "}";
+  auto names = [&](const std::vector<std::string>& v) {
+    std::string s = "[";
+    for (size_t k = 0; k < v.size(); ++k) s += (k ? ", " : "") + json_str(v[k]);
+    return s + "]";
+  };
+  const std::vector<std::string> ins = r.inputs();
+  o << "],\n  \"inputs\": " << names(ins) << ",\n  \"outputs\": " << names(r.outputs()) << ",\n  \"functions\": {";
+  bool first = true;
+  for (const std::string& out : r.outputs()) {
+    const Logic& f = r.functions.at(out);
+    o << (first ? "" : ", ") << json_str(out) << ": {\"expr\": " << json_str(f.text) << ", \"truth\": [";
+    for (unsigned bits = 0; bits < (1u << ins.size()); ++bits) o << (bits ? ", " : "") << f.eval(ins, bits);
+    o << "]}";
+    first = false;
+  }
+  o << "},\n  \"arcs\": [";
+  for (size_t k = 0; k < r.arcs.size(); ++k) {
+    const RecipeArc& a = r.arcs[k];
+    o << (k ? ", " : "") << "{\"related\": " << json_str(a.related) << ", \"pin\": " << json_str(a.pin)
+      << ", \"sense\": " << json_str(a.sense) << ", \"when\": {";
+    for (size_t j = 0; j < a.when.size(); ++j) o << (j ? ", " : "") << json_str(a.when[j].first) << ": " << a.when[j].second;
+    o << "}}";
+  }
+  o << "],\n  \"slews_ns\": " << json_nums(r.slews_ns) << ",\n  \"loads_pf\": " << json_nums(r.loads_pf) << "\n}\n";
+  return o.str();
+}
+
+// The schematic with the fingers as drawn (folding may add some), pin directions from the
+// recipe: the CDL view that LVS and the extraction's device count read.
+std::string cdl_text(const SlicePlan& plan, const Subckt& sc, const Recipe& r) {
+  std::ostringstream o;
+  o << "* " << sc.name << ": written by bslice from " << fs::path(sc.path).filename().string() << " and "
+    << fs::path(r.path).filename().string() << "; ng is the finger count as drawn.\n.SUBCKT " << sc.name;
+  for (const std::string& p : sc.ports) o << " " << p;
+  o << "\n*.PININFO";
+  for (const std::string& p : sc.ports) {
+    const std::string& d = r.pin(p)->direction;
+    o << " " << p << ":" << (d == "input" ? "I" : d == "output" ? "O" : "B");
+  }
+  o << "\n";
+  for (const Device& d : plan.devices)
+    o << d.name << " " << d.d << " " << d.g << " " << d.s << " " << d.b << " " << d.model << " m=1 w=" << fmt("%.3f", um(d.w))
+      << "u l=" << fmt("%.3f", um(d.l)) << "u ng=" << d.ng << "\n";
+  o << ".ENDS\n";
+  return o.str();
 }
 
 int run(int argc, char** argv) {
-  std::string tmpl_path, cdl_path, cell, out, kit;
+  std::string tmpl_path, cdl_path, recipe_path, cell, out, kit;
   std::vector<std::string> chars;
+  bool describe_only = false;
   SolverLimits lim;
   Damage dmg;
   for (int i = 1; i < argc; ++i) {
     std::string a = argv[i];
     auto next = [&]() -> std::string {
-      if (i + 1 >= argc) throw Error(kUsage, "option " + a + " needs a value\n" + kUsageText);
+      if (i + 1 >= argc) throw Error(901, "option " + a + " needs a value\n" + kUsageText);
       return argv[++i];
     };
     if (a == "--template") tmpl_path = next();
     else if (a == "--cdl") cdl_path = next();
+    else if (a == "--recipe") recipe_path = next();
     else if (a == "--cell") cell = next();
     else if (a == "--out") out = next();
     else if (a == "--kit") kit = next();
     else if (a == "--seed") lim.seed = static_cast<unsigned>(std::stoul(next()));
     else if (a == "--rlimit") lim.rlimit = std::stoull(next());
     else if (a == "--char") chars.push_back(next());
+    else if (a == "--describe") describe_only = true;
     else if (a == "--damage") {
       std::string d = next();
       if (d == "drop-nwell-gap") dmg.drop_nwell_gap = true;
-      else if (d == "open-n4") dmg.open_n4 = true;
+      else if (d.rfind("open-drain=", 0) == 0) dmg.open_drain = d.substr(11);
       else if (d == "short-vddh-vdd") dmg.short_vddh_vdd = true;
       else if (d == "drop-ears") dmg.drop_ears = true;
-      else throw Error(kUsage, "unknown damage '" + d + "'");
+      else throw Error(902, "unknown damage '" + d + "'");
     } else if (a == "-h" || a == "--help") {
       std::cout << kUsageText;
       return 0;
     } else
-      throw Error(kUsage, "unknown option " + a + "\n" + kUsageText);
+      throw Error(903, "unknown option " + a + "\n" + kUsageText);
   }
-  if (tmpl_path.empty() || cdl_path.empty() || cell.empty() || out.empty()) throw Error(kUsage, kUsageText);
+  if (tmpl_path.empty() || cdl_path.empty() || recipe_path.empty() || cell.empty() || (out.empty() && !describe_only))
+    throw Error(904, kUsageText);
   if (kit.empty()) {
     const char* root = std::getenv("PDK_ROOT");
-    if (!root) throw Error(kNoKit, "nokit: PDK_ROOT is not set and --kit not given");
+    if (!root) throw Error(150, "nokit: PDK_ROOT is not set and --kit not given", true);
     kit = std::string(root) + "/ihp-sg13g2";
   }
   const fs::path rules_file = fs::path(kit) / "libs.tech/klayout/tech/drc/rule_decks/sg13g2_tech_default.json";
   const fs::path tech_lef = fs::path(kit) / "libs.ref/sg13g2_stdcell/lef/sg13g2_stdcell.lef";
-  if (!fs::exists(rules_file) || !fs::exists(tech_lef)) throw Error(kNoKit, "nokit: no SG13G2 kit at " + kit);
-  if (cell != "ls_up_x1") throw Error(kUnknownCell, "unknown cell '" + cell + "': this generator knows ls_up_x1");
+  const fs::path models_dir = fs::path(kit) / "libs.tech/ngspice/models";
+  if (!fs::exists(rules_file) || !fs::exists(tech_lef)) throw Error(151, "nokit: no SG13G2 kit at " + kit, true);
 
   Rules rules = read_rules(rules_file.string());
   SliceTemplate tmpl = read_template(tmpl_path, rules, read_core_site(tech_lef.string()));
+  KitModels models = read_kit_models(models_dir.string());
+  Recipe recipe = read_recipe(recipe_path, cell);
   Subckt sc = read_cdl(cdl_path, cell);
+  check_recipe_ports(recipe, sc);
+  check_netlist(sc, models);
+  if (describe_only) {
+    std::cout << describe(recipe, sc);
+    return 0;
+  }
   std::vector<CharData> corners;
   for (auto& c : chars) {
     corners.push_back(read_char(c));
-    if (corners.back().cell != cell) throw Error(kCharFile, c + " is for cell " + corners.back().cell + ", not " + cell);
+    check_char(corners.back(), recipe);
   }
-  SlicePlan plan = plan_ls_up(sc, tmpl, rules);
+  if (dmg.open_drain.size() && std::none_of(sc.devices.begin(), sc.devices.end(), [&](const Device& d) { return d.name == dmg.open_drain; }))
+    throw Error(905, "damage open-drain: " + cell + " has no device " + dmg.open_drain);
+  SlicePlan plan = plan_slice(sc, recipe, tmpl, rules, models);
   Placement pl = place_slice(plan, rules, dmg, lim);
   Cell layout = build_slice(plan, pl, rules, dmg);
+  if (std::getenv("BSLICE_TRACE"))
+    for (size_t i = 0; i < plan.strips.size(); ++i)
+      std::fprintf(stderr, "bslice: strip %-22s lane %d x %8.3f .. %8.3f um%s\n", plan.strips[i].name.c_str(), pl.strip_lane[i],
+                   um(pl.strip_x[i]), um(pl.strip_x[i] + plan.strips[i].length), pl.strip_flip[i] ? " flipped" : "");
 
   std::vector<Violation> bad = check_cell(layout, rules);
   if (!bad.empty()) {
@@ -134,32 +225,33 @@ int run(int argc, char** argv) {
     std::ostringstream msg;
     msg << bad.size() << " geometry violation(s) in " << cell << "; rejected layout in " << rej.string();
     for (auto& v : bad) msg << "\n  " << v.rule << ": " << v.text << " at (" << um(v.at.x) << ", " << um(v.at.y) << ") um";
-    throw Error(kCheckFailed, msg.str());
+    throw Error(401, msg.str());
   }
 
   Staging st;
   const fs::path o(out);
   st.gds(o / "gds" / (cell + ".gds"), layout);
-  std::vector<std::pair<std::string, PinInfo>> pins = {{"A", {"INPUT", "SIGNAL"}},
-                                                        {"X", {"OUTPUT", "SIGNAL"}},
-                                                        {"VDD", {"INOUT", "POWER"}},
-                                                        {"VDDH", {"INOUT", "POWER"}},
-                                                        {"VSS", {"INOUT", "GROUND"}}};
+  std::vector<std::pair<std::string, PinInfo>> pins;
+  for (const RecipePin& p : recipe.pins) {
+    const bool supply = p.direction == "power" || p.direction == "ground";
+    pins.push_back({p.name, PinInfo{supply ? "INOUT" : p.direction == "input" ? "INPUT" : "OUTPUT",
+                                    supply ? (p.direction == "power" ? "POWER" : "GROUND") : "SIGNAL"}});
+  }
   st.text(o / "lef" / (cell + ".lef"), lef_text(layout, pins));
-  st.text(o / "cdl" / (cell + ".cdl"), read_file(cdl_path));
+  st.text(o / "cdl" / (cell + ".cdl"), cdl_text(plan, sc, recipe));
   const double area = um(pl.width) * um(tmpl.pitch);
-  for (const CharData& c : corners) st.text(o / "lib" / (cell + "_" + c.corner + ".lib"), liberty_text(c, area));
+  for (const CharData& c : corners) st.text(o / "lib" / (cell + "_" + c.corner + ".lib"), liberty_text(c, recipe, area));
   if (!corners.empty()) {
     // The Verilog model takes its delays from the typical corner when it is given.
     const CharData* typ = &corners.front();
     for (const CharData& c : corners)
       if (c.corner == "typ") typ = &c;
-    st.text(o / "verilog" / (cell + ".v"), verilog_text(*typ));
-    st.text(o / "doc" / (cell + ".md"), datasheet_text(plan, pl, sc, corners));
+    st.text(o / "verilog" / (cell + ".v"), verilog_text(*typ, recipe));
+    st.text(o / "doc" / (cell + ".md"), datasheet_text(plan, pl, recipe, corners));
   }
   st.commit();
-  std::printf("bslice: %s %d sites (%.3f x %.3f um), Metal2 columns %.3f um, %zu shapes\n", cell.c_str(), pl.sites,
-              um(pl.width), um(tmpl.pitch), um(pl.m2_length), layout.shapes.size());
+  std::printf("bslice: %s %d sites (%.3f x %.3f um), width bound %.3f um, Metal2 columns %.3f um, %zu shapes\n", cell.c_str(),
+              pl.sites, um(pl.width), um(tmpl.pitch), um(plan.width_bound), um(pl.m2_length), layout.shapes.size());
   return 0;
 }
 
@@ -170,7 +262,7 @@ int main(int argc, char** argv) {
     return run(argc, argv);
   } catch (const Error& e) {
     std::fprintf(stderr, "%s\n", e.what());
-    return e.id == kNoKit ? 3 : 2;
+    return e.nokit ? 3 : 2;
   } catch (const std::exception& e) {
     std::fprintf(stderr, "BS-999: %s\n", e.what());
     return 2;

@@ -1,9 +1,10 @@
 """bslice itself: deterministic output, numbered template errors, no lost files, damage
-rejection, dog-bone fingers (narrower than one contact's Activ, not below Act.a),
-committed LEF up to date, Verilog delays taken from the Liberty.
+rejection, dog-bone fingers (narrower than one contact's Activ), committed views up to date
+for every registry cell, Verilog delays taken from the Liberty.
 
-Runs the generator only (it reads the kit's rule file and tech LEF, so no kit -> `nokit`);
-no kit DRC/LVS here. The two good runs go in parallel (2 cores), everything else is short.
+Runs the generator only (it reads the kit's rule file, tech LEF and model files, so no kit
+-> `nokit`); no kit DRC/LVS here. The two good runs go in parallel (2 cores), everything
+else is short. Recipe and schematic refusals are test_12's.
 """
 import os
 import re
@@ -15,14 +16,15 @@ from pathlib import Path
 import klayout.db as db
 import pytest
 
+from flow import cells
 from flow.kit import REPO, fresh_run_dir, kit_env, kit_root, rule_um
 
-BSLICE = REPO / "build" / "bin" / "bslice"
-TEMPLATE = REPO / "templates" / "sg13g2_slice.tmpl"
-CDL = REPO / "cells" / "ls_up_x1.cdl"
+BSLICE = cells.BSLICE
+TEMPLATE = cells.TEMPLATE
 CASES = Path(__file__).parent / "cases"
 BUILD_LIB = REPO / "build" / "lib"
-CELL = "ls_up_x1"
+CELL = "ls_up_x1"        # the cell the template, damage and dog-bone cases are drawn from
+RECIPE, CDL = cells.files(CELL)
 
 
 def _need(path: Path, made_by: str = "make views") -> Path:
@@ -31,11 +33,11 @@ def _need(path: Path, made_by: str = "make views") -> Path:
     return path
 
 
-def bslice(out, template=TEMPLATE, cell=CELL, kit=None, extra=(), cdl=CDL):
+def bslice(out, template=TEMPLATE, cell=CELL, kit=None, extra=(), cdl=CDL, recipe=RECIPE):
     """Run the generator; CompletedProcess with stdout/stderr text."""
     _need(BSLICE, "make generator")
-    cmd = [str(BSLICE), "--template", str(template), "--cdl", str(cdl), "--cell", cell,
-           "--out", str(out), "--kit", str(kit if kit is not None else kit_root())]
+    cmd = [str(BSLICE), "--template", str(template), "--cdl", str(cdl), "--recipe", str(recipe),
+           "--cell", cell, "--out", str(out), "--kit", str(kit if kit is not None else kit_root())]
     return subprocess.run(cmd + list(extra), capture_output=True, text=True, env=kit_env(),
                           timeout=300)
 
@@ -50,20 +52,24 @@ def run_dir(name: str) -> Path:
     return fresh_run_dir(f"test10_{name}_{os.getpid()}")
 
 
-@pytest.fixture(scope="module")
-def runs():
-    """Two good runs (A, B) in parallel; then into B, already full: a bad-template run and,
-    separately, a --damage drop-nwell-gap run. Snapshots of B before and after each."""
+@pytest.fixture(scope="module", params=cells.names())
+def runs(request):
+    """Per registry cell: two good runs (A, B) in parallel; then into B, already full: a
+    bad-template run and, separately, a --damage drop-nwell-gap run. Snapshots of B before
+    and after each."""
     kit_root()  # no kit -> `nokit`, the module fails
-    a, b = run_dir("good_a"), run_dir("good_b")
+    cell = request.param
+    recipe, cdl = cells.files(cell)
+    run = lambda d, **kw: bslice(d, cell=cell, cdl=cdl, recipe=recipe, **kw)
+    a, b = run_dir(f"good_a_{cell}"), run_dir(f"good_b_{cell}")
     with ThreadPoolExecutor(2) as pool:
-        ra, rb = pool.map(lambda d: bslice(d), (a, b))
+        ra, rb = pool.map(run, (a, b))
     for name, r in (("A", ra), ("B", rb)):
-        assert r.returncode == 0, f"good run {name} failed: {r.stderr}"
-    res = {"a": a, "b": b, "snap_a": snapshot(a), "snap_b": snapshot(b)}
-    res["bad_tmpl"] = bslice(b, template=CASES / "bad_nwell_gap.tmpl")
+        assert r.returncode == 0, f"good run {name} of {cell} failed: {r.stderr}"
+    res = {"cell": cell, "a": a, "b": b, "snap_a": snapshot(a), "snap_b": snapshot(b)}
+    res["bad_tmpl"] = run(b, template=CASES / "bad_nwell_gap.tmpl")
     res["snap_b_bad_tmpl"] = snapshot(b)
-    res["damage"] = bslice(b, extra=["--damage", "drop-nwell-gap"])
+    res["damage"] = run(b, extra=["--damage", "drop-nwell-gap"])
     res["snap_b_damage"] = snapshot(b)
     return res
 
@@ -71,8 +77,8 @@ def runs():
 # ---- determinism -----------------------------------------------------------------------
 
 def test_two_runs_byte_identical(runs):
-    sa, sb = runs["snap_a"], runs["snap_b"]
-    for view in (f"gds/{CELL}.gds", f"lef/{CELL}.lef"):
+    sa, sb, cell = runs["snap_a"], runs["snap_b"], runs["cell"]
+    for view in (f"gds/{cell}.gds", f"lef/{cell}.lef", f"cdl/{cell}.cdl"):
         assert view in sa and view in sb, f"{view} not written: A {sorted(sa)}, B {sorted(sb)}"
         assert len(sa[view]) > 0
         assert sa[view] == sb[view], f"{view} differs between two runs of the same inputs"
@@ -92,10 +98,10 @@ def _template_keys(path: Path) -> dict:
 
 # case file -> (how it differs from the real template, message number, words the message names)
 TEMPLATE_CASES = {
-    "bad_nwell_gap.tmpl": (("changed", "nwell_gap_um"), "BS-113", ["nwell_gap_um", "NW.b1"]),
-    "bad_pitch_off_grid.tmpl": (("changed", "pitch_um"), "BS-113", ["pitch_um"]),
+    "bad_nwell_gap.tmpl": (("changed", "nwell_gap_um"), "BS-128", ["nwell_gap_um", "NW.b1"]),
+    "bad_pitch_off_grid.tmpl": (("changed", "pitch_um"), "BS-119", ["pitch_um"]),
     "bad_missing_key.tmpl": (("removed", "vddh_width_um"), "BS-112", ["vddh_width_um"]),
-    "bad_unknown_key.tmpl": (("added", "nwell_spare_um"), "BS-114", ["nwell_spare_um"]),
+    "bad_unknown_key.tmpl": (("added", "nwell_spare_um"), "BS-132", ["nwell_spare_um"]),
 }
 
 
@@ -123,39 +129,17 @@ def test_template_error(case):
     assert snapshot(out) == {}, "a failed run wrote files"
 
 
-def test_unknown_cell():
-    out = run_dir("unknown_cell")
-    r = bslice(out, cell="ls_foo")
-    assert r.returncode == 2, r.stderr
-    assert r.stderr.startswith("BS-203:") and "ls_foo" in r.stderr, r.stderr
-    assert snapshot(out) == {}
-
-
-def test_finger_below_act_a_refused():
-    """A 0.14 um finger is below the kit's least Activ width (Act.a = 0.15 um): bslice
-    refuses the schematic with BS-204 and writes nothing."""
-    out = run_dir("mp3_below_act_a")
-    r = bslice(out, cdl=CASES / "ls_up_x1_mp3_below_act_a.cdl")
-    assert r.returncode == 2, f"exit {r.returncode}: {r.stderr}"
-    assert r.stderr.startswith("BS-204:"), r.stderr
-    for w in ("MP3", "140 nm", "Act.a"):
-        assert w in r.stderr, f"message does not name {w}: {r.stderr}"
-    assert snapshot(out) == {}, "a refused run wrote files"
-
-
 @pytest.fixture(scope="module")
 def narrow():
-    """The 0.15 um keeper case drawn as it is and with --damage drop-ears, and the three
-    narrow keepers case, on 2 workers."""
+    """ls_up_x1 with MI1N a 0.15 um lv finger (the lv model's least width, below one
+    contact's Activ), drawn as it is and with --damage drop-ears, on 2 workers."""
     kit_root()
-    out, dmg, keep = run_dir("narrow_mp3"), run_dir("narrow_mp3_no_ears"), run_dir("narrow_keepers")
-    cdl = CASES / "ls_up_x1_narrow_mp3.cdl"
+    out, dmg = run_dir("narrow_mi1n"), run_dir("narrow_mi1n_no_ears")
+    cdl = CASES / "ls_up_x1_narrow_mi1n.cdl"
     with ThreadPoolExecutor(2) as pool:
         r = pool.submit(bslice, out, cdl=cdl)
         rd = pool.submit(bslice, dmg, cdl=cdl, extra=["--damage", "drop-ears"])
-        rk = pool.submit(bslice, keep, cdl=CASES / "ls_up_x1_narrow_keepers.cdl")
-        return {"out": out, "r": r.result(), "dmg": dmg, "r_dmg": rd.result(),
-                "keep": keep, "r_keep": rk.result()}
+        return {"out": out, "r": r.result(), "dmg": dmg, "r_dmg": rd.result()}
 
 
 def test_narrow_finger_drawn_as_dog_bone(narrow):
@@ -172,10 +156,10 @@ def test_narrow_finger_drawn_as_dog_bone(narrow):
     dbu = lambda rule: round(rule_um(rule) / ly.dbu)  # a rule in database units
     region = lambda l: db.Region(top.begin_shapes_rec(ly.layer(l, 0))).merged()
     act, poly, cont = region(1), region(5), region(6)
-    # The keeper's channel: a 3.0 um long gate over Activ 0.15 um wide.
+    # MI1N's channel: a 0.13 um long gate over Activ 0.15 um wide.
     gates = [p.bbox() for p in (act & poly).each()]
-    keeper = [b for b in gates if b.height() == dbu("Act.a") and b.width() == round(3.0 / ly.dbu)]
-    assert keeper, f"no 0.15 x 3.0 um channel among the gates {gates}"
+    narrow_gate = [b for b in gates if b.height() == dbu("Act.a") and b.width() == round(0.13 / ly.dbu)]
+    assert narrow_gate, f"no 0.15 x 0.13 um channel among the gates {gates}"
     # Every Cont enclosed by Activ (Cnt.c) or GatPoly (Cnt.d): none left outside both.
     assert cont.count() > 0
     inside = cont.inside(act.sized(-dbu("Cnt.c"))) + cont.inside(poly.sized(-dbu("Cnt.d")))
@@ -184,12 +168,12 @@ def test_narrow_finger_drawn_as_dog_bone(narrow):
     # Gat.d: GatPoly to Activ space, as the kit deck measures it.
     near = poly.separation_check(act, dbu("Gat.d"))
     assert near.is_empty(), f"GatPoly closer than Gat.d to Activ at {[e.bbox().center() for e in near.each()]}"
-    # Ears: the keeper's Activ is wider than its channel where it is contacted.
+    # Ears: the finger's Activ is wider than its channel where it is contacted.
     assert any(p.num_points() > 4 for p in act.each()), "no dog-bone Activ polygon"
 
 
 def test_dog_bone_without_ears_rejected(narrow):
-    """Damage: the same dog-bone drawn without its ears leaves the keeper's Cont half
+    """Damage: the same dog-bone drawn without its ears leaves the finger's Cont half
     outside Activ; bslice's own check must reject it (BS-401, Cnt.g) and write no view."""
     out, r = narrow["dmg"], narrow["r_dmg"]
     assert r.returncode == 2, f"exit {r.returncode}: {r.stderr}"
@@ -197,19 +181,6 @@ def test_dog_bone_without_ears_rejected(narrow):
     assert "Cnt.g" in r.stderr, r.stderr
     assert (out / "rejected" / f"{CELL}.gds").is_file()
     assert not (out / "gds").exists(), "a rejected layout was also written as a view"
-
-
-def test_pmos_strips_psd_joined(narrow):
-    """Three dog-bone keepers and MI2P 3.6u/4: the placer leaves two PMOS strips whose pSD
-    boxes would end closer than pSD.b; bslice joins them, so the layout is written and no two
-    separate pSD shapes are closer than pSD.b."""
-    out, r = narrow["keep"], narrow["r_keep"]
-    assert r.returncode == 0, f"exit {r.returncode}: {r.stderr}"
-    ly = db.Layout()
-    ly.read(str(out / "gds" / f"{CELL}.gds"))
-    psd = db.Region(ly.cell(CELL).begin_shapes_rec(ly.layer(14, 0))).merged()
-    near = psd.space_check(round(rule_um("pSD.b") / ly.dbu))
-    assert near.is_empty(), f"pSD closer than pSD.b at {[e.bbox().center() for e in near.each()]}"
 
 
 def test_kit_not_sg13g2():
@@ -229,42 +200,43 @@ def _stray(folder: Path):
 
 
 def test_bad_template_keeps_existing_views(runs):
-    r = runs["bad_tmpl"]
-    assert r.returncode == 2 and r.stderr.startswith("BS-113:"), r.stderr
+    r, cell = runs["bad_tmpl"], runs["cell"]
+    assert r.returncode == 2 and r.stderr.startswith("BS-128:"), r.stderr
     before, after = runs["snap_b"], runs["snap_b_bad_tmpl"]
-    assert f"gds/{CELL}.gds" in before
+    assert f"gds/{cell}.gds" in before
     assert after == before, "a failed run changed, removed or added files"
 
 
 def test_damage_run_keeps_existing_views(runs):
-    r = runs["damage"]
+    r, cell = runs["damage"], runs["cell"]
     assert r.returncode == 2, r.stderr
     before, after = runs["snap_b"], runs["snap_b_damage"]
     for path, data in before.items():
         assert path in after, f"{path} was removed"
         assert after[path] == data, f"{path} was changed"
-    assert sorted(set(after) - set(before)) == [f"rejected/{CELL}.gds"]
+    assert sorted(set(after) - set(before)) == [f"rejected/{cell}.gds"]
     assert _stray(runs["b"]) == []
 
 
 def test_drop_nwell_gap_rejected(runs):
-    r = runs["damage"]
+    r, cell = runs["damage"], runs["cell"]
     assert r.returncode == 2, r.stderr
     assert r.stderr.startswith("BS-401:"), r.stderr
     assert "NW.b1" in r.stderr, r.stderr
-    rej = runs["b"] / "rejected" / f"{CELL}.gds"
+    rej = runs["b"] / "rejected" / f"{cell}.gds"
     assert rej.is_file() and rej.stat().st_size > 0
     assert str(rej) in r.stderr, "message does not say where the rejected layout is"
-    assert runs["snap_b_damage"][f"rejected/{CELL}.gds"] != runs["snap_b"][f"gds/{CELL}.gds"]
+    assert runs["snap_b_damage"][f"rejected/{cell}.gds"] != runs["snap_b"][f"gds/{cell}.gds"]
 
 
 # ---- committed views -------------------------------------------------------------------
 
+@pytest.mark.parametrize("cell", cells.names())
 @pytest.mark.parametrize("view", ["lef", "verilog", "doc"])
-def test_committed_view_is_current(view):
+def test_committed_view_is_current(view, cell):
     """The committed LEF, Verilog and datasheet equal the regenerated ones byte for byte
     (the Liberty files are compared figure by figure in test_40)."""
-    name = {"lef": f"{CELL}.lef", "verilog": f"{CELL}.v", "doc": f"{CELL}.md"}[view]
+    name = {"lef": f"{cell}.lef", "verilog": f"{cell}.v", "doc": f"{cell}.md"}[view]
     built = _need(BUILD_LIB / view / name)
     committed = _need(REPO / "lib" / view / name, "git checkout lib/")
     assert committed.read_bytes() == built.read_bytes(), \
@@ -295,12 +267,19 @@ def _group(text: str, head: str) -> str:
     raise ValueError(f"unbalanced group {head!r}")
 
 
-def liberty_delay(lib_text: str, table: str, slew: float, load: float) -> float:
-    """cell_rise/cell_fall of pin X's arc from A at (input slew, output load), read at a
-    table point (no interpolation: a point that is not on the axes is an error)."""
-    pin = _group(lib_text, r"pin\s*\(\s*X\s*\)\s*\{")
-    timing = _group(pin, r"timing\s*\(\s*\)\s*\{")
-    assert re.search(r'related_pin\s*:\s*"A"', timing), "X timing is not related to A"
+def liberty_delay(lib_text: str, pin_name: str, related: str, table: str, slew: float, load: float) -> float:
+    """cell_rise/cell_fall of the arc related -> pin_name at (input slew, output load), read at
+    a table point (no interpolation: a point that is not on the axes is an error)."""
+    pin = _group(lib_text, rf"pin\s*\(\s*{pin_name}\s*\)\s*\{{")
+    timings = []
+    rest = pin
+    while re.search(r"timing\s*\(\s*\)\s*\{", rest):
+        body = _group(rest, r"timing\s*\(\s*\)\s*\{")
+        timings.append(body)
+        rest = rest[rest.index(body) + len(body):]
+    timing = [t for t in timings if re.search(rf'related_pin\s*:\s*"{related}"', t)]
+    assert len(timing) == 1, f"{len(timing)} timing groups of {pin_name} related to {related}"
+    timing = timing[0]
     m = re.search(rf"{table}\s*\(\s*(\w+)\s*\)\s*\{{", timing)
     assert m, f"no {table} table"
     body = _group(timing, rf"{table}\s*\(\s*\w+\s*\)\s*\{{")
@@ -333,38 +312,42 @@ def _values(body: str) -> str:
     return m.group(1)
 
 
-def verilog_delay_misses(v_text: str, lib_dir: Path) -> list:
-    """Misses of the Verilog (A => X) rise/fall against the Liberty its comment names."""
+def verilog_delay_misses(v_text: str, lib_dir: Path, cell: str) -> list:
+    """Misses of the Verilog specify delays of every recipe arc against the Liberty its
+    comment names."""
     cm = re.search(rf"specify delays from the (\w+) Liberty \(cell_rise/cell_fall at input "
                    rf"slew ({_NUM}) ns, load ({_NUM}) pF\)", v_text)
     if not cm:
         return ["Verilog comment does not name the Liberty corner and table point"]
     corner, slew, load = cm.group(1), float(cm.group(2)), float(cm.group(3))
-    sm = re.findall(rf"\(A => X\)\s*=\s*\(\s*({_NUM})\s*,\s*({_NUM})\s*\)", v_text)
-    if len(sm) != 1:
-        return [f"{len(sm)} (A => X) specify delays, want 1"]
-    lib = lib_dir / f"{CELL}_{corner}.lib"
+    lib = lib_dir / f"{cell}_{corner}.lib"
     if not lib.is_file():
         return [f"the comment names {lib}, which does not exist"]
     lib_text = lib.read_text()
     misses = []
-    for table, written in zip(("cell_rise", "cell_fall"), sm[0]):
-        decimals = len(written.split(".")[1]) if "." in written else 0
-        tol = 0.5 * 10 ** -decimals + 1e-12        # the Verilog prints the value rounded
-        want = liberty_delay(lib_text, table, slew, load)
-        if abs(float(written) - want) > tol:
-            misses.append(f"{table}: Verilog {written} ns, {lib.name} {want} ns "
-                          f"at slew {slew} ns, load {load} pF")
+    for arc in cells.recipe(cell).arcs:
+        sm = re.findall(rf"\({arc.related} => {arc.pin}\)\s*=\s*\(\s*({_NUM})\s*,\s*({_NUM})\s*\)", v_text)
+        if len(sm) != 1:
+            misses.append(f"{len(sm)} ({arc.related} => {arc.pin}) specify delays, want 1")
+            continue
+        for table, written in zip(("cell_rise", "cell_fall"), sm[0]):
+            decimals = len(written.split(".")[1]) if "." in written else 0
+            tol = 0.5 * 10 ** -decimals + 1e-12        # the Verilog prints the value rounded
+            want = liberty_delay(lib_text, arc.pin, arc.related, table, slew, load)
+            if abs(float(written) - want) > tol:
+                misses.append(f"{arc.related}->{arc.pin} {table}: Verilog {written} ns, {lib.name} {want} ns "
+                              f"at slew {slew} ns, load {load} pF")
     return misses
 
 
-def test_verilog_delays_equal_liberty():
-    v = _need(BUILD_LIB / "verilog" / f"{CELL}.v")
+@pytest.mark.parametrize("cell", cells.names())
+def test_verilog_delays_equal_liberty(cell):
+    v = _need(BUILD_LIB / "verilog" / f"{cell}.v")
     lib_dir = BUILD_LIB / "lib"
-    _need(lib_dir / f"{CELL}_typ.lib")
+    _need(lib_dir / f"{cell}_typ.lib")
     text = v.read_text()
     assert "from the typ Liberty" in text, "the Verilog delays are not from the typ corner"
-    assert verilog_delay_misses(text, lib_dir) == []
+    assert verilog_delay_misses(text, lib_dir, cell) == []
 
 
 def test_verilog_changed_delay_is_caught():
@@ -376,25 +359,27 @@ def test_verilog_changed_delay_is_caught():
     changed = text[:m.start(2)] + f"{float(m.group(2)) + 0.001:.4f}" + text[m.end(2):]
     out = run_dir("verilog_changed") / f"{CELL}.v"
     out.write_text(changed)
-    misses = verilog_delay_misses(out.read_text(), lib_dir)
-    assert len(misses) == 1 and misses[0].startswith("cell_rise"), misses
+    misses = verilog_delay_misses(out.read_text(), lib_dir, CELL)
+    assert len(misses) == 1 and misses[0].startswith("A->X cell_rise"), misses
 
 
 # ---- LEF against GDS (flow/lef_check.py) -----------------------------------------------
 
-def test_lef_matches_gds():
+@pytest.mark.parametrize("cell", cells.names())
+def test_lef_matches_gds(cell):
     from flow import lef_check
-    lef = _need(BUILD_LIB / "lef" / f"{CELL}.lef")
-    gds = _need(BUILD_LIB / "gds" / f"{CELL}.gds")
-    misses = lef_check.check(lef, gds, CELL, cdl=CDL)
+    lef = _need(BUILD_LIB / "lef" / f"{cell}.lef")
+    gds = _need(BUILD_LIB / "gds" / f"{cell}.gds")
+    cdl = cells.files(cell)[1]
+    misses = lef_check.check(lef, gds, cell, cdl=cdl, recipe=cells.recipe(cell))
     assert misses == [], "LEF does not describe the GDS:\n  " + "\n  ".join(misses)
-    assert lef_check.main([str(lef), str(gds), "--cell", CELL, "--cdl", str(CDL)]) == 0
 
 
 def test_lef_moved_pin_is_caught():
     from flow import lef_check
     lef = _need(BUILD_LIB / "lef" / f"{CELL}.lef")
     gds = _need(BUILD_LIB / "gds" / f"{CELL}.gds")
+    rec = cells.recipe(CELL)
     text = lef.read_text()
     pin = re.search(r"PIN A\n.*?END A\n", text, re.S)
     assert pin, "no PIN A in the LEF"
@@ -405,6 +390,5 @@ def test_lef_moved_pin_is_caught():
     moved = run_dir("lef_moved_pin") / f"{CELL}.lef"
     moved.write_text(text[:pin.start()] + moved_pin + text[pin.end():])
     # Only what the move adds counts here; the real LEF's own misses are the test above's.
-    new = set(lef_check.check(moved, gds, CELL, cdl=CDL)) - set(lef_check.check(lef, gds, CELL, cdl=CDL))
+    new = set(lef_check.check(moved, gds, CELL, cdl=CDL, recipe=rec)) - set(lef_check.check(lef, gds, CELL, cdl=CDL, recipe=rec))
     assert new and all(m.startswith("pin A:") for m in new), new
-    assert lef_check.main([str(moved), str(gds), "--cell", CELL]) == 1

@@ -1,12 +1,15 @@
-"""Kit sign-off of the generated cell: DRC, abutment-array DRC, LVS, XOR against the kit,
-and damaged layouts that each check must catch.
+"""Kit sign-off of the generated cells: DRC, abutment-array DRC, LVS, XOR against the kit,
+and damaged layouts that each check must catch, for every registry cell; and the made-up
+cell of tests/cases (tst_inv2_x1: two inverters) through the generator, kit DRC and kit LVS
+from nothing but its two files.
 
 The kit runs are independent, so a module fixture starts them all on a 2-worker pool
 (each kit DRC/LVS and each bslice run is single-threaded: 2 cores in total); each test
-waits for its own result. Inputs come from `make views` (build/lib/gds/ls_up_x1.gds);
+waits for its own result. Inputs come from `make views` (build/lib/gds/<cell>.gds);
 the damaged layouts are drawn by bslice --damage into fresh run folders.
 """
 import os
+import re
 import subprocess
 import time
 from concurrent.futures import ThreadPoolExecutor
@@ -15,98 +18,128 @@ from pathlib import Path
 import klayout.db as db
 import pytest
 
-from flow import array, drc, gds_damage, lvs, xor_check
+from flow import array, cells, drc, gds_damage, lvs, xor_check
 from flow.kit import REPO, fresh_run_dir, kit_root
 from flow.make_views import BSLICE, bslice
+from flow.spice.netlist import read_subckt
 
-CELL = "ls_up_x1"
-GDS = REPO / "build" / "lib" / "gds" / f"{CELL}.gds"
-CDL = REPO / "cells" / f"{CELL}.cdl"
+CELLS = cells.names()
+CASES = Path(__file__).parent / "cases"
+MADE_UP = "tst_inv2_x1"
 ROWS, COLS = 4, 2
+
+
+def gds_of(cell: str) -> Path:
+    return REPO / "build" / "lib" / "gds" / f"{cell}.gds"
 
 
 def run_dir(name: str) -> Path:
     return fresh_run_dir(f"test20_{name}_{os.getpid()}")
 
 
-def damaged_gds(kind: str) -> Path:
+def open_drain_device(cell: str) -> str:
+    """The first device of the schematic whose drain is a signal net: its drain's Via1 is
+    left out by --damage open-drain."""
+    sub = read_subckt(cells.files(cell)[1], cell)
+    return next(m.name for m in sub.mos if m.d not in ("VDD", "VDDH", "VSS"))
+
+
+def damaged_gds(cell: str, kind: str) -> Path:
     """bslice --damage KIND into a fresh folder; the GDS it wrote (rejected or not)."""
-    out = run_dir(f"damage_{kind}")
+    out = run_dir(f"damage_{cell}_{kind.split('=')[0]}")
     try:
-        bslice(CELL, out=out, extra=["--damage", kind])
+        bslice(cell, out=out, extra=["--damage", kind])
     except subprocess.CalledProcessError as err:
         if kind != "drop-nwell-gap":
             raise AssertionError(f"bslice --damage {kind} failed: {err.stderr}")
         # The generator's own geometry check must reject this one (exit 2, BS-401).
         assert err.returncode == 2 and err.stderr.startswith("BS-401:"), err.stderr
-        rej = out / "rejected" / f"{CELL}.gds"
+        rej = out / "rejected" / f"{cell}.gds"
         assert rej.is_file(), f"no rejected layout: {err.stderr}"
         assert not (out / "gds").exists(), "a rejected layout was also written as a view"
         return rej
     if kind == "drop-nwell-gap":
         raise AssertionError("bslice accepted a layout without the NWell gap")
-    return out / "gds" / f"{CELL}.gds"
+    return out / "gds" / f"{cell}.gds"
 
 
-def _array_drc():
-    out = run_dir("array") / f"{CELL}_array.gds"
-    top = array.build_array(GDS, CELL, out, rows=ROWS, cols=COLS)
+def _array_drc(cell):
+    out = run_dir(f"array_{cell}") / f"{cell}_array.gds"
+    top = array.build_array(gds_of(cell), cell, out, rows=ROWS, cols=COLS)
     return out, top, drc.run_drc(out, top)
 
 
-def _m1_cut_drc():
-    out = run_dir("m1_cut") / f"{CELL}_m1_cut.gds"
-    cut = gds_damage.damage_spacing(GDS, CELL, out, (8, 0), "M1.b")
-    return cut, drc.run_drc(out, CELL)
+def _m1_cut_drc(cell):
+    out = run_dir(f"m1_cut_{cell}") / f"{cell}_m1_cut.gds"
+    cut = gds_damage.damage_spacing(gds_of(cell), cell, out, (8, 0), "M1.b")
+    return cut, drc.run_drc(out, cell)
 
 
-JOBS = {
-    "drc": lambda: drc.run_drc(GDS, CELL),
-    "array": _array_drc,
-    "nwell_gap": lambda: drc.run_drc(damaged_gds("drop-nwell-gap"), CELL),
-    "m1_cut": _m1_cut_drc,
-    "lvs": lambda: lvs.run_lvs(GDS, CELL, CDL),
-    "open_n4": lambda: lvs.run_lvs(damaged_gds("open-n4"), CELL, CDL),
-    "short": lambda: lvs.run_lvs(damaged_gds("short-vddh-vdd"), CELL, CDL),
-    "xor": lambda: xor_check.equal_cells(GDS, CELL),
-}
+def _made_up():
+    """The made-up cell from its two files only: generator, then kit DRC and LVS against
+    its own hand-written CDL."""
+    out = run_dir("made_up")
+    r = bslice(MADE_UP, out=out, folder=CASES)
+    gds = out / "gds" / f"{MADE_UP}.gds"
+    drawn = (out / "cdl" / f"{MADE_UP}.cdl").read_text()
+    return r.stdout, drawn, drc.run_drc(gds, MADE_UP), lvs.run_lvs(gds, MADE_UP, CASES / f"{MADE_UP}.cdl")
+
+
+def cell_jobs(cell: str) -> dict:
+    cdl = cells.files(cell)[1]
+    return {
+        "drc": lambda: drc.run_drc(gds_of(cell), cell),
+        "array": lambda: _array_drc(cell),
+        "nwell_gap": lambda: drc.run_drc(damaged_gds(cell, "drop-nwell-gap"), cell),
+        "m1_cut": lambda: _m1_cut_drc(cell),
+        "lvs": lambda: lvs.run_lvs(gds_of(cell), cell, cdl),
+        "open_drain": lambda: lvs.run_lvs(damaged_gds(cell, f"open-drain={open_drain_device(cell)}"), cell, cdl),
+        "short": lambda: lvs.run_lvs(damaged_gds(cell, "short-vddh-vdd"), cell, cdl),
+        "xor": lambda: xor_check.equal_cells(gds_of(cell), cell),
+    }
+
+
+JOBS = {(cell, name): job for cell in CELLS for name, job in cell_jobs(cell).items()}
+JOBS[(MADE_UP, "made_up")] = _made_up
 SECONDS = {}
 
 
-def _timed(name):
+def _timed(key):
     t0 = time.monotonic()
     try:
-        return JOBS[name]()
+        return JOBS[key]()
     finally:
-        SECONDS[name] = time.monotonic() - t0
+        SECONDS[key] = time.monotonic() - t0
 
 
 @pytest.fixture(scope="module")
 def jobs():
     kit_root()  # no kit -> `nokit`: every test here fails
-    for path, made_by in ((GDS, "make views"), (BSLICE, "make generator")):
+    for path, made_by in [(gds_of(c), "make views") for c in CELLS] + [(BSLICE, "make generator")]:
         if not path.is_file():
             pytest.fail(f"{path} does not exist: run `{made_by}` first")
     pool = ThreadPoolExecutor(2)
-    futures = {name: pool.submit(_timed, name) for name in JOBS}
+    futures = {key: pool.submit(_timed, key) for key in JOBS}
     yield futures
     pool.shutdown(wait=True)
-    print("\ntest_20 job seconds: " + ", ".join(f"{k} {v:.1f}" for k, v in SECONDS.items()))
+    print("\ntest_20 job seconds: " + ", ".join(f"{'/'.join(k)} {v:.1f}" for k, v in SECONDS.items()))
 
 
-# ---- the real cell ---------------------------------------------------------------------
+# ---- the real cells ------------------------------------------------------------------
 
-def test_drc_clean(jobs):
-    res = jobs["drc"].result()
+@pytest.mark.parametrize("cell", CELLS)
+def test_drc_clean(jobs, cell):
+    res = jobs[(cell, "drc")].result()
     assert res.clean, f"{res.total} DRC markers: {dict(res.counts)} in {res.run_dir}"
 
 
-def test_abutment_array_drc_clean(jobs):
-    out, top, res = jobs["array"].result()
+@pytest.mark.parametrize("cell", CELLS)
+def test_abutment_array_drc_clean(jobs, cell):
+    out, top, res = jobs[(cell, "array")].result()
     ly = db.Layout()
     ly.read(str(out))
     assert [c.name for c in ly.top_cells()] == [top]
-    cell_box = array.pr_boundary(ly, ly.cell(CELL))
+    cell_box = array.pr_boundary(ly, ly.cell(cell))
     arr_box = array.pr_boundary(ly, ly.cell(top))
     # The slices touch (no gap, no overlap): the array is exactly COLS x ROWS boundaries.
     assert (arr_box.width(), arr_box.height()) == (COLS * cell_box.width(), ROWS * cell_box.height())
@@ -116,40 +149,60 @@ def test_abutment_array_drc_clean(jobs):
     assert res.clean, f"{res.total} DRC markers at the seams: {dict(res.counts)} in {res.run_dir}"
 
 
-def test_lvs_match(jobs):
-    res = jobs["lvs"].result()
+@pytest.mark.parametrize("cell", CELLS)
+def test_lvs_match(jobs, cell):
+    res = jobs[(cell, "lvs")].result()
     assert res.match, f"LVS: {res.reason} ({res.run_dir})"
 
 
-def test_not_a_copy_of_a_kit_cell(jobs):
-    assert jobs["xor"].result() == [], "ls_up_x1 equals a kit cell on Activ/GatPoly/Metal1"
+@pytest.mark.parametrize("cell", CELLS)
+def test_not_a_copy_of_a_kit_cell(jobs, cell):
+    assert jobs[(cell, "xor")].result() == [], f"{cell} equals a kit cell on Activ/GatPoly/Metal1"
 
 
-def test_xor_would_find_our_own_cell():
-    """The same comparison run against a library that holds ls_up_x1 finds it, so the empty
+@pytest.mark.parametrize("cell", CELLS)
+def test_xor_would_find_our_own_cell(cell):
+    """The same comparison run against a library that holds the cell finds it, so the empty
     answer above is a measured one, not a function that cannot say 'equal'."""
-    assert (CELL, "R0") in xor_check.equal_cells(GDS, CELL, libraries=[GDS])
+    assert (cell, "R0") in xor_check.equal_cells(gds_of(cell), cell, libraries=[gds_of(cell)])
 
 
 # ---- damaged layouts: each check must fail ---------------------------------------------
 
-def test_drc_catches_m1_spacing_cut(jobs):
-    cut, res = jobs["m1_cut"].result()
+@pytest.mark.parametrize("cell", CELLS)
+def test_drc_catches_m1_spacing_cut(jobs, cell):
+    cut, res = jobs[(cell, "m1_cut")].result()
     assert cut.old_space_um >= cut.rule_um > cut.new_space_um
     assert res.counts["M1.b"] >= 1, f"M1.b not reported: {dict(res.counts)} in {res.run_dir}"
 
 
-def test_drc_catches_dropped_nwell_gap(jobs):
+@pytest.mark.parametrize("cell", CELLS)
+def test_drc_catches_dropped_nwell_gap(jobs, cell):
     """bslice --damage drop-nwell-gap draws the 1.2 V and 3.3 V NWells half NW.b apart.
     The kit deck cannot fire NW.b1 (different-net NWells) here: it joins the two NWells
     into one net through device diffusion, so it sees same-net NWells, and its same-net
     rule NW.b (0.62 um) is the one that fires. bslice's own check names NW.b1 (test_10)."""
-    res = jobs["nwell_gap"].result()
+    res = jobs[(cell, "nwell_gap")].result()
     assert res.counts["NW.b"] >= 1, f"NW.b not reported: {dict(res.counts)} in {res.run_dir}"
 
 
-@pytest.mark.parametrize("job", ["open_n4", "short"])
-def test_lvs_catches_damage(jobs, job):
-    res = jobs[job].result()
+@pytest.mark.parametrize("cell", CELLS)
+@pytest.mark.parametrize("job", ["open_drain", "short"])
+def test_lvs_catches_damage(jobs, cell, job):
+    res = jobs[(cell, job)].result()
     assert not res.match, f"LVS matched a damaged layout ({job}): {res.reason} in {res.run_dir}"
     assert "don't match" in res.reason or "not matching" in res.reason, res.reason
+
+
+# ---- a cell from two files ---------------------------------------------------------------
+
+def test_made_up_cell_from_its_two_files(jobs):
+    """tests/cases/tst_inv2_x1.{cdl,recipe}: no code knows this cell; the generator places
+    it (folding MP2's 2 um finger), and the kit's DRC and LVS pass it."""
+    out, drawn, drc_res, lvs_res = jobs[(MADE_UP, "made_up")].result()
+    assert f"bslice: {MADE_UP} " in out, out
+    folded = re.search(r"^MP2 .* w=2\.000u .* ng=(\d+)$", drawn, re.M)
+    assert folded and int(folded.group(1)) > 1, drawn
+    assert drc_res.clean, f"{drc_res.total} DRC markers: {dict(drc_res.counts)} in {drc_res.run_dir}"
+    assert lvs_res.match, f"LVS: {lvs_res.reason} ({lvs_res.run_dir})"
+    assert MADE_UP not in CELLS

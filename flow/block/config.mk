@@ -1,6 +1,7 @@
-# ls_block: 5-bit 1.2 V counter + a column of five ls_up_x1 slices (ORFS, ihp-sg13g2).
-# run_block.py exports SLICE_LEF, SLICE_GDS, SLICE_LIB_TYP (and SLICE_LIB_SLOW,
-# SLICE_LIB_FAST when written): the slice views that `make views` wrote to build/lib.
+# ls_block: 5-bit 1.2 V counter + a column of slices (ORFS, ihp-sg13g2).
+# run_block.py exports, for the registry cells the column uses: SLICE_CELLS, SLICE_INSTANCES
+# (the column bottom to top), SLICE_LEFS, SLICE_GDS, SLICE_LIBS_TYP (and SLICE_LIBS_SLOW,
+# SLICE_LIBS_FAST when written): the slice views that `make views` wrote to build/lib.
 export DESIGN_NAME     = ls_block
 export DESIGN_NICKNAME = ls_block
 export PLATFORM        = ihp-sg13g2
@@ -9,14 +10,14 @@ export BLOCK_DIR      := $(abspath $(dir $(DESIGN_CONFIG)))
 export VERILOG_FILES   = $(BLOCK_DIR)/ls_block.v
 export SDC_FILE        = $(BLOCK_DIR)/constraint.sdc
 
-export ADDITIONAL_LEFS     = $(SLICE_LEF)
+export ADDITIONAL_LEFS     = $(SLICE_LEFS)
 export ADDITIONAL_GDS      = $(SLICE_GDS)
-export ADDITIONAL_TYP_LIBS = $(SLICE_LIB_TYP)
-ifneq ($(SLICE_LIB_SLOW),)
-export ADDITIONAL_SLOW_LIBS = $(SLICE_LIB_SLOW)
+export ADDITIONAL_TYP_LIBS = $(SLICE_LIBS_TYP)
+ifneq ($(SLICE_LIBS_SLOW),)
+export ADDITIONAL_SLOW_LIBS = $(SLICE_LIBS_SLOW)
 endif
-ifneq ($(SLICE_LIB_FAST),)
-export ADDITIONAL_FAST_LIBS = $(SLICE_LIB_FAST)
+ifneq ($(SLICE_LIBS_FAST),)
+export ADDITIONAL_FAST_LIBS = $(SLICE_LIBS_FAST)
 endif
 
 # Die / core on the site grid (0.48 x 3.78): 64 sites x 10 rows; the ring needs ~12 um.
@@ -30,9 +31,9 @@ export PDN_TCL             = $(BLOCK_DIR)/pdn.tcl
 export IO_CONSTRAINTS      = $(BLOCK_DIR)/io.tcl
 export PRE_FLOORPLAN_TCL   = $(BLOCK_DIR)/pre_floorplan.tcl
 
-# The slice's Liberty function is "X = A": keep synthesis and the resizer from using it as
-# a buffer anywhere else.
-export DONT_USE_CELLS += ls_up_x1
+# A slice's Liberty function (ls_up_x1: "X = A") must not make synthesis or the resizer use
+# it as a buffer anywhere else.
+export DONT_USE_CELLS += $(SLICE_CELLS)
 
 # q_hv are 3.3 V nets: never buffer them with 1.2 V cells.
 export DONT_BUFFER_PORTS = 1

@@ -14,7 +14,8 @@ module ls_block (
     if (!rst_n) cnt <= 5'd0;
     else if (en) cnt <= cnt + 5'd1;
 
-  // One slice per bit; names ls0..ls4 are used by macro_place.tcl (bottom to top).
+  // One slice per bit: every instance of a registry cell (cells/*.recipe) joins the column,
+  // bottom to top in this order (run_block.py, macro_place.tcl).
   ls_up_x1 ls0 (.A(cnt[0]), .X(q_hv[0]));
   ls_up_x1 ls1 (.A(cnt[1]), .X(q_hv[1]));
   ls_up_x1 ls2 (.A(cnt[2]), .X(q_hv[2]));

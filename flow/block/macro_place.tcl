@@ -1,5 +1,6 @@
-# Place the ls_up_x1 column exactly at the core's right edge, on the row/site grid.
-# Slices are two rows (VSS-VDD-VSS), so slice k sits on row 2k, unmirrored (R0), abutting.
+# Place the column of slices exactly at the core's right edge, on the row/site grid: the
+# instances of $::env(SLICE_INSTANCES), bottom to top, each right-aligned to the core edge
+# (its 3.3 V side faces out), unmirrored (R0), abutting. A slice is two rows (VSS-VDD-VSS).
 set block [ord::get_db_block]
 set dbu [$block getDefUnits]
 set core [$block getCoreArea]
@@ -13,22 +14,25 @@ foreach r $rows {
   set ylo [expr {min($ylo, [lindex [$r getOrigin] 1])}]
 }
 set xlo [lindex [$row0 getOrigin] 0]
-set master [[ord::get_db] findMaster ls_up_x1]
-set w [$master getWidth]
-set h [$master getHeight]
-if { $h != 2 * $row_h } {
-  utl::error FLW 901 "ls_up_x1 height [expr {$h / double($dbu)}] is not two rows"
-}
-if { $w % $site_w != 0 } {
-  utl::warn FLW 902 "ls_up_x1 width [expr {$w / double($dbu)}] is not a whole number of sites"
-}
-set nsites [expr {([$core xMax] - $w - $xlo) / $site_w}]
-set x [expr {$xlo + $nsites * $site_w}]
-set k 0
-foreach name {ls0 ls1 ls2 ls3 ls4} {
-  set y [expr {$ylo + 2 * $k * $row_h}]
+set y $ylo
+foreach name $::env(SLICE_INSTANCES) {
+  set inst [$block findInst $name]
+  if { $inst == "NULL" } {
+    utl::error FLW 903 "slice instance $name is not in the netlist"
+  }
+  set master [$inst getMaster]
+  set w [$master getWidth]
+  set h [$master getHeight]
+  if { $h != 2 * $row_h } {
+    utl::error FLW 901 "[$master getName] height [expr {$h / double($dbu)}] is not two rows"
+  }
+  if { $w % $site_w != 0 } {
+    utl::warn FLW 902 "[$master getName] width [expr {$w / double($dbu)}] is not a whole number of sites"
+  }
+  set nsites [expr {([$core xMax] - $w - $xlo) / $site_w}]
+  set x [expr {$xlo + $nsites * $site_w}]
   place_macro -macro_name $name -location [list [expr {$x / double($dbu)}] [expr {$y / double($dbu)}]] \
     -orientation R0 -exact
   puts "ls_block: $name at ([expr {$x / double($dbu)}], [expr {$y / double($dbu)}]) R0"
-  incr k
+  set y [expr {$y + $h}]
 }

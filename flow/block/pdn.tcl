@@ -1,5 +1,5 @@
 # ls_block PDN: VDD/VSS as on the platform (Metal1 followpins, TopMetal1/2 ring and straps)
-# plus VDDH, the 3.3 V supply of the ls_up_x1 column, as the domain's secondary power:
+# plus VDDH, the 3.3 V supply of the slice column, as the domain's secondary power:
 # its own ring (block pins on TopMetal1/TopMetal2), one TopMetal1 strap over the column,
 # and a macro grid per slice: Metal3 VDDH track -> Metal4 strap -> Metal5 strap -> TopMetal1.
 ####################################
@@ -21,8 +21,8 @@ set_voltage_domain -name {CORE} -power {VDD} -ground {VSS} -secondary_power {VDD
 set block [ord::get_db_block]
 set dbu [$block getDefUnits]
 set core [$block getCoreArea]
-set ls0 [$block findInst ls0]
-set col_x [expr {[lindex [$ls0 getLocation] 0] / double($dbu)}]
+set first [$block findInst [lindex $::env(SLICE_INSTANCES) 0]]
+set col_x [expr {[lindex [$first getLocation] 0] / double($dbu)}]
 set core_x [expr {[$core xMin] / double($dbu)}]
 # VDDH Metal4 strap inside each slice: centre x from the slice origin and width (um).
 set vddh_m4_off 6.0
@@ -48,9 +48,9 @@ add_pdn_stripe -grid {grid} -layer {TopMetal1} -width $vddh_tm1_w -pitch {20.0} 
 add_pdn_connect -grid {grid} -layers {Metal1 TopMetal1}
 add_pdn_connect -grid {grid} -layers {TopMetal1 TopMetal2}
 ####################################
-# macro grid: ls_up_x1 VDDH (Metal3 track) -> Metal4 strap -> TopMetal1 strap
+# macro grid: each slice's VDDH (Metal3 track) -> Metal4 strap -> TopMetal1 strap
 ####################################
-define_pdn_grid -name {ls_grid} -macro -cells {ls_up_x1} -voltage_domains {CORE} \
+define_pdn_grid -name {ls_grid} -macro -cells $::env(SLICE_CELLS) -voltage_domains {CORE} \
   -halo {0 0 0 0} -grid_over_boundary
 add_pdn_stripe -grid {ls_grid} -layer {Metal4} -width $vddh_m4_w -pitch {20.0} \
   -offset $vddh_m4_off -number_of_straps 1 -nets {VDDH}

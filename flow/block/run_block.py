@@ -1,9 +1,11 @@
-"""Routed ls_block: ORFS (ihp-sg13g2) with a column of ls_up_x1 slices, then sign-off.
+"""Routed ls_block: ORFS (ihp-sg13g2) with a column of slices, then sign-off.
 
     python flow/block/run_block.py [--name block]
 
-1. Slice views: the real ones (build/lib/{gds,lef,lib}, cells/ls_up_x1.cdl), written by
-   `make views`; a missing one fails the run (there is no stand-in).
+1. Slice views of every registry cell (flow.cells): build/lib/{gds,lef,lib} written by
+   `make views`, and cells/<cell>.cdl; a missing one fails the run (there is no stand-in).
+   The column is every instance of a registry cell in ls_block.v, in file order, bottom to
+   top: a cell joins the block with one instance line there.
 2. Copies this folder's config to runs/<name>/config and runs
    make -f $FLOW_HOME/Makefile DESIGN_CONFIG=... WORK_HOME=runs/<name>/work NUM_CORES=2.
 3. Checks, each one a pass/fail line; exit 1 on any miss:
@@ -12,9 +14,9 @@
    - top-level pin labels on datatype 25 for every port and VDD/VDDH/VSS
    - kit DRC (run_drc.py --no_density --mp=2) on 6_final.gds: 0 violations
    - kit LVS (run_lvs.py --run_mode=deep) of 6_final.gds against write_cdl -include_fillers
-     + kit stdcell CDL + transistor-level ls_up_x1 CDL: "Netlists match" (the script's exit
+     + kit stdcell CDL + the slices' transistor-level CDL: "Netlists match" (the script's exit
      code says nothing)
-   - OpenSTA on 6_final.v + 6_final.spef + Liberty (stdcell typ + ls_up_x1): no setup
+   - OpenSTA on 6_final.v + 6_final.spef + Liberty (stdcell typ + slices): no setup
      warnings, every slice timed, slack >= 0 (max and min), no slew/cap/fanout violations
 """
 import argparse
@@ -30,25 +32,30 @@ from pathlib import Path
 
 HERE = Path(__file__).resolve().parent
 sys.path.insert(0, str(HERE.parent.parent))
+from flow import cells  # noqa: E402
 from flow.kit import REPO, fresh_run_dir, kit_env, kit_python, kit_root  # noqa: E402
 
 NUM_CORES = "2"
 DESIGN = "ls_block"
 PORTS = ["clk", "rst_n", "en", "q_hv[0]", "q_hv[1]", "q_hv[2]", "q_hv[3]", "q_hv[4]", "VDD", "VDDH", "VSS"]
-SLICES = ["ls0", "ls1", "ls2", "ls3", "ls4"]
 CONFIG_FILES = ["config.mk", "ls_block.v", "constraint.sdc", "io.tcl", "macro_place.tcl",
                 "tapcell.tcl", "pdn.tcl", "pre_floorplan.tcl", "make_tracks.tcl"]
+VIEWS = {  # view -> path of a cell's file; lib_slow and lib_fast are optional
+    "gds": "build/lib/gds/{}.gds",
+    "lef": "build/lib/lef/{}.lef",
+    "lib_typ": "build/lib/lib/{}_typ.lib",
+    "cdl": "cells/{}.cdl",
+}
+OPTIONAL_VIEWS = {"lib_slow": "build/lib/lib/{}_slow.lib", "lib_fast": "build/lib/lib/{}_fast.lib"}
 
-REAL = {
-    "gds": REPO / "build/lib/gds/ls_up_x1.gds",
-    "lef": REPO / "build/lib/lef/ls_up_x1.lef",
-    "lib_typ": REPO / "build/lib/lib/ls_up_x1_typ.lib",
-    "cdl": REPO / "cells/ls_up_x1.cdl",
-}
-REAL_OPTIONAL = {
-    "lib_slow": REPO / "build/lib/lib/ls_up_x1_slow.lib",
-    "lib_fast": REPO / "build/lib/lib/ls_up_x1_fast.lib",
-}
+
+def column(verilog: Path = HERE / "ls_block.v", registry=None) -> list:
+    """[(instance, cell)] of every instance of a registry cell in the block's Verilog, in
+    file order (macro_place.tcl stacks them bottom to top)."""
+    registry = set(registry if registry is not None else cells.names())
+    text = re.sub(r"//[^\n]*", "", Path(verilog).read_text())
+    return [(inst, master) for master, inst in re.findall(r"^\s*(\w+)\s+(\w+)\s*\(", text, re.M)
+            if master in registry]
 
 
 class Report:
@@ -77,35 +84,39 @@ def run(cmd, log: Path, env=None, cwd=None) -> tuple:
     return p.returncode, time.monotonic() - t0
 
 
-def slice_views(rep: Report) -> dict:
-    """The real slice views; a missing one is a FAIL line and an empty answer."""
-    missing = [str(p.relative_to(REPO)) for p in REAL.values() if not p.is_file()]
+def slice_views(rep: Report, masters) -> dict:
+    """{view: [path per cell]} of the column's cells; a missing one is a FAIL line and an
+    empty answer."""
+    views = {k: [REPO / v.format(c) for c in masters] for k, v in VIEWS.items()}
+    missing = [str(p.relative_to(REPO)) for ps in views.values() for p in ps if not p.is_file()]
     if not rep.check(not missing, "real slice views", "missing " + " ".join(missing) if missing else ""):
         return {}
-    views = dict(REAL)
-    views.update({k: p for k, p in REAL_OPTIONAL.items() if p.is_file()})
-    rep.note("slice views: " + ", ".join(str(p.relative_to(REPO)) for p in views.values()))
+    for k, v in OPTIONAL_VIEWS.items():
+        paths = [REPO / v.format(c) for c in masters]
+        if all(p.is_file() for p in paths):
+            views[k] = paths
+    rep.note("slice views: " + ", ".join(str(p.relative_to(REPO)) for ps in views.values() for p in ps))
     return views
 
 
-def check_column(log: Path, lef: Path, rep: Report):
-    """The macro_place.tcl log lines: x the same for all, y stepping by two rows (7.56)."""
+def check_column(log: Path, lefs: dict, col: list, rep: Report):
+    """The macro_place.tcl log lines: right edges on the core's right edge (within a site),
+    y stepping by each slice's height from the core's bottom, in Verilog order."""
     text = log.read_text() if log.is_file() else ""
     pos = {m.group(1): (float(m.group(2)), float(m.group(3)))
-           for m in re.finditer(r"ls_block: (ls\d) at \(([\d.]+), ([\d.]+)\) R0", text)}
-    size = re.search(r"SIZE\s+([\d.]+)\s+BY\s+([\d.]+)", lef.read_text())
-    w, h = float(size.group(1)), float(size.group(2))
+           for m in re.finditer(r"ls_block: (\S+) at \(([\d.]+), ([\d.]+)\) R0", text)}
     core = re.search(r"CORE_AREA\s*=\s*([\d.]+) ([\d.]+) ([\d.]+) ([\d.]+)",
                      (HERE / "config.mk").read_text())
-    ok = len(pos) == len(SLICES)
-    if ok:
-        xs = {round(p[0], 3) for p in pos.values()}
-        ys = sorted(p[1] for p in pos.values())
-        ok = (len(xs) == 1 and all(abs(ys[i + 1] - ys[i] - h) < 1e-3 for i in range(len(ys) - 1))
-              and abs(xs.pop() + w - float(core.group(3))) < 0.48 + 1e-3
-              and abs(ys[0] - float(core.group(2))) < 1e-3)
+    ok = [inst for inst, _ in col] == list(pos)
+    y = float(core.group(2))
+    for inst, master in col:
+        size = re.search(r"SIZE\s+([\d.]+)\s+BY\s+([\d.]+)", lefs[master].read_text())
+        w, h = float(size.group(1)), float(size.group(2))
+        x0, y0 = pos.get(inst, (-1.0, -1.0))
+        ok = ok and abs(y0 - y) < 1e-3 and abs(x0 + w - float(core.group(3))) < 0.48 + 1e-3
+        y += h
     rep.check(ok, "slice column placed (R0, abutted, core right edge)",
-              " ".join(f"{k}@{v}" for k, v in sorted(pos.items())))
+              " ".join(f"{k}@{v}" for k, v in pos.items()))
 
 
 def route_drc(res_logs: Path, reports: Path, rep: Report):
@@ -142,11 +153,11 @@ def kit_drc(kit: Path, gds: Path, rundir: Path, env: dict, rep: Report):
               f"exit {rc}, {items} markers {cats if cats else ''}, {dt:.0f} s".replace(" ,", ","))
 
 
-def kit_lvs(kit: Path, res: Path, views: dict, rundir: Path, env: dict, rep: Report):
+def kit_lvs(kit: Path, res: Path, views: dict, col: list, rundir: Path, env: dict, rep: Report):
     stdcell_cdl = kit / "libs.ref/sg13g2_stdcell/cdl/sg13g2_stdcell.cdl"
     top_cdl = rundir / "lvs_top.cdl"
     cenv = dict(env, CDL_ODB=str(res / "6_final.odb"), CDL_OUT=str(top_cdl),
-                CDL_MASTERS=f"{stdcell_cdl} {views['cdl']}")
+                CDL_MASTERS=" ".join(str(p) for p in [stdcell_cdl] + views["cdl"]))
     rc, _ = run(["openroad", "-no_init", "-no_splash", "-exit", HERE / "cdl.tcl"],
                 rundir / "cdl.log", env=cenv)
     if not rep.check(rc == 0 and top_cdl.is_file(), "write_cdl -include_fillers",
@@ -154,9 +165,10 @@ def kit_lvs(kit: Path, res: Path, views: dict, rundir: Path, env: dict, rep: Rep
         return
     top = top_cdl.read_text()
     fillers = len(re.findall(r"^XFILLER", top, re.M))
-    slices = len(re.findall(r"^X\S+ .* ls_up_x1$", top, re.M))
+    masters = "|".join(sorted({m for _, m in col}))
+    slices = len(re.findall(rf"^X\S+ .* (?:{masters})$", top, re.M))
     netlist = rundir / "lvs_block.cdl"
-    netlist.write_text(top + "\n" + stdcell_cdl.read_text() + "\n" + Path(views["cdl"]).read_text())
+    netlist.write_text("\n".join([top, stdcell_cdl.read_text()] + [p.read_text() for p in views["cdl"]]))
     d = rundir / "lvs"
     log = rundir / "lvs.log"
     rc, dt = run([kit_python(), kit / "libs.tech/klayout/tech/lvs/run_lvs.py",
@@ -166,14 +178,16 @@ def kit_lvs(kit: Path, res: Path, views: dict, rundir: Path, env: dict, rep: Rep
     match = "Congratulations! Netlists match" in text and "PASS (netlists match)" in text
     fail = "FAIL" in text or "Netlists don't match" in text
     outcome = re.search(r"Outcome\s*\|\s*(.*?)\s*\|", text)
-    rep.check(match and not fail and slices == len(SLICES), "kit LVS (run_lvs.py --run_mode=deep)",
+    rep.check(match and not fail and slices == len(col), "kit LVS (run_lvs.py --run_mode=deep)",
               f"{outcome.group(1) if outcome else 'no verdict'}; {slices} slices, {fillers} fillers "
               f"in the schematic, {dt:.0f} s")
 
 
-def sta(platform: Path, res: Path, views: dict, rundir: Path, env: dict, rep: Report):
-    libs = [platform / "lib/sg13g2_stdcell_typ_1p20V_25C.lib", views["lib_typ"]]
-    senv = dict(env, STA_LIBS=" ".join(str(x) for x in libs), STA_DIR=str(res))
+def sta(platform: Path, res: Path, views: dict, col: list, rundir: Path, env: dict, rep: Report):
+    libs = [platform / "lib/sg13g2_stdcell_typ_1p20V_25C.lib"] + views["lib_typ"]
+    outputs = [f"{inst}/{pin}" for inst, master in col for pin in cells.recipe(master).outputs]
+    senv = dict(env, STA_LIBS=" ".join(str(x) for x in libs), STA_DIR=str(res),
+                STA_SLICE_OUTPUTS=" ".join(outputs))
     log = rundir / "sta.log"
     rc, _ = run(["sta", "-no_init", "-no_splash", "-exit", HERE / "sta.tcl"], log, env=senv)
     text = log.read_text()
@@ -189,10 +203,10 @@ def sta(platform: Path, res: Path, views: dict, rundir: Path, env: dict, rep: Re
     except (KeyError, ValueError):
         wmax = wmin = float("-inf")
         viol = -1
-    ok = (rc == 0 and not setup_txt and not warn and not untimed and len(timed) == len(SLICES)
+    ok = (rc == 0 and not setup_txt and not warn and not untimed and len(timed) == len(outputs)
           and wmax >= 0 and wmin >= 0 and viol == 0)
     detail = (f"setup WNS {wmax * 1e9:.3f} ns, hold WNS {wmin * 1e9:.3f} ns, "
-              f"{viol} slew/cap/fanout violations, slices timed {len(timed)}/{len(SLICES)}")
+              f"{viol} slew/cap/fanout violations, slice outputs timed {len(timed)}/{len(outputs)}")
     if setup_txt:
         detail += f"; check_setup: {setup_txt[:200]}"
     if warn:
@@ -213,20 +227,27 @@ def main(argv=None) -> int:
     rep = Report()
     rep.note(f"run folder: {rundir}")
 
-    views = slice_views(rep)
+    col = column()
+    masters = sorted({m for _, m in col})
+    if not rep.check(bool(col), "slice column in ls_block.v", f"{len(col)} instances of {masters}"):
+        return finish(rep, rundir)
+    views = slice_views(rep, masters)
     if not views:
-        return 1
+        return finish(rep, rundir)
 
     cfg = rundir / "config"
     cfg.mkdir()
     for f in CONFIG_FILES:
         shutil.copy(HERE / f, cfg / f)
     work = rundir / "work"
-    fenv = dict(env, FLOW_HOME=str(flow_home), SLICE_LEF=str(views["lef"]),
-                SLICE_GDS=str(views["gds"]), SLICE_LIB_TYP=str(views["lib_typ"]))
-    for k, var in (("lib_slow", "SLICE_LIB_SLOW"), ("lib_fast", "SLICE_LIB_FAST")):
+    join = lambda paths: " ".join(str(p) for p in paths)
+    fenv = dict(env, FLOW_HOME=str(flow_home), SLICE_CELLS=" ".join(masters),
+                SLICE_INSTANCES=" ".join(inst for inst, _ in col),
+                SLICE_LEFS=join(views["lef"]), SLICE_GDS=join(views["gds"]),
+                SLICE_LIBS_TYP=join(views["lib_typ"]))
+    for k, var in (("lib_slow", "SLICE_LIBS_SLOW"), ("lib_fast", "SLICE_LIBS_FAST")):
         if k in views:
-            fenv[var] = str(views[k])
+            fenv[var] = join(views[k])
     rc, dt = run(["make", "-f", flow_home / "Makefile", f"DESIGN_CONFIG={cfg / 'config.mk'}",
                   f"WORK_HOME={work}", f"NUM_CORES={NUM_CORES}"], rundir / "flow.log", env=fenv)
     res = work / "results/ihp-sg13g2" / DESIGN / "base"
@@ -237,14 +258,14 @@ def main(argv=None) -> int:
                      f"exit {rc}, {dt:.0f} s, log {rundir / 'flow.log'}"):
         return finish(rep, rundir)
 
-    check_column(logs / "2_2_floorplan_macro.log", Path(views["lef"]), rep)
+    check_column(logs / "2_2_floorplan_macro.log", dict(zip(masters, views["lef"])), col, rep)
     route_drc(logs, reports, rep)
     rc, _ = run([kit_python(), HERE / "gds_pins.py", gds, DESIGN] + PORTS, rundir / "pins.log",
                 env=env)
     rep.check(rc == 0, "top-level pin labels (datatype 25)", f"see {rundir / 'pins.log'}")
     kit_drc(kit, gds, rundir, env, rep)
-    kit_lvs(kit, res, views, rundir, env, rep)
-    sta(platform, res, views, rundir, env, rep)
+    kit_lvs(kit, res, views, col, rundir, env, rep)
+    sta(platform, res, views, col, rundir, env, rep)
     return finish(rep, rundir)
 
 

@@ -1,5 +1,6 @@
 # OpenSTA sign-off of the routed ls_block: routed netlist + SPEF + Liberty (stdcell typ and
-# ls_up_x1). Env: STA_LIBS (space-separated), STA_DIR (ORFS results dir).
+# the slices'). Env: STA_LIBS (space-separated), STA_DIR (ORFS results dir),
+# STA_SLICE_OUTPUTS (every slice output pin, instance/pin).
 foreach lib $::env(STA_LIBS) {
   read_liberty $lib
 }
@@ -15,13 +16,13 @@ puts "== end check_setup"
 
 report_checks -path_delay max -format full_clock_expanded -fields {slew cap input_pins}
 report_checks -path_delay min -format full_clock_expanded
-# every slice path must be timed: the level shifter arc A -> X into q_hv[i]
-foreach i {0 1 2 3 4} {
-  set paths [find_timing_paths -through [get_pins ls$i/X] -path_delay max]
+# every slice path must be timed: each slice output (ls_up_x1: the arc A -> X into q_hv[i])
+foreach pin $::env(STA_SLICE_OUTPUTS) {
+  set paths [find_timing_paths -through [get_pins $pin] -path_delay max]
   if { [llength $paths] == 0 } {
-    puts "STA-SLICE ls$i: untimed"
+    puts "STA-SLICE $pin: untimed"
   } else {
-    puts "STA-SLICE ls$i: slack [get_property [lindex $paths 0] slack]"
+    puts "STA-SLICE $pin: slack [get_property [lindex $paths 0] slack]"
   }
 }
 report_check_types -max_slew -max_capacitance -max_fanout -violators

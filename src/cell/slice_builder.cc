@@ -72,7 +72,7 @@ Cell build_slice(const SlicePlan& plan, const Placement& pl, const Rules& r, con
     const Coord dy0 = p_lane ? f.p_bot : f.n_top - s.diff_w;
     const Coord dy1 = p_lane ? f.p_bot + s.diff_w : f.n_top;
     auto put = [&](Layer l, Box b, const std::string& net = "") { cell.add(l, pt.place(b, s, sx, flip), net); };
-    put(lay::Activ, Box{0, ay0, s.length, ay1}, s.tap ? "VDDH" : "");
+    put(lay::Activ, Box{0, ay0, s.length, ay1}, s.tap ? s.well : "");
     if (!damage.drop_ears)
       for (const DiffRegion& d : s.diffs) put(lay::Activ, Box{d.ear_x0, dy0, d.ear_x1, dy1});
     if (s.pmos) {
@@ -114,21 +114,6 @@ Cell build_slice(const SlicePlan& plan, const Placement& pl, const Rules& r, con
     }
   }
 
-  // pSD.b: the placer keeps PMOS strips only Act.b apart, so two pSD boxes (each pSD.i/pSD.i1
-  // beyond its Activ) may end closer than pSD.b without touching; join such a pair over
-  // their common height. A pair that touches, overlaps or keeps pSD.b is left as drawn.
-  {
-    std::vector<Box> psd;
-    for (const Shape& sh : cell.shapes)
-      if (sh.layer == lay::pSD) psd.push_back(sh.box);
-    for (size_t i = 0; i < psd.size(); ++i)
-      for (size_t j = 0; j < psd.size(); ++j) {
-        const Box &a = psd[i], &b = psd[j];
-        const Coord gap = b.x0 - a.x1, y0 = std::max(a.y0, b.y0), y1 = std::min(a.y1, b.y1);
-        if (gap > 0 && gap < r.nm("pSD.b") && y0 < y1) cell.add(lay::pSD, Box{a.x1, y0, b.x0, y1});
-      }
-  }
-
   // Columns, vias, tracks.
   std::map<std::string, std::pair<Coord, Coord>> net_x;  // x span of each signal net's columns
   auto note_x = [&](const std::string& n, Coord x) {
@@ -146,13 +131,18 @@ Cell build_slice(const SlicePlan& plan, const Placement& pl, const Rules& r, con
     cell.add(lay::Metal2, Box{cx - m2w / 2, lo, cx - m2w / 2 + m2w, hi}, net);
   };
   const Coord v1 = r.nm("V1.a"), v2 = r.nm("V2.a");
+  // Damage open_drain: the Via1 of that device's drain net in the device's own strip.
+  const std::string* open_net = nullptr;
+  for (const Device& d : plan.devices)
+    if (d.name == damage.open_drain) open_net = &d.d;
   Coord short_x = -1;
   for (const Terminal& tm : plan.terminals) {
     const Strip& s = strips[tm.strip];
     const Coord y_via = lane_y(f, s.lane, tm.y_via0);
     const Coord cx = terminal_x(s, tm, pl.strip_x[tm.strip], pl.strip_flip[tm.strip]);
     const Coord ty = tm.net == "VDDH" ? t.vddh_y : pl.track_y.at(tm.net);
-    const bool open = damage.open_n4 && tm.net == "n4" && !tm.gate && s.name.find("MN3") != std::string::npos;
+    const bool open = !tm.gate && open_net && tm.net == *open_net &&
+                      std::count(s.devices.begin(), s.devices.end(), damage.open_drain) > 0;
     if (!open) cell.add(lay::Via1, box_centred(cx, y_via, v1, v1), tm.net);
     column(tm.net, cx, y_via, ty);
     cell.add(lay::Via2, box_centred(cx, ty, v2, v2), tm.net);
@@ -199,20 +189,21 @@ Cell build_slice(const SlicePlan& plan, const Placement& pl, const Rules& r, con
     cell.add(lay::Metal3Pin, vddh, "VDDH");
     cell.labels.push_back(Label{lay::Metal3Text, Point{W / 2, t.vddh_y}, "VDDH"});
   }
-  const Coord ptap_x1 = pl.tgo_x - r.nm("TGO.b");
+  const Coord ptap_x1 = std::min(pl.tgo_x - r.nm("TGO.b"), W);
   for (Coord y : {Coord(0), H}) {
     cell.add(lay::Activ, Box{0, y - f.tap_half, ptap_x1, y + f.tap_half}, "VSS");
     const Coord e = r.nm("pSD.c1");
     cell.add(lay::pSD, Box{-e, y - f.tap_half - e, ptap_x1 + e, y + f.tap_half + e});
     for (Coord cx : contact_cols(0, ptap_x1, r)) cell.add(lay::Cont, box_centred(cx, y, a, a), "VSS");
   }
-  // NW.e: the ntap keeps its enclosure on both sides, the lv NWell starting at x = 0.
-  const Coord ntap_x0 = r.nm("NW.e"), ntap_x1 = pl.lv_nwell_x1 - r.nm("NW.e");
-  cell.add(lay::Activ, Box{ntap_x0, f.mid - f.tap_half, ntap_x1, f.mid + f.tap_half}, "VDD");
-  for (Coord cx : contact_cols(ntap_x0, ntap_x1, r)) cell.add(lay::Cont, box_centred(cx, f.mid, a, a), "VDD");
-  cell.add(lay::NWell, Box{0, f.nwell_y0, pl.lv_nwell_x1, H - f.nwell_y0}, "VDD");
-  cell.add(lay::NWell, Box{pl.hv_nwell_x0, f.nwell_y0, W - t.hv_nwell_edge, H - f.nwell_y0}, "VDDH");
-  cell.add(lay::ThickGateOx, Box{pl.tgo_x, 0, W, H});
+  // NW.e: the ntap keeps its enclosure on both sides, the core NWell starting at x = 0; it is
+  // thin-oxide Activ, so it also ends TGO.b before the ThickGateOx.
+  const Coord ntap_x0 = r.nm("NW.e"), ntap_x1 = std::min(pl.lv_nwell_x1 - r.nm("NW.e"), ptap_x1);
+  cell.add(lay::Activ, Box{ntap_x0, f.mid - f.tap_half, ntap_x1, f.mid + f.tap_half}, kCoreWell);
+  for (Coord cx : contact_cols(ntap_x0, ntap_x1, r)) cell.add(lay::Cont, box_centred(cx, f.mid, a, a), kCoreWell);
+  cell.add(lay::NWell, Box{0, f.nwell_y0, pl.lv_nwell_x1, H - f.nwell_y0}, kCoreWell);
+  if (plan.io_well) cell.add(lay::NWell, Box{pl.hv_nwell_x0, f.nwell_y0, W - t.hv_nwell_edge, H - f.nwell_y0}, kIoWell);
+  if (plan.thick_oxide) cell.add(lay::ThickGateOx, Box{pl.tgo_x, 0, W, H});
   cell.add(lay::prBoundary, Box{0, 0, W, H});
   return cell;
 }

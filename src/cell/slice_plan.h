@@ -8,6 +8,8 @@
 
 #include "core/geom.h"
 #include "tech/cdl.h"
+#include "tech/kit_models.h"
+#include "tech/recipe.h"
 #include "tech/rules.h"
 #include "tech/slice_template.h"
 
@@ -41,8 +43,10 @@ struct DiffRegion {
 
 struct Strip {
   std::string name;
+  std::vector<std::string> devices;  // in strip order
   int lane = 0;  // row-0 lane of its type; the placer may move it to row 1
   bool hv = false, pmos = false, tap = false;  // tap: NWell tie (ntap) in a PMOS lane
+  std::string well;  // PMOS and ntap: the NWell's net (the PMOS body); empty for NMOS
   Coord w = 0;                                  // active height (finger width)
   Coord diff_w = 0;  // Activ height at contacted diffusions: w, or Cnt.a + 2 Cnt.c for a dog-bone
   Coord length = 0;                             // active x extent
@@ -81,15 +85,24 @@ struct Frame {
   std::vector<Coord> signal_tracks;  // candidate Metal3 signal track centres
 };
 
+// The NWells, left to right: the core well (VDD, under the VDD rail, from the left edge)
+// and, when a PMOS body is VDDH, the 3.3 V well (to hv_nwell_edge from the right edge).
+inline const char* kCoreWell = "VDD";
+inline const char* kIoWell = "VDDH";
+
 struct SlicePlan {
   std::string cell;
   SliceTemplate tmpl;
   Frame frame;
+  std::vector<Device> devices;  // the schematic's devices as drawn (fingers after folding)
   std::vector<Strip> strips;
   std::vector<Terminal> terminals;
   std::vector<std::string> signal_nets;  // nets routed on in-slice Metal3 tracks
-  std::vector<std::string> pins;         // signal pins on Metal2 (A, X)
-  std::map<std::string, std::string> pin_dir;
+  std::vector<std::string> pins;         // signal pins on Metal2, recipe order
+  bool io_well = false;                  // a VDDH NWell (some PMOS body is VDDH)
+  bool thick_oxide = false;              // some device is hv: ThickGateOx from tgo_x to the right edge
+  int max_sites = 40;                    // recipe hint: the widest slice to try
+  Coord width_bound = 0;                 // a lower bound of the width from the strips (see plan_slice)
 };
 
 // The solver's answer: everything the builder needs beyond the plan.
@@ -99,7 +112,7 @@ struct Placement {
   std::vector<Coord> strip_x;
   std::vector<bool> strip_flip;
   std::vector<int> strip_lane;  // the placer chooses the row of each strip
-  Coord tgo_x = 0;       // ThickGateOx left edge
+  Coord tgo_x = 0;       // ThickGateOx left edge (lv devices left of it, hv right)
   Coord lv_nwell_x1 = 0; // 1.2 V NWell right edge
   Coord hv_nwell_x0 = 0; // 3.3 V NWell left edge
   std::map<std::string, Coord> track_y;  // signal net -> Metal3 track centre
@@ -110,7 +123,7 @@ struct Placement {
 // Damage switches for the tests that expect a failure.
 struct Damage {
   bool drop_nwell_gap = false;  // the placer forgets NW.b1 between the two NWells
-  bool open_n4 = false;         // node 4 left unconnected at N3's drain
+  std::string open_drain;       // this device's drain left without its Via1 (an open net)
   bool short_vddh_vdd = false;  // a Via1 joins a VDDH column to the VDD rail
   bool drop_ears = false;       // dog-bone fingers drawn without their ears (Cont outside Activ)
 };
@@ -141,8 +154,12 @@ inline Coord bar_via_y(const Frame& f, const Strip& s, const std::string& net, C
   return y0 + via_in;
 }
 
-// Builds the plan of ls_up_x1 from the schematic: strips in lanes, fingers, terminals.
-// Throws BS-204 when a device does not fit its lane.
-SlicePlan plan_ls_up(const Subckt& sc, const SliceTemplate& t, const Rules& r);
+// The plan of any cell from its checked schematic and recipe: device classes from the kit
+// model names (n/p, lv/hv), one NWell per PMOS body net, wide fingers folded to fit their
+// lane, diffusion shared along Euler chains (euler_chains), each lane region's chains cut
+// where that packs its two rows tightest, an ntap per NWell and ptaps under the VSS rails.
+// Throws BS-26x naming the device, or the recipe key, when a device fits no lane or the
+// cell cannot fit within the recipe's max_sites.
+SlicePlan plan_slice(const Subckt& sc, const Recipe& recipe, const SliceTemplate& t, const Rules& r, const KitModels& models);
 
 }  // namespace bs

@@ -40,7 +40,8 @@ Placement place_slice(const SlicePlan& plan, const Rules& r, const Damage& damag
   const size_t ns = plan.strips.size();
   z3::expr sites = ctx.int_const("sites");
   z3::expr W = sites * I(t.site_width);
-  add(sites >= 1 && sites <= lim.max_sites);
+  const int max_sites = std::min(lim.max_sites, plan.max_sites);
+  add(sites >= 1 && sites <= max_sites);
   std::vector<z3::expr> x, fl, row1;
   for (size_t i = 0; i < ns; ++i) {
     row1.push_back(ctx.bool_const(("row1_" + plan.strips[i].name).c_str()));
@@ -53,8 +54,9 @@ Placement place_slice(const SlicePlan& plan, const Rules& r, const Damage& damag
   z3::expr hvnw = ctx.int_const("hv_nwell_x0") * 5;
 
   const Coord edge_act = r.nm("Act.b") / 2 + 5;  // half Act.b to the x edges (abutment)
-  label = "strip bounds / wells (TGO.a, TGO.b, NW.c, NW.c1, NW.e1)";
-  // Strip bounds, regions and wells.
+  label = "strip bounds / wells (TGO.a, TGO.b, NW.c, NW.c1, NW.e, NW.e1)";
+  // Strip bounds, oxide and wells: lv strips left of the ThickGateOx, hv strips in it; a
+  // PMOS (or ntap) inside the NWell of its body net, the core well starting at x = 0.
   for (size_t i = 0; i < ns; ++i) {
     const Strip& s = plan.strips[i];
     add(x[i] >= I(edge_act) && x[i] + I(s.length) <= W - I(edge_act));
@@ -64,47 +66,61 @@ Placement place_slice(const SlicePlan& plan, const Rules& r, const Damage& damag
     } else {
       add(x[i] + I(s.length) <= tgo - I(r.nm("TGO.b")));  // TGO.b
     }
-    if (lane_is_p(s.lane)) {
-      if (s.hv) {
-        const Coord encl = s.tap ? r.nm("NW.e1") : r.nm("NW.c1");  // NW.e1 / NW.c1
-        add(x[i] >= hvnw + I(encl));
-        add(x[i] + I(s.length) <= W - I(t.hv_nwell_edge) - I(encl));
-      } else {
-        add(x[i] + I(s.length) + I(r.nm("NW.c")) <= lvnw);  // NW.c
-        add(x[i] >= I(r.nm("NW.c")));                         // NW.c: the lv NWell starts at x = 0
-      }
+    if (!lane_is_p(s.lane)) continue;
+    const Coord encl = s.tap ? (s.hv ? r.nm("NW.e1") : r.nm("NW.e")) : (s.hv ? r.nm("NW.c1") : r.nm("NW.c"));
+    if (s.well == kIoWell) {
+      add(x[i] >= hvnw + I(encl));
+      add(x[i] + I(s.length) <= W - I(t.hv_nwell_edge) - I(encl));
+    } else {
+      add(x[i] + I(s.length) + I(encl) <= lvnw);
+      add(x[i] >= I(encl));
     }
   }
-  label = "lv NWell (NW.a, NW.e)";
-  // The lv NWell holds the ntap under the VDD rail (NW.e) and must be NW.a wide.
-  add(lvnw >= I(std::max(r.nm("NW.a"), 2 * r.nm("NW.e") + r.nm("Cnt.a") + 2 * r.nm("Cnt.c"))));
-  // The lv ntap under the VDD rail ends NW.e inside the lv NWell and TGO.b before the ThickGateOx.
-  add(lvnw - I(r.nm("NW.e")) <= tgo - I(r.nm("TGO.b")));
-  // The lv ptap under the VSS rails ends TGO.b before the ThickGateOx and needs one contact.
-  add(tgo - I(r.nm("TGO.b")) >= I(r.nm("Cnt.a") + 2 * r.nm("Cnt.c")));
-  add(tgo <= W - I(r.nm("TGO.f")));
-  label = "NW.b1 gap";
-  // NW.b1: PWell between the 1.2 V and the 3.3 V NWell (the template's stated gap).
-  // Damage: without the gap the wells are drawn half NW.b apart. The kit deck joins the two
-  // NWells into one net through the device diffusions, so NW.b1 alone would not fire there;
-  // its same-net NW.b does.
-  if (damage.drop_nwell_gap)
-    add(hvnw == lvnw + I(r.nm("NW.b") / 2));
+  label = "core NWell and rail taps (NW.a, NW.e, TGO.b, TGO.f)";
+  // The core NWell holds the ntap under the VDD rail (NW.e) and must be NW.a wide; that
+  // ntap and the ptaps under the VSS rails are thin-oxide Activ: each holds a contact
+  // before TGO.b from the ThickGateOx (the ntap ends at the nearer of the two edges).
+  const Coord contact = r.nm("Cnt.a") + 2 * r.nm("Cnt.c");
+  add(lvnw >= I(std::max(r.nm("NW.a"), 2 * r.nm("NW.e") + contact)));
+  add(tgo - I(r.nm("TGO.b")) >= I(r.nm("NW.e") + contact));
+  if (plan.thick_oxide)
+    add(tgo <= W - I(r.nm("TGO.f")));
   else
-    add(hvnw >= lvnw + I(t.nwell_gap));
-  add(hvnw + I(r.nm("NW.a")) <= W - I(t.hv_nwell_edge));
+    add(tgo == W + I(r.nm("TGO.b")));  // no ThickGateOx: the rail taps run to the right edge
+  if (plan.io_well) {
+    label = "NW.b1 gap";
+    // NW.b1: PWell between the 1.2 V and the 3.3 V NWell (the template's stated gap).
+    // Damage: without the gap the wells are drawn half NW.b apart. The kit deck joins the two
+    // NWells into one net through the device diffusions, so NW.b1 alone would not fire there;
+    // its same-net NW.b does.
+    if (damage.drop_nwell_gap)
+      add(hvnw == lvnw + I(r.nm("NW.b") / 2));
+    else
+      add(hvnw >= lvnw + I(t.nwell_gap));
+    add(hvnw + I(r.nm("NW.a")) <= W - I(t.hv_nwell_edge));
+  } else {
+    add(hvnw == W);
+  }
 
-  label = "same-lane spacing (Act.b, pSD.d1)";
+  label = "same-lane spacing (Act.b, pSD.d1, pSD.b)";
   // Same-lane strips do not overlap: Act.b, or pSD.i1 + pSD.d1 between a PMOS and an ntap.
+  // Two PMOS strips' pSD boxes (pSD.i/pSD.i1 beyond each Activ, as the builder draws them)
+  // either touch or overlap, or keep pSD.b.
+  auto psd = [&](const Strip& s) { return s.hv ? r.nm("pSD.i1") : r.nm("pSD.i"); };
   for (size_t i = 0; i < ns; ++i)
     for (size_t j = i + 1; j < ns; ++j) {
       const Strip &a = plan.strips[i], &b = plan.strips[j];
       if (lane_is_p(a.lane) != lane_is_p(b.lane)) continue;  // same type; same row is the condition below
       Coord sp = r.nm("Act.b");
       if (a.tap != b.tap) sp = std::max(sp, (a.hv || b.hv ? r.nm("pSD.i1") : r.nm("pSD.i")) + r.nm("pSD.d1"));
-      add(row1[i] != row1[j] || x[i] + I(a.length + sp) <= x[j] || x[j] + I(b.length + sp) <= x[i]);
+      z3::expr a_left = x[i] + I(a.length + sp) <= x[j], b_left = x[j] + I(b.length + sp) <= x[i];
+      if (a.pmos && b.pmos) {
+        const Coord ext = psd(a) + psd(b);
+        a_left = a_left && (x[j] - x[i] - I(a.length) <= I(ext) || x[j] - x[i] - I(a.length) >= I(ext + r.nm("pSD.b")));
+        b_left = b_left && (x[i] - x[j] - I(b.length) <= I(ext) || x[i] - x[j] - I(b.length) >= I(ext + r.nm("pSD.b")));
+      }
+      add(row1[i] != row1[j] || a_left || b_left);
     }
-  // Symmetry: two strips of one lane with identical content keep their order.
 
   label = "tracks";
   // Signal tracks.
@@ -202,14 +218,14 @@ Placement place_slice(const SlicePlan& plan, const Rules& r, const Damage& damag
         }
       }
     }
-    throw Error(kUnsat, "no placement of " + plan.cell + " within " + std::to_string(lim.max_sites) + " sites; conflict:" + why);
+    throw Error(301, "no placement of " + plan.cell + " within " + std::to_string(max_sites) + " sites; conflict:" + why);
   };
   const bool trace = std::getenv("BSLICE_TRACE") != nullptr;
   auto check = [&](const z3::expr_vector& assumptions) {
     z3::check_result res = solver.check(assumptions);
     if (trace) std::fprintf(stderr, "bslice: solver check %u -> %d\n", assumptions.size(), static_cast<int>(res));
     if (res == z3::unknown)
-      throw Error(kSolverLimit, "solver stopped at its count limit (rlimit " + std::to_string(lim.rlimit) + ")");
+      throw Error(302, "solver stopped at its count limit (rlimit " + std::to_string(lim.rlimit) + ")");
     return res == z3::sat;
   };
   // Least width: from any placement, tighten the site count until it fails. Then least

@@ -12,7 +12,7 @@ namespace bs {
 const Device& Subckt::device(const std::string& n) const {
   for (const Device& d : devices)
     if (d.name == n) return d;
-  throw Error(kUnknownCell, "subckt " + name + " has no device " + n);
+  throw Error(209, "subckt " + name + " has no device " + n);
 }
 
 double parse_spice_um(const std::string& text) {
@@ -36,7 +36,7 @@ double parse_spice_um(const std::string& text) {
 
 Subckt read_cdl(const std::string& path, const std::string& cell) {
   std::ifstream f(path);
-  if (!f) throw Error(kCdlFile, "cannot read CDL " + path);
+  if (!f) throw Error(201, "cannot read CDL " + path);
   // Join continuation lines ("+ ...") first.
   std::vector<std::pair<int, std::string>> lines;
   std::string line;
@@ -63,6 +63,8 @@ Subckt read_cdl(const std::string& path, const std::string& cell) {
       if (name == cell) {
         inside = found = true;
         sc.name = name;
+        sc.path = path;
+        sc.line = no;
         std::string p;
         while (ls >> p) sc.ports.push_back(p);
       }
@@ -73,11 +75,12 @@ Subckt read_cdl(const std::string& path, const std::string& cell) {
       continue;
     }
     if (!inside || w0[0] == '*') continue;
-    if (up[0] != 'M') throw Error(kCdlSyntax, path + ":" + std::to_string(no) + ": only M devices are supported: " + text);
+    if (up[0] != 'M') throw Error(202, path + ":" + std::to_string(no) + ": only M devices are supported: " + text);
     Device d;
     d.name = w0;
+    d.line = no;
     if (!(ls >> d.d >> d.g >> d.s >> d.b >> d.model))
-      throw Error(kCdlSyntax, path + ":" + std::to_string(no) + ": device needs d g s b model: " + text);
+      throw Error(203, path + ":" + std::to_string(no) + ": device needs d g s b model: " + text);
     std::string kvp;
     int m = 1;
     while (ls >> kvp) {
@@ -91,15 +94,15 @@ Subckt read_cdl(const std::string& path, const std::string& cell) {
         else if (k == "ng" || k == "nf") d.ng = std::stoi(v);
         else if (k == "m") m = std::stoi(v);
       } catch (const std::exception&) {
-        throw Error(kCdlSyntax, path + ":" + std::to_string(no) + ": bad value " + kvp);
+        throw Error(204, path + ":" + std::to_string(no) + ": bad value " + kvp);
       }
     }
     if (d.w <= 0 || d.l <= 0 || d.ng < 1)
-      throw Error(kCdlSyntax, path + ":" + std::to_string(no) + ": device needs w, l and ng >= 1: " + text);
-    if (m != 1) throw Error(kCdlSyntax, path + ":" + std::to_string(no) + ": m != 1 is not supported; use ng");
+      throw Error(205, path + ":" + std::to_string(no) + ": device needs w, l and ng >= 1: " + text);
+    if (m != 1) throw Error(206, path + ":" + std::to_string(no) + ": m != 1 is not supported; use ng");
     sc.devices.push_back(d);
   }
-  if (!found) throw Error(kUnknownCell, "no subckt " + cell + " in " + path);
+  if (!found) throw Error(207, "no subckt " + cell + " in " + path);
   return sc;
 }
 

@@ -17,7 +17,7 @@ Coord Rules::nm(const std::string& rule_id) const {
   if (it == values.end() && key.size() > 2 && (key[0] == 'M' || key[0] == 'V') && key[1] >= '2' && key[1] <= '5' &&
       key[2] == '_')
     it = values.find(std::string(1, key[0]) + "n" + key.substr(2));
-  if (it == values.end()) throw Error(kRuleMissing, "rule " + rule_id + " not found in " + source);
+  if (it == values.end()) throw Error(103, "rule " + rule_id + " not found in " + source);
   return nm_from_um(it->second);
 }
 
@@ -34,12 +34,12 @@ Coord Rules::area_nm2(const std::string& rule_id) const {
 
 Rules read_rules(const std::string& path) {
   std::ifstream f(path);
-  if (!f) throw Error(kKitFile, "cannot read kit rule file " + path);
+  if (!f) throw Error(104, "cannot read kit rule file " + path);
   std::stringstream ss;
   ss << f.rdbuf();
   const std::string text = ss.str();
   size_t start = text.find("\"drc_rules\"");
-  if (start == std::string::npos) throw Error(kKitFile, "no drc_rules object in " + path);
+  if (start == std::string::npos) throw Error(105, "no drc_rules object in " + path);
   Rules r;
   r.source = path;
   // Scan "key": value pairs; values that are not plain numbers are skipped.
@@ -70,7 +70,7 @@ Rules read_rules(const std::string& path) {
     }
     i = e > v ? e : v + 1;
   }
-  if (r.values.empty()) throw Error(kKitFile, "no numeric rules in " + path);
+  if (r.values.empty()) throw Error(106, "no numeric rules in " + path);
   return r;
 }
 

@@ -4,6 +4,7 @@
 #include <sstream>
 
 #include "core/error.h"
+#include "tech/kv_lines.h"
 
 namespace bs {
 namespace {
@@ -20,12 +21,12 @@ struct KeyValues {
 
   const std::vector<std::string>& get(const std::string& key) const {
     auto it = kv.find(key);
-    if (it == kv.end()) throw Error(kTemplateMissing, path + ": missing key '" + key + "'");
+    if (it == kv.end()) throw Error(112, path + ": missing key '" + key + "'");
     return it->second;
   }
   std::string word(const std::string& key) const {
     const auto& v = get(key);
-    if (v.size() != 1) throw Error(kTemplateValue, path + ": key '" + key + "' wants one value");
+    if (v.size() != 1) throw Error(113, path + ": key '" + key + "' wants one value");
     return v[0];
   }
   Coord length(const std::string& key) const {
@@ -36,7 +37,7 @@ struct KeyValues {
       if (used != w.size() || v < 0) throw std::invalid_argument(w);
       return nm_from_um(v);
     } catch (const std::exception&) {
-      throw Error(kTemplateValue, path + ": key '" + key + "' is not a length in um: '" + w + "'");
+      throw Error(114, path + ": key '" + key + "' is not a length in um: '" + w + "'");
     }
   }
 };
@@ -45,7 +46,7 @@ struct KeyValues {
 
 KitSite read_core_site(const std::string& tech_lef) {
   std::ifstream f(tech_lef);
-  if (!f) throw Error(kKitFile, "cannot read kit technology LEF " + tech_lef);
+  if (!f) throw Error(107, "cannot read kit technology LEF " + tech_lef);
   std::string line;
   bool in_site = false;
   while (std::getline(f, line)) {
@@ -64,86 +65,75 @@ KitSite read_core_site(const std::string& tech_lef) {
       return KitSite{nm_from_um(sw), nm_from_um(sh)};
     }
   }
-  throw Error(kKitFile, "no SITE CoreSite with SIZE in " + tech_lef);
+  throw Error(108, "no SITE CoreSite with SIZE in " + tech_lef);
 }
 
 SliceTemplate read_template(const std::string& path, const Rules& rules, const KitSite& site) {
-  std::ifstream f(path);
-  if (!f) throw Error(kTemplateFile, "cannot read template " + path);
+  std::vector<KvLine> lines;
+  if (!read_kv_lines(path, lines)) throw Error(110, "cannot read template " + path);
   KeyValues kv;
   kv.path = path;
-  std::string line;
-  int lineno = 0;
-  while (std::getline(f, line)) {
-    ++lineno;
-    size_t hash = line.find('#');
-    if (hash != std::string::npos) line.resize(hash);
-    std::istringstream ls(line);
-    std::string key;
-    if (!(ls >> key)) continue;
-    std::vector<std::string> vals;
-    std::string v;
-    while (ls >> v) vals.push_back(v);
-    if (vals.empty())
-      throw Error(kTemplateSyntax, path + ":" + std::to_string(lineno) + ": key '" + key + "' has no value");
-    if (kv.kv.count(key))
-      throw Error(kTemplateSyntax, path + ":" + std::to_string(lineno) + ": key '" + key + "' given twice");
-    kv.kv[key] = vals;
+  for (const KvLine& l : lines) {
+    if (l.words.empty())
+      throw Error(111, path + ":" + std::to_string(l.no) + ": key '" + l.key + "' has no value");
+    if (kv.kv.count(l.key))
+      throw Error(115, path + ":" + std::to_string(l.no) + ": key '" + l.key + "' given twice");
+    kv.kv[l.key] = l.words;
   }
 
   SliceTemplate t;
   t.path = path;
   t.kit = kv.word("kit");
-  if (t.kit != "ihp-sg13g2") throw Error(kTemplateValue, path + ": key 'kit' is '" + t.kit + "', only ihp-sg13g2 is known");
+  if (t.kit != "ihp-sg13g2") throw Error(116, path + ": key 'kit' is '" + t.kit + "', only ihp-sg13g2 is known");
   t.pitch = kv.length("pitch_um");
   try {
     t.rows = std::stoi(kv.word("rows"));
   } catch (const std::exception&) {
-    throw Error(kTemplateValue, path + ": key 'rows' is not an integer");
+    throw Error(117, path + ": key 'rows' is not an integer");
   }
-  if (t.rows != 2) throw Error(kTemplateValue, path + ": key 'rows' must be 2 (a slice is two core rows)");
+  if (t.rows != 2) throw Error(118, path + ": key 'rows' must be 2 (a slice is two core rows)");
   t.row_height = t.pitch / t.rows;
   if (t.row_height * t.rows != t.pitch || t.row_height != site.height)
-    throw Error(kTemplateRule, path + ": key 'pitch_um' = " + fmt_um(t.pitch) + " is off the row grid: rows x CoreSite height = " +
+    throw Error(119, path + ": key 'pitch_um' = " + fmt_um(t.pitch) + " is off the row grid: rows x CoreSite height = " +
                                    std::to_string(t.rows) + " x " + fmt_um(site.height));
   t.site_width = kv.length("site_width_um");
   if (t.site_width != site.width)
-    throw Error(kTemplateRule, path + ": key 'site_width_um' = " + fmt_um(t.site_width) + " differs from CoreSite width " +
+    throw Error(120, path + ": key 'site_width_um' = " + fmt_um(t.site_width) + " differs from CoreSite width " +
                                    fmt_um(site.width));
-  if (kv.word("rail_layer") != "Metal1") throw Error(kTemplateValue, path + ": key 'rail_layer' must be Metal1");
-  if (kv.word("vddh_layer") != "Metal3") throw Error(kTemplateValue, path + ": key 'vddh_layer' must be Metal3");
-  if (kv.word("pin_layer") != "Metal2") throw Error(kTemplateValue, path + ": key 'pin_layer' must be Metal2");
+  if (kv.word("rail_layer") != "Metal1") throw Error(121, path + ": key 'rail_layer' must be Metal1");
+  if (kv.word("vddh_layer") != "Metal3") throw Error(122, path + ": key 'vddh_layer' must be Metal3");
+  if (kv.word("pin_layer") != "Metal2") throw Error(123, path + ": key 'pin_layer' must be Metal2");
   t.rail_width = kv.length("rail_width_um");
   if (t.rail_width < rules.nm("M1.a"))
-    throw Error(kTemplateRule, path + ": key 'rail_width_um' below M1.a = " + fmt_um(rules.nm("M1.a")));
+    throw Error(124, path + ": key 'rail_width_um' below M1.a = " + fmt_um(rules.nm("M1.a")));
   t.vddh_y = kv.length("vddh_track_y_um");
   t.vddh_width = kv.length("vddh_width_um");
   if (t.vddh_width < rules.nm("M3.a"))
-    throw Error(kTemplateRule, path + ": key 'vddh_width_um' below M3.a = " + fmt_um(rules.nm("M3.a")));
+    throw Error(125, path + ": key 'vddh_width_um' below M3.a = " + fmt_um(rules.nm("M3.a")));
   if (t.vddh_y - t.vddh_width / 2 < 0 || t.vddh_y + t.vddh_width / 2 > t.pitch)
-    throw Error(kTemplateValue, path + ": key 'vddh_track_y_um' puts the track outside the slice");
+    throw Error(126, path + ": key 'vddh_track_y_um' puts the track outside the slice");
   t.pin_pitch = kv.length("pin_track_pitch_um");
   if (t.pin_pitch < rules.nm("M2.a") + rules.nm("M2.b"))
-    throw Error(kTemplateRule, path + ": key 'pin_track_pitch_um' below M2.a + M2.b");
+    throw Error(127, path + ": key 'pin_track_pitch_um' below M2.a + M2.b");
   t.pin_offset = kv.length("pin_track_offset_um");
   t.nwell_gap = kv.length("nwell_gap_um");
   if (t.nwell_gap < rules.nm("NW.b1"))
-    throw Error(kTemplateRule, path + ": key 'nwell_gap_um' = " + fmt_um(t.nwell_gap) + " is below NW.b1 = " +
+    throw Error(128, path + ": key 'nwell_gap_um' = " + fmt_um(t.nwell_gap) + " is below NW.b1 = " +
                                    fmt_um(rules.nm("NW.b1")));
   t.hv_nwell_edge = kv.length("hv_nwell_edge_um");
   if (2 * t.hv_nwell_edge < rules.nm("NW.b1"))
-    throw Error(kTemplateRule, path + ": key 'hv_nwell_edge_um' = " + fmt_um(t.hv_nwell_edge) +
+    throw Error(129, path + ": key 'hv_nwell_edge_um' = " + fmt_um(t.hv_nwell_edge) +
                                    " is below half of NW.b1 (slices abut mirrored)");
   t.signal_pitch = kv.length("signal_track_pitch_um");
   if (t.signal_pitch < rules.nm("M3.a") + rules.nm("M3.b"))
-    throw Error(kTemplateRule, path + ": key 'signal_track_pitch_um' below M3.a + M3.b");
+    throw Error(130, path + ": key 'signal_track_pitch_um' below M3.a + M3.b");
   t.taps = kv.get("taps");
   bool ntap = false, ptap = false;
   for (auto& s : t.taps) {
     ntap |= s == "ntap1";
     ptap |= s == "ptap1";
   }
-  if (!ntap || !ptap) throw Error(kTemplateValue, path + ": key 'taps' must list ntap1 and ptap1");
+  if (!ntap || !ptap) throw Error(131, path + ": key 'taps' must list ntap1 and ptap1");
   for (auto& [k, v] : kv.kv) {
     static const char* known[] = {"kit", "pitch_um", "rows", "site_width_um", "rail_layer", "rail_width_um",
                                   "vddh_layer", "vddh_track_y_um", "vddh_width_um", "pin_layer", "pin_track_pitch_um",
@@ -151,7 +141,7 @@ SliceTemplate read_template(const std::string& path, const Rules& rules, const K
                                   "taps"};
     bool ok = false;
     for (auto* n : known) ok |= k == n;
-    if (!ok) throw Error(kTemplateValue, path + ": unknown key '" + k + "'");
+    if (!ok) throw Error(132, path + ": unknown key '" + k + "'");
   }
   return t;
 }

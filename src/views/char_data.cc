@@ -1,5 +1,7 @@
 #include "views/char_data.h"
 
+#include <algorithm>
+#include <cmath>
 #include <fstream>
 #include <sstream>
 
@@ -7,9 +9,15 @@
 
 namespace bs {
 
+const CharArc* CharData::arc(const std::string& related, const std::string& pin) const {
+  for (const CharArc& a : arcs)
+    if (a.related == related && a.pin == pin) return &a;
+  return nullptr;
+}
+
 CharData read_char(const std::string& path) {
   std::ifstream f(path);
-  if (!f) throw Error(kCharFile, "cannot read characterisation file " + path);
+  if (!f) throw Error(510, "cannot read characterisation file " + path);
   CharData c;
   c.path = path;
   std::string line;
@@ -21,7 +29,7 @@ CharData read_char(const std::string& path) {
       try {
         v.push_back(std::stod(w));
       } catch (const std::exception&) {
-        throw Error(kCharFile, path + ":" + std::to_string(no) + ": not a number: " + w);
+        throw Error(511, path + ":" + std::to_string(no) + ": not a number: " + w);
       }
     }
     return v;
@@ -39,10 +47,15 @@ CharData read_char(const std::string& path) {
     else if (k == "temp") ls >> c.temp;
     else if (k == "index_1") c.slews_ns = nums(ls);
     else if (k == "index_2") c.loads_pf = nums(ls);
-    else if (k == "table") {
+    else if (k == "arc") {
+      CharArc a;
+      ls >> a.related >> a.pin >> a.sense >> a.when;
+      c.arcs.push_back(a);
+    } else if (k == "table") {
       std::string name;
       ls >> name;
-      c.tables[name] = nums(ls);
+      if (c.arcs.empty()) throw Error(512, path + ":" + std::to_string(no) + ": table " + name + " before any arc line");
+      c.arcs.back().tables[name] = nums(ls);
     } else if (k == "pin_cap") {
       std::string pin;
       double v = 0;
@@ -52,22 +65,53 @@ CharData read_char(const std::string& path) {
       std::string when;
       double v = 0;
       ls >> when >> v;
-      c.leakage_nw[when] = v;
+      c.leakage_nw.push_back({when, v});
     }
   }
-  if (c.cell.empty() || c.corner.empty()) throw Error(kCharFile, path + ": missing cell or corner");
-  if (c.slews_ns.empty() || c.loads_pf.empty()) throw Error(kCharFile, path + ": missing index_1 or index_2");
-  for (const char* t : {"cell_rise", "cell_fall", "rise_transition", "fall_transition"}) {
-    auto it = c.tables.find(t);
-    if (it == c.tables.end()) throw Error(kCharFile, path + ": missing table " + t);
-    if (it->second.size() != c.slews_ns.size() * c.loads_pf.size())
-      throw Error(kCharFile, path + ": table " + t + " has " + std::to_string(it->second.size()) + " values");
+  if (c.cell.empty() || c.corner.empty()) throw Error(513, path + ": missing cell or corner");
+  if (c.slews_ns.empty() || c.loads_pf.empty()) throw Error(514, path + ": missing index_1 or index_2");
+  if (c.arcs.empty()) throw Error(515, path + ": no arc");
+  for (const CharArc& a : c.arcs) {
+    for (const char* t : {"cell_rise", "cell_fall", "rise_transition", "fall_transition"})
+      if (!a.tables.count(t)) throw Error(516, path + ": arc " + a.related + " " + a.pin + " has no table " + t);
+    for (auto& [n, v] : a.tables)
+      if (v.size() != c.slews_ns.size() * c.loads_pf.size())
+        throw Error(517, path + ": arc " + a.related + " " + a.pin + " table " + n + " has " + std::to_string(v.size()) + " values");
   }
-  for (auto& [n, v] : c.tables)
-    if (v.size() != c.slews_ns.size() * c.loads_pf.size()) throw Error(kCharFile, path + ": table " + n + " has the wrong size");
-  if (!c.pin_cap_pf.count("A")) throw Error(kCharFile, path + ": missing pin_cap A");
-  if (c.vdd <= 0 || c.vddh <= 0) throw Error(kCharFile, path + ": missing vdd or vddh");
+  if (c.vdd <= 0 || c.vddh <= 0) throw Error(518, path + ": missing vdd or vddh");
   return c;
+}
+
+std::string state_text(const Recipe& r, unsigned bits) {
+  std::string s;
+  const std::vector<std::string> ins = r.inputs();
+  for (size_t k = 0; k < ins.size(); ++k) s += (k ? "," : "") + ins[k] + "=" + std::to_string(bits >> k & 1u);
+  return s;
+}
+
+void check_char(const CharData& c, const Recipe& r) {
+  if (c.cell != r.cell) throw Error(519, c.path + " is for cell " + c.cell + ", not " + r.cell);
+  auto same = [](const std::vector<double>& a, const std::vector<double>& b) {
+    return a.size() == b.size() && std::equal(a.begin(), a.end(), b.begin(), [](double x, double y) {
+             return std::fabs(x - y) <= 1e-9 * std::max(1.0, std::fabs(y));
+           });
+  };
+  if (!same(c.slews_ns, r.slews_ns) || !same(c.loads_pf, r.loads_pf))
+    throw Error(520, c.path + ": index_1/index_2 differ from the recipe's slews_ns/loads_pf (" + r.where("slews_ns") + ")");
+  for (const RecipeArc& a : r.arcs) {
+    const CharArc* ca = c.arc(a.related, a.pin);
+    if (!ca) throw Error(521, c.path + ": no arc " + a.related + " -> " + a.pin + " (" + r.where("function") + ")");
+    if (ca->sense != a.sense) throw Error(522, c.path + ": arc " + a.related + " -> " + a.pin + " is " + ca->sense + ", the function says " + a.sense);
+  }
+  if (c.arcs.size() != r.arcs.size()) throw Error(523, c.path + ": " + std::to_string(c.arcs.size()) + " arcs, the recipe has " + std::to_string(r.arcs.size()));
+  const std::vector<std::string> ins = r.inputs();
+  for (const std::string& in : ins)
+    if (!c.pin_cap_pf.count(in)) throw Error(524, c.path + ": no pin_cap for input " + in);
+  for (unsigned bits = 0; bits < (1u << ins.size()); ++bits) {
+    const std::string s = state_text(r, bits);
+    if (std::none_of(c.leakage_nw.begin(), c.leakage_nw.end(), [&](const auto& l) { return l.first == s; }))
+      throw Error(525, c.path + ": no leakage for input state " + s);
+  }
 }
 
 }  // namespace bs

@@ -2,23 +2,44 @@
 #pragma once
 #include <map>
 #include <string>
+#include <utility>
 #include <vector>
 
+#include "tech/recipe.h"
+
 namespace bs {
+
+// One arc's tables, each row-major over slews x loads. Timing tables are ns, power pJ.
+struct CharArc {
+  std::string related, pin, sense;
+  std::string when;  // side inputs as written, "B=1,C=0"; empty without side inputs
+  std::map<std::string, std::vector<double>> tables;
+};
 
 struct CharData {
   std::string path;
   std::string cell, corner, process;
   double vdd = 0, vddh = 0, temp = 0;
-  std::vector<double> slews_ns, loads_pf;                  // index_1, index_2
-  std::map<std::string, std::vector<double>> tables;       // row-major, slews x loads
+  std::vector<double> slews_ns, loads_pf;                   // index_1, index_2
+  std::vector<CharArc> arcs;
   std::map<std::string, double> pin_cap_pf;
-  std::map<std::string, double> leakage_nw;                // "A=0" -> nW
-  double at(const std::string& table, size_t i, size_t j) const { return tables.at(table)[i * loads_pf.size() + j]; }
+  std::vector<std::pair<std::string, double>> leakage_nw;   // input state "A=0,B=1" -> nW
+  double at(const CharArc& a, const std::string& table, size_t i, size_t j) const {
+    return a.tables.at(table)[i * loads_pf.size() + j];
+  }
+  const CharArc* arc(const std::string& related, const std::string& pin) const;
 };
 
-// Reads a .char file; throws BS-502 naming the file and the missing or malformed item.
-// The four timing tables and pin_cap A are required; power tables are optional.
+// Reads a .char file; throws BS-510..518 naming the file and the missing or malformed item.
+// Each arc needs the four timing tables; power tables are optional.
 CharData read_char(const std::string& path);
+
+// The data against the recipe: its cell and axes, an arc of the same sense for every
+// recipe arc and no other, a pin capacitance for every input, a leakage for every input
+// state. Throws BS-519..525.
+void check_char(const CharData& c, const Recipe& r);
+
+// The recipe's input state `bits` (bit k: input k) as the .char file writes it ("A=0,B=1").
+std::string state_text(const Recipe& r, unsigned bits);
 
 }  // namespace bs

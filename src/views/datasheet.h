@@ -4,11 +4,11 @@
 #include <vector>
 
 #include "cell/slice_plan.h"
-#include "tech/cdl.h"
+#include "tech/recipe.h"
 #include "views/char_data.h"
 
 namespace bs {
 
-std::string datasheet_text(const SlicePlan& plan, const Placement& pl, const Subckt& sc, const std::vector<CharData>& corners);
+std::string datasheet_text(const SlicePlan& plan, const Placement& pl, const Recipe& r, const std::vector<CharData>& corners);
 
 }  // namespace bs

@@ -16,11 +16,11 @@ std::string list(const std::vector<double>& v) {
   return s + "\"";
 }
 
-std::string values(const CharData& c, const std::string& t, const char* indent) {
+std::string values(const CharData& c, const CharArc& a, const std::string& t, const char* indent) {
   std::string s = std::string(indent) + "values ( \\\n";
   for (size_t i = 0; i < c.slews_ns.size(); ++i) {
     std::vector<double> row;
-    for (size_t j = 0; j < c.loads_pf.size(); ++j) row.push_back(c.at(t, i, j));
+    for (size_t j = 0; j < c.loads_pf.size(); ++j) row.push_back(c.at(a, t, i, j));
     s += std::string(indent) + "  " + list(row) + (i + 1 < c.slews_ns.size() ? ", \\\n" : " \\\n");
   }
   return s + indent + ");\n";
@@ -29,14 +29,27 @@ std::string values(const CharData& c, const std::string& t, const char* indent) 
 // File name without folders: the views must not depend on where the repository lies.
 std::string base_name(const std::string& p) { return p.substr(p.find_last_of('/') + 1); }
 
+// A .char input state ("A=0,B=1") as a Liberty condition ("!A&B").
+std::string condition(const std::string& state) {
+  std::string out, item;
+  std::istringstream ss(state);
+  while (std::getline(ss, item, ',')) {
+    const size_t eq = item.find('=');
+    out += (out.empty() ? "" : "&") + std::string(item.substr(eq + 1) == "0" ? "!" : "") + item.substr(0, eq);
+  }
+  return out;
+}
+
+double voltage(const CharData& c, const std::string& domain) { return domain == "VDDH" ? c.vddh : c.vdd; }
+
 }  // namespace
 
-std::string liberty_text(const CharData& c, double area_um2) {
+std::string liberty_text(const CharData& c, const Recipe& r, double area_um2) {
   std::ostringstream o;
   const std::string lib = c.cell + "_" + c.corner;
   o << "/* " << c.cell << " at " << c.corner << " (" << c.process << ", VDD " << g5(c.vdd) << " V, VDDH " << g5(c.vddh)
     << " V, " << g5(c.temp) << " C).\n   Tables from ngspice on the extracted netlist; written by bslice from " << base_name(c.path)
-    << ". */\n";
+    << " and " << base_name(r.path) << ". */\n";
   o << "library (" << lib << ") {\n";
   o << "  delay_model : table_lookup;\n  technology (cmos);\n";
   o << "  time_unit : \"1ns\";\n  voltage_unit : \"1V\";\n  current_unit : \"1mA\";\n";
@@ -53,66 +66,110 @@ std::string liberty_text(const CharData& c, double area_um2) {
   o << "  lu_table_template (delay_template) {\n    variable_1 : input_net_transition;\n"
     << "    variable_2 : total_output_net_capacitance;\n    index_1 (" << list(c.slews_ns) << ");\n    index_2 ("
     << list(c.loads_pf) << ");\n  }\n";
-  const bool power = c.tables.count("rise_power") && c.tables.count("fall_power");
+  bool power = true;
+  for (const CharArc& a : c.arcs) power &= a.tables.count("rise_power") && a.tables.count("fall_power");
   if (power)
     o << "  power_lut_template (energy_template) {\n    variable_1 : input_transition_time;\n"
       << "    variable_2 : total_output_net_capacitance;\n    index_1 (" << list(c.slews_ns) << ");\n    index_2 ("
       << list(c.loads_pf) << ");\n  }\n";
   o << "  cell (" << c.cell << ") {\n    area : " << g5(area_um2) << ";\n    dont_touch : true;\n    dont_use : true;\n";
-  o << "    is_level_shifter : true;\n    level_shifter_type : LH;\n";
-  o << "    input_voltage_range (" << g5(c.vdd * 0.9) << ", " << g5(c.vdd * 1.1) << ");\n";
-  o << "    output_voltage_range (" << g5(c.vddh * 0.9) << ", " << g5(c.vddh * 1.1) << ");\n";
-  o << "    pg_pin (VDD) {\n      voltage_name : VDD;\n      pg_type : primary_power;\n    }\n";
-  o << "    pg_pin (VDDH) {\n      voltage_name : VDDH;\n      pg_type : primary_power;\n      std_cell_main_rail : true;\n    }\n";
-  o << "    pg_pin (VSS) {\n      voltage_name : VSS;\n      pg_type : primary_ground;\n    }\n";
-  for (auto& [when, nw] : c.leakage_nw) {
-    std::string pin = when.substr(0, when.find('='));
-    bool one = when.substr(when.find('=') + 1) == "1";
-    o << "    leakage_power () {\n      when : \"" << (one ? "" : "!") << pin << "\";\n      value : " << g5(nw) << ";\n    }\n";
+  const bool ls = r.level_shifter != "none";
+  const std::string out_domain = r.pin(r.outputs().front())->domain;
+  if (ls) {
+    const std::string in_domain = r.level_shifter == "LH" ? "VDD" : "VDDH";
+    o << "    is_level_shifter : true;\n    level_shifter_type : " << r.level_shifter << ";\n";
+    o << "    input_voltage_range (" << g5(voltage(c, in_domain) * 0.9) << ", " << g5(voltage(c, in_domain) * 1.1) << ");\n";
+    o << "    output_voltage_range (" << g5(voltage(c, out_domain) * 0.9) << ", " << g5(voltage(c, out_domain) * 1.1) << ");\n";
   }
-  o << "    pin (A) {\n      direction : input;\n      capacitance : " << g5(c.pin_cap_pf.at("A"))
-    << ";\n      related_power_pin : VDD;\n      related_ground_pin : VSS;\n      level_shifter_data_pin : true;\n"
-    << "      input_signal_level : VDD;\n      input_voltage_range (" << g5(c.vdd * 0.9) << ", " << g5(c.vdd * 1.1)
-    << ");\n    }\n";
-  o << "    pin (X) {\n      direction : output;\n      function : \"A\";\n      related_power_pin : VDDH;\n"
-    << "      related_ground_pin : VSS;\n      power_down_function : \"!VDDH + !VDD + VSS\";\n"
-    << "      output_voltage_range (" << g5(c.vddh * 0.9) << ", " << g5(c.vddh * 1.1) << ");\n"
-    << "      max_capacitance : " << g5(c.loads_pf.back()) << ";\n";
-  o << "      timing () {\n        related_pin : \"A\";\n        timing_sense : positive_unate;\n"
-    << "        timing_type : combinational;\n";
-  for (const char* t : {"cell_rise", "rise_transition", "cell_fall", "fall_transition"})
-    o << "        " << t << " (delay_template) {\n" << values(c, t, "          ") << "        }\n";
-  o << "      }\n";
-  if (power) {
-    o << "      internal_power () {\n        related_pin : \"A\";\n";
-    for (const char* t : {"rise_power", "fall_power"})
-      o << "        " << t << " (energy_template) {\n" << values(c, t, "          ") << "        }\n";
-    o << "      }\n";
+  for (const RecipePin& p : r.pins) {
+    if (p.direction != "power" && p.direction != "ground") continue;
+    o << "    pg_pin (" << p.name << ") {\n      voltage_name : " << p.name << ";\n      pg_type : primary_"
+      << (p.direction == "power" ? "power" : "ground") << ";\n";
+    if (p.name == out_domain) o << "      std_cell_main_rail : true;\n";
+    o << "    }\n";
   }
-  o << "    }\n  }\n}\n";
+  for (const auto& [when, nw] : c.leakage_nw)
+    o << "    leakage_power () {\n      when : \"" << condition(when) << "\";\n      value : " << g5(nw) << ";\n    }\n";
+  // The outputs are undefined when any supply is off: their own first, then the others.
+  std::string power_down = "!" + out_domain;
+  for (const RecipePin& p : r.pins)
+    if (p.direction == "power" && p.name != out_domain) power_down += " + !" + p.name;
+  power_down += " + VSS";
+  for (const RecipePin& p : r.pins) {
+    if (p.direction == "input") {
+      const double v = voltage(c, p.domain);
+      o << "    pin (" << p.name << ") {\n      direction : input;\n      capacitance : " << g5(c.pin_cap_pf.at(p.name))
+        << ";\n      related_power_pin : " << p.domain << ";\n      related_ground_pin : VSS;\n";
+      if (ls)
+        o << "      level_shifter_data_pin : true;\n      input_signal_level : " << p.domain << ";\n      input_voltage_range ("
+          << g5(v * 0.9) << ", " << g5(v * 1.1) << ");\n";
+      o << "    }\n";
+    } else if (p.direction == "output") {
+      const double v = voltage(c, p.domain);
+      o << "    pin (" << p.name << ") {\n      direction : output;\n      function : \"" << r.functions.at(p.name).text
+        << "\";\n      related_power_pin : " << p.domain << ";\n      related_ground_pin : VSS;\n      power_down_function : \""
+        << power_down << "\";\n";
+      if (ls) o << "      output_voltage_range (" << g5(v * 0.9) << ", " << g5(v * 1.1) << ");\n";
+      o << "      max_capacitance : " << g5(c.loads_pf.back()) << ";\n";
+      for (const RecipeArc& ra : r.arcs) {
+        if (ra.pin != p.name) continue;
+        const CharArc& a = *c.arc(ra.related, ra.pin);
+        o << "      timing () {\n        related_pin : \"" << a.related << "\";\n        timing_sense : " << a.sense
+          << ";\n        timing_type : combinational;\n";
+        for (const char* t : {"cell_rise", "rise_transition", "cell_fall", "fall_transition"})
+          o << "        " << t << " (delay_template) {\n" << values(c, a, t, "          ") << "        }\n";
+        o << "      }\n";
+      }
+      if (power)
+        for (const RecipeArc& ra : r.arcs) {
+          if (ra.pin != p.name) continue;
+          const CharArc& a = *c.arc(ra.related, ra.pin);
+          o << "      internal_power () {\n        related_pin : \"" << a.related << "\";\n";
+          for (const char* t : {"rise_power", "fall_power"})
+            o << "        " << t << " (energy_template) {\n" << values(c, a, t, "          ") << "        }\n";
+          o << "      }\n";
+        }
+      o << "    }\n";
+    }
+  }
+  o << "  }\n}\n";
   return o.str();
 }
 
-ModelDelay model_delay(const CharData& c) {
+ModelDelay model_delay(const CharData& c, const CharArc& a) {
   // The middle of the table: a typical slew into a typical load.
   ModelDelay d;
   d.slew_index = c.slews_ns.size() / 2;
   d.load_index = c.loads_pf.size() / 2;
-  d.rise_ns = c.at("cell_rise", d.slew_index, d.load_index);
-  d.fall_ns = c.at("cell_fall", d.slew_index, d.load_index);
+  d.rise_ns = c.at(a, "cell_rise", d.slew_index, d.load_index);
+  d.fall_ns = c.at(a, "cell_fall", d.slew_index, d.load_index);
   return d;
 }
 
-std::string verilog_text(const CharData& c) {
-  ModelDelay d = model_delay(c);
+std::string verilog_text(const CharData& c, const Recipe& r) {
   std::ostringstream o;
-  const std::string rise = fmt("%.4f", d.rise_ns), fall = fmt("%.4f", d.fall_ns);
-  o << "// " << c.cell << ": 1.2 V to 3.3 V level shifter slice, X follows A.\n"
-    << "// specify delays from the " << c.corner << " Liberty (cell_rise/cell_fall at input slew " << g5(c.slews_ns[d.slew_index])
-    << " ns, load " << g5(c.loads_pf[d.load_index]) << " pF).\n"
-    << "`timescale 1ns/1ps\n`celldefine\nmodule " << c.cell << " (\n`ifdef USE_POWER_PINS\n  inout VDD,\n  inout VDDH,\n"
-    << "  inout VSS,\n`endif\n  input A,\n  output X\n);\n  buf (X, A);\n  specify\n    (A => X) = (" << rise << ", "
-    << fall << ");\n  endspecify\nendmodule\n`endcelldefine\n";
+  const size_t si = c.slews_ns.size() / 2, li = c.loads_pf.size() / 2;
+  std::string what = r.level_shifter == "LH" ? "1.2 V to 3.3 V level shifter slice" : r.level_shifter == "HL" ? "3.3 V to 1.2 V level shifter slice" : "slice";
+  std::string funcs;
+  for (const std::string& out : r.outputs()) funcs += (funcs.empty() ? "" : ", ") + out + " = " + r.functions.at(out).text;
+  o << "// " << c.cell << ": " << what << ", " << funcs << ".\n"
+    << "// specify delays from the " << c.corner << " Liberty (cell_rise/cell_fall at input slew " << g5(c.slews_ns[si])
+    << " ns, load " << g5(c.loads_pf[li]) << " pF).\n"
+    << "`timescale 1ns/1ps\n`celldefine\nmodule " << c.cell << " (\n`ifdef USE_POWER_PINS\n";
+  for (const RecipePin& p : r.pins)
+    if (p.direction == "power" || p.direction == "ground") o << "  inout " << p.name << ",\n";
+  o << "`endif\n";
+  const std::vector<std::string> sig = r.signals();
+  for (size_t k = 0; k < sig.size(); ++k)
+    o << "  " << r.pin(sig[k])->direction << " " << sig[k] << (k + 1 < sig.size() ? ",\n" : "\n");
+  o << ");\n";
+  for (const std::string& out : r.outputs()) o << "  assign " << out << " = " << r.functions.at(out).verilog() << ";\n";
+  o << "  specify\n";
+  for (const RecipeArc& ra : r.arcs) {
+    ModelDelay d = model_delay(c, *c.arc(ra.related, ra.pin));
+    o << "    (" << ra.related << " => " << ra.pin << ") = (" << fmt("%.4f", d.rise_ns) << ", " << fmt("%.4f", d.fall_ns) << ");\n";
+  }
+  o << "  endspecify\nendmodule\n`endcelldefine\n";
   return o.str();
 }
 

@@ -1,22 +1,25 @@
-// Liberty of a level-shifting slice at one corner, from its characterisation data.
+// Liberty of a slice at one corner, from its characterisation data and its recipe.
 #pragma once
 #include <string>
 
+#include "tech/recipe.h"
 #include "views/char_data.h"
 
 namespace bs {
 
-// `area_um2` is the slice's boundary area. The arc is A -> X, positive unate.
-std::string liberty_text(const CharData& c, double area_um2);
+// `area_um2` is the slice's boundary area. Pins, directions, domains, functions, arcs and the
+// level-shifter attributes come from the recipe; tables, capacitances and leakage from `c`.
+std::string liberty_text(const CharData& c, const Recipe& r, double area_um2);
 
-// The Verilog model's A->X delays: (rise, fall) in ns at the table point it names.
+// The Verilog model's delays of one arc: (rise, fall) in ns at the table point it names.
 struct ModelDelay {
   double rise_ns = 0, fall_ns = 0;
   size_t slew_index = 0, load_index = 0;
 };
-ModelDelay model_delay(const CharData& c);
+ModelDelay model_delay(const CharData& c, const CharArc& a);
 
-// Verilog model: X follows A, specify delays from the Liberty (model_delay).
-std::string verilog_text(const CharData& c);
+// Verilog model: each output assigned its function, specify delays of every arc from the
+// Liberty (model_delay); power pins under `ifdef USE_POWER_PINS`.
+std::string verilog_text(const CharData& c, const Recipe& r);
 
 }  // namespace bs

@@ -1,0 +1,126 @@
+"""The cell registry: every `cells/<cell>.recipe` beside its `cells/<cell>.cdl` is a cell.
+
+`make`, every test (parametrised over names()) and the block read the registry here; adding
+a cell is adding its two files. The recipe is read by one reader only, bslice's (C++):
+`bslice --describe` checks the recipe against the schematic and the kit models and prints the
+parsed cell as JSON, which recipe() turns into a Recipe. Python never parses a recipe file.
+"""
+from __future__ import annotations
+
+import json
+import subprocess
+from dataclasses import dataclass, field
+from functools import lru_cache
+from itertools import product
+from pathlib import Path
+
+from flow.kit import REPO, kit_env, kit_root
+
+CELLS_DIR = REPO / "cells"
+BSLICE = REPO / "build" / "bin" / "bslice"
+TEMPLATE = REPO / "templates" / "sg13g2_slice.tmpl"
+SUPPLY_NODES = {"VDD": "vdd", "VDDH": "vddh", "VSS": "0"}
+
+
+class RecipeError(RuntimeError):
+    """bslice refused the recipe; the text is its numbered message."""
+
+
+@dataclass(frozen=True)
+class Pin:
+    name: str
+    direction: str   # input, output, power, ground
+    domain: str      # VDD or VDDH for signals; the pin itself for supplies
+
+
+@dataclass(frozen=True)
+class Arc:
+    related: str      # input pin
+    pin: str          # output pin
+    sense: str        # positive_unate or negative_unate
+    when: tuple = ()  # ((side input, 0/1), ...) held while the arc is measured
+
+
+@dataclass
+class Recipe:
+    cell: str
+    kind: str
+    level_shifter: str               # LH, HL or none
+    ports: list                      # the schematic's port order
+    pins: list                       # [Pin] in recipe order
+    inputs: list                     # signal inputs, recipe order (truth-table bit order)
+    outputs: list
+    functions: dict                  # output -> Liberty expression
+    truth: dict                      # output -> [0/1] indexed by sum(bit_k << k) over inputs
+    arcs: list                       # [Arc]
+    slews_ns: list
+    loads_pf: list
+    recipe_path: Path = None
+    cdl_path: Path = None
+    extra: dict = field(default_factory=dict)
+
+    def pin(self, name: str) -> Pin:
+        for p in self.pins:
+            if p.name == name:
+                return p
+        raise KeyError(f"{self.cell} has no pin {name}")
+
+    def supplies(self) -> list:
+        return [p.name for p in self.pins if p.direction in ("power", "ground")]
+
+    def value(self, output: str, state: dict) -> int:
+        """The output's logic value for input values {pin: 0/1} (every input given)."""
+        index = sum(int(state[name]) << k for k, name in enumerate(self.inputs))
+        return self.truth[output][index]
+
+    def states(self) -> list:
+        """Every input assignment, as {pin: 0/1}, in truth-table order."""
+        return [{name: (i >> k) & 1 for k, name in enumerate(self.inputs)}
+                for i in range(1 << len(self.inputs))]
+
+    def nodes(self) -> dict:
+        """Bench node of every port: supplies on the bench's supply nodes (VSS is 0),
+        signals on their lower-case names."""
+        return {p: SUPPLY_NODES.get(p, p.lower()) for p in self.ports}
+
+
+def names(folder: Path = CELLS_DIR) -> list:
+    """The registry: stems of <folder>/*.recipe, sorted (each must have its .cdl)."""
+    return sorted(p.stem for p in Path(folder).glob("*.recipe"))
+
+
+def from_json(data: dict) -> Recipe:
+    pins = [Pin(p["name"], p["direction"], p["domain"]) for p in data["pins"]]
+    arcs = [Arc(a["related"], a["pin"], a["sense"], tuple(sorted(a.get("when", {}).items())))
+            for a in data["arcs"]]
+    return Recipe(cell=data["cell"], kind=data["kind"], level_shifter=data["level_shifter"],
+                  ports=list(data["ports"]), pins=pins, inputs=list(data["inputs"]),
+                  outputs=list(data["outputs"]),
+                  functions={o: f["expr"] for o, f in data["functions"].items()},
+                  truth={o: list(f["truth"]) for o, f in data["functions"].items()},
+                  arcs=arcs, slews_ns=list(data["slews_ns"]), loads_pf=list(data["loads_pf"]),
+                  recipe_path=Path(data["recipe"]), cdl_path=Path(data["cdl"]))
+
+
+def files(cell: str, folder: Path = CELLS_DIR) -> tuple:
+    """(recipe, cdl) paths of a registry cell."""
+    folder = Path(folder)
+    return folder / f"{cell}.recipe", folder / f"{cell}.cdl"
+
+
+@lru_cache(maxsize=None)
+def _describe(recipe: Path, cdl: Path, cell: str) -> str:
+    if not BSLICE.is_file():
+        raise RecipeError(f"{BSLICE} missing: run `make generator` first")
+    cmd = [str(BSLICE), "--describe", "--template", str(TEMPLATE), "--recipe", str(recipe),
+           "--cdl", str(cdl), "--cell", cell, "--kit", str(kit_root())]
+    proc = subprocess.run(cmd, capture_output=True, text=True, env=kit_env(), timeout=120)
+    if proc.returncode != 0:
+        raise RecipeError(proc.stderr.strip())
+    return proc.stdout
+
+
+def recipe(cell: str, folder: Path = CELLS_DIR) -> Recipe:
+    """The cell as bslice reads it (recipe checked against its schematic and the kit)."""
+    rec, cdl = files(cell, folder)
+    return from_json(json.loads(_describe(rec.resolve(), cdl.resolve(), cell)))

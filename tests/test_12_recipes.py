@@ -1,0 +1,157 @@
+"""Cells as data: the registry, bslice's recipe reader and its numbered refusals.
+
+- Every registry cell (cells/*.recipe beside cells/*.cdl) is described by bslice --describe
+  the way the schematic and recipe say: pins equal the CDL's ports, each output has a
+  function and arcs, the Liberty axes are the recipe's.
+- Bad input (tests/cases: a broken recipe or schematic) is refused with its own numbered
+  message naming the file, the line and the key (or device), and nothing already written
+  in the output folder is lost or half-overwritten.
+- One message number, one call site: every `Error(N, ...)` in src/ has a number no other
+  call site uses.
+Generator only (it reads the kit's rule file, tech LEF and model files: no kit -> nokit).
+"""
+import json
+import re
+import shutil
+import subprocess
+from pathlib import Path
+
+import pytest
+
+from flow import cells
+from flow.kit import REPO, fresh_run_dir, kit_env, kit_root
+
+CASES = Path(__file__).parent / "cases"
+REAL_RECIPE, REAL_CDL = cells.files("ls_up_x1")
+
+
+def bslice(out, recipe, cdl, cell="ls_up_x1", extra=()):
+    if not cells.BSLICE.is_file():
+        pytest.fail(f"{cells.BSLICE} missing: run `make generator` first")
+    cmd = [str(cells.BSLICE), "--template", str(cells.TEMPLATE), "--recipe", str(recipe), "--cdl", str(cdl),
+           "--cell", cell, "--out", str(out), "--kit", str(kit_root())] + list(extra)
+    return subprocess.run(cmd, capture_output=True, text=True, env=kit_env(), timeout=600)
+
+
+def snapshot(folder: Path) -> dict:
+    return {str(p.relative_to(folder)): p.read_bytes() for p in sorted(folder.rglob("*")) if p.is_file()}
+
+
+# ---- the registry -----------------------------------------------------------------------
+
+def test_registry_holds_the_release_cells():
+    names = cells.names()
+    assert "ls_up_x1" in names, names
+    for n in names:
+        recipe, cdl = cells.files(n)
+        assert cdl.is_file(), f"{recipe} has no schematic {cdl}"
+
+
+@pytest.mark.parametrize("cell", cells.names())
+def test_describe_matches_schematic(cell):
+    r = cells.recipe(cell)
+    cdl_ports = re.search(rf"^\.SUBCKT\s+{cell}\s+(.*)$", r.cdl_path.read_text(), re.M | re.I).group(1).split()
+    assert r.ports == cdl_ports
+    assert sorted(p.name for p in r.pins) == sorted(cdl_ports)
+    assert r.inputs and r.outputs and set(r.functions) == set(r.outputs)
+    assert {a.pin for a in r.arcs} == set(r.outputs), r.arcs
+    for out in r.outputs:
+        assert len(r.truth[out]) == 2 ** len(r.inputs)
+    assert {"VDD", "VDDH", "VSS"} <= set(r.supplies())
+    assert r.slews_ns == sorted(r.slews_ns) and r.loads_pf == sorted(r.loads_pf)
+
+
+def test_describe_two_input_function(tmp_path):
+    """The function, truth table and arcs of a two-input cell, as the drivers will read them:
+    Y = !(A & B) is negative unate in both inputs, each arc holding the other input at 1."""
+    cdl = tmp_path / "tst_nand2.cdl"
+    cdl.write_text(".SUBCKT tst_nand2 A B Y VDD VDDH VSS\n"
+                   "MN1 Y A m VSS sg13_lv_nmos m=1 w=0.40u l=0.13u ng=1\n"
+                   "MN2 m B VSS VSS sg13_lv_nmos m=1 w=0.40u l=0.13u ng=1\n"
+                   "MP1 Y A VDD VDD sg13_lv_pmos m=1 w=0.40u l=0.13u ng=1\n"
+                   "MP2 Y B VDD VDD sg13_lv_pmos m=1 w=0.40u l=0.13u ng=1\n"
+                   "MP3 VDDH VDDH VDDH VDDH sg13_hv_pmos m=1 w=0.40u l=0.45u ng=1\n.ENDS\n")
+    rec = tmp_path / "tst_nand2.recipe"
+    rec.write_text("cell tst_nand2\nkind combinational\nlevel_shifter none\npin A input VDD\npin B input VDD\n"
+                   "pin Y output VDD\npin VDD power\npin VDDH power\npin VSS ground\nfunction Y !(A&B)\n"
+                   "slews_ns 0.1 0.3\nloads_pf 0.01 0.02\n")
+    r = cells.from_json(json.loads(subprocess.run(
+        [str(cells.BSLICE), "--describe", "--template", str(cells.TEMPLATE), "--recipe", str(rec), "--cdl", str(cdl),
+         "--cell", "tst_nand2", "--kit", str(kit_root())], capture_output=True, text=True, check=True).stdout))
+    assert r.inputs == ["A", "B"] and r.truth["Y"] == [1, 1, 1, 0]
+    assert [(a.related, a.sense, a.when) for a in r.arcs] == [("A", "negative_unate", (("B", 1),)),
+                                                            ("B", "negative_unate", (("A", 1),))]
+    assert r.value("Y", {"A": 1, "B": 1}) == 0 and r.value("Y", {"A": 0, "B": 1}) == 1
+
+
+# ---- bad input ----------------------------------------------------------------------------
+
+# case -> (recipe, cdl, message number, words the message must hold). A recipe case names
+# its recipe file and line; a schematic case its CDL file and line.
+R, C = REAL_RECIPE, REAL_CDL
+BAD = {
+    "recipe unknown key": (CASES / "bad_recipe_unknown_key.recipe", C, 221, ["bad_recipe_unknown_key.recipe:", "pin_pitch_um", "unknown key"]),
+    "recipe missing key": (CASES / "bad_recipe_missing_key.recipe", C, 224, ["bad_recipe_missing_key.recipe", "loads_pf", "missing key"]),
+    "recipe kind not built": (CASES / "bad_recipe_kind_latch.recipe", C, 227, ["bad_recipe_kind_latch.recipe:", "'kind'", "latch"]),
+    "recipe function pin": (CASES / "bad_recipe_function_pin.recipe", C, 244, ["bad_recipe_function_pin.recipe:", "'function'", "EN"]),
+    "recipe pin not in cdl": (CASES / "bad_recipe_pin_not_in_cdl.recipe", C, 246, ["bad_recipe_pin_not_in_cdl.recipe:", "'pin'", " B "]),
+    "cdl port not in recipe": (R, CASES / "ls_up_x1_port_not_in_recipe.cdl", 247, ["ls_up_x1_port_not_in_recipe.cdl:", "port B", "'pin'"]),
+    "model not a kit device": (R, CASES / "ls_up_x1_model_not_kit.cdl", 210, ["ls_up_x1_model_not_kit.cdl:", "MN2", "nokit_nmos"]),
+    "finger width outside model": (R, CASES / "ls_up_x1_mp3_below_model_w.cdl", 211, ["ls_up_x1_mp3_below_model_w.cdl:", "MP3", "0.250", "0.300", "sg13g2_moshv_parm.lib"]),
+    "length outside model": (R, CASES / "ls_up_x1_mn2_below_model_l.cdl", 212, ["ls_up_x1_mn2_below_model_l.cdl:", "MN2", "0.400", "0.450", "sg13g2_moshv_parm.lib"]),
+    "net with one terminal": (R, CASES / "ls_up_x1_single_terminal.cdl", 213, ["ls_up_x1_single_terminal.cdl:", "net m ", "single terminal"]),
+    "device fits no lane": (R, CASES / "ls_up_x1_nmos_body_vdd.cdl", 261, ["ls_up_x1_nmos_body_vdd.cdl:", "MN2", "fits no lane"]),
+    "cell beyond site limit": (CASES / "bad_recipe_max_sites.recipe", C, 270, ["bad_recipe_max_sites.recipe:", "'max_sites'", "12 sites"]),
+    "no recipe for the cell": (CASES / "ls_foo.recipe", C, 220, ["ls_foo.recipe", "ls_foo"]),
+}
+
+
+@pytest.fixture(scope="module")
+def written():
+    """A folder holding a complete set of views (copied from build/lib), to see that a
+    refused run leaves it as it was."""
+    kit_root()
+    lib = REPO / "build" / "lib"
+    if not (lib / "gds" / "ls_up_x1.gds").is_file():
+        pytest.fail(f"{lib} has no views: run `make views` first")
+    out = fresh_run_dir("test12_written")
+    shutil.copytree(lib, out, dirs_exist_ok=True)
+    return out, snapshot(out)
+
+
+@pytest.mark.parametrize("case", sorted(BAD))
+def test_bad_input_refused(case, written):
+    recipe, cdl, number, words = BAD[case]
+    out, before = written
+    cell = "ls_foo" if "ls_foo" in recipe.name else "ls_up_x1"
+    r = bslice(out, recipe, cdl, cell=cell)
+    assert r.returncode == 2, f"exit {r.returncode}: {r.stderr}"
+    assert r.stderr.startswith(f"BS-{number}:"), r.stderr
+    for w in words:
+        assert w in r.stderr, f"message does not name {w!r}: {r.stderr}"
+    if number != 224 and number != 220:
+        assert re.search(r"\.(recipe|cdl):\d+: ", r.stderr), f"no file:line in {r.stderr}"
+    assert snapshot(out) == before, "a refused run changed the output folder"
+
+
+def test_bad_cases_are_checked_cases():
+    """Each case file in BAD exists (or is meant to be missing: the unknown cell)."""
+    for recipe, cdl, _, _ in BAD.values():
+        assert cdl.is_file(), cdl
+        assert recipe.is_file() or recipe.name == "ls_foo.recipe", recipe
+    assert not (CASES / "ls_foo.recipe").exists()
+
+
+# ---- one number, one call site -------------------------------------------------------------
+
+def test_message_numbers_unique():
+    sites = {}
+    for path in sorted((REPO / "src").rglob("*.[ch]*")):
+        for k, line in enumerate(path.read_text().splitlines(), start=1):
+            for m in re.finditer(r"\bError\((\d+),", line):
+                sites.setdefault(int(m.group(1)), []).append(f"{path.relative_to(REPO)}:{k}")
+    assert len(sites) > 80, f"only {len(sites)} numbered call sites found"
+    twice = {n: s for n, s in sites.items() if len(s) > 1}
+    assert not twice, f"numbers used at more than one call site: {twice}"
+    # every number this file expects is a real call site
+    assert {b[2] for b in BAD.values()} <= set(sites)
