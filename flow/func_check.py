@@ -1,12 +1,14 @@
-"""Functional check of a level shifter netlist: a bit pattern on A, X sampled per bit.
+"""Functional check of a cell's netlist against its recipe: input patterns, outputs sampled per bit.
 
-    python -m flow.func_check --netlist runs/extract_ls_up_x1/ls_up_x1.spice --cell ls_up_x1 \
-        [--ports A X VDD VDDH VSS] [--corners typ ss_nom slow] [--invert]
+    python -m flow.func_check --netlist build/ext/ls_up_x1.spice --cell ls_up_x1 \
+        [--corners typ ss_nom slow] [--bit-ns 4]
 
-X is sampled at the end of each bit and compared with the non-inverting model (X = A; with
---invert, X = not A); a sample counts only at full swing: high >= 95 % of the output rail,
-low <= 5 %. The pattern holds 1,1 and 0,0 so the keeper must hold a state across a bit.
-Prints one table per corner; exit 1 on any mismatch.
+The inputs walk pattern(recipe): a single-input cell gets PATTERN, which holds 1,1 and 0,0
+so a keeper must hold a state across a bit; a multi-input cell walks every input state in
+Gray-code order (one input changes per bit), twice, so every state is entered from a
+neighbour and every input switches both ways. Each output is sampled at the end of each bit
+and compared with recipe.value(); a sample counts only at full swing of the output's domain:
+high >= 95 %, low <= 5 %. Prints one table per corner; exit 1 on any mismatch.
 """
 from __future__ import annotations
 
@@ -14,18 +16,23 @@ import argparse
 import sys
 from concurrent.futures import ThreadPoolExecutor
 from pathlib import Path
+from typing import NamedTuple
 
 if __package__ in (None, ""):
     sys.path.insert(0, str(Path(__file__).resolve().parent.parent))
-from flow.characterize import (CORNERS, DEFAULT_PORTS, WORKERS, Corner, SimError,  # noqa: E402
-                               _models, bench_nodes, instance_line, num, parse_measures,
-                               prepare_netlist, run_ngspice)
+from flow import cells  # noqa: E402
+from flow.characterize import CORNERS, WORKERS  # noqa: E402
 from flow.kit import fresh_run_dir  # noqa: E402
+from flow.spice.netlist import prepare_netlist  # noqa: E402
+from flow.spice.run import (Corner, SimError, assignment, bench_head, dut_line,  # noqa: E402
+                            input_volts, measures, num, run_deck)
 
 PATTERN = (0, 1, 1, 0, 1, 0, 0, 1)
 BIT_NS = 4.0
 EDGE_NS = 0.1          # input 0-100 % ramp
+SAMPLE_BEFORE_NS = 0.05
 LOAD_PF = 0.02
+HIGH, LOW = 0.95, 0.05  # full swing, fraction of the output's domain voltage
 FUNC_CORNERS = {
     "typ": CORNERS["typ"],
     # mos_ss devices at nominal 1.2/3.3 V, as the brief asks; "slow" adds low supply + 125 C.
@@ -34,76 +41,121 @@ FUNC_CORNERS = {
 }
 
 
-def run_pattern(dut: Path, cell: str, ports, corner: Corner, run_dir: Path,
-                pattern=PATTERN, invert: bool = False, bit_ns: float = BIT_NS) -> list:
-    """Rows (bit index, A, expected X, sampled X volts, ok) for one corner."""
-    nodes, has_vddh = bench_nodes(ports)
-    vout = corner.vddh if has_vddh else corner.vdd
-    pwl, level = ["0", num(pattern[0] * corner.vdd)], pattern[0]
-    for k, bit in enumerate(pattern[1:], start=1):
-        if bit != level:
+class Sample(NamedTuple):
+    bit: int
+    state: dict        # input values during the bit
+    pin: str           # output sampled
+    expect: int        # recipe.value(pin, state)
+    volts: float
+    level: object      # 1 / 0 at full swing, None in between
+    ok: bool
+
+
+def pattern(recipe) -> list:
+    """Input states, one a bit (see module doc)."""
+    if len(recipe.inputs) == 1:
+        return [{recipe.inputs[0]: b} for b in PATTERN]
+    n = len(recipe.inputs)
+    gray = [i ^ (i >> 1) for i in range(1 << n)]
+    return [{p: (g >> k) & 1 for k, p in enumerate(recipe.inputs)} for g in gray * 2]
+
+
+def sample_times_ns(n_bits: int, bit_ns: float = BIT_NS) -> list:
+    """The sampling instant of each bit: just before the next bit starts."""
+    return [(k + 1) * bit_ns - SAMPLE_BEFORE_NS for k in range(n_bits)]
+
+
+def input_pwl(recipe, corner: Corner, pin: str, states: list, bit_ns: float) -> str:
+    """PWL of one input: its value per bit, each change a linear EDGE_NS ramp at bit start."""
+    level = states[0][pin]
+    pts = ["0", num(input_volts(recipe, corner, pin, level))]
+    for k, st in enumerate(states[1:], start=1):
+        if st[pin] != level:
             t = k * bit_ns
-            pwl += [f"{num(t)}n", num(level * corner.vdd),
-                    f"{num(t + EDGE_NS)}n", num(bit * corner.vdd)]
-            level = bit
-    t_end = len(pattern) * bit_ns
-    sample_at = [(k + 1) * bit_ns - 0.05 for k in range(len(pattern))]
-    deck = [f"* func {cell} {corner.name}\n", _models(corner), f".include {dut}\n",
-            f".temp {num(corner.temp)}\n", f"VVDD vdd 0 {num(corner.vdd)}\n",
-            f"VVDDH vddh 0 {num(corner.vddh)}\n" if has_vddh else "",
-            f"VA a 0 PWL({' '.join(pwl)})\n", instance_line(cell, ports, nodes),
-            f"CL x 0 {num(LOAD_PF)}p\n", f".tran 2p {num(t_end)}n 0 5p\n"]
-    deck += [f".meas tran vx{k} FIND v(x) AT={num(t)}n\n" for k, t in enumerate(sample_at)]
+            pts += [f"{num(t)}n", num(input_volts(recipe, corner, pin, level)),
+                    f"{num(t + EDGE_NS)}n", num(input_volts(recipe, corner, pin, st[pin]))]
+            level = st[pin]
+    return f"v{pin.lower()} {recipe.nodes()[pin]} 0 PWL({' '.join(pts)})\n"
+
+
+def level(volts: float, vout: float):
+    return 1 if volts >= HIGH * vout else 0 if volts <= LOW * vout else None
+
+
+def run_pattern(dut: Path, recipe, corner: Corner, run_dir: Path, states=None,
+                bit_ns: float = BIT_NS, roles=()) -> list:
+    """[Sample] per bit and output (bit order, then recipe output order) for one corner;
+    dut is an ngspice copy of the netlist (flow.spice.netlist.prepare_netlist)."""
+    states = states or pattern(recipe)
+    nodes = recipe.nodes()
+    t_end = len(states) * bit_ns
+    deck = [bench_head(f"func {recipe.cell} {corner.name}", dut, recipe, corner)]
+    deck += [input_pwl(recipe, corner, p, states, bit_ns) for p in recipe.inputs]
+    deck.append(dut_line(dut, recipe, roles))
+    deck += [f"CL{o.lower()} {nodes[o]} 0 {num(LOAD_PF)}p\n" for o in recipe.outputs]
+    deck.append(f".tran 2p {num(t_end)}n 0 5p\n")
+    names = {}
+    for k, t in enumerate(sample_times_ns(len(states), bit_ns)):
+        for o in recipe.outputs:
+            names[(k, o)] = f"v{o.lower()}_{k}"
+            deck.append(f".meas tran {names[(k, o)]} FIND v({nodes[o]}) AT={num(t)}n\n")
     deck.append(".end\n")
-    names = [f"vx{k}" for k in range(len(pattern))]
-    m = parse_measures(run_ngspice("".join(deck), run_dir), names)
+    m = measures(run_deck(run_dir, "".join(deck)), names.values(), run_dir)
     rows = []
-    for k, bit in enumerate(pattern):
-        expect = bit ^ int(invert)
-        vx = m[f"vx{k}"]
-        ok = vx >= 0.95 * vout if expect else vx <= 0.05 * vout
-        rows.append((k, bit, expect, vx, ok))
+    for (k, o), name in names.items():
+        expect = recipe.value(o, states[k])
+        lev = level(m[name], corner.volts(recipe.pin(o).domain))
+        rows.append(Sample(k, states[k], o, expect, m[name], lev, lev == expect))
     return rows
 
 
-def func_check(netlist, cell: str, ports=DEFAULT_PORTS, corners=("typ", "ss_nom", "slow"),
-               invert: bool = False, run_name: str | None = None, bit_ns: float = BIT_NS) -> dict:
-    """{corner: rows}; runs the corners 2 at a time, each in its own folder."""
-    run_dir = fresh_run_dir(run_name or f"func_{cell}")
+def sequences(rows) -> dict:
+    """{output: [level per bit]} of run_pattern's rows."""
+    out = {}
+    for r in rows:
+        out.setdefault(r.pin, []).append(r.level)
+    return out
+
+
+def func_check(netlist, recipe, corners=("typ", "ss_nom", "slow"), run_name: str | None = None,
+               bit_ns: float = BIT_NS, roles=()) -> dict:
+    """{corner: [Sample]}; runs the corners WORKERS at a time, each in its own folder."""
+    run_dir = fresh_run_dir(run_name or f"func_{recipe.cell}")
     dut = prepare_netlist(netlist, run_dir / "dut.sp")
     with ThreadPoolExecutor(max_workers=WORKERS) as pool:
-        futures = {c: pool.submit(run_pattern, dut, cell, tuple(ports), FUNC_CORNERS[c],
-                                  run_dir / c, PATTERN, invert, bit_ns) for c in corners}
+        futures = {c: pool.submit(run_pattern, dut, recipe, FUNC_CORNERS[c], run_dir / c,
+                                  None, bit_ns, roles) for c in corners}
         return {c: f.result() for c, f in futures.items()}
 
 
-def format_table(results: dict) -> str:
+def format_table(recipe, results: dict) -> str:
     lines = []
     for name, rows in results.items():
         c = FUNC_CORNERS[name]
         lines.append(f"corner {name} ({c.process}, VDD {c.vdd} V, VDDH {c.vddh} V, {c.temp} C)")
-        lines.append("  bit  A  expect  X[V]    ok")
-        for k, a, e, vx, ok in rows:
-            lines.append(f"  {k:3d}  {a}  {e:6d}  {vx:6.3f}  {'ok' if ok else 'MISMATCH'}")
+        lines.append("  bit  inputs      out  expect  V       ok")
+        for r in rows:
+            lines.append(f"  {r.bit:3d}  {assignment(recipe, r.state):10s}  {r.pin:3s}  "
+                         f"{r.expect:6d}  {r.volts:6.3f}  {'ok' if r.ok else 'MISMATCH'}")
     return "\n".join(lines)
 
 
 def _main(argv=None) -> int:
     ap = argparse.ArgumentParser(description=__doc__.splitlines()[0])
     ap.add_argument("--netlist", required=True)
-    ap.add_argument("--cell", required=True)
-    ap.add_argument("--ports", nargs="+", default=list(DEFAULT_PORTS))
+    ap.add_argument("--cell", required=True, help="a registry cell (cells/<cell>.recipe)")
     ap.add_argument("--corners", nargs="+", default=["typ", "ss_nom", "slow"],
                     choices=sorted(FUNC_CORNERS))
-    ap.add_argument("--invert", action="store_true", help="expect X = not A")
+    ap.add_argument("--bit-ns", type=float, default=BIT_NS)
     args = ap.parse_args(argv)
     try:
-        results = func_check(args.netlist, args.cell, args.ports, args.corners, args.invert)
-    except SimError as err:
+        recipe = cells.recipe(args.cell)
+        results = func_check(args.netlist, recipe, args.corners, bit_ns=args.bit_ns)
+    except (SimError, cells.RecipeError) as err:
         print(f"func_check: FAIL {err}", file=sys.stderr)
         return 1
-    print(format_table(results))
-    bad = sum(not r[4] for rows in results.values() for r in rows)
+    print(format_table(recipe, results))
+    bad = sum(not r.ok for rows in results.values() for r in rows)
     print(f"func_check: {'PASS' if bad == 0 else f'FAIL ({bad} mismatches)'}")
     return 0 if bad == 0 else 1
 

@@ -1,12 +1,15 @@
 """Does a cell's LEF macro describe its GDS? Size, pins, pin shapes, class, directions.
 
     python -m flow.lef_check CELL.lef CELL.gds [--cell NAME] [--cdl CELL.cdl]
+(NAME: a registry cell, cells/<NAME>.recipe; default the LEF's only macro.)
 
 Checks, each a miss when it fails (CLI exit 1 on any miss, 0 when there is none):
   - the macro exists, CLASS BLOCK, FOREIGN names the GDS cell at the origin;
   - SIZE equals the GDS prBoundary (189/4), and the boundary, moved by ORIGIN, starts at 0 0;
-  - the PINs are exactly the expected ones (EXPECTED_PINS, or the CDL's .SUBCKT ports with
-    their *.PININFO directions when a CDL is given), each with its DIRECTION and USE;
+  - the PINs are exactly the cell's recipe pins (flow.cells; the registry's recipe unless one
+    is given), each with its DIRECTION and USE: input INPUT SIGNAL, output OUTPUT SIGNAL,
+    power INOUT POWER, ground INOUT GROUND; with a CDL, its .SUBCKT ports and *.PININFO
+    directions must be those pins and directions too;
   - per pin and metal layer: the union of the LEF RECTs equals the union of the GDS shapes
     on that metal's pin datatype (X/2) that belong to the pin's net (XOR empty), and every
     X/2 shape in the GDS belongs to exactly one LEF pin.
@@ -24,6 +27,10 @@ from pathlib import Path
 
 import klayout.db as db
 
+if __package__ in (None, ""):
+    sys.path.insert(0, str(Path(__file__).resolve().parent.parent))
+from flow import cells  # noqa: E402
+
 PR_BOUNDARY = (189, 4)
 PIN_DT, LABEL_DT, DRAW_DT = 2, 25, 0
 # sg13g2.map: LEF layer name -> GDS layer number; Via k joins METAL_ORDER[k] and [k+1].
@@ -31,12 +38,9 @@ METAL_LAYERS = {"Metal1": 8, "Metal2": 10, "Metal3": 30, "Metal4": 50, "Metal5":
                 "TopMetal1": 126, "TopMetal2": 134}
 METAL_ORDER = ["Metal1", "Metal2", "Metal3", "Metal4", "Metal5"]
 VIAS = [19, 29, 49, 66]
-# Pins of the cells this project generates: name -> (DIRECTION, USE).
-EXPECTED_PINS = {
-    "ls_up_x1": {"A": ("INPUT", "SIGNAL"), "X": ("OUTPUT", "SIGNAL"),
-                 "VDD": ("INOUT", "POWER"), "VDDH": ("INOUT", "POWER"),
-                 "VSS": ("INOUT", "GROUND")},
-}
+# LEF DIRECTION and USE of a recipe pin, by the pin's direction.
+PIN_KIND = {"input": ("INPUT", "SIGNAL"), "output": ("OUTPUT", "SIGNAL"),
+            "power": ("INOUT", "POWER"), "ground": ("INOUT", "GROUND")}
 PININFO_DIR = {"I": "INPUT", "O": "OUTPUT", "B": "INOUT"}
 
 
@@ -191,8 +195,14 @@ def gds_pin_shapes(ly: db.Layout, cell: db.Cell):
     return out
 
 
-def check(lef, gds, cell: str = None, cdl=None, expected: dict = None) -> list:
-    """Misses (strings) of LEF macro `cell` against GDS cell `cell`; [] when they agree."""
+def expected_pins(recipe) -> dict:
+    """{pin: (DIRECTION, USE)} the LEF must have for the recipe's cell."""
+    return {p.name: PIN_KIND[p.direction] for p in recipe.pins}
+
+
+def check(lef, gds, cell: str = None, cdl=None, recipe=None) -> list:
+    """Misses (strings) of LEF macro `cell` against GDS cell `cell` and the cell's recipe
+    (default: the registry's, cells.recipe(cell)); [] when they agree."""
     macros = parse_lef(lef)
     if cell is None:
         if len(macros) != 1:
@@ -238,8 +248,11 @@ def check(lef, gds, cell: str = None, cdl=None, expected: dict = None) -> list:
             misses.append(f"prBoundary starts at ({b.left * dbu:.3f}, {b.bottom * dbu:.3f}) "
                           f"after ORIGIN {m.origin}, want (0, 0)")
 
-    if expected is None:
-        expected = dict(EXPECTED_PINS.get(cell, {}))
+    if recipe is None:
+        recipe = cells.recipe(cell)
+    if recipe.cell != cell:
+        return [f"recipe of {recipe.cell} given for cell {cell}"]
+    expected = expected_pins(recipe)
     if cdl is not None:
         for port, direction in cdl_pins(cdl, cell).items():
             if port not in expected:
@@ -250,8 +263,6 @@ def check(lef, gds, cell: str = None, cdl=None, expected: dict = None) -> list:
         extra = set(expected) - set(cdl_pins(cdl, cell))
         if extra:
             misses.append(f"expected pins {sorted(extra)} are not CDL ports")
-    if not expected:
-        misses.append(f"no expected pin list for {cell}")
     for name, (direction, use) in expected.items():
         p = m.pins.get(name)
         if p is None:

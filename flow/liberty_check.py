@@ -1,24 +1,36 @@
-"""Checks of a cell's Liberty files: OpenSTA reads them, figures agree, one arc re-simulates.
+"""Checks of a cell's Liberty files against its recipe: OpenSTA reads them, figures agree,
+attributes say what the recipe says, one arc re-simulates.
 
-    python -m flow.liberty_check sta FILE...
+    python -m flow.liberty_check sta FILE... [--cell NAME]
     python -m flow.liberty_check compare COMMITTED FRESH
-    python -m flow.liberty_check arc FILE NETLIST [--kind cell_fall] [--i 2] [--j 2]
-    python -m flow.liberty_check attrs FILE
+    python -m flow.liberty_check arc FILE NETLIST [--cell NAME] [--arc 0] [--kind cell_fall]
+        [--i 2] [--j 2]
+    python -m flow.liberty_check attrs FILE [--cell NAME]
+(--cell: a registry cell, cells/<cell>.recipe; default the library's only cell.)
 
 - sta: OpenSTA (`sta`) runs read_liberty + report_lib_cell; any line with "Error" or
-  "Warning", a non-zero exit, or a report that does not name the cell and its arc fails.
+  "Warning", a non-zero exit, or a report that does not show the cell and every arc of the
+  recipe (related pin -> pin, unconditional, the edges its sense implies) fails.
 - compare: both files are parsed (parse()); every numeric figure of the first (simple
   attributes such as capacitance, area, leakage value; complex attributes; every table and
   index value) must exist in the second at the same place and agree within REL_TOL, or
   within TIME_ABS_PS for timing tables (cell_rise/cell_fall/*_transition), converted with
   the library's time_unit. The two must also have the same groups.
-- arc: one timing table point (default cell_fall at the middle index) re-simulated on a
-  netlist with flow.characterize's bench (4x finer time step, fresh run folder) under the
-  corner named by the library (ls_up_x1_<corner>); its voltages/temperature are checked
-  against the library's voltage_map and nom_temperature first. Within 5 % or 2 ps.
-- attrs: pg_pin groups VDD/VDDH/VSS with voltage_map entries, the cell's is_level_shifter
-  and level_shifter_type, input pin with level_shifter_data_pin, input_signal_level and
-  related_power_pin VDD, output related_power_pin VDDH.
+- arc: one timing table point of one arc (default the first arc's cell_fall at the middle
+  index) re-simulated on a netlist with flow.characterize's bench (4x finer time step,
+  fresh run folder) under the corner named by the library (<cell>_<corner>); its voltages
+  and temperature are checked against the library's voltage_map and nom_temperature first.
+  Within 5 % or 2 ps.
+- attrs (attr_problems): pg_pins are the recipe's supply pins, each with a voltage_map entry;
+  a level shifter (recipe.level_shifter LH or HL) has is_level_shifter, level_shifter_type,
+  its inputs level_shifter_data_pin and input_signal_level = their domain, and its input
+  domains below (LH) or above (HL) its output domains; a cell that is none does not claim to
+  be one; every signal pin has its direction, related_power_pin = its domain and
+  related_ground_pin = the recipe's ground; each output's function is the recipe's; each arc
+  has one timing() group (related_pin, timing_sense, timing_type, no `when`: an arc is unate,
+  and a condition would hide it under the other side-input states that also sensitise it;
+  the recipe's `when` is only the bench's side-input state) and one internal_power() group;
+  leakage_power groups cover every input state once.
 """
 from __future__ import annotations
 
@@ -32,6 +44,7 @@ from pathlib import Path
 
 if __package__ in (None, ""):
     sys.path.insert(0, str(Path(__file__).resolve().parent.parent))
+from flow import cells  # noqa: E402
 from flow.kit import fresh_run_dir  # noqa: E402
 
 REL_TOL = 0.01
@@ -243,12 +256,44 @@ def compare(committed, fresh) -> list:
 
 # ---------------------------------------------------------------- OpenSTA
 
-def sta_read(lib_path, cell: str = "ls_up_x1", run_name: str | None = None) -> tuple:
-    """(ok, problems, output) of OpenSTA reading the file and reporting the cell."""
+def when_literals(expr: str):
+    """{pin: 0/1} of a conjunction of literals such as "!A&B" (spaces ignored; & or * as
+    AND); None when the expression is not one."""
+    out = {}
+    for lit in re.split(r"[&*]", expr.replace(" ", "")):
+        m = re.fullmatch(r"(!?)([A-Za-z_][A-Za-z0-9_]*)", lit)
+        if not m or m.group(2) in out:
+            return None
+        out[m.group(2)] = 0 if m.group(1) else 1
+    return out
+
+
+EDGES = {"positive_unate": {"^ -> ^", "v -> v"}, "negative_unate": {"^ -> v", "v -> ^"}}
+
+
+def sta_arcs(report: str) -> list:
+    """[(related, pin, when {pin: 0/1} or {} , {edges})] of report_lib_cell's timing arcs."""
+    arcs = []
+    for line in report.split("Timing arcs", 1)[-1].splitlines():
+        head = re.fullmatch(r" (\S+) -> (\S+)", line)
+        if head:
+            arcs.append((head.group(1), head.group(2), {}, set()))
+        elif arcs and line.startswith("  "):
+            text = line.strip()
+            if text.startswith("when "):
+                arcs[-1][2].update(when_literals(text[5:]) or {"?": text})
+            elif re.fullmatch(r"[\^v] -> [\^v]", text):
+                arcs[-1][3].add(text)
+    return arcs
+
+
+def sta_read(lib_path, recipe, run_name: str | None = None) -> tuple:
+    """(ok, problems, output) of OpenSTA reading the file and reporting the recipe's cell."""
     if shutil.which("sta") is None:
         raise LibertyError("OpenSTA `sta` not on PATH")
     lib_path = Path(lib_path).resolve()
     lib_name = parse(lib_path).args[0]
+    cell = recipe.cell
     run_dir = fresh_run_dir(run_name or f"sta_{lib_path.stem}")
     script = run_dir / "read.tcl"
     script.write_text(f"read_liberty {{{lib_path}}}\n"
@@ -260,26 +305,48 @@ def sta_read(lib_path, cell: str = "ls_up_x1", run_name: str | None = None) -> t
     problems = [l for l in out.splitlines() if re.search(r"\b(error|warning)\b", l, re.I)]
     if proc.returncode != 0:
         problems.append(f"sta exit code {proc.returncode}")
-    if not re.search(rf"^Cell {re.escape(cell)}$", out, re.M) or \
-            not re.search(r"^\s*A -> X$", out, re.M):
-        problems.append("report_lib_cell did not show the cell and its A -> X arc")
+    if not re.search(rf"^Cell {re.escape(cell)}$", out, re.M):
+        problems.append(f"report_lib_cell did not show the cell {cell}")
+    shown = sta_arcs(out)
+    for arc in recipe.arcs:
+        want = (arc.related, arc.pin, {})
+        if not any((r, p, w) == want and EDGES[arc.sense] <= e for r, p, w, e in shown):
+            problems.append(f"report_lib_cell did not show the unconditional arc {arc.related} -> "
+                            f"{arc.pin} {arc.sense} (shown: {shown})")
+    if len(shown) != len(recipe.arcs):
+        problems.append(f"report_lib_cell shows {len(shown)} arcs, the recipe has "
+                        f"{len(recipe.arcs)}")
     return not problems, problems, out
 
 
 # ---------------------------------------------------------------- level-shifter attributes
 
-def attr_problems(path, cell: str = "ls_up_x1") -> list:
-    """What is missing or wrong among the pg_pin / level-shifter attributes (see module doc)."""
-    lib = parse(path)
+PG_TYPE = {"power": "primary_power", "ground": "primary_ground"}
+
+
+def arc_groups(pin: Group, kind: str, arc) -> list:
+    """The `kind` (timing / internal_power) groups of an output pin that belong to the arc:
+    related_pin is the arc's input, and no `when` (see attrs above)."""
+    return [g for g in pin.find(kind)
+            if g.simple.get("related_pin") == arc.related and "when" not in g.simple]
+
+
+def arc_timing(pin: Group, arc) -> Group:
+    """The one unconditional timing() group of the arc in its output pin's group;
+    LibertyError otherwise."""
+    found = arc_groups(pin, "timing", arc)
+    if len(found) != 1:
+        raise LibertyError(f"pin {arc.pin}: {len(found)} unconditional timing() groups for the "
+                           f"arc {arc.related} -> {arc.pin}")
+    return found[0]
+
+
+def _supply_problems(lib: Group, c: Group, recipe) -> list:
     bad = []
     vmap = {a[0]: float(a[1]) for a in lib.complex_attr("voltage_map") if len(a) == 2}
-    try:
-        c = lib.one("cell", cell)
-    except LibertyError as err:
-        return [str(err)]
     pg = {g.args[0]: g for g in c.find("pg_pin") if g.args}
-    want = {"VDD": "primary_power", "VDDH": "primary_power", "VSS": "primary_ground"}
-    for name, typ in want.items():
+    for name in recipe.supplies():
+        typ = PG_TYPE[recipe.pin(name).direction]
         g = pg.get(name)
         if g is None:
             bad.append(f"pg_pin({name}) missing")
@@ -289,47 +356,134 @@ def attr_problems(path, cell: str = "ls_up_x1") -> list:
         vn = g.simple.get("voltage_name")
         if vn not in vmap:
             bad.append(f"pg_pin({name}) voltage_name {vn} not in voltage_map {vmap}")
-    if set(pg) != set(want):
-        bad.append(f"pg_pins {sorted(pg)} != {sorted(want)}")
-    if "VDD" in vmap and "VDDH" in vmap and not vmap["VDD"] < vmap["VDDH"]:
-        bad.append(f"voltage_map VDD {vmap['VDD']} not below VDDH {vmap['VDDH']}")
+    if set(pg) != set(recipe.supplies()):
+        bad.append(f"pg_pins {sorted(pg)} != {sorted(recipe.supplies())}")
+    return bad
+
+
+def _level_shifter_problems(lib: Group, c: Group, pins: dict, recipe) -> list:
+    if recipe.level_shifter == "none":
+        return (["is_level_shifter is true for a cell that is not a level shifter"]
+                if c.simple.get("is_level_shifter") == "true" else [])
+    bad = []
     if c.simple.get("is_level_shifter") != "true":
         bad.append("is_level_shifter is not true")
-    if c.simple.get("level_shifter_type") != "LH":
-        bad.append(f"level_shifter_type {c.simple.get('level_shifter_type')} != LH")
-    pins = {g.args[0]: g for g in c.find("pin") if g.args}
-    a, x = pins.get("A"), pins.get("X")
-    if a is None or x is None:
-        return bad + [f"pins {sorted(pins)} lack A or X"]
-    if a.simple.get("direction") != "input" or x.simple.get("direction") != "output":
-        bad.append("A must be input, X output")
-    if a.simple.get("level_shifter_data_pin") != "true":
-        bad.append("A: level_shifter_data_pin is not true")
-    if a.simple.get("input_signal_level") != "VDD":
-        bad.append(f"A: input_signal_level {a.simple.get('input_signal_level')} != VDD")
-    if a.simple.get("related_power_pin") != "VDD":
-        bad.append(f"A: related_power_pin {a.simple.get('related_power_pin')} != VDD")
-    if x.simple.get("related_power_pin") != "VDDH":
-        bad.append(f"X: related_power_pin {x.simple.get('related_power_pin')} != VDDH")
-    for p in (a, x):
-        if p.simple.get("related_ground_pin") != "VSS":
-            bad.append(f"{p.args[0]}: related_ground_pin is not VSS")
-    if x.simple.get("function", "").replace(" ", "") != "A":
-        bad.append(f"X: function {x.simple.get('function')!r} != A")
+    if c.simple.get("level_shifter_type") != recipe.level_shifter:
+        bad.append(f"level_shifter_type {c.simple.get('level_shifter_type')} != "
+                   f"{recipe.level_shifter}")
+    for name in recipe.inputs:
+        p, domain = pins.get(name), recipe.pin(name).domain
+        if p is None:
+            continue
+        if p.simple.get("level_shifter_data_pin") != "true":
+            bad.append(f"{name}: level_shifter_data_pin is not true")
+        if p.simple.get("input_signal_level") != domain:
+            bad.append(f"{name}: input_signal_level {p.simple.get('input_signal_level')} "
+                       f"!= {domain}")
+    vmap = {a[0]: float(a[1]) for a in lib.complex_attr("voltage_map") if len(a) == 2}
+    for i in recipe.inputs:
+        for o in recipe.outputs:
+            vi, vo = vmap.get(recipe.pin(i).domain), vmap.get(recipe.pin(o).domain)
+            if vi is None or vo is None:
+                bad.append(f"voltage_map lacks the domain of {i} or {o}")
+            elif (vi < vo) != (recipe.level_shifter == "LH"):
+                bad.append(f"{recipe.level_shifter}: {i} at {vi} V, {o} at {vo} V")
     return bad
+
+
+def _pin_problems(pins: dict, recipe) -> list:
+    bad = []
+    signals = recipe.inputs + recipe.outputs
+    if set(pins) != set(signals):
+        bad.append(f"pins {sorted(pins)} != {sorted(signals)}")
+    grounds = [p.name for p in recipe.pins if p.direction == "ground"]
+    for name in signals:
+        p = pins.get(name)
+        if p is None:
+            continue
+        pin = recipe.pin(name)
+        if p.simple.get("direction") != pin.direction:
+            bad.append(f"{name}: direction {p.simple.get('direction')} != {pin.direction}")
+        if p.simple.get("related_power_pin") != pin.domain:
+            bad.append(f"{name}: related_power_pin {p.simple.get('related_power_pin')} "
+                       f"!= {pin.domain}")
+        if p.simple.get("related_ground_pin") not in grounds:
+            bad.append(f"{name}: related_ground_pin {p.simple.get('related_ground_pin')} "
+                       f"not in {grounds}")
+    for name in recipe.outputs:
+        p = pins.get(name)
+        if p is None:
+            continue
+        got = p.simple.get("function", "").replace(" ", "")
+        if got != recipe.functions[name].replace(" ", ""):
+            bad.append(f"{name}: function {p.simple.get('function')!r} != "
+                       f"{recipe.functions[name]!r}")
+    return bad
+
+
+def _arc_problems(pins: dict, recipe) -> list:
+    bad = []
+    for arc in recipe.arcs:
+        pin = pins.get(arc.pin)
+        if pin is None:
+            continue
+        name = f"arc {arc.related} -> {arc.pin}"
+        try:
+            t = arc_timing(pin, arc)
+        except LibertyError as err:
+            bad.append(str(err))
+        else:
+            if t.simple.get("timing_sense") != arc.sense:
+                bad.append(f"{name}: timing_sense {t.simple.get('timing_sense')} != {arc.sense}")
+            if recipe.kind == "combinational" and t.simple.get("timing_type") != "combinational":
+                bad.append(f"{name}: timing_type {t.simple.get('timing_type')} != combinational")
+        if not arc_groups(pin, "internal_power", arc):
+            bad.append(f"{name}: no internal_power() group")
+    for name, pin in pins.items():
+        n_arcs = sum(a.pin == name for a in recipe.arcs)
+        for kind in ("timing", "internal_power"):
+            if len(pin.find(kind)) != n_arcs:
+                bad.append(f"{name}: {len(pin.find(kind))} {kind}() groups for {n_arcs} arcs")
+    return bad
+
+
+def _leakage_problems(c: Group, recipe) -> list:
+    seen = []
+    for g in c.find("leakage_power"):
+        lits = when_literals(g.simple.get("when", ""))
+        if lits is None or set(lits) != set(recipe.inputs) or "value" not in g.simple:
+            return [f"leakage_power when {g.simple.get('when')!r}: not one full input state "
+                    f"with a value"]
+        seen.append(lits)
+    key = lambda states: sorted(tuple(sorted(st.items())) for st in states)
+    if key(seen) != key(recipe.states()):
+        return [f"leakage_power states {seen} != every input state {recipe.states()}"]
+    return []
+
+
+def attr_problems(path, recipe) -> list:
+    """What is missing or wrong among the cell's attributes against its recipe (module doc)."""
+    lib = parse(path)
+    try:
+        c = lib.one("cell", recipe.cell)
+    except LibertyError as err:
+        return [str(err)]
+    pins = {g.args[0]: g for g in c.find("pin") if g.args}
+    return (_supply_problems(lib, c, recipe) + _level_shifter_problems(lib, c, pins, recipe)
+            + _pin_problems(pins, recipe) + _arc_problems(pins, recipe)
+            + _leakage_problems(c, recipe))
 
 
 # ---------------------------------------------------------------- one arc re-simulated
 
-def table_value(path, kind: str, i: int, j: int, cell: str = "ls_up_x1") -> tuple:
-    """(value in ns, index_1 slew ns, index_2 load pF) of one point of the A->X table."""
+def table_value(path, kind: str, i: int, j: int, recipe, arc) -> tuple:
+    """(value in ns, index_1 slew ns, index_2 load pF) of one point of an arc's table."""
     lib = parse(path)
     if lib.simple.get("capacitive_load_unit") is None and \
             lib.complex_attr("capacitive_load_unit") != [["1", "pf"]]:
         raise LibertyError(f"{path}: capacitive_load_unit is not (1, pf)")
     tu = time_unit_ns(lib)
-    timing = lib.one("cell", cell).one("pin", "X").one("timing")
-    tab = timing.one(kind)
+    tab = arc_timing(lib.one("cell", recipe.cell).one("pin", arc.pin), arc).one(kind)
     tmpl = lib.one("lu_table_template", tab.args[0])
     idx1 = numbers(tab.complex_attr("index_1")[0] if tab.complex_attr("index_1")
                    else tmpl.complex_attr("index_1")[0])
@@ -341,10 +495,10 @@ def table_value(path, kind: str, i: int, j: int, cell: str = "ls_up_x1") -> tupl
     return vals[i * len(idx2) + j] * tu, idx1[i] * tu, idx2[j]
 
 
-def check_arc(lib_path, netlist, kind: str = "cell_fall", i: int = 2, j: int = 2,
-              cell: str = "ls_up_x1", ports=("A", "X", "VDD", "VDDH", "VSS"),
+def check_arc(lib_path, netlist, recipe, arc, kind: str = "cell_fall", i: int = 2, j: int = 2,
               run_name: str | None = None) -> tuple:
-    """Re-simulate one table point; returns (liberty ns, simulated ns, ok)."""
+    """Re-simulate one table point of `arc` (one of recipe.arcs); (liberty ns, simulated
+    ns, ok)."""
     from flow import characterize as ch
     lib = parse(lib_path)
     name = lib.args[0]
@@ -353,14 +507,17 @@ def check_arc(lib_path, netlist, kind: str = "cell_fall", i: int = 2, j: int = 2
         raise LibertyError(f"library {name}: corner {corner_name} unknown")
     corner = ch.CORNERS[corner_name]
     vmap = {a[0]: float(a[1]) for a in lib.complex_attr("voltage_map") if len(a) == 2}
-    if (vmap.get("VDD"), vmap.get("VDDH"), float(lib.simple.get("nom_temperature", "nan"))) \
-            != (corner.vdd, corner.vddh, corner.temp):
+    domains = sorted({recipe.pin(p).domain for p in recipe.supplies()})
+    want = {d: corner.volts(d) for d in domains}
+    if {d: vmap.get(d) for d in domains} != want or \
+            float(lib.simple.get("nom_temperature", "nan")) != corner.temp:
         raise LibertyError(f"{lib_path}: voltage_map {vmap} / nom_temperature do not match "
                            f"corner {corner}")
-    tabled, slew, load = table_value(lib_path, kind, i, j, cell)
-    run_dir = fresh_run_dir(run_name or f"libarc_{name}_{kind}_{i}_{j}")
+    tabled, slew, load = table_value(lib_path, kind, i, j, recipe, arc)
+    k = recipe.arcs.index(arc)
+    run_dir = fresh_run_dir(run_name or f"libarc_{name}_{k}_{kind}_{i}_{j}")
     dut = ch.prepare_netlist(netlist, run_dir / "dut.sp")
-    job = ch.ArcJob(dut, cell, tuple(ports), corner, slew, load, run_dir / "arc", step_div=4.0)
+    job = ch.ArcJob(dut, recipe, arc, corner, slew, load, run_dir / "arc", step_div=4.0)
     sim = ch.simulate_arc_point(job)[kind]
     ok = abs(sim - tabled) <= max(ARC_REL * abs(tabled), ARC_ABS_PS * 1e-3)
     return tabled, sim, ok
@@ -368,28 +525,42 @@ def check_arc(lib_path, netlist, kind: str = "cell_fall", i: int = 2, j: int = 2
 
 # ---------------------------------------------------------------- CLI
 
+def _recipe(lib_path, cell: str | None):
+    """The registry recipe of `cell`, or of the library's only cell."""
+    if cell is None:
+        found = [g.args[0] for g in parse(lib_path).find("cell") if g.args]
+        if len(found) != 1:
+            raise LibertyError(f"{lib_path}: cells {found}; name one with --cell")
+        cell = found[0]
+    return cells.recipe(cell)
+
+
 def _main(argv=None) -> int:
     ap = argparse.ArgumentParser(description=__doc__.splitlines()[0])
     sub = ap.add_subparsers(dest="cmd", required=True)
     s = sub.add_parser("sta")
     s.add_argument("files", nargs="+")
+    s.add_argument("--cell")
     c = sub.add_parser("compare")
     c.add_argument("committed")
     c.add_argument("fresh")
     a = sub.add_parser("arc")
     a.add_argument("file")
     a.add_argument("netlist")
+    a.add_argument("--cell")
+    a.add_argument("--arc", type=int, default=0, help="arc number in the recipe")
     a.add_argument("--kind", default="cell_fall", choices=TIME_TABLES)
     a.add_argument("--i", type=int, default=2)
     a.add_argument("--j", type=int, default=2)
     t = sub.add_parser("attrs")
     t.add_argument("file")
+    t.add_argument("--cell")
     args = ap.parse_args(argv)
     try:
         if args.cmd == "sta":
             bad = 0
             for f in args.files:
-                ok, problems, _ = sta_read(f)
+                ok, problems, _ = sta_read(f, _recipe(f, args.cell))
                 print(f"sta {f}: {'PASS' if ok else 'FAIL'}")
                 for p in problems:
                     print("  " + p)
@@ -402,16 +573,19 @@ def _main(argv=None) -> int:
             print(f"compare: {'PASS' if not diffs else f'FAIL ({len(diffs)})'}")
             return 1 if diffs else 0
         if args.cmd == "attrs":
-            bad = attr_problems(args.file)
+            bad = attr_problems(args.file, _recipe(args.file, args.cell))
             for b in bad:
                 print("  " + b)
             print(f"attrs: {'PASS' if not bad else 'FAIL'}")
             return 1 if bad else 0
-        tabled, sim, ok = check_arc(args.file, args.netlist, args.kind, args.i, args.j)
-        print(f"arc {args.kind}[{args.i},{args.j}]: liberty {tabled*1e3:.2f} ps, "
-              f"re-simulated {sim*1e3:.2f} ps: {'PASS' if ok else 'FAIL'}")
+        recipe = _recipe(args.file, args.cell)
+        arc = recipe.arcs[args.arc]
+        tabled, sim, ok = check_arc(args.file, args.netlist, recipe, arc, args.kind,
+                                    args.i, args.j)
+        print(f"arc {arc.related}->{arc.pin} {args.kind}[{args.i},{args.j}]: liberty "
+              f"{tabled*1e3:.2f} ps, re-simulated {sim*1e3:.2f} ps: {'PASS' if ok else 'FAIL'}")
         return 0 if ok else 1
-    except LibertyError as err:
+    except (LibertyError, cells.RecipeError) as err:
         print(f"liberty_check: FAIL {err}", file=sys.stderr)
         return 1
 

@@ -25,7 +25,7 @@ from pathlib import Path
 
 from flow.kit import REPO, fresh_run_dir, kit_root
 from flow.spice.netlist import instance_line, ngspice_netlist, ngspice_subckt, read_subckt
-from flow.spice.run import model_header, run_deck
+from flow.spice.run import measures, model_header, run_deck
 
 VDD = 1.2
 VDDH = 3.3
@@ -90,7 +90,7 @@ def build_deck(netlist: Path, subckt: str, roles: list, corner: str,
              # Gear: trapezoidal integration rings on the flat half-periods (seen as
              # sign-flipping uA supply currents), which would blur the average power.
              ".option method=gear\n",
-             ngspice_netlist(netlist, subckt)]
+             ngspice_netlist(netlist)]
     if with_ref:
         parts.append(ngspice_subckt(read_subckt(ref_netlist(), REF_NAME), rename=REF_DECK_NAME))
     parts.append(_cell_block("dut", dut, roles))
@@ -132,7 +132,8 @@ def run_bench(netlist, subckt="ls_up_x1", roles=None, corner="mos_tt", tag=None,
     kit_root()
     netlist = Path(netlist).resolve()
     run_dir = fresh_run_dir(tag or f"paper_bench_{subckt}_{corner}")
-    meas = run_deck(run_dir, build_deck(netlist, subckt, roles or [], corner, with_ref))
+    deck = build_deck(netlist, subckt, roles or [], corner, with_ref)
+    meas = measures(run_deck(run_dir, deck))
     result = {"netlist": str(netlist), "subckt": subckt, "corner": corner,
               "conditions": {"vdd": VDD, "vddh": VDDH, "cload_f": CLOAD, "freq_hz": FREQ,
                              "edge_s": EDGE, "power_from": "VDD and VDDH sources of the cell",

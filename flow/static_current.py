@@ -1,64 +1,89 @@
-"""Static current of a level shifter in each held input state, against its off-device leakage.
+"""Static current of a cell in each held input state, against its off-device leakage.
 
-For A = 0 and A = 1 (each reached by real transitions of A, then held for T_HOLD), one
-transient in its own run folder gives, at the end of the hold:
-- the currents drawn from the cell's VDD and VDDH sources (and, for the record, from A);
+For every input state of the recipe (recipe.states()), each reached by real transitions of
+every input (each input toggles 0->1->0 at its own time, then goes to the state's value,
+and the state is held for T_HOLD after the last edge), one transient in its own run folder
+gives, at the end of the hold:
+- the currents drawn from the cell's supply sources (one per power pin of the recipe, at its
+  domain's voltage) and, for the record, from each input source;
 - the drain current of every transistor, read from 0 V ammeters in series with both channel
   terminals: in the held state the source is the lower of the two for nmos, the higher for
   pmos, and the drain the other one, whatever the netlist calls them (an extractor names the
   two ends of a symmetric device arbitrarily, and the drain carries the junction leakage);
   a device is off when its gate-source voltage is below VGS_OFF; the off-device leakage is
   the sum of |Id| over the off devices.
-Check, per state: |I_VDD| + |I_VDDH| <= 10 x summed off leakage, and X is at the state's rail
-(>= 95 % of VDDH for A = 1, <= 5 % for A = 0). A DC path through on devices (a fight, a
-half-on output stage) makes the supply current exceed the off-device sum, and fails.
-Works on the schematic CDL or on an extracted netlist (any netlist + subckt + pin roles);
-only the named subckt's own transistors are probed (flatten an extracted netlist first).
+Check, per state: the sum of |I| over the supplies <= 10 x summed off leakage, and every
+output at the rail recipe.value() names (>= 95 % of its domain's voltage for 1, <= 5 % for 0).
+A DC path through on devices (a fight, a half-on output stage) makes the supply current
+exceed the off-device sum, and fails.
+Works on the schematic CDL or on an extracted netlist (any netlist of the recipe's cell;
+roles give the pin of each subckt port when the ports are not named as the recipe's pins);
+only the cell's own transistors are probed (flatten an extracted netlist first).
 
-Usage: python -m flow.static_current NETLIST [--subckt ls_up_x1] [--pins ...] [--corner mos_tt]
+Usage: python -m flow.static_current NETLIST --cell ls_up_x1 [--pins ...] [--corner mos_tt]
 """
 import argparse
 import json
 import sys
 from pathlib import Path
 
+from flow import cells
 from flow.kit import fresh_run_dir, kit_root
 from flow.spice.netlist import instance_line, ngspice_netlist, port_map, probe_name, read_subckt
-from flow.spice.run import model_header, read_ascii_raw, run_deck
+from flow.spice.run import (Corner, SimError, assignment, input_volts, model_header,
+                            read_ascii_raw, run_deck, supply_sources)
 
 VDD = 1.2
 VDDH = 3.3
+TEMP = 27.0
 VGS_OFF = 0.3          # V; gates sit at a rail in a held state, so on/off is unambiguous
 RATIO_LIMIT = 10.0
-T_HOLD = 20e-6         # hold after the last edge of A
-T_LAST = 200e-9        # time of the last edge of A
+T_HOLD = 20e-6         # hold after the last edge of any input
 EDGE = 50e-12
+T_RISE, T_FALL, T_LAST = 10e-9, 100e-9, 200e-9   # first input's edges
+STAGGER = 20e-9        # each further input's edges come this much later
 
 
-def _a_source(state: int) -> str:
-    """A toggles 0->1->0 (->1), so the held state follows real transitions of the latch."""
-    pts = [(0, 0), (10e-9, 0), (10e-9 + EDGE, VDD), (100e-9, VDD), (100e-9 + EDGE, 0)]
-    if state == 1:
-        pts += [(T_LAST, 0), (T_LAST + EDGE, VDD)]
-    else:
-        pts += [(T_LAST, 0)]
-    return "va a 0 pwl(" + " ".join(f"{t:.6g} {v:.6g}" for t, v in pts) + ")\n"
+def corner_of(process: str) -> Corner:
+    """Nominal supplies and temperature with the kit's `process` MOS corner."""
+    return Corner(process, process, VDD, VDDH, TEMP)
 
 
-def build_deck(netlist: Path, sub, roles, corner: str, state: int) -> str:
-    nets = {"A": "a", "X": "x", "VDD": "vdd", "VDDH": "vddh", "VSS": "0"}
-    t_end = T_LAST + T_HOLD
-    return "".join([
-        f"* static current: {sub.name}, A={state}, corner {corner}\n",
-        model_header(corner), ".temp 27\n",
+def input_sources(recipe, corner: Corner, state: dict) -> tuple:
+    """(PWL source lines, time the last input goes to its value): input k rises at
+    T_RISE + k*STAGGER, falls at T_FALL + k*STAGGER and at T_LAST + k*STAGGER goes to its
+    value in `state`, so the held state follows real transitions of every input."""
+    lines, last = [], 0.0
+    nodes = recipe.nodes()
+    for k, p in enumerate(recipe.inputs):
+        v = input_volts(recipe, corner, p, 1)
+        dt = k * STAGGER
+        pts = [(0, 0), (T_RISE + dt, 0), (T_RISE + dt + EDGE, v), (T_FALL + dt, v),
+               (T_FALL + dt + EDGE, 0), (T_LAST + dt, 0)]
+        if state[p]:
+            pts.append((T_LAST + dt + EDGE, v))
+        last = max(last, T_LAST + dt)
+        lines.append(f"v{p.lower()} {nodes[p]} 0 pwl("
+                     + " ".join(f"{t:.6g} {u:.6g}" for t, u in pts) + ")\n")
+    return "".join(lines), last
+
+
+def build_deck(netlist: Path, sub, recipe, roles, corner: Corner, state: dict) -> tuple:
+    """(deck, end time) of the transient that holds `state`."""
+    sources, last = input_sources(recipe, corner, state)
+    supplies, _ = supply_sources(recipe, corner)
+    t_end = last + T_HOLD
+    deck = "".join([
+        f"* static current: {sub.name}, {assignment(recipe, state)}, corner {corner.process}\n",
+        model_header(corner.process), f".temp {TEMP:g}\n",
         # Gear integration: trapezoidal rings on the long flat hold with large steps.
         ".option method=gear\n",
-        ngspice_netlist(netlist, sub.name, probe_channel=True),
-        _a_source(state),
-        f"vvdd vdd 0 {VDD}\n", f"vvddh vddh 0 {VDDH}\n",
-        instance_line("xdut", sub, roles, nets) + "\n",
+        ngspice_netlist(netlist, probe=sub.name),
+        sources, supplies,
+        instance_line("xdut", sub, roles, recipe.nodes()) + "\n",
         f".tran 1n {t_end:.6g} 0 {t_end / 200:.6g}\n",
         ".control\nrun\nset filetype=ascii\nwrite static.raw\n.endc\n.end\n"])
+    return deck, last
 
 
 def _vec(raw: dict, name: str):
@@ -68,19 +93,19 @@ def _vec(raw: dict, name: str):
     raise KeyError(name)
 
 
-def analyse(raw: dict, sub, roles, state: int) -> dict:
+def analyse(raw: dict, sub, recipe, roles, corner: Corner, state: dict, t_last: float) -> dict:
     pm = port_map(sub, roles)
-    outer = {"A": "a", "X": "x", "VDD": "vdd", "VDDH": "vddh", "VSS": "0"}
+    outer = {p.upper(): n for p, n in recipe.nodes().items()}
     port_net = {sub.ports[i].lower(): outer[r] for r, i in pm.items()}
     t = raw["time"]
     n = len(t) - 1
     # the sample nearest 80 % of the hold, to see that the currents have settled
-    t_ref = T_LAST + 0.8 * T_HOLD
+    t_ref = t_last + 0.8 * T_HOLD
     k = min(range(len(t)), key=lambda j: abs(t[j] - t_ref))
 
     def volt(net: str, idx=n) -> float:
         net = net.lower()
-        if net in ("0", "gnd", "vss!", "gnd!"):
+        if net in ("0", "gnd", "vss!", "gnd!", "sub!"):
             return 0.0
         if net in port_net:
             net = port_net[net]
@@ -106,35 +131,50 @@ def analyse(raw: dict, sub, roles, state: int) -> dict:
             off_sum += abs(idrain)
         devices.append({"name": m.name, "model": m.model, "vgs_on_dir_v": vgs_eff,
                         "vds_v": abs(vd - vs), "id_a": idrain, "off": off})
-    i_vdd = _vec(raw, "vvdd")
-    i_vddh = _vec(raw, "vvddh")
-    i_a = _vec(raw, "va")
-    static = abs(i_vdd[n]) + abs(i_vddh[n])
-    static_ref = abs(i_vdd[k]) + abs(i_vddh[k])
-    x = _vec(raw, "x")[n]      # the outer net on the X port
-    x_ok = x >= 0.95 * VDDH if state == 1 else x <= 0.05 * VDDH
-    return {"state_a": state, "t_end_s": t[n], "x_v": x, "x_at_rail": x_ok,
-            "i_vdd_a": i_vdd[n], "i_vddh_a": i_vddh[n], "i_a_input_a": i_a[n],
+    _, supplies = supply_sources(recipe, corner)
+    i_supply = {s: _vec(raw, s)[n] for s in supplies}
+    static = sum(abs(i) for i in i_supply.values())
+    static_ref = sum(abs(_vec(raw, s)[k]) for s in supplies)
+    nodes = recipe.nodes()
+    outputs_v = {o: _vec(raw, nodes[o])[n] for o in recipe.outputs}
+    at_rail = {}
+    for o, v in outputs_v.items():
+        vout = corner.volts(recipe.pin(o).domain)
+        at_rail[o] = v >= 0.95 * vout if recipe.value(o, state) else v <= 0.05 * vout
+    return {"state": dict(state), "t_end_s": t[n], "outputs_v": outputs_v,
+            "at_rail": all(at_rail.values()), "output_at_rail": at_rail,
+            "i_supply_a": i_supply,
+            "i_input_a": {p: _vec(raw, f"v{p.lower()}")[n] for p in recipe.inputs},
             "static_a": static, "static_at_80pct_hold_a": static_ref,
             "off_leakage_sum_a": off_sum,
             "ratio": static / off_sum if off_sum > 0 else float("inf"),
-            "pass": bool(x_ok and off_sum > 0 and static <= RATIO_LIMIT * off_sum),
+            "pass": bool(all(at_rail.values()) and off_sum > 0
+                         and static <= RATIO_LIMIT * off_sum),
             "devices": devices}
 
 
-def run_static(netlist, subckt="ls_up_x1", roles=None, corner="mos_tt", tag=None) -> dict:
+def run_static(netlist, recipe, roles=None, corner="mos_tt", tag=None) -> dict:
+    """Every state of the recipe checked on `netlist` (subckt recipe.cell) at the kit
+    process corner `corner`; {"states": [...], "pass": all passed, ...}."""
     kit_root()
     netlist = Path(netlist).resolve()
-    sub = read_subckt(netlist, subckt)
+    sub = read_subckt(netlist, recipe.cell)
     roles = roles or []
-    result = {"netlist": str(netlist), "subckt": subckt, "corner": corner,
-              "method": f"per state: |I_VDD|+|I_VDDH| after {T_HOLD*1e6:g} us hold vs sum of "
-                        f"|Id| (0 V ammeters at the drain of the held state) of devices with Vgs < {VGS_OFF} V; "
-                        f"limit {RATIO_LIMIT:g}x", "states": []}
-    for state in (0, 1):
-        run_dir = fresh_run_dir(f"{tag or 'static_' + subckt + '_' + corner}_a{state}")
-        run_deck(run_dir, build_deck(netlist, sub, roles, corner, state), "static")
-        res = analyse(read_ascii_raw(run_dir / "static.raw"), sub, roles, state)
+    c = corner_of(corner)
+    result = {"netlist": str(netlist), "subckt": recipe.cell, "corner": corner,
+              "method": f"per state: sum of |I| of the supplies after {T_HOLD*1e6:g} us hold vs "
+                        f"sum of |Id| (0 V ammeters at the drain of the held state) of devices "
+                        f"with Vgs < {VGS_OFF} V; limit {RATIO_LIMIT:g}x", "states": []}
+    for state in recipe.states():
+        name = "_".join(f"{p.lower()}{v}" for p, v in state.items())
+        run_dir = fresh_run_dir(f"{tag or 'static_' + recipe.cell + '_' + corner}_{name}")
+        deck, t_last = build_deck(netlist, sub, recipe, roles, c, state)
+        run_deck(run_dir, deck, "static")
+        try:
+            raw = read_ascii_raw(run_dir / "static.raw")
+        except FileNotFoundError as err:
+            raise SimError(f"no static.raw in {run_dir}") from err
+        res = analyse(raw, sub, recipe, roles, c, state, t_last)
         res["run_dir"] = str(run_dir)
         result["states"].append(res)
     result["pass"] = all(s["pass"] for s in result["states"])
@@ -143,24 +183,27 @@ def run_static(netlist, subckt="ls_up_x1", roles=None, corner="mos_tt", tag=None
 
 def summary(result: dict) -> str:
     rows = [f"{result['subckt']} {result['corner']}: {result['method']}",
-            "| A | X (V) | I_VDD (A) | I_VDDH (A) | static (A) | off-device sum (A) | ratio | pass |",
-            "|---|---|---|---|---|---|---|---|"]
+            "| state | outputs (V) | supply currents (A) | static (A) | off-device sum (A) "
+            "| ratio | pass |",
+            "|---|---|---|---|---|---|---|"]
     for s in result["states"]:
-        rows.append(f"| {s['state_a']} | {s['x_v']:.3f} | {s['i_vdd_a']:.3e} | "
-                    f"{s['i_vddh_a']:.3e} | {s['static_a']:.3e} | {s['off_leakage_sum_a']:.3e} | "
-                    f"{s['ratio']:.2f} | {s['pass']} |")
+        state = ",".join(f"{p}={v}" for p, v in s["state"].items())
+        outs = " ".join(f"{o}={v:.3f}" for o, v in s["outputs_v"].items())
+        cur = " ".join(f"{k}={v:.3e}" for k, v in s["i_supply_a"].items())
+        rows.append(f"| {state} | {outs} | {cur} | {s['static_a']:.3e} | "
+                    f"{s['off_leakage_sum_a']:.3e} | {s['ratio']:.2f} | {s['pass']} |")
     return "\n".join(rows) + "\n"
 
 
 def main(argv=None) -> int:
     ap = argparse.ArgumentParser(description=__doc__.splitlines()[0])
     ap.add_argument("netlist")
-    ap.add_argument("--subckt", default="ls_up_x1")
-    ap.add_argument("--pins", default="")
+    ap.add_argument("--cell", required=True, help="a registry cell (cells/<cell>.recipe)")
+    ap.add_argument("--pins", default="", help="pin of each subckt port, in port order")
     ap.add_argument("--corner", default="mos_tt")
     ap.add_argument("--tag", default=None)
     a = ap.parse_args(argv)
-    res = run_static(a.netlist, a.subckt, a.pins.split(), a.corner, a.tag)
+    res = run_static(a.netlist, cells.recipe(a.cell), a.pins.split(), a.corner, a.tag)
     print(summary(res))
     print(json.dumps(res, indent=2))
     return 0 if res["pass"] else 1

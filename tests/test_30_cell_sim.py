@@ -1,18 +1,21 @@
-"""Post-extraction simulation of ls_up_x1 (build/ext/ls_up_x1.spice, written by `make views`).
+"""Post-extraction simulation of every registry cell (build/ext/<cell>.spice, from `make views`).
 
-- Function: ngspice (flow.func_check.run_pattern, func_check's bit pattern) on the extracted
-  netlist at mos_tt and mos_ss, 1.2 / 3.3 V; each sample is read as 1 when X >= 95 % of VDDH,
-  0 when X <= 5 %, else None (not full swing). The sequence must equal the Verilog model's
-  (build/lib/verilog/ls_up_x1.v under Icarus, flow.verilog_model, same pattern and instants).
-- Static current (flow.static_current): per held state A=0 / A=1, reached by real edges of A
-  and held 20 us, static = |I_VDD| + |I_VDDH| at the end of the hold; the off-device leakage
-  is the sum of |Id| (0 V ammeters on both channel ends; the drain is the higher end of an
-  nmos, the lower of a pmos) over the transistors whose gate-source voltage (source = the
-  other end) is below 0.3 V, from the same transient. Check: static <= 10 x that sum, and X at the state's rail.
-- Damaged: bslice --damage open-n4 into a run folder, Magic-extracted (flow.extract): X cannot
-  fall after A falls, so the same comparison (and the static check at A=0) fails.
-- Paper bench (flow.paper_bench) re-run at mos_tt on the extracted netlist: the committed
-  report's extracted delay and total power agree within 1 %.
+- Function: ngspice (flow.func_check.run_pattern, func_check's input pattern for the recipe)
+  on the extracted netlist at mos_tt and mos_ss, 1.2 / 3.3 V; each sample of each output is
+  read as 1 at >= 95 % of its domain's voltage, 0 at <= 5 %, else None (not full swing). The
+  sequences must equal the Verilog model's (build/lib/verilog/<cell>.v under Icarus,
+  flow.verilog_model, same pattern and instants), and the model's must be the recipe's function.
+- Static current (flow.static_current): per input state of the recipe, reached by real edges
+  of every input and held 20 us, static = sum of |I| of the supplies at the end of the hold;
+  the off-device leakage is the sum of |Id| (0 V ammeters on both channel ends; the drain is
+  the higher end of an nmos, the lower of a pmos) over the transistors whose gate-source
+  voltage (source = the other end) is below 0.3 V, from the same transient. Check: static
+  <= 10 x that sum, and every output at the state's rail.
+- Damaged (ls_up_x1's circuit): bslice --damage open-drain=MN3 (MN3's drain n4 left open)
+  into a run folder, Magic-extracted (flow.extract): X cannot fall after A falls, so the
+  same comparison (and the static check at A=0) fails.
+- Paper bench (flow.paper_bench, ls_up_x1 beside sg13g2_LevelUp) re-run at mos_tt on the
+  extracted netlist: the committed report's extracted delay and total power agree within 1 %.
 Missing build files or kit: the test fails with a message (never skips).
 """
 import re
@@ -20,17 +23,16 @@ from concurrent.futures import ThreadPoolExecutor
 
 import pytest
 
-from flow import paper_bench, static_current, verilog_model
-from flow.characterize import DEFAULT_PORTS, prepare_netlist
+from flow import cells, paper_bench, static_current, verilog_model
 from flow.extract import extract
-from flow.func_check import FUNC_CORNERS, PATTERN, run_pattern
+from flow.func_check import FUNC_CORNERS, pattern, run_pattern, sequences
 from flow.kit import REPO, NoKit, fresh_run_dir, kit_root
-from flow.make_views import PORTS, bslice
+from flow.make_views import bslice
+from flow.spice.netlist import prepare_netlist
 
-EXT = REPO / "build/ext/ls_up_x1.spice"
-VERILOG = REPO / "build/lib/verilog/ls_up_x1.v"
 REPORT = REPO / "reports/ls_up_x1_paper.md"
 CORNERS = {"mos_tt": "typ", "mos_ss": "ss_nom"}     # func_check corners at 1.2 / 3.3 V
+NAMES = cells.names()
 
 
 def need_kit():
@@ -46,87 +48,112 @@ def need(path):
     return path
 
 
-def logic(rows, vddh: float) -> list:
-    """func_check rows -> 1 / 0 at full swing, None in between."""
-    return [1 if vx >= 0.95 * vddh else 0 if vx <= 0.05 * vddh else None
-            for _, _, _, vx, _ in rows]
+def ext(cell):
+    return need(REPO / f"build/ext/{cell}.spice")
 
 
-def spice_samples(netlist, tag: str) -> dict:
-    """{process: sampled logic sequence} at mos_tt and mos_ss, two ngspice at a time."""
+def verilog(cell):
+    return need(REPO / f"build/lib/verilog/{cell}.v")
+
+
+def spice_samples(netlist, recipe, tag: str) -> dict:
+    """{process: {output: sampled logic sequence}} at mos_tt and mos_ss, two ngspice at a time."""
     run_dir = fresh_run_dir(tag)
     dut = prepare_netlist(netlist, run_dir / "dut.sp")
     with ThreadPoolExecutor(max_workers=2) as pool:
-        futs = {p: pool.submit(run_pattern, dut, "ls_up_x1", DEFAULT_PORTS, FUNC_CORNERS[c],
-                               run_dir / c) for p, c in CORNERS.items()}
-        return {p: logic(f.result(), FUNC_CORNERS[CORNERS[p]].vddh) for p, f in futs.items()}
+        futs = {p: pool.submit(run_pattern, dut, recipe, FUNC_CORNERS[c], run_dir / c)
+                for p, c in CORNERS.items()}
+        return {p: sequences(f.result()) for p, f in futs.items()}
+
+
+@pytest.fixture(scope="module", params=NAMES)
+def cell(request):
+    return cells.recipe(request.param)
 
 
 @pytest.fixture(scope="module")
-def model_samples():
-    samples = verilog_model.simulate(need(VERILOG), "ls_up_x1", run_name="test30_vmodel")
-    # the model itself must follow A (X = A), or the comparison below would prove nothing
-    assert samples == list(PATTERN), samples
+def model_samples(cell):
+    samples = verilog_model.simulate(verilog(cell.cell), cell,
+                                     run_name=f"test30_vmodel_{cell.cell}")
+    # the model itself must follow the recipe, or the comparison below would prove nothing
+    assert samples == verilog_model.expected(cell), samples
     return samples
 
 
-def test_verilog_model_delay_is_honoured(tmp_path):
-    """The Icarus run sees the model's specify delays: a copy whose delay exceeds a bit
-    period gives wrong samples."""
-    slow = tmp_path / "ls_up_x1.v"
-    text = need(VERILOG).read_text()
-    slow_text, n = re.subn(r"\(A => X\) = \([^)]*\);", "(A => X) = (5.0, 5.0);", text)
-    assert n == 1, "specify path (A => X) not found in the Verilog model"
-    slow.write_text(slow_text)
-    got = verilog_model.simulate(slow, "ls_up_x1", run_name="test30_vmodel_slow")
-    assert got != list(PATTERN), got
+def test_registry_is_not_empty():
+    assert NAMES, f"no cells/*.recipe in {cells.CELLS_DIR}"
 
 
-def test_extracted_matches_verilog_model(model_samples):
+def test_verilog_model_delay_is_honoured(cell, tmp_path):
+    """The Icarus run sees the model's specify delays: a copy whose every arc's delay
+    exceeds a bit period gives wrong samples."""
+    slow = tmp_path / f"{cell.cell}.v"
+    text = verilog(cell.cell).read_text()
+    for arc in cell.arcs:
+        text, n = re.subn(rf"(\({arc.related} [-+]?=> {arc.pin}\) = )\([^)]*\);",
+                          r"\g<1>(5.0, 5.0);", text)
+        same = sum((a.related, a.pin) == (arc.related, arc.pin) for a in cell.arcs)
+        assert n == same, f"specify path ({arc.related} => {arc.pin}) found {n} times"
+    slow.write_text(text)
+    got = verilog_model.simulate(slow, cell, run_name=f"test30_vmodel_slow_{cell.cell}")
+    assert got != verilog_model.expected(cell), got
+
+
+def test_extracted_matches_verilog_model(cell, model_samples):
     need_kit()
-    got = spice_samples(need(EXT), "test30_func_ext")
+    got = spice_samples(ext(cell.cell), cell, f"test30_func_ext_{cell.cell}")
     for process, samples in got.items():
         assert samples == model_samples, (process, samples, model_samples)
 
 
 @pytest.mark.parametrize("corner", ["mos_tt", "mos_ss"])
-def test_extracted_static_current(corner):
+def test_extracted_static_current(cell, corner):
     need_kit()
-    res = static_current.run_static(need(EXT), "ls_up_x1", [], corner,
-                                    tag=f"test30_static_{corner}")
-    assert [s["state_a"] for s in res["states"]] == [0, 1]
+    res = static_current.run_static(ext(cell.cell), cell, [], corner,
+                                    tag=f"test30_static_{cell.cell}_{corner}")
+    assert [s["state"] for s in res["states"]] == cell.states()
     for s in res["states"]:
-        assert s["x_at_rail"], (s["state_a"], s["x_v"])
+        assert s["at_rail"], (s["state"], s["outputs_v"])
         assert s["off_leakage_sum_a"] > 0 and any(d["off"] for d in s["devices"])
         assert s["static_a"] <= static_current.RATIO_LIMIT * s["off_leakage_sum_a"], \
-            (s["state_a"], s["static_a"], s["off_leakage_sum_a"])
+            (s["state"], s["static_a"], s["off_leakage_sum_a"])
     assert res["pass"]
 
 
+# ---------------------------------------------------------------- ls_up_x1's circuit
+
 @pytest.fixture(scope="module")
-def open_n4_netlist():
+def ls_up_x1():
+    return cells.recipe("ls_up_x1")
+
+
+@pytest.fixture(scope="module")
+def open_n4_netlist(ls_up_x1):
     need_kit()
     run_dir = fresh_run_dir("test30_open_n4")
-    bslice("ls_up_x1", out=run_dir / "views", extra=["--damage", "open-n4"])
-    ex = extract(run_dir / "views/gds/ls_up_x1.gds", "ls_up_x1", list(PORTS),
+    bslice("ls_up_x1", out=run_dir / "views", extra=["--damage", "open-drain=MN3"])
+    ex = extract(run_dir / "views/gds/ls_up_x1.gds", "ls_up_x1", list(ls_up_x1.ports),
                  run_name="test30_open_n4_extract")
     return ex.spice
 
 
-def test_open_n4_fails_the_comparison(model_samples, open_n4_netlist):
-    got = spice_samples(open_n4_netlist, "test30_func_open_n4")
+def test_open_n4_fails_the_comparison(ls_up_x1, open_n4_netlist):
+    """The comparison of test_extracted_matches_verilog_model (whose model samples equal
+    verilog_model.expected) fails on the damaged cell."""
+    got = spice_samples(open_n4_netlist, ls_up_x1, "test30_func_open_n4")
+    a = [st["A"] for st in pattern(ls_up_x1)]
+    falls = [k for k in range(1, len(a)) if a[k - 1] == 1 and a[k] == 0]
     for process, samples in got.items():
-        assert samples != model_samples, process
+        assert samples != verilog_model.expected(ls_up_x1), process
         # X cannot fall: wherever the model has X low after a falling A, X stays high
-        falls = [k for k in range(1, len(PATTERN)) if PATTERN[k - 1] == 1 and PATTERN[k] == 0]
-        assert falls and all(samples[k] == 1 for k in falls), (process, samples)
+        assert falls and all(samples["X"][k] == 1 for k in falls), (process, samples)
 
 
-def test_open_n4_fails_the_static_check(open_n4_netlist):
-    res = static_current.run_static(open_n4_netlist, "ls_up_x1", [], "mos_tt",
+def test_open_n4_fails_the_static_check(ls_up_x1, open_n4_netlist):
+    res = static_current.run_static(open_n4_netlist, ls_up_x1, [], "mos_tt",
                                     tag="test30_static_open_n4")
     a0 = res["states"][0]
-    assert a0["state_a"] == 0 and not a0["x_at_rail"], a0["x_v"]
+    assert a0["state"] == {"A": 0} and not a0["at_rail"], a0["outputs_v"]
     assert not res["pass"]
 
 
@@ -137,7 +164,8 @@ def _num(text: str) -> float:
 @pytest.fixture(scope="module")
 def tt_bench():
     need_kit()
-    res = paper_bench.run_bench(need(EXT), "ls_up_x1", [], "mos_tt", tag="test30_paper_tt")
+    res = paper_bench.run_bench(ext("ls_up_x1"), "ls_up_x1", [], "mos_tt",
+                                tag="test30_paper_tt")
     assert res["cells"]["ls_up_x1"]["full_swing"], res["cells"]["ls_up_x1"]
     return res
 
@@ -153,7 +181,8 @@ def report_mismatches(report, res) -> list:
             bad.append(f"no mos_tt row {name!r} (python -m flow.paper_bench --report)")
             continue
         c = res["cells"][cell]
-        for col, fresh in (("delay (ps)", c["delay_s"] * 1e12), ("P total (uW)", c["p_total_w"] * 1e6)):
+        for col, fresh in (("delay (ps)", c["delay_s"] * 1e12),
+                           ("P total (uW)", c["p_total_w"] * 1e6)):
             if abs(_num(row[col]) - fresh) > 0.01 * abs(fresh):
                 bad.append(f"{name} {col}: report {row[col]} vs fresh {fresh:.4g}")
     return bad
@@ -168,13 +197,14 @@ def test_report_check_catches_a_stale_figure(tt_bench, tmp_path):
     text = need(REPORT).read_text()
     row = paper_bench.read_report_rows(REPORT)[("mos_tt", paper_bench.EXT_ROW)]
     old = row["delay (ps)"]
-    line = next(l for l in text.splitlines() if l.startswith(f"| mos_tt | {paper_bench.EXT_ROW} |"))
-    cells = line.split("|")
-    idx = list(row).index("delay (ps)") + 1          # cells[0] is before the first "|"
-    assert cells[idx].strip() == old
-    cells[idx] = f" {float(old) * 1.02:.1f} "
+    line = next(l for l in text.splitlines()
+                if l.startswith(f"| mos_tt | {paper_bench.EXT_ROW} |"))
+    cols = line.split("|")
+    idx = list(row).index("delay (ps)") + 1          # cols[0] is before the first "|"
+    assert cols[idx].strip() == old
+    cols[idx] = f" {float(old) * 1.02:.1f} "
     stale = tmp_path / "report.md"
-    stale.write_text(text.replace(line, "|".join(cells)))
+    stale.write_text(text.replace(line, "|".join(cols)))
     bad = report_mismatches(stale, tt_bench)
     assert len(bad) == 1 and "delay" in bad[0], bad
 

@@ -1,25 +1,30 @@
-"""Liberty views of ls_up_x1 (flow.liberty_check).
+"""Liberty views of every registry cell (flow.liberty_check), against its recipe.
 
-- OpenSTA reads every committed lib/lib/ls_up_x1_*.lib (read_liberty, report_lib_cell) with
-  no "Error"/"Warning" line; a copy with a dangling related_pin fails.
+- OpenSTA reads every committed lib/lib/<cell>_*.lib (read_liberty, report_lib_cell) with
+  no "Error"/"Warning" line and shows every arc of the recipe; a copy with a dangling
+  related_pin fails.
 - Every figure of each committed Liberty (tables, capacitance, leakage, ...) is within 1 %
   (or 0.5 ps for timing tables) of the fresh build/lib/lib one; a copy with one delay halved
   fails.
-- cell_fall at the middle table point of build/lib/lib/ls_up_x1_typ.lib re-simulated on
-  build/ext/ls_up_x1.spice within 5 % or 2 ps; a copy with that delay halved fails.
-- Parsed attributes: pg_pins VDD/VDDH/VSS, is_level_shifter, level_shifter_type,
-  input_signal_level / related_power_pin; a copy without is_level_shifter fails.
-Missing build files or kit: the test fails with a message (never skips).
+- cell_fall at the middle table point of every arc of build/lib/lib/<cell>_typ.lib
+  re-simulated on build/ext/<cell>.spice within 5 % or 2 ps; a copy with that delay halved
+  fails.
+- Parsed attributes against the recipe (pg_pins, level-shifter attributes, related pins,
+  functions, one timing() and internal_power() per arc, leakage per input state); a copy
+  without is_level_shifter and with a wrong input_signal_level fails (for a cell that is not
+  a level shifter: a wrong related_power_pin).
+Missing build files, committed views or kit: the test fails with a message (never skips).
 """
 import re
 
 import pytest
 
+from flow import cells
 from flow import liberty_check as lc
 from flow.kit import REPO, NoKit, kit_root
 
-COMMITTED = sorted((REPO / "lib/lib").glob("ls_up_x1_*.lib"))
-EXT = REPO / "build/ext/ls_up_x1.spice"
+NAMES = cells.names()
+COMMITTED = [(c, p) for c in NAMES for p in sorted((REPO / "lib/lib").glob(f"{c}_*.lib"))]
 KIND, I, J = "cell_fall", 2, 2
 
 
@@ -33,81 +38,126 @@ def fresh(committed):
     return need(REPO / "build/lib/lib" / committed.name)
 
 
-def halve(src, dest, kind=KIND, i=I, j=J):
-    """Copy of a Liberty with point (i, j) of the A->X `kind` table halved."""
+def typ(cell):
+    return need(REPO / f"lib/lib/{cell}_typ.lib")
+
+
+@pytest.fixture(scope="module", params=NAMES)
+def recipe(request):
+    return cells.recipe(request.param)
+
+
+def halve(src, dest, recipe, arc, kind=KIND, i=I, j=J):
+    """Copy of a Liberty with point (i, j) of the arc's `kind` table halved."""
     text = src.read_text()
-    value_ns = lc.table_value(src, kind, i, j)[0]
+    value_ns = lc.table_value(src, kind, i, j, recipe, arc)[0]
     lib = lc.parse(src)
-    tab = lib.one("cell", "ls_up_x1").one("pin", "X").one("timing").one(kind)
-    rows = tab.complex_attr("values")[0]
-    row = rows[i]
+    pin = lib.one("cell", recipe.cell).one("pin", arc.pin)
+    tab = lc.arc_timing(pin, arc).one(kind)
+    row = tab.complex_attr("values")[0][i]
     vals = [v.strip() for v in row.split(",")]
     assert float(vals[j]) == pytest.approx(value_ns)
     vals[j] = f"{float(vals[j]) / 2:.5g}"
-    start = text.index(f"{kind} (")
+    start = sum(len(l) + 1 for l in text.split("\n")[:tab.line - 1])   # the group's line
     pos = text.index(f'"{row}"', start)
     dest.write_text(text[:pos] + '"' + ", ".join(vals) + '"' + text[pos + len(row) + 2:])
     return dest
 
 
 def test_committed_libs_exist():
-    names = {p.name for p in COMMITTED}
-    assert "ls_up_x1_typ.lib" in names, f"no committed typ Liberty in {REPO / 'lib/lib'}"
+    assert NAMES, f"no cells/*.recipe in {cells.CELLS_DIR}"
+    names = {p.name for _, p in COMMITTED}
+    missing = [c for c in NAMES if f"{c}_typ.lib" not in names]
+    assert not missing, f"no committed typ Liberty for {missing} in {REPO / 'lib/lib'}"
 
 
-@pytest.mark.parametrize("lib", COMMITTED, ids=lambda p: p.stem)
-def test_opensta_reads_without_warning(lib):
-    ok, problems, out = lc.sta_read(lib, run_name=f"test40_sta_{lib.stem}")
+@pytest.mark.parametrize("cell,lib", COMMITTED, ids=lambda v: getattr(v, "stem", v))
+def test_opensta_reads_without_warning(cell, lib):
+    recipe = cells.recipe(cell)
+    ok, problems, out = lc.sta_read(lib, recipe, run_name=f"test40_sta_{lib.stem}")
     assert ok, problems
-    assert "VDDH power" in out and "VSS ground" in out
+    for name in recipe.supplies():
+        kind = "power" if recipe.pin(name).direction == "power" else "ground"
+        assert f" {name} {kind}" in out, (name, kind)
 
 
-def test_opensta_check_fails_on_a_warning(tmp_path):
-    bad = tmp_path / "ls_up_x1_typ.lib"
-    text = COMMITTED[-1].read_text()
-    assert 'related_pin : "A";' in text
-    bad.write_text(text.replace('related_pin : "A";', 'related_pin : "B";'))
-    ok, problems, _ = lc.sta_read(bad, run_name="test40_sta_damaged")
+def test_opensta_check_fails_on_a_warning(recipe, tmp_path):
+    src = typ(recipe.cell)
+    bad = tmp_path / src.name
+    text = src.read_text()
+    related = f'related_pin : "{recipe.arcs[0].related}";'
+    assert related in text
+    bad.write_text(text.replace(related, 'related_pin : "NOPIN";'))
+    ok, problems, _ = lc.sta_read(bad, recipe, run_name=f"test40_sta_damaged_{recipe.cell}")
     assert not ok and any("Warning" in p for p in problems), problems
 
 
-@pytest.mark.parametrize("lib", COMMITTED, ids=lambda p: p.stem)
-def test_committed_figures_match_fresh_build(lib):
+@pytest.mark.parametrize("cell,lib", COMMITTED, ids=lambda v: getattr(v, "stem", v))
+def test_committed_figures_match_fresh_build(cell, lib):
+    recipe = cells.recipe(cell)
     figs, _ = lc.figures(lc.parse(lib))
-    assert sum(is_time for _, is_time in figs) >= 4 * 25      # four timing tables compared
+    points = len(recipe.slews_ns) * len(recipe.loads_pf)
+    # four timing tables of every arc compared
+    assert sum(is_time for _, is_time in figs) >= 4 * points * len(recipe.arcs)
     assert lc.compare(lib, fresh(lib)) == []
 
 
-def test_compare_catches_a_halved_delay(tmp_path):
-    typ = REPO / "lib/lib/ls_up_x1_typ.lib"
-    bad = halve(need(typ), tmp_path / typ.name)
-    diffs = lc.compare(bad, fresh(typ))
+def test_compare_catches_a_halved_delay(recipe, tmp_path):
+    src = typ(recipe.cell)
+    bad = halve(src, tmp_path / src.name, recipe, recipe.arcs[0])
+    diffs = lc.compare(bad, fresh(src))
     assert len(diffs) == 1 and KIND in diffs[0], diffs
 
 
-def test_parser_reads_the_structure():
-    lib = lc.parse(need(REPO / "lib/lib/ls_up_x1_typ.lib"))
-    timing = lib.one("cell", "ls_up_x1").one("pin", "X").one("timing")
-    assert timing.simple["related_pin"] == "A"
-    assert {g.kind for g in timing.groups} == set(lc.TIME_TABLES)
+def test_parser_reads_the_structure(recipe):
+    lib = lc.parse(typ(recipe.cell))
+    cell = lib.one("cell", recipe.cell)
+    for arc in recipe.arcs:
+        timing = lc.arc_timing(cell.one("pin", arc.pin), arc)
+        assert timing.simple["related_pin"] == arc.related
+        assert {g.kind for g in timing.groups} == set(lc.TIME_TABLES)
     with pytest.raises(lc.LibertyError):
         lc.parse_text("library (x) { cell (y) { area : 1; }")
 
 
-@pytest.mark.parametrize("lib", COMMITTED, ids=lambda p: p.stem)
-def test_level_shifter_attributes(lib):
-    assert lc.attr_problems(lib) == []
+@pytest.mark.parametrize("cell,lib", COMMITTED, ids=lambda v: getattr(v, "stem", v))
+def test_cell_attributes(cell, lib):
+    assert lc.attr_problems(lib, cells.recipe(cell)) == []
 
 
-def test_attribute_check_fails_without_is_level_shifter(tmp_path):
-    src = need(REPO / "lib/lib/ls_up_x1_typ.lib")
+def test_attribute_check_fails_on_damage(recipe, tmp_path):
+    src = typ(recipe.cell)
     bad = tmp_path / src.name
-    text, n = re.subn(r"\n\s*is_level_shifter\s*:\s*true\s*;", "", src.read_text())
-    assert n == 1
-    bad.write_text(text.replace("input_signal_level : VDD;", "input_signal_level : VDDH;"))
-    problems = lc.attr_problems(bad)
-    assert any("is_level_shifter" in p for p in problems), problems
-    assert any("input_signal_level" in p for p in problems), problems
+    text = src.read_text()
+    if recipe.level_shifter != "none":
+        text, n = re.subn(r"\n\s*is_level_shifter\s*:\s*true\s*;", "", text)
+        assert n == 1
+        first = recipe.inputs[0]
+        level = f"input_signal_level : {recipe.pin(first).domain};"
+        assert level in text
+        text = text.replace(level, "input_signal_level : VSS;", 1)
+        expect = ("is_level_shifter", "input_signal_level")
+    else:
+        power = f"related_power_pin : {recipe.pin(recipe.inputs[0]).domain};"
+        assert power in text
+        text = text.replace(power, "related_power_pin : VSS;", 1)
+        expect = ("related_power_pin",)
+    bad.write_text(text)
+    problems = lc.attr_problems(bad, recipe)
+    for word in expect:
+        assert any(word in p for p in problems), (word, problems)
+
+
+def test_attribute_check_fails_on_a_wrong_function(recipe, tmp_path):
+    src = typ(recipe.cell)
+    out = recipe.outputs[0]
+    text = src.read_text()
+    func = f'function : "{recipe.functions[out]}";'
+    assert func in text
+    bad = tmp_path / src.name
+    bad.write_text(text.replace(func, f'function : "!({recipe.functions[out]})";', 1))
+    problems = lc.attr_problems(bad, recipe)
+    assert any(p.startswith(f"{out}: function") for p in problems), problems
 
 
 @pytest.fixture(scope="module")
@@ -118,16 +168,24 @@ def kit():
         pytest.fail(f"nokit: {err}")
 
 
-def test_one_arc_resimulates(kit):
-    typ = fresh(REPO / "lib/lib/ls_up_x1_typ.lib")
-    tabled, sim, ok = lc.check_arc(typ, need(EXT), KIND, I, J, run_name="test40_arc")
-    assert ok, (tabled, sim)
-    assert tabled > 0
+def ext(cell):
+    return need(REPO / f"build/ext/{cell}.spice")
 
 
-def test_arc_check_fails_on_halved_delay(kit, tmp_path):
-    typ = fresh(REPO / "lib/lib/ls_up_x1_typ.lib")
-    bad = halve(typ, tmp_path / typ.name)
-    tabled, sim, ok = lc.check_arc(bad, need(EXT), KIND, I, J, run_name="test40_arc_halved")
-    assert tabled == pytest.approx(lc.table_value(typ, KIND, I, J)[0] / 2, rel=1e-4)
+def test_every_arc_resimulates(kit, recipe):
+    lib = fresh(typ(recipe.cell))
+    for k, arc in enumerate(recipe.arcs):
+        tabled, sim, ok = lc.check_arc(lib, ext(recipe.cell), recipe, arc, KIND, I, J,
+                                       run_name=f"test40_arc_{recipe.cell}_{k}")
+        assert ok, (arc, tabled, sim)
+        assert tabled > 0
+
+
+def test_arc_check_fails_on_halved_delay(kit, recipe, tmp_path):
+    lib = fresh(typ(recipe.cell))
+    arc = recipe.arcs[0]
+    bad = halve(lib, tmp_path / lib.name, recipe, arc)
+    tabled, sim, ok = lc.check_arc(bad, ext(recipe.cell), recipe, arc, KIND, I, J,
+                                   run_name=f"test40_arc_halved_{recipe.cell}")
+    assert tabled == pytest.approx(lc.table_value(lib, KIND, I, J, recipe, arc)[0] / 2, rel=1e-4)
     assert not ok, (tabled, sim)

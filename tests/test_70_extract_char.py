@@ -1,15 +1,25 @@
-"""Extraction, characterization and functional-check drivers.
+"""Extraction, characterisation, functional-check, static-current and Verilog-model drivers.
 
-Kit cells stand in until build/lib/gds/ls_up_x1.gds exists: sg13g2_buf_1 (lv only) and the
-io library's sg13g2_LevelUp (1.2 -> 3.3 V, lv + hv devices, non-inverting) and
-sg13g2_LevelUpInv (inverting: the functional check must reject it).
+Kit cells stand in for the drivers' own checks: sg13g2_buf_1 (lv only, one supply), the io
+library's sg13g2_LevelUp (1.2 -> 3.3 V, lv + hv devices, non-inverting), sg13g2_LevelUpInv
+(inverting: the functional check must reject it against a non-inverting recipe and pass it
+against an inverting one) and sg13g2_nand2_1 (two inputs, negative-unate arcs with a side
+input, ports in another order than its recipe). They are not registry cells, so their
+recipes are written here (kit_recipe); the registry cells (cells.names()) are checked on
+their schematic and on their own Magic extraction.
 """
+import dataclasses
+import re
+
 import pytest
 
+from flow import cells, static_current, verilog_model
 from flow import characterize as ch
+from flow.cells import Arc, Pin, Recipe
 from flow.extract import ExtractError, extract, schematic_model_counts
-from flow.func_check import func_check
+from flow.func_check import func_check, pattern
 from flow.kit import NoKit, REPO, fresh_run_dir, kit_root
+from flow.spice.netlist import prepare_netlist
 
 try:
     KIT = kit_root()
@@ -23,10 +33,34 @@ def _kit():
     if KIT is None:
         pytest.fail("nokit: no SG13G2 kit under $PDK_ROOT")
 
-LS_GDS = REPO / "build/lib/gds/ls_up_x1.gds"
-LS_CDL = REPO / "cells/ls_up_x1.cdl"
-PORTS = ["A", "X", "VDD", "VDDH", "VSS"]
+
+NAMES = cells.names()
+LS_PORTS = ["A", "X", "VDD", "VDDH", "VSS"]
 LEVELUP_MAP = {"A": "i", "X": "o", "VDD": "vdd", "VDDH": "iovdd", "VSS": "vss"}
+
+
+def kit_recipe(cell, inputs=("A",), out="X", function="A", truth=(0, 1), arcs=None,
+               supplies=("VDD", "VDDH"), slews=(0.05, 0.3), loads=(0.005, 0.05),
+               ports=None) -> Recipe:
+    """A kit stand-in's recipe: inputs in the VDD domain, the output in the last supply's."""
+    pins = ([Pin(p, "input", "VDD") for p in inputs] + [Pin(out, "output", supplies[-1])]
+            + [Pin(s, "power", s) for s in supplies] + [Pin("VSS", "ground", "VSS")])
+    arcs = arcs or [Arc(inputs[0], out, "positive_unate")]
+    return Recipe(cell=cell, kind="combinational",
+                  level_shifter="LH" if supplies[-1] == "VDDH" else "none",
+                  ports=list(ports or [p.name for p in pins]), pins=pins, inputs=list(inputs),
+                  outputs=[out], functions={out: function}, truth={out: list(truth)},
+                  arcs=arcs, slews_ns=list(slews), loads_pf=list(loads))
+
+
+LEVELUP = kit_recipe("sg13g2_LevelUp")
+LEVELUP_INV = kit_recipe("sg13g2_LevelUpInv", function="!A", truth=(1, 0),
+                         arcs=[Arc("A", "X", "negative_unate")])
+BUF_1 = kit_recipe("sg13g2_buf_1", supplies=("VDD",))
+NAND2 = kit_recipe("sg13g2_nand2_1", inputs=("A", "B"), out="Y", function="!(A&B)",
+                   truth=(1, 1, 1, 0), supplies=("VDD",),
+                   arcs=[Arc("A", "Y", "negative_unate", (("B", 1),)),
+                         Arc("B", "Y", "negative_unate", (("A", 1),))])
 
 
 def stdcell_gds():
@@ -41,6 +75,14 @@ def io_cdl():
     return KIT / "libs.ref/sg13g2_io/cdl/sg13g2_io.cdl"
 
 
+def kit_subckt(cdl, name: str, dest):
+    """One subckt of a kit CDL copied alone (the kit files hold many cells)."""
+    text = cdl.read_text()
+    start = text.index(f".SUBCKT {name} ")
+    dest.write_text(text[start:text.index(".ENDS", start) + 5] + "\n")
+    return dest
+
+
 @pytest.fixture(scope="module")
 def buf1():
     return extract(stdcell_gds(), "sg13g2_buf_1", ["A", "X", "VDD", "VSS"],
@@ -49,15 +91,22 @@ def buf1():
 
 @pytest.fixture(scope="module")
 def levelup():
-    return extract(io_gds(), "sg13g2_LevelUp", PORTS, LEVELUP_MAP,
+    return extract(io_gds(), "sg13g2_LevelUp", LS_PORTS, LEVELUP_MAP,
                    run_name="test_extract_LevelUp", schematic=io_cdl())
 
 
 @pytest.fixture(scope="module")
 def levelup_table(levelup):
-    out = ch.characterize(levelup.spice, "sg13g2_LevelUp", "typ", slews=(0.05, 0.3),
-                          loads=(0.005, 0.05), run_name="test_char_LevelUp_typ")
+    out = ch.characterize(levelup.spice, LEVELUP, "typ", run_name="test_char_LevelUp_typ")
     return out, ch.read_table(out)
+
+
+@pytest.fixture(scope="module")
+def nand2():
+    """The kit schematic of sg13g2_nand2_1 (ports Y A B VDD VSS, matched by name)."""
+    run = fresh_run_dir("test_kit_nand2_1")
+    return kit_subckt(KIT / "libs.ref/sg13g2_stdcell/cdl/sg13g2_stdcell.cdl",
+                      "sg13g2_nand2_1", run / "nand2.cdl")
 
 
 # ---------------------------------------------------------------- extraction
@@ -83,7 +132,7 @@ def test_extract_levelup_hv_devices_match_kit_schematic(levelup):
 
 def test_extract_rejects_missing_pin_label():
     with pytest.raises(ExtractError, match="VDDH"):
-        extract(stdcell_gds(), "sg13g2_buf_1", PORTS, run_name="test_extract_nolabel")
+        extract(stdcell_gds(), "sg13g2_buf_1", LS_PORTS, run_name="test_extract_nolabel")
 
 
 def test_extract_rejects_wrong_device_count():
@@ -95,59 +144,110 @@ def test_extract_rejects_wrong_device_count():
 # ---------------------------------------------------------------- functional check
 
 def test_func_check_levelup_passes_all_corners(levelup):
-    res = func_check(levelup.spice, "sg13g2_LevelUp", PORTS, ("typ", "ss_nom", "slow"),
+    res = func_check(levelup.spice, LEVELUP, ("typ", "ss_nom", "slow"),
                      run_name="test_func_LevelUp")
     for corner, rows in res.items():
         vout = {"typ": 3.3, "ss_nom": 3.3, "slow": 3.0}[corner]
-        assert [r[2] for r in rows] == [0, 1, 1, 0, 1, 0, 0, 1]
-        assert all(r[4] for r in rows), (corner, rows)
-        highs = [r[3] for r in rows if r[2]]
+        assert [r.expect for r in rows] == [0, 1, 1, 0, 1, 0, 0, 1]
+        assert all(r.ok for r in rows), (corner, rows)
+        highs = [r.volts for r in rows if r.expect]
         assert min(highs) >= 0.95 * vout
 
 
 def test_func_check_rejects_inverting_cell():
-    inv = extract(io_gds(), "sg13g2_LevelUpInv", PORTS, LEVELUP_MAP,
+    inv = extract(io_gds(), "sg13g2_LevelUpInv", LS_PORTS, LEVELUP_MAP,
                   run_name="test_extract_LevelUpInv", schematic=io_cdl())
-    res = func_check(inv.spice, "sg13g2_LevelUpInv", PORTS, ("typ",),
-                     run_name="test_func_LevelUpInv")
-    assert not any(r[4] for r in res["typ"])
-    res = func_check(inv.spice, "sg13g2_LevelUpInv", PORTS, ("typ",), invert=True,
-                     run_name="test_func_LevelUpInv_inv")
-    assert all(r[4] for r in res["typ"])
+    as_buffer = dataclasses.replace(LEVELUP, cell="sg13g2_LevelUpInv")
+    res = func_check(inv.spice, as_buffer, ("typ",), run_name="test_func_LevelUpInv")
+    assert not any(r.ok for r in res["typ"])
+    res = func_check(inv.spice, LEVELUP_INV, ("typ",), run_name="test_func_LevelUpInv_inv")
+    assert all(r.ok for r in res["typ"])
 
 
 def test_func_check_single_supply_buffer(buf1):
-    res = func_check(buf1.spice, "sg13g2_buf_1", ["A", "X", "VDD", "VSS"], ("typ",),
-                     run_name="test_func_buf_1")
-    assert all(r[4] for r in res["typ"])
-    assert max(r[3] for r in res["typ"]) == pytest.approx(1.2, abs=0.06)
+    res = func_check(buf1.spice, BUF_1, ("typ",), run_name="test_func_buf_1")
+    assert all(r.ok for r in res["typ"])
+    assert max(r.volts for r in res["typ"]) == pytest.approx(1.2, abs=0.06)
 
 
-# ---------------------------------------------------------------- characterization
+def test_pattern_walks_every_state_twice():
+    states = pattern(NAND2)
+    keys = [(s["A"], s["B"]) for s in states]
+    assert len(keys) == 8 and sorted(keys) == sorted([(0, 0), (1, 0), (0, 1), (1, 1)] * 2)
+    # Gray order: exactly one input changes from each bit to the next
+    assert all(sum(a != b for a, b in zip(p, q)) == 1 for p, q in zip(keys, keys[1:]))
+    assert [s["A"] for s in pattern(LEVELUP)] == [0, 1, 1, 0, 1, 0, 0, 1]
+
+
+def test_func_check_two_inputs(nand2):
+    """Every state of a two-input cell, and the check rejects a wrong truth table."""
+    res = func_check(nand2, NAND2, ("typ", "slow"), run_name="test_func_nand2")
+    for corner, rows in res.items():
+        assert len(rows) == len(pattern(NAND2)) and all(r.ok for r in rows), (corner, rows)
+    as_and = dataclasses.replace(NAND2, functions={"Y": "(A&B)"}, truth={"Y": [0, 0, 0, 1]})
+    res = func_check(nand2, as_and, ("typ",), run_name="test_func_nand2_as_and")
+    assert not any(r.ok for r in res["typ"])
+
+
+# ---------------------------------------------------------------- static current
+
+def test_static_current_two_inputs(nand2):
+    res = static_current.run_static(nand2, NAND2, [], "mos_tt", tag="test_static_nand2")
+    assert [s["state"] for s in res["states"]] == NAND2.states()
+    for s in res["states"]:
+        assert s["at_rail"] and s["off_leakage_sum_a"] > 0, s
+        assert s["static_a"] <= static_current.RATIO_LIMIT * s["off_leakage_sum_a"], s
+    assert res["pass"]
+    # the same netlist held against a wrong truth table: outputs are not at its rails
+    as_and = dataclasses.replace(NAND2, truth={"Y": [0, 0, 0, 1]})
+    res = static_current.run_static(nand2, as_and, [], "mos_tt", tag="test_static_nand2_bad")
+    assert not any(s["at_rail"] for s in res["states"]) and not res["pass"]
+
+
+# ---------------------------------------------------------------- Verilog model
+
+def test_verilog_model_two_inputs(tmp_path):
+    """The kit's sg13g2_nand2_1 model (positional ports Y, A, B) under the recipe's
+    testbench follows the recipe; against a wrong truth table the comparison fails."""
+    text = (KIT / "libs.ref/sg13g2_stdcell/verilog/sg13g2_stdcell.v").read_text()
+    m = re.search(r"module sg13g2_nand2_1 \(.*?endmodule", text, re.S)
+    assert m, "no sg13g2_nand2_1 in the kit's Verilog"
+    model = tmp_path / "nand2.v"
+    model.write_text("`timescale 1ns/10ps\n" + m.group(0) + "\n")
+    got = verilog_model.simulate(model, NAND2, run_name="test_vmodel_nand2")
+    assert got == verilog_model.expected(NAND2), got
+    as_and = dataclasses.replace(NAND2, truth={"Y": [0, 0, 0, 1]})
+    assert got != verilog_model.expected(as_and)
+
+
+# ---------------------------------------------------------------- characterisation
 
 def test_table_format_and_physics(levelup_table):
     path, t = levelup_table
     keys = [line.split()[0] + (" " + line.split()[1] if line.startswith("table") else "")
             for line in path.read_text().splitlines()]
     assert keys == ["cell", "corner", "process", "vdd", "vddh", "temp", "index_1", "index_2",
-                    "table cell_rise", "table cell_fall", "table rise_transition",
+                    "arc", "table cell_rise", "table cell_fall", "table rise_transition",
                     "table fall_transition", "table rise_power", "table fall_power",
                     "pin_cap", "leakage", "leakage"]
     assert (t["process"], t["vdd"], t["vddh"], t["temp"]) == ("mos_tt", 1.2, 3.3, 25)
+    assert t["arcs"][0]["line"] == "arc A X positive_unate"
+    table = t["arcs"][0]["table"]
     for kind in ("cell_rise", "cell_fall", "rise_transition", "fall_transition"):
-        v = t["table"][kind]
+        v = table[kind]
         assert len(v) == 4 and all(0.01 < x < 5 for x in v), (kind, v)
         assert v[1] > v[0] and v[3] > v[2], kind          # more load, slower
     # 10x the load: the output edge slows by at least 0.1 ns at 3.3 V
-    assert t["table"]["rise_transition"][1] - t["table"]["rise_transition"][0] > 0.1
-    assert all(0.01 < e < 2 for e in t["table"]["rise_power"] + t["table"]["fall_power"])
-    assert 0.005 < t["pin_cap A"] < 0.1                  # pF: ~9 um of gate on A
-    assert all(0 < t["leakage"][s] < 1e3 for s in ("A=0", "A=1"))
+    assert table["rise_transition"][1] - table["rise_transition"][0] > 0.1
+    assert all(0.01 < e < 2 for e in table["rise_power"] + table["fall_power"])
+    assert 0.005 < t["pin_cap"]["A"] < 0.1                  # pF: ~9 um of gate on A
+    assert set(t["leakage"]) == {"A=0", "A=1"}
+    assert all(0 < v < 1e3 for v in t["leakage"].values())
 
 
 def test_check_arc_resimulates_and_catches_a_wrong_value(levelup, levelup_table, tmp_path):
     path, _ = levelup_table
-    tabled, sim, ok = ch.check_arc(path, levelup.spice, "cell_rise", 1, 1,
+    tabled, sim, ok = ch.check_arc(path, levelup.spice, LEVELUP, "cell_rise", 1, 1,
                                    run_name="test_arccheck_LevelUp")
     assert ok and tabled > 0.3 and abs(sim - tabled) < 0.002
     bad = tmp_path / "bad.char"
@@ -158,89 +258,127 @@ def test_check_arc_resimulates_and_catches_a_wrong_value(levelup, levelup_table,
             vals[2 + 3] = ch.fmt(float(vals[2 + 3]) * 1.2)
             lines[k] = " ".join(vals)
     bad.write_text("\n".join(lines) + "\n")
-    _, _, ok = ch.check_arc(bad, levelup.spice, "cell_fall", 1, 1,
+    _, _, ok = ch.check_arc(bad, levelup.spice, LEVELUP, "cell_fall", 1, 1,
                             run_name="test_arccheck_LevelUp_bad")
     assert not ok
 
 
 def test_characterize_is_deterministic(levelup):
-    texts = [ch.characterize(levelup.spice, "sg13g2_LevelUp", "fast", slews=(0.1,),
-                             loads=(0.02,), run_name=f"test_char_det_{k}").read_text()
-             for k in (0, 1)]
+    one_point = dataclasses.replace(LEVELUP, slews_ns=[0.1], loads_pf=[0.02])
+    texts = [ch.characterize(levelup.spice, one_point, "fast",
+                             run_name=f"test_char_det_{k}").read_text() for k in (0, 1)]
     assert texts[0] == texts[1]
     assert "corner fast\nprocess mos_ff\nvdd 1.32\nvddh 3.6\ntemp -40\n" in texts[0]
+
+
+def test_characterize_two_inputs_negative_unate(nand2):
+    """Every arc (with its side input), every input's capacitance, every state's leakage;
+    the output rises on the input's fall."""
+    out = ch.characterize(nand2, NAND2, "typ", run_name="test_char_nand2")
+    t = ch.read_table(out)
+    assert [a["line"] for a in t["arcs"]] == ["arc A Y negative_unate B=1",
+                                              "arc B Y negative_unate A=1"]
+    for arc in t["arcs"]:
+        for kind in ("cell_rise", "cell_fall", "rise_transition", "fall_transition"):
+            v = arc["table"][kind]
+            assert len(v) == 4 and all(0.001 < x < 2 for x in v), (kind, v)
+            assert v[1] > v[0] and v[3] > v[2], kind
+    assert set(t["pin_cap"]) == {"A", "B"} and all(0 < c < 0.05 for c in t["pin_cap"].values())
+    assert list(t["leakage"]) == ["A=0,B=0", "A=1,B=0", "A=0,B=1", "A=1,B=1"]
+    assert all(0 < v < 1e3 for v in t["leakage"].values())
+    tabled, sim, ok = ch.check_arc(out, nand2, NAND2, "cell_rise", 1, 0, arc=1,
+                                   run_name="test_arccheck_nand2")
+    assert ok, (tabled, sim)
+    with pytest.raises(ch.SimError):          # the file's arc 1 is not the recipe's arc 0
+        swapped = dataclasses.replace(NAND2, arcs=NAND2.arcs[::-1])
+        ch.check_arc(out, nand2, swapped, "cell_rise", 1, 0, arc=0,
+                     run_name="test_arccheck_nand2_swapped")
+
+
+def test_side_state_refuses_an_arc_that_cannot_switch():
+    wrong = Arc("A", "Y", "negative_unate", (("B", 0),))   # with B=0, Y stays 1
+    with pytest.raises(ch.SimError):
+        ch.side_state(NAND2, wrong)
+    assert ch.side_state(NAND2, NAND2.arcs[0]) == {"B": 1}
 
 
 def test_parasitics_slow_the_extracted_cell(levelup):
     """Same point on the kit schematic and on the extraction: the extracted C adds delay."""
     run = fresh_run_dir("test_char_sch_vs_ext")
-    text = io_cdl().read_text()
-    start = text.index(".SUBCKT sg13g2_LevelUp ")
-    sch = run / "levelup.cdl"
-    sch.write_text(text[start:text.index(".ENDS", start) + 5] + "\n")
+    sch = kit_subckt(io_cdl(), "sg13g2_LevelUp", run / "levelup.cdl")
     points = {}
-    for name, net, ports in (("sch", sch, ("A", "VDDH", "X", "VDD", "VSS")),
-                             ("ext", levelup.spice, tuple(PORTS))):
-        dut = ch.prepare_netlist(net, run / f"{name}.sp")
+    for name, net, roles in (("sch", sch, ("A", "VDDH", "X", "VDD", "VSS")),
+                             ("ext", levelup.spice, ())):
+        dut = prepare_netlist(net, run / f"{name}.sp")
         points[name] = ch.simulate_arc_point(ch.ArcJob(
-            dut, "sg13g2_LevelUp", ports, ch.CORNERS["typ"], 0.1, 0.02, run / name))
+            dut, LEVELUP, LEVELUP.arcs[0], ch.CORNERS["typ"], 0.1, 0.02, run / name,
+            roles=roles))
     for kind in ("cell_rise", "cell_fall"):
         assert points["ext"][kind] > 1.05 * points["sch"][kind], (kind, points)
         assert points["ext"][kind] < 2.0 * points["sch"][kind], (kind, points)
 
 
-# ---------------------------------------------------------------- the real cell
+# ---------------------------------------------------------------- the registry cells
 
-def test_ls_up_x1_schematic_functional():
-    res = func_check(LS_CDL, "ls_up_x1", PORTS, ("typ", "ss_nom"), run_name="test_func_ls_up_x1_sch")
-    assert all(r[4] for rows in res.values() for r in rows), res
+@pytest.fixture(scope="module", params=NAMES)
+def recipe(request):
+    return cells.recipe(request.param)
+
+
+def test_registry_is_not_empty():
+    assert NAMES, f"no cells/*.recipe in {cells.CELLS_DIR}"
+
+
+def test_schematic_functional(recipe):
+    cdl = REPO / f"cells/{recipe.cell}.cdl"
+    res = func_check(cdl, recipe, ("typ", "ss_nom"), run_name=f"test_func_{recipe.cell}_sch")
+    assert all(r.ok for rows in res.values() for r in rows), res
     # The slow PVT corner (1.08/3.0 V, 125 C) is slower than 4 ns bits: give it 12 ns bits.
-    res = func_check(LS_CDL, "ls_up_x1", PORTS, ("slow",), run_name="test_func_ls_up_x1_sch_slow",
+    res = func_check(cdl, recipe, ("slow",), run_name=f"test_func_{recipe.cell}_sch_slow",
                      bit_ns=12.0)
-    assert all(r[4] for rows in res.values() for r in rows), res
-
-
-def needs_ls_gds(test):
-    """The real cell's tests fail (never skip) until `make views` has written its GDS."""
-    def run(*args, **kwargs):
-        assert LS_GDS.exists(), f"{LS_GDS} missing: run `make views`"
-        return test(*args, **kwargs)
-    run.__name__ = test.__name__
-    run.__doc__ = test.__doc__
-    import inspect
-    run.__signature__ = inspect.signature(test)
-    return run
+    assert all(r.ok for rows in res.values() for r in rows), res
 
 
 @pytest.fixture(scope="module")
-def ls_up_x1():
-    return extract(LS_GDS, "ls_up_x1", PORTS, run_name="test_extract_ls_up_x1",
-                   schematic=LS_CDL)
+def extracted(recipe):
+    gds = REPO / f"build/lib/gds/{recipe.cell}.gds"
+    if not gds.exists():
+        pytest.fail(f"{gds} missing: run `make views`")
+    return recipe, extract(gds, recipe.cell, list(recipe.ports),
+                           run_name=f"test_extract_{recipe.cell}",
+                           schematic=REPO / f"cells/{recipe.cell}.cdl")
 
 
-@needs_ls_gds
-def test_ls_up_x1_extracts_like_its_schematic(ls_up_x1):
-    assert ls_up_x1.model_counts() == schematic_model_counts(LS_CDL, "ls_up_x1")
-    assert ls_up_x1.total_cap_fF > 1.0
-    pmos_bulks = {d.b for d in ls_up_x1.devices if d.model.endswith("pmos")}
-    assert pmos_bulks == {"VDD", "VDDH"}
+def test_extracts_like_its_schematic(extracted):
+    recipe, ex = extracted
+    assert ex.model_counts() == schematic_model_counts(REPO / f"cells/{recipe.cell}.cdl",
+                                                       recipe.cell)
+    assert ex.total_cap_fF > 1.0
+    pmos_bulks = {d.b for d in ex.devices if d.model.endswith("pmos")}
+    powers = {p.name for p in recipe.pins if p.direction == "power"}
+    assert pmos_bulks == powers, (pmos_bulks, powers)
 
 
-@needs_ls_gds
-def test_ls_up_x1_extracted_functional(ls_up_x1):
-    res = func_check(ls_up_x1.spice, "ls_up_x1", PORTS, ("typ", "ss_nom"), run_name="test_func_ls_up_x1")
-    assert all(r[4] for rows in res.values() for r in rows), res
-    res = func_check(ls_up_x1.spice, "ls_up_x1", PORTS, ("slow",), run_name="test_func_ls_up_x1_slow",
+def test_extracted_functional(extracted):
+    recipe, ex = extracted
+    res = func_check(ex.spice, recipe, ("typ", "ss_nom"), run_name=f"test_func_{recipe.cell}")
+    assert all(r.ok for rows in res.values() for r in rows), res
+    res = func_check(ex.spice, recipe, ("slow",), run_name=f"test_func_{recipe.cell}_slow",
                      bit_ns=12.0)
-    assert all(r[4] for rows in res.values() for r in rows), res
+    assert all(r.ok for rows in res.values() for r in rows), res
 
 
-@needs_ls_gds
-def test_ls_up_x1_table_and_one_arc(ls_up_x1):
-    out = ch.characterize(ls_up_x1.spice, "ls_up_x1", "typ", run_name="test_char_ls_up_x1")
+def test_table_and_one_arc(extracted):
+    recipe, ex = extracted
+    out = ch.characterize(ex.spice, recipe, "typ", run_name=f"test_char_{recipe.cell}")
     t = ch.read_table(out)
-    assert all(len(v) == 25 for v in t["table"].values())
-    assert all(0 < x < 5 for x in t["table"]["cell_rise"] + t["table"]["cell_fall"])
-    tabled, sim, ok = ch.check_arc(out, ls_up_x1.spice, "cell_fall", 2, 2,
-                                   run_name="test_arccheck_ls_up_x1")
+    points = len(recipe.slews_ns) * len(recipe.loads_pf)
+    assert len(t["arcs"]) == len(recipe.arcs)
+    for arc in t["arcs"]:
+        assert all(len(v) == points for v in arc["table"].values())
+        assert all(0 < x < 5 for x in arc["table"]["cell_rise"] + arc["table"]["cell_fall"])
+    assert set(t["pin_cap"]) == set(recipe.inputs)
+    assert len(t["leakage"]) == len(recipe.states())
+    tabled, sim, ok = ch.check_arc(out, ex.spice, recipe, "cell_fall", 2, 2,
+                                   run_name=f"test_arccheck_{recipe.cell}")
     assert ok, (tabled, sim)

@@ -1,7 +1,10 @@
-"""Schematic-level ngspice checks of cells/ls_up_x1.cdl (kit SG13G2 models).
+"""Schematic-level ngspice checks of the registry cells' CDLs (kit SG13G2 models).
 
-Each test calls kit_root() first: with no kit it prints `nokit` and fails (never skips).
-Each ngspice run has its own run folder (runs/test_sch_*).
+Layout limits and the static-current check run on every registry cell (cells/<cell>.cdl
+with its recipe); the swing, the paper bench beside sg13g2_LevelUp, the damaged CDLs of
+tests/cases and the extracted-form netlist are ls_up_x1's circuit and stay on it.
+Each simulating test calls kit_root() first: with no kit it prints `nokit` and fails (never
+skips). Each ngspice run has its own run folder (runs/test_sch_*).
 """
 import re
 from pathlib import Path
@@ -9,9 +12,10 @@ from pathlib import Path
 import pytest
 
 from flow.kit import REPO, kit_root
-from flow import paper_bench, static_current
+from flow import cells, paper_bench, static_current
 from flow.spice.netlist import ngspice_subckt, read_subckt
 
+NAMES = cells.names()
 CDL = REPO / "cells" / "ls_up_x1.cdl"
 CASES = REPO / "tests" / "cases"
 VDDH = paper_bench.VDDH
@@ -22,17 +26,24 @@ def _um(v: str) -> float:
     return float(m.group(1)) * {"u": 1.0, "n": 1e-3, None: 1e6}[m.group(2)]
 
 
-def test_cdl_respects_layout_limits():
+@pytest.fixture(scope="module", params=NAMES)
+def recipe(request):
+    return cells.recipe(request.param)
+
+
+def test_registry_is_not_empty():
+    assert NAMES, f"no cells/*.recipe in {cells.CELLS_DIR}"
+
+
+def test_cdl_respects_layout_limits(recipe):
     """Finger widths and lengths the layout generator can draw: a finger is at least Act.a
     (0.15 um; below one contact's Activ it becomes a dog-bone) and stays within its lane
     (0.60 um nmos, 0.90 um pmos);
     L at or above the kit minimum (Gat.a 0.13 lv, Gat.a3 0.45 hv nmos, Gat.a4 0.40 hv pmos).
     No upper bound on L: a long gate costs strip length, which bslice places or refuses."""
-    sub = read_subckt(CDL, "ls_up_x1")
-    names = sorted(m.name for m in sub.mos)
-    assert names == sorted(["MI1N", "MI1P", "MN1", "MN2", "MN3", "MP1", "MP2", "MP3",
-                            "MP4", "MI2N", "MI2P"])
-    assert sub.ports == ["A", "X", "VDD", "VDDH", "VSS"]
+    sub = read_subckt(REPO / "cells" / f"{recipe.cell}.cdl", recipe.cell)
+    assert sub.ports == recipe.ports
+    assert sub.mos, f"{recipe.cell}: no transistors"
     for m in sub.mos:
         ng = int(m.params.get("ng", "1"))
         wf = _um(m.params["w"]) / ng
@@ -42,6 +53,14 @@ def test_cdl_respects_layout_limits():
             assert length >= (0.40 if m.is_pmos else 0.45) - 1e-9, (m.name, length)
         else:
             assert abs(length - 0.13) < 1e-9, (m.name, length)
+
+
+def test_ls_up_x1_devices_and_ports():
+    sub = read_subckt(CDL, "ls_up_x1")
+    names = sorted(m.name for m in sub.mos)
+    assert names == sorted(["MI1N", "MI1P", "MN1", "MN2", "MN3", "MP1", "MP2", "MP3",
+                            "MP4", "MI2N", "MI2P"])
+    assert sub.ports == ["A", "X", "VDD", "VDDH", "VSS"]
 
 
 def test_m_lines_become_kit_subckt_calls():
@@ -73,12 +92,13 @@ def test_full_swing_fails_on_weak_pull_down():
 
 
 @pytest.mark.parametrize("corner", ["mos_tt", "mos_ss"])
-def test_static_current(corner):
+def test_static_current(recipe, corner):
     kit_root()
-    res = static_current.run_static(CDL, "ls_up_x1", [], corner, tag=f"test_sch_static_{corner}")
-    assert [s["state_a"] for s in res["states"]] == [0, 1]
+    res = static_current.run_static(REPO / "cells" / f"{recipe.cell}.cdl", recipe, [], corner,
+                                    tag=f"test_sch_static_{recipe.cell}_{corner}")
+    assert [s["state"] for s in res["states"]] == recipe.states()
     for s in res["states"]:
-        assert s["x_at_rail"], s["x_v"]
+        assert s["at_rail"], s["outputs_v"]
         assert any(d["off"] for d in s["devices"])
         assert s["off_leakage_sum_a"] > 0
         # no DC path: supply current of the order of the off-device leakage
@@ -91,9 +111,10 @@ def test_static_current(corner):
 def test_static_current_check_fails_on_dc_path(case):
     """Negative controls: a fight (weak MN1) and a resistive leak on X (X still at rail)."""
     kit_root()
-    res = static_current.run_static(CASES / case, "ls_up_x1", [], "mos_tt",
+    res = static_current.run_static(CASES / case, cells.recipe("ls_up_x1"), [], "mos_tt",
                                     tag=f"test_sch_static_neg_{Path(case).stem}")
     a1 = res["states"][1]
+    assert a1["state"] == {"A": 1}
     assert a1["static_a"] > 10 * a1["off_leakage_sum_a"]
     assert not res["pass"]
 
@@ -126,7 +147,8 @@ def test_benches_read_extracted_form_with_pin_order():
                                 with_ref=False)
     c = res["cells"]["ls_up_x1"]
     assert c["full_swing"] and 0 < c["delay_s"] < 20e-9, c
-    st = static_current.run_static(net, "ls_up_x1", pins, "mos_tt", tag="test_sch_xform_static")
+    st = static_current.run_static(net, cells.recipe("ls_up_x1"), pins, "mos_tt",
+                                   tag="test_sch_xform_static")
     assert st["pass"] and len(st["states"][0]["devices"]) == 11
     with pytest.raises(ValueError):
         paper_bench.build_deck(net, "ls_up_x1", pins[:4], "mos_tt")

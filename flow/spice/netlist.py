@@ -3,12 +3,16 @@
 The kit's CDL form writes transistors as M-lines (`MN1 d g s b sg13_hv_nmos m=1 w=.. l=.. ng=..`);
 in ngspice the SG13G2 transistors are subcircuits, so such lines must become X-lines.
 Extracted netlists (Magic ext2spice, klayout-pex) may already use X-lines; both are accepted.
+CDL-only lines (subcircuit calls written `X.. a b / ptap1 ..`) are dropped and the CDL global
+substrate `sub!` becomes ground (VSS is node 0 in every bench). This is the flow's one
+netlist converter: every bench simulates what ngspice_netlist() writes.
 """
 import re
 from dataclasses import dataclass, field
 from pathlib import Path
 
 MOS_MODELS = ("sg13_lv_nmos", "sg13_lv_pmos", "sg13_hv_nmos", "sg13_hv_pmos")
+GROUND_NETS = ("sub!",)   # CDL global substrate: node 0 in a bench
 
 
 @dataclass
@@ -100,13 +104,22 @@ def read_subckt(path: Path, name: str) -> Subckt:
     raise ValueError(f"subckt {name} not found in {path}")
 
 
-def ngspice_netlist(path: Path, top: str, probe_channel: bool = False) -> str:
-    """Subckt `top` and every other subckt of the same file (an extracted netlist may call
-    its own sub-cells), as ngspice text; only `top`'s own transistors get channel probes."""
-    out = []
-    for sub in read_subckts(path):
-        out.append(ngspice_subckt(sub, probe_channel and sub.name.lower() == top.lower()))
-    return "".join(out)
+def ngspice_netlist(path: Path, probe: str = "") -> str:
+    """Every subckt of the file (an extracted netlist may call its own sub-cells) as
+    ngspice text; only the transistors of subckt `probe` (if named) get channel probes."""
+    return "".join(ngspice_subckt(sub, bool(probe) and sub.name.lower() == probe.lower())
+                   for sub in read_subckts(path))
+
+
+def prepare_netlist(path, dest: Path) -> Path:
+    """ngspice_netlist(path) written to dest, for decks that .include one shared copy."""
+    dest = Path(dest)
+    dest.write_text(ngspice_netlist(Path(path)))
+    return dest
+
+
+def _node(net: str) -> str:
+    return "0" if net.lower() in GROUND_NETS else net
 
 
 def ngspice_subckt(sub: Subckt, probe_channel: bool = False, rename: str = "") -> str:
@@ -121,18 +134,18 @@ def ngspice_subckt(sub: Subckt, probe_channel: bool = False, rename: str = "") -
     name = rename or sub.name
     out = [f".subckt {name} " + " ".join(sub.ports)]
     for line in sub.lines:
-        if line.lstrip().startswith("*"):
+        if line.lstrip().startswith("*") or " / " in f" {line} ":
             continue
         m = parse_mos(line)
         if m is None:
-            out.append(line)
+            out.append(" ".join(_node(t) for t in line.split()))
             continue
         inst = probe_name(m)
-        d, s = m.d, m.s
+        d, s = _node(m.d), _node(m.s)
         if probe_channel:
+            out.append(f"V_id_{inst} {d} id_{inst} 0")
+            out.append(f"V_is_{inst} {s} is_{inst} 0")
             d, s = f"id_{inst}", f"is_{inst}"
-            out.append(f"V_id_{inst} {m.d} {d} 0")
-            out.append(f"V_is_{inst} {m.s} {s} 0")
         keep = {k: v for k, v in m.params.items() if k in
                 ("w", "l", "ng", "m", "as", "ad", "ps", "pd", "nf")}
         if "nf" in keep and "ng" not in keep:
@@ -140,7 +153,7 @@ def ngspice_subckt(sub: Subckt, probe_channel: bool = False, rename: str = "") -
         else:
             keep.pop("nf", None)
         par = " ".join(f"{k}={v}" for k, v in keep.items())
-        out.append(f"X{inst} {d} {m.g} {s} {m.b} {m.model} {par}")
+        out.append(f"X{inst} {d} {_node(m.g)} {s} {_node(m.b)} {m.model} {par}")
     out.append(f".ends {name}")
     return "\n".join(out) + "\n"
 
@@ -151,9 +164,10 @@ def probe_name(m: Mos) -> str:
 
 
 def port_map(sub: Subckt, roles: list) -> dict:
-    """Role (A, X, VDD, VDDH, VSS) -> position in the subckt port list.
+    """Role (a pin name of the cell, upper case) -> position in the subckt port list.
 
-    roles: the role of each subckt port, in port order (as the caller states it);
+    roles: the role of each subckt port, in port order (as the caller states it; an
+    extracted netlist may list its ports in another order than the schematic);
     empty -> ports are matched to roles by name.
     """
     if roles:
@@ -164,8 +178,10 @@ def port_map(sub: Subckt, roles: list) -> dict:
 
 
 def instance_line(inst: str, sub: Subckt, roles: list, nets: dict, name: str = "") -> str:
-    """X-line for the DUT: nets[role] on each port; ports with no role go to nets['VSS']."""
+    """X-line for the DUT: nets[role] on each port. Every port needs a role in nets and
+    every role in nets a port, so a bench never drives a node the cell does not have."""
     pm = port_map(sub, roles)
+    nets = {r.upper(): n for r, n in nets.items()}
     by_pos = {i: r for r, i in pm.items()}
     conn = []
     for i, _ in enumerate(sub.ports):
@@ -173,4 +189,7 @@ def instance_line(inst: str, sub: Subckt, roles: list, nets: dict, name: str = "
         if role not in nets:
             raise ValueError(f"port {sub.ports[i]} has no role in {list(nets)}")
         conn.append(nets[role])
+    unused = sorted(set(nets) - set(pm))
+    if unused:
+        raise ValueError(f"subckt {sub.name} ports {sub.ports} lack {unused}")
     return f"{inst} " + " ".join(conn) + f" {name or sub.name}"

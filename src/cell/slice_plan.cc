@@ -158,6 +158,51 @@ Strip make_strip(const Chain& ch, const Rules& r, const Contacts& contacts, bool
   return s;
 }
 
+// Gate pads: at their finger, moved off a signal column that crowds one side (lv fingers
+// are short; a pad and a column that close cannot be kept apart by their tracks either:
+// the shortest Metal2 column is longer than the gap). Then neighbours are spread to
+// pad_pitch (a series stack's gates are closer than that), a pad never back toward the
+// column it moved off, and no pad's poly may come within Gat.b of the next finger. Sets
+// each gate's pad_dx; returns why the pads do not fit, or "".
+std::string pads_fit(Strip& s, const Frame& f, const Rules& r) {
+  const Coord hp = f.pad_poly / 2;
+  std::vector<bool> no_left(s.gates.size(), false), no_right(s.gates.size(), false);
+  for (size_t k = 0; k < s.gates.size(); ++k) {
+    GateFinger& g = s.gates[k];
+    g.pad_dx = 0;
+    auto col_dist = [&](const DiffRegion& d) { return std::llabs(d.cx - g.x); };
+    auto crowds = [&](const DiffRegion& d) { return d.contacted && !is_power(d.net) && col_dist(d) < f.col_pitch; };
+    no_left[k] = crowds(s.diffs[k]);
+    no_right[k] = crowds(s.diffs[k + 1]);
+    if (no_left[k] && no_right[k]) return "the gate pad of " + g.device + " has no room between two signal columns";
+    if (no_left[k]) g.pad_dx = f.col_pitch - col_dist(s.diffs[k]);
+    if (no_right[k]) g.pad_dx = -(f.col_pitch - col_dist(s.diffs[k + 1]));
+  }
+  for (size_t pass = 0; pass <= s.gates.size(); ++pass) {
+    bool moved = false;
+    for (size_t k = 1; k < s.gates.size(); ++k) {
+      GateFinger &a = s.gates[k - 1], &b = s.gates[k];
+      const Coord short_by = f.pad_pitch - ((b.x + b.pad_dx) - (a.x + a.pad_dx));
+      if (short_by <= 0) continue;
+      if (no_left[k - 1] && no_right[k])
+        return "the gate pads of " + a.device + " and " + b.device + " are pinned between signal columns closer than pad_pitch";
+      const Coord left = no_left[k - 1] ? 0 : no_right[k] ? short_by : round_up(short_by / 2, 5);
+      a.pad_dx -= left;
+      b.pad_dx += round_up(short_by - left, 5);
+      moved = true;
+    }
+    if (!moved) break;
+  }
+  for (size_t k = 0; k < s.gates.size(); ++k) {
+    const GateFinger& g = s.gates[k];
+    const Coord px = g.x + g.pad_dx, x0 = std::min(px - hp, g.x - g.l / 2), x1 = std::max(px + hp, g.x - g.l / 2 + g.l);
+    if ((k > 0 && s.gates[k - 1].x - s.gates[k - 1].l / 2 + s.gates[k - 1].l + r.nm("Gat.b") > x0) ||
+        (k + 1 < s.gates.size() && x1 + r.nm("Gat.b") > s.gates[k + 1].x - s.gates[k + 1].l / 2))
+      return "the gate pad of " + g.device + " would bring its poly within Gat.b of the next finger";
+  }
+  return "";
+}
+
 // Least width of the busier of two rows holding `lengths` (each strip Act.b from the next):
 // every split into two rows for up to 16 strips, longest-first greedy beyond.
 Coord two_row_span(std::vector<Coord> lengths, Coord space) {
@@ -188,12 +233,13 @@ struct Region {
   std::vector<Chain> chains;
 };
 
-// Cut the region's chains where that packs its two rows tightest: least span of the busier
-// row, then fewest Metal2 columns (signal and VDDH contacts), then fewest strips; only at shared
+// Cut the region's chains where that packs its two rows tightest, among the cuts whose strips
+// fit their gate pads (pads_fit): least span of the busier row, then fewest Metal2 columns
+// (signal and VDDH contacts), then fewest strips; only at shared
 // diffusions that have a contact anyway. At most 2^12 cut sets are tried; a region with
 // more cut points keeps its chains whole.
 // `fixed` are the lengths of the region's other strips (hinted ones, the ntap).
-std::vector<Chain> cut_region(const Region& g, const Rules& r, const Contacts& contacts, const std::vector<Coord>& fixed) {
+std::vector<Chain> cut_region(const Region& g, const Frame& f, const Rules& r, const Contacts& contacts, const std::vector<Coord>& fixed) {
   struct Cut {
     size_t chain, at;  // cut before item `at` of chain `chain`
   };
@@ -202,7 +248,7 @@ std::vector<Chain> cut_region(const Region& g, const Rules& r, const Contacts& c
     for (size_t k = 1; k < g.chains[c].size(); ++k)
       if (contacts.needs(g.chains[c][k].first(), false)) cuts.push_back(Cut{c, k});
   if (cuts.size() > 12) return g.chains;
-  std::vector<Chain> best;
+  std::vector<Chain> best = g.chains;  // kept when no cut set fits its gate pads
   std::tuple<Coord, size_t, size_t> best_score{-1, 0, 0};
   for (unsigned mask = 0; mask < (1u << cuts.size()); ++mask) {
     std::vector<Chain> pieces;
@@ -218,15 +264,17 @@ std::vector<Chain> cut_region(const Region& g, const Rules& r, const Contacts& c
     }
     std::vector<Coord> lengths;
     size_t columns = 0;
+    bool fits = true;
     for (const Chain& p : pieces) {
-      const Strip s = make_strip(p, r, contacts, g.pmos, g.hv, g.well);
+      Strip s = make_strip(p, r, contacts, g.pmos, g.hv, g.well);
+      fits &= pads_fit(s, f, r).empty();
       lengths.push_back(s.length);
       for (const DiffRegion& d : s.diffs) columns += d.contacted && d.net != "VSS" && d.net != "VDD";
     }
     lengths.insert(lengths.end(), fixed.begin(), fixed.end());
     const Coord span = two_row_span(lengths, r.nm("Act.b"));
     const std::tuple<Coord, size_t, size_t> score{span, columns, pieces.size()};
-    if (std::get<0>(best_score) < 0 || score < best_score) {
+    if (fits && (std::get<0>(best_score) < 0 || score < best_score)) {
       best_score = score;
       best = pieces;
     }
@@ -311,18 +359,18 @@ SlicePlan plan_slice(const Subckt& sc, const Recipe& recipe, const SliceTemplate
     Chain ch;
     for (const std::string& n : names) {
       auto it = std::find_if(p.devices.begin(), p.devices.end(), [&](const Device& d) { return d.name == n; });
-      if (it == p.devices.end()) throw Error(272, where + ": " + n + " is not a device of " + sc.name);
-      if (!hinted.insert(n).second) throw Error(273, where + ": " + n + " is in two strips");
+      if (it == p.devices.end()) throw Error(274, where + ": " + n + " is not a device of " + sc.name);
+      if (!hinted.insert(n).second) throw Error(275, where + ": " + n + " is in two strips");
       const Device& d = *it;
       if (!ch.empty()) {
         const Device& prev = *ch.back().dev;
         if (prev.is_pmos() != d.is_pmos() || prev.is_hv() != d.is_hv() || prev.b != d.b || prev.model != d.model ||
             prev.w / prev.ng != d.w / d.ng)
-          throw Error(274, where + ": " + prev.name + " and " + n + " differ in type, oxide, well or finger width");
+          throw Error(276, where + ": " + prev.name + " and " + n + " differ in type, oxide, well or finger width");
         // Flip the first device too when that lets the second share its diffusion.
         if (ch.size() == 1 && ch[0].last() != d.d && ch[0].last() != d.s) ch[0].flipped = !ch[0].flipped;
         if (ch.back().last() != d.d && ch.back().last() != d.s)
-          throw Error(275, where + ": " + prev.name + " and " + n + " share no diffusion net");
+          throw Error(277, where + ": " + prev.name + " and " + n + " share no diffusion net");
       }
       ch.push_back(Oriented{&d, !ch.empty() && ch.back().last() != d.d});
     }
@@ -375,7 +423,7 @@ SlicePlan plan_slice(const Subckt& sc, const Recipe& recipe, const SliceTemplate
         others.push_back(make_strip(ch, r, contacts, g.pmos, g.hv, g.well).length);
       }
     if (with_tap) others.push_back(tap.length);
-    std::vector<Chain> chains = cut_region(g, r, contacts, others);
+    std::vector<Chain> chains = cut_region(g, f, r, contacts, others);
     chains.insert(chains.end(), hinted_here.begin(), hinted_here.end());
     std::vector<Coord> lengths;
     for (const Chain& ch : chains) {
@@ -394,17 +442,11 @@ SlicePlan plan_slice(const Subckt& sc, const Recipe& recipe, const SliceTemplate
     throw Error(270, p.cell + " does not fit within " + std::to_string(recipe.max_sites) + " sites: its busiest lane region needs " +
                          um3(p.width_bound) + " um, the slice is at most " + um3(max_width) + " um (" + recipe.where("max_sites") + ")");
 
-  // Gate pads crowded by a signal column move toward the free side (lv fingers are short).
+  // Gate pads (pads_fit): each strip's were fitted when its region was cut; hinted strips
+  // and the cut that had no better choice are refused here.
   for (Strip& s : p.strips) {
-    for (size_t k = 0; k < s.gates.size(); ++k) {
-      GateFinger& g = s.gates[k];
-      auto col_dist = [&](const DiffRegion& d) { return std::llabs(d.cx - g.x); };
-      auto crowds = [&](const DiffRegion& d) { return d.contacted && !is_power(d.net) && col_dist(d) < f.col_pitch; };
-      const bool l_crowd = crowds(s.diffs[k]), r_crowd = crowds(s.diffs[k + 1]);
-      if (l_crowd && r_crowd) throw Error(271, s.name + ": the gate pad of " + g.device + " has no room between two signal columns");
-      if (l_crowd) g.pad_dx = f.col_pitch - col_dist(s.diffs[k]);
-      if (r_crowd) g.pad_dx = -(f.col_pitch - col_dist(s.diffs[k + 1]));
-    }
+    const std::string why = pads_fit(s, f, r);
+    if (!why.empty()) throw Error(271, s.name + ": " + why);
   }
 
   // Terminals: one Via1 per contacted signal/VDDH diffusion and per gate pad.
