@@ -192,6 +192,23 @@ def test_kit_not_sg13g2():
     assert snapshot(out) == {}
 
 
+def test_template_states_the_core_cells_psd_reach():
+    """core_psd_reach_um is what the kit's own cells draw: the farthest any sg13g2_stdcell
+    cell's pSD reaches past the left or right edge of its prBoundary (the placer keeps our
+    PMOS pSD either over it or pSD.b from it)."""
+    ly = db.Layout()
+    ly.read(str(kit_root() / "libs.ref/sg13g2_stdcell/gds/sg13g2_stdcell.gds"))
+    psd, pr = ly.find_layer(14, 0), ly.find_layer(189, 4)
+    reach = 0
+    for c in ly.each_cell():
+        b, p = c.bbox_per_layer(pr), c.bbox_per_layer(psd)
+        if not b.empty() and not p.empty():
+            reach = max(reach, b.left - p.left, p.right - b.right)
+    assert reach > 0, "no stdcell pSD reaches past its boundary: nothing measured"
+    stated = float(_template_keys(TEMPLATE)["core_psd_reach_um"][0])
+    assert round(reach * ly.dbu, 3) == stated, (reach * ly.dbu, stated)
+
+
 # ---- nothing already written is lost ---------------------------------------------------
 
 def _stray(folder: Path):

@@ -97,8 +97,8 @@ BAD = {
     "recipe pin not in cdl": (CASES / "bad_recipe_pin_not_in_cdl.recipe", C, 246, ["bad_recipe_pin_not_in_cdl.recipe:", "'pin'", " B "]),
     "cdl port not in recipe": (R, CASES / "ls_up_x1_port_not_in_recipe.cdl", 247, ["ls_up_x1_port_not_in_recipe.cdl:", "port B", "'pin'"]),
     "model not a kit device": (R, CASES / "ls_up_x1_model_not_kit.cdl", 210, ["ls_up_x1_model_not_kit.cdl:", "MN2", "nokit_nmos"]),
-    "finger width outside model": (R, CASES / "ls_up_x1_mp3_below_model_w.cdl", 211, ["ls_up_x1_mp3_below_model_w.cdl:", "MP3", "0.250", "0.300", "sg13g2_moshv_parm.lib"]),
-    "length outside model": (R, CASES / "ls_up_x1_mn2_below_model_l.cdl", 212, ["ls_up_x1_mn2_below_model_l.cdl:", "MN2", "0.400", "0.450", "sg13g2_moshv_parm.lib"]),
+    "finger width outside model": (R, CASES / "ls_up_x1_mp3_below_model_w.cdl", 211, ["ls_up_x1_mp3_below_model_w.cdl:", "MP3", "0.295", "0.300", "sg13g2_moshv_parm.lib"]),
+    "length outside model": (R, CASES / "ls_up_x1_mn2_below_model_l.cdl", 212, ["ls_up_x1_mn2_below_model_l.cdl:", "MN2", "0.445", "0.450", "sg13g2_moshv_parm.lib"]),
     "net with one terminal": (R, CASES / "ls_up_x1_single_terminal.cdl", 213, ["ls_up_x1_single_terminal.cdl:", "net m ", "single terminal"]),
     "device fits no lane": (R, CASES / "ls_up_x1_nmos_body_vdd.cdl", 261, ["ls_up_x1_nmos_body_vdd.cdl:", "MN2", "fits no lane"]),
     "cell beyond site limit": (CASES / "bad_recipe_max_sites.recipe", C, 270, ["bad_recipe_max_sites.recipe:", "'max_sites'", "12 sites"]),
@@ -132,6 +132,28 @@ def test_bad_input_refused(case, written):
     if number != 224 and number != 220:
         assert re.search(r"\.(recipe|cdl):\d+: ", r.stderr), f"no file:line in {r.stderr}"
     assert snapshot(out) == before, "a refused run changed the output folder"
+
+
+# The model-range twins: the same schematics with the one value moved 5 nm back onto the
+# limit pass bslice's checks (so the refusal above is the limit's, not something else's).
+TWINS = {
+    "ls_up_x1_mp3_below_model_w.cdl": ("w=0.295u", "w=0.300u"),
+    "ls_up_x1_mn2_below_model_l.cdl": ("l=445.00n", "l=450.00n"),
+}
+
+
+@pytest.mark.parametrize("case", sorted(TWINS))
+def test_model_limit_twin_passes(case, tmp_path):
+    outside, at = TWINS[case]
+    text = (CASES / case).read_text()
+    assert text.count(outside) == 1, f"{case} does not hold {outside} once"
+    twin = tmp_path / case
+    twin.write_text(text.replace(outside, at))
+    r = subprocess.run([str(cells.BSLICE), "--describe", "--template", str(cells.TEMPLATE), "--recipe", str(REAL_RECIPE),
+                        "--cdl", str(twin), "--cell", "ls_up_x1", "--kit", str(kit_root())],
+                       capture_output=True, text=True, env=kit_env(), timeout=120)
+    assert r.returncode == 0, r.stderr
+    assert json.loads(r.stdout)["cell"] == "ls_up_x1"
 
 
 def test_bad_cases_are_checked_cases():

@@ -35,24 +35,15 @@ def test_registry_is_not_empty():
     assert NAMES, f"no cells/*.recipe in {cells.CELLS_DIR}"
 
 
-def test_cdl_respects_layout_limits(recipe):
-    """Finger widths and lengths the layout generator can draw: a finger is at least Act.a
-    (0.15 um; below one contact's Activ it becomes a dog-bone) and stays within its lane
-    (0.60 um nmos, 0.90 um pmos);
-    L at or above the kit minimum (Gat.a 0.13 lv, Gat.a3 0.45 hv nmos, Gat.a4 0.40 hv pmos).
-    No upper bound on L: a long gate costs strip length, which bslice places or refuses."""
+def test_cdl_within_the_kit_models(recipe):
+    """The schematics these benches simulate are the ones bslice accepts: its --describe
+    (the `recipe` fixture) refuses a device outside the valid W/L range of its kit model file
+    (test_12 has a twin 5 nm outside each limit and one on it), so the figures here are
+    figures of devices the models cover."""
     sub = read_subckt(REPO / "cells" / f"{recipe.cell}.cdl", recipe.cell)
     assert sub.ports == recipe.ports
     assert sub.mos, f"{recipe.cell}: no transistors"
-    for m in sub.mos:
-        ng = int(m.params.get("ng", "1"))
-        wf = _um(m.params["w"]) / ng
-        length = _um(m.params["l"])
-        assert 0.15 - 1e-9 <= wf <= (0.90 if m.is_pmos else 0.60) + 1e-9, (m.name, wf)
-        if "_hv_" in m.model:
-            assert length >= (0.40 if m.is_pmos else 0.45) - 1e-9, (m.name, length)
-        else:
-            assert abs(length - 0.13) < 1e-9, (m.name, length)
+    assert {m.model for m in sub.mos} <= {"sg13_lv_nmos", "sg13_lv_pmos", "sg13_hv_nmos", "sg13_hv_pmos"}
 
 
 def test_ls_up_x1_devices_and_ports():

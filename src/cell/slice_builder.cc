@@ -77,8 +77,13 @@ Cell build_slice(const SlicePlan& plan, const Placement& pl, const Rules& r, con
       for (const DiffRegion& d : s.diffs) put(lay::Activ, Box{d.ear_x0, dy0, d.ear_x1, dy1});
     if (s.pmos) {
       // pSD.i1/pSD.i: enclosure of the PFET gate; the ears get the same, more than pSD.c.
+      // The core cells' pSD reaches up to core_psd_reach over our left edge, each cell by its
+      // own amount but always some (the kit's cells overlap theirs so): a pSD that would end
+      // closer than pSD.b to that reach runs on to the edge, to overlap whatever is there.
       Coord e = s.hv ? r.nm("pSD.i1") : r.nm("pSD.i");
-      put(lay::pSD, Box{-e, ay0 - e, s.length + e, dy1 + e});
+      Box b = pt.place(Box{-e, ay0 - e, s.length + e, dy1 + e}, s, sx, flip);
+      if (b.x0 < t.core_psd_reach + r.nm("pSD.b")) b.x0 = std::min<Coord>(b.x0, 0);
+      cell.add(lay::pSD, b);
     }
     for (const GateFinger& g : s.gates) {
       const Coord pad_y = p_lane ? f.p_pad_y : f.n_pad_y;

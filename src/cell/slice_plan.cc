@@ -477,6 +477,7 @@ SlicePlan plan_slice(const Subckt& sc, const Recipe& recipe, const SliceTemplate
   }
   p.signal_nets.assign(nets.begin(), nets.end());
   p.pins = recipe.signals();
+  for (const std::string& pin : p.pins) p.pin_domain[pin] = recipe.pin(pin)->domain;
   return p;
 }
 

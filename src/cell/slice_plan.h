@@ -99,6 +99,7 @@ struct SlicePlan {
   std::vector<Terminal> terminals;
   std::vector<std::string> signal_nets;  // nets routed on in-slice Metal3 tracks
   std::vector<std::string> pins;         // signal pins on Metal2, recipe order
+  std::map<std::string, std::string> pin_domain;  // pin -> VDD or VDDH (its side of the slice)
   bool io_well = false;                  // a VDDH NWell (some PMOS body is VDDH)
   bool thick_oxide = false;              // some device is hv: ThickGateOx from tgo_x to the right edge
   int max_sites = 40;                    // recipe hint: the widest slice to try

@@ -168,7 +168,7 @@ Placement place_slice(const SlicePlan& plan, const Rules& r, const Damage& damag
     m2len = m2len + zabs(yv - ty);
     add(cx >= I(f.col_margin) && cx <= W - I(f.col_margin));
   }
-  label = "pin tracks";
+  label = "pin tracks and sides";
   // Pin columns on the Metal2 pin track grid, centred on their net's track.
   std::map<std::string, z3::expr> pink;
   for (auto& p : plan.pins) {
@@ -177,6 +177,9 @@ Placement place_slice(const SlicePlan& plan, const Rules& r, const Damage& damag
     z3::expr cx = I(t.pin_offset) + k * I(t.pin_pitch);
     z3::expr ty = track_y(p);
     add(k >= 0 && cx >= I(f.col_margin) && cx <= W - I(f.col_margin));
+    // A pin sits on its own domain's side: 1.2 V pins left of the ThickGateOx edge (toward
+    // the core rows), 3.3 V pins over it.
+    if (plan.thick_oxide) add(plan.pin_domain.at(p) == kIoWell ? cx >= tgo : cx <= tgo);
     add(ty - I(f.pin_len / 2) >= I(f.col_margin) && ty + I(f.pin_len / 2) <= I(f.height - f.col_margin));
     cols.push_back(Col{cx, ty - I(f.pin_len / 2), ty + I(f.pin_len / 2), p, false, -1, -1});
   }

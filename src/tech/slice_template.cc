@@ -124,6 +124,7 @@ SliceTemplate read_template(const std::string& path, const Rules& rules, const K
   if (2 * t.hv_nwell_edge < rules.nm("NW.b1"))
     throw Error(129, path + ": key 'hv_nwell_edge_um' = " + fmt_um(t.hv_nwell_edge) +
                                    " is below half of NW.b1 (slices abut mirrored)");
+  t.core_psd_reach = kv.length("core_psd_reach_um");
   t.signal_pitch = kv.length("signal_track_pitch_um");
   if (t.signal_pitch < rules.nm("M3.a") + rules.nm("M3.b"))
     throw Error(130, path + ": key 'signal_track_pitch_um' below M3.a + M3.b");
@@ -137,7 +138,7 @@ SliceTemplate read_template(const std::string& path, const Rules& rules, const K
   for (auto& [k, v] : kv.kv) {
     static const char* known[] = {"kit", "pitch_um", "rows", "site_width_um", "rail_layer", "rail_width_um",
                                   "vddh_layer", "vddh_track_y_um", "vddh_width_um", "pin_layer", "pin_track_pitch_um",
-                                  "pin_track_offset_um", "nwell_gap_um", "hv_nwell_edge_um", "signal_track_pitch_um",
+                                  "pin_track_offset_um", "nwell_gap_um", "hv_nwell_edge_um", "core_psd_reach_um", "signal_track_pitch_um",
                                   "taps"};
     bool ok = false;
     for (auto* n : known) ok |= k == n;

@@ -23,6 +23,7 @@ struct SliceTemplate {
   Coord pin_offset = 0;
   Coord nwell_gap = 0;        // 1.2 V NWell to 3.3 V NWell, inside the slice
   Coord hv_nwell_edge = 0;    // 3.3 V NWell to the right edge
+  Coord core_psd_reach = 0;   // the core cells' pSD beyond their edge, so over our left edge
   Coord signal_pitch = 0;     // in-slice Metal3 signal tracks
   std::vector<std::string> taps;
 };

@@ -12,7 +12,7 @@ MI1N n1 A VSS VSS sg13_lv_nmos m=1 w=0.30u l=130.00n ng=1
 MI1P n1 A VDD VDD sg13_lv_pmos m=1 w=0.50u l=130.00n ng=1
 MN1 n2 A VSS VSS sg13_hv_nmos m=1 w=2.40u l=450.00n ng=4
 MN3 n4 n1 m VSS sg13_hv_nmos m=1 w=1.80u l=450.00n ng=3
-MN2 m X VSS VSS sg13_hv_nmos m=1 w=0.60u l=400.00n ng=1
+MN2 m X VSS VSS sg13_hv_nmos m=1 w=0.60u l=445.00n ng=1
 MP1 n2 n4 VDDH VDDH sg13_hv_pmos m=1 w=0.90u l=450.00n ng=1
 MP2 n4 n2 VDDH VDDH sg13_hv_pmos m=1 w=0.30u l=900.00n ng=1
 MP4 n4 X VDDH VDDH sg13_hv_pmos m=1 w=0.30u l=750.00n ng=1

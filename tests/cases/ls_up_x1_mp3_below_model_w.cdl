@@ -16,7 +16,7 @@ MN2 m X VSS VSS sg13_hv_nmos m=1 w=0.60u l=450.00n ng=1
 MP1 n2 n4 VDDH VDDH sg13_hv_pmos m=1 w=0.90u l=450.00n ng=1
 MP2 n4 n2 VDDH VDDH sg13_hv_pmos m=1 w=0.30u l=900.00n ng=1
 MP4 n4 X VDDH VDDH sg13_hv_pmos m=1 w=0.30u l=750.00n ng=1
-MP3 n2 X VDDH VDDH sg13_hv_pmos m=1 w=0.25u l=2200.00n ng=1
+MP3 n2 X VDDH VDDH sg13_hv_pmos m=1 w=0.295u l=2200.00n ng=1
 MI2N X n2 VSS VSS sg13_hv_nmos m=1 w=2.40u l=450.00n ng=4
 MI2P X n2 VDDH VDDH sg13_hv_pmos m=1 w=3.60u l=450.00n ng=4
 .ENDS
