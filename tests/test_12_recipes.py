@@ -101,7 +101,8 @@ BAD = {
     "length outside model": (R, CASES / "ls_up_x1_mn2_below_model_l.cdl", 212, ["ls_up_x1_mn2_below_model_l.cdl:", "MN2", "0.445", "0.450", "sg13g2_moshv_parm.lib"]),
     "net with one terminal": (R, CASES / "ls_up_x1_single_terminal.cdl", 213, ["ls_up_x1_single_terminal.cdl:", "net m ", "single terminal"]),
     "device fits no lane": (R, CASES / "ls_up_x1_nmos_body_vdd.cdl", 261, ["ls_up_x1_nmos_body_vdd.cdl:", "MN2", "fits no lane"]),
-    "cell beyond site limit": (CASES / "bad_recipe_max_sites.recipe", C, 270, ["bad_recipe_max_sites.recipe:", "'max_sites'", "12 sites"]),
+    "cell beyond site bound": (CASES / "bad_recipe_max_sites.recipe", C, 270, ["bad_recipe_max_sites.recipe:", "'max_sites'", "14 sites"]),
+    "cell beyond site limit": (CASES / "bad_recipe_max_sites_25.recipe", C, 301, ["no placement of ls_up_x1 within 25 sites", "conflict"]),
     "no recipe for the cell": (CASES / "ls_foo.recipe", C, 220, ["ls_foo.recipe", "ls_foo"]),
 }
 
@@ -129,7 +130,7 @@ def test_bad_input_refused(case, written):
     assert r.stderr.startswith(f"BS-{number}:"), r.stderr
     for w in words:
         assert w in r.stderr, f"message does not name {w!r}: {r.stderr}"
-    if number != 224 and number != 220:
+    if number not in (220, 224, 301):   # a missing file or key has no line; the solver names rules
         assert re.search(r"\.(recipe|cdl):\d+: ", r.stderr), f"no file:line in {r.stderr}"
     assert snapshot(out) == before, "a refused run changed the output folder"
 
@@ -154,6 +155,18 @@ def test_model_limit_twin_passes(case, tmp_path):
                        capture_output=True, text=True, env=kit_env(), timeout=120)
     assert r.returncode == 0, r.stderr
     assert json.loads(r.stdout)["cell"] == "ls_up_x1"
+
+
+def test_site_bound_twin_reaches_the_solver(tmp_path):
+    """One site over the planner's bound (15 sites) passes the bound and reaches the
+    placer, which proves it too narrow (BS-301); the recipe's own 26 sites, with 25 failing
+    above, is the placer's twin (every `make` places ls_up_x1 within 26)."""
+    rec = tmp_path / "ls_up_x1.recipe"
+    rec.write_text((CASES / "bad_recipe_max_sites.recipe").read_text().replace("max_sites      14", "max_sites      15"))
+    r = bslice(tmp_path / "out", rec, REAL_CDL)
+    assert r.returncode == 2 and r.stderr.startswith("BS-301:"), r.stderr
+    assert "within 15 sites" in r.stderr
+    assert "max_sites      26" in REAL_RECIPE.read_text()
 
 
 def test_bad_cases_are_checked_cases():

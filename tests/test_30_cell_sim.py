@@ -32,7 +32,6 @@ from flow.spice.netlist import prepare_netlist
 
 REPORT = REPO / "reports/ls_up_x1_paper.md"
 CORNERS = {"mos_tt": "typ", "mos_ss": "ss_nom"}     # func_check corners at 1.2 / 3.3 V
-NAMES = cells.names()
 
 
 def need_kit():
@@ -66,9 +65,9 @@ def spice_samples(netlist, recipe, tag: str) -> dict:
         return {p: sequences(f.result()) for p, f in futs.items()}
 
 
-@pytest.fixture(scope="module", params=NAMES)
-def cell(request):
-    return cells.recipe(request.param)
+@pytest.fixture(scope="module")
+def cell(recipe):
+    return recipe
 
 
 @pytest.fixture(scope="module")
@@ -78,10 +77,6 @@ def model_samples(cell):
     # the model itself must follow the recipe, or the comparison below would prove nothing
     assert samples == verilog_model.expected(cell), samples
     return samples
-
-
-def test_registry_is_not_empty():
-    assert NAMES, f"no cells/*.recipe in {cells.CELLS_DIR}"
 
 
 def test_verilog_model_delay_is_honoured(cell, tmp_path):

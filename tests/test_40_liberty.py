@@ -42,11 +42,6 @@ def typ(cell):
     return need(REPO / f"lib/lib/{cell}_typ.lib")
 
 
-@pytest.fixture(scope="module", params=NAMES)
-def recipe(request):
-    return cells.recipe(request.param)
-
-
 def halve(src, dest, recipe, arc, kind=KIND, i=I, j=J):
     """Copy of a Liberty with point (i, j) of the arc's `kind` table halved."""
     text = src.read_text()

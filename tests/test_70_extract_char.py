@@ -13,7 +13,7 @@ import re
 
 import pytest
 
-from flow import cells, static_current, verilog_model
+from flow import static_current, verilog_model
 from flow import characterize as ch
 from flow.cells import Arc, Pin, Recipe
 from flow.extract import ExtractError, extract, schematic_model_counts
@@ -34,7 +34,6 @@ def _kit():
         pytest.fail("nokit: no SG13G2 kit under $PDK_ROOT")
 
 
-NAMES = cells.names()
 LS_PORTS = ["A", "X", "VDD", "VDDH", "VSS"]
 LEVELUP_MAP = {"A": "i", "X": "o", "VDD": "vdd", "VDDH": "iovdd", "VSS": "vss"}
 
@@ -319,15 +318,6 @@ def test_parasitics_slow_the_extracted_cell(levelup):
 
 
 # ---------------------------------------------------------------- the registry cells
-
-@pytest.fixture(scope="module", params=NAMES)
-def recipe(request):
-    return cells.recipe(request.param)
-
-
-def test_registry_is_not_empty():
-    assert NAMES, f"no cells/*.recipe in {cells.CELLS_DIR}"
-
 
 def test_schematic_functional(recipe):
     cdl = REPO / f"cells/{recipe.cell}.cdl"

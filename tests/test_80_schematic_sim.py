@@ -15,7 +15,6 @@ from flow.kit import REPO, kit_root
 from flow import cells, paper_bench, static_current
 from flow.spice.netlist import ngspice_subckt, read_subckt
 
-NAMES = cells.names()
 CDL = REPO / "cells" / "ls_up_x1.cdl"
 CASES = REPO / "tests" / "cases"
 VDDH = paper_bench.VDDH
@@ -24,15 +23,6 @@ VDDH = paper_bench.VDDH
 def _um(v: str) -> float:
     m = re.fullmatch(r"([0-9.eE+-]+)(u|n)?", v.strip().lower())
     return float(m.group(1)) * {"u": 1.0, "n": 1e-3, None: 1e6}[m.group(2)]
-
-
-@pytest.fixture(scope="module", params=NAMES)
-def recipe(request):
-    return cells.recipe(request.param)
-
-
-def test_registry_is_not_empty():
-    assert NAMES, f"no cells/*.recipe in {cells.CELLS_DIR}"
 
 
 def test_cdl_within_the_kit_models(recipe):
