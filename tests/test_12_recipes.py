@@ -101,8 +101,9 @@ BAD = {
     "length outside model": (R, CASES / "ls_up_x1_mn2_below_model_l.cdl", 212, ["ls_up_x1_mn2_below_model_l.cdl:", "MN2", "0.445", "0.450", "sg13g2_moshv_parm.lib"]),
     "net with one terminal": (R, CASES / "ls_up_x1_single_terminal.cdl", 213, ["ls_up_x1_single_terminal.cdl:", "net m ", "single terminal"]),
     "device fits no lane": (R, CASES / "ls_up_x1_nmos_body_vdd.cdl", 261, ["ls_up_x1_nmos_body_vdd.cdl:", "MN2", "fits no lane"]),
-    "cell beyond site bound": (CASES / "bad_recipe_max_sites.recipe", C, 270, ["bad_recipe_max_sites.recipe:", "'max_sites'", "14 sites"]),
-    "cell beyond site limit": (CASES / "bad_recipe_max_sites_25.recipe", C, 301, ["no placement of ls_up_x1 within 25 sites", "conflict"]),
+    "strip beyond the slice": (CASES / "bad_recipe_strip_too_long.recipe", C, 269, ["ls_up_x1.cdl:", "MI2N_MN1", "fits no lane", "bad_recipe_strip_too_long.recipe:", "'max_sites'"]),
+    "cell beyond site bound": (CASES / "bad_recipe_max_sites.recipe", C, 270, ["bad_recipe_max_sites.recipe:", "'max_sites'", "15 sites"]),
+    "cell beyond site limit": (CASES / "bad_recipe_max_sites_24.recipe", C, 301, ["no placement of ls_up_x1 within 24 sites", "conflict"]),
     "no recipe for the cell": (CASES / "ls_foo.recipe", C, 220, ["ls_foo.recipe", "ls_foo"]),
 }
 
@@ -157,16 +158,27 @@ def test_model_limit_twin_passes(case, tmp_path):
     assert json.loads(r.stdout)["cell"] == "ls_up_x1"
 
 
-def test_site_bound_twin_reaches_the_solver(tmp_path):
-    """One site over the planner's bound (15 sites) passes the bound and reaches the
-    placer, which proves it too narrow (BS-301); the recipe's own 26 sites, with 25 failing
-    above, is the placer's twin (every `make` places ls_up_x1 within 26)."""
+# The site-limit twins: one site more than each refusal above passes that check and reaches
+# the placer, which proves the slice too narrow (BS-301). The recipe's own max_sites, with one
+# less failing above, is the placer's twin: every `make` places ls_up_x1 within it.
+SITE_TWINS = {"bad_recipe_max_sites.recipe": (15, 16), "bad_recipe_strip_too_long.recipe": (14, 15)}
+
+
+@pytest.mark.parametrize("case", sorted(SITE_TWINS))
+def test_site_limit_twin_reaches_the_solver(case, tmp_path):
+    refused, twin = SITE_TWINS[case]
+    text = (CASES / case).read_text()
+    assert f"max_sites      {refused} " in text
     rec = tmp_path / "ls_up_x1.recipe"
-    rec.write_text((CASES / "bad_recipe_max_sites.recipe").read_text().replace("max_sites      14", "max_sites      15"))
+    rec.write_text(text.replace(f"max_sites      {refused} ", f"max_sites      {twin} "))
     r = bslice(tmp_path / "out", rec, REAL_CDL)
     assert r.returncode == 2 and r.stderr.startswith("BS-301:"), r.stderr
-    assert "within 15 sites" in r.stderr
-    assert "max_sites      26" in REAL_RECIPE.read_text()
+    assert f"within {twin} sites" in r.stderr
+
+
+def test_recipe_area_guard():
+    assert "max_sites      25\n" in REAL_RECIPE.read_text()
+    assert "max_sites      24 " in (CASES / "bad_recipe_max_sites_24.recipe").read_text()
 
 
 def test_bad_cases_are_checked_cases():

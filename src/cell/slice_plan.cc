@@ -438,6 +438,8 @@ SlicePlan plan_slice(const Subckt& sc, const Recipe& recipe, const SliceTemplate
     p.width_bound = std::max(p.width_bound, two_row_span(lengths, r.nm("Act.b")) + r.nm("Act.b"));
   }
   if (p.io_well) p.strips.push_back(tap);
+  for (Strip& s : p.strips)
+    s.psd_to_mid = s.pmos && f.p_bot + s.diff_w + (s.hv ? r.nm("pSD.i1") : r.nm("pSD.i")) > f.mid - r.nm("pSD.b");
   if (p.width_bound > max_width)
     throw Error(270, p.cell + " does not fit within " + std::to_string(recipe.max_sites) + " sites: its busiest lane region needs " +
                          um3(p.width_bound) + " um, the slice is at most " + um3(max_width) + " um (" + recipe.where("max_sites") + ")");

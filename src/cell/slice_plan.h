@@ -47,6 +47,9 @@ struct Strip {
   int lane = 0;  // row-0 lane of its type; the placer may move it to row 1
   bool hv = false, pmos = false, tap = false;  // tap: NWell tie (ntap) in a PMOS lane
   std::string well;  // PMOS and ntap: the NWell's net (the PMOS body); empty for NMOS
+  // PMOS whose pSD (pSD.i/pSD.i1 over its Activ) would end within pSD.b of the VDD rail's
+  // centre line: it is drawn up to that line instead, where the other row's does the same.
+  bool psd_to_mid = false;
   Coord w = 0;                                  // active height (finger width)
   Coord diff_w = 0;  // Activ height at contacted diffusions: w, or Cnt.a + 2 Cnt.c for a dog-bone
   Coord length = 0;                             // active x extent

@@ -102,7 +102,7 @@ Placement place_slice(const SlicePlan& plan, const Rules& r, const Damage& damag
     add(hvnw == W);
   }
 
-  label = "same-lane spacing (Act.b, pSD.d1, pSD.b)";
+  label = "lane spacing (Act.b, pSD.d1, pSD.b)";
   // Same-lane strips do not overlap: Act.b, or pSD.i1 + pSD.d1 between a PMOS and an ntap.
   // Two PMOS strips' pSD boxes (pSD.i/pSD.i1 beyond each Activ, as the builder draws them)
   // either touch or overlap, or keep pSD.b.
@@ -120,6 +120,13 @@ Placement place_slice(const SlicePlan& plan, const Rules& r, const Damage& damag
         b_left = b_left && (x[i] - x[j] - I(b.length) <= I(ext) || x[i] - x[j] - I(b.length) >= I(ext + r.nm("pSD.b")));
       }
       add(row1[i] != row1[j] || a_left || b_left);
+      // PMOS pSD drawn up to the VDD rail's centre line in both rows: boxes of the two rows
+      // meet there, so they overlap in x (and merge) or keep pSD.b apart.
+      if (a.psd_to_mid && b.psd_to_mid) {
+        const z3::expr a0 = x[i] - I(psd(a)), a1 = x[i] + I(a.length + psd(a));
+        const z3::expr b0 = x[j] - I(psd(b)), b1 = x[j] + I(b.length + psd(b));
+        add(row1[i] == row1[j] || (a0 <= b1 && b0 <= a1) || a1 + I(r.nm("pSD.b")) <= b0 || b1 + I(r.nm("pSD.b")) <= a0);
+      }
     }
 
   label = "tracks";

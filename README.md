@@ -85,8 +85,9 @@ their drain and source nets, even-finger ones loops on either), then the chains 
 contacted shared diffusions where that packs the region's two rows tightest (least span of
 the busier row, then fewest Metal2 columns, then fewest strips); an ntap strip in the VDDH
 NWell, ptaps under both VSS rails and the ntap under the VDD rail. The placer chooses each
-strip's row, x and flip. ls_up_x1's recipe carries two `strip` hints (its keepers as MP3
-alone and MP2 + MP4): the planner's own choice, all three in one strip, places in 27 sites.
+strip's row, x and flip. ls_up_x1's recipe carries `strip` hints (the floorplan of the first,
+hand-planned slice): with them it places in 25 sites, without them in 26 with 0.02 uW more
+internal power and 60 ps more delay at mos_ss.
 
 ## Choices
 - Solver: z3's C++ API from the PyPI wheel `z3-solver==4.13.3.0` pinned in the venv (it ships
@@ -108,3 +109,10 @@ alone and MP2 + MP4): the planner's own choice, all three in one strip, places i
 
 ## Known limits
 `UNMET.md` lists every figure not yet met, with the command that measures it.
+- Gate pads sit in the channel beside their finger and every terminal takes a Metal2 column
+  to its net's Metal3 track (issue 6 reworks this model). A short (lv) finger with signal
+  diffusions on both sides, or an lv series stack whose outer diffusion is a signal (a NAND's
+  NMOS), has no room for its pad: the planner says so (BS-271) or the placer finds no
+  placement (BS-301). Today's cells have none; the clock gate and mux will.
+- Chains are cut by a packing estimate; the placer, not the estimate, sets the width, so a
+  cell may need `strip` hints to reach its least width and power (ls_up_x1 does).
