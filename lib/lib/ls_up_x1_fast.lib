@@ -1,5 +1,5 @@
 /* ls_up_x1 at fast (mos_ff, VDD 1.32 V, VDDH 3.6 V, -40 C).
-   Tables from ngspice on the extracted netlist; written by bslice from ls_up_x1_fast.char. */
+   Tables from ngspice on the extracted netlist; written by bslice from ls_up_x1_fast.char and ls_up_x1.recipe. */
 library (ls_up_x1_fast) {
   delay_model : table_lookup;
   technology (cmos);
@@ -44,7 +44,7 @@ library (ls_up_x1_fast) {
     index_2 ("0.001, 0.005, 0.02, 0.05, 0.1");
   }
   cell (ls_up_x1) {
-    area : 94.349;
+    area : 90.72;
     dont_touch : true;
     dont_use : true;
     is_level_shifter : true;
@@ -66,15 +66,15 @@ library (ls_up_x1_fast) {
     }
     leakage_power () {
       when : "!A";
-      value : 0.052427;
+      value : 0.052436;
     }
     leakage_power () {
       when : "A";
-      value : 0.026096;
+      value : 0.02707;
     }
     pin (A) {
       direction : input;
-      capacitance : 0.014568;
+      capacitance : 0.015964;
       related_power_pin : VDD;
       related_ground_pin : VSS;
       level_shifter_data_pin : true;
@@ -95,38 +95,38 @@ library (ls_up_x1_fast) {
         timing_type : combinational;
         cell_rise (delay_template) {
           values ( \
-            "0.24342, 0.25267, 0.2817, 0.33032, 0.40384", \
-            "0.25343, 0.26267, 0.2917, 0.34033, 0.41385", \
-            "0.27014, 0.27938, 0.30842, 0.35706, 0.43058", \
-            "0.33841, 0.34765, 0.37668, 0.4253, 0.49874", \
-            "0.44316, 0.45238, 0.48129, 0.52959, 0.60248" \
+            "0.27992, 0.288, 0.31506, 0.36249, 0.4354", \
+            "0.28991, 0.298, 0.32506, 0.3725, 0.44541", \
+            "0.30659, 0.31468, 0.34174, 0.38921, 0.46212", \
+            "0.37475, 0.38283, 0.40991, 0.45736, 0.5302", \
+            "0.47933, 0.48741, 0.51441, 0.56166, 0.63408" \
           );
         }
         rise_transition (delay_template) {
           values ( \
-            "0.10267, 0.1124, 0.15138, 0.22891, 0.36936", \
-            "0.10276, 0.11246, 0.15145, 0.22895, 0.36938", \
-            "0.103, 0.11281, 0.1517, 0.22909, 0.36947", \
-            "0.10301, 0.11269, 0.1516, 0.22914, 0.36956", \
-            "0.10305, 0.11292, 0.15208, 0.22985, 0.37033" \
+            "0.12832, 0.13778, 0.17555, 0.25193, 0.39126", \
+            "0.12839, 0.13786, 0.1756, 0.25197, 0.39128", \
+            "0.12861, 0.13807, 0.17584, 0.25212, 0.39138", \
+            "0.1285, 0.13803, 0.17566, 0.25208, 0.39142", \
+            "0.12842, 0.13792, 0.17586, 0.25247, 0.39196" \
           );
         }
         cell_fall (delay_template) {
           values ( \
-            "0.4725, 0.4813, 0.5087, 0.5524, 0.6135", \
-            "0.4795, 0.4883, 0.5156, 0.5593, 0.6206", \
-            "0.4927, 0.5015, 0.5288, 0.5725, 0.6337", \
-            "0.5391, 0.5479, 0.5752, 0.6188, 0.6799", \
-            "0.5882, 0.5969, 0.6242, 0.6678, 0.7289" \
+            "0.4877, 0.4955, 0.5209, 0.5635, 0.6243", \
+            "0.4946, 0.5023, 0.5278, 0.5703, 0.6313", \
+            "0.5079, 0.5156, 0.541, 0.5835, 0.6444", \
+            "0.561, 0.5687, 0.594, 0.6365, 0.6973", \
+            "0.6231, 0.6308, 0.6562, 0.6986, 0.7594" \
           );
         }
         fall_transition (delay_template) {
           values ( \
-            "0.0978, 0.1067, 0.1355, 0.1879, 0.273", \
-            "0.0981, 0.1068, 0.1357, 0.188, 0.273", \
-            "0.0983, 0.1073, 0.1359, 0.1883, 0.2732", \
-            "0.0986, 0.1073, 0.1361, 0.1884, 0.2734", \
-            "0.0987, 0.1074, 0.1362, 0.1884, 0.2734" \
+            "0.1184, 0.1262, 0.1534, 0.2053, 0.2909", \
+            "0.1185, 0.1263, 0.1535, 0.2053, 0.2909", \
+            "0.1188, 0.1267, 0.1538, 0.2056, 0.2911", \
+            "0.119, 0.1266, 0.1538, 0.2057, 0.2912", \
+            "0.119, 0.1267, 0.1538, 0.2057, 0.2912" \
           );
         }
       }
@@ -134,20 +134,20 @@ library (ls_up_x1_fast) {
         related_pin : "A";
         rise_power (energy_template) {
           values ( \
-            "0.36518, 0.35368, 0.3314, 0.31687, 0.30964", \
-            "0.36495, 0.35346, 0.33119, 0.31666, 0.30943", \
-            "0.36486, 0.35339, 0.33116, 0.31662, 0.30936", \
-            "0.36621, 0.35472, 0.33248, 0.3178, 0.31011", \
-            "0.38105, 0.36951, 0.34678, 0.33054, 0.32015" \
+            "0.42494, 0.41475, 0.39374, 0.37879, 0.37146", \
+            "0.42463, 0.41445, 0.39345, 0.37851, 0.37118", \
+            "0.42445, 0.41431, 0.39333, 0.37836, 0.37099", \
+            "0.42543, 0.41529, 0.39433, 0.37924, 0.37146", \
+            "0.43702, 0.42678, 0.40552, 0.38939, 0.37947" \
           );
         }
         fall_power (energy_template) {
           values ( \
-            "0.53157, 0.52309, 0.50127, 0.4819, 0.47196", \
-            "0.52983, 0.5213, 0.49951, 0.48007, 0.47007", \
-            "0.52811, 0.51959, 0.49772, 0.47819, 0.4681", \
-            "0.52569, 0.51712, 0.49522, 0.47562, 0.46534", \
-            "0.52594, 0.51738, 0.49544, 0.47576, 0.46536" \
+            "0.64741, 0.63945, 0.61796, 0.59765, 0.58729", \
+            "0.64539, 0.6374, 0.61593, 0.59555, 0.58514", \
+            "0.64326, 0.63528, 0.61374, 0.5933, 0.5828", \
+            "0.64022, 0.63217, 0.61058, 0.59004, 0.57936", \
+            "0.64115, 0.6331, 0.61144, 0.59085, 0.58007" \
           );
         }
       }

@@ -1,5 +1,5 @@
 /* ls_up_x1 at slow (mos_ss, VDD 1.08 V, VDDH 3 V, 125 C).
-   Tables from ngspice on the extracted netlist; written by bslice from ls_up_x1_slow.char. */
+   Tables from ngspice on the extracted netlist; written by bslice from ls_up_x1_slow.char and ls_up_x1.recipe. */
 library (ls_up_x1_slow) {
   delay_model : table_lookup;
   technology (cmos);
@@ -44,7 +44,7 @@ library (ls_up_x1_slow) {
     index_2 ("0.001, 0.005, 0.02, 0.05, 0.1");
   }
   cell (ls_up_x1) {
-    area : 94.349;
+    area : 90.72;
     dont_touch : true;
     dont_use : true;
     is_level_shifter : true;
@@ -66,15 +66,15 @@ library (ls_up_x1_slow) {
     }
     leakage_power () {
       when : "!A";
-      value : 0.32938;
+      value : 0.33713;
     }
     leakage_power () {
       when : "A";
-      value : 0.38496;
+      value : 0.40385;
     }
     pin (A) {
       direction : input;
-      capacitance : 0.01083;
+      capacitance : 0.011911;
       related_power_pin : VDD;
       related_ground_pin : VSS;
       level_shifter_data_pin : true;
@@ -95,38 +95,38 @@ library (ls_up_x1_slow) {
         timing_type : combinational;
         cell_rise (delay_template) {
           values ( \
-            "0.87203, 0.89898, 0.98398, 1.1218, 1.313", \
-            "0.88425, 0.91119, 0.9962, 1.134, 1.3252", \
-            "0.90446, 0.9314, 1.0164, 1.1542, 1.3454", \
-            "0.98604, 1.013, 1.098, 1.2358, 1.427", \
-            "1.109, 1.1359, 1.2209, 1.3587, 1.5499" \
+            "1.0115, 1.0351, 1.1141, 1.2484, 1.4397", \
+            "1.0237, 1.0473, 1.1263, 1.2606, 1.4519", \
+            "1.0438, 1.0675, 1.1465, 1.2808, 1.4721", \
+            "1.1253, 1.149, 1.2279, 1.3622, 1.5536", \
+            "1.2481, 1.2717, 1.3507, 1.485, 1.6764" \
           );
         }
         rise_transition (delay_template) {
           values ( \
-            "0.34808, 0.37394, 0.47371, 0.66916, 0.97997", \
-            "0.3481, 0.37395, 0.47374, 0.66917, 0.97998", \
-            "0.34818, 0.37405, 0.47382, 0.66921, 0.98", \
-            "0.34813, 0.37399, 0.47376, 0.66918, 0.97999", \
-            "0.34807, 0.37392, 0.47369, 0.66912, 0.97995" \
+            "0.43671, 0.46077, 0.55468, 0.74535, 1.0511", \
+            "0.43672, 0.46079, 0.5547, 0.74536, 1.0511", \
+            "0.43679, 0.46086, 0.55473, 0.7454, 1.0511", \
+            "0.43672, 0.4608, 0.55471, 0.74537, 1.0511", \
+            "0.43663, 0.46071, 0.55462, 0.74528, 1.051" \
           );
         }
         cell_fall (delay_template) {
           values ( \
-            "1.4244, 1.4439, 1.5033, 1.595, 1.7184", \
-            "1.4328, 1.4523, 1.5118, 1.6035, 1.7268", \
-            "1.4477, 1.4672, 1.5267, 1.6184, 1.7418", \
-            "1.5113, 1.5307, 1.5901, 1.6818, 1.8051", \
-            "1.6012, 1.6206, 1.6799, 1.7715, 1.8949" \
+            "1.5166, 1.5336, 1.5885, 1.6774, 1.8001", \
+            "1.5246, 1.5416, 1.5966, 1.6855, 1.8082", \
+            "1.5389, 1.5559, 1.6109, 1.6998, 1.8225", \
+            "1.601, 1.618, 1.6729, 1.7618, 1.8845", \
+            "1.6965, 1.7135, 1.7683, 1.8571, 1.9797" \
           );
         }
         fall_transition (delay_template) {
           values ( \
-            "0.2114, 0.2303, 0.2914, 0.3986, 0.5681", \
-            "0.2115, 0.2303, 0.2915, 0.3987, 0.568", \
-            "0.2119, 0.2306, 0.2916, 0.3989, 0.5682", \
-            "0.2121, 0.2308, 0.2918, 0.3991, 0.5684", \
-            "0.2123, 0.2311, 0.2921, 0.3992, 0.5685" \
+            "0.2514, 0.2681, 0.326, 0.4329, 0.6041", \
+            "0.2515, 0.2682, 0.3261, 0.433, 0.6041", \
+            "0.2517, 0.2683, 0.3263, 0.433, 0.6042", \
+            "0.2518, 0.2686, 0.3264, 0.4332, 0.6044", \
+            "0.252, 0.2687, 0.3265, 0.4333, 0.6044" \
           );
         }
       }
@@ -134,20 +134,20 @@ library (ls_up_x1_slow) {
         related_pin : "A";
         rise_power (energy_template) {
           values ( \
-            "0.28766, 0.27713, 0.25135, 0.23177, 0.2201", \
-            "0.28755, 0.27702, 0.25124, 0.23167, 0.22", \
-            "0.28743, 0.2769, 0.25112, 0.23155, 0.21988", \
-            "0.28724, 0.27672, 0.25094, 0.23137, 0.2197", \
-            "0.28722, 0.27669, 0.25092, 0.23135, 0.21967" \
+            "0.33664, 0.32669, 0.30081, 0.27911, 0.26623", \
+            "0.3365, 0.32656, 0.30068, 0.27898, 0.26611", \
+            "0.33634, 0.3264, 0.30052, 0.27883, 0.26595", \
+            "0.33606, 0.32612, 0.30024, 0.27854, 0.26567", \
+            "0.33596, 0.32602, 0.30015, 0.27846, 0.26558" \
           );
         }
         fall_power (energy_template) {
           values ( \
-            "0.33512, 0.33034, 0.31841, 0.30812, 0.30278", \
-            "0.33478, 0.32999, 0.31811, 0.30779, 0.30246", \
-            "0.33434, 0.32957, 0.31766, 0.30735, 0.30202", \
-            "0.33305, 0.32824, 0.31632, 0.30604, 0.30071", \
-            "0.33179, 0.32697, 0.31504, 0.30478, 0.29949" \
+            "0.41916, 0.41487, 0.40353, 0.393, 0.38747", \
+            "0.41877, 0.41446, 0.40316, 0.39261, 0.38709", \
+            "0.41825, 0.41396, 0.40262, 0.39206, 0.38655", \
+            "0.41673, 0.41238, 0.40098, 0.39044, 0.38492", \
+            "0.41523, 0.41084, 0.39937, 0.38881, 0.38333" \
           );
         }
       }

@@ -1,5 +1,5 @@
 /* ls_up_x1 at typ (mos_tt, VDD 1.2 V, VDDH 3.3 V, 25 C).
-   Tables from ngspice on the extracted netlist; written by bslice from ls_up_x1_typ.char. */
+   Tables from ngspice on the extracted netlist; written by bslice from ls_up_x1_typ.char and ls_up_x1.recipe. */
 library (ls_up_x1_typ) {
   delay_model : table_lookup;
   technology (cmos);
@@ -44,7 +44,7 @@ library (ls_up_x1_typ) {
     index_2 ("0.001, 0.005, 0.02, 0.05, 0.1");
   }
   cell (ls_up_x1) {
-    area : 94.349;
+    area : 90.72;
     dont_touch : true;
     dont_use : true;
     is_level_shifter : true;
@@ -66,15 +66,15 @@ library (ls_up_x1_typ) {
     }
     leakage_power () {
       when : "!A";
-      value : 0.018415;
+      value : 0.018481;
     }
     leakage_power () {
       when : "A";
-      value : 0.030376;
+      value : 0.030678;
     }
     pin (A) {
       direction : input;
-      capacitance : 0.013777;
+      capacitance : 0.015091;
       related_power_pin : VDD;
       related_ground_pin : VSS;
       level_shifter_data_pin : true;
@@ -95,38 +95,38 @@ library (ls_up_x1_typ) {
         timing_type : combinational;
         cell_rise (delay_template) {
           values ( \
-            "0.42768, 0.44263, 0.48974, 0.5675, 0.67836", \
-            "0.43912, 0.45406, 0.50118, 0.57894, 0.68981", \
-            "0.45812, 0.47306, 0.52019, 0.59795, 0.70883", \
-            "0.53514, 0.55008, 0.59719, 0.67496, 0.78582", \
-            "0.65198, 0.66692, 0.71403, 0.79178, 0.90257" \
+            "0.4929, 0.506, 0.54982, 0.62572, 0.73603", \
+            "0.50433, 0.51743, 0.56125, 0.63716, 0.74747", \
+            "0.52331, 0.53641, 0.58025, 0.65616, 0.76648", \
+            "0.60026, 0.61336, 0.65719, 0.73311, 0.84341", \
+            "0.71703, 0.73012, 0.77396, 0.84986, 0.96011" \
           );
         }
         rise_transition (delay_template) {
           values ( \
-            "0.17437, 0.18975, 0.25061, 0.3666, 0.56802", \
-            "0.17441, 0.18979, 0.25064, 0.36663, 0.56804", \
-            "0.17458, 0.1899, 0.25077, 0.36672, 0.5681", \
-            "0.17446, 0.18994, 0.25076, 0.36671, 0.5681", \
-            "0.17437, 0.18982, 0.25064, 0.36665, 0.56811" \
+            "0.21852, 0.23307, 0.29149, 0.40502, 0.60374", \
+            "0.21854, 0.23311, 0.29152, 0.40504, 0.60376", \
+            "0.21869, 0.23324, 0.29163, 0.40514, 0.60381", \
+            "0.21858, 0.23315, 0.29155, 0.40504, 0.60379", \
+            "0.21845, 0.23303, 0.29142, 0.40494, 0.60377" \
           );
         }
         cell_fall (delay_template) {
           values ( \
-            "0.7814, 0.7939, 0.8323, 0.8927, 0.9755", \
-            "0.7891, 0.8017, 0.8401, 0.9005, 0.9833", \
-            "0.8033, 0.8157, 0.8542, 0.9146, 0.9974", \
-            "0.8616, 0.8741, 0.9124, 0.9727, 1.0555", \
-            "0.9323, 0.9447, 0.983, 1.0433, 1.126" \
+            "0.8146, 0.8255, 0.8613, 0.92, 1.0024", \
+            "0.8221, 0.8331, 0.8688, 0.9275, 1.0099", \
+            "0.8359, 0.8468, 0.8825, 0.9413, 1.0237", \
+            "0.8962, 0.9071, 0.9428, 1.0014, 1.0838", \
+            "0.9791, 0.99, 1.0256, 1.0843, 1.1666" \
           );
         }
         fall_transition (delay_template) {
           values ( \
-            "0.1341, 0.1463, 0.1863, 0.2578, 0.3719", \
-            "0.1342, 0.1464, 0.1864, 0.2578, 0.3719", \
-            "0.1346, 0.1468, 0.1867, 0.2581, 0.3721", \
-            "0.1347, 0.147, 0.1869, 0.2583, 0.3722", \
-            "0.1349, 0.147, 0.187, 0.2583, 0.3723" \
+            "0.1612, 0.172, 0.2099, 0.2809, 0.3959", \
+            "0.1613, 0.1721, 0.21, 0.281, 0.396", \
+            "0.1616, 0.1724, 0.2102, 0.2811, 0.3961", \
+            "0.1618, 0.1725, 0.2102, 0.2812, 0.3961", \
+            "0.1618, 0.1726, 0.2103, 0.2813, 0.3962" \
           );
         }
       }
@@ -134,20 +134,20 @@ library (ls_up_x1_typ) {
         related_pin : "A";
         rise_power (energy_template) {
           values ( \
-            "0.31435, 0.30335, 0.28013, 0.26484, 0.25633", \
-            "0.31418, 0.30318, 0.27996, 0.26467, 0.25616", \
-            "0.314, 0.30301, 0.27981, 0.26451, 0.25601", \
-            "0.31399, 0.30299, 0.27979, 0.26449, 0.25593", \
-            "0.31468, 0.30368, 0.28049, 0.26516, 0.2564" \
+            "0.36607, 0.35599, 0.3333, 0.31704, 0.3081", \
+            "0.36585, 0.35577, 0.33308, 0.31683, 0.30789", \
+            "0.36561, 0.35555, 0.33287, 0.31662, 0.30768", \
+            "0.36547, 0.35539, 0.33273, 0.31647, 0.30748", \
+            "0.36604, 0.35598, 0.33332, 0.31705, 0.30788" \
           );
         }
         fall_power (energy_template) {
           values ( \
-            "0.41985, 0.4135, 0.39755, 0.38407, 0.37763", \
-            "0.41906, 0.41269, 0.39678, 0.38328, 0.37682", \
-            "0.41812, 0.41176, 0.39582, 0.38229, 0.37581", \
-            "0.41594, 0.40953, 0.39356, 0.38002, 0.37346", \
-            "0.4148, 0.40839, 0.39241, 0.37887, 0.37228" \
+            "0.51783, 0.51199, 0.49653, 0.4826, 0.47595", \
+            "0.51691, 0.51104, 0.49563, 0.48167, 0.47501", \
+            "0.51578, 0.50993, 0.49446, 0.48049, 0.4738", \
+            "0.51309, 0.50717, 0.49163, 0.47762, 0.47084", \
+            "0.51176, 0.5058, 0.49023, 0.47619, 0.46936" \
           );
         }
       }

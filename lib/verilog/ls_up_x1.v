@@ -1,4 +1,4 @@
-// ls_up_x1: 1.2 V to 3.3 V level shifter slice, X follows A.
+// ls_up_x1: 1.2 V to 3.3 V level shifter slice, X = A.
 // specify delays from the typ Liberty (cell_rise/cell_fall at input slew 0.1 ns, load 0.02 pF).
 `timescale 1ns/1ps
 `celldefine
@@ -11,9 +11,9 @@ module ls_up_x1 (
   input A,
   output X
 );
-  buf (X, A);
+  assign X = A;
   specify
-    (A => X) = (0.5202, 0.8542);
+    (A => X) = (0.5803, 0.8825);
   endspecify
 endmodule
 `endcelldefine

@@ -9,8 +9,9 @@ the second full input cycle, drawn from the cell's VDD and VDDH sources. Efficie
 C*VDDH^2*f (10.89 uW) over that power. "P from A" is the ideal input source's power, not in the total.
 Gear integration, max step 0.1 ns (power and delay within ~1 % of a 0.05 ns run).
 
-The cell's sizes today are those of `cells/ls_up_x1.cdl` (round 4, below); the sections before
-round 4 record how earlier sizings measured.
+The cell's sizes today are those of `cells/ls_up_x1.cdl` (round 5, below); the sections before
+round 5 record how earlier sizings measured (round 4's keepers, 0.15 um wide, lie outside the
+hv model's valid width, 0.30-10 um: its figures describe a device the model does not cover).
 
 ## Sizes, round 1 (w total over ng fingers; finger <= 0.60 um nmos, <= 0.90 um pmos)
 
@@ -59,9 +60,9 @@ over its 0.18 um rivals does not carry over to this kit cell, which is a differe
 larger-sized cross-coupled design. Most internal power is the charge of the hv output stage
 and of the nodes switched at 3.3 V.
 
-## Static current (flow/static_current.py; runs/rep_static_ext_*)
+## Static current (flow/static_current.py; runs/rep5_static_*)
 
-Today's cell, Magic-extracted (build/ext/ls_up_x1.spice), all five MOS corners, 1.2 / 3.3 V.
+Today's cell (round 5), Magic-extracted (build/ext/ls_up_x1.spice), all five MOS corners, 1.2 / 3.3 V.
 State held 20 us after real A edges; static = |I_VDD| + |I_VDDH|; off-device leakage = sum of
 |Id| over devices with Vgs < 0.3 V, each read from a 0 V ammeter at the terminal that is the
 drain in the held state (the higher channel terminal of an nmos, the lower of a pmos; both
@@ -70,19 +71,20 @@ the drain carries the junction leakage); check static <= 10x the sum. All pass.
 
 | corner | A | X (V) | I_VDD (A) | I_VDDH (A) | static (A) | off-device sum (A) | ratio |
 |---|---|---|---|---|---|---|---|
-| mos_tt | 0 | 0.000 | -1.100e-11 | -4.126e-12 | 1.513e-11 | 7.398e-12 | 2.05 |
-| mos_tt | 1 | 3.300 | -2.559e-11 | -8.505e-13 | 2.644e-11 | 2.686e-11 | 0.98 |
-| mos_ss | 0 | 0.000 | -7.544e-13 | -3.029e-12 | 3.784e-12 | 8.685e-13 | 4.36 |
-| mos_ss | 1 | 3.300 | -1.417e-12 | -1.372e-13 | 1.554e-12 | 1.674e-12 | 0.93 |
-| mos_ff | 0 | 0.000 | -6.842e-11 | -1.665e-11 | 8.507e-11 | 6.491e-11 | 1.31 |
-| mos_ff | 1 | 3.300 | -2.797e-10 | -7.479e-12 | 2.872e-10 | 2.886e-10 | 0.99 |
-| mos_sf | 0 | 0.000 | -1.217e-11 | -6.249e-12 | 1.842e-11 | 5.077e-12 | 3.63 |
-| mos_sf | 1 | 3.300 | -8.727e-11 | -1.165e-12 | 8.843e-11 | 8.922e-11 | 0.99 |
-| mos_fs | 0 | 0.000 | -1.880e-11 | -3.943e-12 | 2.274e-11 | 2.114e-11 | 1.08 |
-| mos_fs | 1 | 3.300 | -6.254e-12 | -1.606e-12 | 7.860e-12 | 8.085e-12 | 0.97 |
+| mos_tt | 0 | 0.000 | -1.009e-11 | -6.175e-12 | 1.626e-11 | 7.938e-12 | 2.05 |
+| mos_tt | 1 | 3.300 | -2.559e-11 | -9.534e-13 | 2.654e-11 | 2.697e-11 | 0.98 |
+| mos_ss | 0 | 0.000 | 1.712e-13 | -5.127e-12 | 5.298e-12 | 1.415e-12 | 3.74 |
+| mos_ss | 1 | 3.300 | -1.417e-12 | -1.489e-13 | 1.566e-12 | 1.686e-12 | 0.93 |
+| mos_ff | 0 | 0.000 | -6.754e-11 | -1.874e-11 | 8.627e-11 | 6.787e-11 | 1.27 |
+| mos_ff | 1 | 3.300 | -2.797e-10 | -8.475e-12 | 2.881e-10 | 2.896e-10 | 0.99 |
+| mos_sf | 0 | 0.000 | -1.125e-11 | -8.313e-12 | 1.956e-11 | 5.615e-12 | 3.48 |
+| mos_sf | 1 | 3.300 | -8.727e-11 | -1.295e-12 | 8.856e-11 | 8.935e-11 | 0.99 |
+| mos_fs | 0 | 0.000 | -1.791e-11 | -5.938e-12 | 2.385e-11 | 1.870e-11 | 1.28 |
+| mos_fs | 1 | 3.300 | -6.254e-12 | -1.826e-12 | 8.080e-12 | 8.305e-12 | 0.97 |
 
 kit sg13g2_LevelUp (io SPICE), mos_tt, same method: 181 pA (A=0, ratio 1.81), 171 pA (A=1, 0.98):
-ls_up_x1 holds its states on 15 and 26 pA, about a tenth of the kit cell's.
+ls_up_x1 holds its states on 16 and 27 pA, about a tenth of the kit cell's (round 4's
+0.15 um-keeper cell held them on 15 and 26 pA).
 The A=0 ratios above 1 come from the VDD side: the lv pmos well/junction leakage, which no
 drain ammeter sees. The check does fail when it should: tests/cases/ls_up_x1_weak_mn1.cdl
 (fight, 23 uA) and ls_up_x1_leak_x.cdl (10 Mohm on X, X still at 3.299 V, 0.33 uA).
@@ -200,30 +202,74 @@ series node of the n4 pull-down), not a DC path; K6c's ratio 11.0 was read befor
 took the drain of each device from the held state rather than from the extractor's naming;
 with that check K6e's ratio there is 4.36 (static table above).
 
+## Sizing, round 5: every device inside its model's valid range
+
+bslice now reads the valid W/L range of each kit model from the model files' "Valid range for
+model" headers and refuses a schematic outside it: round 4's keepers (0.15 um hv PMOS) are
+out, the hv model's least width is 0.30 um. A helper searched 46 layouts (bslice as it was
+before the new planner, Magic extraction, the paper bench at mos_tt and mos_ss beside the kit
+cell, static current at both; about 550 schematic runs before that), all full swing and
+passing the static check; the kit cell in the same deck: 2523 ps tt, 3021 ps ss. L3/L2/L4 are
+the keeper lengths MP3/MP2/MP4 in um.
+
+| candidate | change (keepers 0.30 um) | sites | tt delay / P int (ps / uW) | ss delay / P int | schematic P tt |
+|---|---|---|---|---|---|
+| round 4 (0.15 um keepers, outside the model) | - | 26 | 2430 / 0.673 | 2947 / 0.656 | 0.456 |
+| keepers only, L 2.2/1.25/0.6 | - | 26 | 2524 / 0.785 | 3077 / 0.772 (slower than the kit) | 0.551 |
+| keepers only, L 3.0/0.9/0.75 ("kb") | - | 25 | 2552 / 0.798 | 3128 / 0.788 (slower) | 0.54 |
+| kb, MN3 2.4u/4 | | 25 | 2533 / 0.820 | 3087 / 0.807 (slower) | 0.546 |
+| **kb, MN3 2.4u/4, MN2 1.2u/2 (taken)** | | **25** | **2464 / 0.823** | **2994 / 0.806** | **0.564** |
+| kb, MN2 1.2u/2 | | 25 | 2474 / 0.828 | 3015 / 0.812 | 0.562 |
+| taken, MP4 L 0.6 | | 25 | 2457 / 0.843 | 2984 / 0.825 | 0.572 |
+| kb, MI2P 4.5u/5 (fallback) | | 26 | 2372 / 0.855 | 2910 / 0.842 | 0.579 |
+| round 3's Q1 | L 3.0/1.25/0.6, MI2P 4.5u/5 | 26 | 2372 / 0.864 | 2896 / 0.847 | 0.579 |
+
+The taken sizing through today's planner (`plan_slice`), same benches:
+
+| layout | sites | tt delay / P int | ss delay / P int | static tt / ss |
+|---|---|---|---|---|
+| planner's own chains (no `strip` hints) | 27 | 2494 / 0.890 | 3032 / 0.872 (slower than the kit) | pass / pass |
+| hints: MP3 alone, MP2 + MP4 (the rest chained by the planner) | 26 | 2496 / 0.856 | 3036 / 0.839 (slower than the kit) | pass / pass |
+| hints: MI2N+MN1, MN2+MN3, MP3, MP2+MP4 (MI2P and MP1 chained by the planner) | 26 | 2482 / 0.846 | 3017 / 0.829 | pass / pass |
+| hints: round 4's floorplan (MI2N+MN1, MN2+MN3, MI2P+MP1, MP3, MP2+MP4) | 25 | 2451 / 0.833 | 2977 / 0.816 | pass / pass |
+| the same, as `make` writes it (`max_sites 25`: another search path, same width) | 25 | 2474 / 0.841 | 3006 / 0.824 | pass / pass |
+
+The recipe carries round 4's floorplan as `strip` hints and `max_sites 25`; the extracted
+section below has the figures of the views `make` writes. Where the power goes (ammeters on
+every VDDH-side device, extracted, mos_tt, pJ a cycle = uW): MI2P beyond the load 0.267
+(round 4: 0.205), MP1 charging n2 0.295 (0.279), MP4 0.150 (0.108), MP3 0.059 (0.046), MP2
+0.043 (0.028), VDD 0.010 (0.006). The wider keepers cost about 0.11 uW in the schematic
+(MP3 0.046, MP2 0.024, MP4 0.011): their larger gates and the gate-drain coupling between n2
+and X, which swing in opposite directions, more than the fight current. Removing every
+extracted C gives 0.587 uW (0.823 with it), so wiring is still the largest single cost.
+MP3's length has a flat optimum at 2.5-4 um. MI2P and MP1 at L 0.40 um (the hv pmos
+minimum) would save 190 ps and 0.02 uW in the schematic but cost 2-6 sites in today's
+placement model.
+
 <!-- extracted:begin (python -m flow.paper_bench --report) -->
 ## Extracted layout (paper bench, first form)
 
 Written by `python -m flow.paper_bench --report` (re-run it after a layout change; tests/test_30_cell_sim.py re-runs the mos_tt bench on build/ext/ls_up_x1.spice and holds the ls_up_x1 (extracted) delay and P total below to 1 %).
-Netlist: `build/ext/ls_up_x1.spice` (Magic, devices + C, 22 devices) of `build/lib/gds/ls_up_x1.gds`. Same bench as above (1 MHz, 1 pF, 50 ps edges, VDD 1.2 V, VDDH 3.3 V, 27 C, Gear, max step 0.1 ns); sg13g2_LevelUp is the kit io SPICE in the same deck; the Magic-extracted kit cell (same extraction flow, from the kit GDS) runs alone in its own deck.
+Netlist: `build/ext/ls_up_x1.spice` (Magic, devices + C, 24 devices) of `build/lib/gds/ls_up_x1.gds`. Same bench as above (1 MHz, 1 pF, 50 ps edges, VDD 1.2 V, VDDH 3.3 V, 27 C, Gear, max step 0.1 ns); sg13g2_LevelUp is the kit io SPICE in the same deck; the Magic-extracted kit cell (same extraction flow, from the kit GDS) runs alone in its own deck.
 
 | corner | cell | t_LH (ps) | t_HL (ps) | delay (ps) | P_VDD (uW) | P_VDDH (uW) | P total (uW) | P internal (uW) | efficiency | X low / high (V) |
 |---|---|---|---|---|---|---|---|---|---|---|
-| mos_tt | ls_up_x1 (extracted) | 2670.3 | 2190.8 | 2430.5 | 0.0068 | 11.5564 | 11.5632 | 0.6732 | 94.18 % | 0.000 / 3.300 |
-| mos_tt | sg13g2_LevelUp | 2658.6 | 2389.2 | 2523.9 | 0.0174 | 11.3655 | 11.3828 | 0.4928 | 95.67 % | 0.000 / 3.300 |
+| mos_tt | ls_up_x1 (extracted) | 2727.5 | 2219.6 | 2473.5 | 0.0102 | 11.7205 | 11.7306 | 0.8406 | 92.83 % | 0.000 / 3.300 |
+| mos_tt | sg13g2_LevelUp | 2656.7 | 2388.2 | 2522.4 | 0.0166 | 11.3650 | 11.3816 | 0.4916 | 95.68 % | 0.000 / 3.300 |
 | mos_tt | sg13g2_LevelUp (Magic-extracted) | 2776.9 | 2555.7 | 2666.3 | 0.0219 | 11.4874 | 11.5092 | 0.6192 | 94.62 % | 0.000 / 3.300 |
-| mos_ss | ls_up_x1 (extracted) | 3284.0 | 2610.4 | 2947.2 | 0.0070 | 11.5399 | 11.5469 | 0.6569 | 94.31 % | 0.000 / 3.300 |
-| mos_ss | sg13g2_LevelUp | 3273.8 | 2771.7 | 3022.7 | 0.0161 | 11.3539 | 11.3700 | 0.4800 | 95.78 % | 0.000 / 3.300 |
+| mos_ss | ls_up_x1 (extracted) | 3357.0 | 2654.6 | 3005.8 | 0.0108 | 11.7032 | 11.7140 | 0.8240 | 92.97 % | 0.000 / 3.300 |
+| mos_ss | sg13g2_LevelUp | 3270.1 | 2771.7 | 3020.9 | 0.0165 | 11.3528 | 11.3693 | 0.4793 | 95.78 % | 0.000 / 3.300 |
 | mos_ss | sg13g2_LevelUp (Magic-extracted) | 3436.5 | 2984.7 | 3210.6 | 0.0221 | 11.4839 | 11.5060 | 0.6160 | 94.65 % | 0.000 / 3.300 |
 
 | cell | outline | W x H (um) | area (um^2) | total transistor W (um) |
 |---|---|---|---|---|
-| ls_up_x1 | LEF SIZE (build/lib/lef) | 12.480 x 7.560 | 94.35 | 12.95 (extracted, 22 devices) |
-| ls_up_x1 | GDS bbox of all layers | 12.510 x 8.000 | 100.08 | |
+| ls_up_x1 | LEF SIZE (build/lib/lef) | 12.000 x 7.560 | 90.72 | 14.60 (extracted, 24 devices) |
+| ls_up_x1 | GDS bbox of all layers | 12.030 x 8.000 | 96.24 | |
 | sg13g2_LevelUp | GDS bbox of all layers (it has no prBoundary) | 4.750 x 20.040 | 95.19 | 17.70 (io SPICE, 8 devices) |
 
 sg13g2_LevelUp has no LEF and no prBoundary: its outline is the bounding box of all its shapes in `libs.ref/sg13g2_io/gds/sg13g2_io.gds` (NWell and ThickGateOx overhang the Activ/Metal1 extent; in the io ring it sits inside a pad cell). The ls_up_x1 rows give its LEF SIZE and, like for like, its own GDS bbox.
 
-At mos_tt the extracted ls_up_x1 is 0.96x the kit cell's delay (io SPICE) and 1.37x its internal power, in 0.99x its area (LEF SIZE vs kit bbox) and 0.73x its transistor width.
+At mos_tt the extracted ls_up_x1 is 0.98x the kit cell's delay (io SPICE) and 1.71x its internal power, in 0.95x its area (LEF SIZE vs kit bbox) and 0.82x its transistor width.
 <!-- extracted:end -->
 
 Why the extracted cell is slower than its schematic (mos_tt, 11.52 um layout, probe runs by

@@ -1,17 +1,17 @@
 # ls_up_x1
 
-Level shifter slice, 1.2 V (VDD) in, 3.3 V (VDDH) out; X follows A. One bit per slice.
+Level shifter slice (LH, combinational), 1.2 V (VDD) in, 3.3 V (VDDH) out; X = A. One bit per slice.
 
 ## Template (sg13g2_slice.tmpl)
 
 | item | value |
 |---|---|
 | pitch | 7.560 um = 2 rows of 3.780 um |
-| width | 26 sites of 0.480 um = 12.480 um |
-| area | 94.349 um2 |
+| width | 25 sites of 0.480 um = 12.000 um |
+| area | 90.720 um2 |
 | rails | Metal1, 0.440 um: VSS at y=0 and y=7.560, VDD at y=3.780 |
 | VDDH | Metal3 track at y=3.780, 0.380 um wide, full width |
-| pins | A, X on Metal2 tracks x = 0.240 + k x 0.480 um |
+| pins | signals on Metal2 tracks x = 0.240 + k x 0.480 um |
 | NWell gap | 1.800 um between the 1.2 V and the 3.3 V NWell (NW.b1); 3.3 V NWell 0.900 um from the right edge |
 | taps | ptap1 under both VSS rails, ntap1 under VDD (1.2 V NWell) and one in the 3.3 V NWell (to VDDH) |
 | abutment | stacked slices R0 (VSS shared); side by side mirrored (MY); left edge faces 1.2 V core rows; the column runs the core's full height: no core cell directly above or below a slice (their row-edge taps would overlap ours) |
@@ -20,36 +20,36 @@ Level shifter slice, 1.2 V (VDD) in, 3.3 V (VDDH) out; X follows A. One bit per 
 
 | pin | direction | domain | layer |
 |---|---|---|---|
-| A | input | VDD 1.2 V | Metal2 at x=1.680 |
-| X | output | VDDH 3.3 V | Metal2 at x=10.320 |
+| A | input | VDD 1.2 V | Metal2 at x=1.200 |
+| X | output | VDDH 3.3 V | Metal2 at x=10.800 |
 | VDD | power | 1.2 V | Metal1 rail |
 | VDDH | power | 3.3 V | Metal3 track |
 | VSS | ground | 0 V | Metal1 rails |
 
-## Devices (schematic ls_up_x1)
+## Devices (schematic ls_up_x1, fingers as drawn)
 
 | device | model | W um | L um | fingers | d g s |
 |---|---|---|---|---|---|
 | MI1N | sg13_lv_nmos | 0.300 | 0.130 | 1 | n1 A VSS |
 | MI1P | sg13_lv_pmos | 0.500 | 0.130 | 1 | n1 A VDD |
 | MN1 | sg13_hv_nmos | 2.400 | 0.450 | 4 | n2 A VSS |
-| MN3 | sg13_hv_nmos | 1.800 | 0.450 | 3 | n4 n1 m |
-| MN2 | sg13_hv_nmos | 0.600 | 0.450 | 1 | m X VSS |
+| MN3 | sg13_hv_nmos | 2.400 | 0.450 | 4 | n4 n1 m |
+| MN2 | sg13_hv_nmos | 1.200 | 0.450 | 2 | m X VSS |
 | MP1 | sg13_hv_pmos | 0.900 | 0.450 | 1 | n2 n4 VDDH |
-| MP2 | sg13_hv_pmos | 0.150 | 0.900 | 1 | n4 n2 VDDH |
-| MP4 | sg13_hv_pmos | 0.150 | 0.750 | 1 | n4 X VDDH |
-| MP3 | sg13_hv_pmos | 0.150 | 2.200 | 1 | n2 X VDDH |
+| MP2 | sg13_hv_pmos | 0.300 | 0.900 | 1 | n4 n2 VDDH |
+| MP4 | sg13_hv_pmos | 0.300 | 0.750 | 1 | n4 X VDDH |
+| MP3 | sg13_hv_pmos | 0.300 | 3.000 | 1 | n2 X VDDH |
 | MI2N | sg13_hv_nmos | 2.400 | 0.450 | 4 | X n2 VSS |
 | MI2P | sg13_hv_pmos | 3.600 | 0.450 | 4 | X n2 VDDH |
 
 ## Timing, typ (mos_tt, 1.2 V / 3.3 V, 25 C)
 
-A->X at input slew 0.1 ns, load 0.02 pF: rise 0.520 ns, fall 0.854 ns. Input capacitance of A: 13.777 fF. Leakage A=0: 0.018415 nW. Leakage A=1: 0.030376 nW.
+A->X at input slew 0.1 ns, load 0.02 pF: rise 0.580 ns, fall 0.882 ns. Input capacitance of A: 15.091 fF. Leakage A=0: 0.018481 nW. Leakage A=1: 0.030678 nW.
 
 ## Timing, slow (mos_ss, 1.08 V / 3 V, 125 C)
 
-A->X at input slew 0.1 ns, load 0.02 pF: rise 1.016 ns, fall 1.527 ns. Input capacitance of A: 10.83 fF. Leakage A=0: 0.32938 nW. Leakage A=1: 0.38496 nW.
+A->X at input slew 0.1 ns, load 0.02 pF: rise 1.147 ns, fall 1.611 ns. Input capacitance of A: 11.911 fF. Leakage A=0: 0.33713 nW. Leakage A=1: 0.40385 nW.
 
 ## Timing, fast (mos_ff, 1.32 V / 3.6 V, -40 C)
 
-A->X at input slew 0.1 ns, load 0.02 pF: rise 0.308 ns, fall 0.529 ns. Input capacitance of A: 14.568 fF. Leakage A=0: 0.052427 nW. Leakage A=1: 0.026096 nW.
+A->X at input slew 0.1 ns, load 0.02 pF: rise 0.342 ns, fall 0.541 ns. Input capacitance of A: 15.964 fF. Leakage A=0: 0.052436 nW. Leakage A=1: 0.02707 nW.
