@@ -19,8 +19,8 @@ Both install what is missing: Debian packages (`cmake g++ libboost-dev`, via apt
 absent) and a pinned venv `.venv` from `requirements.txt` (z3-solver, pytest, klayout). The
 kit is read from `$PDK_ROOT/ihp-sg13g2` (default `/opt/pdk`); the Makefile exports
 `PDK=ihp-sg13g2` (the machine sets `sky130A`). A kit-dependent step without an SG13G2 kit says
-`nokit` and fails. On 2 cores (measured with `taskset -c 6,7 bash .ci/run` on a fresh clone) `make`
-takes about 5 minutes and `make test` about 16 in all (its tests 12).
+`nokit` and fails. On 2 cores (measured with `taskset -c 6,7 bash .ci/run` on a fresh clone, empty `HOME`) `make`
+takes about 3 minutes and `make test` about 10 in all (its tests 8).
 
 ## Layout of the repository
 
