@@ -80,7 +80,7 @@ Cell build_slice(const SlicePlan& plan, const Placement& pl, const Rules& r, con
       // The core cells' pSD reaches up to core_psd_reach over our left edge, each cell by its
       // own amount but always some (the kit's cells overlap theirs so): a pSD that would end
       // closer than pSD.b to that reach runs on to the edge, to overlap whatever is there.
-      Coord e = s.hv ? r.nm("pSD.i1") : r.nm("pSD.i");
+      const Coord e = psd_enclosure(s, r);
       Box b = pt.place(Box{-e, ay0 - e, s.length + e, s.psd_to_mid ? f.mid : dy1 + e}, s, sx, flip);
       if (b.x0 < t.core_psd_reach + r.nm("pSD.b")) b.x0 = std::min<Coord>(b.x0, 0);
       cell.add(lay::pSD, b);

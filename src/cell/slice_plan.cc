@@ -226,11 +226,12 @@ Coord two_row_span(std::vector<Coord> lengths, Coord space) {
   return std::max<Coord>(best, 0);
 }
 
-// A lane region: the chains that share one stretch of lane (type, oxide, well).
+// A lane region: the chains that share one stretch of lane (type, oxide, well): the planner's
+// own, which cut_region may cut, and the recipe's hinted ones, which stay whole.
 struct Region {
   bool pmos = false, hv = false;
   std::string well;
-  std::vector<Chain> chains;
+  std::vector<Chain> chains, hinted;
 };
 
 // Cut the region's chains where that packs its two rows tightest, among the cuts whose strips
@@ -339,7 +340,7 @@ SlicePlan plan_slice(const Subckt& sc, const Recipe& recipe, const SliceTemplate
     const std::string well = d.is_pmos() ? d.b : "";
     for (Region& g : regions)
       if (g.pmos == d.is_pmos() && g.hv == d.is_hv() && g.well == well) return g;
-    regions.push_back(Region{d.is_pmos(), d.is_hv(), well, {}});
+    regions.push_back(Region{d.is_pmos(), d.is_hv(), well, {}, {}});
     return regions.back();
   };
   std::vector<std::pair<std::tuple<bool, bool, std::string, Coord, std::string>, std::vector<const Device*>>> groups;
@@ -353,7 +354,6 @@ SlicePlan plan_slice(const Subckt& sc, const Recipe& recipe, const SliceTemplate
   // Hinted strips (recipe key `strip`) are chained as written and never cut; the rest of
   // each group goes into Euler chains.
   std::set<std::string> hinted;
-  std::vector<std::pair<const Device*, Chain>> fixed;  // (first device, chain)
   for (const auto& [line, names] : recipe.strips) {
     const std::string where = recipe.path + ":" + std::to_string(line) + ": key 'strip'";
     Chain ch;
@@ -374,7 +374,7 @@ SlicePlan plan_slice(const Subckt& sc, const Recipe& recipe, const SliceTemplate
       }
       ch.push_back(Oriented{&d, !ch.empty() && ch.back().last() != d.d});
     }
-    fixed.push_back({ch.front().dev, ch});
+    region_of(*ch.front().dev).hinted.push_back(ch);
   }
   for (auto& [key, devs] : groups) {
     std::vector<const Device*> free;
@@ -395,8 +395,8 @@ SlicePlan plan_slice(const Subckt& sc, const Recipe& recipe, const SliceTemplate
     for (const std::string& n : dnets) contacts.regions[n] += 1;
   };
   for (const Region& g : regions)
-    for (const Chain& ch : g.chains) count_regions(ch);
-  for (const auto& [dev, ch] : fixed) count_regions(ch);
+    for (const std::vector<Chain>* chains : {&g.chains, &g.hinted})
+      for (const Chain& ch : *chains) count_regions(ch);
 
   // The 3.3 V NWell's tie: a one-contact ntap in a PMOS lane of that well.
   Strip tap;
@@ -415,16 +415,11 @@ SlicePlan plan_slice(const Subckt& sc, const Recipe& recipe, const SliceTemplate
   // the edge (Act.b / 2 each side) — the regions also sit side by side, so it is loose.
   for (const Region& g : regions) {
     const bool with_tap = g.pmos && g.well == kIoWell;
-    std::vector<Chain> hinted_here;
     std::vector<Coord> others;
-    for (const auto& [dev, ch] : fixed)
-      if (dev->is_pmos() == g.pmos && dev->is_hv() == g.hv && (dev->is_pmos() ? dev->b : "") == g.well) {
-        hinted_here.push_back(ch);
-        others.push_back(make_strip(ch, r, contacts, g.pmos, g.hv, g.well).length);
-      }
+    for (const Chain& ch : g.hinted) others.push_back(make_strip(ch, r, contacts, g.pmos, g.hv, g.well).length);
     if (with_tap) others.push_back(tap.length);
     std::vector<Chain> chains = cut_region(g, f, r, contacts, others);
-    chains.insert(chains.end(), hinted_here.begin(), hinted_here.end());
+    chains.insert(chains.end(), g.hinted.begin(), g.hinted.end());
     std::vector<Coord> lengths;
     for (const Chain& ch : chains) {
       Strip s = make_strip(ch, r, contacts, g.pmos, g.hv, g.well);
@@ -439,7 +434,7 @@ SlicePlan plan_slice(const Subckt& sc, const Recipe& recipe, const SliceTemplate
   }
   if (p.io_well) p.strips.push_back(tap);
   for (Strip& s : p.strips)
-    s.psd_to_mid = s.pmos && f.p_bot + s.diff_w + (s.hv ? r.nm("pSD.i1") : r.nm("pSD.i")) > f.mid - r.nm("pSD.b");
+    s.psd_to_mid = s.pmos && f.p_bot + s.diff_w + psd_enclosure(s, r) > f.mid - r.nm("pSD.b");
   if (p.width_bound > max_width)
     throw Error(270, p.cell + " does not fit within " + std::to_string(recipe.max_sites) + " sites: its busiest lane region needs " +
                          um3(p.width_bound) + " um, the slice is at most " + um3(max_width) + " um (" + recipe.where("max_sites") + ")");

@@ -132,6 +132,10 @@ struct Damage {
   bool drop_ears = false;       // dog-bone fingers drawn without their ears (Cont outside Activ)
 };
 
+// How far a PMOS strip's pSD reaches beyond its Activ: the PFET gate enclosure, pSD.i1 in
+// ThickGateOx, pSD.i otherwise (planner, placer and builder all draw it so).
+inline Coord psd_enclosure(const Strip& s, const Rules& r) { return s.hv ? r.nm("pSD.i1") : r.nm("pSD.i"); }
+
 // y in the slice of a row-0 y, for a strip in `lane`.
 inline Coord lane_y(const Frame& f, int lane, Coord y0) { return lane_row(lane) == 1 ? f.height - y0 : y0; }
 

@@ -106,7 +106,7 @@ Placement place_slice(const SlicePlan& plan, const Rules& r, const Damage& damag
   // Same-lane strips do not overlap: Act.b, or pSD.i1 + pSD.d1 between a PMOS and an ntap.
   // Two PMOS strips' pSD boxes (pSD.i/pSD.i1 beyond each Activ, as the builder draws them)
   // either touch or overlap, or keep pSD.b.
-  auto psd = [&](const Strip& s) { return s.hv ? r.nm("pSD.i1") : r.nm("pSD.i"); };
+  auto psd = [&](const Strip& s) { return psd_enclosure(s, r); };
   for (size_t i = 0; i < ns; ++i)
     for (size_t j = i + 1; j < ns; ++j) {
       const Strip &a = plan.strips[i], &b = plan.strips[j];
