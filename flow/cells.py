@@ -9,9 +9,8 @@ from __future__ import annotations
 
 import json
 import subprocess
-from dataclasses import dataclass, field
+from dataclasses import dataclass
 from functools import lru_cache
-from itertools import product
 from pathlib import Path
 
 from flow.kit import REPO, kit_env, kit_root
@@ -57,7 +56,6 @@ class Recipe:
     loads_pf: list
     recipe_path: Path = None
     cdl_path: Path = None
-    extra: dict = field(default_factory=dict)
 
     def pin(self, name: str) -> Pin:
         for p in self.pins:
@@ -108,13 +106,19 @@ def files(cell: str, folder: Path = CELLS_DIR) -> tuple:
     return folder / f"{cell}.recipe", folder / f"{cell}.cdl"
 
 
+def command(recipe: Path, cdl: Path, cell: str, *extra) -> list:
+    """The bslice command line for one cell (the project's template, this machine's kit);
+    `extra` adds --out DIR, --describe, --char FILE, --damage ... ."""
+    return [str(BSLICE), "--template", str(TEMPLATE), "--recipe", str(recipe), "--cdl", str(cdl),
+            "--cell", cell, "--kit", str(kit_root())] + [str(e) for e in extra]
+
+
 @lru_cache(maxsize=None)
 def _describe(recipe: Path, cdl: Path, cell: str) -> str:
     if not BSLICE.is_file():
         raise RecipeError(f"{BSLICE} missing: run `make generator` first")
-    cmd = [str(BSLICE), "--describe", "--template", str(TEMPLATE), "--recipe", str(recipe),
-           "--cdl", str(cdl), "--cell", cell, "--kit", str(kit_root())]
-    proc = subprocess.run(cmd, capture_output=True, text=True, env=kit_env(), timeout=120)
+    proc = subprocess.run(command(recipe, cdl, cell, "--describe"), capture_output=True, text=True,
+                          env=kit_env(), timeout=120)
     if proc.returncode != 0:
         raise RecipeError(proc.stderr.strip())
     return proc.stdout

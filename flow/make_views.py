@@ -23,7 +23,6 @@ from flow.kit import REPO, kit_root  # noqa: E402
 from flow import cells, characterize, extract  # noqa: E402
 
 BSLICE = cells.BSLICE
-TEMPLATE = cells.TEMPLATE
 OUT = REPO / "build" / "lib"
 CHAR = REPO / "build" / "char"
 EXT = REPO / "build" / "ext"
@@ -32,9 +31,7 @@ EXT = REPO / "build" / "ext"
 def bslice(cell: str, out: Path = OUT, chars=(), extra=(), folder: Path = cells.CELLS_DIR) -> subprocess.CompletedProcess:
     """Run the generator on a registry cell (or one in `folder`); raises CalledProcessError
     with its numbered message on failure."""
-    recipe, cdl = cells.files(cell, folder)
-    cmd = [str(BSLICE), "--template", str(TEMPLATE), "--cdl", str(cdl), "--recipe", str(recipe),
-           "--cell", cell, "--out", str(out), "--kit", str(kit_root())]
+    cmd = cells.command(*cells.files(cell, folder), cell, "--out", out)
     for c in chars:
         cmd += ["--char", str(c)]
     cmd += list(extra)

@@ -28,8 +28,7 @@ REAL_RECIPE, REAL_CDL = cells.files("ls_up_x1")
 def bslice(out, recipe, cdl, cell="ls_up_x1", extra=()):
     if not cells.BSLICE.is_file():
         pytest.fail(f"{cells.BSLICE} missing: run `make generator` first")
-    cmd = [str(cells.BSLICE), "--template", str(cells.TEMPLATE), "--recipe", str(recipe), "--cdl", str(cdl),
-           "--cell", cell, "--out", str(out), "--kit", str(kit_root())] + list(extra)
+    cmd = cells.command(recipe, cdl, cell, "--out", out, *extra)
     return subprocess.run(cmd, capture_output=True, text=True, env=kit_env(), timeout=600)
 
 
@@ -76,8 +75,7 @@ def test_describe_two_input_function(tmp_path):
                    "pin Y output VDD\npin VDD power\npin VDDH power\npin VSS ground\nfunction Y !(A&B)\n"
                    "slews_ns 0.1 0.3\nloads_pf 0.01 0.02\n")
     r = cells.from_json(json.loads(subprocess.run(
-        [str(cells.BSLICE), "--describe", "--template", str(cells.TEMPLATE), "--recipe", str(rec), "--cdl", str(cdl),
-         "--cell", "tst_nand2", "--kit", str(kit_root())], capture_output=True, text=True, check=True).stdout))
+        cells.command(rec, cdl, "tst_nand2", "--describe"), capture_output=True, text=True, check=True).stdout))
     assert r.inputs == ["A", "B"] and r.truth["Y"] == [1, 1, 1, 0]
     assert [(a.related, a.sense, a.when) for a in r.arcs] == [("A", "negative_unate", (("B", 1),)),
                                                             ("B", "negative_unate", (("A", 1),))]
@@ -151,8 +149,7 @@ def test_model_limit_twin_passes(case, tmp_path):
     assert text.count(outside) == 1, f"{case} does not hold {outside} once"
     twin = tmp_path / case
     twin.write_text(text.replace(outside, at))
-    r = subprocess.run([str(cells.BSLICE), "--describe", "--template", str(cells.TEMPLATE), "--recipe", str(REAL_RECIPE),
-                        "--cdl", str(twin), "--cell", "ls_up_x1", "--kit", str(kit_root())],
+    r = subprocess.run(cells.command(REAL_RECIPE, twin, "ls_up_x1", "--describe"),
                        capture_output=True, text=True, env=kit_env(), timeout=120)
     assert r.returncode == 0, r.stderr
     assert json.loads(r.stdout)["cell"] == "ls_up_x1"
