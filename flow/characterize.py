@@ -37,17 +37,13 @@ from pathlib import Path
 
 if __package__ in (None, ""):
     sys.path.insert(0, str(Path(__file__).resolve().parent.parent))
-from flow import cells  # noqa: E402
+from flow import cells, spec  # noqa: E402
 from flow.kit import fresh_run_dir  # noqa: E402
 from flow.spice.netlist import prepare_netlist  # noqa: E402
 from flow.spice.run import (Corner, SimError, assignment, bench_head, dc_inputs,  # noqa: E402
                             dut_line, measures, num, run_deck, supply_sources)
 
-CORNERS = {
-    "typ": Corner("typ", "mos_tt", 1.2, 3.3, 25.0),
-    "slow": Corner("slow", "mos_ss", 1.08, 3.0, 125.0),
-    "fast": Corner("fast", "mos_ff", 1.32, 3.6, -40.0),
-}
+CORNERS = spec.corners()   # spec/signoff.toml: name -> Corner
 
 KINDS = ("cell_rise", "cell_fall", "rise_transition", "fall_transition",
          "rise_power", "fall_power")

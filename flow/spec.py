@@ -1,0 +1,99 @@
+"""The sign-off spec (spec/signoff.toml, a copy of ../shared/spec/signoff.toml): supply
+ranges, library corners, clock, IO, derates and limits. Every consumer reads it here.
+
+    python -m flow.spec            # prints the corners and supply ranges
+
+Edge cases: a missing file, a missing section or key, or a corner whose process is not a
+kit MOS corner raise SpecError naming the file and the key; nothing falls back to a default.
+"""
+from __future__ import annotations
+
+import sys
+import tomllib
+from dataclasses import dataclass
+from pathlib import Path
+
+if __package__ in (None, ""):
+    sys.path.insert(0, str(Path(__file__).resolve().parent.parent))
+from flow.kit import REPO  # noqa: E402
+from flow.spice.run import Corner  # noqa: E402
+
+SPEC = REPO / "spec" / "signoff.toml"
+PROCESSES = ("mos_tt", "mos_ss", "mos_ff", "mos_sf", "mos_fs")
+
+
+class SpecError(RuntimeError):
+    pass
+
+
+@dataclass(frozen=True)
+class SupplyRange:
+    domain: str       # VDD or VDDH: the recipe's supply domain
+    vmin: float
+    vnom: float
+    vmax: float
+
+
+def load(path: Path | str = SPEC) -> dict:
+    path = Path(path)
+    if not path.is_file():
+        raise SpecError(f"{path}: no sign-off spec (cp ../shared/spec/signoff.toml spec/)")
+    try:
+        return tomllib.loads(path.read_text())
+    except tomllib.TOMLDecodeError as err:
+        raise SpecError(f"{path}: {err}") from None
+
+
+def _get(table: dict, key: str, where: str):
+    if key not in table:
+        raise SpecError(f"{where}: no key {key!r}")
+    return table[key]
+
+
+def supply_ranges(path: Path | str = SPEC) -> dict:
+    """{domain: SupplyRange} of the [supply] section (VDD and VDDH)."""
+    sup = _get(load(path), "supply", str(path))
+    where = f"{path} [supply]"
+    return {dom: SupplyRange(dom, *(float(_get(sup, f"{key}_{lim}", where))
+                                    for lim in ("min", "nom", "max")))
+            for dom, key in (("VDD", "vdd"), ("VDDH", "vddh"))}
+
+
+def corners(path: Path | str = SPEC) -> dict:
+    """{name: flow.spice.run.Corner} of the [[corner]] tables, in the file's order."""
+    out = {}
+    for k, c in enumerate(_get(load(path), "corner", str(path))):
+        where = f"{path} corner #{k}"
+        name = _get(c, "name", where)
+        process = _get(c, "process", where)
+        if process not in PROCESSES:
+            raise SpecError(f"{where}: process {process!r} is not a kit MOS corner {PROCESSES}")
+        if name in out:
+            raise SpecError(f"{where}: corner {name} twice")
+        out[name] = Corner(name, process, float(_get(c, "vdd", where)),
+                           float(_get(c, "vddh", where)), float(_get(c, "temperature", where)))
+    return out
+
+
+def corner_table(name: str, path: Path | str = SPEC) -> dict:
+    """The whole [[corner]] table of one corner (libraries and RC model too)."""
+    for c in _get(load(path), "corner", str(path)):
+        if c.get("name") == name:
+            return c
+    raise SpecError(f"{path}: no corner {name!r}")
+
+
+def _main() -> int:
+    try:
+        for c in corners().values():
+            print(f"corner {c.name}: {c.process} VDD {c.vdd} V, VDDH {c.vddh} V, {c.temp} C")
+        for r in supply_ranges().values():
+            print(f"supply {r.domain}: {r.vmin} .. {r.vmax} V (nominal {r.vnom})")
+    except SpecError as err:
+        print(f"spec: FAIL {err}", file=sys.stderr)
+        return 1
+    return 0
+
+
+if __name__ == "__main__":
+    sys.exit(_main())
