@@ -16,14 +16,18 @@ Internal energy (rise_power/fall_power, pJ) = energy drawn from the cell's suppl
 over the edge's window, minus C_load*Vout^2 on rise (the charge that ends up in/through the
 load), minus the static (leakage) power times the window. Leakage is from .op in every input
 state (recipe.states()); the pin capacitance of each input from the charge its source delivers
-over a rise and a fall, no load. Each ngspice run is single-threaded in its own folder
+over a settled rise and a settled fall (PIN_CAP_HOLD_NS each, the input's DC current taken
+out; a window whose last PIN_CAP_TAIL_NS still moves more than 1 % of the charge is an
+error), no load. Each ngspice run is single-threaded in its own folder
 (flow.spice.run); runs go WORKERS at a time.
 
 The .char file (read by bslice's Liberty writer), 5 significant digits:
     cell/corner/process/vdd/vddh/temp lines, index_1 <slews ns>, index_2 <loads pF>,
     per arc: `arc <related> <pin> <sense> [B=1,C=0]` then the six `table <kind> ...` lines
     (row-major, slews x loads), then `pin_cap <input> <pF>` per input and
-    `leakage <A=0,B=1> <nW>` per input state.
+    `leakage <A=0,B=1> <nW>` per input state, then from spec/signoff.toml (flow.spec) the
+    operating range of each supply domain, `range <VDD|VDDH> <min V> <max V>`, and the design
+    limits `limit max_transition <ns>` and `limit max_capacitance <pF>`.
 """
 from __future__ import annotations
 
@@ -48,6 +52,9 @@ CORNERS = spec.corners()   # spec/signoff.toml: name -> Corner
 KINDS = ("cell_rise", "cell_fall", "rise_transition", "fall_transition",
          "rise_power", "fall_power")
 WORKERS = 2  # machine shared by several workers: at most 2 ngspice at once
+# Pin capacitance: each edge is held this long, and its charge must have settled over the
+# tail (at ss, 125 C the Miller charge of the first stage still flows ns after the ramp).
+PIN_CAP_HOLD_NS, PIN_CAP_TAIL_NS, PIN_CAP_SETTLED = 20.0, 5.0, 0.01
 ARC_CHECK_REL, ARC_CHECK_ABS_NS = 0.05, 0.002
 
 
@@ -191,29 +198,43 @@ def leakage(netlist: Path, recipe, corner: Corner, state: dict, run_dir: Path,
 
 def pin_cap(netlist: Path, recipe, corner: Corner, pin: str, run_dir: Path,
             slew_ns: float = 0.1, roles=()) -> float:
-    """Input capacitance (pF) of `pin`: charge its source delivers over a rise and a fall
-    (averaged), no load; the other inputs as for the first arc from `pin` (so the output
-    switches, as it does in use), or low when no arc starts there."""
+    """Input capacitance (pF) of `pin`: the charge its source delivers over a settled rise
+    and takes back over a settled fall (averaged; the DC input current at the end of each
+    edge's window taken out), no load; the other inputs as for the first arc from `pin` (so
+    the output switches, as it does in use), or low when no arc starts there."""
     arcs = [a for a in recipe.arcs if a.related == pin]
     held = side_state(recipe, arcs[0]) if arcs else \
         {p: 0 for p in recipe.inputs if p != pin}
     v = corner.volts(recipe.pin(pin).domain)
     src = f"v{pin.lower()}"
     ramp = slew_ns / 0.8
-    t_r, hold = 2.0, 10.0
+    t_r, hold, tail = 2.0, PIN_CAP_HOLD_NS, PIN_CAP_TAIL_NS
     t_f = t_r + hold
+    meas = []
+    for e, t0 in (("r", t_r), ("f", t_f)):
+        t1 = t0 + hold - 0.1
+        meas += [f"q_{e} INTEG i({src}) FROM={num(t0 - 0.1)}n TO={num(t1)}n",
+                 f"qt_{e} INTEG i({src}) FROM={num(t1 - tail)}n TO={num(t1)}n",
+                 f"idc_{e} AVG i({src}) FROM={num(t1 - 1.0)}n TO={num(t1)}n"]
     deck = [bench_head(f"pin cap {recipe.cell} {pin} {corner.name}", netlist, recipe, corner),
             dc_inputs(recipe, corner, held),
             f"{src} {recipe.nodes()[pin]} 0 PWL(0 0 {num(t_r)}n 0 {num(t_r + ramp)}n {num(v)} "
             f"{num(t_f)}n {num(v)} {num(t_f + ramp)}n 0)\n",
             dut_line(netlist, recipe, roles),
             f".tran 1p {num(t_f + hold)}n 0 1p\n",
-            f".meas tran q_r INTEG i({src}) FROM={num(t_r - 0.1)}n TO={num(t_r + ramp + 1)}n\n",
-            f".meas tran q_f INTEG i({src}) FROM={num(t_f - 0.1)}n TO={num(t_f + ramp + 1)}n\n",
+            *(f".meas tran {m}\n" for m in meas),
             ".end\n"]
-    m = measures(run_deck(run_dir, "".join(deck)), ["q_r", "q_f"], run_dir)
+    m = measures(run_deck(run_dir, "".join(deck)), [x.split()[0] for x in meas], run_dir)
+    q = {}
+    for e in ("r", "f"):
+        window = (hold - 0.1 + 0.1) * 1e-9
+        q[e] = m[f"q_{e}"] - m[f"idc_{e}"] * window
+        moving = m[f"qt_{e}"] - m[f"idc_{e}"] * tail * 1e-9
+        if abs(moving) > PIN_CAP_SETTLED * abs(q[e]):
+            raise SimError(f"pin cap {pin}: the {e} edge's charge still moves by {moving:.3g} C "
+                           f"of {q[e]:.3g} C over its last {tail} ns in {run_dir}")
     # Rise: the source delivers charge (i < 0); fall: it takes it back (i > 0).
-    return (-m["q_r"] + m["q_f"]) / 2 / v * 1e12
+    return (-q["r"] + q["f"]) / 2 / v * 1e12
 
 
 # ---------------------------------------------------------------- the table
@@ -250,6 +271,10 @@ def characterize(netlist, recipe, corner: str | Corner, out: Path | None = None,
         lines += [f"table {kind} " + " ".join(fmt(p[kind]) for p in block) for kind in KINDS]
     lines += [f"pin_cap {p} {fmt(c)}" for p, c in caps.items()]
     lines += [f"leakage {assignment(recipe, st)} {fmt(v)}" for st, v in zip(states, leaks)]
+    lines += [f"range {r.domain} {fmt(r.vmin)} {fmt(r.vmax)}" for r in spec.supply_ranges().values()]
+    limits = spec.limits()
+    lines += [f"limit max_transition {fmt(limits['max_transition_ns'])}",
+              f"limit max_capacitance {fmt(limits['max_capacitance_pf'])}"]
     out = Path(out) if out else run_dir / f"{recipe.cell}_{corner.name}.char"
     out.parent.mkdir(parents=True, exist_ok=True)
     out.write_text("\n".join(lines) + "\n")

@@ -30,7 +30,13 @@ attributes say what the recipe says, one arc re-simulates.
   has one timing() group (related_pin, timing_sense, timing_type, no `when`: an arc is unate,
   and a condition would hide it under the other side-input states that also sensitise it;
   the recipe's `when` is only the bench's side-input state) and one internal_power() group;
-  leakage_power groups cover every input state once.
+  leakage_power groups cover every input state once; and against spec/signoff.toml (flow.spec):
+  input/output_voltage_range (cell and pins) are the spec's supply range of the domain, the
+  same in every corner's file; std_cell_main_rail is on VDD alone (the slice's Metal1 rails);
+  cell_leakage_power is the mean of the states; default_max_transition is within the spec's
+  max_transition and the tables' last slew; each output's max_capacitance within the spec's
+  limit and the tables' last load, and its rise/fall transition there (bilinear, at every
+  tabled slew up to the max transition) within default_max_transition.
 """
 from __future__ import annotations
 
@@ -44,7 +50,7 @@ from pathlib import Path
 
 if __package__ in (None, ""):
     sys.path.insert(0, str(Path(__file__).resolve().parent.parent))
-from flow import cells  # noqa: E402
+from flow import cells, spec  # noqa: E402
 from flow.kit import fresh_run_dir  # noqa: E402
 
 REL_TOL = 0.01
@@ -461,8 +467,117 @@ def _leakage_problems(c: Group, recipe) -> list:
     return []
 
 
-def attr_problems(path, recipe) -> list:
-    """What is missing or wrong among the cell's attributes against its recipe (module doc)."""
+def _range(args: list) -> tuple | None:
+    try:
+        vals = numbers(args)
+    except ValueError:
+        return None
+    return tuple(vals) if len(vals) == 2 else None
+
+
+def _rating_problems(c: Group, pins: dict, recipe, spec_path) -> list:
+    """Voltage ranges = the spec's supply ranges (the same in every corner's file), the main
+    rail = VDD (the slice's Metal1 rails), cell_leakage_power = the mean of the states."""
+    bad = []
+    ranges = {d: (r.vmin, r.vmax) for d, r in spec.supply_ranges(spec_path).items()}
+
+    def check(where: str, group: Group, name: str, domain: str):
+        got = group.complex_attr(name)
+        want = ranges.get(domain)
+        if len(got) != 1 or _range(got[0]) != want:
+            bad.append(f"{where}: {name} {got} != the spec's {domain} range {want}")
+
+    if recipe.level_shifter != "none":
+        domains = {d: sorted({recipe.pin(p).domain for p in ps})
+                   for d, ps in (("input", recipe.inputs), ("output", recipe.outputs))}
+        for kind, doms in domains.items():
+            if len(doms) == 1:
+                check(f"cell {recipe.cell}", c, f"{kind}_voltage_range", doms[0])
+        for name in recipe.inputs + recipe.outputs:
+            if name in pins:
+                kind = "input" if name in recipe.inputs else "output"
+                check(f"pin {name}", pins[name], f"{kind}_voltage_range", recipe.pin(name).domain)
+    mains = [g.args[0] for g in c.find("pg_pin") if g.simple.get("std_cell_main_rail") == "true"]
+    if mains != ["VDD"]:
+        bad.append(f"std_cell_main_rail on {mains}, want ['VDD'] (the slice's Metal1 rails)")
+    leaks = [float(g.simple["value"]) for g in c.find("leakage_power") if "value" in g.simple]
+    if "cell_leakage_power" not in c.simple:
+        bad.append("no cell_leakage_power")
+    elif leaks:
+        mean = sum(leaks) / len(leaks)
+        got = float(c.simple["cell_leakage_power"])
+        if abs(got - mean) > 1e-4 * abs(mean):
+            bad.append(f"cell_leakage_power {got:g} != the mean of the states {mean:.5g}")
+    return bad
+
+
+def bilinear(x1: list, x2: list, vals: list, a: float, b: float) -> float:
+    """A table (row-major over x1 x x2) at (a, b), linear between points and beyond the ends
+    (as STA reads it)."""
+    def seg(axis, v):
+        k = max(0, min(len(axis) - 2, sum(1 for u in axis[1:-1] if u <= v)))
+        return k, (v - axis[k]) / (axis[k + 1] - axis[k])
+    (i, fa), (j, fb) = seg(x1, a), seg(x2, b)
+    n2 = len(x2)
+    at = lambda r, s: vals[r * n2 + s]
+    return ((1 - fa) * (1 - fb) * at(i, j) + fa * (1 - fb) * at(i + 1, j)
+            + (1 - fa) * fb * at(i, j + 1) + fa * fb * at(i + 1, j + 1))
+
+
+def _limit_problems(lib: Group, pins: dict, recipe, spec_path) -> list:
+    """default_max_transition and each output's max_capacitance within the spec's limits and
+    the tables; every transition at max_capacitance (any tabled slew) within max transition."""
+    bad = []
+    lim = spec.limits(spec_path)
+    tu = time_unit_ns(lib)
+    if "default_max_transition" not in lib.simple:
+        return ["no default_max_transition"]
+    max_tr = float(lib.simple["default_max_transition"]) * tu
+    if max_tr > lim["max_transition_ns"] + 1e-9:
+        bad.append(f"default_max_transition {max_tr} ns over the spec's {lim['max_transition_ns']} ns")
+    for arc in recipe.arcs:
+        pin = pins.get(arc.pin)
+        if pin is None:
+            continue
+        if "max_capacitance" not in pin.simple:
+            bad.append(f"{arc.pin}: no max_capacitance")
+            continue
+        cap = float(pin.simple["max_capacitance"])
+        if cap > lim["max_capacitance_pf"] + 1e-12:
+            bad.append(f"{arc.pin}: max_capacitance {cap} pF over the spec's "
+                       f"{lim['max_capacitance_pf']} pF")
+        try:
+            timing = arc_timing(pin, arc)
+        except LibertyError:
+            continue          # _arc_problems names it
+        for kind in ("rise_transition", "fall_transition", "cell_rise", "cell_fall"):
+            tabs = timing.find(kind)
+            if len(tabs) != 1:
+                continue
+            tab = tabs[0]
+            tmpl = lib.one("lu_table_template", tab.args[0])
+            ax = {n: numbers((tab.complex_attr(f"index_{n}") or tmpl.complex_attr(f"index_{n}"))[0])
+                  for n in (1, 2)}
+            if ax[1][-1] * tu < max_tr - 1e-9:
+                bad.append(f"{arc.related}->{arc.pin} {kind}: default_max_transition {max_tr} ns "
+                           f"beyond the last slew {ax[1][-1] * tu} ns")
+            if cap > ax[2][-1] + 1e-12:
+                bad.append(f"{arc.related}->{arc.pin} {kind}: max_capacitance {cap} pF beyond "
+                           f"the last load {ax[2][-1]} pF")
+            if not kind.endswith("transition"):
+                continue
+            vals = numbers(tab.complex_attr("values")[0])
+            worst = max(bilinear(ax[1], ax[2], vals, s, cap) for s in ax[1] if s * tu <= max_tr + 1e-9)
+            if worst * tu > max_tr + 1e-9:
+                bad.append(f"{arc.related}->{arc.pin} {kind} at max_capacitance {cap} pF is "
+                           f"{worst * tu:.5g} ns, over default_max_transition {max_tr} ns")
+    return bad
+
+
+def attr_problems(path, recipe, spec_path=None) -> list:
+    """What is missing or wrong among the cell's attributes against its recipe and the spec
+    (module doc)."""
+    spec_path = spec_path or spec.SPEC
     lib = parse(path)
     try:
         c = lib.one("cell", recipe.cell)
@@ -471,7 +586,8 @@ def attr_problems(path, recipe) -> list:
     pins = {g.args[0]: g for g in c.find("pin") if g.args}
     return (_supply_problems(lib, c, recipe) + _level_shifter_problems(lib, c, pins, recipe)
             + _pin_problems(pins, recipe) + _arc_problems(pins, recipe)
-            + _leakage_problems(c, recipe))
+            + _leakage_problems(c, recipe) + _rating_problems(c, pins, recipe, spec_path)
+            + _limit_problems(lib, pins, recipe, spec_path))
 
 
 # ---------------------------------------------------------------- one arc re-simulated

@@ -75,6 +75,14 @@ def corners(path: Path | str = SPEC) -> dict:
     return out
 
 
+def limits(path: Path | str = SPEC) -> dict:
+    """The [limits] section: max_transition_ns, max_capacitance_pf, max_fanout."""
+    lim = _get(load(path), "limits", str(path))
+    where = f"{path} [limits]"
+    return {k: float(_get(lim, k, where))
+            for k in ("max_transition_ns", "max_capacitance_pf", "max_fanout")}
+
+
 def corner_table(name: str, path: Path | str = SPEC) -> dict:
     """The whole [[corner]] table of one corner (libraries and RC model too)."""
     for c in _get(load(path), "corner", str(path)):

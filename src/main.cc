@@ -23,6 +23,7 @@
 #include "tech/recipe.h"
 #include "tech/rules.h"
 #include "tech/slice_template.h"
+#include "views/bench_summary.h"
 #include "views/char_data.h"
 #include "views/datasheet.h"
 #include "views/lef_writer.h"
@@ -36,12 +37,14 @@ namespace {
 const char* kUsageText =
     "usage: bslice --template FILE --cdl FILE --recipe FILE --cell NAME --out DIR [--kit DIR]\n"
     "              [--seed N] [--dtime N] [--length-dtime N] [--placement FILE] [--char FILE]...\n"
+    "              [--bench FILE]...\n"
     "              [--damage drop-nwell-gap|open-drain=DEVICE|short-vddh-vdd|drop-ears]\n"
     "       bslice --describe --template FILE --cdl FILE --recipe FILE --cell NAME [--kit DIR]\n"
     "Writes DIR/{gds,lef,cdl}/NAME.* and the solver's placement DIR/place/NAME.place, and with\n"
     "--char also DIR/lib/NAME_<corner>.lib, DIR/verilog/NAME.v and DIR/doc/NAME.md. Nothing is\n"
     "replaced unless every view is made. --placement draws a placement written before (of the\n"
-    "same plan) instead of solving again.\n"
+    "same plan) instead of solving again. --bench: the independent bench's summary of a corner\n"
+    "(flow/liberty_bench.py), restated in the datasheet.\n"
     "--dtime / --length-dtime: CP-SAT budgets (deterministic time) of the width proof and of the\n"
     "Metal2 length at that width; --length-dtime 0 keeps the width proof's placement.\n"
     "--describe checks the recipe against the schematic and the kit and prints the cell as JSON.\n";
@@ -150,7 +153,7 @@ std::string cdl_text(const SlicePlan& plan, const Subckt& sc, const Recipe& r) {
 
 int run(int argc, char** argv) {
   std::string tmpl_path, cdl_path, recipe_path, cell, out, kit, placement_path;
-  std::vector<std::string> chars;
+  std::vector<std::string> chars, benches;
   bool describe_only = false;
   SolverLimits lim;
   Damage dmg;
@@ -170,6 +173,7 @@ int run(int argc, char** argv) {
     else if (a == "--dtime") lim.width_dtime = std::stod(next());
     else if (a == "--length-dtime") lim.length_dtime = std::stod(next());
     else if (a == "--char") chars.push_back(next());
+    else if (a == "--bench") benches.push_back(next());
     else if (a == "--placement") placement_path = next();
     else if (a == "--describe") describe_only = true;
     else if (a == "--damage") {
@@ -212,6 +216,13 @@ int run(int argc, char** argv) {
   for (auto& c : chars) {
     corners.push_back(read_char(c));
     check_char(corners.back(), recipe);
+  }
+  std::vector<BenchSummary> bench;
+  for (auto& b : benches) {
+    bench.push_back(read_bench(b));
+    if (bench.back().cell != cell) throw Error(533, b + " is the bench of " + bench.back().cell + ", not " + cell);
+    if (std::none_of(corners.begin(), corners.end(), [&](const CharData& c) { return c.corner == bench.back().corner; }))
+      throw Error(534, b + ": corner " + bench.back().corner + " has no --char file");
   }
   if (dmg.open_drain.size() && std::none_of(sc.devices.begin(), sc.devices.end(), [&](const Device& d) { return d.name == dmg.open_drain; }))
     throw Error(905, "damage open-drain: " + cell + " has no device " + dmg.open_drain);
@@ -257,7 +268,7 @@ int run(int argc, char** argv) {
     for (const CharData& c : corners)
       if (c.corner == "typ") typ = &c;
     st.text(o / "verilog" / (cell + ".v"), verilog_text(*typ, recipe));
-    st.text(o / "doc" / (cell + ".md"), datasheet_text(plan, pl, recipe, corners));
+    st.text(o / "doc" / (cell + ".md"), datasheet_text(plan, pl, recipe, corners, bench));
   }
   st.commit();
   std::printf("bslice: %s %d sites (%.3f x %.3f um), lower bound %d sites (%.3f um), Metal2 columns %.3f um, %zu shapes\n",

@@ -184,3 +184,84 @@ def test_arc_check_fails_on_halved_delay(kit, recipe, tmp_path):
                                    run_name=f"test40_arc_halved_{recipe.cell}")
     assert tabled == pytest.approx(lc.table_value(lib, KIND, I, J, recipe, arc)[0] / 2, rel=1e-4)
     assert not ok, (tabled, sim)
+
+
+# ---- ratings and limits against the spec ---------------------------------------------------
+
+def _edit(src, dest, old, new, count=1):
+    text = src.read_text()
+    assert text.count(old) >= count, (old, src)
+    dest.write_text(text.replace(old, new, count))
+    return dest
+
+
+def test_ratings_are_the_spec_in_every_corner(recipe):
+    """The voltage ranges are the spec's supply ranges and identical in every corner file."""
+    from flow import spec
+    ranges = {d: (r.vmin, r.vmax) for d, r in spec.supply_ranges().items()}
+    seen = set()
+    for lib in sorted((REPO / "lib/lib").glob(f"{recipe.cell}_*.lib")):
+        cell = lc.parse(lib).one("cell", recipe.cell)
+        got = tuple((n, tuple(lc.numbers(a))) for n, a in cell.complex
+                    if n.endswith("_voltage_range"))
+        seen.add(got)
+        if recipe.level_shifter != "none":
+            assert dict(got) == {"input_voltage_range": ranges[recipe.pin(recipe.inputs[0]).domain],
+                                 "output_voltage_range": ranges[recipe.pin(recipe.outputs[0]).domain]}
+    assert len(seen) == 1, seen
+
+
+@pytest.mark.parametrize("damage", ["range", "main_rail", "no_cell_leakage", "cell_leakage_min",
+                                    "max_cap_up"])
+def test_rating_check_fails_on_damage(recipe, damage, tmp_path):
+    """Each rating or limit moved off the spec or off the tables fails, naming it; the
+    slow file is used (its max_capacitance is where the transition limit bites)."""
+    src = need(REPO / f"lib/lib/{recipe.cell}_slow.lib")
+    assert lc.attr_problems(src, recipe) == []
+    lib = lc.parse(src)
+    cell = lib.one("cell", recipe.cell)
+    bad = tmp_path / src.name
+    if damage == "range":
+        # the old way: the corner's own rail +-10 %, not the spec's range
+        rng = cell.complex_attr("output_voltage_range")[0]
+        _edit(src, bad, f"output_voltage_range ({rng[0]}, {rng[1]})", "output_voltage_range (2.7, 3.3)")
+        word = "output_voltage_range"
+    elif damage == "main_rail":
+        text = src.read_text()
+        text = text.replace("      std_cell_main_rail : true;\n", "", 1)
+        text = text.replace("voltage_name : VDDH;\n", "voltage_name : VDDH;\n      std_cell_main_rail : true;\n", 1)
+        bad.write_text(text)
+        word = "std_cell_main_rail"
+    elif damage == "no_cell_leakage":
+        _edit(src, bad, f"    cell_leakage_power : {cell.simple['cell_leakage_power']};\n", "")
+        word = "cell_leakage_power"
+    elif damage == "cell_leakage_min":
+        low = min(float(g.simple["value"]) for g in cell.find("leakage_power"))
+        _edit(src, bad, f"cell_leakage_power : {cell.simple['cell_leakage_power']};",
+              f"cell_leakage_power : {low:.5g};")
+        word = "cell_leakage_power"
+    else:
+        pin = recipe.outputs[0]
+        cap = cell.one("pin", pin).simple["max_capacitance"]
+        _edit(src, bad, f"max_capacitance : {cap};", f"max_capacitance : {float(cap) * 1.01:.5g};")
+        word = "max_capacitance"
+    problems = lc.attr_problems(bad, recipe)
+    assert problems and all(word in p for p in problems), problems
+
+
+def test_transition_limit_check_at_its_edge(tmp_path):
+    """The transition at max_capacitance: a library whose table reaches exactly the max
+    transition there passes; 1 % more load fails (tests/cases/lib_limit_edge.lib)."""
+    from flow.cells import Arc, Pin, Recipe
+    rec = Recipe(cell="tst_buf", kind="combinational", level_shifter="none",
+                 ports=["A", "X", "VDD", "VSS"],
+                 pins=[Pin("A", "input", "VDD"), Pin("X", "output", "VDD"),
+                       Pin("VDD", "power", "VDD"), Pin("VSS", "ground", "VSS")],
+                 inputs=["A"], outputs=["X"], functions={"X": "A"}, truth={"X": [0, 1]},
+                 arcs=[Arc("A", "X", "positive_unate")], slews_ns=[0.1, 1.0],
+                 loads_pf=[0.01, 0.2])
+    src = REPO / "tests/cases/lib_limit_edge.lib"
+    assert lc.attr_problems(src, rec) == []
+    over = _edit(src, tmp_path / "over.lib", "max_capacitance : 0.1;", "max_capacitance : 0.101;")
+    problems = lc.attr_problems(over, rec)
+    assert len(problems) == 1 and "rise_transition at max_capacitance" in problems[0], problems

@@ -372,3 +372,19 @@ def test_table_and_one_arc(extracted):
     tabled, sim, ok = ch.check_arc(out, ex.spice, recipe, "cell_fall", 2, 2,
                                    run_name=f"test_arccheck_{recipe.cell}")
     assert ok, (tabled, sim)
+
+
+def test_pin_cap_window_must_settle(extracted, monkeypatch):
+    """At slow (ss, 125 C) the input's charge flows for ns after its ramp (the first stage's
+    Miller charge): the settled window gives the capacitance; a 1.5 ns window, which closes
+    while the charge still moves, is refused rather than reported low."""
+    recipe, ex = extracted
+    run = fresh_run_dir(f"test_pincap_{recipe.cell}")
+    dut = prepare_netlist(ex.spice, run / "dut.sp")
+    pin = recipe.inputs[0]
+    settled = ch.pin_cap(dut, recipe, ch.CORNERS["slow"], pin, run / "settled")
+    assert 0.001 < settled < 0.1, settled
+    monkeypatch.setattr(ch, "PIN_CAP_HOLD_NS", 1.5)
+    monkeypatch.setattr(ch, "PIN_CAP_TAIL_NS", 0.5)
+    with pytest.raises(ch.SimError, match="still moves"):
+        ch.pin_cap(dut, recipe, ch.CORNERS["slow"], pin, run / "short")

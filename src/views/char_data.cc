@@ -66,6 +66,18 @@ CharData read_char(const std::string& path) {
       double v = 0;
       ls >> when >> v;
       c.leakage_nw.push_back({when, v});
+    } else if (k == "range") {
+      std::string domain;
+      ls >> domain;
+      const std::vector<double> v = nums(ls);
+      if (v.size() != 2 || !(v[0] > 0 && v[0] < v[1]))
+        throw Error(526, path + ":" + std::to_string(no) + ": range " + domain + " needs min < max, both > 0");
+      c.supply_range_v[domain] = {v[0], v[1]};
+    } else if (k == "limit") {
+      std::string name;
+      double v = 0;
+      ls >> name >> v;
+      c.limits[name] = v;
     }
   }
   if (c.cell.empty() || c.corner.empty()) throw Error(513, path + ": missing cell or corner");
@@ -112,6 +124,12 @@ void check_char(const CharData& c, const Recipe& r) {
     if (std::none_of(c.leakage_nw.begin(), c.leakage_nw.end(), [&](const auto& l) { return l.first == s; }))
       throw Error(525, c.path + ": no leakage for input state " + s);
   }
+  for (const RecipePin& p : r.pins)
+    if ((p.direction == "input" || p.direction == "output") && !c.supply_range_v.count(p.domain))
+      throw Error(527, c.path + ": no `range " + p.domain + " MIN MAX` line for pin " + p.name + " (spec/signoff.toml [supply])");
+  for (const char* l : {"max_transition", "max_capacitance"})
+    if (!(c.limits.count(l) && c.limits.at(l) > 0))
+      throw Error(528, c.path + ": no positive `limit " + std::string(l) + "` line (spec/signoff.toml [limits])");
 }
 
 }  // namespace bs

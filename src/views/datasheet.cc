@@ -1,5 +1,6 @@
 #include "views/datasheet.h"
 
+#include <algorithm>
 #include <cstdio>
 #include <filesystem>
 #include <sstream>
@@ -13,7 +14,8 @@ std::string f3(double v) { return fmt("%.3f", v); }
 std::string volts(const std::string& domain) { return domain == "VDDH" ? "3.3 V" : domain == "VDD" ? "1.2 V" : "0 V"; }
 }  // namespace
 
-std::string datasheet_text(const SlicePlan& plan, const Placement& pl, const Recipe& r, const std::vector<CharData>& corners) {
+std::string datasheet_text(const SlicePlan& plan, const Placement& pl, const Recipe& r, const std::vector<CharData>& corners,
+                           const std::vector<BenchSummary>& bench) {
   const SliceTemplate& t = plan.tmpl;
   std::ostringstream o;
   std::string funcs;
@@ -52,6 +54,15 @@ std::string datasheet_text(const SlicePlan& plan, const Placement& pl, const Rec
       o << "| " << p.name << " | " << p.direction << " | " << volts(p.domain) << " | "
         << (p.name == "VDDH" ? "Metal3 track" : p.name == "VSS" ? "Metal1 rails" : "Metal1 rail") << " |\n";
   }
+  if (!corners.empty()) {
+    // The same in every corner's file (check_char demands them; the spec is one file).
+    const CharData& c = corners.front();
+    o << "\n## Ratings (spec/signoff.toml, the same in every corner's Liberty)\n\n| item | value |\n|---|---|\n";
+    for (const auto& [domain, lim] : c.supply_range_v)
+      o << "| " << domain << " operating range | " << fmt("%g", lim.first) << " .. " << fmt("%g", lim.second) << " V |\n";
+    o << "| max transition | " << fmt("%g", max_transition_ns(c)) << " ns (spec limit " << fmt("%g", c.limits.at("max_transition"))
+      << " ns, table's last slew " << fmt("%g", c.slews_ns.back()) << " ns) |\n";
+  }
   o << "\n## Devices (schematic " << plan.cell << ", fingers as drawn)\n\n| device | model | W um | L um | fingers | d g s |\n|---|---|---|---|---|---|\n";
   for (const Device& d : plan.devices)
     o << "| " << d.name << " | " << d.model << " | " << f3(um(d.w)) << " | " << f3(um(d.l)) << " | " << d.ng << " | " << d.d
@@ -65,7 +76,30 @@ std::string datasheet_text(const SlicePlan& plan, const Placement& pl, const Rec
     }
     for (const std::string& in : r.inputs()) o << " Input capacitance of " << in << ": " << c.pin_cap_pf.at(in) * 1000 << " fF.";
     for (auto& [w, nw] : c.leakage_nw) o << " Leakage " << w << ": " << nw << " nW.";
+    o << " Cell leakage (mean of the states): " << fmt("%.5g", cell_leakage_nw(c)) << " nW.";
+    for (const std::string& out : r.outputs())
+      o << " max_capacitance of " << out << ": " << fmt("%.4g", max_capacitance_pf(c, r, out)) << " pF (transition within "
+        << fmt("%g", max_transition_ns(c)) << " ns).";
     o << "\n";
+  }
+  if (!bench.empty()) {
+    o << "\n## Independent bench (flow/liberty_bench.py): worst Liberty / simulated ratio per entry type\n\n"
+         "Its own decks and measurement code, at each table's index corners and one interior point; it fails a value "
+         "beyond 5 % (2 ps for timing).\n\n| entry |";
+    for (const BenchSummary& b : bench) o << " " << b.corner << " |";
+    o << "\n|---|";
+    for (size_t k = 0; k < bench.size(); ++k) o << "---|";
+    o << "\n";
+    for (const std::string& e : kBenchEntries) {
+      std::string row;
+      bool any = false;
+      for (const BenchSummary& b : bench) {
+        auto it = std::find_if(b.worst.begin(), b.worst.end(), [&](const auto& w) { return w.first == e; });
+        any |= it != b.worst.end();
+        row += " " + (it == b.worst.end() ? std::string("-") : fmt("%.4f", it->second)) + " |";
+      }
+      if (any) o << "| " << e << " |" << row << "\n";
+    }
   }
   return o.str();
 }

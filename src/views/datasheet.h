@@ -5,10 +5,14 @@
 
 #include "cell/slice_plan.h"
 #include "tech/recipe.h"
+#include "views/bench_summary.h"
 #include "views/char_data.h"
 
 namespace bs {
 
-std::string datasheet_text(const SlicePlan& plan, const Placement& pl, const Recipe& r, const std::vector<CharData>& corners);
+// `bench`: the independent bench's summaries (any corners of `corners`); their table is left
+// out when there is none.
+std::string datasheet_text(const SlicePlan& plan, const Placement& pl, const Recipe& r, const std::vector<CharData>& corners,
+                           const std::vector<BenchSummary>& bench);
 
 }  // namespace bs

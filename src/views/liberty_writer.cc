@@ -1,7 +1,10 @@
 #include "views/liberty_writer.h"
 
+#include "core/error.h"
 #include "core/format.h"
 
+#include <algorithm>
+#include <cmath>
 #include <cstdio>
 #include <sstream>
 
@@ -40,9 +43,47 @@ std::string condition(const std::string& state) {
   return out;
 }
 
-double voltage(const CharData& c, const std::string& domain) { return domain == "VDDH" ? c.vddh : c.vdd; }
+// The spec's range of a domain, the same in every corner's file (the cell is rated for the
+// whole range; each file's own voltages are in its voltage_map).
+std::string range(const CharData& c, const std::string& domain) {
+  const auto& [lo, hi] = c.supply_range_v.at(domain);
+  return "(" + g5(lo) + ", " + g5(hi) + ")";
+}
 
 }  // namespace
+
+double max_transition_ns(const CharData& c) { return std::min(c.limits.at("max_transition"), c.slews_ns.back()); }
+
+double max_capacitance_pf(const CharData& c, const Recipe& r, const std::string& pin) {
+  const double tmax = max_transition_ns(c);
+  double cap = std::min(c.limits.at("max_capacitance"), c.loads_pf.back());
+  for (const RecipeArc& ra : r.arcs) {
+    if (ra.pin != pin) continue;
+    const CharArc& a = *c.arc(ra.related, ra.pin);
+    for (const char* t : {"rise_transition", "fall_transition"})
+      for (size_t i = 0; i < c.slews_ns.size(); ++i) {
+        if (c.at(a, t, i, 0) > tmax)
+          throw Error(529, c.path + ": " + ra.related + "->" + pin + " " + t + " is " + g5(c.at(a, t, i, 0)) + " ns at the least load, over max_transition " + g5(tmax) + " ns");
+        for (size_t j = 1; j < c.loads_pf.size(); ++j) {
+          const double t0 = c.at(a, t, i, j - 1), t1 = c.at(a, t, i, j);
+          if (t1 <= tmax) continue;
+          // First segment where the transition passes tmax: the load where it does.
+          const double l0 = c.loads_pf[j - 1], l1 = c.loads_pf[j];
+          cap = std::min(cap, l0 + (l1 - l0) * (tmax - t0) / (t1 - t0));
+          break;
+        }
+      }
+  }
+  // Down to 4 significant digits: the written value never claims more than the tables allow.
+  const double scale = std::pow(10.0, 3 - std::floor(std::log10(cap)));
+  return std::floor(cap * scale) / scale;
+}
+
+double cell_leakage_nw(const CharData& c) {
+  double sum = 0;
+  for (const auto& [when, nw] : c.leakage_nw) sum += nw;
+  return sum / c.leakage_nw.size();
+}
 
 std::string liberty_text(const CharData& c, const Recipe& r, double area_um2) {
   std::ostringstream o;
@@ -62,7 +103,7 @@ std::string liberty_text(const CharData& c, const Recipe& r, double area_um2) {
   o << "  output_threshold_pct_rise : 50;\n  output_threshold_pct_fall : 50;\n";
   o << "  slew_lower_threshold_pct_rise : 10;\n  slew_lower_threshold_pct_fall : 10;\n";
   o << "  slew_upper_threshold_pct_rise : 90;\n  slew_upper_threshold_pct_fall : 90;\n  slew_derate_from_library : 1;\n";
-  o << "  default_max_transition : " << g5(c.slews_ns.back()) << ";\n";
+  o << "  default_max_transition : " << g5(max_transition_ns(c)) << ";\n";
   o << "  lu_table_template (delay_template) {\n    variable_1 : input_net_transition;\n"
     << "    variable_2 : total_output_net_capacitance;\n    index_1 (" << list(c.slews_ns) << ");\n    index_2 ("
     << list(c.loads_pf) << ");\n  }\n";
@@ -78,16 +119,18 @@ std::string liberty_text(const CharData& c, const Recipe& r, double area_um2) {
   if (ls) {
     const std::string in_domain = r.level_shifter == "LH" ? "VDD" : "VDDH";
     o << "    is_level_shifter : true;\n    level_shifter_type : " << r.level_shifter << ";\n";
-    o << "    input_voltage_range (" << g5(voltage(c, in_domain) * 0.9) << ", " << g5(voltage(c, in_domain) * 1.1) << ");\n";
-    o << "    output_voltage_range (" << g5(voltage(c, out_domain) * 0.9) << ", " << g5(voltage(c, out_domain) * 1.1) << ");\n";
+    o << "    input_voltage_range " << range(c, in_domain) << ";\n";
+    o << "    output_voltage_range " << range(c, out_domain) << ";\n";
   }
   for (const RecipePin& p : r.pins) {
     if (p.direction != "power" && p.direction != "ground") continue;
     o << "    pg_pin (" << p.name << ") {\n      voltage_name : " << p.name << ";\n      pg_type : primary_"
       << (p.direction == "power" ? "power" : "ground") << ";\n";
-    if (p.name == out_domain) o << "      std_cell_main_rail : true;\n";
+    // The slice's Metal1 rails carry VDD (the template), as the core rows' do.
+    if (p.name == "VDD") o << "      std_cell_main_rail : true;\n";
     o << "    }\n";
   }
+  o << "    cell_leakage_power : " << g5(cell_leakage_nw(c)) << ";\n";
   for (const auto& [when, nw] : c.leakage_nw)
     o << "    leakage_power () {\n      when : \"" << condition(when) << "\";\n      value : " << g5(nw) << ";\n    }\n";
   // The outputs are undefined when any supply is off: their own first, then the others.
@@ -97,20 +140,18 @@ std::string liberty_text(const CharData& c, const Recipe& r, double area_um2) {
   power_down += " + VSS";
   for (const RecipePin& p : r.pins) {
     if (p.direction == "input") {
-      const double v = voltage(c, p.domain);
       o << "    pin (" << p.name << ") {\n      direction : input;\n      capacitance : " << g5(c.pin_cap_pf.at(p.name))
         << ";\n      related_power_pin : " << p.domain << ";\n      related_ground_pin : VSS;\n";
       if (ls)
-        o << "      level_shifter_data_pin : true;\n      input_signal_level : " << p.domain << ";\n      input_voltage_range ("
-          << g5(v * 0.9) << ", " << g5(v * 1.1) << ");\n";
+        o << "      level_shifter_data_pin : true;\n      input_signal_level : " << p.domain << ";\n      input_voltage_range "
+          << range(c, p.domain) << ";\n";
       o << "    }\n";
     } else if (p.direction == "output") {
-      const double v = voltage(c, p.domain);
       o << "    pin (" << p.name << ") {\n      direction : output;\n      function : \"" << r.functions.at(p.name).text
         << "\";\n      related_power_pin : " << p.domain << ";\n      related_ground_pin : VSS;\n      power_down_function : \""
         << power_down << "\";\n";
-      if (ls) o << "      output_voltage_range (" << g5(v * 0.9) << ", " << g5(v * 1.1) << ");\n";
-      o << "      max_capacitance : " << g5(c.loads_pf.back()) << ";\n";
+      if (ls) o << "      output_voltage_range " << range(c, p.domain) << ";\n";
+      o << "      max_capacitance : " << g5(max_capacitance_pf(c, r, p.name)) << ";\n";
       for (const RecipeArc& ra : r.arcs) {
         if (ra.pin != p.name) continue;
         const CharArc& a = *c.arc(ra.related, ra.pin);

@@ -136,9 +136,22 @@ datasheet states width / bound. ls_up_x1 places at its bound (22 sites); its old
 - The static-current check reads each off device's current at the terminal that is its drain
   in the held state (both channel ends are probed), never at the end an extractor calls "d".
 - Views: LEF `CLASS BLOCK`; Liberty per corner (typ 1.2/3.3 V 25 C, slow 1.08/3.0 V 125 C,
-  fast 1.32/3.6 V -40 C) from ngspice on the Magic-extracted netlist, every arc of the recipe;
-  Verilog (`assign` of each function, `specify` from the typ Liberty); CDL is the schematic as
-  drawn (finger counts after folding; pin directions from the recipe).
+  fast 1.32/3.6 V -40 C, from `spec/signoff.toml`) from ngspice on the Magic-extracted
+  netlist, every arc of the recipe; Verilog (`assign` of each function, `specify` from the typ
+  Liberty at the middle point of its axes, power pins under `ifdef USE_POWER_PINS`); CDL is
+  the schematic as drawn (finger counts after folding; pin directions from the recipe).
+- The sign-off spec is `spec/signoff.toml`, copied by `cp` from `../shared/spec/`; `flow/spec.py`
+  is its one reader. From it the Liberty takes, identically in every corner's file,
+  `input_voltage_range`/`output_voltage_range` (the `[supply]` range of the pin's domain) and
+  its limits: `default_max_transition` is the spec's `max_transition_ns` (the slew axis reaches
+  it: 0.02-1.0 ns), and each output's `max_capacitance` is the largest load, up to the spec's
+  `max_capacitance_pf` and the last table load, at which every transition table stays within it
+  at every tabled slew (so it is lower at slow). `cell_leakage_power` is the mean of the
+  states (the kit's convention); `std_cell_main_rail` is VDD, the slice's Metal1 rails.
+- Pin capacitance is the charge the input's source delivers over a settled edge (20 ns held,
+  the DC input current taken out); the characteriser refuses a window whose last 5 ns still
+  move more than 1 % of the charge (at ss, 125 C the first stage's Miller charge flows for ns
+  after the ramp: the earlier ramp + 1 ns window read 21 % low).
 
 ## Benchmark
 
