@@ -1,4 +1,4 @@
-"""Checks of a cell's Liberty files against its recipe: OpenSTA reads them, figures agree,
+"""Checks of a cell's Liberty files against its recipe: OpenSTA reads them, two files agree,
 attributes say what the recipe says, one arc re-simulates.
 
     python -m flow.liberty_check sta FILE... [--cell NAME]
@@ -11,11 +11,23 @@ attributes say what the recipe says, one arc re-simulates.
 - sta: OpenSTA (`sta`) runs read_liberty + report_lib_cell; any line with "Error" or
   "Warning", a non-zero exit, or a report that does not show the cell and every arc of the
   recipe (related pin -> pin, unconditional, the edges its sense implies) fails.
-- compare: both files are parsed (parse()); every numeric figure of the first (simple
-  attributes such as capacitance, area, leakage value; complex attributes; every table and
-  index value) must exist in the second at the same place and agree within REL_TOL, or
-  within TIME_ABS_PS for timing tables (cell_rise/cell_fall/*_transition), converted with
-  the library's time_unit. The two must also have the same groups.
+- compare (compare()): both files are read with parse() and walked group by group; every
+  statement is compared: simple attributes (name : value), complex attributes (name (args)),
+  groups (kind (args) { ... }), in the order written. Within a group the statements are
+  aligned by their key (an attribute's name; a complex attribute whose first argument is a
+  name, such as voltage_map (VDD, 1.2), by name and that argument; a group by kind and
+  arguments), keeping their order (difflib); a statement of one file with no partner in the
+  other is a difference naming it ("X in fresh, not in committed"), and so is one whose
+  partner stands elsewhere in the group order (the writer's order is fixed, so a moved
+  statement is a change of the writer, worth a look). Partnered statements agree when
+  every value does: a number (a value or list element that float() reads) within REL_TOL of
+  the fresh one, or within TIME_ABS_PS when that is larger for the `values` of a timing
+  table (cell_rise, cell_fall, rise_transition, fall_transition; converted to the library's
+  time unit); the numbers of units (*_unit) and of voltage_map exactly; everything else
+  (units, names, `when`, timing_sense, timing_type, function, related pins, pg pins,
+  level-shifter attributes, group arguments) as written, quotes included. A list of another
+  length, an argument count or a group kind that differs is a difference. Comments are not
+  statements and are not compared.
 - arc: one timing table point of one arc (default the first arc's cell_fall at the middle
   index) re-simulated on a netlist with flow.characterize's bench (4x finer time step,
   fresh run folder) under the corner named by the library (<cell>_<corner>); its voltages
@@ -40,6 +52,7 @@ import shutil
 import subprocess
 import sys
 from dataclasses import dataclass, field
+from difflib import SequenceMatcher
 from pathlib import Path
 
 if __package__ in (None, ""):
@@ -60,6 +73,18 @@ class LibertyError(RuntimeError):
 # ---------------------------------------------------------------- parser
 
 @dataclass
+class Stmt:
+    """One statement of a group, as written: kind "simple" (name : value), "complex"
+    (name (args);) or "group" (name (args) { ... }); raw holds the value or the arguments
+    as tokens, quotes kept."""
+    kind: str
+    name: str
+    raw: list
+    line: int
+    group: "Group | None" = None
+
+
+@dataclass
 class Group:
     kind: str                     # e.g. library, cell, pin, timing, cell_rise
     args: list                    # group arguments, strings
@@ -67,6 +92,7 @@ class Group:
     complex: list = field(default_factory=list)     # (name, [args])
     groups: list = field(default_factory=list)      # child Groups
     line: int = 0
+    stmts: list = field(default_factory=list)       # every Stmt in file order
 
     def find(self, kind: str, name: str | None = None) -> list:
         return [g for g in self.groups if g.kind == kind and
@@ -132,23 +158,27 @@ def parse_text(text: str) -> Group:
                 if len(val) != 1:
                     raise LibertyError(f"line {line}: attribute {name} value {val}")
                 group.simple[name] = _unquote(val[0])
+                group.stmts.append(Stmt("simple", name, val, line))
             elif t == "(":
                 pos += 1
-                args = []
+                raw = []
                 while pos < len(toks) and toks[pos][0] != ")":
                     if toks[pos][0] != ",":
-                        args.append(_unquote(toks[pos][0]))
+                        raw.append(toks[pos][0])
                     pos += 1
                 expect(")")
+                args = [_unquote(a) for a in raw]
                 if pos < len(toks) and toks[pos][0] == "{":
                     pos += 1
                     child = Group(name, args, line=line)
                     parse_statements(child)
                     expect("}")
                     group.groups.append(child)
+                    group.stmts.append(Stmt("group", name, raw, line, child))
                 else:
                     expect(";")
                     group.complex.append((name, args))
+                    group.stmts.append(Stmt("complex", name, raw, line))
             else:
                 raise LibertyError(f"line {line}: unexpected {t!r} after {name!r}")
 
@@ -179,79 +209,157 @@ def numbers(args: list) -> list:
     return out
 
 
-def _is_num(s: str) -> bool:
-    try:
-        float(s)
-        return True
-    except ValueError:
-        return False
-
-
 def time_unit_ns(lib: Group) -> float:
+    """The library's time_unit in ns (1ps, 10ps, 100ps, 1ns); LibertyError otherwise."""
     unit = lib.simple.get("time_unit", "")
-    m = re.fullmatch(r"1(ns|ps)", unit)
+    m = re.fullmatch(r"(1|10|100)(ns|ps)", unit)
     if not m:
         raise LibertyError(f"unsupported time_unit {unit!r}")
-    return 1.0 if m.group(1) == "ns" else 1e-3
+    return int(m.group(1)) * (1.0 if m.group(2) == "ns" else 1e-3)
 
 
-# ---------------------------------------------------------------- figures + compare
+# ---------------------------------------------------------------- compare
 
-def figures(lib: Group) -> tuple:
-    """({path: value} of every numeric figure, [group paths]); repeated groups of the same
-    kind and arguments are told apart by their order."""
-    figs, paths = {}, []
+EXACT_NUMBERS = ("voltage_map",)      # and every *_unit: definitions, not measurements
 
-    def walk(g: Group, prefix: str, in_time_table: bool):
-        paths.append(prefix)
-        for name, val in g.simple.items():
-            if _is_num(val):
-                figs[(f"{prefix}/{name}", in_time_table)] = float(val)
-        seen = {}
-        for name, args in g.complex:
-            k = seen[name] = seen.get(name, -1) + 1
+
+def _exact(name: str) -> bool:
+    return name.endswith("_unit") or name in EXACT_NUMBERS
+
+
+_NUMBER = re.compile(r"[-+]?(\d+\.?\d*|\.\d+)([eE][-+]?\d+)?")
+
+
+def _number_list(tok: str):
+    """The numbers of one token ("0.1, 0.2" -> [0.1, 0.2], "3.3" -> [3.3]); None when any
+    part is not a number (float() alone would also read names such as inf or nan)."""
+    parts = [p.strip() for p in _unquote(tok).split(",")]
+    if not all(_NUMBER.fullmatch(p) for p in parts):
+        return None
+    return [float(p) for p in parts]
+
+
+def _key(st: Stmt) -> tuple:
+    """What pairs a statement with its partner in the other file (see module doc)."""
+    if st.kind == "group":
+        return ("group", st.name, tuple(_unquote(a) for a in st.raw))
+    if st.kind == "complex" and st.raw and _number_list(st.raw[0]) is None:
+        return ("complex", st.name, _unquote(st.raw[0]))
+    return (st.kind, st.name)
+
+
+def _label(st: Stmt) -> str:
+    if st.kind == "group":
+        return f"group {st.name}({', '.join(_unquote(a) for a in st.raw)})"
+    if st.kind == "complex":
+        return f"{st.name} ({', '.join(st.raw)})"
+    return f"{st.name} : {st.raw[0]}"
+
+
+class _Comparison:
+    """One compare() run: the time floor and the differences found."""
+
+    def __init__(self, a: Group, b: Group, counts: dict):
+        self.bad = []
+        self.counts = counts
+        # The floor in the fresh file's unit (the limits are the fresh figure's); an unknown
+        # unit in either file is a difference, and the floor then is the 1 ns unit's.
+        self.floor = TIME_ABS_PS * 1e-3
+        for name, lib in (("committed", a), ("fresh", b)):
             try:
-                vals = numbers(args)
-            except ValueError:
-                continue
-            for i, v in enumerate(vals):
-                figs[(f"{prefix}/{name}#{k}[{i}]", in_time_table)] = v
+                unit = time_unit_ns(lib)
+            except LibertyError as err:
+                self.bad.append(f"{name}: {err}")
+            else:
+                if lib is b:
+                    self.floor = TIME_ABS_PS * 1e-3 / unit
+
+    def numbers_agree(self, where: str, name: str, attr: str, ta: str, tb: str,
+                      time_values: bool) -> None:
+        """One argument or value `name` of attribute `attr`: token ta (committed) against
+        tb (fresh)."""
+        la, lb = _number_list(ta), _number_list(tb)
+        if la is None or lb is None:
+            if ta != tb:
+                self.bad.append(f"{where}: {name}: committed {ta} vs fresh {tb}")
+            self.counts["exact"] = self.counts.get("exact", 0) + 1
+            return
+        if len(la) != len(lb):
+            self.bad.append(f"{where}: {name}: {len(la)} numbers in committed, {len(lb)} in fresh")
+            return
+        for k, (va, vb) in enumerate(zip(la, lb)):
+            if _exact(attr):
+                lim, kind = 0.0, "exact"
+            elif time_values:
+                lim, kind = max(REL_TOL * abs(vb), self.floor), "time"
+            else:
+                lim, kind = REL_TOL * abs(vb), "number"
+            self.counts[kind] = self.counts.get(kind, 0) + 1
+            if abs(va - vb) > lim:
+                at = f"[{k}]" if len(la) > 1 else ""
+                self.bad.append(f"{where}: {name}{at}: committed {va:g} vs fresh {vb:g} "
+                                f"(limit {lim:g})")
+
+    def attributes(self, where: str, sa: Stmt, sb: Stmt, in_time_table: bool) -> None:
+        key = _key(sa)
+        name = f"{sa.name}({key[2]})" if len(key) > 2 else sa.name
+        if len(sa.raw) != len(sb.raw):
+            self.bad.append(f"{where}: {name}: {len(sa.raw)} arguments in committed, "
+                            f"{len(sb.raw)} in fresh")
+            return
+        time_values = in_time_table and sa.name == "values"
+        for k, (ta, tb) in enumerate(zip(sa.raw, sb.raw)):
+            at = f"{name}[{k}]" if len(sa.raw) > 1 else name
+            self.numbers_agree(where, at, sa.name, ta, tb, time_values)
+
+    def group(self, where: str, a: Group, b: Group) -> None:
+        in_time = a.kind in TIME_TABLES
+        ka, kb = [_key(st) for st in a.stmts], [_key(st) for st in b.stmts]
+        pairs, only_a, only_b = [], [], []
+        for op, i1, i2, j1, j2 in SequenceMatcher(None, ka, kb, autojunk=False).get_opcodes():
+            if op == "equal":
+                pairs += [(i1 + k, j1 + k) for k in range(i2 - i1)]
+            else:
+                only_a += range(i1, i2)
+                only_b += range(j1, j2)
+        for i in list(only_a):         # a statement found at another place in the order
+            j = next((j for j in only_b if kb[j] == ka[i]), None)
+            if j is not None:
+                only_a.remove(i)
+                only_b.remove(j)
+                pairs.append((i, j))
+                self.bad.append(f"{where}: {_label(a.stmts[i])} is statement {i + 1} in "
+                                f"committed (line {a.stmts[i].line}), {j + 1} in fresh "
+                                f"(line {b.stmts[j].line})")
+        for i in only_a:
+            self.bad.append(f"{where}: {_label(a.stmts[i])} in committed (line "
+                            f"{a.stmts[i].line}), not in fresh")
+        for j in only_b:
+            self.bad.append(f"{where}: {_label(b.stmts[j])} in fresh (line {b.stmts[j].line}), "
+                            f"not in committed")
         seen = {}
-        for child in g.groups:
-            key = f"{child.kind}({','.join(child.args)})"
-            k = seen[key] = seen.get(key, -1) + 1
-            walk(child, f"{prefix}/{key}#{k}", in_time_table or child.kind in TIME_TABLES)
+        for i, j in sorted(pairs):
+            sa, sb = a.stmts[i], b.stmts[j]
+            if sa.kind != "group":
+                self.attributes(where, sa, sb, in_time)
+                continue
+            # repeated groups (timing, leakage_power, ...) are told apart by their order
+            k = seen[ka[i]] = seen.get(ka[i], -1) + 1
+            nth = f"[{k}]" if ka.count(ka[i]) > 1 else ""
+            self.group(f"{where}/{sa.name}({','.join(sa.group.args)}){nth}", sa.group, sb.group)
 
-    walk(lib, f"library({','.join(lib.args)})", False)
-    return figs, paths
 
-
-def compare(committed, fresh) -> list:
-    """Differences between two Liberty files (empty list = agree); see module doc."""
+def compare(committed, fresh, counts: dict | None = None) -> list:
+    """Differences between two Liberty files, each naming where and what (empty list =
+    agree); see module doc. `counts`, when given, is filled with how many values were
+    compared by rule: {"time", "number", "exact"}."""
     a, b = parse(committed), parse(fresh)
-    fa, pa = figures(a)
-    fb, pb = figures(b)
-    tol_abs = TIME_ABS_PS * 1e-3 / time_unit_ns(a)
-    if time_unit_ns(a) != time_unit_ns(b):
-        return [f"time_unit differs: {a.simple['time_unit']} vs {b.simple['time_unit']}"]
-    bad = []
-    if pa != pb:
-        only_a = sorted(set(pa) - set(pb))
-        only_b = sorted(set(pb) - set(pa))
-        bad.append(f"groups differ: only in {committed}: {only_a}; only in {fresh}: {only_b}")
-    for key, va in fa.items():
-        path, is_time = key
-        if key not in fb:
-            bad.append(f"{path}: {va} missing in {fresh}")
-            continue
-        vb = fb[key]
-        lim = max(REL_TOL * abs(vb), tol_abs if is_time else 0.0)
-        if abs(va - vb) > lim:
-            bad.append(f"{path}: committed {va:g} vs fresh {vb:g} (limit {lim:g})")
-    for key in fb:
-        if key not in fa:
-            bad.append(f"{key[0]}: {fb[key]} only in {fresh}")
-    return bad
+    run = _Comparison(a, b, counts if counts is not None else {})
+    if a.args != b.args:
+        run.bad.append(f"group library({','.join(a.args)}) in committed, library"
+                       f"({','.join(b.args)}) in fresh")
+    run.group(f"library({','.join(a.args)})", a, b)
+    return run.bad
 
 
 # ---------------------------------------------------------------- OpenSTA
@@ -476,8 +584,9 @@ def attr_problems(path, recipe) -> list:
 
 # ---------------------------------------------------------------- one arc re-simulated
 
-def table_value(path, kind: str, i: int, j: int, recipe, arc) -> tuple:
-    """(value in ns, index_1 slew ns, index_2 load pF) of one point of an arc's table."""
+def _table(path, kind: str, recipe, arc) -> tuple:
+    """(values, index_1, index_2) of an arc's `kind` table, in ns and pF (a table's own
+    index_n before its template's)."""
     lib = parse(path)
     if lib.simple.get("capacitive_load_unit") is None and \
             lib.complex_attr("capacitive_load_unit") != [["1", "pf"]]:
@@ -492,7 +601,20 @@ def table_value(path, kind: str, i: int, j: int, recipe, arc) -> tuple:
     vals = numbers(tab.complex_attr("values")[0])
     if len(vals) != len(idx1) * len(idx2):
         raise LibertyError(f"{kind}: {len(vals)} values for {len(idx1)}x{len(idx2)} axes")
-    return vals[i * len(idx2) + j] * tu, idx1[i] * tu, idx2[j]
+    return [v * tu for v in vals], [v * tu for v in idx1], idx2
+
+
+def table_value(path, kind: str, i: int, j: int, recipe, arc) -> tuple:
+    """(value in ns, index_1 slew ns, index_2 load pF) of one point of an arc's table."""
+    vals, idx1, idx2 = _table(path, kind, recipe, arc)
+    return vals[i * len(idx2) + j], idx1[i], idx2[j]
+
+
+def middle_value(path, kind: str, recipe, arc) -> tuple:
+    """table_value at the table's middle point, index_1[n1 // 2] and index_2[n2 // 2]
+    (the point the Verilog model's delays are taken from)."""
+    _, idx1, idx2 = _table(path, kind, recipe, arc)
+    return table_value(path, kind, len(idx1) // 2, len(idx2) // 2, recipe, arc)
 
 
 def check_arc(lib_path, netlist, recipe, arc, kind: str = "cell_fall", i: int = 2, j: int = 2,

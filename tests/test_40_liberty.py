@@ -3,9 +3,17 @@
 - OpenSTA reads every committed lib/lib/<cell>_*.lib (read_liberty, report_lib_cell) with
   no "Error"/"Warning" line and shows every arc of the recipe; a copy with a dangling
   related_pin fails.
-- Every figure of each committed Liberty (tables, capacitance, leakage, ...) is within 1 %
-  (or 0.5 ps for timing tables) of the fresh build/lib/lib one; a copy with one delay halved
-  fails.
+- Each committed Liberty agrees with the fresh build/lib/lib one statement by statement
+  (flow.liberty_check.compare: every group and attribute in order; numbers within 1 %, or
+  0.5 ps for timing-table values; units, voltage_map and every name or expression equal).
+  Twins, each a damaged copy of the committed typ file compared with the file itself: a
+  number scaled by 1.0105 fails and by 1.0095 passes (an area, a delay); a delay of 20 ps
+  moved by 0.6 ps fails and by 0.4 ps passes (1 % of it is below the 0.5 ps floor), and
+  with time_unit 1ps the same figures in ps do the same while in ns 0.4 fails; one delay
+  halved fails; one change each of a unit, a voltage_map, a `when`, timing_sense,
+  timing_type, function, related_pin, level_shifter_type, pg pin, group argument, the
+  statement order, a list's length, a removed and an added attribute fails with a message
+  naming it.
 - cell_fall at the middle table point of every arc of build/lib/lib/<cell>_typ.lib
   re-simulated on build/ext/<cell>.spice within 5 % or 2 ps; a copy with that delay halved
   fails.
@@ -88,13 +96,13 @@ def test_opensta_check_fails_on_a_warning(recipe, tmp_path):
 
 
 @pytest.mark.parametrize("cell,lib", COMMITTED, ids=lambda v: getattr(v, "stem", v))
-def test_committed_figures_match_fresh_build(cell, lib):
+def test_committed_lib_matches_fresh_build(cell, lib):
     recipe = cells.recipe(cell)
-    figs, _ = lc.figures(lc.parse(lib))
+    counts = {}
+    assert lc.compare(lib, fresh(lib), counts) == []
+    # the four timing tables of every arc were compared value by value
     points = len(recipe.slews_ns) * len(recipe.loads_pf)
-    # four timing tables of every arc compared
-    assert sum(is_time for _, is_time in figs) >= 4 * points * len(recipe.arcs)
-    assert lc.compare(lib, fresh(lib)) == []
+    assert counts.get("time", 0) == 4 * points * len(recipe.arcs), counts
 
 
 def test_compare_catches_a_halved_delay(recipe, tmp_path):
@@ -102,6 +110,167 @@ def test_compare_catches_a_halved_delay(recipe, tmp_path):
     bad = halve(src, tmp_path / src.name, recipe, recipe.arcs[0])
     diffs = lc.compare(bad, fresh(src))
     assert len(diffs) == 1 and KIND in diffs[0], diffs
+
+
+def edited(src, dest, old, new, count=1):
+    """Copy of a Liberty text with the first `count` occurrences of `old` replaced."""
+    text = src.read_text() if hasattr(src, "read_text") else src
+    assert text.count(old) >= count, f"{old!r} not in the file {count} times"
+    dest.write_text(text.replace(old, new, count))
+    return dest
+
+
+def table_point_text(src, recipe, arc, kind, i, j):
+    """(text, start, end) of point (i, j) of the arc's `kind` table in the file's text."""
+    text = src.read_text()
+    lib = lc.parse(src)
+    tab = lc.arc_timing(lib.one("cell", recipe.cell).one("pin", arc.pin), arc).one(kind)
+    row = tab.complex_attr("values")[0][i]
+    start = sum(len(l) + 1 for l in text.split("\n")[:tab.line - 1])   # the group's line
+    pos = text.index(f'"{row}"', start) + 1
+    for _ in range(j):
+        pos = text.index(",", pos) + 1
+    while text[pos] == " ":
+        pos += 1
+    end = pos
+    while text[end] not in ',"':
+        end += 1
+    return text, pos, end
+
+
+def with_point(src, dest, recipe, arc, value: str, kind="cell_rise", i=I, j=J):
+    text, pos, end = table_point_text(src, recipe, arc, kind, i, j)
+    dest.write_text(text[:pos] + value + text[end:])
+    return dest
+
+
+@pytest.mark.parametrize("factor,agree", [(1.0105, False), (1.0095, True)])
+def test_compare_relative_limit(recipe, tmp_path, factor, agree):
+    """1 % of the fresh figure: a number scaled by 1.0105 fails, by 1.0095 passes; an area
+    (not a time) and a cell_rise point, whose 1 % is above the 0.5 ps floor."""
+    src = typ(recipe.cell)
+    area = lc.parse(src).one("cell", recipe.cell).simple["area"]
+    bad = edited(src, tmp_path / "area.lib", f"area : {area};",
+                 f"area : {float(area) * factor:.8g};")
+    diffs = lc.compare(bad, src)
+    assert (diffs == []) == agree and all("area" in d for d in diffs), diffs
+    arc = recipe.arcs[0]
+    text, pos, end = table_point_text(src, recipe, arc, "cell_rise", I, J)
+    value = float(text[pos:end])
+    assert rel_limit_above_floor(value), value
+    bad = with_point(src, tmp_path / "rise.lib", recipe, arc, f"{value * factor:.8g}")
+    diffs = lc.compare(bad, src)
+    assert (diffs == []) == agree and all("cell_rise" in d for d in diffs), diffs
+
+
+def rel_limit_above_floor(value_ns):
+    """Is 1 % of a delay (ns) above the 0.5 ps floor?"""
+    return lc.REL_TOL * value_ns > lc.TIME_ABS_PS * 1e-3
+
+
+@pytest.mark.parametrize("unit,base,moved,agree", [
+    ("1ns", "0.020", "0.0206", False), ("1ns", "0.020", "0.0204", True),
+    ("1ps", "20.0", "20.6", False), ("1ps", "20.0", "20.4", True),
+    ("1ns", "20.0", "20.4", False)])
+def test_compare_time_floor(recipe, tmp_path, unit, base, moved, agree):
+    """The 0.5 ps floor where 1 % of a delay is below it: one cell_rise point set to 20 ps in
+    both copies (1 % = 0.2 ps), one copy's moved by 0.6 ps fails and by 0.4 ps passes; in a
+    library whose time_unit is 1ps the floor is 0.5 units, in ns 0.0005 (20.4 ns vs 20.0 ns
+    fails)."""
+    src = typ(recipe.cell)
+    assert 'time_unit : "1ns";' in src.read_text()
+    arc = recipe.arcs[0]
+    ref = edited(src, tmp_path / "ref.lib", 'time_unit : "1ns";', f'time_unit : "{unit}";')
+    ref = with_point(ref, ref, recipe, arc, base)
+    bad = with_point(ref, tmp_path / "bad.lib", recipe, arc, moved)
+    if agree:      # it passes by the floor, not by the 1 %
+        assert not rel_limit_above_floor(float(base) * lc.time_unit_ns(lc.parse(ref)))
+    diffs = lc.compare(bad, ref)
+    assert (diffs == []) == agree and all("cell_rise" in d for d in diffs), diffs
+
+
+def _negate_first(text, attr):
+    m = re.search(rf'{attr} : "([^"]*)";', text)
+    assert m, f"no {attr} in the file"
+    return m.group(0), f'{attr} : "!({m.group(1)})";'
+
+
+def _flip_sense(text):
+    m = re.search(r"timing_sense : (\w+);", text)
+    assert m, "no timing_sense"
+    other = {"positive_unate": "negative_unate", "negative_unate": "positive_unate"}[m.group(1)]
+    return m.group(0), f"timing_sense : {other};"
+
+
+def _related_pin(text):
+    m = re.search(r'related_pin : "(\w+)";', text)
+    assert m, "no related_pin"
+    return m.group(0), 'related_pin : "NOPIN";'
+
+
+def _ls_type(text):
+    m = re.search(r"level_shifter_type : (\w+);", text)
+    assert m, "no level_shifter_type (the registry's cells are level shifters)"
+    return m.group(0), f"level_shifter_type : {'HL' if m.group(1) == 'LH' else 'LH'};"
+
+
+def _swap_first_two(text):
+    """The first input pin's direction and capacitance lines swapped (order only)."""
+    m = re.search(r"(\n\s*direction : input;)(\n\s*capacitance : [^;]*;)", text)
+    assert m, "no input pin with direction then capacitance"
+    return m.group(0), m.group(2) + m.group(1)
+
+
+def _short_row(text):
+    m = re.search(r'"([^",]+), ', text[text.index("values ("):])
+    assert m, "no table row"
+    return m.group(0), '"'
+
+
+# damage name -> (old -> new text of the first occurrence, word every message must name)
+DAMAGES = {
+    "time_unit": (lambda t: ('time_unit : "1ns";', 'time_unit : "1ps";'), "time_unit"),
+    "current_unit": (lambda t: ('current_unit : "1mA";', 'current_unit : "1uA";'), "current_unit"),
+    "capacitive_load_unit": (lambda t: ("capacitive_load_unit (1, pf);",
+                                        "capacitive_load_unit (1, ff);"), "capacitive_load_unit"),
+    # 0.3 %: within the 1 % of a measured figure, but a voltage_map is a definition
+    "voltage_map value": (lambda t: ("voltage_map (VDDH, 3.3);", "voltage_map (VDDH, 3.31);"),
+                          "voltage_map(VDDH)"),
+    "voltage_map name": (lambda t: ("voltage_map (VDD, 1.2);", "voltage_map (VDDL, 1.2);"),
+                         "voltage_map (VDD"),
+    "when": (lambda t: _negate_first(t, "when"), "when"),
+    "timing_sense": (_flip_sense, "timing_sense"),
+    "timing_type": (lambda t: ("timing_type : combinational;",
+                               "timing_type : combinational_rise;"), "timing_type"),
+    "function": (lambda t: _negate_first(t, "function"), "function"),
+    "related_pin": (_related_pin, "related_pin"),
+    "level_shifter_type": (_ls_type, "level_shifter_type"),
+    "is_level_shifter": (lambda t: ("is_level_shifter : true;", "is_level_shifter : false;"),
+                         "is_level_shifter"),
+    "input_signal_level": (lambda t: ("input_signal_level : VDD;", "input_signal_level : VDDH;"),
+                           "input_signal_level"),
+    "pg_type": (lambda t: ("pg_type : primary_ground;", "pg_type : backup_ground;"), "pg_type"),
+    "pg_pin argument": (lambda t: ("pg_pin (VSS)", "pg_pin (GND)"), "group pg_pin("),
+    "group kind": (lambda t: ("internal_power ()", "internal_powerx ()"), "group internal_power"),
+    "removed attribute": (lambda t: ("\n      related_ground_pin : VSS;", ""), "related_ground_pin"),
+    "added attribute": (lambda t: ("direction : input;", "direction : input;\n      clock : false;"),
+                        "clock : false in committed"),
+    "order": (_swap_first_two, "is statement"),
+    "list length": (_short_row, "numbers in committed"),
+}
+
+
+@pytest.mark.parametrize("damage", sorted(DAMAGES))
+def test_compare_catches_each_damage(recipe, tmp_path, damage):
+    """One change of the committed typ file against the file itself: compare fails, and
+    every message names what changed."""
+    src = typ(recipe.cell)
+    make, word = DAMAGES[damage]
+    old, new = make(src.read_text())
+    bad = edited(src, tmp_path / src.name, old, new)
+    assert lc.compare(src, src) == []
+    diffs = lc.compare(bad, src)
+    assert diffs and all(word in d for d in diffs), (damage, diffs)
 
 
 def test_parser_reads_the_structure(recipe):
