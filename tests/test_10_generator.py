@@ -1,6 +1,10 @@
 """bslice itself: deterministic output, numbered template errors, no lost files, damage
 rejection, dog-bone fingers (narrower than one contact's Activ), committed views up to date
-for every registry cell, Verilog delays taken from the Liberty.
+for every registry cell; the views read whole:
+- LEF (flow.lef_check): every statement read and checked against the GDS and the recipe;
+  twins: each statement kind changed (a RECT edge, SIZE, ORIGIN or FOREIGN by 1 nm; CLASS,
+  USE, DIRECTION, SHAPE, LAYER, names, END lines) or an unknown statement added fails.
+- Verilog delays taken from the Liberty.
 
 Runs the generator only (it reads the kit's rule file, tech LEF and model files, so no kit
 -> `nokit`); no kit DRC/LVS here. The two good runs go in parallel (2 cores), everything
@@ -16,7 +20,7 @@ from pathlib import Path
 import klayout.db as db
 import pytest
 
-from flow import cells
+from flow import cells, lef_check
 from flow.kit import REPO, fresh_run_dir, kit_env, kit_root, rule_um
 
 BSLICE = cells.BSLICE
@@ -429,35 +433,152 @@ def test_verilog_changed_delay_is_caught():
     assert len(misses) == 1 and misses[0].startswith("A->X cell_rise"), misses
 
 
-# ---- LEF against GDS (flow/lef_check.py) -----------------------------------------------
+# ---- LEF against GDS and recipe, statement by statement (flow/lef_check.py) -------------
+
+def _lef_gds(cell: str) -> tuple:
+    return _need(BUILD_LIB / "lef" / f"{cell}.lef"), _need(BUILD_LIB / "gds" / f"{cell}.gds")
+
 
 @pytest.mark.parametrize("cell", cells.names())
 def test_lef_matches_gds(cell):
-    from flow import lef_check
-    lef = _need(BUILD_LIB / "lef" / f"{cell}.lef")
-    gds = _need(BUILD_LIB / "gds" / f"{cell}.gds")
+    lef, gds = _lef_gds(cell)
     cdl = cells.files(cell)[1]
     misses = lef_check.check(lef, gds, cell, cdl=cdl, recipe=cells.recipe(cell))
     assert misses == [], "LEF does not describe the GDS:\n  " + "\n  ".join(misses)
 
 
-def test_lef_moved_pin_is_caught():
-    from flow import lef_check
-    lef = _need(BUILD_LIB / "lef" / f"{CELL}.lef")
-    gds = _need(BUILD_LIB / "gds" / f"{CELL}.gds")
-    rec = cells.recipe(CELL)
+def _block(text: str, head: str, end: str) -> tuple:
+    """(start, end) of the text from `head` to the line `end` (both included)."""
+    start = text.index(head)
+    return start, text.index(end, start) + len(end)
+
+
+def _nudge_rect(text: str, start: int, stop: int, coord: int = 0, by: float = 0.001) -> str:
+    """The first RECT in text[start:stop] with coordinate `coord` moved by `by` um."""
+    m = re.compile(rf"RECT ({_NUM}) ({_NUM}) ({_NUM}) ({_NUM}) ;").search(text, start, stop)
+    assert m, "no RECT there"
+    return text[:m.start(coord + 1)] + f"{float(m.group(coord + 1)) + by:.4f}".rstrip("0") + \
+        text[m.end(coord + 1):]
+
+
+def _pin_rect(text, cell, rec):
+    return _nudge_rect(text, *_block(text, f"PIN {rec.inputs[0]}\n", f"END {rec.inputs[0]}\n"))
+
+
+def _obs_rect(text, cell, rec):
+    return _nudge_rect(text, *_block(text, "  OBS\n", "\n  END\n"), coord=3)
+
+
+def _size(text, cell, rec):
+    m = re.search(rf"SIZE ({_NUM}) BY", text)
+    return text[:m.start(1)] + f"{float(m.group(1)) + 0.001:.3f}" + text[m.end(1):]
+
+
+def _off_grid(text, cell, rec):
+    return _nudge_rect(text, *_block(text, f"PIN {rec.inputs[0]}\n", f"END {rec.inputs[0]}\n"),
+                       by=0.0004)
+
+
+def _obs_rect_inside_another(text, cell, rec):
+    """An OBS RECT lying inside another of its layer shrunk by 1 nm: the union of the OBS
+    stays the same; the shape-for-shape comparison still sees it."""
+    lef = lef_check.read_lef(_lef_gds(cell)[0])
+    obs = lef.macros[cell].obs
+    for layer, r, line in obs:
+        if any(l2 == layer and (r2 != r or l2n != line) and r2[0] <= r[0] and r2[1] <= r[1]
+               and r[2] <= r2[2] and r[3] < r2[3] for l2, r2, l2n in obs):
+            lines = text.split("\n")
+            lines[line - 1] = lines[line - 1].replace(f"{r[3]:.3f} ;", f"{r[3] - 0.001:.3f} ;")
+            return "\n".join(lines)
+    pytest.fail(f"{cell}: no OBS RECT inside another of its layer with room above it")
+
+
+def _replace(old, new):
+    def edit(text, cell, rec):
+        o, n = old.format(cell=cell, inp=rec.inputs[0]), new.format(cell=cell, inp=rec.inputs[0])
+        assert o in text, f"{o!r} not in the LEF"
+        return text.replace(o, n, 1)
+    return edit
+
+
+# damage -> (edit of the LEF text, a word one of the misses must name)
+LEF_DAMAGES = {
+    "VERSION": (_replace("VERSION 5.8 ;", "VERSION 5.7 ;"), "VERSION"),
+    "BUSBITCHARS": (_replace('BUSBITCHARS "[]" ;', 'BUSBITCHARS "<>" ;'), "BUSBITCHARS"),
+    "DIVIDERCHAR": (_replace('DIVIDERCHAR "/" ;', 'DIVIDERCHAR "|" ;'), "DIVIDERCHAR"),
+    "UNITS": (_replace("\nMACRO", "UNITS\n  DATABASE MICRONS 2000 ;\nEND UNITS\n\nMACRO"),
+              "DATABASE MICRONS"),
+    "MACRO name": (_replace("MACRO {cell}\n", "MACRO {cell}_x\n"), "MACRO"),
+    "CLASS": (_replace("CLASS BLOCK ;", "CLASS CORE ;"), "CLASS"),
+    "ORIGIN": (_replace("ORIGIN 0 0 ;", "ORIGIN 0.001 0 ;"), "ORIGIN"),
+    "FOREIGN point": (_replace("FOREIGN {cell} 0 0 ;", "FOREIGN {cell} 0 0.001 ;"), "FOREIGN"),
+    "FOREIGN name": (_replace("FOREIGN {cell} 0 0 ;", "FOREIGN {cell}_x 0 0 ;"), "FOREIGN"),
+    "SIZE": (_size, "SIZE"),
+    "SIZE twice": (_replace("  SYMMETRY", "  SIZE 1 BY 1 ;\n  SYMMETRY"), "twice"),
+    "no semicolon": (_replace("SYMMETRY X Y ;", "SYMMETRY X Y"), "SYMMETRY"),
+    "SYMMETRY": (_replace("SYMMETRY X Y ;", "SYMMETRY X ;"), "SYMMETRY"),
+    "SITE": (_replace("  SYMMETRY", "  SITE CoreSite ;\n  SYMMETRY"), "SITE"),
+    "pin RECT": (_pin_rect, "pin {inp} Metal"),
+    "pin RECT off grid": (_off_grid, "grid"),
+    "pin LAYER": (_replace("PIN {inp}\n    DIRECTION INPUT ;\n    USE SIGNAL ;\n    PORT\n      LAYER Metal2 ;",
+                           "PIN {inp}\n    DIRECTION INPUT ;\n    USE SIGNAL ;\n    PORT\n      LAYER Metal3 ;"),
+                  "pin {inp} Metal3"),
+    "pin DIRECTION": (_replace("PIN {inp}\n    DIRECTION INPUT ;", "PIN {inp}\n    DIRECTION OUTPUT ;"),
+                      "DIRECTION"),
+    "pin USE": (_replace("PIN {inp}\n    DIRECTION INPUT ;\n    USE SIGNAL ;",
+                         "PIN {inp}\n    DIRECTION INPUT ;\n    USE ANALOG ;"), "USE"),
+    "pin SHAPE": (_replace("    SHAPE ABUTMENT ;\n", ""), "SHAPE"),
+    "pin name": (_replace("PIN {inp}\n", "PIN {inp}Z\n"), "END {inp}"),
+    "pin END": (_replace("  END {inp}\n", "  END {inp}Z\n"), "END {inp}Z"),
+    "unknown pin statement": (_replace("PIN {inp}\n", "PIN {inp}\n    ANTENNAGATEAREA 0.1 ;\n"),
+                              "ANTENNAGATEAREA"),
+    "unknown macro statement": (_replace("  SYMMETRY", "  PROPERTY spare 1 ;\n  SYMMETRY"), "PROPERTY"),
+    "OBS RECT": (_obs_rect, "OBS Metal"),
+    "OBS LAYER": (_replace("  OBS\n    LAYER Metal1 ;", "  OBS\n    LAYER Metal4 ;"), "OBS Metal"),
+    "OBS unknown statement": (_replace("  OBS\n", "  OBS\n    SPACING 0.2 ;\n"), "SPACING"),
+    "MACRO END": (_replace("END {cell}\n", "END {cell}_x\n"), "END {cell}_x"),
+    "END LIBRARY": (_replace("END LIBRARY", ""), "END LIBRARY"),
+    "after END LIBRARY": (_replace("END LIBRARY\n", "END LIBRARY\nVERSION 5.8 ;\n"), "after END LIBRARY"),
+}
+
+
+@pytest.mark.parametrize("damage", sorted(LEF_DAMAGES))
+@pytest.mark.parametrize("cell", cells.names())
+def test_lef_damage_is_caught(cell, damage, tmp_path):
+    """Twins of test_lef_matches_gds: each kind of statement changed (a coordinate by 1 nm)
+    or an unknown statement added fails with a miss naming it."""
+    lef, gds = _lef_gds(cell)
+    rec = cells.recipe(cell)
+    edit, word = LEF_DAMAGES[damage]
     text = lef.read_text()
-    pin = re.search(r"PIN A\n.*?END A\n", text, re.S)
-    assert pin, "no PIN A in the LEF"
-    rect = re.search(rf"RECT ({_NUM}) ({_NUM}) ({_NUM}) ({_NUM}) ;", pin.group(0))
-    x1, y1, x2, y2 = (float(v) for v in rect.groups())
-    moved_rect = f"RECT {x1 + 0.48:.3f} {y1:.3f} {x2 + 0.48:.3f} {y2:.3f} ;"
-    moved_pin = pin.group(0).replace(rect.group(0), moved_rect, 1)
-    moved = run_dir("lef_moved_pin") / f"{CELL}.lef"
-    moved.write_text(text[:pin.start()] + moved_pin + text[pin.end():])
-    # Only what the move adds counts here; the real LEF's own misses are the test above's.
-    new = set(lef_check.check(moved, gds, CELL, cdl=CDL, recipe=rec)) - set(lef_check.check(lef, gds, CELL, cdl=CDL, recipe=rec))
-    assert new and all(m.startswith("pin A:") for m in new), new
+    changed = edit(text, cell, rec)
+    assert changed != text
+    bad = tmp_path / lef.name
+    bad.write_text(changed)
+    misses = lef_check.check(bad, gds, cell, cdl=cells.files(cell)[1], recipe=rec)
+    word = word.format(inp=rec.inputs[0], cell=cell)
+    assert misses and any(word in m for m in misses), misses
+
+
+def test_lef_obs_rect_inside_another_is_caught(tmp_path):
+    """An OBS RECT lying inside another of its layer (ls_up_x1 has such Metal2 straps), its
+    top edge moved down by 1 nm: the union of the OBS is unchanged, the check still fails."""
+    lef, gds = _lef_gds(CELL)
+    rec = cells.recipe(CELL)
+    bad = tmp_path / lef.name
+    bad.write_text(_obs_rect_inside_another(lef.read_text(), CELL, rec))
+    misses = lef_check.check(bad, gds, CELL, cdl=CDL, recipe=rec)
+    assert misses and all(m.startswith("OBS Metal") for m in misses), misses
+
+
+def test_lef_units_on_the_gds_grid_pass(tmp_path):
+    """The good twin of the UNITS damage: DATABASE MICRONS 1000 (the GDS's 1 nm) is read
+    and passes."""
+    lef, gds = _lef_gds(CELL)
+    bad = tmp_path / lef.name
+    bad.write_text(lef.read_text().replace("\nMACRO", "UNITS\n  DATABASE MICRONS 1000 ;\nEND UNITS\n\nMACRO", 1))
+    assert lef_check.read_lef(bad).database_microns == 1000
+    assert lef_check.check(bad, gds, CELL, cdl=CDL, recipe=cells.recipe(CELL)) == []
 
 
 # ---- one solve per cell: the placement file ----------------------------------------------
