@@ -585,8 +585,9 @@ def attr_problems(path, recipe) -> list:
 # ---------------------------------------------------------------- one arc re-simulated
 
 def _table(path, kind: str, recipe, arc) -> tuple:
-    """(values, index_1, index_2) of an arc's `kind` table, in ns and pF (a table's own
-    index_n before its template's)."""
+    """(values, index_1, index_2) of an arc's timing table `kind`, in ns and pF (a table's
+    own index_n before its template's); LibertyError unless the template's axes are input
+    slew (variable_1) and output load (variable_2)."""
     lib = parse(path)
     if lib.simple.get("capacitive_load_unit") is None and \
             lib.complex_attr("capacitive_load_unit") != [["1", "pf"]]:
@@ -594,6 +595,10 @@ def _table(path, kind: str, recipe, arc) -> tuple:
     tu = time_unit_ns(lib)
     tab = arc_timing(lib.one("cell", recipe.cell).one("pin", arc.pin), arc).one(kind)
     tmpl = lib.one("lu_table_template", tab.args[0])
+    axes = (tmpl.simple.get("variable_1"), tmpl.simple.get("variable_2"))
+    if axes != ("input_net_transition", "total_output_net_capacitance"):
+        raise LibertyError(f"{path}: template {tab.args[0]} has the axes {axes}, want input "
+                           f"slew then output load")
     idx1 = numbers(tab.complex_attr("index_1")[0] if tab.complex_attr("index_1")
                    else tmpl.complex_attr("index_1")[0])
     idx2 = numbers(tab.complex_attr("index_2")[0] if tab.complex_attr("index_2")

@@ -4,7 +4,10 @@ for every registry cell; the views read whole:
 - LEF (flow.lef_check): every statement read and checked against the GDS and the recipe;
   twins: each statement kind changed (a RECT edge, SIZE, ORIGIN or FOREIGN by 1 nm; CLASS,
   USE, DIRECTION, SHAPE, LAYER, names, END lines) or an unknown statement added fails.
-- Verilog delays taken from the Liberty.
+- Verilog (flow.verilog_model): its statements are the recipe's; under Icarus it computes
+  the recipe's function and its delays are the typ Liberty's middle table point within 1 ps,
+  with and without USE_POWER_PINS; twins: a delay 2 ps longer, rise and fall swapped, and
+  one change each of module name, ports, timescale, assign, specify path fail.
 
 Runs the generator only (it reads the kit's rule file, tech LEF and model files, so no kit
 -> `nokit`); no kit DRC/LVS here. The two good runs go in parallel (2 cores), everything
@@ -20,7 +23,7 @@ from pathlib import Path
 import klayout.db as db
 import pytest
 
-from flow import cells, lef_check
+from flow import cells, lef_check, verilog_model
 from flow.kit import REPO, fresh_run_dir, kit_env, kit_root, rule_um
 
 BSLICE = cells.BSLICE
@@ -313,124 +316,120 @@ def test_committed_view_is_current(view, cell):
         f"{committed} differs from the regenerated {built}: copy it and commit"
 
 
-# ---- Verilog specify delays against the Liberty ----------------------------------------
-
 _NUM = r"[-+]?\d*\.?\d+(?:[eE][-+]?\d+)?"
 
 
-def _floats(s: str):
-    return [float(v) for v in re.split(r"[,\s\\\"]+", s) if v]
+# ---- Verilog model: statements, function and delays under Icarus (flow/verilog_model.py) --
+
+POWER_PINS = [False, True]
+POWER_IDS = ["no_power_pins", "USE_POWER_PINS"]
 
 
-def _group(text: str, head: str) -> str:
-    """Body of the first `head ... { ... }` group (balanced braces)."""
-    m = re.search(head, text)
-    if not m:
-        raise KeyError(f"no group {head!r}")
-    i = m.end() - 1                           # every head ends with its opening brace
-    assert text[i] == "{", head
-    depth = 0
-    for j in range(i, len(text)):
-        depth += {"{": 1, "}": -1}.get(text[j], 0)
-        if depth == 0:
-            return text[i + 1:j]
-    raise ValueError(f"unbalanced group {head!r}")
+def _model(cell: str) -> Path:
+    return _need(BUILD_LIB / "verilog" / f"{cell}.v")
 
 
-def liberty_delay(lib_text: str, pin_name: str, related: str, table: str, slew: float, load: float) -> float:
-    """cell_rise/cell_fall of the arc related -> pin_name at (input slew, output load), read at
-    a table point (no interpolation: a point that is not on the axes is an error)."""
-    pin = _group(lib_text, rf"pin\s*\(\s*{pin_name}\s*\)\s*\{{")
-    timings = []
-    rest = pin
-    while re.search(r"timing\s*\(\s*\)\s*\{", rest):
-        body = _group(rest, r"timing\s*\(\s*\)\s*\{")
-        timings.append(body)
-        rest = rest[rest.index(body) + len(body):]
-    timing = [t for t in timings if re.search(rf'related_pin\s*:\s*"{related}"', t)]
-    assert len(timing) == 1, f"{len(timing)} timing groups of {pin_name} related to {related}"
-    timing = timing[0]
-    m = re.search(rf"{table}\s*\(\s*(\w+)\s*\)\s*\{{", timing)
-    assert m, f"no {table} table"
-    body = _group(timing, rf"{table}\s*\(\s*\w+\s*\)\s*\{{")
-    tmpl = _group(lib_text, rf"lu_table_template\s*\(\s*{m.group(1)}\s*\)\s*\{{")
-    axes = {}
-    for src in (tmpl, body):                    # a table's own index_n overrides the template's
-        for n in (1, 2):
-            im = re.search(rf"index_{n}\s*\(\s*\"([^\"]*)\"\s*\)", src)
-            if im:
-                axes[n] = _floats(im.group(1))
-    var1 = re.search(r"variable_1\s*:\s*(\w+)", tmpl).group(1)
-    var2 = re.search(r"variable_2\s*:\s*(\w+)", tmpl).group(1)
-    assert {var1, var2} == {"input_net_transition", "total_output_net_capacitance"}, (var1, var2)
-    rows = [_floats(r) for r in re.findall(r"\"([^\"]*)\"", _values(body))]
-    want = {"input_net_transition": slew, "total_output_net_capacitance": load}
-
-    def at(axis, v):
-        hits = [i for i, a in enumerate(axes[axis]) if abs(a - v) <= 1e-9 * max(1.0, abs(v))]
-        assert len(hits) == 1, f"{v} is not a point of index_{axis} {axes[axis]}"
-        return hits[0]
-
-    i, j = at(1, want[var1]), at(2, want[var2])
-    assert len(rows) == len(axes[1]) and all(len(r) == len(axes[2]) for r in rows)
-    return rows[i][j]
+def _typ_lib(cell: str) -> Path:
+    return _need(BUILD_LIB / "lib" / f"{cell}_typ.lib")
 
 
-def _values(body: str) -> str:
-    m = re.search(r"values\s*\((.*?)\)\s*;", body, re.S)
-    assert m, "no values"
-    return m.group(1)
-
-
-def verilog_delay_misses(v_text: str, lib_dir: Path, cell: str) -> list:
-    """Misses of the Verilog specify delays of every recipe arc against the Liberty its
-    comment names."""
-    cm = re.search(rf"specify delays from the (\w+) Liberty \(cell_rise/cell_fall at input "
-                   rf"slew ({_NUM}) ns, load ({_NUM}) pF\)", v_text)
-    if not cm:
-        return ["Verilog comment does not name the Liberty corner and table point"]
-    corner, slew, load = cm.group(1), float(cm.group(2)), float(cm.group(3))
-    lib = lib_dir / f"{cell}_{corner}.lib"
-    if not lib.is_file():
-        return [f"the comment names {lib}, which does not exist"]
-    lib_text = lib.read_text()
-    misses = []
-    for arc in cells.recipe(cell).arcs:
-        sm = re.findall(rf"\({arc.related} => {arc.pin}\)\s*=\s*\(\s*({_NUM})\s*,\s*({_NUM})\s*\)", v_text)
-        if len(sm) != 1:
-            misses.append(f"{len(sm)} ({arc.related} => {arc.pin}) specify delays, want 1")
-            continue
-        for table, written in zip(("cell_rise", "cell_fall"), sm[0]):
-            decimals = len(written.split(".")[1]) if "." in written else 0
-            tol = 0.5 * 10 ** -decimals + 1e-12        # the Verilog prints the value rounded
-            want = liberty_delay(lib_text, arc.pin, arc.related, table, slew, load)
-            if abs(float(written) - want) > tol:
-                misses.append(f"{arc.related}->{arc.pin} {table}: Verilog {written} ns, {lib.name} {want} ns "
-                              f"at slew {slew} ns, load {load} pF")
-    return misses
-
-
+@pytest.mark.parametrize("power_pins", POWER_PINS, ids=POWER_IDS)
 @pytest.mark.parametrize("cell", cells.names())
-def test_verilog_delays_equal_liberty(cell):
-    v = _need(BUILD_LIB / "verilog" / f"{cell}.v")
-    lib_dir = BUILD_LIB / "lib"
-    _need(lib_dir / f"{cell}_typ.lib")
-    text = v.read_text()
-    assert "from the typ Liberty" in text, "the Verilog delays are not from the typ corner"
-    assert verilog_delay_misses(text, lib_dir, cell) == []
+def test_verilog_model(cell, power_pins):
+    """The model's statements are the recipe's (module, ports and directions, one assign per
+    output, one specify path per arc); under Icarus it computes the recipe's function, and
+    every arc's rise and fall delay is the typ Liberty's middle table point within 1 ps;
+    with and without USE_POWER_PINS (then VDD, VDDH, VSS tied to 1, 1, 0)."""
+    model, lib, rec = _model(cell), _typ_lib(cell), cells.recipe(cell)
+    tag = f"{cell}_{POWER_IDS[power_pins]}_{os.getpid()}"
+    assert verilog_model.statement_misses(model, rec) == []
+    got = verilog_model.simulate(model, rec, run_name=f"test10_vfunc_{tag}", power_pins=power_pins)
+    assert got == verilog_model.expected(rec), got
+    delays, edge_misses = verilog_model.measure_delays(model, rec, power_pins,
+                                                       run_name=f"test10_vdelay_{tag}")
+    assert edge_misses == []
+    assert {k: sorted(d) for k, d in delays.items()} == \
+        {k: ["cell_fall", "cell_rise"] for k in range(len(rec.arcs))}, delays
+    assert verilog_model.delay_misses(model, lib, rec, power_pins,
+                                      run_name=f"test10_vdelay_{tag}") == []
 
 
-def test_verilog_changed_delay_is_caught():
-    v = _need(BUILD_LIB / "verilog" / f"{CELL}.v")
-    lib_dir = BUILD_LIB / "lib"
-    text = v.read_text()
-    m = re.search(rf"(\(A => X\)\s*=\s*\(\s*)({_NUM})", text)
-    assert m, "no specify delay to change"
-    changed = text[:m.start(2)] + f"{float(m.group(2)) + 0.001:.4f}" + text[m.end(2):]
-    out = run_dir("verilog_changed") / f"{CELL}.v"
-    out.write_text(changed)
-    misses = verilog_delay_misses(out.read_text(), lib_dir, CELL)
-    assert len(misses) == 1 and misses[0].startswith("A->X cell_rise"), misses
+_SPECIFY = r"(\({related} [-+]?=> {pin}\) = \()([-+.\d]+), ([-+.\d]+)(\);)"
+
+
+def _first_path(text: str, rec) -> re.Match:
+    arc = rec.arcs[0]
+    m = re.search(_SPECIFY.format(related=arc.related, pin=arc.pin), text)
+    assert m, f"no specify path ({arc.related} => {arc.pin})"
+    return m
+
+
+def _rise_plus_2ps(text, rec):
+    m = _first_path(text, rec)
+    return text[:m.start(2)] + f"{float(m.group(2)) + 0.002:.4f}" + text[m.end(2):]
+
+
+def _rise_fall_swapped(text, rec):
+    m = _first_path(text, rec)
+    return text[:m.start(2)] + f"{m.group(3)}, {m.group(2)}" + text[m.end(3):]
+
+
+# damage -> (edit of the model text, the tables every miss must name one of)
+DELAY_DAMAGES = {"rise_plus_2ps": (_rise_plus_2ps, ("cell_rise",)),
+                 "rise_fall_swapped": (_rise_fall_swapped, ("cell_rise", "cell_fall"))}
+
+
+@pytest.mark.parametrize("damage", sorted(DELAY_DAMAGES))
+@pytest.mark.parametrize("power_pins", POWER_PINS, ids=POWER_IDS)
+@pytest.mark.parametrize("cell", cells.names())
+def test_verilog_delay_damage_is_caught(cell, power_pins, damage, tmp_path):
+    """Twins of test_verilog_model: the first arc's rise delay 2 ps longer (Icarus keeps it to
+    1 ps, so 1.5 to 2.5 ps off), or its rise and fall delays swapped, fail the delay check
+    and no other; the statements stay clean."""
+    edit, tables = DELAY_DAMAGES[damage]
+    rec = cells.recipe(cell)
+    bad = tmp_path / f"{cell}.v"
+    bad.write_text(edit(_model(cell).read_text(), rec))
+    assert verilog_model.statement_misses(bad, rec) == []
+    misses = verilog_model.delay_misses(bad, _typ_lib(cell), rec, power_pins,
+                                        run_name=f"test10_vdelay_{damage}_{cell}_{power_pins}_{os.getpid()}")
+    arc = rec.arcs[0]
+    assert len(misses) == len(tables), misses
+    for miss, table in zip(sorted(misses), sorted(tables)):
+        assert miss.startswith(f"{arc.related} -> {arc.pin} {table}:"), misses
+
+
+# damage -> (old text -> new text, a word the misses must name)
+def _statement_damages(rec) -> dict:
+    sig_in, sig_out = rec.inputs[0], rec.outputs[0]
+    supply = rec.supplies()[-1]
+    return {
+        "module name": (f"module {rec.cell} (", f"module {rec.cell}_x (", "module"),
+        "input direction": (f"  input {sig_in}", f"  output {sig_in}", "ports"),
+        "port removed": (f"  input {sig_in},\n", "", "ports"),
+        "supply outside the ifdef": (f"  inout {supply},\n`endif\n", f"`endif\n  inout {supply},\n",
+                                     "USE_POWER_PINS"),
+        "timescale": ("`timescale 1ns/1ps", "`timescale 1ns/10ps", "directive"),
+        "unknown statement": ("  specify\n", "  wire spare;\n  specify\n", "unknown module item"),
+        "assign removed": (f"  assign {sig_out} =", f"  // assign {sig_out} =", "assign"),
+        "specify path removed": ("  specify\n    (", "  specify\n    // (", "specify paths"),
+        "polarity": (f"({sig_in} => {sig_out})",
+                     f"({sig_in} {'-=>' if rec.arcs[0].sense == 'positive_unate' else '+=>'} {sig_out})",
+                     "polarity"),
+    }
+
+
+@pytest.mark.parametrize("damage", sorted(_statement_damages(cells.recipe(CELL))))
+@pytest.mark.parametrize("cell", cells.names())
+def test_verilog_statement_damage_is_caught(cell, damage, tmp_path):
+    rec = cells.recipe(cell)
+    old, new, word = _statement_damages(rec)[damage]
+    text = _model(cell).read_text()
+    assert old in text, f"{old!r} not in {cell}.v"
+    bad = tmp_path / f"{cell}.v"
+    bad.write_text(text.replace(old, new, 1))
+    misses = verilog_model.statement_misses(bad, rec)
+    assert misses and any(word in m for m in misses), misses
 
 
 # ---- LEF against GDS and recipe, statement by statement (flow/lef_check.py) -------------

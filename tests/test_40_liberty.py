@@ -273,6 +273,23 @@ def test_compare_catches_each_damage(recipe, tmp_path, damage):
     assert diffs and all(word in d for d in diffs), (damage, diffs)
 
 
+def test_table_axes_must_be_slew_then_load(recipe, tmp_path):
+    """table_value/middle_value read index_1 as the input slew and index_2 as the output
+    load: a template with its two variables swapped is refused, not read the wrong way."""
+    src = typ(recipe.cell)
+    arc = recipe.arcs[0]
+    assert lc.middle_value(src, "cell_rise", recipe, arc)[1:] == \
+        (recipe.slews_ns[len(recipe.slews_ns) // 2], recipe.loads_pf[len(recipe.loads_pf) // 2])
+    text = src.read_text()
+    v1, v2 = "variable_1 : input_net_transition;", "variable_2 : total_output_net_capacitance;"
+    assert v1 in text and v2 in text
+    bad = tmp_path / src.name
+    bad.write_text(text.replace(v1, "variable_1 : total_output_net_capacitance;", 1)
+                   .replace(v2, "variable_2 : input_net_transition;", 1))
+    with pytest.raises(lc.LibertyError, match="axes"):
+        lc.middle_value(bad, "cell_rise", recipe, arc)
+
+
 def test_parser_reads_the_structure(recipe):
     lib = lc.parse(typ(recipe.cell))
     cell = lib.one("cell", recipe.cell)
