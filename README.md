@@ -36,7 +36,7 @@ takes about 8 minutes (two cells, three corners each) and `make test` about 18 i
 | `src/solve` | the CP-SAT placement/track model (the only code that includes OR-Tools) |
 | `src/check` | the internal geometry check (the only code that includes Boost.Polygon) |
 | `src/views` | LEF, Liberty, Verilog and datasheet writers |
-| `flow/` | drivers: `cells` (the registry), `make_views`, `bench` (`make bench`), `extract` (Magic), `characterize`/`func_check`/`paper_bench`/`static_current` (ngspice), `drc`/`lvs` (kit KLayout decks), `array`, `xor_check`, `lef_check`, `liberty_check`, `block/` (ORFS) |
+| `flow/` | drivers: `cells` (the registry), `make_views`, `bench` (`make bench`), `extract` (Magic), `characterize`/`func_check`/`paper_bench`/`static_current` (ngspice), `liberty_bench` (a second, independent ngspice bench of a Liberty file), `drc`/`lvs` (kit KLayout decks), `array`, `xor_check`, `lef_check`, `liberty_check`, `block/` (ORFS) |
 | `lib/` | committed small views: `lef/`, `lib/` (typ, slow, fast), `verilog/`, `doc/` |
 | `reports/` | short reports (`ls_up_x1_paper.md`: the paper's bench beside `sg13g2_LevelUp`) |
 | `tests/` | pytest; `cases/` inputs we wrote, `fixtures/` inputs taken from elsewhere |
