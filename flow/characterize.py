@@ -221,7 +221,7 @@ def pin_cap(netlist: Path, recipe, corner: Corner, pin: str, run_dir: Path,
             f"{src} {recipe.nodes()[pin]} 0 PWL(0 0 {num(t_r)}n 0 {num(t_r + ramp)}n {num(v)} "
             f"{num(t_f)}n {num(v)} {num(t_f + ramp)}n 0)\n",
             dut_line(netlist, recipe, roles),
-            f".tran 1p {num(t_f + hold)}n 0 1p\n",
+            f".tran 5p {num(t_f + hold)}n 0 5p\n",
             *(f".meas tran {m}\n" for m in meas),
             ".end\n"]
     m = measures(run_deck(run_dir, "".join(deck)), [x.split()[0] for x in meas], run_dir)

@@ -6,8 +6,11 @@ Per cell (flow.cells: cells/<cell>.cdl + cells/<cell>.recipe): bslice solves the
 and draws GDS + LEF + the CDL as drawn, keeping the placement in build/lib/place/; Magic
 extracts the GDS (devices + C); ngspice characterises every arc of the extracted netlist per
 corner; bslice runs again with the tables and that placement (solved once per cell) and
-writes Liberty, Verilog and the datasheet. bslice stages its files and replaces nothing
-unless all were written, so a failing step leaves the previous views intact.
+writes Liberty, Verilog and the datasheet; the independent bench (flow.liberty_bench) checks
+each corner's Liberty on the extracted netlist (a failure stops `make`), and a last bslice
+run restates its worst ratios in the datasheet (build/bench/<cell>_<corner>.bench). bslice
+stages its files and replaces nothing unless all were written, so a failing step leaves the
+previous views intact.
 """
 from __future__ import annotations
 
@@ -20,12 +23,17 @@ from pathlib import Path
 if __package__ in (None, ""):
     sys.path.insert(0, str(Path(__file__).resolve().parent.parent))
 from flow.kit import REPO, kit_root  # noqa: E402
-from flow import cells, characterize, extract  # noqa: E402
+from flow import cells, characterize, extract, liberty_bench  # noqa: E402
 
 BSLICE = cells.BSLICE
 OUT = REPO / "build" / "lib"
 CHAR = REPO / "build" / "char"
 EXT = REPO / "build" / "ext"
+BENCH = liberty_bench.BENCH_DIR
+
+
+class BenchFailed(RuntimeError):
+    pass
 
 
 def bslice(cell: str, out: Path = OUT, chars=(), extra=(), folder: Path = cells.CELLS_DIR) -> subprocess.CompletedProcess:
@@ -63,7 +71,30 @@ def make_cell(cell: str, corners) -> None:
         characterize.characterize(netlist, rec, corner, out=out, run_name=f"views_char_{cell}_{corner}")
         chars.append(out)
         print(f"make_views: {cell} {corner} -> {out}")
-    r = bslice(cell, chars=chars, extra=["--placement", OUT / "place" / f"{cell}.place"])
+    place = ["--placement", OUT / "place" / f"{cell}.place"]
+    r = bslice(cell, chars=chars, extra=place)
+    print(r.stdout.strip())
+    bench_views(cell, corners, netlist, chars)
+
+
+def bench_views(cell: str, corners, netlist: Path, chars) -> None:
+    """The independent bench of each corner's fresh Liberty (a failure stops here), then the
+    datasheet with its worst ratios (bslice once more on the same placement)."""
+    benches = []
+    for corner in corners:
+        lib = OUT / "lib" / f"{cell}_{corner}.lib"
+        measured = liberty_bench.measure(lib, netlist, cell, liberty_bench.recipe_when(cell),
+                                         out=BENCH / f"{cell}_{corner}.json",
+                                         run_name=f"views_bench_{cell}_{corner}")
+        cmp = liberty_bench.compare(lib, measured, cell)
+        benches.append(liberty_bench.write_summary(cmp, BENCH))
+        print(f"make_views: {cell} {corner} independent bench "
+              f"{'PASS' if cmp.ok else 'FAIL'} ({measured['seconds']} s)")
+        if not cmp.ok:
+            raise BenchFailed(f"{lib} against the independent bench:\n"
+                              + liberty_bench.table_text(cmp))
+    place = ["--placement", OUT / "place" / f"{cell}.place"]
+    r = bslice(cell, chars=chars, extra=place + [a for b in benches for a in ("--bench", b)])
     print(r.stdout.strip())
 
 
@@ -76,7 +107,8 @@ def main(argv=None) -> int:
     for cell in args.cells:
         try:
             make_cell(cell, args.corners)
-        except (subprocess.CalledProcessError, cells.RecipeError) as err:
+        except (subprocess.CalledProcessError, cells.RecipeError, BenchFailed,
+                liberty_bench.BenchError) as err:
             print(getattr(err, "stderr", None) or str(err), file=sys.stderr)
             return 1
     return 0

@@ -30,17 +30,17 @@ library (ls_up_x1_slow) {
   slew_upper_threshold_pct_rise : 90;
   slew_upper_threshold_pct_fall : 90;
   slew_derate_from_library : 1;
-  default_max_transition : 0.6;
+  default_max_transition : 1;
   lu_table_template (delay_template) {
     variable_1 : input_net_transition;
     variable_2 : total_output_net_capacitance;
-    index_1 ("0.02, 0.05, 0.1, 0.3, 0.6");
+    index_1 ("0.02, 0.05, 0.1, 0.3, 1");
     index_2 ("0.001, 0.005, 0.02, 0.05, 0.1");
   }
   power_lut_template (energy_template) {
     variable_1 : input_transition_time;
     variable_2 : total_output_net_capacitance;
-    index_1 ("0.02, 0.05, 0.1, 0.3, 0.6");
+    index_1 ("0.02, 0.05, 0.1, 0.3, 1");
     index_2 ("0.001, 0.005, 0.02, 0.05, 0.1");
   }
   cell (ls_up_x1) {
@@ -49,21 +49,22 @@ library (ls_up_x1_slow) {
     dont_use : true;
     is_level_shifter : true;
     level_shifter_type : LH;
-    input_voltage_range (0.972, 1.188);
-    output_voltage_range (2.7, 3.3);
+    input_voltage_range (1.08, 1.32);
+    output_voltage_range (3, 3.6);
     pg_pin (VDD) {
       voltage_name : VDD;
       pg_type : primary_power;
+      std_cell_main_rail : true;
     }
     pg_pin (VDDH) {
       voltage_name : VDDH;
       pg_type : primary_power;
-      std_cell_main_rail : true;
     }
     pg_pin (VSS) {
       voltage_name : VSS;
       pg_type : primary_ground;
     }
+    cell_leakage_power : 0.37049;
     leakage_power () {
       when : "!A";
       value : 0.33713;
@@ -74,12 +75,12 @@ library (ls_up_x1_slow) {
     }
     pin (A) {
       direction : input;
-      capacitance : 0.010499;
+      capacitance : 0.012444;
       related_power_pin : VDD;
       related_ground_pin : VSS;
       level_shifter_data_pin : true;
       input_signal_level : VDD;
-      input_voltage_range (0.972, 1.188);
+      input_voltage_range (1.08, 1.32);
     }
     pin (X) {
       direction : output;
@@ -87,8 +88,8 @@ library (ls_up_x1_slow) {
       related_power_pin : VDDH;
       related_ground_pin : VSS;
       power_down_function : "!VDDH + !VDD + VSS";
-      output_voltage_range (2.7, 3.3);
-      max_capacitance : 0.1;
+      output_voltage_range (3, 3.6);
+      max_capacitance : 0.0978;
       timing () {
         related_pin : "A";
         timing_sense : positive_unate;
@@ -99,7 +100,7 @@ library (ls_up_x1_slow) {
             "0.94408, 0.96939, 1.0518, 1.1888, 1.3809", \
             "0.96436, 0.98967, 1.0721, 1.2091, 1.4012", \
             "1.0463, 1.0716, 1.154, 1.291, 1.4831", \
-            "1.1697, 1.195, 1.2774, 1.4144, 1.6065" \
+            "1.3358, 1.3611, 1.4435, 1.5804, 1.7725" \
           );
         }
         rise_transition (delay_template) {
@@ -108,7 +109,7 @@ library (ls_up_x1_slow) {
             "0.37574, 0.4034, 0.50566, 0.70113, 1.0137", \
             "0.37578, 0.40347, 0.50572, 0.70116, 1.0137", \
             "0.37575, 0.40336, 0.50563, 0.7011, 1.0137", \
-            "0.37557, 0.40321, 0.50547, 0.70094, 1.0136" \
+            "0.37527, 0.40293, 0.50519, 0.70065, 1.0134" \
           );
         }
         cell_fall (delay_template) {
@@ -117,7 +118,7 @@ library (ls_up_x1_slow) {
             "1.5291, 1.5472, 1.6043, 1.6948, 1.818", \
             "1.5436, 1.5617, 1.6188, 1.7093, 1.8326", \
             "1.6066, 1.6247, 1.6817, 1.7723, 1.8955", \
-            "1.7033, 1.7214, 1.7784, 1.8689, 1.9921" \
+            "1.8197, 1.8378, 1.8948, 1.9852, 2.1084" \
           );
         }
         fall_transition (delay_template) {
@@ -126,7 +127,7 @@ library (ls_up_x1_slow) {
             "0.2308, 0.2486, 0.3083, 0.4155, 0.5853", \
             "0.2309, 0.2488, 0.3086, 0.4156, 0.5854", \
             "0.2311, 0.2489, 0.3086, 0.4157, 0.5854", \
-            "0.2312, 0.249, 0.3087, 0.4157, 0.5854" \
+            "0.2313, 0.2491, 0.3087, 0.4158, 0.5856" \
           );
         }
       }
@@ -138,7 +139,7 @@ library (ls_up_x1_slow) {
             "0.31867, 0.31012, 0.28896, 0.27117, 0.25941", \
             "0.3185, 0.30995, 0.28879, 0.27101, 0.25925", \
             "0.31821, 0.30966, 0.28851, 0.27073, 0.25897", \
-            "0.31812, 0.30957, 0.28842, 0.27066, 0.2589" \
+            "0.31829, 0.30974, 0.28862, 0.27088, 0.2591" \
           );
         }
         fall_power (energy_template) {
@@ -147,7 +148,7 @@ library (ls_up_x1_slow) {
             "0.38409, 0.38049, 0.37113, 0.36264, 0.35832", \
             "0.38356, 0.37998, 0.37059, 0.36212, 0.35783", \
             "0.38204, 0.37839, 0.36897, 0.36058, 0.35639", \
-            "0.3805, 0.37681, 0.36735, 0.35904, 0.35499" \
+            "0.37946, 0.37574, 0.36624, 0.35803, 0.35413" \
           );
         }
       }

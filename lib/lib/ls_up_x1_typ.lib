@@ -30,17 +30,17 @@ library (ls_up_x1_typ) {
   slew_upper_threshold_pct_rise : 90;
   slew_upper_threshold_pct_fall : 90;
   slew_derate_from_library : 1;
-  default_max_transition : 0.6;
+  default_max_transition : 1;
   lu_table_template (delay_template) {
     variable_1 : input_net_transition;
     variable_2 : total_output_net_capacitance;
-    index_1 ("0.02, 0.05, 0.1, 0.3, 0.6");
+    index_1 ("0.02, 0.05, 0.1, 0.3, 1");
     index_2 ("0.001, 0.005, 0.02, 0.05, 0.1");
   }
   power_lut_template (energy_template) {
     variable_1 : input_transition_time;
     variable_2 : total_output_net_capacitance;
-    index_1 ("0.02, 0.05, 0.1, 0.3, 0.6");
+    index_1 ("0.02, 0.05, 0.1, 0.3, 1");
     index_2 ("0.001, 0.005, 0.02, 0.05, 0.1");
   }
   cell (ls_up_x1) {
@@ -50,20 +50,21 @@ library (ls_up_x1_typ) {
     is_level_shifter : true;
     level_shifter_type : LH;
     input_voltage_range (1.08, 1.32);
-    output_voltage_range (2.97, 3.63);
+    output_voltage_range (3, 3.6);
     pg_pin (VDD) {
       voltage_name : VDD;
       pg_type : primary_power;
+      std_cell_main_rail : true;
     }
     pg_pin (VDDH) {
       voltage_name : VDDH;
       pg_type : primary_power;
-      std_cell_main_rail : true;
     }
     pg_pin (VSS) {
       voltage_name : VSS;
       pg_type : primary_ground;
     }
+    cell_leakage_power : 0.02458;
     leakage_power () {
       when : "!A";
       value : 0.018481;
@@ -74,7 +75,7 @@ library (ls_up_x1_typ) {
     }
     pin (A) {
       direction : input;
-      capacitance : 0.012646;
+      capacitance : 0.012816;
       related_power_pin : VDD;
       related_ground_pin : VSS;
       level_shifter_data_pin : true;
@@ -87,7 +88,7 @@ library (ls_up_x1_typ) {
       related_power_pin : VDDH;
       related_ground_pin : VSS;
       power_down_function : "!VDDH + !VDD + VSS";
-      output_voltage_range (2.97, 3.63);
+      output_voltage_range (3, 3.6);
       max_capacitance : 0.1;
       timing () {
         related_pin : "A";
@@ -99,7 +100,7 @@ library (ls_up_x1_typ) {
             "0.46632, 0.48019, 0.52556, 0.60241, 0.71341", \
             "0.48539, 0.49925, 0.54464, 0.62149, 0.7325", \
             "0.56271, 0.57658, 0.62196, 0.69881, 0.80979", \
-            "0.68012, 0.69398, 0.73934, 0.81615, 0.92706" \
+            "0.83894, 0.85279, 0.89811, 0.9748, 1.0855" \
           );
         }
         rise_transition (delay_template) {
@@ -108,7 +109,7 @@ library (ls_up_x1_typ) {
             "0.191, 0.20718, 0.26885, 0.3848, 0.58671", \
             "0.19116, 0.20733, 0.26898, 0.38489, 0.58676", \
             "0.19102, 0.20723, 0.26881, 0.38475, 0.58672", \
-            "0.19075, 0.20697, 0.26856, 0.38452, 0.58662" \
+            "0.19029, 0.20656, 0.26826, 0.38439, 0.58669" \
           );
         }
         cell_fall (delay_template) {
@@ -117,7 +118,7 @@ library (ls_up_x1_typ) {
             "0.8181, 0.8297, 0.8666, 0.9261, 1.0087", \
             "0.8322, 0.8437, 0.8806, 0.9401, 1.0228", \
             "0.8934, 0.9049, 0.9417, 1.0012, 1.0839", \
-            "0.9771, 0.9885, 1.0253, 1.0849, 1.1675" \
+            "1.0683, 1.0797, 1.1165, 1.176, 1.2587" \
           );
         }
         fall_transition (delay_template) {
@@ -126,7 +127,7 @@ library (ls_up_x1_typ) {
             "0.146, 0.1577, 0.1968, 0.2684, 0.3831", \
             "0.1463, 0.1579, 0.197, 0.2686, 0.3832", \
             "0.1465, 0.158, 0.1971, 0.2687, 0.3832", \
-            "0.1466, 0.1579, 0.1971, 0.2687, 0.3834" \
+            "0.1466, 0.1581, 0.1972, 0.2687, 0.3834" \
           );
         }
       }
@@ -138,7 +139,7 @@ library (ls_up_x1_typ) {
             "0.35178, 0.3431, 0.32429, 0.30979, 0.30103", \
             "0.35153, 0.34286, 0.32406, 0.30957, 0.3008", \
             "0.35138, 0.3427, 0.32392, 0.30943, 0.30062", \
-            "0.35196, 0.34331, 0.32456, 0.31007, 0.3011" \
+            "0.35596, 0.34731, 0.32857, 0.3139, 0.30435" \
           );
         }
         fall_power (energy_template) {
@@ -147,7 +148,7 @@ library (ls_up_x1_typ) {
             "0.4714, 0.46639, 0.4537, 0.44311, 0.43875", \
             "0.47039, 0.4654, 0.45268, 0.4421, 0.43773", \
             "0.46799, 0.46295, 0.45021, 0.43968, 0.4353", \
-            "0.46688, 0.46183, 0.4491, 0.43862, 0.43427" \
+            "0.46747, 0.46241, 0.44966, 0.43921, 0.43488" \
           );
         }
       }

@@ -30,17 +30,17 @@ library (ls_up_x4_fast) {
   slew_upper_threshold_pct_rise : 90;
   slew_upper_threshold_pct_fall : 90;
   slew_derate_from_library : 1;
-  default_max_transition : 0.6;
+  default_max_transition : 1;
   lu_table_template (delay_template) {
     variable_1 : input_net_transition;
     variable_2 : total_output_net_capacitance;
-    index_1 ("0.02, 0.05, 0.1, 0.3, 0.6");
+    index_1 ("0.02, 0.05, 0.1, 0.3, 1");
     index_2 ("0.004, 0.02, 0.08, 0.2, 0.4");
   }
   power_lut_template (energy_template) {
     variable_1 : input_transition_time;
     variable_2 : total_output_net_capacitance;
-    index_1 ("0.02, 0.05, 0.1, 0.3, 0.6");
+    index_1 ("0.02, 0.05, 0.1, 0.3, 1");
     index_2 ("0.004, 0.02, 0.08, 0.2, 0.4");
   }
   cell (ls_up_x4) {
@@ -49,21 +49,22 @@ library (ls_up_x4_fast) {
     dont_use : true;
     is_level_shifter : true;
     level_shifter_type : LH;
-    input_voltage_range (1.188, 1.452);
-    output_voltage_range (3.24, 3.96);
+    input_voltage_range (1.08, 1.32);
+    output_voltage_range (3, 3.6);
     pg_pin (VDD) {
       voltage_name : VDD;
       pg_type : primary_power;
+      std_cell_main_rail : true;
     }
     pg_pin (VDDH) {
       voltage_name : VDDH;
       pg_type : primary_power;
-      std_cell_main_rail : true;
     }
     pg_pin (VSS) {
       voltage_name : VSS;
       pg_type : primary_ground;
     }
+    cell_leakage_power : 0.091348;
     leakage_power () {
       when : "!A";
       value : 0.13469;
@@ -74,12 +75,12 @@ library (ls_up_x4_fast) {
     }
     pin (A) {
       direction : input;
-      capacitance : 0.045859;
+      capacitance : 0.046115;
       related_power_pin : VDD;
       related_ground_pin : VSS;
       level_shifter_data_pin : true;
       input_signal_level : VDD;
-      input_voltage_range (1.188, 1.452);
+      input_voltage_range (1.08, 1.32);
     }
     pin (X) {
       direction : output;
@@ -87,8 +88,8 @@ library (ls_up_x4_fast) {
       related_power_pin : VDDH;
       related_ground_pin : VSS;
       power_down_function : "!VDDH + !VDD + VSS";
-      output_voltage_range (3.24, 3.96);
-      max_capacitance : 0.4;
+      output_voltage_range (3, 3.6);
+      max_capacitance : 0.3;
       timing () {
         related_pin : "A";
         timing_sense : positive_unate;
@@ -99,7 +100,7 @@ library (ls_up_x4_fast) {
             "0.20811, 0.21836, 0.24841, 0.29678, 0.37046", \
             "0.22485, 0.2351, 0.26516, 0.31356, 0.38722", \
             "0.29303, 0.30327, 0.33334, 0.38168, 0.45519", \
-            "0.39683, 0.40701, 0.43679, 0.48456, 0.55717" \
+            "0.51734, 0.52866, 0.56092, 0.61052, 0.68228" \
           );
         }
         rise_transition (delay_template) {
@@ -108,7 +109,7 @@ library (ls_up_x4_fast) {
             "0.0788, 0.08914, 0.12925, 0.20828, 0.35065", \
             "0.07925, 0.0896, 0.12956, 0.2085, 0.35079", \
             "0.0791, 0.08941, 0.12962, 0.20853, 0.35086", \
-            "0.08201, 0.09234, 0.13209, 0.21053, 0.35235" \
+            "0.10298, 0.11287, 0.15156, 0.22683, 0.36349" \
           );
         }
         cell_fall (delay_template) {
@@ -117,7 +118,7 @@ library (ls_up_x4_fast) {
             "0.485, 0.4945, 0.5223, 0.5649, 0.6236", \
             "0.4982, 0.5077, 0.5354, 0.578, 0.6367", \
             "0.5532, 0.5627, 0.5904, 0.6329, 0.6916", \
-            "0.6165, 0.626, 0.6537, 0.6962, 0.7549" \
+            "0.6766, 0.6861, 0.7138, 0.7563, 0.815" \
           );
         }
         fall_transition (delay_template) {
@@ -126,7 +127,7 @@ library (ls_up_x4_fast) {
             "0.0743, 0.0839, 0.1133, 0.1649, 0.2495", \
             "0.0747, 0.0843, 0.1138, 0.1653, 0.2496", \
             "0.0749, 0.0845, 0.114, 0.1655, 0.2498", \
-            "0.0753, 0.0847, 0.1142, 0.1656, 0.2499" \
+            "0.0756, 0.0851, 0.1145, 0.1659, 0.2502" \
           );
         }
       }
@@ -138,7 +139,7 @@ library (ls_up_x4_fast) {
             "1.221, 1.1727, 1.0862, 1.0273, 0.99613", \
             "1.2207, 1.1725, 1.0861, 1.0271, 0.99581", \
             "1.2243, 1.1764, 1.0903, 1.0307, 0.9971", \
-            "1.304, 1.2556, 1.1655, 1.0952, 1.0457" \
+            "1.523, 1.466, 1.3452, 1.2469, 1.1681" \
           );
         }
         fall_power (energy_template) {
@@ -147,7 +148,7 @@ library (ls_up_x4_fast) {
             "1.5317, 1.498, 1.4196, 1.3603, 1.3305", \
             "1.5277, 1.4941, 1.4156, 1.3558, 1.3256", \
             "1.5211, 1.4874, 1.409, 1.349, 1.318", \
-            "1.5195, 1.486, 1.4079, 1.3478, 1.3165" \
+            "1.5225, 1.489, 1.411, 1.3503, 1.3182" \
           );
         }
       }

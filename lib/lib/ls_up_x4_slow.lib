@@ -30,17 +30,17 @@ library (ls_up_x4_slow) {
   slew_upper_threshold_pct_rise : 90;
   slew_upper_threshold_pct_fall : 90;
   slew_derate_from_library : 1;
-  default_max_transition : 0.6;
+  default_max_transition : 1;
   lu_table_template (delay_template) {
     variable_1 : input_net_transition;
     variable_2 : total_output_net_capacitance;
-    index_1 ("0.02, 0.05, 0.1, 0.3, 0.6");
+    index_1 ("0.02, 0.05, 0.1, 0.3, 1");
     index_2 ("0.004, 0.02, 0.08, 0.2, 0.4");
   }
   power_lut_template (energy_template) {
     variable_1 : input_transition_time;
     variable_2 : total_output_net_capacitance;
-    index_1 ("0.02, 0.05, 0.1, 0.3, 0.6");
+    index_1 ("0.02, 0.05, 0.1, 0.3, 1");
     index_2 ("0.004, 0.02, 0.08, 0.2, 0.4");
   }
   cell (ls_up_x4) {
@@ -49,21 +49,22 @@ library (ls_up_x4_slow) {
     dont_use : true;
     is_level_shifter : true;
     level_shifter_type : LH;
-    input_voltage_range (0.972, 1.188);
-    output_voltage_range (2.7, 3.3);
+    input_voltage_range (1.08, 1.32);
+    output_voltage_range (3, 3.6);
     pg_pin (VDD) {
       voltage_name : VDD;
       pg_type : primary_power;
+      std_cell_main_rail : true;
     }
     pg_pin (VDDH) {
       voltage_name : VDDH;
       pg_type : primary_power;
-      std_cell_main_rail : true;
     }
     pg_pin (VSS) {
       voltage_name : VSS;
       pg_type : primary_ground;
     }
+    cell_leakage_power : 1.0531;
     leakage_power () {
       when : "!A";
       value : 1.1828;
@@ -74,12 +75,12 @@ library (ls_up_x4_slow) {
     }
     pin (A) {
       direction : input;
-      capacitance : 0.035035;
+      capacitance : 0.042236;
       related_power_pin : VDD;
       related_ground_pin : VSS;
       level_shifter_data_pin : true;
       input_signal_level : VDD;
-      input_voltage_range (0.972, 1.188);
+      input_voltage_range (1.08, 1.32);
     }
     pin (X) {
       direction : output;
@@ -87,8 +88,8 @@ library (ls_up_x4_slow) {
       related_power_pin : VDDH;
       related_ground_pin : VSS;
       power_down_function : "!VDDH + !VDD + VSS";
-      output_voltage_range (2.7, 3.3);
-      max_capacitance : 0.4;
+      output_voltage_range (3, 3.6);
+      max_capacitance : 0.3;
       timing () {
         related_pin : "A";
         timing_sense : positive_unate;
@@ -99,7 +100,7 @@ library (ls_up_x4_slow) {
             "0.71235, 0.74234, 0.83069, 0.96787, 1.1545", \
             "0.73269, 0.76268, 0.85104, 0.98822, 1.1748", \
             "0.81473, 0.84471, 0.93307, 1.0702, 1.2568", \
-            "0.93809, 0.96808, 1.0564, 1.1936, 1.3802" \
+            "1.1035, 1.1335, 1.2219, 1.359, 1.5455" \
           );
         }
         rise_transition (delay_template) {
@@ -108,7 +109,7 @@ library (ls_up_x4_slow) {
             "0.26179, 0.29086, 0.39788, 0.59499, 0.91223", \
             "0.26187, 0.29094, 0.39798, 0.59503, 0.91228", \
             "0.26189, 0.291, 0.39797, 0.59508, 0.9123", \
-            "0.26189, 0.29098, 0.39796, 0.59506, 0.91231" \
+            "0.26184, 0.29092, 0.3979, 0.59501, 0.91233" \
           );
         }
         cell_fall (delay_template) {
@@ -117,7 +118,7 @@ library (ls_up_x4_slow) {
             "1.4562, 1.4781, 1.5401, 1.6308, 1.7497", \
             "1.4706, 1.4926, 1.5545, 1.6451, 1.7642", \
             "1.5335, 1.5554, 1.6173, 1.7078, 1.8269", \
-            "1.632, 1.6538, 1.7157, 1.8063, 1.9254" \
+            "1.7542, 1.7761, 1.838, 1.9285, 2.0476" \
           );
         }
         fall_transition (delay_template) {
@@ -126,7 +127,7 @@ library (ls_up_x4_slow) {
             "0.1704, 0.1914, 0.2539, 0.3581, 0.5235", \
             "0.1706, 0.1917, 0.2542, 0.3584, 0.5237", \
             "0.1711, 0.1921, 0.2546, 0.3587, 0.5239", \
-            "0.1714, 0.1923, 0.2549, 0.359, 0.5242" \
+            "0.1716, 0.1926, 0.2551, 0.3592, 0.5243" \
           );
         }
       }
@@ -138,7 +139,7 @@ library (ls_up_x4_slow) {
             "0.92968, 0.88857, 0.79779, 0.73436, 0.69433", \
             "0.92947, 0.88834, 0.79755, 0.73411, 0.69405", \
             "0.92923, 0.88803, 0.79718, 0.73371, 0.69357", \
-            "0.92932, 0.88808, 0.79721, 0.7337, 0.6934" \
+            "0.9301, 0.88884, 0.79798, 0.73443, 0.6938" \
           );
         }
         fall_power (energy_template) {
@@ -147,7 +148,7 @@ library (ls_up_x4_slow) {
             "0.97298, 0.95298, 0.90746, 0.87339, 0.85807", \
             "0.97194, 0.95193, 0.90643, 0.87228, 0.85693", \
             "0.96897, 0.94883, 0.90324, 0.86913, 0.85369", \
-            "0.9661, 0.94592, 0.90031, 0.86628, 0.85089" \
+            "0.96363, 0.94346, 0.89793, 0.86412, 0.84886" \
           );
         }
       }

@@ -30,17 +30,17 @@ library (ls_up_x4_typ) {
   slew_upper_threshold_pct_rise : 90;
   slew_upper_threshold_pct_fall : 90;
   slew_derate_from_library : 1;
-  default_max_transition : 0.6;
+  default_max_transition : 1;
   lu_table_template (delay_template) {
     variable_1 : input_net_transition;
     variable_2 : total_output_net_capacitance;
-    index_1 ("0.02, 0.05, 0.1, 0.3, 0.6");
+    index_1 ("0.02, 0.05, 0.1, 0.3, 1");
     index_2 ("0.004, 0.02, 0.08, 0.2, 0.4");
   }
   power_lut_template (energy_template) {
     variable_1 : input_transition_time;
     variable_2 : total_output_net_capacitance;
-    index_1 ("0.02, 0.05, 0.1, 0.3, 0.6");
+    index_1 ("0.02, 0.05, 0.1, 0.3, 1");
     index_2 ("0.004, 0.02, 0.08, 0.2, 0.4");
   }
   cell (ls_up_x4) {
@@ -50,20 +50,21 @@ library (ls_up_x4_typ) {
     is_level_shifter : true;
     level_shifter_type : LH;
     input_voltage_range (1.08, 1.32);
-    output_voltage_range (2.97, 3.63);
+    output_voltage_range (3, 3.6);
     pg_pin (VDD) {
       voltage_name : VDD;
       pg_type : primary_power;
+      std_cell_main_rail : true;
     }
     pg_pin (VDDH) {
       voltage_name : VDDH;
       pg_type : primary_power;
-      std_cell_main_rail : true;
     }
     pg_pin (VSS) {
       voltage_name : VSS;
       pg_type : primary_ground;
     }
+    cell_leakage_power : 0.03992;
     leakage_power () {
       when : "!A";
       value : 0.034047;
@@ -74,7 +75,7 @@ library (ls_up_x4_typ) {
     }
     pin (A) {
       direction : input;
-      capacitance : 0.042477;
+      capacitance : 0.043495;
       related_power_pin : VDD;
       related_ground_pin : VSS;
       level_shifter_data_pin : true;
@@ -87,8 +88,8 @@ library (ls_up_x4_typ) {
       related_power_pin : VDDH;
       related_ground_pin : VSS;
       power_down_function : "!VDDH + !VDD + VSS";
-      output_voltage_range (2.97, 3.63);
-      max_capacitance : 0.4;
+      output_voltage_range (3, 3.6);
+      max_capacitance : 0.3;
       timing () {
         related_pin : "A";
         timing_sense : positive_unate;
@@ -99,7 +100,7 @@ library (ls_up_x4_typ) {
             "0.35721, 0.37381, 0.4227, 0.5, 0.60995", \
             "0.3763, 0.39289, 0.4418, 0.5191, 0.62906", \
             "0.45354, 0.47013, 0.51903, 0.59632, 0.70625", \
-            "0.57038, 0.58697, 0.63586, 0.7131, 0.8229" \
+            "0.72789, 0.74445, 0.79323, 0.87014, 0.97942" \
           );
         }
         rise_transition (delay_template) {
@@ -108,7 +109,7 @@ library (ls_up_x4_typ) {
             "0.13247, 0.14923, 0.21299, 0.33042, 0.53571", \
             "0.13265, 0.14943, 0.21317, 0.33057, 0.53579", \
             "0.13265, 0.1495, 0.2132, 0.33058, 0.53584", \
-            "0.13266, 0.14949, 0.21315, 0.33063, 0.53596" \
+            "0.13259, 0.14936, 0.21343, 0.33127, 0.53675" \
           );
         }
         cell_fall (delay_template) {
@@ -117,7 +118,7 @@ library (ls_up_x4_typ) {
             "0.8044, 0.818, 0.8571, 0.9162, 0.9955", \
             "0.8181, 0.8317, 0.8709, 0.9298, 1.0092", \
             "0.8791, 0.8927, 0.9319, 0.9908, 1.0702", \
-            "0.9661, 0.9797, 1.0189, 1.0777, 1.1571" \
+            "1.0597, 1.0733, 1.1125, 1.1714, 1.2507" \
           );
         }
         fall_transition (delay_template) {
@@ -126,7 +127,7 @@ library (ls_up_x4_typ) {
             "0.1042, 0.1175, 0.1582, 0.2279, 0.3403", \
             "0.1048, 0.1182, 0.1586, 0.2282, 0.3404", \
             "0.1051, 0.1184, 0.1588, 0.2284, 0.3407", \
-            "0.1053, 0.1187, 0.159, 0.2286, 0.3408" \
+            "0.1054, 0.1187, 0.1591, 0.2288, 0.341" \
           );
         }
       }
@@ -138,7 +139,7 @@ library (ls_up_x4_typ) {
             "1.0238, 0.97974, 0.89655, 0.8431, 0.81217", \
             "1.0235, 0.97943, 0.89628, 0.8428, 0.81181", \
             "1.0235, 0.97945, 0.89629, 0.84265, 0.81123", \
-            "1.0267, 0.98267, 0.89955, 0.84545, 0.81265" \
+            "1.0549, 1.0109, 0.92709, 0.86975, 0.83103" \
           );
         }
         fall_power (energy_template) {
@@ -147,7 +148,7 @@ library (ls_up_x4_typ) {
             "1.2121, 1.1866, 1.1285, 1.0864, 1.0678", \
             "1.2098, 1.1843, 1.1262, 1.084, 1.0652", \
             "1.2044, 1.1788, 1.1208, 1.0785, 1.0593", \
-            "1.2007, 1.1752, 1.1174, 1.0753, 1.0559" \
+            "1.1988, 1.1734, 1.1159, 1.0741, 1.0546" \
           );
         }
       }

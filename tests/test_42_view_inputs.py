@@ -1,0 +1,122 @@
+"""bslice's view inputs: the .char files (with the spec's supply ranges and limits) and the
+independent bench's summaries. Each broken input gets its numbered message and leaves the
+views already written untouched; a good bench summary is restated in the datasheet.
+
+Runs bslice on a solved placement (build/lib/place, from `make views`) with build/char's
+files, so no solve and no simulation: a few seconds.
+"""
+import os
+import re
+import subprocess
+
+import pytest
+
+from flow import cells
+from flow.kit import REPO, fresh_run_dir, kit_env, kit_root
+
+CELL = "ls_up_x1"
+CASES = REPO / "tests" / "cases"
+CHAR = REPO / "build" / "char"
+
+
+def need(path):
+    if not path.is_file():
+        pytest.fail(f"{path} missing: run `make views` first")
+    return path
+
+
+def snapshot(folder):
+    return {str(p.relative_to(folder)): p.read_bytes() for p in sorted(folder.rglob("*"))
+            if p.is_file()}
+
+
+@pytest.fixture(scope="module")
+def good():
+    """A full set of views of CELL in a fresh folder; (folder, chars, run)."""
+    kit_root()
+    recipe, cdl = cells.files(CELL)
+    chars = [need(CHAR / f"{CELL}_{c}.char") for c in ("typ", "slow", "fast")]
+    place = need(REPO / "build/lib/place" / f"{CELL}.place")
+    out = fresh_run_dir(f"test42_views_{os.getpid()}")
+
+    def run(chars=chars, benches=()):
+        cmd = cells.command(recipe, cdl, CELL, "--out", out, "--placement", place)
+        for c in chars:
+            cmd += ["--char", str(c)]
+        for b in benches:
+            cmd += ["--bench", str(b)]
+        return subprocess.run(cmd, capture_output=True, text=True, env=kit_env(), timeout=120)
+
+    r = run()
+    assert r.returncode == 0, r.stderr
+    return out, chars, run
+
+
+def damaged_char(src, dest, drop=None, replace=None):
+    lines = src.read_text().splitlines()
+    if drop:
+        assert any(l.startswith(drop) for l in lines), drop
+        lines = [l for l in lines if not l.startswith(drop)]
+    if replace:
+        old, new = replace
+        assert any(l.startswith(old) for l in lines), old
+        lines = [new if l.startswith(old) else l for l in lines]
+    dest.write_text("\n".join(lines) + "\n")
+    return dest
+
+
+CHAR_CASES = {
+    "no_range_vddh": (dict(drop="range VDDH"), "BS-527"),
+    "range_reversed": (dict(replace=("range VDD ", "range VDD 1.32 1.08")), "BS-526"),
+    "no_limit_max_capacitance": (dict(drop="limit max_capacitance"), "BS-528"),
+    # a limit no load of the table meets: the first load's transition is over it
+    "max_transition_below_table": (dict(replace=("limit max_transition", "limit max_transition 0.01")),
+                                   "BS-529"),
+}
+
+
+@pytest.mark.parametrize("case", sorted(CHAR_CASES))
+def test_bad_char_refused_views_kept(good, case, tmp_path):
+    out, chars, run = good
+    kw, code = CHAR_CASES[case]
+    before = snapshot(out)
+    bad = damaged_char(chars[1], tmp_path / chars[1].name, **kw)
+    r = run(chars=[chars[0], bad, chars[2]])
+    assert r.returncode != 0 and r.stderr.startswith(code + ":"), r.stderr
+    assert str(bad) in r.stderr, "the message does not name the file"
+    assert snapshot(out) == before
+
+
+BENCH_CASES = {
+    "bad_bench_unknown_entry": "BS-536",
+    "bad_bench_out_of_order": "BS-532",
+    "bad_bench_ratio_zero": "BS-535",
+    "bad_bench_no_corner": "BS-538",
+    "bad_bench_unknown_line": "BS-537",
+    "bad_bench_cell_two_names": "BS-531",
+    "bad_bench_other_cell": "BS-533",
+    "bad_bench_corner_not_charred": "BS-534",
+    "missing": "BS-530",
+}
+
+
+@pytest.mark.parametrize("case", sorted(BENCH_CASES))
+def test_bad_bench_refused_views_kept(good, case):
+    out, chars, run = good
+    before = snapshot(out)
+    path = CASES / f"{case}.bench"
+    assert path.is_file() == (case != "missing"), path
+    r = run(benches=[path])
+    assert r.returncode != 0 and r.stderr.startswith(BENCH_CASES[case] + ":"), r.stderr
+    assert snapshot(out) == before
+
+
+def test_bench_summary_restated_in_datasheet(good):
+    out, chars, run = good
+    r = run(benches=[CASES / "ok_bench_typ.bench"])
+    assert r.returncode == 0, r.stderr
+    doc = (out / "doc" / f"{CELL}.md").read_text()
+    assert "| entry | typ |" in doc
+    rows = dict(re.findall(r"^\| (\w+) \| ([-0-9.]+) \|$", doc, re.M))
+    assert rows == {"cell_rise": "1.0123", "fall_power": "0.9871",
+                    "cell_leakage_power": "1.0004"}, rows

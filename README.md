@@ -36,7 +36,7 @@ takes about 8 minutes (two cells, three corners each) and `make test` about 18 i
 | `src/solve` | the CP-SAT placement/track model (the only code that includes OR-Tools) |
 | `src/check` | the internal geometry check (the only code that includes Boost.Polygon) |
 | `src/views` | LEF, Liberty, Verilog and datasheet writers |
-| `flow/` | drivers: `cells` (the registry), `make_views`, `bench` (`make bench`), `extract` (Magic), `characterize`/`func_check`/`paper_bench`/`static_current` (ngspice), `liberty_bench` (a second, independent ngspice bench of a Liberty file), `drc`/`lvs` (kit KLayout decks), `array`, `xor_check`, `lef_check`, `liberty_check`, `block/` (ORFS) |
+| `flow/` | drivers: `cells` (the registry), `make_views`, `bench` (`make bench`), `extract` (Magic), `characterize`/`func_check`/`paper_bench`/`static_current` (ngspice), `liberty_bench` (a second, independent ngspice bench of a Liberty file), `drc`/`lvs` (kit KLayout decks), `array`, `xor_check`, `lef_check`, `liberty_check`, `verilog_model` (Icarus), `spec` (reads `spec/signoff.toml`), `block/` (ORFS) |
 | `lib/` | committed small views: `lef/`, `lib/` (typ, slow, fast), `verilog/`, `doc/` |
 | `reports/` | short reports (`ls_up_x1_paper.md`: the paper's bench beside `sg13g2_LevelUp`) |
 | `tests/` | pytest; `cases/` inputs we wrote, `fixtures/` inputs taken from elsewhere |
@@ -153,6 +153,33 @@ datasheet states width / bound. ls_up_x1 places at its bound (22 sites); its old
   move more than 1 % of the charge (at ss, 125 C the first stage's Miller charge flows for ns
   after the ramp: the earlier ramp + 1 ns window read 21 % low).
 
+## Honest views
+
+Each view is checked whole, against what it describes, by code apart from the code that wrote
+it (the tests are parametrised over the registry and every corner):
+- **Independent bench** (`flow/liberty_bench.py`, run by `make` after the Liberty is written,
+  and again by test_45): its own decks and measurement code (ngspice waveforms, crossings and
+  integrals computed in Python; nothing of `flow/characterize.py`), with the thresholds, slew
+  derate and units read from the Liberty under test and the corner from the spec. Every
+  entry type of every arc: cell_rise/fall and rise/fall_transition and rise/fall_power at
+  each table's four index corners and one interior point off the diagonal, the pin
+  capacitance, leakage per state, cell_leakage_power, and timing sense, type and function,
+  each found by simulation. It fails a value beyond 5 % (or 2 ps for timing); a failure stops
+  `make`. Its worst Liberty/simulated ratio per entry type and corner is in each datasheet.
+- **Committed vs fresh Liberty** (`liberty_check compare`): every group and attribute in
+  order; numbers within 1 % (or 0.5 ps for time), units and voltage maps exact, everything
+  else equal.
+- **Liberty against the recipe and spec** (`liberty_check attrs`): pins, arcs, level-shifter
+  attributes, the spec's voltage ranges, main rail, cell leakage, the transition limit at
+  max_capacitance.
+- **LEF** (`lef_check`): every statement read; pins and obstructions shape for shape against
+  the GDS, the rest against the recipe.
+- **Verilog** (`verilog_model`): the model simulated in Icarus with and without
+  `USE_POWER_PINS`; its function against the recipe and its delays, measured, against the
+  typ Liberty's middle table point (1 ps).
+- **Twins**: every gate has a case just past its limit that must fail and one just inside
+  that must pass (the closing note of issue 7 lists them).
+
 ## Benchmark
 
 ```
@@ -183,5 +210,5 @@ counts (CP-SAT's deterministic time, run and marker counts), not seconds.
   planner says so (BS-271) or the placer finds no placement (BS-301). Today's cells have
   none; the clock gate and mux will.
 - Chains are cut by a packing estimate before the solver runs, so the width is least for the
-  plan's strips, not over every way of cutting them: ls_up_x4 takes 51 sites over a bound of
-  45, the stress cell 55 over 35 (`make bench`). Metal1 carries no routing between strips.
+  plan's strips, not over every way of cutting them: ls_up_x4 takes 49 sites over a bound of
+  44, the stress cell 55 over 35 (`make bench`). Metal1 carries no routing between strips.
