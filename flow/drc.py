@@ -8,6 +8,7 @@ with the counts raise DrcError: the check fails, never passes by default.
 import argparse
 import itertools
 import os
+import re
 import subprocess
 import sys
 import time
@@ -37,11 +38,18 @@ def unique_run_dir(kind: str, cell: str) -> Path:
     return fresh_run_dir(f"{kind}_{cell}_{stamp}_{os.getpid()}_{next(_run_serial)}")
 
 
+@dataclass(frozen=True)
+class Marker:
+    category: str
+    bbox_um: tuple     # (left, bottom, right, top) of the marker's points, um
+
+
 @dataclass
 class DrcResult:
     counts: Counter = field(default_factory=Counter)   # rule category -> marker count
     run_dir: Path = None
     seconds: float = 0.0
+    markers: list = field(default_factory=list)        # [Marker], where each one lies
 
     @property
     def total(self) -> int:
@@ -63,6 +71,28 @@ def count_lyrdb(path: Path) -> Counter:
         cat = item.findtext("category", default="").strip().strip("'")
         counts[cat or "?"] += 1
     return counts
+
+
+_POINT = re.compile(r"(-?\d+(?:\.\d*)?(?:e[-+]?\d+)?),(-?\d+(?:\.\d*)?(?:e[-+]?\d+)?)", re.I)
+
+
+def read_markers(path: Path) -> list:
+    """[Marker] of one KLayout report database: each item's category and the bounding box of
+    every point in its values (edge pairs, polygons, boxes alike), so a test can tell which
+    structure fired which rule."""
+    root = ET.parse(path).getroot()
+    items = root.find("items")
+    if items is None:
+        raise DrcError(f"{path}: no <items> section")
+    out = []
+    for item in items.findall("item"):
+        cat = item.findtext("category", default="").strip().strip("'") or "?"
+        pts = [(float(x), float(y)) for v in item.iter("value") for x, y in _POINT.findall(v.text or "")]
+        if not pts:
+            raise DrcError(f"{path}: a {cat} marker without coordinates")
+        xs, ys = [p[0] for p in pts], [p[1] for p in pts]
+        out.append(Marker(cat, (min(xs), min(ys), max(xs), max(ys))))
+    return out
 
 
 def run_drc(gds, topcell: str, run_dir: Path = None) -> DrcResult:
@@ -87,10 +117,11 @@ def run_drc(gds, topcell: str, run_dir: Path = None) -> DrcResult:
     reports = sorted(run_dir.glob("*.lyrdb"))
     if not reports:
         raise DrcError(f"no .lyrdb in {run_dir}; exit {proc.returncode}")
-    counts = Counter()
+    counts, markers = Counter(), []
     for rep in reports:
         counts += count_lyrdb(rep)
-    result = DrcResult(counts, run_dir, seconds)
+        markers += read_markers(rep)
+    result = DrcResult(counts, run_dir, seconds, markers)
     # run_drc.py exits 1 on violations and 0 when clean; any other pairing means we misread.
     if (proc.returncode == 0) != result.clean:
         raise DrcError(f"exit {proc.returncode} disagrees with {result.total} markers in {run_dir}")

@@ -1,10 +1,12 @@
 """Deliberately damaged copies of a GDS, so tests can prove DRC and LVS catch real faults.
 
-spacing cut: find the closest same-layer pair near its space rule and move one shape so
-             the gap becomes half the rule (a DRC fault).
-short:       join the nets of two pin labels with vias and a metal path (an LVS fault).
+spacing cut:  find the closest same-layer pair near its space rule and move one shape so
+              the gap becomes half the rule (a DRC fault).
+short:        join the nets of two pin labels with vias and a metal path (an LVS fault).
 
-Both work on any cell from its own geometry and labels; nothing is tied to one layout.
+All work on any cell from its own geometry and labels; nothing is tied to one layout.
+Line pairs: a small layout of two-line structures at, or one grid step under, a width and
+a space rule, so a test can show the kit deck passes the one and names the rule of the other.
 """
 import argparse
 import sys
@@ -142,6 +144,37 @@ def short_nets(ly: db.Layout, cell: db.Cell, net_a: str, net_b: str) -> int:
     for q1, q2 in ((pa, corner), (corner, pb)):
         cell.shapes(metal).insert(db.Box(q1, q2).enlarged(half_w, half_w))
     return METALS[route]
+
+
+# ---- line pairs: width and space rules at, or past, their limit ----------------------------
+
+@dataclass(frozen=True)
+class LinePair:
+    """Two parallel vertical lines on one layer: the left `left_nm` wide, the right `right_nm`,
+    `space_nm` apart, both `length_nm` long."""
+    layer: tuple
+    left_nm: int
+    right_nm: int
+    space_nm: int
+    length_nm: int
+
+
+def draw_line_pairs(out_gds, top_name: str, pairs: list, apart_nm: int) -> list:
+    """One cell holding the pairs left to right, `apart_nm` between neighbours; returns each
+    pair's bounding box in um (left, bottom, right, top), in the pairs' order. Integer nm."""
+    ly = db.Layout()
+    ly.dbu = 0.001
+    top = ly.create_cell(top_name)
+    x, boxes = 0, []
+    for p in pairs:
+        li = ly.layer(*p.layer)
+        top.shapes(li).insert(db.Box(x, 0, x + p.left_nm, p.length_nm))
+        x2 = x + p.left_nm + p.space_nm
+        top.shapes(li).insert(db.Box(x2, 0, x2 + p.right_nm, p.length_nm))
+        boxes.append((x * ly.dbu, 0.0, (x2 + p.right_nm) * ly.dbu, p.length_nm * ly.dbu))
+        x = x2 + p.right_nm + apart_nm
+    ly.write(str(out_gds))
+    return boxes
 
 
 def damage_spacing(src_gds, cell_name, out_gds, layer=(8, 0), rule_id="M1.b") -> SpacingCut:

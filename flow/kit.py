@@ -5,6 +5,7 @@ SG13G2, it prints `nokit: ...` and raises NoKit, so the step fails and never pas
 """
 import json
 import os
+import re
 import shutil
 import sys
 from pathlib import Path
@@ -53,9 +54,28 @@ def rules_json() -> Path:
 
 def rule_um(rule_id: str) -> float:
     """Rule value (um) from the kit's default rule json, as bslice reads it (ids there use
-    '_' for '.'); KeyError for an id the kit does not have."""
+    '_' for '.'; Metal2..Metal5 and Via2..Via4 are stated once as "Mn" and "Vn", as the
+    deck's 5.17/5.20 tables apply them); KeyError for an id the kit does not have."""
     rules = json.loads(rules_json().read_text())["drc_rules"]
-    return float(rules[rule_id.replace(".", "_")])
+    key = rule_id.replace(".", "_")
+    if key not in rules and len(key) > 2 and key[0] in "MV" and key[1] in "2345" and key[2] == "_":
+        key = key[0] + "n" + key[2:]
+    return float(rules[key])
+
+
+def rule_nm(rule_id: str) -> int:
+    """rule_um in whole nanometres (the layouts' database unit)."""
+    return round(rule_um(rule_id) * 1000)
+
+
+def grid_nm() -> int:
+    """The kit's drawing grid (nm), from the deck's offgrid table (3.1: `GRID = 5.nm`); every
+    drawn coordinate must lie on it, or the main deck reports <layer>_Offgrid."""
+    deck = kit_root() / "libs.tech/klayout/tech/drc/rule_decks/geometry/3_1_offgrid.drc"
+    m = re.search(r"^\s*GRID\s*=\s*(\d+)\.nm\b", deck.read_text(), re.M)
+    if not m:
+        raise KeyError(f"no GRID = N.nm in {deck}")
+    return int(m.group(1))
 
 
 def fresh_run_dir(name: str) -> Path:

@@ -1,13 +1,16 @@
-"""The sign-off drivers must pass good kit cells and catch broken ones (DRC, LVS, XOR)."""
+"""The sign-off drivers must pass good kit cells and catch broken ones (DRC, LVS, XOR); and the
+kit DRC gate's twins: Metal1 and Metal2 line pairs exactly at their width and space rules
+(clean) and one kit grid step (5 nm) under each (that rule, at that pair, and nothing else)."""
 import os
 import re
+from concurrent.futures import ThreadPoolExecutor
 from pathlib import Path
 
 import klayout.db as db
 import pytest
 
 from flow import array, drc, gds_damage, lvs, xor_check
-from flow.kit import fresh_run_dir, kit_root
+from flow.kit import fresh_run_dir, grid_nm, kit_root, rule_nm, rule_um
 
 CASES = Path(__file__).parent / "cases"
 CELL = "sg13g2_inv_1"
@@ -151,3 +154,84 @@ def test_short_joins_metal1_rail_to_metal3_track():
     assert net_count() == 2
     assert gds_damage.short_nets(ly, top, "VDD", "VDDH") == 30
     assert net_count() == 1
+
+
+# ---- DRC twins: width and space rules at the limit (clean) and one grid step under ----------
+# Per layer (deck tables 5.16 Metal1, 5.17 Metaln): width rule, space rule, least area rule.
+RULE_LAYERS = [((8, 0), "M1.a", "M1.b", "M1.d"), ((10, 0), "M2.a", "M2.b", "M2.d")]
+# Pairs stand this far apart: twice the widest space rule of these layers (M1.f / M2.f, which
+# applies only to lines wider than 10 um), so no rule sees two pairs together.
+APART_RULES = ("M1.f", "M2.f")
+
+
+def _ceil_to(value: int, step: int) -> int:
+    return -(-value // step) * step
+
+
+def rule_twin_pairs(under: bool) -> list:
+    """[(rule id, LinePair)], one width and one space slot per layer. All at their rules; with
+    `under`, each slot one grid step under its own rule (the width slot's left line, the space
+    slot's gap). Lines are twice the least area (M1.d / M2.d) long at the narrowest width."""
+    g = grid_nm()
+    out = []
+    for layer, width, space, area in RULE_LAYERS:
+        a, b = rule_nm(width), rule_nm(space)
+        area_nm2 = round(rule_um(area) * 1e6)
+        length = _ceil_to(-(-2 * area_nm2 // (a - g)), g)
+        out.append((width, gds_damage.LinePair(layer, a - g if under else a, a, b, length)))
+        out.append((space, gds_damage.LinePair(layer, a, a, b - g if under else b, length)))
+    return out
+
+
+def _rule_twin_drc(under: bool, work):
+    pairs = rule_twin_pairs(under)
+    gds = work / f"rule_twins_{'under' if under else 'at'}.gds"
+    apart = 2 * max(rule_nm(r) for r in APART_RULES)
+    boxes = gds_damage.draw_line_pairs(gds, "rule_twins", [p for _, p in pairs], apart)
+    return pairs, boxes, drc.run_drc(gds, "rule_twins")
+
+
+@pytest.fixture(scope="module")
+def rule_twins(work):
+    """Both kit DRC runs (at and under) side by side: 2 workers."""
+    kit_root()
+    with ThreadPoolExecutor(2) as pool:
+        jobs = {under: pool.submit(_rule_twin_drc, under, work) for under in (False, True)}
+        return {under: f.result() for under, f in jobs.items()}
+
+
+def test_rule_twin_dimensions():
+    """The twins are what they claim: integer nm on the kit grid, the at-layout exactly at each
+    rule, the under-layout one grid step (5 nm) under the slot's own rule and at every other."""
+    g = grid_nm()
+    assert g == 5
+    at, under = rule_twin_pairs(False), rule_twin_pairs(True)
+    assert [r for r, _ in at] == ["M1.a", "M1.b", "M2.a", "M2.b"]
+    for (rule, p), (_, q) in zip(at, under):
+        layer, width, space, _ = next(x for x in RULE_LAYERS if rule in x)
+        assert (p.left_nm, p.right_nm, p.space_nm) == (rule_nm(width), rule_nm(width), rule_nm(space))
+        for v in (q.left_nm, q.right_nm, q.space_nm, q.length_nm):
+            assert isinstance(v, int) and v % g == 0
+        if rule == width:
+            assert (q.left_nm, q.right_nm, q.space_nm) == (p.left_nm - g, p.right_nm, p.space_nm)
+        else:
+            assert (q.left_nm, q.right_nm, q.space_nm) == (p.left_nm, p.right_nm, p.space_nm - g)
+
+
+def test_drc_rule_twins_at_the_limit_are_clean(rule_twins):
+    pairs, boxes, res = rule_twins[False]
+    assert len(boxes) == len(pairs) == 4
+    assert res.clean, f"{res.total} markers at the limit: {dict(res.counts)} in {res.run_dir}"
+
+
+def test_drc_rule_twins_under_the_limit_name_their_rule(rule_twins):
+    """One marker per slot, of the slot's own rule, lying on that slot's pair."""
+    pairs, boxes, res = rule_twins[True]
+    assert res.counts == {rule: 1 for rule, _ in pairs}, f"{dict(res.counts)} in {res.run_dir}"
+    eps = 1e-6
+    for (rule, _), (l, b, r, t) in zip(pairs, boxes):
+        on_slot = [m for m in res.markers if m.category == rule and
+                   l - eps <= m.bbox_um[0] and m.bbox_um[2] <= r + eps and
+                   b - eps <= m.bbox_um[1] and m.bbox_um[3] <= t + eps]
+        assert len(on_slot) == 1, (rule, (l, b, r, t), res.markers)
+
