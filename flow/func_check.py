@@ -8,7 +8,7 @@ so a keeper must hold a state across a bit; a multi-input cell walks every input
 Gray-code order (one input changes per bit), twice, so every state is entered from a
 neighbour and every input switches both ways. Each output is sampled at the end of each bit
 and compared with recipe.value(); a sample counts only at full swing of the output's domain:
-high >= 95 %, low <= 5 %. Prints one table per corner; exit 1 on any mismatch.
+high >= 95 %, low <= 5 % (flow.spice.run.FULL_SWING_HIGH / _LOW). Prints one table per corner; exit 1 on any mismatch.
 """
 from __future__ import annotations
 
@@ -25,14 +25,14 @@ from flow.characterize import CORNERS, WORKERS  # noqa: E402
 from flow.kit import fresh_run_dir  # noqa: E402
 from flow.spice.netlist import prepare_netlist  # noqa: E402
 from flow.spice.run import (Corner, SimError, assignment, bench_head, dut_line,  # noqa: E402
-                            input_volts, measures, num, run_deck)
+                            full_swing_high, full_swing_low, input_volts, measures, num,
+                            run_deck)
 
 PATTERN = (0, 1, 1, 0, 1, 0, 0, 1)
 BIT_NS = 4.0
 EDGE_NS = 0.1          # input 0-100 % ramp
 SAMPLE_BEFORE_NS = 0.05
 LOAD_PF = 0.02
-HIGH, LOW = 0.95, 0.05  # full swing, fraction of the output's domain voltage
 FUNC_CORNERS = {
     "typ": CORNERS["typ"],
     # mos_ss devices at nominal 1.2/3.3 V, as the brief asks; "slow" adds low supply + 125 C.
@@ -79,7 +79,7 @@ def input_pwl(recipe, corner: Corner, pin: str, states: list, bit_ns: float) -> 
 
 
 def level(volts: float, vout: float):
-    return 1 if volts >= HIGH * vout else 0 if volts <= LOW * vout else None
+    return 1 if full_swing_high(volts, vout) else 0 if full_swing_low(volts, vout) else None
 
 
 def run_pattern(dut: Path, recipe, corner: Corner, run_dir: Path, states=None,

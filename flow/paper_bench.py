@@ -26,7 +26,7 @@ from pathlib import Path
 
 from flow.kit import REPO, fresh_run_dir, kit_root
 from flow.spice.netlist import instance_line, ngspice_netlist, ngspice_subckt, read_subckt
-from flow.spice.run import measures, model_header, run_deck
+from flow.spice.run import full_swing_high, full_swing_low, measures, model_header, run_deck
 
 VDD = 1.2
 VDDH = 3.3
@@ -119,12 +119,16 @@ def figures(meas: dict, tag: str, cload: float = CLOAD) -> dict:
         out.update(p_vdd_w=p_vdd, p_vddh_w=p_vddh, p_total_w=p_vdd + p_vddh,
                    p_load_w=cload * VDDH ** 2 * FREQ,
                    p_internal_w=p_vdd + p_vddh - cload * VDDH ** 2 * FREQ)
-        out["efficiency"] = out["p_load_w"] / out["p_total_w"]
+        # No supply power, no efficiency: a behavioural stand-in (tests/cases) drives X
+        # from ideal sources and draws nothing from VDD or VDDH.
+        out["efficiency"] = (out["p_load_w"] / out["p_total_w"] if out["p_total_w"] > 0
+                             else None)
     # Power drawn from the ideal input source (charging the cell's input gates); not in
     # p_total (the paper's circuit power), reported so the two cells' inputs can be compared.
     out["p_input_w"] = g("pin")
     out["full_swing"] = (out["x_high_v"] is not None and out["x_low_v"] is not None
-                         and out["x_high_v"] >= 0.95 * VDDH and out["x_low_v"] <= 0.05 * VDDH)
+                         and full_swing_high(out["x_high_v"], VDDH)
+                         and full_swing_low(out["x_low_v"], VDDH))
     return out
 
 

@@ -13,7 +13,8 @@ gives, at the end of the hold:
   a device is off when its gate-source voltage is below VGS_OFF; the off-device leakage is
   the sum of |Id| over the off devices.
 Check, per state: the sum of |I| over the supplies <= 10 x summed off leakage, and every
-output at the rail recipe.value() names (>= 95 % of its domain's voltage for 1, <= 5 % for 0).
+output at the rail recipe.value() names (>= 95 % of its domain's voltage for 1, <= 5 % for 0:
+flow.spice.run.FULL_SWING_HIGH / _LOW).
 A DC path through on devices (a fight, a half-on output stage) makes the supply current
 exceed the off-device sum, and fails.
 Works on the schematic CDL or on an extracted netlist (any netlist of the recipe's cell;
@@ -30,8 +31,9 @@ from pathlib import Path
 from flow import cells
 from flow.kit import fresh_run_dir, kit_root
 from flow.spice.netlist import instance_line, ngspice_netlist, port_map, probe_name, read_subckt
-from flow.spice.run import (Corner, SimError, assignment, input_volts, model_header,
-                            read_ascii_raw, run_deck, supply_sources)
+from flow.spice.run import (Corner, SimError, assignment, full_swing_high, full_swing_low,
+                            input_volts, model_header, read_ascii_raw, run_deck,
+                            supply_sources)
 
 VDD = 1.2
 VDDH = 3.3
@@ -140,7 +142,7 @@ def analyse(raw: dict, sub, recipe, roles, corner: Corner, state: dict, t_last: 
     at_rail = {}
     for o, v in outputs_v.items():
         vout = corner.volts(recipe.pin(o).domain)
-        at_rail[o] = v >= 0.95 * vout if recipe.value(o, state) else v <= 0.05 * vout
+        at_rail[o] = full_swing_high(v, vout) if recipe.value(o, state) else full_swing_low(v, vout)
     return {"state": dict(state), "t_end_s": t[n], "outputs_v": outputs_v,
             "at_rail": all(at_rail.values()), "output_at_rail": at_rail,
             "i_supply_a": i_supply,

@@ -20,6 +20,7 @@ from flow.extract import ExtractError, extract, schematic_model_counts
 from flow.func_check import func_check, pattern
 from flow.kit import NoKit, REPO, fresh_run_dir, kit_root
 from flow.spice.netlist import prepare_netlist
+from flow.spice.run import FULL_SWING_HIGH
 
 try:
     KIT = kit_root()
@@ -150,7 +151,7 @@ def test_func_check_levelup_passes_all_corners(levelup):
         assert [r.expect for r in rows] == [0, 1, 1, 0, 1, 0, 0, 1]
         assert all(r.ok for r in rows), (corner, rows)
         highs = [r.volts for r in rows if r.expect]
-        assert min(highs) >= 0.95 * vout
+        assert min(highs) >= FULL_SWING_HIGH * vout
 
 
 def test_func_check_rejects_inverting_cell():

@@ -3,6 +3,8 @@
 Layout limits and the static-current check run on every registry cell (cells/<cell>.cdl
 with its recipe); the swing, the paper bench beside sg13g2_LevelUp, the damaged CDLs of
 tests/cases and the extracted-form netlist are ls_up_x1's circuit and stay on it.
+Twins at the full-swing check's limit: the paper bench on behavioural stand-ins
+(tests/cases/ls_up_x1_swing_*.spi: high level at 94 / 96 % of VDDH, low level at 6 / 4 %).
 Each simulating test calls kit_root() first: with no kit it prints `nokit` and fails (never
 skips). Each ngspice run has its own run folder (runs/test_sch_*).
 """
@@ -14,6 +16,7 @@ import pytest
 from flow.kit import REPO, kit_root
 from flow import cells, paper_bench, static_current
 from flow.spice.netlist import ngspice_subckt, read_subckt
+from flow.spice.run import FULL_SWING_HIGH, FULL_SWING_LOW
 
 CDL = REPO / "cells" / "ls_up_x1.cdl"
 CASES = REPO / "tests" / "cases"
@@ -57,8 +60,8 @@ def test_full_swing(corner):
     res = paper_bench.run_bench(CDL, "ls_up_x1", [], corner, tag=f"test_sch_swing_{corner}",
                                 with_ref=False)
     c = res["cells"]["ls_up_x1"]
-    assert c["x_high_v"] >= 0.95 * VDDH, c
-    assert c["x_low_v"] <= 0.05 * VDDH, c
+    assert c["x_high_v"] >= FULL_SWING_HIGH * VDDH, c
+    assert c["x_low_v"] <= FULL_SWING_LOW * VDDH, c
     # both output edges happened in the measured cycle
     assert c["tlh_s"] is not None and 0 < c["tlh_s"] < 20e-9, c
     assert c["thl_s"] is not None and 0 < c["thl_s"] < 20e-9, c
@@ -70,6 +73,39 @@ def test_full_swing_fails_on_weak_pull_down():
     res = paper_bench.run_bench(CASES / "ls_up_x1_weak_mn1.cdl", "ls_up_x1", [], "mos_tt",
                                 tag="test_sch_swing_neg", with_ref=False)
     assert not res["cells"]["ls_up_x1"]["full_swing"]
+
+
+# The swing twins: (case, level measured, fraction of VDDH it sits at, full swing expected).
+SWING_TWINS = [("ls_up_x1_swing_high_94.spi", "x_high_v", 0.94, False),
+               ("ls_up_x1_swing_high_96.spi", "x_high_v", 0.96, True),
+               ("ls_up_x1_swing_low_06.spi", "x_low_v", 0.06, False),
+               ("ls_up_x1_swing_low_04.spi", "x_low_v", 0.04, True)]
+
+
+def test_swing_twins_straddle_the_threshold():
+    """94 / 96 % sit one point either side of FULL_SWING_HIGH, 6 / 4 % of FULL_SWING_LOW, and
+    each expects the verdict of its side."""
+    limit = {"x_high_v": FULL_SWING_HIGH, "x_low_v": FULL_SWING_LOW}
+    for _, level, frac, swing in SWING_TWINS:
+        assert abs(abs(frac - limit[level]) - 0.01) < 1e-12, (level, frac)
+        assert swing == (frac > limit[level] if level == "x_high_v" else frac < limit[level])
+    assert {(lv, ok) for _, lv, _, ok in SWING_TWINS} == {(lv, ok) for lv in limit for ok in (True, False)}
+
+
+@pytest.mark.parametrize("case,level,frac,swing", SWING_TWINS)
+def test_full_swing_twin(case, level, frac, swing):
+    """The paper bench (flow.paper_bench.run_bench, its netlist preparation and measures) on a
+    behavioural stand-in whose level sits just past or just inside the full-swing threshold;
+    the other level at its rail, both edges in the measured cycle."""
+    kit_root()
+    res = paper_bench.run_bench(CASES / case, "ls_up_x1", [], "mos_tt",
+                                tag=f"test_sch_swing_twin_{Path(case).stem}", with_ref=False)
+    c = res["cells"]["ls_up_x1"]
+    assert c[level] == pytest.approx(frac * VDDH, abs=1e-3), c
+    other = "x_low_v" if level == "x_high_v" else "x_high_v"
+    assert c[other] == pytest.approx(0.0 if other == "x_low_v" else VDDH, abs=1e-3), c
+    assert 0 < c["tlh_s"] < 20e-9 and 0 < c["thl_s"] < 20e-9, c
+    assert c["full_swing"] is swing, c
 
 
 @pytest.mark.parametrize("corner", ["mos_tt", "mos_ss"])

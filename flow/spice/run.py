@@ -18,6 +18,11 @@ from flow.kit import kit_env, kit_root
 from flow.spice.netlist import instance_line, read_subckt
 
 TIMEOUT_S = 900
+# Full swing of an output, as fractions of its domain's voltage: a high level at or above
+# FULL_SWING_HIGH, a low level at or below FULL_SWING_LOW. The one threshold of every bench
+# that reads logic levels (functional check, static current, paper bench) and of their tests.
+FULL_SWING_HIGH = 0.95
+FULL_SWING_LOW = 0.05
 _MEAS = re.compile(r"^\s*([a-z_][a-z0-9_]*)\s*=\s*([-+]?(?:\d+\.?\d*|\.\d+)(?:e[-+]?\d+)?)\b",
                    re.I)
 
@@ -73,6 +78,14 @@ def supply_sources(recipe, corner: Corner) -> tuple:
 def assignment(recipe, values: dict) -> str:
     """`A=0,B=1` in recipe input order (the .char file's and the Liberty writer's form)."""
     return ",".join(f"{n}={int(values[n])}" for n in recipe.inputs if n in values)
+
+
+def full_swing_high(volts: float, vout: float) -> bool:
+    return volts >= FULL_SWING_HIGH * vout
+
+
+def full_swing_low(volts: float, vout: float) -> bool:
+    return volts <= FULL_SWING_LOW * vout
 
 
 def input_volts(recipe, corner: Corner, pin: str, value: int) -> float:
