@@ -11,6 +11,9 @@
   the higher end of an nmos, the lower of a pmos) over the transistors whose gate-source
   voltage (source = the other end) is below 0.3 V, from the same transient. Check: static
   <= 10 x that sum, and every output at the state's rail.
+- Static-current twins: the extracted netlist with a resistor from its output's supply to
+  VSS that puts the tightest state at 10.5x / 9.5x the off-device leakage measured without
+  it (static_current.run_with_shunt): 10.5x must fail, 9.5x pass.
 - Damaged (every KSF cell, ls_up_x1 and ls_up_x4): bslice --damage open-drain=MN3 (MN3's drain n4 left open)
   into a run folder, Magic-extracted (flow.extract): X cannot fall after A falls, so the
   same comparison (and the static check at A=0) fails.
@@ -104,11 +107,25 @@ def test_extracted_matches_verilog_model(cell, model_samples):
         assert samples == model_samples, (process, samples, model_samples)
 
 
+@pytest.fixture(scope="module")
+def extracted_static():
+    """get(recipe, corner): run_static of the cell's extracted netlist, each (cell, corner)
+    run once, so the ratio twins add their resistor to the figures checked below."""
+    runs = {}
+
+    def get(recipe, corner):
+        key = (recipe.cell, corner)
+        if key not in runs:
+            need_kit()
+            runs[key] = static_current.run_static(ext(recipe.cell), recipe, [], corner,
+                                                  tag=f"test30_static_{recipe.cell}_{corner}")
+        return runs[key]
+    return get
+
+
 @pytest.mark.parametrize("corner", ["mos_tt", "mos_ss"])
-def test_extracted_static_current(cell, corner):
-    need_kit()
-    res = static_current.run_static(ext(cell.cell), cell, [], corner,
-                                    tag=f"test30_static_{cell.cell}_{corner}")
+def test_extracted_static_current(cell, corner, extracted_static):
+    res = extracted_static(cell, corner)
     assert [s["state"] for s in res["states"]] == cell.states()
     for s in res["states"]:
         assert s["at_rail"], (s["state"], s["outputs_v"])
@@ -116,6 +133,17 @@ def test_extracted_static_current(cell, corner):
         assert s["static_a"] <= static_current.RATIO_LIMIT * s["off_leakage_sum_a"], \
             (s["state"], s["static_a"], s["off_leakage_sum_a"])
     assert res["pass"]
+
+
+@pytest.mark.parametrize("ratio", static_current.TWIN_RATIOS)
+def test_extracted_static_current_ratio_twin(cell, ratio, extracted_static, check_ratio_twin):
+    """build/ext/<cell>.spice with a resistor drawing the output supply's current up to
+    `ratio` x the off-device leakage in the tightest state: 10.5x must fail, 9.5x pass."""
+    measured = extracted_static(cell, "mos_tt")
+    assert measured["pass"], static_current.summary(measured)
+    _, twin = static_current.run_with_shunt(ext(cell.cell), cell, measured, ratio,
+                                            f"test30_static_twin_{cell.cell}_{ratio:g}x")
+    check_ratio_twin(measured, twin, ratio)
 
 
 # ------------------------------------------------------- the KSF circuit (ls_up_x1, ls_up_x4)

@@ -3,8 +3,11 @@
 Layout limits and the static-current check run on every registry cell (cells/<cell>.cdl
 with its recipe); the swing, the paper bench beside sg13g2_LevelUp, the damaged CDLs of
 tests/cases and the extracted-form netlist are ls_up_x1's circuit and stay on it.
-Twins at the full-swing check's limit: the paper bench on behavioural stand-ins
-(tests/cases/ls_up_x1_swing_*.spi: high level at 94 / 96 % of VDDH, low level at 6 / 4 %).
+Twins at each gate's limit: the paper bench's full-swing check on behavioural stand-ins
+(tests/cases/ls_up_x1_swing_*.spi: high level at 94 / 96 % of VDDH, low level at 6 / 4 %),
+and the static-current ratio on every registry cell's schematic with a resistor from its
+output's supply to VSS that puts the tightest state at 10.5x / 9.5x (RATIO_LIMIT 10) of the
+off-device leakage measured without it.
 Each simulating test calls kit_root() first: with no kit it prints `nokit` and fails (never
 skips). Each ngspice run has its own run folder (runs/test_sch_*).
 """
@@ -108,20 +111,47 @@ def test_full_swing_twin(case, level, frac, swing):
     assert c["full_swing"] is swing, c
 
 
+@pytest.fixture(scope="module")
+def schematic_static():
+    """get(recipe, corner): run_static of the cell's schematic, each (cell, corner) run once,
+    so the ratio twins add their resistor to the very figures test_static_current checked."""
+    runs = {}
+
+    def get(recipe, corner):
+        key = (recipe.cell, corner)
+        if key not in runs:
+            kit_root()
+            runs[key] = static_current.run_static(REPO / "cells" / f"{recipe.cell}.cdl", recipe, [],
+                                                  corner, tag=f"test_sch_static_{recipe.cell}_{corner}")
+        return runs[key]
+    return get
+
+
 @pytest.mark.parametrize("corner", ["mos_tt", "mos_ss"])
-def test_static_current(recipe, corner):
-    kit_root()
-    res = static_current.run_static(REPO / "cells" / f"{recipe.cell}.cdl", recipe, [], corner,
-                                    tag=f"test_sch_static_{recipe.cell}_{corner}")
+def test_static_current(recipe, corner, schematic_static):
+    res = schematic_static(recipe, corner)
     assert [s["state"] for s in res["states"]] == recipe.states()
     for s in res["states"]:
         assert s["at_rail"], s["outputs_v"]
         assert any(d["off"] for d in s["devices"])
         assert s["off_leakage_sum_a"] > 0
         # no DC path: supply current of the order of the off-device leakage
-        assert s["static_a"] <= 10 * s["off_leakage_sum_a"], (s["static_a"], s["off_leakage_sum_a"])
+        assert s["static_a"] <= static_current.RATIO_LIMIT * s["off_leakage_sum_a"], \
+            (s["static_a"], s["off_leakage_sum_a"])
         assert s["static_a"] < 1e-9      # leakage level (pA), not a fight (uA)
     assert res["pass"]
+
+
+@pytest.mark.parametrize("ratio", static_current.TWIN_RATIOS)
+def test_static_current_ratio_twin(recipe, ratio, schematic_static, check_ratio_twin):
+    """cells/<cell>.cdl with a resistor drawing the output supply's current up to `ratio` x
+    the off-device leakage in the tightest state: 10.5x must fail, 9.5x pass."""
+    measured = schematic_static(recipe, "mos_tt")
+    assert measured["pass"], static_current.summary(measured)
+    ohms, twin = static_current.run_with_shunt(
+        REPO / "cells" / f"{recipe.cell}.cdl", recipe, measured, ratio,
+        f"test_sch_static_twin_{recipe.cell}_{ratio:g}x")
+    check_ratio_twin(measured, twin, ratio)
 
 
 @pytest.mark.parametrize("case", ["ls_up_x1_weak_mn1.cdl", "ls_up_x1_leak_x.cdl"])
