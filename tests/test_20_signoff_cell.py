@@ -78,6 +78,14 @@ def _m1_cut_drc(cell):
     return cut, drc.run_drc(out, cell)
 
 
+def _only_contact_lvs(cell):
+    """The cell's GDS without the only contact of a node (gds_damage.damage_only_contact),
+    through kit LVS against the cell's schematic."""
+    out = run_dir(f"only_contact_{cell}") / f"{cell}.gds"
+    choice = gds_damage.damage_only_contact(gds_of(cell), cell, out)
+    return choice, lvs.run_lvs(out, cell, cells.files(cell)[1])
+
+
 def _made_up():
     """The made-up cell from its two files only: generator, then kit DRC and LVS against
     its own hand-written CDL."""
@@ -129,6 +137,7 @@ def cell_jobs(cell: str) -> dict:
         "lvs": lambda: lvs.run_lvs(gds_of(cell), cell, cdl),
         "open_drain": lambda: lvs.run_lvs(damaged_gds(cell, f"open-drain={open_drain_device(cell)}"), cell, cdl),
         "short": lambda: lvs.run_lvs(damaged_gds(cell, "short-vddh-vdd"), cell, cdl),
+        "only_contact": lambda: _only_contact_lvs(cell),
         "xor": lambda: xor_check.equal_cells(gds_of(cell), cell),
     }
 
@@ -228,6 +237,17 @@ def test_drc_catches_dropped_nwell_gap(jobs, cell):
 def test_lvs_catches_damage(jobs, cell, job):
     res = jobs[(cell, job)].result()
     assert not res.match, f"LVS matched a damaged layout ({job}): {res.reason} in {res.run_dir}"
+    assert "don't match" in res.reason or "not matching" in res.reason, res.reason
+
+
+@pytest.mark.parametrize("cell", CELLS)
+def test_lvs_catches_only_contact_removed(jobs, cell):
+    """The one Cont of a poly strap or diffusion that alone carries a transistor's terminal
+    (chosen from the cell's own geometry and connectivity) removed: kit LVS must mismatch.
+    test_30 runs the Magic extraction of the same damage against the Verilog model."""
+    choice, res = jobs[(cell, "only_contact")].result()
+    assert choice.lost and choice.candidates >= 1, choice
+    assert not res.match, f"LVS matched without the contact {choice}: {res.reason} in {res.run_dir}"
     assert "don't match" in res.reason or "not matching" in res.reason, res.reason
 
 

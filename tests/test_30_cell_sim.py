@@ -17,6 +17,10 @@
 - Damaged (every KSF cell, ls_up_x1 and ls_up_x4): bslice --damage open-drain=MN3 (MN3's drain n4 left open)
   into a run folder, Magic-extracted (flow.extract): X cannot fall after A falls, so the
   same comparison (and the static check at A=0) fails.
+- Damaged (every registry cell): the only contact of a node removed from the cell's GDS
+  (flow.gds_damage.damage_only_contact: the one Cont of a poly strap or diffusion that alone
+  carries a transistor's terminal), Magic-extracted: the same comparison fails (test_20 has
+  its kit LVS).
 - Paper bench (flow.paper_bench, the cell beside sg13g2_LevelUp) re-run at mos_tt on the
   extracted netlist of every cell with a report (reports/<cell>_paper.md; every LH registry
   cell has one): full swing, and the committed report's extracted delay and total power agree
@@ -28,7 +32,7 @@ from concurrent.futures import ThreadPoolExecutor
 
 import pytest
 
-from flow import cells, paper_bench, static_current, verilog_model
+from flow import cells, gds_damage, paper_bench, static_current, verilog_model
 from flow.extract import extract
 from flow.func_check import FUNC_CORNERS, pattern, run_pattern, sequences
 from flow.kit import REPO, NoKit, fresh_run_dir, kit_root
@@ -144,6 +148,30 @@ def test_extracted_static_current_ratio_twin(cell, ratio, extracted_static, chec
     _, twin = static_current.run_with_shunt(ext(cell.cell), cell, measured, ratio,
                                             f"test30_static_twin_{cell.cell}_{ratio:g}x")
     check_ratio_twin(measured, twin, ratio)
+
+
+# ------------------------------------------------------- the only contact of a node removed
+
+@pytest.fixture(scope="module")
+def only_contact_netlist(cell):
+    """(what was removed, Magic extraction of the cell's GDS without it)."""
+    need_kit()
+    c = cell.cell
+    run_dir = fresh_run_dir(f"test30_only_contact_{c}")
+    gds = run_dir / f"{c}.gds"
+    choice = gds_damage.damage_only_contact(need(REPO / f"build/lib/gds/{c}.gds"), c, gds)
+    ex = extract(gds, c, list(cell.ports), run_name=f"test30_only_contact_extract_{c}")
+    return choice, ex.spice
+
+
+def test_only_contact_removed_fails_the_comparison(cell, model_samples, only_contact_netlist):
+    """The comparison of test_extracted_matches_verilog_model fails on the cell without the
+    only contact of a node (a transistor's whole gate or diffusion cut off its net)."""
+    choice, netlist = only_contact_netlist
+    assert choice.lost, choice
+    got = spice_samples(netlist, cell, f"test30_func_only_contact_{cell.cell}")
+    for process, samples in got.items():
+        assert samples != model_samples, (process, choice, samples)
 
 
 # ------------------------------------------------------- the KSF circuit (ls_up_x1, ls_up_x4)

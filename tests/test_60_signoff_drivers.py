@@ -235,3 +235,37 @@ def test_drc_rule_twins_under_the_limit_name_their_rule(rule_twins):
                    b - eps <= m.bbox_um[1] and m.bbox_um[3] <= t + eps]
         assert len(on_slot) == 1, (rule, (l, b, r, t), res.markers)
 
+
+# ---- the only-contact damage's choice, on a drawn three-transistor layout ------------------
+
+def _nmos(top, ly, x: int, nets: dict):
+    """One thin-oxide NMOS finger at x (nm): Activ 1000 x 400, a GatPoly finger with a pad
+    above it, one Cont each on source, drain and pad, each under its own labelled Metal1."""
+    box = lambda l, b, r, t: db.Box(x + l, b, x + r, t)
+    top.shapes(ly.layer(*gds_damage.ACTIV)).insert(box(0, 0, 1000, 400))
+    top.shapes(ly.layer(*gds_damage.GATPOLY)).insert(box(435, -180, 565, 600))
+    top.shapes(ly.layer(*gds_damage.GATPOLY)).insert(box(400, 600, 600, 900))
+    for term, (l, b) in {"S": (100, 120), "D": (740, 120), "G": (420, 670)}.items():
+        top.shapes(ly.layer(*gds_damage.CONT)).insert(box(l, b, l + 160, b + 160))
+        top.shapes(ly.layer(8, 0)).insert(box(l - 40, b - 40, l + 200, b + 200))
+        top.shapes(ly.layer(8, 25)).insert(db.Text(nets[term], db.Trans(x + l + 80, b + 80)))
+
+
+def test_only_contact_skips_fingers_in_parallel():
+    """Two fingers in parallel (same gate, source and drain nets) and a third transistor of its
+    own: every Cont is the only one of its piece, but removing one of the pair's leaves its
+    twin doing the job, so only the third transistor's three contacts are candidates; of
+    those (equal gate area) the lowest, then leftmost goes: its source contact."""
+    ly = db.Layout()
+    ly.dbu = 0.001
+    top = ly.create_cell("three")
+    _nmos(top, ly, 0, {"S": "VSS", "D": "Y", "G": "A"})
+    _nmos(top, ly, 2000, {"S": "VSS", "D": "Y", "G": "A"})
+    _nmos(top, ly, 4000, {"S": "VSS", "D": "Z", "G": "B"})
+    choice = gds_damage.only_contact(ly, top)
+    assert choice.candidates == 3, choice
+    assert choice.lost == [("nlv", "B", ("VSS", "Z"))], choice
+    assert (choice.piece, choice.net, choice.contact) == ("diffusion", "VSS", db.Box(4100, 120, 4260, 280))
+    n_cont = top.shapes(ly.layer(*gds_damage.CONT)).size()
+    gds_damage.drop_only_contact(ly, top)
+    assert top.shapes(ly.layer(*gds_damage.CONT)).size() == n_cont - 1
