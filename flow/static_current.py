@@ -13,7 +13,8 @@ gives, at the end of the hold:
   a device is off when its gate-source voltage is below VGS_OFF; the off-device leakage is
   the sum of |Id| over the off devices.
 Check, per state: the sum of |I| over the supplies <= 10 x summed off leakage, and every
-output at the rail recipe.value() names (>= 95 % of its domain's voltage for 1, <= 5 % for 0).
+output at the rail recipe.value() names (>= 95 % of its domain's voltage for 1, <= 5 % for 0:
+flow.spice.run.FULL_SWING_HIGH / _LOW).
 A DC path through on devices (a fight, a half-on output stage) makes the supply current
 exceed the off-device sum, and fails.
 Works on the schematic CDL or on an extracted netlist (any netlist of the recipe's cell;
@@ -29,15 +30,19 @@ from pathlib import Path
 
 from flow import cells
 from flow.kit import fresh_run_dir, kit_root
-from flow.spice.netlist import instance_line, ngspice_netlist, port_map, probe_name, read_subckt
-from flow.spice.run import (Corner, SimError, assignment, input_volts, model_header,
-                            read_ascii_raw, run_deck, supply_sources)
+from flow.spice.netlist import (instance_line, ngspice_netlist, port_map, probe_name,
+                                read_subckt, with_lines)
+from flow.spice.run import (Corner, SimError, assignment, full_swing_high, full_swing_low,
+                            input_volts, model_header, read_ascii_raw, run_deck,
+                            supply_sources)
 
 VDD = 1.2
 VDDH = 3.3
 TEMP = 27.0
 VGS_OFF = 0.3          # V; gates sit at a rail in a held state, so on/off is unambiguous
 RATIO_LIMIT = 10.0
+# The ratio check's twins (tests): a resistor puts the tightest state 5 % past / inside it.
+TWIN_RATIOS = (RATIO_LIMIT * 1.05, RATIO_LIMIT * 0.95)
 T_HOLD = 20e-6         # hold after the last edge of any input
 EDGE = 50e-12
 T_RISE, T_FALL, T_LAST = 10e-9, 100e-9, 200e-9   # first input's edges
@@ -140,7 +145,7 @@ def analyse(raw: dict, sub, recipe, roles, corner: Corner, state: dict, t_last: 
     at_rail = {}
     for o, v in outputs_v.items():
         vout = corner.volts(recipe.pin(o).domain)
-        at_rail[o] = v >= 0.95 * vout if recipe.value(o, state) else v <= 0.05 * vout
+        at_rail[o] = full_swing_high(v, vout) if recipe.value(o, state) else full_swing_low(v, vout)
     return {"state": dict(state), "t_end_s": t[n], "outputs_v": outputs_v,
             "at_rail": all(at_rail.values()), "output_at_rail": at_rail,
             "i_supply_a": i_supply,
@@ -179,6 +184,38 @@ def run_static(netlist, recipe, roles=None, corner="mos_tt", tag=None) -> dict:
         result["states"].append(res)
     result["pass"] = all(s["pass"] for s in result["states"])
     return result
+
+
+def shunt_for_ratio(result: dict, recipe, ratio: float) -> tuple:
+    """(ohms, supply pin): the resistor from the supply of the recipe's first output to VSS
+    that puts the tightest state of a measured run_static result at exactly `ratio` times its
+    off-device leakage (every other state below). The resistor draws V/R more from that
+    supply; with x = V/R a state's static current is sum_other|I| + |I_sup - x| (a delivering
+    source reads negative), so x = ratio * off - sum_other|I| + I_sup. For the checks' twins:
+    measure once, add this resistor, run again. ValueError when a state is already past it."""
+    domain = recipe.pin(recipe.outputs[0]).domain
+    src = f"v{domain.lower()}"
+    volts = corner_of(result["corner"]).volts(domain)
+    xs = []
+    for s in result["states"]:
+        i_sup = s["i_supply_a"][src]
+        others = sum(abs(i) for k, i in s["i_supply_a"].items() if k != src)
+        xs.append(ratio * s["off_leakage_sum_a"] - others + i_sup)
+    x = min(xs)
+    if x <= 0:
+        raise ValueError(f"{recipe.cell}: a state is already at or past {ratio}x its off leakage")
+    return volts / x, domain
+
+
+def run_with_shunt(netlist, recipe, measured: dict, ratio: float, tag: str) -> tuple:
+    """(ohms, run_static result) of `netlist` (the one `measured` came from, subckt
+    recipe.cell) with shunt_for_ratio's resistor added inside the subckt, written to the run
+    folder `tag`: the static check's twin just past (ratio > RATIO_LIMIT) or inside its limit."""
+    ohms, supply = shunt_for_ratio(measured, recipe, ratio)
+    vss = next(p for p in recipe.supplies() if recipe.pin(p).direction == "ground")
+    shunted = with_lines(netlist, recipe.cell, [f"RTWIN {supply} {vss} {ohms:.9g}"],
+                         fresh_run_dir(tag) / f"{recipe.cell}_shunt.sp")
+    return ohms, run_static(shunted, recipe, [], measured["corner"], tag=tag)
 
 
 def summary(result: dict) -> str:
