@@ -45,7 +45,8 @@ from flow import cells, spec  # noqa: E402
 from flow.kit import fresh_run_dir  # noqa: E402
 from flow.spice.netlist import prepare_netlist  # noqa: E402
 from flow.spice.run import (Corner, SimError, assignment, bench_head, dc_inputs,  # noqa: E402
-                            dut_line, measures, num, run_deck, supply_sources)
+                            dut_line, full_swing_high, full_swing_low, measures, num,
+                            run_deck, supply_sources)
 
 CORNERS = spec.corners()   # spec/signoff.toml: name -> Corner
 
@@ -146,7 +147,7 @@ def simulate_arc_point(job: ArcJob) -> dict:
     """All six figures of one (slew, load) point of one arc: ns for timing, pJ for energy."""
     deck, names, vout, sources, windows = arc_deck(job)
     m = measures(run_deck(job.run_dir, deck), names, job.run_dir)
-    if m["vx_r"] < 0.95 * vout or m["vx_f"] > 0.05 * vout:
+    if not (full_swing_high(m["vx_r"], vout) and full_swing_low(m["vx_f"], vout)):
         raise SimError(f"{job.arc.pin} did not settle to the rails (vx_r={m['vx_r']:.3f}, "
                        f"vx_f={m['vx_f']:.3f}) in {job.run_dir}")
     res = {
