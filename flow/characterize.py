@@ -292,8 +292,9 @@ def arc_line(recipe, arc) -> str:
 
 def read_table(path) -> dict:
     """Parse a .char file back: scalars, index_1/2, arcs [{line, table: {kind: row-major}}],
-    pin_cap {input: pF}, leakage {state: nW}."""
-    data = {"arcs": [], "pin_cap": {}, "leakage": {}}
+    pin_cap {input: pF}, leakage {state: nW}, range {domain: (min V, max V)}, limit {name:
+    value}."""
+    data = {"arcs": [], "pin_cap": {}, "leakage": {}, "range": {}, "limit": {}}
     for line in Path(path).read_text().splitlines():
         toks = line.split()
         if not toks:
@@ -307,8 +308,10 @@ def read_table(path) -> dict:
             data["arcs"][-1]["table"][toks[1]] = [float(v) for v in toks[2:]]
         elif key in ("index_1", "index_2"):
             data[key] = [float(v) for v in toks[1:]]
-        elif key in ("leakage", "pin_cap"):
+        elif key in ("leakage", "pin_cap", "limit"):
             data[key][toks[1]] = float(toks[2])
+        elif key == "range":
+            data[key][toks[1]] = (float(toks[2]), float(toks[3]))
         elif key in ("cell", "corner", "process"):
             data[key] = toks[1]
         else:

@@ -229,7 +229,7 @@ def test_table_format_and_physics(levelup_table):
     assert keys == ["cell", "corner", "process", "vdd", "vddh", "temp", "index_1", "index_2",
                     "arc", "table cell_rise", "table cell_fall", "table rise_transition",
                     "table fall_transition", "table rise_power", "table fall_power",
-                    "pin_cap", "leakage", "leakage"]
+                    "pin_cap", "leakage", "leakage", "range", "range", "limit", "limit"]
     assert (t["process"], t["vdd"], t["vddh"], t["temp"]) == ("mos_tt", 1.2, 3.3, 25)
     assert t["arcs"][0]["line"] == "arc A X positive_unate"
     table = t["arcs"][0]["table"]
@@ -242,6 +242,8 @@ def test_table_format_and_physics(levelup_table):
     assert all(0.01 < e < 2 for e in table["rise_power"] + table["fall_power"])
     assert 0.005 < t["pin_cap"]["A"] < 0.1                  # pF: ~9 um of gate on A
     assert set(t["leakage"]) == {"A=0", "A=1"}
+    assert t["range"] == {"VDD": (1.08, 1.32), "VDDH": (3.0, 3.6)}          # spec/signoff.toml
+    assert t["limit"] == {"max_transition": 1.0, "max_capacitance": 0.3}
     assert all(0 < v < 1e3 for v in t["leakage"].values())
 
 
