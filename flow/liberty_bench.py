@@ -90,6 +90,7 @@ from __future__ import annotations
 
 import argparse
 import bisect
+import hashlib
 import json
 import math
 import re
@@ -913,6 +914,7 @@ def measure(lib_path, netlist, cell: str | None = None, when: dict | None = None
         arc["timing_type"] = "combinational" if not arc["memory"] else "not combinational"
     measured = {"bench": "flow.liberty_bench", "cell": cname, "library": d.library,
                 "liberty": str(lib_path), "netlist": str(netlist),
+                "liberty_sha256": file_sha256(lib_path), "netlist_sha256": file_sha256(netlist),
                 "measured_under": d.measured_under(), "step_s": step_s,
                 "inputs": lc.inputs, "outputs": lc.outputs,
                 "states": list(dc.values()), "arcs": arcs, "pins": pins,
@@ -920,6 +922,11 @@ def measure(lib_path, netlist, cell: str | None = None, when: dict | None = None
                 "seconds": round(time.monotonic() - t_start, 1), "run_dir": str(run_dir)}
     save_measured(measured, out or BENCH_DIR / f"{cname}_{d.corner}.json")
     return measured
+
+
+def file_sha256(path) -> str:
+    """Content hash of a file: a saved measurement names exactly the files it was made on."""
+    return hashlib.sha256(Path(path).read_bytes()).hexdigest()
 
 
 def save_measured(measured: dict, path) -> Path:

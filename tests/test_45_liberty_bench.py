@@ -1,9 +1,10 @@
 """The independent Liberty bench (flow.liberty_bench) on every registry cell at every corner.
 
-- measure() runs once per cell and corner (module fixture): build/ext/<cell>.spice under the
-  definitions of the fresh build/lib/lib/<cell>_<corner>.lib, saved as
-  build/bench/<cell>_<corner>.json and read back (the twins use what the CLI's --measured
-  reads); compare() of that Liberty passes, and build/bench/<cell>_<corner>.bench is written.
+- measure() of build/ext/<cell>.spice under the definitions of the fresh
+  build/lib/lib/<cell>_<corner>.lib, saved as build/bench/<cell>_<corner>.json: `make views`
+  made it; it is reused when its hashes name exactly these two files, else measured afresh
+  (module fixture, once per cell and corner); compare() of that Liberty passes, and
+  build/bench/<cell>_<corner>.bench is written.
 - Twins: copies of that Liberty with one edit of its text (in tmp_path), compared with the
   same measurement, no simulation:
   * for every entry type, one measured point set to exactly 1.055 x its simulated value
@@ -61,8 +62,14 @@ def case(request):
         pytest.fail(f"nokit: {err}")
     lib = need(REPO / f"build/lib/lib/{cell}_{corner}.lib")
     net = need(REPO / f"build/ext/{cell}.spice")
+    # `make views` measured this Liberty on this netlist (and stopped had it failed); its
+    # saved measurement is reused when it names exactly these files, else measured afresh.
     out = lb.BENCH_DIR / f"{cell}_{corner}.json"
-    lb.measure(lib, net, cell, lb.recipe_when(cell), out=out, run_name=f"test45_{cell}_{corner}")
+    saved = lb.load_measured(out) if out.is_file() else {}
+    if (saved.get("liberty_sha256"), saved.get("netlist_sha256")) != (lb.file_sha256(lib),
+                                                                      lb.file_sha256(net)):
+        lb.measure(lib, net, cell, lb.recipe_when(cell), out=out,
+                   run_name=f"test45_{cell}_{corner}")
     return Case(cell, corner, lib, lb.load_measured(out))
 
 

@@ -361,9 +361,25 @@ def test_extracted_functional(extracted):
     assert all(r.ok for rows in res.values() for r in rows), res
 
 
+def same_extraction(a, b) -> bool:
+    """Two Magic netlists alike but for the order (and so the names) of their C lines, which
+    Magic writes in hash order."""
+    def key(path):
+        return sorted(" ".join(l.split()[1:]) if l.startswith("C") else l
+                      for l in path.read_text().splitlines())
+    return key(a) == key(b)
+
+
 def test_table_and_one_arc(extracted):
+    """The typ table `make views` characterised on build/ext/<cell>.spice (the same Magic
+    extraction as this module's; not characterised twice): its shape, and one point
+    re-simulated on this module's extraction with a 4x finer step."""
     recipe, ex = extracted
-    out = ch.characterize(ex.spice, recipe, "typ", run_name=f"test_char_{recipe.cell}")
+    out = REPO / f"build/char/{recipe.cell}_typ.char"
+    if not out.is_file():
+        pytest.fail(f"{out} missing: run `make views`")
+    assert same_extraction(REPO / f"build/ext/{recipe.cell}.spice", ex.spice), \
+        "build/ext differs from a fresh extraction of build/lib/gds: run `make views`"
     t = ch.read_table(out)
     points = len(recipe.slews_ns) * len(recipe.loads_pf)
     assert len(t["arcs"]) == len(recipe.arcs)
