@@ -197,12 +197,13 @@ int run(int argc, char** argv) {
     kit = std::string(root) + "/ihp-sg13g2";
   }
   const fs::path rules_file = fs::path(kit) / "libs.tech/klayout/tech/drc/rule_decks/sg13g2_tech_default.json";
-  const fs::path tech_lef = fs::path(kit) / "libs.ref/sg13g2_stdcell/lef/sg13g2_stdcell.lef";
+  const fs::path stdcell_lef = fs::path(kit) / "libs.ref/sg13g2_stdcell/lef/sg13g2_stdcell.lef";
+  const fs::path tech_lef = fs::path(kit) / "libs.ref/sg13g2_stdcell/lef/sg13g2_tech.lef";
   const fs::path models_dir = fs::path(kit) / "libs.tech/ngspice/models";
-  if (!fs::exists(rules_file) || !fs::exists(tech_lef)) throw Error(151, "nokit: no SG13G2 kit at " + kit, true);
+  if (!fs::exists(rules_file) || !fs::exists(stdcell_lef) || !fs::exists(tech_lef)) throw Error(151, "nokit: no SG13G2 kit at " + kit, true);
 
   Rules rules = read_rules(rules_file.string());
-  SliceTemplate tmpl = read_template(tmpl_path, rules, read_core_site(tech_lef.string()));
+  SliceTemplate tmpl = read_template(tmpl_path, rules, read_core_site(stdcell_lef.string(), tech_lef.string()));
   KitModels models = read_kit_models(models_dir.string());
   Recipe recipe = read_recipe(recipe_path, cell);
   Subckt sc = read_cdl(cdl_path, cell);

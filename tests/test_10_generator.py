@@ -109,6 +109,10 @@ TEMPLATE_CASES = {
     "bad_pitch_off_grid.tmpl": (("changed", "pitch_um"), "BS-119", ["pitch_um"]),
     "bad_missing_key.tmpl": (("removed", "vddh_width_um"), "BS-112", ["vddh_width_um"]),
     "bad_unknown_key.tmpl": (("added", "nwell_spare_um"), "BS-132", ["nwell_spare_um"]),
+    # pins midway between the kit's Metal2 tracks (tech LEF PITCH 0.48 OFFSET 0): the block's
+    # router finds no track through them (DRT-0419)
+    "bad_pin_offset_off_track.tmpl": (("changed", "pin_track_offset_um"), "BS-133",
+                                      ["pin_track_offset_um", "0.24", "OFFSET 0"]),
     # hv_nwell_edge_um: 0 (the mirrored slices' 3.3 V NWells merge) or >= NW.b/2 = 0.31 (they
     # keep NW.b); the twins one 5 nm grid step past each limit. At-limit twins: GOOD_TEMPLATE_CASES.
     "bad_hv_nwell_edge.tmpl": (("changed", "hv_nwell_edge_um"), "BS-129", ["hv_nwell_edge_um", "0.305", "NW.b = 0.62"]),

@@ -8,6 +8,7 @@ export PLATFORM        = ihp-sg13g2
 
 export BLOCK_DIR      := $(abspath $(dir $(DESIGN_CONFIG)))
 export VERILOG_FILES   = $(BLOCK_DIR)/ls_block.v
+# Written by run_block.py from spec/signoff.toml (flow/block/plan.py).
 export SDC_FILE        = $(BLOCK_DIR)/constraint.sdc
 
 export ADDITIONAL_LEFS     = $(SLICE_LEFS)
@@ -37,14 +38,13 @@ export PRE_FLOORPLAN_TCL   = $(BLOCK_DIR)/pre_floorplan.tcl
 # it as a buffer anywhere else.
 export DONT_USE_CELLS += $(SLICE_CELLS)
 
-# q_hv are 3.3 V nets: never buffer them with 1.2 V cells.
+# 3.3 V ports: never buffer them with 1.2 V cells (io.tcl also marks their nets dont_touch).
 export DONT_BUFFER_PORTS = 1
 
 export PLACE_DENSITY = 0.55
 export OR_SEED = 42
 
-# Routing tracks: BLOCK_TRACKS=tech uses make_tracks.tcl here (tech LEF pitches, Metal2 on
-# the site grid); default: the platform's make_tracks.tcl (Metal2 0.42).
-ifeq ($(BLOCK_TRACKS),tech)
+# Routing tracks at the kit's tech LEF pitches and offsets (make_tracks.tcl here), not the
+# platform's (Metal2 at 0.42): the slices' Metal2 pins sit on the tech LEF's Metal2 grid
+# (bslice refuses a template that puts them off it, BS-133), so every pin has a track.
 export MAKE_TRACKS = $(BLOCK_DIR)/make_tracks.tcl
-endif

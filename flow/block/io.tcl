@@ -1,4 +1,10 @@
-# Block pins: control on the left (core side), the 3.3 V outputs on the right, next to the
-# level-shifter column at the core's right edge.
-set_io_pin_constraint -pin_names {clk rst_n en} -region left:*
-set_io_pin_constraint -pin_names {q_hv[0] q_hv[1] q_hv[2] q_hv[3] q_hv[4]} -region right:*
+# Block pins from the plan (flow/block/plan.py via run_block.py): the 1.2 V ports on the left
+# (core side), the 3.3 V ports on the right, next to the slice column at the core's right edge.
+# Env: BLOCK_LEFT_PINS, BLOCK_RIGHT_PINS, BLOCK_HV_NETS (the nets on a slice's 3.3 V pin).
+set_io_pin_constraint -pin_names $::env(BLOCK_LEFT_PINS) -region left:*
+set_io_pin_constraint -pin_names $::env(BLOCK_RIGHT_PINS) -region right:*
+# A 3.3 V net: no 1.2 V buffer may ever be put on it.
+# (brackets escaped: get_nets takes a pattern, and q_hv[0] is a bus bit, not a set)
+foreach net $::env(BLOCK_HV_NETS) {
+  set_dont_touch [get_nets [string map {[ \\[ ] \\]} $net]]
+}

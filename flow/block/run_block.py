@@ -1,23 +1,28 @@
-"""Routed ls_block: ORFS (ihp-sg13g2) with a column of slices, then sign-off.
+"""Routed ls_block: ORFS (ihp-sg13g2) with a column of slices, then sign-off at every corner
+of the spec.
 
     python flow/block/run_block.py [--name block]
 
-1. Slice views of every registry cell (flow.cells): build/lib/{gds,lef,lib} written by
-   `make views`, and cells/<cell>.cdl; a missing one fails the run (there is no stand-in).
-   The column is every instance of a registry cell in ls_block.v, in file order, bottom to
-   top: a cell joins the block with one instance line there.
-2. Copies this folder's config to runs/<name>/config and runs
-   make -f $FLOW_HOME/Makefile DESIGN_CONFIG=... WORK_HOME=runs/<name>/work NUM_CORES=2.
+1. The plan (flow/block/plan.py): the column is every instance of a registry cell in
+   ls_block.v, in file order, bottom to top (a cell joins the block with one instance line
+   there); the SDC is written from spec/signoff.toml; each spec corner pairs the kit stdcell
+   Liberty with the slices' own Liberty of that corner and the spec's RC rule file (the
+   flow's RCX_RULES). Slice views: build/lib/{gds,lef,lib} from `make views` and
+   cells/<cell>.cdl; a missing one fails the run (there is no stand-in).
+2. Copies this folder's config (and the plan's constraint.sdc) to runs/<name>/config and
+   runs make -f $FLOW_HOME/Makefile DESIGN_CONFIG=... WORK_HOME=runs/<name>/work NUM_CORES=2.
 3. Checks, each one a pass/fail line; exit 1 on any miss:
    - flow finished, 6_final.gds written, slices placed as a column at the core's right edge
+   - every slice pin on a routing track (no DRT-0419 for a slice's terminal)
    - detailed-route DRC count 0 (5_2_route.json and 5_route_drc.rpt)
    - top-level pin labels on datatype 25 for every port and VDD/VDDH/VSS
    - kit DRC (run_drc.py --no_density --mp=2) on 6_final.gds: 0 violations
    - kit LVS (run_lvs.py --run_mode=deep) of 6_final.gds against write_cdl -include_fillers
      + kit stdcell CDL + the slices' transistor-level CDL: "Netlists match" (the script's exit
      code says nothing)
-   - OpenSTA on 6_final.v + 6_final.spef + Liberty (stdcell typ + slices): no setup
-     warnings, every slice timed, slack >= 0 (max and min), no slew/cap/fanout violations
+   - OpenSTA per spec corner on 6_final.v + 6_final.spef + 6_final.sdc + that corner's
+     Liberty: no setup warnings, every slice arc timed, setup and hold slack >= 0, no
+     slew/cap/fanout violations. The per-corner lines give setup and hold WNS.
 """
 import argparse
 import json
@@ -32,30 +37,39 @@ from pathlib import Path
 
 HERE = Path(__file__).resolve().parent
 sys.path.insert(0, str(HERE.parent.parent))
-from flow import cells  # noqa: E402
+from flow import cells, spec  # noqa: E402
+from flow.block import plan  # noqa: E402
 from flow.kit import REPO, fresh_run_dir, kit_env, kit_python, kit_root  # noqa: E402
 
 NUM_CORES = "2"
 DESIGN = "ls_block"
-PORTS = ["clk", "rst_n", "en", "q_hv[0]", "q_hv[1]", "q_hv[2]", "q_hv[3]", "q_hv[4]", "VDD", "VDDH", "VSS"]
-CONFIG_FILES = ["config.mk", "ls_block.v", "constraint.sdc", "io.tcl", "macro_place.tcl",
+SUPPLY_PORTS = ["VDD", "VDDH", "VSS"]
+CONFIG_FILES = ["config.mk", "ls_block.v", "io.tcl", "macro_place.tcl",
                 "tapcell.tcl", "pdn.tcl", "pre_floorplan.tcl", "make_tracks.tcl"]
-VIEWS = {  # view -> path of a cell's file; lib_slow and lib_fast are optional
+VIEWS = {  # view -> path of a cell's file
     "gds": "build/lib/gds/{}.gds",
     "lef": "build/lib/lef/{}.lef",
-    "lib_typ": "build/lib/lib/{}_typ.lib",
     "cdl": "cells/{}.cdl",
 }
-OPTIONAL_VIEWS = {"lib_slow": "build/lib/lib/{}_slow.lib", "lib_fast": "build/lib/lib/{}_fast.lib"}
 
 
 def column(verilog: Path = HERE / "ls_block.v", registry=None) -> list:
-    """[(instance, cell)] of every instance of a registry cell in the block's Verilog, in
-    file order (macro_place.tcl stacks them bottom to top)."""
-    registry = set(registry if registry is not None else cells.names())
-    text = re.sub(r"//[^\n]*", "", Path(verilog).read_text())
-    return [(inst, master) for master, inst in re.findall(r"^\s*(\w+)\s+(\w+)\s*\(", text, re.M)
-            if master in registry]
+    """[(instance, cell)] of the column (plan.column), bottom to top."""
+    return [(sl.inst, sl.cell) for sl in plan.column(verilog, registry)]
+
+
+def io_env(verilog: Path = HERE / "ls_block.v") -> dict:
+    """io.tcl's pins and nets: 1.2 V ports left, 3.3 V ports right (a port on a slice pin of
+    the VDDH domain), and the nets on slice pins of the VDDH domain."""
+    hv_nets = set()
+    for sl in plan.column(verilog):
+        rec = cells.recipe(sl.cell)
+        hv_nets |= {net for pin, net in sl.pins if rec.pin(pin).domain == "VDDH"}
+    left, right = [], []
+    for p in plan.ports(verilog):
+        (right if p.name in hv_nets else left).append(p.name)
+    return {"BLOCK_LEFT_PINS": " ".join(left), "BLOCK_RIGHT_PINS": " ".join(right),
+            "BLOCK_HV_NETS": " ".join(sorted(hv_nets))}
 
 
 class Report:
@@ -91,10 +105,6 @@ def slice_views(rep: Report, masters) -> dict:
     missing = [str(p.relative_to(REPO)) for ps in views.values() for p in ps if not p.is_file()]
     if not rep.check(not missing, "real slice views", "missing " + " ".join(missing) if missing else ""):
         return {}
-    for k, v in OPTIONAL_VIEWS.items():
-        paths = [REPO / v.format(c) for c in masters]
-        if all(p.is_file() for p in paths):
-            views[k] = paths
     rep.note("slice views: " + ", ".join(str(p.relative_to(REPO)) for ps in views.values() for p in ps))
     return views
 
@@ -183,35 +193,60 @@ def kit_lvs(kit: Path, res: Path, views: dict, col: list, rundir: Path, env: dic
               f"in the schematic, {dt:.0f} s")
 
 
-def sta(platform: Path, res: Path, views: dict, col: list, rundir: Path, env: dict, rep: Report):
-    libs = [platform / "lib/sg13g2_stdcell_typ_1p20V_25C.lib"] + views["lib_typ"]
-    outputs = [f"{inst}/{pin}" for inst, master in col for pin in cells.recipe(master).outputs]
+def sta(corner, res: Path, col: list, rundir: Path, env: dict, rep: Report):
+    """OpenSTA of the routed block at one plan corner (plan.StaCorner)."""
+    libs = [corner.stdcell_lib] + list(corner.slice_libs)
+    arcs = [f"{inst}/{a.related}:{inst}/{a.pin}" for inst, master in col
+            for a in cells.recipe(master).arcs]
     senv = dict(env, STA_LIBS=" ".join(str(x) for x in libs), STA_DIR=str(res),
-                STA_SLICE_OUTPUTS=" ".join(outputs))
-    log = rundir / "sta.log"
+                STA_SLICE_ARCS=" ".join(arcs))
+    log = rundir / f"sta_{corner.name}.log"
     rc, _ = run(["sta", "-no_init", "-no_splash", "-exit", HERE / "sta.tcl"], log, env=senv)
     text = log.read_text()
     setup = re.search(r"== check_setup\n(.*?)== end check_setup", text, re.S)
     setup_txt = setup.group(1).strip() if setup else "no check_setup output"
     warn = [ln for ln in text.splitlines() if re.search(r"\b(warning|error)\b", ln, re.I)]
     summ = dict(re.findall(r"STA-SUMMARY (\S+) (\S+)", text))
-    untimed = re.findall(r"STA-SLICE (\S+): untimed", text)
-    timed = re.findall(r"STA-SLICE (\S+): slack", text)
+    untimed = re.findall(r"STA-ARC (\S+): untimed", text)
+    timed = re.findall(r"STA-ARC (\S+): slack", text)
+    read = re.findall(r"STA-LIB (\S+)", text)
     try:
         wmax, wmin = float(summ["wns_max"]), float(summ["wns_min"])
         viol = sum(int(summ[k]) for k in ("slew_violations", "cap_violations", "fanout_violations"))
     except (KeyError, ValueError):
         wmax = wmin = float("-inf")
         viol = -1
-    ok = (rc == 0 and not setup_txt and not warn and not untimed and len(timed) == len(outputs)
-          and wmax >= 0 and wmin >= 0 and viol == 0)
+    ok = (rc == 0 and not setup_txt and not warn and not untimed and len(timed) == len(arcs)
+          and wmax >= 0 and wmin >= 0 and viol == 0 and read == [str(x) for x in libs])
     detail = (f"setup WNS {wmax * 1e9:.3f} ns, hold WNS {wmin * 1e9:.3f} ns, "
-              f"{viol} slew/cap/fanout violations, slice outputs timed {len(timed)}/{len(outputs)}")
+              f"{viol} slew/cap/fanout violations, slice arcs timed {len(timed)}/{len(arcs)}, "
+              f"libs {' '.join(Path(x).name for x in read)}, RC {corner.rc.name}")
     if setup_txt:
         detail += f"; check_setup: {setup_txt[:200]}"
     if warn:
         detail += f"; {len(warn)} warning/error lines, first: {warn[0][:160]}"
-    rep.check(ok, "OpenSTA (6_final.v + SPEF, typ)", detail)
+    rep.check(ok, f"OpenSTA {corner.name} (6_final.v + SPEF + 6_final.sdc)", detail)
+
+
+def rc_model(logs: Path, rc: Path, rep: Report):
+    """The SPEF every corner's STA reads was extracted with the spec's RC rule file (the
+    platform sets RCX_RULES; OpenRCX names the file it read in 6_report.log)."""
+    log = logs / "6_report.log"
+    read = re.findall(r"RCX-0435\] Reading extraction model file (\S+)",
+                      log.read_text() if log.is_file() else "")
+    rep.check(read == [str(rc)], "RC model of 6_final.spef (spec's rc)",
+              f"read {read}, spec {rc}")
+
+
+def pins_on_tracks(logs: Path, col: list, rep: Report):
+    """No DRT-0419 ("No routing tracks pass through the center of Term ...") for a slice
+    terminal in the global- and detailed-route logs."""
+    insts = {inst for inst, _ in col}
+    text = "".join(f.read_text() for f in sorted(logs.glob("5_*.log")))
+    off = sorted({m for m in re.findall(r"DRT-0419\] No routing tracks pass through the center "
+                                        r"of Term (\S+)", text) if m.split("/")[0] in insts})
+    rep.check(bool(text) and not off, "slice pins on routing tracks (no DRT-0419)",
+              " ".join(off) if off else f"{len(insts)} slices")
 
 
 def main(argv=None) -> int:
@@ -227,7 +262,13 @@ def main(argv=None) -> int:
     rep = Report()
     rep.note(f"run folder: {rundir}")
 
-    col = column()
+    try:
+        col = column()
+        corners = plan.sta_corners(platform)
+        sdc = plan.sdc_text()
+    except (plan.PlanError, spec.SpecError, cells.RecipeError) as err:
+        rep.check(False, "block plan (flow/block/plan.py)", str(err))
+        return finish(rep, rundir)
     masters = sorted({m for _, m in col})
     if not rep.check(bool(col), "slice column in ls_block.v", f"{len(col)} instances of {masters}"):
         return finish(rep, rundir)
@@ -239,15 +280,18 @@ def main(argv=None) -> int:
     cfg.mkdir()
     for f in CONFIG_FILES:
         shutil.copy(HERE / f, cfg / f)
+    (cfg / "constraint.sdc").write_text(sdc)
     work = rundir / "work"
     join = lambda paths: " ".join(str(p) for p in paths)
+    by_corner = {c.name: c for c in corners}
     fenv = dict(env, FLOW_HOME=str(flow_home), SLICE_CELLS=" ".join(masters),
                 SLICE_INSTANCES=" ".join(inst for inst, _ in col),
-                SLICE_LEFS=join(views["lef"]), SLICE_GDS=join(views["gds"]),
-                SLICE_LIBS_TYP=join(views["lib_typ"]))
-    for k, var in (("lib_slow", "SLICE_LIBS_SLOW"), ("lib_fast", "SLICE_LIBS_FAST")):
-        if k in views:
-            fenv[var] = join(views[k])
+                SLICE_LEFS=join(views["lef"]), SLICE_GDS=join(views["gds"]), **io_env())
+    # ORFS's own timing-driven steps read one library per corner name it knows.
+    for name, var in (("typ", "SLICE_LIBS_TYP"), ("slow", "SLICE_LIBS_SLOW"),
+                      ("fast", "SLICE_LIBS_FAST")):
+        if name in by_corner:
+            fenv[var] = join(by_corner[name].slice_libs)
     rc, dt = run(["make", "-f", flow_home / "Makefile", f"DESIGN_CONFIG={cfg / 'config.mk'}",
                   f"WORK_HOME={work}", f"NUM_CORES={NUM_CORES}"], rundir / "flow.log", env=fenv)
     res = work / "results/ihp-sg13g2" / DESIGN / "base"
@@ -259,13 +303,17 @@ def main(argv=None) -> int:
         return finish(rep, rundir)
 
     check_column(logs / "2_2_floorplan_macro.log", dict(zip(masters, views["lef"])), col, rep)
+    pins_on_tracks(logs, col, rep)
     route_drc(logs, reports, rep)
-    rc, _ = run([kit_python(), HERE / "gds_pins.py", gds, DESIGN] + PORTS, rundir / "pins.log",
+    ports = [p.name for p in plan.ports()] + SUPPLY_PORTS
+    rc, _ = run([kit_python(), HERE / "gds_pins.py", gds, DESIGN] + ports, rundir / "pins.log",
                 env=env)
     rep.check(rc == 0, "top-level pin labels (datatype 25)", f"see {rundir / 'pins.log'}")
     kit_drc(kit, gds, rundir, env, rep)
     kit_lvs(kit, res, views, col, rundir, env, rep)
-    sta(platform, res, views, col, rundir, env, rep)
+    rc_model(logs, corners[0].rc, rep)
+    for corner in corners:
+        sta(corner, res, col, rundir, env, rep)
     return finish(rep, rundir)
 
 

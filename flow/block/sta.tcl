@@ -1,8 +1,10 @@
-# OpenSTA sign-off of the routed ls_block: routed netlist + SPEF + Liberty (stdcell typ and
-# the slices'). Env: STA_LIBS (space-separated), STA_DIR (ORFS results dir),
-# STA_SLICE_OUTPUTS (every slice output pin, instance/pin).
+# OpenSTA sign-off of the routed ls_block at one corner: routed netlist + SPEF + the SDC the
+# flow wrote (the plan's, from spec/signoff.toml, with propagated clocks) + that corner's
+# Liberty (kit stdcell and the slices'). Env: STA_LIBS (space-separated), STA_DIR (ORFS
+# results dir), STA_SLICE_ARCS (every slice arc, inst/related:inst/pin).
 foreach lib $::env(STA_LIBS) {
   read_liberty $lib
+  puts "STA-LIB $lib"
 }
 read_verilog $::env(STA_DIR)/6_final.v
 link_design ls_block
@@ -16,13 +18,14 @@ puts "== end check_setup"
 
 report_checks -path_delay max -format full_clock_expanded -fields {slew cap input_pins}
 report_checks -path_delay min -format full_clock_expanded
-# every slice path must be timed: each slice output (ls_up_x1: the arc A -> X into q_hv[i])
-foreach pin $::env(STA_SLICE_OUTPUTS) {
-  set paths [find_timing_paths -through [get_pins $pin] -path_delay max]
+# every slice arc must be timed: a max path through its related pin and then its output
+foreach arc $::env(STA_SLICE_ARCS) {
+  lassign [split $arc :] from to
+  set paths [find_timing_paths -through [get_pins $from] -through [get_pins $to] -path_delay max]
   if { [llength $paths] == 0 } {
-    puts "STA-SLICE $pin: untimed"
+    puts "STA-ARC $arc: untimed"
   } else {
-    puts "STA-SLICE $pin: slack [get_property [lindex $paths 0] slack]"
+    puts "STA-ARC $arc: slack [get_property [lindex $paths 0] slack]"
   }
 }
 report_check_types -max_slew -max_capacitance -max_fanout -violators

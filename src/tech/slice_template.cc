@@ -44,11 +44,13 @@ struct KeyValues {
 
 }  // namespace
 
-KitSite read_core_site(const std::string& tech_lef) {
-  std::ifstream f(tech_lef);
-  if (!f) throw Error(107, "cannot read kit technology LEF " + tech_lef);
+KitSite read_core_site(const std::string& stdcell_lef, const std::string& tech_lef) {
+  bool in_site = false, in_m2 = false, pitch = false;
+  KitSite s;
+  for (const std::string& path : {stdcell_lef, tech_lef}) {
+  std::ifstream f(path);
+  if (!f) throw Error(107, "cannot read kit LEF " + path);
   std::string line;
-  bool in_site = false;
   while (std::getline(f, line)) {
     std::istringstream ls(line);
     std::string w;
@@ -62,10 +64,25 @@ KitSite read_core_site(const std::string& tech_lef) {
       double sw = 0, sh = 0;
       std::string by;
       ls >> sw >> by >> sh;
-      return KitSite{nm_from_um(sw), nm_from_um(sh)};
+      s.width = nm_from_um(sw);
+      s.height = nm_from_um(sh);
+      in_site = false;
+    } else if (w == "LAYER" || w == "END") {
+      std::string name;
+      ls >> name;
+      in_m2 = w == "LAYER" && name == "Metal2";
+    } else if (in_m2 && (w == "PITCH" || w == "OFFSET")) {
+      double v = 0;
+      ls >> v;
+      (w == "PITCH" ? s.m2_pitch : s.m2_offset) = nm_from_um(v);
+      pitch |= w == "PITCH";
     }
   }
-  throw Error(108, "no SITE CoreSite with SIZE in " + tech_lef);
+  }
+  if (s.width <= 0 || s.height <= 0) throw Error(108, "no SITE CoreSite with SIZE in " + stdcell_lef);
+  // LEF's default OFFSET is 0; a Metal2 without PITCH gives no grid to put pins on.
+  if (!pitch || s.m2_pitch <= 0) throw Error(109, "no LAYER Metal2 with a PITCH in " + tech_lef);
+  return s;
 }
 
 SliceTemplate read_template(const std::string& path, const Rules& rules, const KitSite& site) {
@@ -116,6 +133,12 @@ SliceTemplate read_template(const std::string& path, const Rules& rules, const K
   if (t.pin_pitch < rules.nm("M2.a") + rules.nm("M2.b"))
     throw Error(127, path + ": key 'pin_track_pitch_um' below M2.a + M2.b");
   t.pin_offset = kv.length("pin_track_offset_um");
+  // The pins must lie on the router's Metal2 tracks wherever the slice is placed on the site
+  // grid: the kit's Metal2 pitch divides the pin pitch and the offsets agree.
+  if (t.pin_pitch % site.m2_pitch != 0 || ((t.pin_offset - site.m2_offset) % site.m2_pitch + site.m2_pitch) % site.m2_pitch != 0)
+    throw Error(133, path + ": keys 'pin_track_offset_um' = " + fmt_um(t.pin_offset) + " / 'pin_track_pitch_um' = " +
+                         fmt_um(t.pin_pitch) + " put the pins off the kit's Metal2 routing tracks (tech LEF PITCH " +
+                         fmt_um(site.m2_pitch) + " OFFSET " + fmt_um(site.m2_offset) + ")");
   t.nwell_gap = kv.length("nwell_gap_um");
   if (t.nwell_gap < rules.nm("NW.b1"))
     throw Error(128, path + ": key 'nwell_gap_um' = " + fmt_um(t.nwell_gap) + " is below NW.b1 = " +

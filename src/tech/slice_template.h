@@ -28,13 +28,17 @@ struct SliceTemplate {
   std::vector<std::string> taps;
 };
 
-// Kit site read from the kit's stdcell LEF (SITE CoreSite ... SIZE w BY h).
+// Kit site read from the kit's stdcell LEF (SITE CoreSite ... SIZE w BY h), and the Metal2
+// routing grid of its technology LEF (LAYER Metal2 ... PITCH p ; OFFSET o): the tracks a
+// block's router uses, from the die origin, so from a slice's origin too (slices sit on the
+// site grid). BS-107 unreadable, BS-108 no site, BS-109 no Metal2 pitch.
 struct KitSite {
   Coord width = 0, height = 0;
+  Coord m2_pitch = 0, m2_offset = 0;
 };
-KitSite read_core_site(const std::string& tech_lef);
+KitSite read_core_site(const std::string& stdcell_lef, const std::string& tech_lef);
 
-// Reads and checks a template. Throws BS-110..114 naming the key (and the kit rule it
+// Reads and checks a template (pins on the kit's Metal2 grid: BS-133). Throws BS-110..114 naming the key (and the kit rule it
 // breaks) for a missing file, a missing key, a malformed value or a rule violation.
 SliceTemplate read_template(const std::string& path, const Rules& rules, const KitSite& site);
 
