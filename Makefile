@@ -38,7 +38,7 @@ views: generator
 	$(PY) -m flow.make_views
 
 test: views
-	$(PY) -m pytest -p no:cacheprovider -q tests
+	$(PY) -m pytest -p no:cacheprovider -q --durations=25 tests
 
 # Solver figures and CPU seconds per cell, characterisation seconds per corner; the table also
 # goes to reports/bench.md. BENCH_ARGS="--no-char" or "--cells ls_up_x1" narrows it.

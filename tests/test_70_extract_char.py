@@ -362,11 +362,14 @@ def test_extracted_functional(extracted):
 
 
 def same_extraction(a, b) -> bool:
-    """Two Magic netlists alike but for the order (and so the names) of their C lines, which
-    Magic writes in hash order."""
+    """Two Magic netlists alike but for the order of their C lines and of the two nodes in
+    each (and so the C names), which Magic writes in hash order."""
+    def line(l):
+        w = l.split()
+        return " ".join(sorted(w[1:3]) + w[3:]) if l.startswith("C") and len(w) >= 4 else l
+
     def key(path):
-        return sorted(" ".join(l.split()[1:]) if l.startswith("C") else l
-                      for l in path.read_text().splitlines())
+        return sorted(line(l) for l in path.read_text().splitlines())
     return key(a) == key(b)
 
 

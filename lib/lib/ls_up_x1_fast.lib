@@ -75,7 +75,7 @@ library (ls_up_x1_fast) {
     }
     pin (A) {
       direction : input;
-      capacitance : 0.013408;
+      capacitance : 0.013407;
       related_power_pin : VDD;
       related_ground_pin : VSS;
       level_shifter_data_pin : true;

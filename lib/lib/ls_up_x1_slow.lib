@@ -75,7 +75,7 @@ library (ls_up_x1_slow) {
     }
     pin (A) {
       direction : input;
-      capacitance : 0.012444;
+      capacitance : 0.012445;
       related_power_pin : VDD;
       related_ground_pin : VSS;
       level_shifter_data_pin : true;

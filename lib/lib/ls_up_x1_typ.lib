@@ -75,7 +75,7 @@ library (ls_up_x1_typ) {
     }
     pin (A) {
       direction : input;
-      capacitance : 0.012816;
+      capacitance : 0.012817;
       related_power_pin : VDD;
       related_ground_pin : VSS;
       level_shifter_data_pin : true;

@@ -75,7 +75,7 @@ library (ls_up_x4_fast) {
     }
     pin (A) {
       direction : input;
-      capacitance : 0.046115;
+      capacitance : 0.046114;
       related_power_pin : VDD;
       related_ground_pin : VSS;
       level_shifter_data_pin : true;

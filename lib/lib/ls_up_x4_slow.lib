@@ -75,7 +75,7 @@ library (ls_up_x4_slow) {
     }
     pin (A) {
       direction : input;
-      capacitance : 0.042236;
+      capacitance : 0.042241;
       related_power_pin : VDD;
       related_ground_pin : VSS;
       level_shifter_data_pin : true;

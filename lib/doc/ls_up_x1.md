@@ -53,15 +53,15 @@ Level shifter slice (LH, combinational), 1.2 V (VDD) in, 3.3 V (VDDH) out; X = A
 
 ## Timing, typ (mos_tt, 1.2 V / 3.3 V, 25 C)
 
-A->X at input slew 0.1 ns, load 0.02 pF: rise 0.545 ns, fall 0.881 ns. Input capacitance of A: 12.816 fF. Leakage A=0: 0.018481 nW. Leakage A=1: 0.030678 nW. Cell leakage (mean of the states): 0.02458 nW. max_capacitance of X: 0.1 pF (transition within 1 ns).
+A->X at input slew 0.1 ns, load 0.02 pF: rise 0.545 ns, fall 0.881 ns. Input capacitance of A: 12.817 fF. Leakage A=0: 0.018481 nW. Leakage A=1: 0.030678 nW. Cell leakage (mean of the states): 0.02458 nW. max_capacitance of X: 0.1 pF (transition within 1 ns).
 
 ## Timing, slow (mos_ss, 1.08 V / 3 V, 125 C)
 
-A->X at input slew 0.1 ns, load 0.02 pF: rise 1.072 ns, fall 1.619 ns. Input capacitance of A: 12.444 fF. Leakage A=0: 0.33713 nW. Leakage A=1: 0.40385 nW. Cell leakage (mean of the states): 0.37049 nW. max_capacitance of X: 0.0978 pF (transition within 1 ns).
+A->X at input slew 0.1 ns, load 0.02 pF: rise 1.072 ns, fall 1.619 ns. Input capacitance of A: 12.445 fF. Leakage A=0: 0.33713 nW. Leakage A=1: 0.40385 nW. Cell leakage (mean of the states): 0.37049 nW. max_capacitance of X: 0.0978 pF (transition within 1 ns).
 
 ## Timing, fast (mos_ff, 1.32 V / 3.6 V, -40 C)
 
-A->X at input slew 0.1 ns, load 0.02 pF: rise 0.322 ns, fall 0.538 ns. Input capacitance of A: 13.408 fF. Leakage A=0: 0.052436 nW. Leakage A=1: 0.027069 nW. Cell leakage (mean of the states): 0.039753 nW. max_capacitance of X: 0.1 pF (transition within 1 ns).
+A->X at input slew 0.1 ns, load 0.02 pF: rise 0.322 ns, fall 0.538 ns. Input capacitance of A: 13.407 fF. Leakage A=0: 0.052436 nW. Leakage A=1: 0.027069 nW. Cell leakage (mean of the states): 0.039753 nW. max_capacitance of X: 0.1 pF (transition within 1 ns).
 
 ## Independent bench (flow/liberty_bench.py): worst Liberty / simulated ratio per entry type
 
@@ -75,6 +75,6 @@ Its own decks and measurement code, at each table's index corners and one interi
 | fall_transition | 0.9974 | 0.9991 | 0.9948 |
 | rise_power | 1.0001 | 1.0000 | 1.0001 |
 | fall_power | 1.0009 | 1.0041 | 0.9995 |
-| capacitance | 1.0005 | 1.0004 | 1.0007 |
+| capacitance | 1.0006 | 1.0005 | 1.0006 |
 | leakage_power | 1.0000 | 1.0000 | 1.0000 |
 | cell_leakage_power | 1.0000 | 1.0000 | 1.0000 |

@@ -56,15 +56,15 @@ Level shifter slice (LH, combinational), 1.2 V (VDD) in, 3.3 V (VDDH) out; X = A
 
 ## Timing, typ (mos_tt, 1.2 V / 3.3 V, 25 C)
 
-A->X at input slew 0.1 ns, load 0.08 pF: rise 0.442 ns, fall 0.871 ns. Input capacitance of A: 43.495 fF. Leakage A=0: 0.034047 nW. Leakage A=1: 0.045793 nW. Cell leakage (mean of the states): 0.03992 nW. max_capacitance of X: 0.3 pF (transition within 1 ns).
+A->X at input slew 0.1 ns, load 0.08 pF: rise 0.442 ns, fall 0.871 ns. Input capacitance of A: 43.502 fF. Leakage A=0: 0.034047 nW. Leakage A=1: 0.045793 nW. Cell leakage (mean of the states): 0.03992 nW. max_capacitance of X: 0.3 pF (transition within 1 ns).
 
 ## Timing, slow (mos_ss, 1.08 V / 3 V, 125 C)
 
-A->X at input slew 0.1 ns, load 0.08 pF: rise 0.851 ns, fall 1.554 ns. Input capacitance of A: 42.236 fF. Leakage A=0: 1.1828 nW. Leakage A=1: 0.92333 nW. Cell leakage (mean of the states): 1.0531 nW. max_capacitance of X: 0.3 pF (transition within 1 ns).
+A->X at input slew 0.1 ns, load 0.08 pF: rise 0.851 ns, fall 1.554 ns. Input capacitance of A: 42.241 fF. Leakage A=0: 1.1828 nW. Leakage A=1: 0.92333 nW. Cell leakage (mean of the states): 1.0531 nW. max_capacitance of X: 0.3 pF (transition within 1 ns).
 
 ## Timing, fast (mos_ff, 1.32 V / 3.6 V, -40 C)
 
-A->X at input slew 0.1 ns, load 0.08 pF: rise 0.265 ns, fall 0.535 ns. Input capacitance of A: 46.115 fF. Leakage A=0: 0.13469 nW. Leakage A=1: 0.048007 nW. Cell leakage (mean of the states): 0.091348 nW. max_capacitance of X: 0.3 pF (transition within 1 ns).
+A->X at input slew 0.1 ns, load 0.08 pF: rise 0.265 ns, fall 0.535 ns. Input capacitance of A: 46.114 fF. Leakage A=0: 0.13469 nW. Leakage A=1: 0.048007 nW. Cell leakage (mean of the states): 0.091348 nW. max_capacitance of X: 0.3 pF (transition within 1 ns).
 
 ## Independent bench (flow/liberty_bench.py): worst Liberty / simulated ratio per entry type
 
@@ -78,6 +78,6 @@ Its own decks and measurement code, at each table's index corners and one interi
 | fall_transition | 0.9945 | 0.9985 | 0.9890 |
 | rise_power | 1.0001 | 0.9997 | 0.9998 |
 | fall_power | 1.0056 | 1.0080 | 1.0027 |
-| capacitance | 1.0007 | 1.0012 | 1.0002 |
+| capacitance | 1.0008 | 1.0013 | 1.0002 |
 | leakage_power | 1.0000 | 1.0000 | 1.0000 |
 | cell_leakage_power | 1.0000 | 1.0000 | 1.0000 |
