@@ -238,13 +238,15 @@ def gds_extent_um(gds, cell: str) -> dict:
     return {"prBoundary": None if pr.empty() else size(pr), "bbox": size(c.bbox())}
 
 
-def _extract_levelup():
+def _extract_levelup(cell: str):
+    """The kit cell extracted in a run folder of the report's own (`cell`'s), so reports of
+    two cells can run side by side."""
     from flow.extract import extract
     root = kit_root()
     ex = extract(root / "libs.ref/sg13g2_io/gds/sg13g2_io.gds", REF_NAME,
                  ["A", "X", "VDD", "VDDH", "VSS"],
                  {"A": "i", "X": "o", "VDD": "vdd", "VDDH": "iovdd", "VSS": "vss"},
-                 run_name="paper_report_extract_LevelUp",
+                 run_name=f"paper_report_extract_LevelUp_{cell}",
                  schematic=root / "libs.ref/sg13g2_io/cdl/sg13g2_io.cdl")
     return ex.spice
 
@@ -255,7 +257,7 @@ def report_runs(corners=REPORT_CORNERS, cell: str = REPORT_CELL) -> dict:
     netlist = ext_netlist(cell)
     if not netlist.is_file():
         raise FileNotFoundError(f"{netlist} missing: run `make views` first")
-    ref_ext = _extract_levelup()
+    ref_ext = _extract_levelup(cell)
     out = {}
     with ThreadPoolExecutor(max_workers=2) as pool:
         jobs = {c: (pool.submit(run_bench, netlist, cell, [], c,

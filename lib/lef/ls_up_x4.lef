@@ -13,7 +13,7 @@ MACRO ls_up_x4
     USE SIGNAL ;
     PORT
       LAYER Metal2 ;
-        RECT 0.620 0.840 0.820 2.100 ;
+        RECT 0.380 0.840 0.580 2.100 ;
     END
   END A
   PIN X
@@ -21,7 +21,7 @@ MACRO ls_up_x4
     USE SIGNAL ;
     PORT
       LAYER Metal2 ;
-        RECT 10.700 4.620 10.900 5.880 ;
+        RECT 21.500 4.620 21.700 5.880 ;
     END
   END X
   PIN VDD
@@ -54,157 +54,157 @@ MACRO ls_up_x4
   END VSS
   OBS
     LAYER Metal1 ;
-      RECT 0.565 1.340 0.875 1.650 ;
-      RECT 0.160 0.730 0.370 1.160 ;
-      RECT 0.670 0.000 0.880 1.160 ;
-      RECT 0.565 1.950 0.875 2.260 ;
-      RECT 1.025 2.440 1.235 3.070 ;
-      RECT 0.515 2.470 0.725 3.780 ;
-      RECT 3.055 1.340 3.365 1.650 ;
-      RECT 10.020 1.340 10.330 1.650 ;
-      RECT 2.320 0.000 2.530 1.010 ;
-      RECT 3.150 0.730 3.360 1.160 ;
-      RECT 3.980 0.000 4.190 1.010 ;
-      RECT 4.810 0.730 5.020 1.160 ;
-      RECT 5.640 0.000 5.850 1.010 ;
-      RECT 6.470 0.730 6.680 1.160 ;
-      RECT 7.300 0.000 7.510 1.010 ;
-      RECT 8.130 0.730 8.340 1.160 ;
-      RECT 8.960 0.000 9.170 1.010 ;
-      RECT 9.790 0.730 10.000 1.160 ;
-      RECT 10.620 0.000 10.830 1.010 ;
-      RECT 11.450 0.730 11.660 1.160 ;
-      RECT 12.280 0.000 12.490 1.010 ;
-      RECT 13.110 0.730 13.320 1.160 ;
-      RECT 13.940 0.000 14.150 1.010 ;
-      RECT 14.770 0.730 14.980 1.160 ;
-      RECT 15.600 0.000 15.810 1.010 ;
-      RECT 1.820 5.910 2.130 6.220 ;
-      RECT 3.620 5.910 3.930 6.220 ;
-      RECT 12.000 5.910 12.310 6.220 ;
-      RECT 1.865 6.550 2.075 7.560 ;
-      RECT 2.695 6.400 2.905 6.830 ;
-      RECT 3.525 6.550 3.735 7.560 ;
-      RECT 4.355 6.400 4.565 6.830 ;
-      RECT 5.185 6.550 5.395 7.560 ;
-      RECT 6.015 6.400 6.225 6.830 ;
-      RECT 6.845 6.550 7.055 7.560 ;
-      RECT 7.675 6.400 7.885 6.830 ;
-      RECT 8.505 6.550 8.715 7.560 ;
-      RECT 9.335 6.400 9.545 6.830 ;
-      RECT 10.165 6.550 10.375 7.560 ;
-      RECT 10.995 6.400 11.205 6.830 ;
-      RECT 11.825 6.550 12.035 7.560 ;
-      RECT 12.655 6.400 12.865 6.830 ;
-      RECT 13.485 6.550 13.695 7.560 ;
-      RECT 14.315 6.400 14.525 6.830 ;
-      RECT 15.145 6.550 15.355 7.560 ;
-      RECT 15.975 6.400 16.185 6.830 ;
-      RECT 16.805 6.550 17.015 7.560 ;
-      RECT 17.180 1.340 17.490 1.650 ;
-      RECT 16.820 0.730 17.030 1.160 ;
-      RECT 17.650 0.730 17.860 1.160 ;
-      RECT 18.480 0.730 18.690 1.160 ;
-      RECT 19.310 0.730 19.520 1.160 ;
-      RECT 20.140 0.730 20.350 1.160 ;
-      RECT 20.970 0.730 21.180 1.160 ;
-      RECT 21.800 0.730 22.010 1.160 ;
-      RECT 15.205 1.950 15.515 2.260 ;
-      RECT 22.160 1.950 22.470 2.260 ;
-      RECT 12.460 2.570 12.670 3.300 ;
-      RECT 13.240 2.440 13.450 3.170 ;
-      RECT 14.020 2.570 14.230 3.300 ;
-      RECT 14.800 2.440 15.010 3.170 ;
-      RECT 15.580 2.570 15.790 3.300 ;
-      RECT 16.410 2.440 16.620 3.170 ;
-      RECT 17.240 2.570 17.450 3.300 ;
-      RECT 18.070 2.440 18.280 3.170 ;
-      RECT 18.900 2.570 19.110 3.300 ;
-      RECT 19.730 2.440 19.940 3.170 ;
-      RECT 20.560 2.570 20.770 3.300 ;
-      RECT 21.390 2.440 21.600 3.170 ;
-      RECT 22.220 2.570 22.430 3.300 ;
-      RECT 10.665 1.950 10.975 2.260 ;
-      RECT 10.720 2.570 10.930 3.300 ;
-      RECT 9.890 2.440 10.100 3.170 ;
-      RECT 9.060 2.570 9.270 3.300 ;
-      RECT 8.230 2.440 8.440 3.170 ;
-      RECT 7.400 2.570 7.610 3.300 ;
-      RECT 6.570 2.440 6.780 3.170 ;
-      RECT 5.740 2.570 5.950 3.300 ;
-      RECT 4.910 2.440 5.120 3.170 ;
-      RECT 4.080 2.570 4.290 3.300 ;
-      RECT 11.080 5.300 11.390 5.610 ;
-      RECT 9.660 4.690 9.870 5.120 ;
-      RECT 11.540 4.690 11.750 5.120 ;
-      RECT 22.170 5.300 22.480 5.610 ;
-      RECT 22.630 4.690 22.840 5.120 ;
-      RECT 21.500 4.690 21.710 5.120 ;
-      RECT 12.825 5.300 13.135 5.610 ;
-      RECT 14.430 4.690 14.640 5.120 ;
-      RECT 12.050 4.690 12.260 5.120 ;
-      RECT 15.160 4.540 15.370 4.970 ;
+      RECT 0.325 1.340 0.635 1.650 ;
+      RECT 0.865 0.730 1.075 1.160 ;
+      RECT 0.355 0.000 0.565 1.160 ;
+      RECT 0.325 1.950 0.635 2.260 ;
+      RECT 0.865 2.440 1.075 3.070 ;
+      RECT 0.355 2.470 0.565 3.780 ;
+      RECT 10.415 1.340 10.725 1.650 ;
+      RECT 3.045 1.340 3.355 1.650 ;
+      RECT 15.440 0.000 15.650 1.010 ;
+      RECT 14.610 0.730 14.820 1.160 ;
+      RECT 13.780 0.000 13.990 1.010 ;
+      RECT 12.950 0.730 13.160 1.160 ;
+      RECT 12.120 0.000 12.330 1.010 ;
+      RECT 11.290 0.730 11.500 1.160 ;
+      RECT 10.460 0.000 10.670 1.010 ;
+      RECT 9.630 0.730 9.840 1.160 ;
+      RECT 8.800 0.000 9.010 1.010 ;
+      RECT 7.970 0.730 8.180 1.160 ;
+      RECT 7.140 0.000 7.350 1.010 ;
+      RECT 6.310 0.730 6.520 1.160 ;
+      RECT 5.480 0.000 5.690 1.010 ;
+      RECT 4.650 0.730 4.860 1.160 ;
+      RECT 3.820 0.000 4.030 1.010 ;
+      RECT 2.990 0.730 3.200 1.160 ;
+      RECT 2.160 0.000 2.370 1.010 ;
+      RECT 2.895 5.910 3.205 6.220 ;
+      RECT 3.455 5.910 3.765 6.220 ;
+      RECT 11.505 5.910 11.815 6.220 ;
+      RECT 1.705 6.550 1.915 7.560 ;
+      RECT 2.535 6.400 2.745 6.830 ;
+      RECT 3.365 6.550 3.575 7.560 ;
+      RECT 4.195 6.400 4.405 6.830 ;
+      RECT 5.025 6.550 5.235 7.560 ;
+      RECT 5.855 6.400 6.065 6.830 ;
+      RECT 6.685 6.550 6.895 7.560 ;
+      RECT 7.515 6.400 7.725 6.830 ;
+      RECT 8.345 6.550 8.555 7.560 ;
+      RECT 9.175 6.400 9.385 6.830 ;
+      RECT 10.005 6.550 10.215 7.560 ;
+      RECT 10.835 6.400 11.045 6.830 ;
+      RECT 11.665 6.550 11.875 7.560 ;
+      RECT 12.495 6.400 12.705 6.830 ;
+      RECT 13.325 6.550 13.535 7.560 ;
+      RECT 14.155 6.400 14.365 6.830 ;
+      RECT 14.985 6.550 15.195 7.560 ;
+      RECT 15.815 6.400 16.025 6.830 ;
+      RECT 16.645 6.550 16.855 7.560 ;
+      RECT 21.025 1.340 21.335 1.650 ;
+      RECT 16.515 0.730 16.725 1.160 ;
+      RECT 17.345 0.730 17.555 1.160 ;
+      RECT 18.175 0.730 18.385 1.160 ;
+      RECT 19.005 0.730 19.215 1.160 ;
+      RECT 19.835 0.730 20.045 1.160 ;
+      RECT 20.665 0.730 20.875 1.160 ;
+      RECT 21.495 0.730 21.705 1.160 ;
+      RECT 11.920 1.950 12.230 2.260 ;
+      RECT 15.175 1.950 15.485 2.260 ;
+      RECT 11.965 2.570 12.175 3.300 ;
+      RECT 12.745 2.440 12.955 3.170 ;
+      RECT 13.525 2.570 13.735 3.300 ;
+      RECT 14.305 2.440 14.515 3.170 ;
+      RECT 15.085 2.570 15.295 3.300 ;
+      RECT 15.915 2.440 16.125 3.170 ;
+      RECT 16.745 2.570 16.955 3.300 ;
+      RECT 17.575 2.440 17.785 3.170 ;
+      RECT 18.405 2.570 18.615 3.300 ;
+      RECT 19.235 2.440 19.445 3.170 ;
+      RECT 20.065 2.570 20.275 3.300 ;
+      RECT 20.895 2.440 21.105 3.170 ;
+      RECT 21.725 2.570 21.935 3.300 ;
+      RECT 3.870 1.950 4.180 2.260 ;
+      RECT 3.915 2.570 4.125 3.300 ;
+      RECT 4.745 2.440 4.955 3.170 ;
+      RECT 5.575 2.570 5.785 3.300 ;
+      RECT 6.405 2.440 6.615 3.170 ;
+      RECT 7.235 2.570 7.445 3.300 ;
+      RECT 8.065 2.440 8.275 3.170 ;
+      RECT 8.895 2.570 9.105 3.300 ;
+      RECT 9.725 2.440 9.935 3.170 ;
+      RECT 10.555 2.570 10.765 3.300 ;
+      RECT 22.085 5.300 22.395 5.610 ;
+      RECT 20.665 4.690 20.875 5.120 ;
+      RECT 22.545 4.690 22.755 5.120 ;
+      RECT 10.505 5.300 10.815 5.610 ;
+      RECT 10.965 4.690 11.175 5.120 ;
+      RECT 9.835 4.690 10.045 5.120 ;
+      RECT 12.240 5.300 12.550 5.610 ;
+      RECT 13.935 4.690 14.145 5.120 ;
+      RECT 11.555 4.690 11.765 5.120 ;
+      RECT 19.415 4.540 19.625 4.970 ;
     LAYER Metal2 ;
-      RECT 3.110 0.915 15.020 1.115 ;
-      RECT 4.315 6.445 16.225 6.645 ;
-      RECT 16.370 2.485 21.640 2.685 ;
-      RECT 13.200 2.485 15.050 2.685 ;
-      RECT 4.870 2.485 10.140 2.685 ;
-      RECT 0.165 0.870 0.365 2.035 ;
-      RECT 0.620 1.325 0.820 2.055 ;
-      RECT 1.030 1.745 1.230 2.730 ;
-      RECT 0.620 1.325 0.820 2.250 ;
-      RECT 12.465 0.870 12.665 2.455 ;
-      RECT 3.110 1.325 3.310 2.055 ;
-      RECT 10.075 1.325 10.275 2.055 ;
-      RECT 4.460 5.105 4.660 6.690 ;
-      RECT 2.700 0.905 2.900 6.690 ;
-      RECT 1.875 5.105 2.075 6.210 ;
-      RECT 3.675 2.165 3.875 6.210 ;
-      RECT 12.055 2.165 12.255 6.210 ;
-      RECT 16.825 0.870 17.025 1.600 ;
-      RECT 17.655 0.870 17.855 1.615 ;
-      RECT 18.485 0.870 18.685 1.600 ;
-      RECT 19.315 0.870 19.515 1.615 ;
-      RECT 20.145 0.870 20.345 1.600 ;
-      RECT 20.975 0.870 21.175 1.615 ;
-      RECT 21.805 0.870 22.005 1.600 ;
-      RECT 17.235 1.350 17.435 2.080 ;
-      RECT 16.435 2.440 16.635 5.395 ;
-      RECT 13.290 2.165 13.490 2.895 ;
-      RECT 12.465 3.010 12.665 3.925 ;
-      RECT 14.025 3.010 14.225 3.925 ;
-      RECT 15.585 3.010 15.785 3.925 ;
-      RECT 17.245 3.010 17.445 3.925 ;
-      RECT 18.905 3.010 19.105 3.925 ;
-      RECT 20.565 3.010 20.765 3.925 ;
-      RECT 22.225 3.010 22.425 3.925 ;
-      RECT 15.260 1.325 15.460 2.250 ;
-      RECT 22.215 1.960 22.415 2.690 ;
-      RECT 6.995 2.440 7.195 5.395 ;
-      RECT 10.725 3.010 10.925 3.925 ;
-      RECT 9.065 3.010 9.265 3.925 ;
-      RECT 7.405 3.010 7.605 3.925 ;
-      RECT 5.745 3.010 5.945 3.925 ;
-      RECT 4.085 3.010 4.285 3.925 ;
-      RECT 10.720 1.960 10.920 2.690 ;
-      RECT 9.665 3.635 9.865 5.120 ;
-      RECT 11.545 1.325 11.745 5.120 ;
-      RECT 11.135 2.165 11.335 5.600 ;
-      RECT 22.635 1.325 22.835 5.120 ;
-      RECT 21.505 3.635 21.705 5.120 ;
-      RECT 22.225 5.105 22.425 5.835 ;
-      RECT 14.435 3.635 14.635 5.120 ;
-      RECT 12.055 2.165 12.255 5.120 ;
-      RECT 12.880 5.105 13.080 5.835 ;
-      RECT 15.165 3.635 15.365 4.850 ;
+      RECT 2.950 0.915 14.860 1.115 ;
+      RECT 4.155 6.445 16.065 6.645 ;
+      RECT 15.875 2.485 21.145 2.685 ;
+      RECT 12.705 2.485 14.555 2.685 ;
+      RECT 4.705 2.485 9.975 2.685 ;
+      RECT 0.870 0.870 1.070 2.035 ;
+      RECT 0.380 1.325 0.580 2.055 ;
+      RECT 0.870 1.745 1.070 2.730 ;
+      RECT 0.380 1.325 0.580 2.250 ;
+      RECT 3.925 0.870 4.125 2.455 ;
+      RECT 10.470 1.325 10.670 2.055 ;
+      RECT 3.100 1.325 3.300 2.055 ;
+      RECT 15.805 5.105 16.005 6.690 ;
+      RECT 2.540 0.905 2.740 6.690 ;
+      RECT 2.950 5.105 3.150 6.210 ;
+      RECT 3.510 2.165 3.710 6.210 ;
+      RECT 11.560 2.165 11.760 6.210 ;
+      RECT 16.520 0.870 16.720 1.600 ;
+      RECT 17.350 0.870 17.550 1.615 ;
+      RECT 18.180 0.870 18.380 1.600 ;
+      RECT 19.010 0.870 19.210 1.615 ;
+      RECT 19.840 0.870 20.040 1.600 ;
+      RECT 20.670 0.870 20.870 1.615 ;
+      RECT 21.500 0.870 21.700 1.600 ;
+      RECT 21.080 1.350 21.280 2.080 ;
+      RECT 16.215 2.440 16.415 5.395 ;
+      RECT 12.750 2.165 12.950 2.895 ;
+      RECT 11.970 3.010 12.170 3.925 ;
+      RECT 13.530 3.010 13.730 3.925 ;
+      RECT 15.090 3.010 15.290 3.925 ;
+      RECT 16.750 3.010 16.950 3.925 ;
+      RECT 18.410 3.010 18.610 3.925 ;
+      RECT 20.070 3.010 20.270 3.925 ;
+      RECT 21.730 3.010 21.930 3.925 ;
+      RECT 11.975 1.325 12.175 2.250 ;
+      RECT 15.230 1.960 15.430 2.690 ;
+      RECT 7.650 2.440 7.850 5.395 ;
+      RECT 3.920 3.010 4.120 3.925 ;
+      RECT 5.580 3.010 5.780 3.925 ;
+      RECT 7.240 3.010 7.440 3.925 ;
+      RECT 8.900 3.010 9.100 3.925 ;
+      RECT 10.560 3.010 10.760 3.925 ;
+      RECT 3.925 1.960 4.125 2.690 ;
+      RECT 20.670 3.635 20.870 5.120 ;
+      RECT 22.550 1.325 22.750 5.120 ;
+      RECT 22.140 2.165 22.340 5.600 ;
+      RECT 10.970 1.325 11.170 5.120 ;
+      RECT 9.840 3.635 10.040 5.120 ;
+      RECT 10.560 5.105 10.760 5.835 ;
+      RECT 13.940 3.635 14.140 5.120 ;
+      RECT 11.560 2.165 11.760 5.120 ;
+      RECT 12.295 5.105 12.495 5.835 ;
+      RECT 19.420 3.635 19.620 4.850 ;
     LAYER Metal3 ;
-      RECT 0.575 1.370 10.320 1.570 ;
-      RECT 1.830 5.150 22.470 5.350 ;
-      RECT 2.655 0.950 22.050 1.150 ;
-      RECT 0.120 1.790 17.480 1.990 ;
-      RECT 3.630 2.210 22.460 2.410 ;
-      RECT 11.500 1.370 22.880 1.570 ;
+      RECT 0.335 1.370 10.715 1.570 ;
+      RECT 2.905 5.150 21.745 5.350 ;
+      RECT 2.495 0.950 21.745 1.150 ;
+      RECT 0.825 1.790 21.325 1.990 ;
+      RECT 3.465 2.210 22.385 2.410 ;
+      RECT 10.925 1.370 22.795 1.570 ;
   END
 END ls_up_x4
 

@@ -67,7 +67,7 @@ library (ls_up_x1_fast) {
     cell_leakage_power : 0.039753;
     leakage_power () {
       when : "!A";
-      value : 0.052436;
+      value : 0.052437;
     }
     leakage_power () {
       when : "A";
@@ -75,7 +75,7 @@ library (ls_up_x1_fast) {
     }
     pin (A) {
       direction : input;
-      capacitance : 0.013407;
+      capacitance : 0.012637;
       related_power_pin : VDD;
       related_ground_pin : VSS;
       level_shifter_data_pin : true;
@@ -96,38 +96,38 @@ library (ls_up_x1_fast) {
         timing_type : combinational;
         cell_rise (delay_template) {
           values ( \
-            "0.25842, 0.26691, 0.2948, 0.34283, 0.41637", \
-            "0.26845, 0.27695, 0.30484, 0.35287, 0.42642", \
-            "0.28521, 0.2937, 0.3216, 0.36965, 0.4432", \
-            "0.35374, 0.36224, 0.39013, 0.43813, 0.51161", \
-            "0.5958, 0.6045, 0.63261, 0.68003, 0.75176" \
+            "0.25507, 0.26348, 0.29118, 0.33898, 0.4125", \
+            "0.26511, 0.27352, 0.30123, 0.34903, 0.42254", \
+            "0.28187, 0.29029, 0.318, 0.36582, 0.43934", \
+            "0.35049, 0.3589, 0.3866, 0.43437, 0.50781", \
+            "0.59233, 0.60095, 0.6289, 0.67611, 0.74773" \
           );
         }
         rise_transition (delay_template) {
           values ( \
-            "0.11331, 0.12362, 0.16287, 0.24103, 0.38165", \
-            "0.11339, 0.1237, 0.16294, 0.24108, 0.38168", \
-            "0.11367, 0.1239, 0.16313, 0.24124, 0.38178", \
-            "0.11344, 0.1238, 0.16297, 0.24108, 0.38175", \
-            "0.12795, 0.13774, 0.17562, 0.25155, 0.38906" \
+            "0.11291, 0.12323, 0.16237, 0.24063, 0.3815", \
+            "0.11297, 0.1233, 0.1624, 0.24067, 0.38153", \
+            "0.11328, 0.12362, 0.16263, 0.24083, 0.38163", \
+            "0.11309, 0.12333, 0.16243, 0.24072, 0.38161", \
+            "0.12811, 0.13797, 0.17571, 0.25152, 0.38916" \
           );
         }
         cell_fall (delay_template) {
           values ( \
-            "0.4836, 0.4917, 0.5179, 0.5609, 0.622", \
-            "0.4907, 0.4988, 0.5249, 0.568, 0.6292", \
-            "0.5042, 0.5123, 0.5385, 0.5815, 0.6426", \
-            "0.558, 0.5661, 0.5922, 0.6352, 0.6963", \
-            "0.6807, 0.6888, 0.7149, 0.7579, 0.8189" \
+            "0.4946, 0.5027, 0.5287, 0.5715, 0.6323", \
+            "0.5018, 0.5098, 0.5358, 0.5786, 0.6395", \
+            "0.5154, 0.5234, 0.5494, 0.5922, 0.653", \
+            "0.5694, 0.5774, 0.6033, 0.6461, 0.7069", \
+            "0.6948, 0.7028, 0.7287, 0.7715, 0.8322" \
           );
         }
         fall_transition (delay_template) {
           values ( \
-            "0.1075, 0.1158, 0.1439, 0.1964, 0.2819", \
-            "0.1077, 0.116, 0.144, 0.1965, 0.282", \
-            "0.1081, 0.1164, 0.1443, 0.1967, 0.2821", \
-            "0.108, 0.1163, 0.1444, 0.1967, 0.2821", \
-            "0.1083, 0.1167, 0.1447, 0.197, 0.2824" \
+            "0.1072, 0.1155, 0.1435, 0.1958, 0.2813", \
+            "0.1074, 0.1155, 0.1436, 0.1959, 0.2813", \
+            "0.1078, 0.1159, 0.1438, 0.1961, 0.2815", \
+            "0.1078, 0.116, 0.1439, 0.1961, 0.2815", \
+            "0.108, 0.1162, 0.1442, 0.1964, 0.2817" \
           );
         }
       }
@@ -135,20 +135,20 @@ library (ls_up_x1_fast) {
         related_pin : "A";
         rise_power (energy_template) {
           values ( \
-            "0.41304, 0.40434, 0.38664, 0.37264, 0.36506", \
-            "0.41271, 0.40402, 0.38634, 0.37233, 0.36474", \
-            "0.4125, 0.40384, 0.3862, 0.3722, 0.36457", \
-            "0.41362, 0.40488, 0.38726, 0.37317, 0.36515", \
-            "0.47694, 0.46688, 0.44485, 0.42414, 0.40715" \
+            "0.40743, 0.39888, 0.38161, 0.368, 0.36079", \
+            "0.40714, 0.39861, 0.38133, 0.36773, 0.36051", \
+            "0.40699, 0.39852, 0.38125, 0.36761, 0.36036", \
+            "0.40807, 0.39958, 0.38238, 0.36865, 0.36097", \
+            "0.47267, 0.46272, 0.44088, 0.42031, 0.40347" \
           );
         }
         fall_power (energy_template) {
           values ( \
-            "0.591, 0.5842, 0.56646, 0.55097, 0.54391", \
-            "0.58926, 0.58242, 0.56471, 0.54918, 0.54208", \
-            "0.58749, 0.58066, 0.56289, 0.54732, 0.54017", \
-            "0.58507, 0.57825, 0.56045, 0.54486, 0.53761", \
-            "0.58983, 0.58297, 0.56506, 0.54931, 0.54185" \
+            "0.59722, 0.59058, 0.57332, 0.55846, 0.55188", \
+            "0.59548, 0.58882, 0.57158, 0.55668, 0.55006", \
+            "0.59371, 0.58703, 0.56977, 0.55483, 0.54815", \
+            "0.59129, 0.58458, 0.56729, 0.55234, 0.54556", \
+            "0.59605, 0.58936, 0.57197, 0.55684, 0.54987" \
           );
         }
       }

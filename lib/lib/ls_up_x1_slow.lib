@@ -75,7 +75,7 @@ library (ls_up_x1_slow) {
     }
     pin (A) {
       direction : input;
-      capacitance : 0.012445;
+      capacitance : 0.011745;
       related_power_pin : VDD;
       related_ground_pin : VSS;
       level_shifter_data_pin : true;
@@ -89,45 +89,45 @@ library (ls_up_x1_slow) {
       related_ground_pin : VSS;
       power_down_function : "!VDDH + !VDD + VSS";
       output_voltage_range (3, 3.6);
-      max_capacitance : 0.0978;
+      max_capacitance : 0.09828;
       timing () {
         related_pin : "A";
         timing_sense : positive_unate;
         timing_type : combinational;
         cell_rise (delay_template) {
           values ( \
-            "0.93181, 0.95712, 1.0395, 1.1765, 1.3687", \
-            "0.94408, 0.96939, 1.0518, 1.1888, 1.3809", \
-            "0.96436, 0.98967, 1.0721, 1.2091, 1.4012", \
-            "1.0463, 1.0716, 1.154, 1.291, 1.4831", \
-            "1.3358, 1.3611, 1.4435, 1.5804, 1.7725" \
+            "0.91871, 0.94375, 1.0255, 1.1616, 1.3527", \
+            "0.93098, 0.95603, 1.0377, 1.1738, 1.3649", \
+            "0.95127, 0.97632, 1.058, 1.1941, 1.3852", \
+            "1.0332, 1.0583, 1.14, 1.2761, 1.4672", \
+            "1.3229, 1.3479, 1.4296, 1.5657, 1.7567" \
           );
         }
         rise_transition (delay_template) {
           values ( \
-            "0.37573, 0.40338, 0.50564, 0.70112, 1.0137", \
-            "0.37574, 0.4034, 0.50566, 0.70113, 1.0137", \
-            "0.37578, 0.40347, 0.50572, 0.70116, 1.0137", \
-            "0.37575, 0.40336, 0.50563, 0.7011, 1.0137", \
-            "0.37527, 0.40293, 0.50519, 0.70065, 1.0134" \
+            "0.37381, 0.4013, 0.50323, 0.69792, 1.0107", \
+            "0.37383, 0.40132, 0.50325, 0.69792, 1.0107", \
+            "0.37391, 0.4014, 0.50329, 0.69796, 1.0107", \
+            "0.37379, 0.40128, 0.50321, 0.69787, 1.0106", \
+            "0.37324, 0.40075, 0.50265, 0.69734, 1.0102" \
           );
         }
         cell_fall (delay_template) {
           values ( \
-            "1.521, 1.5391, 1.5962, 1.6867, 1.8099", \
-            "1.5291, 1.5472, 1.6043, 1.6948, 1.818", \
-            "1.5436, 1.5617, 1.6188, 1.7093, 1.8326", \
-            "1.6066, 1.6247, 1.6817, 1.7723, 1.8955", \
-            "1.8197, 1.8378, 1.8948, 1.9852, 2.1084" \
+            "1.5675, 1.5855, 1.6423, 1.7324, 1.8552", \
+            "1.5757, 1.5937, 1.6505, 1.7407, 1.8635", \
+            "1.5903, 1.6083, 1.6651, 1.7553, 1.8781", \
+            "1.6534, 1.6713, 1.7281, 1.8182, 1.941", \
+            "1.867, 1.885, 1.9417, 2.0318, 2.1545" \
           );
         }
         fall_transition (delay_template) {
           values ( \
-            "0.2307, 0.2485, 0.3083, 0.4154, 0.5852", \
-            "0.2308, 0.2486, 0.3083, 0.4155, 0.5853", \
-            "0.2309, 0.2488, 0.3086, 0.4156, 0.5854", \
-            "0.2311, 0.2489, 0.3086, 0.4157, 0.5854", \
-            "0.2313, 0.2491, 0.3087, 0.4158, 0.5856" \
+            "0.2334, 0.251, 0.3102, 0.4165, 0.5854", \
+            "0.2334, 0.251, 0.3102, 0.4165, 0.5855", \
+            "0.2337, 0.2513, 0.3104, 0.4167, 0.5856", \
+            "0.2337, 0.2515, 0.3105, 0.4168, 0.5857", \
+            "0.2339, 0.2516, 0.3108, 0.4169, 0.5858" \
           );
         }
       }
@@ -135,20 +135,20 @@ library (ls_up_x1_slow) {
         related_pin : "A";
         rise_power (energy_template) {
           values ( \
-            "0.31881, 0.31026, 0.2891, 0.27131, 0.25955", \
-            "0.31867, 0.31012, 0.28896, 0.27117, 0.25941", \
-            "0.3185, 0.30995, 0.28879, 0.27101, 0.25925", \
-            "0.31821, 0.30966, 0.28851, 0.27073, 0.25897", \
-            "0.31829, 0.30974, 0.28862, 0.27088, 0.2591" \
+            "0.31429, 0.30584, 0.28504, 0.26765, 0.2562", \
+            "0.31417, 0.30571, 0.28492, 0.26752, 0.25608", \
+            "0.31401, 0.30556, 0.28477, 0.26738, 0.25593", \
+            "0.31375, 0.3053, 0.28451, 0.26712, 0.25568", \
+            "0.31382, 0.30537, 0.28461, 0.26727, 0.25582" \
           );
         }
         fall_power (energy_template) {
           values ( \
-            "0.38447, 0.38089, 0.3715, 0.36302, 0.35868", \
-            "0.38409, 0.38049, 0.37113, 0.36264, 0.35832", \
-            "0.38356, 0.37998, 0.37059, 0.36212, 0.35783", \
-            "0.38204, 0.37839, 0.36897, 0.36058, 0.35639", \
-            "0.37946, 0.37574, 0.36624, 0.35803, 0.35413" \
+            "0.39089, 0.38736, 0.37806, 0.36968, 0.36539", \
+            "0.3905, 0.38695, 0.37769, 0.36931, 0.36505", \
+            "0.38997, 0.38643, 0.37715, 0.36878, 0.36456", \
+            "0.38838, 0.38479, 0.37549, 0.36722, 0.36311", \
+            "0.38561, 0.38196, 0.37264, 0.36459, 0.36081" \
           );
         }
       }

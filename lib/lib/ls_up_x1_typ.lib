@@ -64,18 +64,18 @@ library (ls_up_x1_typ) {
       voltage_name : VSS;
       pg_type : primary_ground;
     }
-    cell_leakage_power : 0.02458;
+    cell_leakage_power : 0.024579;
     leakage_power () {
       when : "!A";
       value : 0.018481;
     }
     leakage_power () {
       when : "A";
-      value : 0.030678;
+      value : 0.030677;
     }
     pin (A) {
       direction : input;
-      capacitance : 0.012817;
+      capacitance : 0.012112;
       related_power_pin : VDD;
       related_ground_pin : VSS;
       level_shifter_data_pin : true;
@@ -96,38 +96,38 @@ library (ls_up_x1_typ) {
         timing_type : combinational;
         cell_rise (delay_template) {
           values ( \
-            "0.45484, 0.4687, 0.51407, 0.59092, 0.70191", \
-            "0.46632, 0.48019, 0.52556, 0.60241, 0.71341", \
-            "0.48539, 0.49925, 0.54464, 0.62149, 0.7325", \
-            "0.56271, 0.57658, 0.62196, 0.69881, 0.80979", \
-            "0.83894, 0.85279, 0.89811, 0.9748, 1.0855" \
+            "0.44863, 0.46235, 0.50737, 0.58379, 0.69447", \
+            "0.46011, 0.47383, 0.51886, 0.59528, 0.70597", \
+            "0.47918, 0.49291, 0.53794, 0.61437, 0.72507", \
+            "0.55657, 0.5703, 0.61532, 0.69173, 0.8024", \
+            "0.83308, 0.84678, 0.89174, 0.96797, 1.0783" \
           );
         }
         rise_transition (delay_template) {
           values ( \
-            "0.19097, 0.20715, 0.26882, 0.38478, 0.5867", \
-            "0.191, 0.20718, 0.26885, 0.3848, 0.58671", \
-            "0.19116, 0.20733, 0.26898, 0.38489, 0.58676", \
-            "0.19102, 0.20723, 0.26881, 0.38475, 0.58672", \
-            "0.19029, 0.20656, 0.26826, 0.38439, 0.58669" \
+            "0.19014, 0.20627, 0.26779, 0.38355, 0.58586", \
+            "0.1902, 0.20632, 0.26782, 0.38357, 0.58588", \
+            "0.19038, 0.20644, 0.26792, 0.38366, 0.58594", \
+            "0.19009, 0.20633, 0.26779, 0.38351, 0.58585", \
+            "0.1894, 0.20553, 0.26709, 0.38309, 0.58579" \
           );
         }
         cell_fall (delay_template) {
           values ( \
-            "0.8105, 0.822, 0.8589, 0.9185, 1.0011", \
-            "0.8181, 0.8297, 0.8666, 0.9261, 1.0087", \
-            "0.8322, 0.8437, 0.8806, 0.9401, 1.0228", \
-            "0.8934, 0.9049, 0.9417, 1.0012, 1.0839", \
-            "1.0683, 1.0797, 1.1165, 1.176, 1.2587" \
+            "0.8328, 0.8442, 0.8808, 0.94, 1.0222", \
+            "0.8405, 0.852, 0.8885, 0.9477, 1.0299", \
+            "0.8546, 0.866, 0.9026, 0.9618, 1.0441", \
+            "0.9158, 0.9272, 0.9637, 1.0229, 1.1051", \
+            "1.0924, 1.1037, 1.1402, 1.1994, 1.2816" \
           );
         }
         fall_transition (delay_template) {
           values ( \
-            "0.1459, 0.1575, 0.1967, 0.2684, 0.383", \
-            "0.146, 0.1577, 0.1968, 0.2684, 0.3831", \
-            "0.1463, 0.1579, 0.197, 0.2686, 0.3832", \
-            "0.1465, 0.158, 0.1971, 0.2687, 0.3832", \
-            "0.1466, 0.1581, 0.1972, 0.2687, 0.3834" \
+            "0.1462, 0.1577, 0.1966, 0.2679, 0.3823", \
+            "0.1463, 0.1578, 0.1966, 0.268, 0.3824", \
+            "0.1467, 0.1581, 0.1968, 0.2682, 0.3824", \
+            "0.1468, 0.1581, 0.197, 0.2682, 0.3826", \
+            "0.1468, 0.1582, 0.197, 0.2683, 0.3826" \
           );
         }
       }
@@ -135,20 +135,20 @@ library (ls_up_x1_typ) {
         related_pin : "A";
         rise_power (energy_template) {
           values ( \
-            "0.35201, 0.34333, 0.32452, 0.31002, 0.30125", \
-            "0.35178, 0.3431, 0.32429, 0.30979, 0.30103", \
-            "0.35153, 0.34286, 0.32406, 0.30957, 0.3008", \
-            "0.35138, 0.3427, 0.32392, 0.30943, 0.30062", \
-            "0.35596, 0.34731, 0.32857, 0.3139, 0.30435" \
+            "0.34714, 0.3386, 0.32021, 0.30608, 0.29765", \
+            "0.34693, 0.33839, 0.32001, 0.30588, 0.29744", \
+            "0.34672, 0.33819, 0.31981, 0.30568, 0.29724", \
+            "0.34658, 0.33805, 0.31969, 0.30557, 0.29708", \
+            "0.35136, 0.34284, 0.32454, 0.31022, 0.30094" \
           );
         }
         fall_power (energy_template) {
           values ( \
-            "0.47223, 0.46725, 0.45451, 0.44394, 0.43957", \
-            "0.4714, 0.46639, 0.4537, 0.44311, 0.43875", \
-            "0.47039, 0.4654, 0.45268, 0.4421, 0.43773", \
-            "0.46799, 0.46295, 0.45021, 0.43968, 0.4353", \
-            "0.46747, 0.46241, 0.44966, 0.43921, 0.43488" \
+            "0.47862, 0.47372, 0.46126, 0.45103, 0.44694", \
+            "0.4778, 0.47288, 0.46046, 0.45022, 0.44613", \
+            "0.4768, 0.4719, 0.45944, 0.44921, 0.44511", \
+            "0.47435, 0.46941, 0.45697, 0.44679, 0.44269", \
+            "0.47366, 0.46872, 0.45632, 0.44624, 0.44219" \
           );
         }
       }

@@ -64,10 +64,10 @@ library (ls_up_x4_fast) {
       voltage_name : VSS;
       pg_type : primary_ground;
     }
-    cell_leakage_power : 0.091348;
+    cell_leakage_power : 0.091353;
     leakage_power () {
       when : "!A";
-      value : 0.13469;
+      value : 0.1347;
     }
     leakage_power () {
       when : "A";
@@ -75,7 +75,7 @@ library (ls_up_x4_fast) {
     }
     pin (A) {
       direction : input;
-      capacitance : 0.046114;
+      capacitance : 0.046435;
       related_power_pin : VDD;
       related_ground_pin : VSS;
       level_shifter_data_pin : true;
@@ -96,38 +96,38 @@ library (ls_up_x4_fast) {
         timing_type : combinational;
         cell_rise (delay_template) {
           values ( \
-            "0.19807, 0.20832, 0.23836, 0.28673, 0.36041", \
-            "0.20811, 0.21836, 0.24841, 0.29678, 0.37046", \
-            "0.22485, 0.2351, 0.26516, 0.31356, 0.38722", \
-            "0.29303, 0.30327, 0.33334, 0.38168, 0.45519", \
-            "0.51734, 0.52866, 0.56092, 0.61052, 0.68228" \
+            "0.19814, 0.20842, 0.23853, 0.28699, 0.3607", \
+            "0.20818, 0.21846, 0.24858, 0.29704, 0.37074", \
+            "0.22492, 0.2352, 0.26533, 0.31382, 0.38751", \
+            "0.29309, 0.30337, 0.33351, 0.38193, 0.45548", \
+            "0.51734, 0.5287, 0.56105, 0.61073, 0.68254" \
           );
         }
         rise_transition (delay_template) {
           values ( \
-            "0.0787, 0.08904, 0.12917, 0.20822, 0.35061", \
-            "0.0788, 0.08914, 0.12925, 0.20828, 0.35065", \
-            "0.07925, 0.0896, 0.12956, 0.2085, 0.35079", \
-            "0.0791, 0.08941, 0.12962, 0.20853, 0.35086", \
-            "0.10298, 0.11287, 0.15156, 0.22683, 0.36349" \
+            "0.07913, 0.08944, 0.12955, 0.20852, 0.35081", \
+            "0.07925, 0.08954, 0.12962, 0.20858, 0.35086", \
+            "0.07967, 0.09002, 0.12993, 0.20882, 0.351", \
+            "0.07958, 0.08979, 0.13002, 0.20884, 0.35108", \
+            "0.10363, 0.11341, 0.15212, 0.22729, 0.36384" \
           );
         }
         cell_fall (delay_template) {
           values ( \
-            "0.4782, 0.4877, 0.5155, 0.558, 0.6168", \
-            "0.485, 0.4945, 0.5223, 0.5649, 0.6236", \
-            "0.4982, 0.5077, 0.5354, 0.578, 0.6367", \
-            "0.5532, 0.5627, 0.5904, 0.6329, 0.6916", \
-            "0.6766, 0.6861, 0.7138, 0.7563, 0.815" \
+            "0.4993, 0.5088, 0.5366, 0.5792, 0.6379", \
+            "0.5061, 0.5156, 0.5434, 0.586, 0.6447", \
+            "0.5192, 0.5287, 0.5564, 0.599, 0.6577", \
+            "0.5748, 0.5843, 0.612, 0.6545, 0.7133", \
+            "0.7065, 0.716, 0.7437, 0.7862, 0.845" \
           );
         }
         fall_transition (delay_template) {
           values ( \
-            "0.074, 0.0837, 0.1131, 0.1648, 0.2493", \
-            "0.0743, 0.0839, 0.1133, 0.1649, 0.2495", \
-            "0.0747, 0.0843, 0.1138, 0.1653, 0.2496", \
-            "0.0749, 0.0845, 0.114, 0.1655, 0.2498", \
-            "0.0756, 0.0851, 0.1145, 0.1659, 0.2502" \
+            "0.0745, 0.0841, 0.1136, 0.1652, 0.2497", \
+            "0.0748, 0.0845, 0.1138, 0.1654, 0.2497", \
+            "0.0756, 0.085, 0.1144, 0.1657, 0.2501", \
+            "0.0758, 0.0852, 0.1146, 0.1659, 0.2502", \
+            "0.0762, 0.0857, 0.1151, 0.1664, 0.2505" \
           );
         }
       }
@@ -135,20 +135,20 @@ library (ls_up_x4_fast) {
         related_pin : "A";
         rise_power (energy_template) {
           values ( \
-            "1.2215, 1.1732, 1.0866, 1.0277, 0.99667", \
-            "1.221, 1.1727, 1.0862, 1.0273, 0.99613", \
-            "1.2207, 1.1725, 1.0861, 1.0271, 0.99581", \
-            "1.2243, 1.1764, 1.0903, 1.0307, 0.9971", \
-            "1.523, 1.466, 1.3452, 1.2469, 1.1681" \
+            "1.2152, 1.1673, 1.0816, 1.0243, 0.99429", \
+            "1.2148, 1.167, 1.0813, 1.0239, 0.9938", \
+            "1.2146, 1.1668, 1.0813, 1.0238, 0.99352", \
+            "1.2189, 1.1713, 1.0859, 1.0277, 0.99495", \
+            "1.5217, 1.4649, 1.344, 1.2459, 1.1671" \
           );
         }
         fall_power (energy_template) {
           values ( \
-            "1.5359, 1.5022, 1.4241, 1.365, 1.3356", \
-            "1.5317, 1.498, 1.4196, 1.3603, 1.3305", \
-            "1.5277, 1.4941, 1.4156, 1.3558, 1.3256", \
-            "1.5211, 1.4874, 1.409, 1.349, 1.318", \
-            "1.5225, 1.489, 1.411, 1.3503, 1.3182" \
+            "1.5545, 1.5207, 1.4417, 1.3806, 1.3488", \
+            "1.5504, 1.5167, 1.4373, 1.3759, 1.3438", \
+            "1.5467, 1.5128, 1.4335, 1.3716, 1.3389", \
+            "1.54, 1.5063, 1.427, 1.3648, 1.3314", \
+            "1.5417, 1.508, 1.429, 1.3661, 1.3316" \
           );
         }
       }

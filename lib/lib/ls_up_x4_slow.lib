@@ -75,7 +75,7 @@ library (ls_up_x4_slow) {
     }
     pin (A) {
       direction : input;
-      capacitance : 0.042241;
+      capacitance : 0.042548;
       related_power_pin : VDD;
       related_ground_pin : VSS;
       level_shifter_data_pin : true;
@@ -96,38 +96,38 @@ library (ls_up_x4_slow) {
         timing_type : combinational;
         cell_rise (delay_template) {
           values ( \
-            "0.70004, 0.73002, 0.81838, 0.95555, 1.1422", \
-            "0.71235, 0.74234, 0.83069, 0.96787, 1.1545", \
-            "0.73269, 0.76268, 0.85104, 0.98822, 1.1748", \
-            "0.81473, 0.84471, 0.93307, 1.0702, 1.2568", \
-            "1.1035, 1.1335, 1.2219, 1.359, 1.5455" \
+            "0.70005, 0.73013, 0.81872, 0.95618, 1.1431", \
+            "0.71237, 0.74245, 0.83103, 0.9685, 1.1555", \
+            "0.73272, 0.7628, 0.85139, 0.98885, 1.1758", \
+            "0.81477, 0.84485, 0.93344, 1.0709, 1.2578", \
+            "1.1036, 1.1337, 1.2223, 1.3597, 1.5465" \
           );
         }
         rise_transition (delay_template) {
           values ( \
-            "0.26178, 0.29084, 0.39786, 0.59497, 0.91221", \
-            "0.26179, 0.29086, 0.39788, 0.59499, 0.91223", \
-            "0.26187, 0.29094, 0.39798, 0.59503, 0.91228", \
-            "0.26189, 0.291, 0.39797, 0.59508, 0.9123", \
-            "0.26184, 0.29092, 0.3979, 0.59501, 0.91233" \
+            "0.26282, 0.2919, 0.39897, 0.59626, 0.91332", \
+            "0.26284, 0.29194, 0.39899, 0.59628, 0.91334", \
+            "0.26295, 0.29204, 0.3991, 0.59634, 0.91338", \
+            "0.26294, 0.29206, 0.39909, 0.59638, 0.91341", \
+            "0.26289, 0.29199, 0.39906, 0.59633, 0.91347" \
           );
         }
         cell_fall (delay_template) {
           values ( \
-            "1.4481, 1.4701, 1.532, 1.6226, 1.7416", \
-            "1.4562, 1.4781, 1.5401, 1.6308, 1.7497", \
-            "1.4706, 1.4926, 1.5545, 1.6451, 1.7642", \
-            "1.5335, 1.5554, 1.6173, 1.7078, 1.8269", \
-            "1.7542, 1.7761, 1.838, 1.9285, 2.0476" \
+            "1.5138, 1.5358, 1.5978, 1.6882, 1.8072", \
+            "1.5219, 1.5439, 1.6059, 1.6965, 1.8154", \
+            "1.5363, 1.5583, 1.6203, 1.7108, 1.8299", \
+            "1.5991, 1.621, 1.6829, 1.7734, 1.8925", \
+            "1.8222, 1.844, 1.9059, 1.9964, 2.1155" \
           );
         }
         fall_transition (delay_template) {
           values ( \
-            "0.1702, 0.1913, 0.2538, 0.358, 0.5234", \
-            "0.1704, 0.1914, 0.2539, 0.3581, 0.5235", \
-            "0.1706, 0.1917, 0.2542, 0.3584, 0.5237", \
-            "0.1711, 0.1921, 0.2546, 0.3587, 0.5239", \
-            "0.1716, 0.1926, 0.2551, 0.3592, 0.5243" \
+            "0.1707, 0.1917, 0.2542, 0.3583, 0.5236", \
+            "0.1709, 0.1919, 0.2544, 0.3584, 0.5237", \
+            "0.1712, 0.1922, 0.2546, 0.3586, 0.5239", \
+            "0.1717, 0.1926, 0.255, 0.3591, 0.5242", \
+            "0.1723, 0.1932, 0.2557, 0.3596, 0.5246" \
           );
         }
       }
@@ -135,20 +135,20 @@ library (ls_up_x4_slow) {
         related_pin : "A";
         rise_power (energy_template) {
           values ( \
-            "0.92986, 0.88876, 0.79799, 0.73456, 0.69453", \
-            "0.92968, 0.88857, 0.79779, 0.73436, 0.69433", \
-            "0.92947, 0.88834, 0.79755, 0.73411, 0.69405", \
-            "0.92923, 0.88803, 0.79718, 0.73371, 0.69357", \
-            "0.9301, 0.88884, 0.79798, 0.73443, 0.6938" \
+            "0.92921, 0.88811, 0.79704, 0.73321, 0.69292", \
+            "0.92907, 0.88795, 0.79687, 0.73304, 0.69274", \
+            "0.9289, 0.88775, 0.79666, 0.73282, 0.6925", \
+            "0.92875, 0.88754, 0.79637, 0.73249, 0.69208", \
+            "0.92985, 0.88856, 0.79734, 0.73334, 0.69238" \
           );
         }
         fall_power (energy_template) {
           values ( \
-            "0.9738, 0.95374, 0.90833, 0.87423, 0.8589", \
-            "0.97298, 0.95298, 0.90746, 0.87339, 0.85807", \
-            "0.97194, 0.95193, 0.90643, 0.87228, 0.85693", \
-            "0.96897, 0.94883, 0.90324, 0.86913, 0.85369", \
-            "0.96363, 0.94346, 0.89793, 0.86412, 0.84886" \
+            "0.98396, 0.96386, 0.91829, 0.88376, 0.86755", \
+            "0.98318, 0.96313, 0.91744, 0.88294, 0.86673", \
+            "0.98218, 0.96211, 0.91644, 0.88185, 0.86561", \
+            "0.97933, 0.95913, 0.91333, 0.87876, 0.86239", \
+            "0.97419, 0.95393, 0.90817, 0.87379, 0.85754" \
           );
         }
       }

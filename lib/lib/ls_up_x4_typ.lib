@@ -64,18 +64,18 @@ library (ls_up_x4_typ) {
       voltage_name : VSS;
       pg_type : primary_ground;
     }
-    cell_leakage_power : 0.03992;
+    cell_leakage_power : 0.039919;
     leakage_power () {
       when : "!A";
-      value : 0.034047;
+      value : 0.034046;
     }
     leakage_power () {
       when : "A";
-      value : 0.045793;
+      value : 0.045792;
     }
     pin (A) {
       direction : input;
-      capacitance : 0.043502;
+      capacitance : 0.043807;
       related_power_pin : VDD;
       related_ground_pin : VSS;
       level_shifter_data_pin : true;
@@ -96,38 +96,38 @@ library (ls_up_x4_typ) {
         timing_type : combinational;
         cell_rise (delay_template) {
           values ( \
-            "0.34571, 0.3623, 0.4112, 0.48849, 0.59845", \
-            "0.35721, 0.37381, 0.4227, 0.5, 0.60995", \
-            "0.3763, 0.39289, 0.4418, 0.5191, 0.62906", \
-            "0.45354, 0.47013, 0.51903, 0.59632, 0.70625", \
-            "0.72789, 0.74445, 0.79323, 0.87014, 0.97942" \
+            "0.34579, 0.36243, 0.41145, 0.4889, 0.59897", \
+            "0.35729, 0.37394, 0.42295, 0.50041, 0.61047", \
+            "0.37638, 0.39303, 0.44205, 0.51951, 0.62958", \
+            "0.45362, 0.47027, 0.51929, 0.59674, 0.70677", \
+            "0.72797, 0.74458, 0.79348, 0.87055, 0.97993" \
           );
         }
         rise_transition (delay_template) {
           values ( \
-            "0.1324, 0.14916, 0.21294, 0.33039, 0.53568", \
-            "0.13247, 0.14923, 0.21299, 0.33042, 0.53571", \
-            "0.13265, 0.14943, 0.21317, 0.33057, 0.53579", \
-            "0.13265, 0.1495, 0.2132, 0.33058, 0.53584", \
-            "0.13259, 0.14936, 0.21343, 0.33127, 0.53675" \
+            "0.13294, 0.14969, 0.21348, 0.33095, 0.53608", \
+            "0.13301, 0.14977, 0.21353, 0.331, 0.53611", \
+            "0.1332, 0.14999, 0.2137, 0.33114, 0.5362", \
+            "0.13317, 0.15005, 0.21376, 0.33115, 0.53625", \
+            "0.13318, 0.14988, 0.21403, 0.33191, 0.53721" \
           );
         }
         cell_fall (delay_template) {
           values ( \
-            "0.797, 0.8106, 0.8498, 0.9087, 0.9881", \
-            "0.8044, 0.818, 0.8571, 0.9162, 0.9955", \
-            "0.8181, 0.8317, 0.8709, 0.9298, 1.0092", \
-            "0.8791, 0.8927, 0.9319, 0.9908, 1.0702", \
-            "1.0597, 1.0733, 1.1125, 1.1714, 1.2507" \
+            "0.8344, 0.848, 0.8873, 0.9462, 1.0256", \
+            "0.8419, 0.8555, 0.8946, 0.9537, 1.033", \
+            "0.8555, 0.8691, 0.9083, 0.9672, 1.0467", \
+            "0.9164, 0.93, 0.9692, 1.0281, 1.1075", \
+            "1.1027, 1.1163, 1.1555, 1.2144, 1.2938" \
           );
         }
         fall_transition (delay_template) {
           values ( \
-            "0.104, 0.1174, 0.1579, 0.2277, 0.3402", \
-            "0.1042, 0.1175, 0.1582, 0.2279, 0.3403", \
-            "0.1048, 0.1182, 0.1586, 0.2282, 0.3404", \
-            "0.1051, 0.1184, 0.1588, 0.2284, 0.3407", \
-            "0.1054, 0.1187, 0.1591, 0.2288, 0.341" \
+            "0.1046, 0.118, 0.1586, 0.2283, 0.3406", \
+            "0.1049, 0.1183, 0.1588, 0.2284, 0.3407", \
+            "0.1055, 0.1187, 0.1593, 0.2288, 0.341", \
+            "0.1057, 0.119, 0.1594, 0.2291, 0.3412", \
+            "0.1062, 0.1195, 0.16, 0.2294, 0.3414" \
           );
         }
       }
@@ -135,20 +135,20 @@ library (ls_up_x4_typ) {
         related_pin : "A";
         rise_power (energy_template) {
           values ( \
-            "1.0242, 0.98005, 0.89685, 0.84343, 0.81254", \
-            "1.0238, 0.97974, 0.89655, 0.8431, 0.81217", \
-            "1.0235, 0.97943, 0.89628, 0.8428, 0.81181", \
-            "1.0235, 0.97945, 0.89629, 0.84265, 0.81123", \
-            "1.0549, 1.0109, 0.92709, 0.86975, 0.83103" \
+            "1.0226, 0.97853, 0.89503, 0.84136, 0.81026", \
+            "1.0224, 0.97827, 0.89478, 0.84107, 0.80995", \
+            "1.0221, 0.97802, 0.89456, 0.8408, 0.8096", \
+            "1.0223, 0.97817, 0.89468, 0.84073, 0.80907", \
+            "1.0545, 1.0104, 0.92613, 0.86835, 0.82926" \
           );
         }
         fall_power (energy_template) {
           values ( \
-            "1.2141, 1.1885, 1.1305, 1.0885, 1.07", \
-            "1.2121, 1.1866, 1.1285, 1.0864, 1.0678", \
-            "1.2098, 1.1843, 1.1262, 1.084, 1.0652", \
-            "1.2044, 1.1788, 1.1208, 1.0785, 1.0593", \
-            "1.1988, 1.1734, 1.1159, 1.0741, 1.0546" \
+            "1.2285, 1.2029, 1.1444, 1.1012, 1.0809", \
+            "1.2266, 1.201, 1.1424, 1.0991, 1.0788", \
+            "1.2244, 1.1988, 1.1402, 1.0967, 1.0762", \
+            "1.2192, 1.1935, 1.1349, 1.0913, 1.0703", \
+            "1.2137, 1.1881, 1.13, 1.0868, 1.0655" \
           );
         }
       }

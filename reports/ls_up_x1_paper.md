@@ -273,11 +273,11 @@ Netlist: `build/ext/ls_up_x1.spice` (Magic, devices + C, 24 devices) of `build/l
 
 | corner | cell | t_LH (ps) | t_HL (ps) | delay (ps) | P_VDD (uW) | P_VDDH (uW) | P total (uW) | P internal (uW) | efficiency | X low / high (V) |
 |---|---|---|---|---|---|---|---|---|---|---|
-| mos_tt | ls_up_x1 (extracted) | 2694.7 | 2218.9 | 2456.8 | 0.0089 | 11.6787 | 11.6876 | 0.7976 | 93.18 % | 0.000 / 3.300 |
-| mos_tt | sg13g2_LevelUp | 2656.1 | 2388.0 | 2522.1 | 0.0167 | 11.3642 | 11.3809 | 0.4909 | 95.69 % | 0.000 / 3.300 |
+| mos_tt | ls_up_x1 (extracted) | 2688.5 | 2238.8 | 2463.7 | 0.0091 | 11.6842 | 11.6933 | 0.8033 | 93.13 % | 0.000 / 3.300 |
+| mos_tt | sg13g2_LevelUp | 2658.4 | 2388.0 | 2523.2 | 0.0168 | 11.3651 | 11.3819 | 0.4919 | 95.68 % | 0.000 / 3.300 |
 | mos_tt | sg13g2_LevelUp (Magic-extracted) | 2776.9 | 2555.7 | 2666.3 | 0.0219 | 11.4874 | 11.5092 | 0.6192 | 94.62 % | 0.000 / 3.300 |
-| mos_ss | ls_up_x1 (extracted) | 3315.9 | 2652.8 | 2984.3 | 0.0095 | 11.6607 | 11.6702 | 0.7802 | 93.31 % | 0.000 / 3.300 |
-| mos_ss | sg13g2_LevelUp | 3271.4 | 2771.7 | 3021.5 | 0.0161 | 11.3533 | 11.3694 | 0.4794 | 95.78 % | 0.000 / 3.300 |
+| mos_ss | ls_up_x1 (extracted) | 3306.6 | 2679.9 | 2993.2 | 0.0097 | 11.6657 | 11.6754 | 0.7854 | 93.27 % | 0.000 / 3.300 |
+| mos_ss | sg13g2_LevelUp | 3271.8 | 2771.7 | 3021.7 | 0.0161 | 11.3533 | 11.3694 | 0.4794 | 95.78 % | 0.000 / 3.300 |
 | mos_ss | sg13g2_LevelUp (Magic-extracted) | 3436.5 | 2984.7 | 3210.6 | 0.0221 | 11.4839 | 11.5060 | 0.6160 | 94.65 % | 0.000 / 3.300 |
 
 | cell | outline | W x H (um) | area (um^2) | total transistor W (um) |
@@ -288,7 +288,7 @@ Netlist: `build/ext/ls_up_x1.spice` (Magic, devices + C, 24 devices) of `build/l
 
 sg13g2_LevelUp has no LEF and no prBoundary: its outline is the bounding box of all its shapes in `libs.ref/sg13g2_io/gds/sg13g2_io.gds` (NWell and ThickGateOx overhang the Activ/Metal1 extent; in the io ring it sits inside a pad cell). The ls_up_x1 rows give its LEF SIZE and, like for like, its own GDS bbox.
 
-At mos_tt the extracted ls_up_x1 is 0.97x the kit cell's delay (io SPICE) and 1.62x its internal power, in 0.84x its area (LEF SIZE vs kit bbox) and 0.82x its transistor width.
+At mos_tt the extracted ls_up_x1 is 0.98x the kit cell's delay (io SPICE) and 1.63x its internal power, in 0.84x its area (LEF SIZE vs kit bbox) and 0.82x its transistor width.
 <!-- extracted:end -->
 
 Why the extracted cell is slower than its schematic (mos_tt, 11.52 um layout, probe runs by

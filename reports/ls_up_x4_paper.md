@@ -17,11 +17,11 @@ Netlist: `build/ext/ls_up_x4.spice` (Magic, devices + C, 65 devices) of `build/l
 
 | corner | cell | t_LH (ps) | t_HL (ps) | delay (ps) | P_VDD (uW) | P_VDDH (uW) | P total (uW) | P internal (uW) | efficiency | X low / high (V) |
 |---|---|---|---|---|---|---|---|---|---|---|
-| mos_tt | ls_up_x4 (extracted) | 941.7 | 1206.1 | 1073.9 | 0.0069 | 12.8228 | 12.8297 | 1.9397 | 84.88 % | 0.000 / 3.300 |
-| mos_tt | sg13g2_LevelUp | 2662.3 | 2387.6 | 2524.9 | 0.0171 | 11.3666 | 11.3836 | 0.4936 | 95.66 % | 0.000 / 3.300 |
+| mos_tt | ls_up_x4 (extracted) | 942.0 | 1242.5 | 1092.2 | 0.0060 | 12.8324 | 12.8383 | 1.9483 | 84.82 % | 0.000 / 3.300 |
+| mos_tt | sg13g2_LevelUp | 2662.2 | 2386.8 | 2524.5 | 0.0171 | 11.3662 | 11.3833 | 0.4933 | 95.67 % | 0.000 / 3.300 |
 | mos_tt | sg13g2_LevelUp (Magic-extracted) | 2776.9 | 2555.7 | 2666.3 | 0.0219 | 11.4874 | 11.5092 | 0.6192 | 94.62 % | 0.000 / 3.300 |
-| mos_ss | ls_up_x4 (extracted) | 1164.6 | 1469.1 | 1316.9 | 0.0077 | 12.7473 | 12.7551 | 1.8651 | 85.38 % | 0.000 / 3.300 |
-| mos_ss | sg13g2_LevelUp | 3278.3 | 2771.7 | 3025.0 | 0.0165 | 11.3555 | 11.3720 | 0.4820 | 95.76 % | 0.000 / 3.300 |
+| mos_ss | ls_up_x4 (extracted) | 1164.7 | 1518.6 | 1341.7 | 0.0068 | 12.7532 | 12.7600 | 1.8700 | 85.35 % | 0.000 / 3.300 |
+| mos_ss | sg13g2_LevelUp | 3278.0 | 2773.0 | 3025.5 | 0.0164 | 11.3556 | 11.3721 | 0.4821 | 95.76 % | 0.000 / 3.300 |
 | mos_ss | sg13g2_LevelUp (Magic-extracted) | 3436.5 | 2984.7 | 3210.6 | 0.0221 | 11.4839 | 11.5060 | 0.6160 | 94.65 % | 0.000 / 3.300 |
 
 | cell | outline | W x H (um) | area (um^2) | total transistor W (um) |
@@ -32,5 +32,5 @@ Netlist: `build/ext/ls_up_x4.spice` (Magic, devices + C, 65 devices) of `build/l
 
 sg13g2_LevelUp has no LEF and no prBoundary: its outline is the bounding box of all its shapes in `libs.ref/sg13g2_io/gds/sg13g2_io.gds` (NWell and ThickGateOx overhang the Activ/Metal1 extent; in the io ring it sits inside a pad cell). The ls_up_x4 rows give its LEF SIZE and, like for like, its own GDS bbox.
 
-At mos_tt the extracted ls_up_x4 is 0.43x the kit cell's delay (io SPICE) and 3.93x its internal power, in 1.87x its area (LEF SIZE vs kit bbox) and 2.48x its transistor width.
+At mos_tt the extracted ls_up_x4 is 0.43x the kit cell's delay (io SPICE) and 3.95x its internal power, in 1.87x its area (LEF SIZE vs kit bbox) and 2.48x its transistor width.
 <!-- extracted:end -->

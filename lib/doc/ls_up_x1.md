@@ -12,7 +12,7 @@ Level shifter slice (LH, combinational), 1.2 V (VDD) in, 3.3 V (VDDH) out; X = A
 | area | 79.834 um2 |
 | rails | Metal1, 0.440 um: VSS at y=0 and y=7.560, VDD at y=3.780 |
 | VDDH | Metal3 track at y=3.780, 0.380 um wide, full width |
-| pins | signals on Metal2 tracks x = 0.240 + k x 0.480 um |
+| pins | signals on Metal2 tracks x = 0.000 + k x 0.480 um |
 | NWell gap | 1.800 um between the 1.2 V and the 3.3 V NWell (NW.b1); the 3.3 V NWell runs to the right edge and merges with the mirrored neighbour's (both VDDH) |
 | taps | ptap1 under both VSS rails, ntap1 under VDD (1.2 V NWell) and one in the 3.3 V NWell (to VDDH) |
 | abutment | stacked slices R0 (VSS shared); side by side mirrored (MY); left edge faces 1.2 V core rows; the column runs the core's full height: no core cell directly above or below a slice (their row-edge taps would overlap ours) |
@@ -21,8 +21,8 @@ Level shifter slice (LH, combinational), 1.2 V (VDD) in, 3.3 V (VDDH) out; X = A
 
 | pin | direction | domain | layer |
 |---|---|---|---|
-| A | input | VDD 1.2 V | Metal2 at x=1.680 |
-| X | output | VDDH 3.3 V | Metal2 at x=9.360 |
+| A | input | VDD 1.2 V | Metal2 at x=0.480 |
+| X | output | VDDH 3.3 V | Metal2 at x=1.440 |
 | VDD | power | 1.2 V | Metal1 rail |
 | VDDH | power | 3.3 V | Metal3 track |
 | VSS | ground | 0 V | Metal1 rails |
@@ -53,15 +53,15 @@ Level shifter slice (LH, combinational), 1.2 V (VDD) in, 3.3 V (VDDH) out; X = A
 
 ## Timing, typ (mos_tt, 1.2 V / 3.3 V, 25 C)
 
-A->X at input slew 0.1 ns, load 0.02 pF: rise 0.545 ns, fall 0.881 ns. Input capacitance of A: 12.817 fF. Leakage A=0: 0.018481 nW. Leakage A=1: 0.030678 nW. Cell leakage (mean of the states): 0.02458 nW. max_capacitance of X: 0.1 pF (transition within 1 ns).
+A->X at input slew 0.1 ns, load 0.02 pF: rise 0.538 ns, fall 0.903 ns. Input capacitance of A: 12.112 fF. Leakage A=0: 0.018481 nW. Leakage A=1: 0.030677 nW. Cell leakage (mean of the states): 0.024579 nW. max_capacitance of X: 0.1 pF (transition within 1 ns).
 
 ## Timing, slow (mos_ss, 1.08 V / 3 V, 125 C)
 
-A->X at input slew 0.1 ns, load 0.02 pF: rise 1.072 ns, fall 1.619 ns. Input capacitance of A: 12.445 fF. Leakage A=0: 0.33713 nW. Leakage A=1: 0.40385 nW. Cell leakage (mean of the states): 0.37049 nW. max_capacitance of X: 0.0978 pF (transition within 1 ns).
+A->X at input slew 0.1 ns, load 0.02 pF: rise 1.058 ns, fall 1.665 ns. Input capacitance of A: 11.745 fF. Leakage A=0: 0.33713 nW. Leakage A=1: 0.40385 nW. Cell leakage (mean of the states): 0.37049 nW. max_capacitance of X: 0.09828 pF (transition within 1 ns).
 
 ## Timing, fast (mos_ff, 1.32 V / 3.6 V, -40 C)
 
-A->X at input slew 0.1 ns, load 0.02 pF: rise 0.322 ns, fall 0.538 ns. Input capacitance of A: 13.407 fF. Leakage A=0: 0.052436 nW. Leakage A=1: 0.027069 nW. Cell leakage (mean of the states): 0.039753 nW. max_capacitance of X: 0.1 pF (transition within 1 ns).
+A->X at input slew 0.1 ns, load 0.02 pF: rise 0.318 ns, fall 0.549 ns. Input capacitance of A: 12.637 fF. Leakage A=0: 0.052437 nW. Leakage A=1: 0.027069 nW. Cell leakage (mean of the states): 0.039753 nW. max_capacitance of X: 0.1 pF (transition within 1 ns).
 
 ## Independent bench (flow/liberty_bench.py): worst Liberty / simulated ratio per entry type
 
@@ -69,12 +69,12 @@ Its own decks and measurement code, at each table's index corners and one interi
 
 | entry | typ | slow | fast |
 |---|---|---|---|
-| cell_rise | 0.9998 | 0.9999 | 0.9998 |
-| cell_fall | 0.9999 | 0.9999 | 0.9999 |
-| rise_transition | 0.9991 | 0.9998 | 0.9962 |
-| fall_transition | 0.9974 | 0.9991 | 0.9948 |
+| cell_rise | 0.9998 | 0.9998 | 0.9998 |
+| cell_fall | 1.0001 | 1.0000 | 1.0001 |
+| rise_transition | 0.9992 | 0.9997 | 0.9969 |
+| fall_transition | 0.9973 | 0.9992 | 0.9949 |
 | rise_power | 1.0001 | 1.0000 | 1.0001 |
-| fall_power | 1.0009 | 1.0041 | 0.9995 |
-| capacitance | 1.0006 | 1.0005 | 1.0006 |
+| fall_power | 0.9991 | 1.0048 | 0.9993 |
+| capacitance | 1.0006 | 1.0007 | 1.0006 |
 | leakage_power | 1.0000 | 1.0000 | 1.0000 |
 | cell_leakage_power | 1.0000 | 1.0000 | 1.0000 |

@@ -12,7 +12,7 @@ Level shifter slice (LH, combinational), 1.2 V (VDD) in, 3.3 V (VDDH) out; X = A
 | area | 177.811 um2 |
 | rails | Metal1, 0.440 um: VSS at y=0 and y=7.560, VDD at y=3.780 |
 | VDDH | Metal3 track at y=3.780, 0.380 um wide, full width |
-| pins | signals on Metal2 tracks x = 0.240 + k x 0.480 um |
+| pins | signals on Metal2 tracks x = 0.000 + k x 0.480 um |
 | NWell gap | 1.800 um between the 1.2 V and the 3.3 V NWell (NW.b1); the 3.3 V NWell runs to the right edge and merges with the mirrored neighbour's (both VDDH) |
 | taps | ptap1 under both VSS rails, ntap1 under VDD (1.2 V NWell) and one in the 3.3 V NWell (to VDDH) |
 | abutment | stacked slices R0 (VSS shared); side by side mirrored (MY); left edge faces 1.2 V core rows; the column runs the core's full height: no core cell directly above or below a slice (their row-edge taps would overlap ours) |
@@ -21,8 +21,8 @@ Level shifter slice (LH, combinational), 1.2 V (VDD) in, 3.3 V (VDDH) out; X = A
 
 | pin | direction | domain | layer |
 |---|---|---|---|
-| A | input | VDD 1.2 V | Metal2 at x=0.720 |
-| X | output | VDDH 3.3 V | Metal2 at x=10.800 |
+| A | input | VDD 1.2 V | Metal2 at x=0.480 |
+| X | output | VDDH 3.3 V | Metal2 at x=21.600 |
 | VDD | power | 1.2 V | Metal1 rail |
 | VDDH | power | 3.3 V | Metal3 track |
 | VSS | ground | 0 V | Metal1 rails |
@@ -56,15 +56,15 @@ Level shifter slice (LH, combinational), 1.2 V (VDD) in, 3.3 V (VDDH) out; X = A
 
 ## Timing, typ (mos_tt, 1.2 V / 3.3 V, 25 C)
 
-A->X at input slew 0.1 ns, load 0.08 pF: rise 0.442 ns, fall 0.871 ns. Input capacitance of A: 43.502 fF. Leakage A=0: 0.034047 nW. Leakage A=1: 0.045793 nW. Cell leakage (mean of the states): 0.03992 nW. max_capacitance of X: 0.3 pF (transition within 1 ns).
+A->X at input slew 0.1 ns, load 0.08 pF: rise 0.442 ns, fall 0.908 ns. Input capacitance of A: 43.807 fF. Leakage A=0: 0.034046 nW. Leakage A=1: 0.045792 nW. Cell leakage (mean of the states): 0.039919 nW. max_capacitance of X: 0.3 pF (transition within 1 ns).
 
 ## Timing, slow (mos_ss, 1.08 V / 3 V, 125 C)
 
-A->X at input slew 0.1 ns, load 0.08 pF: rise 0.851 ns, fall 1.554 ns. Input capacitance of A: 42.241 fF. Leakage A=0: 1.1828 nW. Leakage A=1: 0.92333 nW. Cell leakage (mean of the states): 1.0531 nW. max_capacitance of X: 0.3 pF (transition within 1 ns).
+A->X at input slew 0.1 ns, load 0.08 pF: rise 0.851 ns, fall 1.620 ns. Input capacitance of A: 42.548 fF. Leakage A=0: 1.1828 nW. Leakage A=1: 0.92333 nW. Cell leakage (mean of the states): 1.0531 nW. max_capacitance of X: 0.3 pF (transition within 1 ns).
 
 ## Timing, fast (mos_ff, 1.32 V / 3.6 V, -40 C)
 
-A->X at input slew 0.1 ns, load 0.08 pF: rise 0.265 ns, fall 0.535 ns. Input capacitance of A: 46.114 fF. Leakage A=0: 0.13469 nW. Leakage A=1: 0.048007 nW. Cell leakage (mean of the states): 0.091348 nW. max_capacitance of X: 0.3 pF (transition within 1 ns).
+A->X at input slew 0.1 ns, load 0.08 pF: rise 0.265 ns, fall 0.556 ns. Input capacitance of A: 46.435 fF. Leakage A=0: 0.1347 nW. Leakage A=1: 0.048007 nW. Cell leakage (mean of the states): 0.091353 nW. max_capacitance of X: 0.3 pF (transition within 1 ns).
 
 ## Independent bench (flow/liberty_bench.py): worst Liberty / simulated ratio per entry type
 
@@ -73,11 +73,11 @@ Its own decks and measurement code, at each table's index corners and one interi
 | entry | typ | slow | fast |
 |---|---|---|---|
 | cell_rise | 0.9998 | 0.9998 | 0.9997 |
-| cell_fall | 1.0001 | 0.9999 | 0.9999 |
-| rise_transition | 0.9983 | 0.9997 | 0.9958 |
-| fall_transition | 0.9945 | 0.9985 | 0.9890 |
-| rise_power | 1.0001 | 0.9997 | 0.9998 |
-| fall_power | 1.0056 | 1.0080 | 1.0027 |
-| capacitance | 1.0008 | 1.0013 | 1.0002 |
+| cell_fall | 0.9999 | 0.9999 | 0.9998 |
+| rise_transition | 0.9983 | 0.9996 | 0.9965 |
+| fall_transition | 0.9952 | 0.9983 | 0.9889 |
+| rise_power | 0.9999 | 0.9996 | 0.9998 |
+| fall_power | 1.0049 | 1.0071 | 1.0023 |
+| capacitance | 1.0007 | 1.0012 | 1.0006 |
 | leakage_power | 1.0000 | 1.0000 | 1.0000 |
 | cell_leakage_power | 1.0000 | 1.0000 | 1.0000 |
