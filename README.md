@@ -47,7 +47,7 @@ A cell is data, not code: `cells/<cell>.cdl` and `cells/<cell>.recipe`. `make`, 
 (parametrised over `flow.cells.names()`) and the block read that registry; a new cell is its
 two files (and, to join the block's column, one instance line in `flow/block/ls_block.v`).
 Today: `ls_up_x1` (22 sites) and `ls_up_x4` (four times its output drive, loads to four times
-x1's, 49 sites). The block's column holds four x1 and one x4 (driving a four-times load); its
+x1's, 49 sites). The block's column holds four x1 and one x4 (driving the spec's x4 load); its
 slices are right-aligned, and beside a slice narrower than the column a hard placement
 blockage reaches to the column's left edge, so no core cell stands above or below a slice
 (the rows stay whole: their Metal1 followpins still meet the slice's rails).
@@ -152,6 +152,30 @@ datasheet states width / bound. ls_up_x1 places at its bound (22 sites); its old
   the DC input current taken out); the characteriser refuses a window whose last 5 ns still
   move more than 1 % of the charge (at ss, 125 C the first stage's Miller charge flows for ns
   after the ramp: the earlier ramp + 1 ns window read 21 % low).
+
+## The block against the spec
+
+`flow/block/run_block.py` (test_25) routes `ls_block` (a 5-bit 1.2 V counter and the slice
+column) with ORFS and signs it off. What it is asked to do comes from `flow/block/plan.py`:
+- the column: every instance of a registry cell in `ls_block.v`, bottom to top, with its pin
+  connections; PDN, macro placement, tapcell blockages and pin placement (`io.tcl`: 1.2 V
+  ports left, ports on a slice's 3.3 V pin right, their nets dont_touch) all take it from
+  there, so a new cell joins with one instance line;
+- the SDC, written from `spec/signoff.toml`: clock and its setup/hold uncertainty, input and
+  output delays, the driving cell on 1.2 V inputs (the spec's input transition on 3.3 V
+  ones), on each 3.3 V output the load of the slice driving it (`hv_output_load_pf` for an
+  x1, `hv_output_load_x<N>_pf` for an xN), cell and net derates, and the design limits;
+- the STA corners: each spec corner with its kit stdcell Liberty, the slices' Liberty of that
+  corner and the spec's RC rule file (the platform has one, `rcx_patterns.rules`; one SPEF
+  serves every corner, and the run checks OpenRCX read that file).
+STA runs at typ, slow and fast on the routed netlist, its SPEF and the SDC the flow wrote
+(`6_final.sdc`): setup and hold met, no slew/capacitance/fanout violation, every slice arc
+timed. Routing uses the kit tech LEF's tracks (`flow/block/make_tracks.tcl`; the platform's
+own put Metal2 at 0.42), and the template puts the slices' Metal2 pins on that grid (PITCH
+0.48, OFFSET 0; bslice refuses a template that does not, BS-133), so the router finds a track
+through every slice pin (no DRT-0419). test_26 reads the plan's SDC and corners with the tests'
+own code (`tests/sdc_spec.py`) and compares them with the spec; a twin spec with one value
+changed fails on that value; test_25 does the same for what the run used.
 
 ## Honest views
 
