@@ -121,7 +121,7 @@ def read_sdc(text: str) -> dict:
 
 def design(verilog: Path = BLOCK_V) -> tuple:
     """(ports {name: direction} bit by bit, {output port: driving slice cell}, {input port:
-    slice cell whose A it drives}) from the block's Verilog."""
+    (slice cell, pin) it drives}) from the block's Verilog."""
     text = re.sub(r"//[^\n]*", "", verilog.read_text())
     head = re.search(r"module\s+\w+\s*\((.*?)\);", text, re.S).group(1)
     ports = {}
@@ -136,22 +136,33 @@ def design(verilog: Path = BLOCK_V) -> tuple:
     for cell, inst, body in re.findall(r"^[ \t]*(ls_\w+)\s+(\w+)\s*\(([^;]*)\)\s*;", text, re.M):
         for pin, net in re.findall(r"\.(\w+)\s*\(\s*([\w\[\]]+)\s*\)", body):
             if net in ports:
-                (drivers if ports[net] == "output" else sinks)[net] = cell
+                if ports[net] == "output":
+                    drivers[net] = cell
+                else:
+                    sinks[net] = (cell, pin)
     return ports, drivers, sinks
 
 
-def expected(spec_path, verilog: Path = BLOCK_V, hv_inputs=()) -> dict:
+def hv_inputs(verilog: Path = BLOCK_V) -> set:
+    """Input ports on a slice pin of the VDDH domain (the recipe says): 3.3 V inputs."""
+    from flow import cells
+    _, _, sinks = design(verilog)
+    return {p for p, (cell, pin) in sinks.items() if cells.recipe(cell).pin(pin).domain == "VDDH"}
+
+
+def expected(spec_path, verilog: Path = BLOCK_V) -> dict:
     """What the spec says each constraint must be, for this block (same keys as read_sdc)."""
     s = tomllib.loads(Path(spec_path).read_text())
     clk, io, der, lim = s["clock"], s["io"], s["derate"], s["limits"]
     ports, drivers, _ = design(verilog)
+    hv_in = hv_inputs(verilog)
     want = {("clock", clk["name"]): (clk["period_ns"], clk["name"]),
             ("uncertainty", "setup", clk["name"]): clk["setup_uncertainty_ns"],
             ("uncertainty", "hold", clk["name"]): clk["hold_uncertainty_ns"]}
     for port, d in ports.items():
         if d == "input" and port != clk["name"]:
             want[("input_delay", port)] = (io["input_delay_ns"], clk["name"])
-            if port in hv_inputs:
+            if port in hv_in:
                 want[("input_transition", port)] = io["hv_input_transition_ns"]
             else:
                 want[("driving_cell", port)] = io["driving_cell"]
@@ -169,10 +180,10 @@ def expected(spec_path, verilog: Path = BLOCK_V, hv_inputs=()) -> dict:
     return want
 
 
-def sdc_misses(sdc_text: str, spec_path, verilog: Path = BLOCK_V, hv_inputs=()) -> list:
+def sdc_misses(sdc_text: str, spec_path, verilog: Path = BLOCK_V) -> list:
     """Every constraint that differs from the spec, is missing, or is there without a spec
     value (the SDC sets nothing the spec does not)."""
-    got, want = read_sdc(sdc_text), expected(spec_path, verilog, hv_inputs)
+    got, want = read_sdc(sdc_text), expected(spec_path, verilog)
     misses = []
     for key, w in want.items():
         g = got.get(key)
