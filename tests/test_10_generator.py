@@ -642,3 +642,33 @@ def test_width_and_bound_stated(runs):
     sites, bound = int(m.group(5)), int(m.group(6))
     assert bound <= sites
     assert abs(sites * 0.48 - float(size.group(1))) < 1e-6, (sites, size.group(1))
+
+
+# ---- a down shifter (HL): the up shifter turned around ---------------------------------
+
+DOWN = "ls_dn_x1"
+DOWN_RECIPE, DOWN_CDL = CASES / "ls_dn_x1_ksf.recipe", CASES / "ls_dn_x1_ksf.cdl"
+
+
+def test_down_shifter_places():
+    """tests/cases/ls_dn_x1_ksf: lv PMOS in the 1.2 V NWell on the left, the hv input stage
+    (MI1P: 0.6 um at L 0.40 folded into two 0.30 um fingers, n1 | A | VDDH | A | n1) in the
+    3.3 V NWell on the right. Its gate pad A is boxed in by the three via columns of its strip
+    (780 nm apart, M2.b wants 820); the VDDH vias at the rail end of their bars let A's
+    column pass below (before: BS-301 at any width). It places at its lower bound, 21 sites.
+    And its lv PMOS pSD (MI2P, 0.40 um in a 1.0 um NMOS frame) ends within pSD.b of the VDD
+    rail's centre line but is not drawn to it: no pSD lies on the core ntap under the rail
+    (before: pSD.e, NW.c, Cnt.g1/g2 at the kit DRC)."""
+    out = run_dir("down_shifter")
+    r = bslice(out, cell=DOWN, cdl=DOWN_CDL, recipe=DOWN_RECIPE)
+    assert r.returncode == 0, r.stderr
+    m = re.search(r"^bslice-stats: cell=ls_dn_x1 .* sites=(\d+) bound_sites=(\d+) ", r.stdout, re.M)
+    assert m and (int(m.group(1)), int(m.group(2))) == (21, 21), r.stdout
+    ly = db.Layout()
+    ly.read(str(out / "gds" / f"{DOWN}.gds"))
+    top = ly.top_cell()
+    region = lambda l, d=0: db.Region(top.begin_shapes_rec(ly.layer(l, d)))
+    mid = round(7.56 / 2 / ly.dbu)
+    core_ntap = region(1).interacting(db.Region(db.Box(0, mid - 1, round(1.0 / ly.dbu), mid + 1)))
+    assert not core_ntap.is_empty(), "no core ntap on the VDD rail's centre line"
+    assert (region(14) & core_ntap).is_empty(), "pSD drawn over the core ntap"

@@ -127,6 +127,18 @@ def _stress():
     return r.stdout, drawn, drc.run_drc(gds, STRESS), lvs.run_lvs(gds, STRESS, CASES / f"{STRESS}.cdl")
 
 
+DOWN = "ls_dn_x1"  # a down shifter (HL), tests/cases/ls_dn_x1_ksf.{cdl,recipe}
+DOWN_FILES = (CASES / "ls_dn_x1_ksf.recipe", CASES / "ls_dn_x1_ksf.cdl")
+
+
+def _down():
+    """The down shifter from its two files: generator, kit DRC, kit LVS against its CDL."""
+    out = run_dir("down")
+    r = subprocess.run(cells.command(*DOWN_FILES, DOWN, "--out", out), check=True, capture_output=True, text=True)
+    gds = out / "gds" / f"{DOWN}.gds"
+    return r.stdout, drc.run_drc(gds, DOWN), lvs.run_lvs(gds, DOWN, DOWN_FILES[1])
+
+
 def cell_jobs(cell: str) -> dict:
     cdl = cells.files(cell)[1]
     return {
@@ -144,6 +156,7 @@ def cell_jobs(cell: str) -> dict:
 
 JOBS = {(cell, name): job for cell in CELLS for name, job in cell_jobs(cell).items()}
 JOBS[(MADE_UP, "made_up")] = _made_up
+JOBS[(DOWN, "down")] = _down
 JOBS[("mixed", "array")] = _mixed
 JOBS[("mixed", "seam_gap")] = lambda: _mixed(SEAM_GAP_NM)
 JOBS[(STRESS, "stress")] = _stress   # last: the longest solves
@@ -263,6 +276,17 @@ def test_made_up_cell_from_its_two_files(jobs):
     assert drc_res.clean, f"{drc_res.total} DRC markers: {dict(drc_res.counts)} in {drc_res.run_dir}"
     assert lvs_res.match, f"LVS: {lvs_res.reason} ({lvs_res.run_dir})"
     assert MADE_UP not in CELLS
+
+
+def test_down_shifter_from_its_two_files(jobs):
+    """tests/cases/ls_dn_x1_ksf.{cdl,recipe}: the KSF circuit turned around (3.3 V in on A
+    over the ThickGateOx, 1.2 V out on X); the generator places it at its bound, 21 sites,
+    and the kit's DRC (no marker) and LVS (match) pass it."""
+    out, drc_res, lvs_res = jobs[(DOWN, "down")].result()
+    assert f"bslice: {DOWN} 21 sites" in out, out
+    assert drc_res.clean, f"{drc_res.total} DRC markers: {dict(drc_res.counts)} in {drc_res.run_dir}"
+    assert lvs_res.match, f"LVS: {lvs_res.reason} ({lvs_res.run_dir})"
+    assert DOWN not in CELLS
 
 
 # ---- mixed abutment array: every cell stacked on and beside every other ----------------

@@ -123,10 +123,18 @@ Cell build_slice(const SlicePlan& plan, const Placement& pl, const Rules& r, con
       }
       if (d.net == "VSS") bar.y0 = 0;       // down to the VSS rail (row 1 mirrors to the top rail)
       if (d.net == "VDD") bar.y1 = f.mid;   // up to the VDD rail
-      // M1.d: short bars grow away from the channel (down for NMOS, up for PMOS).
+      // M1.d: short bars grow away from the channel (down for NMOS, up for PMOS), but no
+      // nearer the rail than M1.b; the rest toward the channel, no further than a signal
+      // bar's channel end (the pads keep M1.b from that).
       if (bar.height() < f.bar_min_len) {
-        if (p_lane) bar.y1 = bar.y0 + f.bar_min_len;
-        else bar.y0 = bar.y1 - f.bar_min_len;
+        const Coord overhang = r.nm("Cnt.c") - r.nm("M1.c1");
+        if (p_lane) {
+          bar.y1 = std::min(bar.y0 + f.bar_min_len, f.mid - t.rail_width / 2 - r.nm("M1.b"));
+          bar.y0 = std::max(std::min(bar.y0, bar.y1 - f.bar_min_len), f.p_bot + overhang);
+        } else {
+          bar.y0 = std::max(bar.y1 - f.bar_min_len, t.rail_width / 2 + r.nm("M1.b"));
+          bar.y1 = std::min(std::max(bar.y1, bar.y0 + f.bar_min_len), f.n_top - overhang);
+        }
       }
       put(lay::Metal1, bar, d.net);
     }

@@ -344,6 +344,50 @@ std::vector<Strap> plan_straps(const Strip& s, int si, const Frame& f, const Rul
   return out;
 }
 
+// Whether a PMOS strip's VDDH vias go to the rail end of their bars (Strip::vddh_at_rail).
+// A gate pad's Metal2 column cannot pass below a signal via column of its strip: the pad
+// row lies too near the via row for M2.b between the two column ends, so the pad's column
+// must keep M2.b in x from every lone (unstrapped) via column of another net; a strapped
+// net's riser slides along its strap and is left to the solver. A VDDH column on a narrow
+// Activ shares the signal row and blocks the same way. When some pad finds an x in its
+// range clear of the signal columns but not of the VDDH ones, and the VDDH via at the rail
+// end clears the pad's column end by M2.b, the strip's VDDH vias go there. Otherwise
+// nothing changes (the up shifters' strips: every pad finds room).
+bool vddh_to_rail(const Strip& s, int si, const std::vector<Strap>& straps, const Frame& f, const Rules& r) {
+  if (!s.pmos) return false;
+  const Coord m2b = r.nm("M2.b"), ve = f.via_half + f.via_end, clear = f.m2_w + m2b;
+  const Coord pad_top = f.p_pad_y + ve;  // a pad column's end, when its track lies below the pad row
+  Strip high = s;
+  high.vddh_at_rail = true;
+  const Coord low_y = bar_via_y(f, s, kIoWell), high_y = bar_via_y(f, high, kIoWell);
+  if (low_y - ve - pad_top >= m2b || high_y - ve - pad_top < m2b) return false;
+  struct Col {
+    std::string net;
+    Coord x;
+  };
+  std::vector<Col> cols;
+  bool vddh = false;
+  for (const DiffRegion& d : s.diffs) {
+    if (!d.contacted || d.net == "VSS" || d.net == "VDD") continue;
+    if (std::any_of(straps.begin(), straps.end(), [&](const Strap& st) { return st.strip == si && st.net == d.net; })) continue;
+    cols.push_back(Col{d.net, d.cx});
+    vddh |= d.net == kIoWell;
+  }
+  if (!vddh) return false;
+  auto room = [&](const GatePad& p, bool with_vddh) {
+    for (Coord x = p.lo; x <= p.hi; x += 5) {
+      bool ok = true;
+      for (const Col& c : cols)
+        if (c.net != p.net && (with_vddh || c.net != kIoWell) && std::llabs(c.x - x) < clear) ok = false;
+      if (ok) return true;
+    }
+    return false;
+  };
+  for (const GatePad& p : s.pads)
+    if (!room(p, true) && room(p, false)) return true;
+  return false;
+}
+
 // The tightest two-row packing of one lane region (type, oxide, well).
 struct RegionSpan {
   bool pmos = false, hv = false;
@@ -544,8 +588,10 @@ SlicePlan plan_slice(const Subckt& sc, const Recipe& recipe, const SliceTemplate
   p.width_bound = width_lower_bound(spans, p, r);
   p.bound_sites = static_cast<int>((p.width_bound + t.site_width - 1) / t.site_width);
   if (p.io_well) p.strips.push_back(tap);
-  for (Strip& s : p.strips)
-    s.psd_to_mid = s.pmos && f.p_bot + s.diff_w + psd_enclosure(s, r) > f.mid - r.nm("pSD.b");
+  for (Strip& s : p.strips) {
+    s.psd_near_mid = s.pmos && f.p_bot + s.diff_w + psd_enclosure(s, r) > f.mid - r.nm("pSD.b");
+    s.psd_to_mid = s.psd_near_mid && s.hv;
+  }
   if (p.width_bound > max_width)
     throw Error(270, p.cell + " does not fit within " + std::to_string(recipe.max_sites) + " sites: its lower bound is " +
                          um3(p.width_bound) + " um, the slice is at most " + um3(max_width) + " um (" + recipe.where("max_sites") + ")");
@@ -561,8 +607,12 @@ SlicePlan plan_slice(const Subckt& sc, const Recipe& recipe, const SliceTemplate
   // gate pad.
   std::set<std::string> nets;
   for (size_t si = 0; si < p.strips.size(); ++si) {
-    const Strip& s = p.strips[si];
-    for (const Strap& st : plan_straps(s, static_cast<int>(si), f, r)) {
+    Strip& s = p.strips[si];
+    const std::vector<Strap> straps = plan_straps(s, static_cast<int>(si), f, r);
+    // Raising the VDDH landings only moves them away from the straps' row: the straps,
+    // planned with the VDDH vias low, keep M2.b from them still.
+    s.vddh_at_rail = vddh_to_rail(s, static_cast<int>(si), straps, f, r);
+    for (const Strap& st : straps) {
       Terminal tm;
       tm.strip = st.strip;
       tm.lo = st.via_x.front();

@@ -60,8 +60,19 @@ struct Strip {
   bool hv = false, pmos = false, tap = false;  // tap: NWell tie (ntap) in a PMOS lane
   std::string well;  // PMOS and ntap: the NWell's net (the PMOS body); empty for NMOS
   // PMOS whose pSD (pSD.i/pSD.i1 over its Activ) would end within pSD.b of the VDD rail's
-  // centre line: it is drawn up to that line instead, where the other row's does the same.
+  // centre line (psd_near_mid): an hv one is drawn up to that line instead, where the other
+  // row's does the same (psd_to_mid). An lv one never is: the core ntap under the VDD rail
+  // lies there (N+ Activ, pSD.d1), and p_top_max_lv already keeps its pSD pSD.d1 below that
+  // ntap, so two lv pSDs of the two rows stay 2 (tap_half + pSD.d1) > pSD.b apart; it keeps
+  // pSD.b in x from an hv pSD drawn to the line in the other row (placer).
+  bool psd_near_mid = false;
   bool psd_to_mid = false;
+  // PMOS whose VDDH Via1s sit at the rail end of their contact bars, the bars drawn past the
+  // Activ up to M1.b from the VDD rail (as the ntap's), not at the Activ's own top end: on a
+  // narrow Activ that end is the signal vias' row, whose columns no gate pad column passes
+  // below (M2.b), and a pad boxed in by the strip's columns needs the VDDH one out of its way
+  // (plan_slice, vddh_to_rail).
+  bool vddh_at_rail = false;
   Coord w = 0;                                  // active height (finger width)
   Coord diff_w = 0;  // Activ height at contacted diffusions: w, or Cnt.a + 2 Cnt.c for a dog-bone
   Coord length = 0;                             // active x extent
@@ -188,12 +199,14 @@ inline Coord strip_rel_x(const Strip& s, Coord abs, Coord strip_x, bool flip) { 
 // VDDH at the rail end, but never so low that the bar would reach into the channel
 // (f.via_in from the active edge to the via centre). The bar lies on the
 // contacted diffusion, which in a dog-bone strip is the ear (diff_w high), not the finger.
+// A strip with vddh_at_rail has its VDDH vias at the highest row a PMOS bar may reach:
+// p_top_max_hv (the bar's end M1.b from the VDD rail) less via_in.
 inline Coord bar_via_y(const Frame& f, const Strip& s, const std::string& net) {
   const Coord via_in = f.via_in;
   const bool p = lane_is_p(s.lane);
   const Coord y0 = p ? f.p_bot : f.n_top - s.diff_w, y1 = p ? f.p_bot + s.diff_w : f.n_top;
   if (!p) return y1 - via_in;
-  if (net == "VDDH") return std::max(y1 - via_in, y0 + via_in);
+  if (net == "VDDH") return s.vddh_at_rail ? std::max(f.p_top_max_hv - via_in, y0 + via_in) : std::max(y1 - via_in, y0 + via_in);
   return y0 + via_in;
 }
 

@@ -198,17 +198,27 @@ Vars build(Model& M, const SlicePlan& plan, const Rules& r, const Damage& damage
       M.clause({v.row1[i], v.row1[j], a_left, b_left});
       M.clause({~v.row1[i], ~v.row1[j], a_left, b_left});
       // PMOS pSD drawn up to the VDD rail's centre line in both rows: boxes of the two rows
-      // meet there, so they overlap in x (and merge) or keep pSD.b apart.
-      if (a.psd_to_mid && b.psd_to_mid) {
+      // meet there, so they overlap in x (and merge) or keep pSD.b apart. An lv pSD ending
+      // within pSD.b of the line (not drawn to it: the core ntap) and an hv one drawn to it
+      // in the other row cannot merge: they keep pSD.b apart in x.
+      if ((a.psd_to_mid && b.psd_near_mid) || (a.psd_near_mid && b.psd_to_mid)) {
         const LinearExpr a0 = x[i] - psd(a), a1 = x[i] + (a.length + psd(a));
         const LinearExpr b0 = x[j] - psd(b), b1 = x[j] + (b.length + psd(b));
-        BoolVar over = M.lit(), al = M.lit(), bl = M.lit();
-        M.lin(cp.AddLessOrEqual(a0, b1), {over});
-        M.lin(cp.AddLessOrEqual(b0, a1), {over});
+        std::vector<BoolVar> c1{v.row1[i], ~v.row1[j]}, c2{~v.row1[i], v.row1[j]};
+        if (a.psd_to_mid && b.psd_to_mid) {
+          BoolVar over = M.lit();
+          M.lin(cp.AddLessOrEqual(a0, b1), {over});
+          M.lin(cp.AddLessOrEqual(b0, a1), {over});
+          c1.push_back(over);
+          c2.push_back(over);
+        }
+        BoolVar al = M.lit(), bl = M.lit();
         M.lin(cp.AddLessOrEqual(a1 + r.nm("pSD.b"), b0), {al});
         M.lin(cp.AddLessOrEqual(b1 + r.nm("pSD.b"), a0), {bl});
-        M.clause({v.row1[i], ~v.row1[j], over, al, bl});
-        M.clause({~v.row1[i], v.row1[j], over, al, bl});
+        c1.insert(c1.end(), {al, bl});
+        c2.insert(c2.end(), {al, bl});
+        M.clause(c1);
+        M.clause(c2);
       }
     }
 

@@ -55,7 +55,9 @@ blockage reaches to the column's left edge, so no core cell stands above or belo
 kit DRC and LVS from its two files alone (test_20); so must the stress cell
 `tests/cases/tst_stress_x2` (26 devices, 14 signal nets; also a row of `make bench`), which
 today's placer proves unplaceable within its 40 sites (BS-301) until the placement/routing
-model's rewrite lands.
+model's rewrite lands. `tests/cases/ls_dn_x1_ksf.{cdl,recipe}` (cell `ls_dn_x1`) is a down
+shifter (HL), the KSF circuit turned around: 21 sites, at its bound, kit DRC clean and LVS
+matched (test_10, test_20).
 
 The schematic: one `.SUBCKT`, M-devices of the kit's MOS (`sg13_lv_nmos`, `sg13_lv_pmos`,
 `sg13_hv_nmos`, `sg13_hv_pmos`), `w` the total width over `ng` fingers. Each finger's width
@@ -102,7 +104,12 @@ poly strap along the pad row with one contact pad, which the solver slides along
 the contacts of one signal net in one strip are joined by a Metal2 strap through their Via1s
 (where it keeps M2.b from every other via landing), so the net rises once from that strip, at
 an x the solver chooses along the strap; VDDH contacts keep their short columns to the VDDH
-track. Each signal net takes a Metal3 track; nets whose Via2 spans keep M3.b share one. Metal2
+track. Where a gate pad's column finds no x clear (M2.b) of its strip's via columns only because
+of a VDDH one (a narrow Activ puts the VDDH via on the signal vias' row, which no pad column
+passes below), that strip's VDDH vias move to the rail end of bars drawn past the Activ, M1.b
+from the VDD rail (`vddh_to_rail`; ls_dn_x1's MI1P). An lv PMOS pSD is never drawn to the VDD
+rail's centre line (the core ntap lies there); near it, it keeps pSD.b in x from an hv pSD that
+is, in the other row. Each signal net takes a Metal3 track; nets whose Via2 spans keep M3.b share one. Metal2
 shapes keep M2.b pairwise (two columns of one net may coincide), but only pairs that can meet
 are constrained: not a strap and its own riser, not two shapes of one strip whose x hulls keep
 M2.b, and for strips of one type only when they are in different rows. The planner's lower
