@@ -5,6 +5,7 @@
 #include <filesystem>
 #include <fstream>
 #include <iostream>
+#include <set>
 #include <sstream>
 #include <string>
 #include <vector>
@@ -208,7 +209,10 @@ int run(int argc, char** argv) {
   Recipe recipe = read_recipe(recipe_path, cell);
   Subckt sc = read_cdl(cdl_path, cell);
   check_recipe_ports(recipe, sc);
-  check_netlist(sc, models);
+  std::set<std::string> supplies;
+  for (const RecipePin& p : recipe.pins)
+    if (p.direction == "power" || p.direction == "ground") supplies.insert(p.name);
+  check_netlist(sc, models, supplies);
   if (describe_only) {
     std::cout << describe(recipe, sc);
     return 0;

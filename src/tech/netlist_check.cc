@@ -12,7 +12,7 @@ std::string um3(Coord nm) { return fmt("%.3f", um(nm)); }
 
 }  // namespace
 
-void check_netlist(const Subckt& sc, const KitModels& models) {
+void check_netlist(const Subckt& sc, const KitModels& models, const std::set<std::string>& supplies) {
   for (const Device& d : sc.devices) {
     const std::string at = sc.path + ":" + std::to_string(d.line) + ": " + d.name;
     const ModelRange* m = models.find(d.model);
@@ -39,8 +39,8 @@ void check_netlist(const Subckt& sc, const KitModels& models) {
         throw Error(213, sc.path + ":" + std::to_string(d.line) + ": " + d.name + ": net " + *n +
                              " has a single terminal (nothing else connects to it)");
   for (const std::string& p : sc.ports)
-    if (terminals[p] == 1)
-      throw Error(214, sc.path + ":" + std::to_string(sc.line) + ": port " + p + " of " + sc.name + " connects to no device");
+    if (terminals[p] == 1 && !supplies.count(p))
+      throw Error(214, sc.path + ":" + std::to_string(sc.line) + ": signal port " + p + " of " + sc.name + " connects to no device");
 }
 
 }  // namespace bs
