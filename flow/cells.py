@@ -127,4 +127,10 @@ def _describe(recipe: Path, cdl: Path, cell: str) -> str:
 def recipe(cell: str, folder: Path = CELLS_DIR) -> Recipe:
     """The cell as bslice reads it (recipe checked against its schematic and the kit)."""
     rec, cdl = files(cell, folder)
-    return from_json(json.loads(_describe(rec.resolve(), cdl.resolve(), cell)))
+    return recipe_file(rec, cdl, cell)
+
+
+def recipe_file(rec: Path, cdl: Path, cell: str) -> Recipe:
+    """A recipe file outside the registry (a test case, a candidate) as bslice reads it,
+    checked against the schematic `cdl` whose subckt is `cell`."""
+    return from_json(json.loads(_describe(Path(rec).resolve(), Path(cdl).resolve(), cell)))

@@ -1,31 +1,44 @@
 """The paper's measurement bench (Kursun/Secareanu/Friedman, Sec. 3), first form.
 
-1 MHz, 50 % square wave on A (VDD swing, 50 ps edges), 1 pF on X, VDD 1.2 V, VDDH 3.3 V.
-- delay: 50 % of A to 50 % of X, mean of X-rising and X-falling delays;
+1 MHz, 50 % square wave on the input (50 ps edges), 1 pF on the output, VDD 1.2 V,
+VDDH 3.3 V. Each pin swings to the supply of its domain in the cell's recipe
+(flow.cells.Recipe: an LH cell's input swings to VDD and its output to VDDH, an HL cell the
+other way); the recipe has one input and one output.
+- delay: 50 % of the input's swing to 50 % of the output's, mean of the output-rising and
+  output-falling delays;
 - power: full-cycle average of the power drawn from the cell's VDD and VDDH sources
   (each cell has its own input source; its power, the charging of the cell's input gates,
   is reported apart and not counted in the total);
-- efficiency: C * VDDH^2 * f (the energy the supply spends charging the load each cycle)
-  over the total power.
-The cell under test (any netlist + subckt + pin roles: schematic CDL or extracted) and the
-kit's sg13g2_LevelUp run side by side in the same deck, each with its own supply sources.
+- internal power: that total less C * V_out^2 * f, the energy the output's supply spends
+  charging the load each cycle (V_out: the output domain's voltage);
+- efficiency: C * V_out^2 * f over the total power.
+The cell under test (any netlist + subckt + pin roles: schematic CDL or extracted) and a kit
+cell of the same level-shifter type run side by side in the same deck, each with its own
+supply sources: for LH the kit's sg13g2_LevelUp, for HL the core of sg13g2_LevelDown (its
+four transistors without its sg13g2_SecondaryProtection instance, driven on its inner net
+padres), both read from the kit's io SPICE when the deck is written.
 
 Usage: python -m flow.paper_bench NETLIST [--subckt ls_up_x1] [--pins "A X VDD VDDH VSS"]
-       [--corner mos_tt] [--tag NAME] [--cload 1e-12]
-(--cload: the load on X of both cells, in farads; default the paper's 1 pF)
+       [--recipe FILE] [--corner mos_tt] [--tag NAME] [--cload 1e-12]
+(--recipe: the cell's recipe, checked against the .cdl beside it by bslice --describe;
+default the registry's recipe of --subckt. --cload: the load on the output of both cells,
+in farads; default the paper's 1 pF)
 Writes runs/<tag>/paper_bench.json and .md and prints the table.
        python -m flow.paper_bench --report [--cell ls_up_x4]
 re-runs the bench on build/ext/<cell>.spice (default ls_up_x1) at mos_tt and mos_ss (kit cell
-beside it, plus the Magic-extracted kit cell) and rewrites the "extracted" section of
+beside it, plus, for LH, the Magic-extracted kit cell) and rewrites the "extracted" section of
 reports/<cell>_paper.md, with areas (LEF SIZE; the kit cell's GDS outline) and widths.
 """
 import argparse
 import json
 import sys
+from dataclasses import dataclass
 from pathlib import Path
 
+from flow import cells
 from flow.kit import REPO, fresh_run_dir, kit_root
-from flow.spice.netlist import instance_line, ngspice_netlist, ngspice_subckt, read_subckt
+from flow.spice.netlist import (Subckt, instance_line, ngspice_netlist, ngspice_subckt,
+                                parse_mos, read_subckt)
 from flow.spice.run import full_swing_high, full_swing_low, measures, model_header, run_deck
 
 VDD = 1.2
@@ -44,21 +57,115 @@ REF_NAME = "sg13g2_LevelUp"
 REF_ROLES = ["VDD", "VDDH", "VSS", "A", "X"]   # .subckt sg13g2_LevelUp vdd iovdd vss i o
 # The kit cell is renamed in the deck, so an extracted sg13g2_LevelUp can be the cell under test.
 REF_DECK_NAME = "kitref_sg13g2_levelup"
+# HL: the core of sg13g2_LevelDown (hv inverter on VDD, then an lv inverter), built from the
+# kit's subckt when the deck is written: its MOS lines, without the sg13g2_SecondaryProtection
+# instance that stands between the pad and the inner net padres, which the bench drives.
+HL_REF_NAME = "sg13g2_LevelDown core"
+HL_REF_KIT_CELL = "sg13g2_LevelDown"
+HL_REF_DROPPED = "sg13g2_SecondaryProtection"
+HL_REF_PORTS = ["vdd", "vss", "iovdd", "padres", "core"]   # iovdd touches no core device
+HL_REF_ROLES = ["VDD", "VSS", "VDDH", "A", "X"]
+HL_REF_DECK_NAME = "kitref_sg13g2_leveldown_core"
+DOMAIN_VOLTS = {"VDD": VDD, "VDDH": VDDH}
 
 
 def ref_netlist() -> Path:
     return kit_root() / "libs.ref/sg13g2_io/spice/sg13g2_io.spi"
 
 
-def _measures(tag: str) -> str:
+def leveldown_core() -> Subckt:
+    """sg13g2_LevelDown's transistors as a subckt of their own (HL_REF_PORTS), read from the
+    kit's io SPICE; ValueError when the kit cell holds anything but its transistors and the
+    one protection instance, or its core does not use exactly those ports."""
+    full = read_subckt(ref_netlist(), HL_REF_KIT_CELL)
+    body = [l for l in full.lines if not l.lstrip().startswith("*")]
+    mos = [parse_mos(l) for l in body if parse_mos(l)]
+    rest = [l for l in body if not parse_mos(l)]
+    if len(rest) != 1 or rest[0].split()[-1] != HL_REF_DROPPED or len(mos) != 4:
+        raise ValueError(f"{HL_REF_KIT_CELL} in {ref_netlist()}: expected 4 transistors and one "
+                         f"{HL_REF_DROPPED}, found {len(mos)} and {rest}")
+    nets = {n for m in mos for n in (m.d, m.g, m.s, m.b)}
+    inner = nets - set(HL_REF_PORTS)
+    if set(HL_REF_PORTS) - {"iovdd"} - nets or len(inner) != 1:
+        raise ValueError(f"{HL_REF_KIT_CELL} core nets {sorted(nets)} do not fit "
+                         f"ports {HL_REF_PORTS} and one inner net")
+    return Subckt(f"{HL_REF_KIT_CELL}_core", list(HL_REF_PORTS), [l for l in body if parse_mos(l)], mos)
+
+
+@dataclass(frozen=True)
+class KitRef:
+    """The kit cell run beside the cell under test."""
+    name: str          # its row in the tables
+    deck_name: str     # its subckt name in the deck
+    roles: tuple       # the pin role of each of its ports, in port order (A in, X out)
+    load: object       # () -> its Subckt, read from the kit
+
+    def subckt(self) -> Subckt:
+        return self.load()
+
+
+KIT_REFS = {"LH": KitRef(REF_NAME, REF_DECK_NAME, tuple(REF_ROLES),
+                         lambda: read_subckt(ref_netlist(), REF_NAME)),
+            "HL": KitRef(HL_REF_NAME, HL_REF_DECK_NAME, tuple(HL_REF_ROLES), leveldown_core)}
+
+
+@dataclass(frozen=True)
+class Shift:
+    """What the bench takes from the recipe: the input and output pins, the supply each
+    swings to, and the kit cell of the same level-shifter type."""
+    inp: str
+    out: str
+    in_domain: str
+    out_domain: str
+    ref: KitRef
+
+    @property
+    def v_in(self) -> float:
+        return DOMAIN_VOLTS[self.in_domain]
+
+    @property
+    def v_out(self) -> float:
+        return DOMAIN_VOLTS[self.out_domain]
+
+
+def shift_of(recipe) -> Shift:
+    """The bench's view of a level-shifter recipe (one input, one output, LH or HL)."""
+    if recipe.level_shifter not in KIT_REFS:
+        raise ValueError(f"{recipe.cell}: level_shifter {recipe.level_shifter}, the paper bench "
+                         f"needs one of {sorted(KIT_REFS)}")
+    if len(recipe.inputs) != 1 or len(recipe.outputs) != 1:
+        raise ValueError(f"{recipe.cell}: the paper bench needs one input and one output, "
+                         f"not {recipe.inputs} -> {recipe.outputs}")
+    i, o = recipe.pin(recipe.inputs[0]), recipe.pin(recipe.outputs[0])
+    want = ("VDD", "VDDH") if recipe.level_shifter == "LH" else ("VDDH", "VDD")
+    if (i.domain, o.domain) != want:
+        raise ValueError(f"{recipe.cell}: {recipe.level_shifter} with input on {i.domain} and "
+                         f"output on {o.domain}")
+    return Shift(i.name, o.name, i.domain, o.domain, KIT_REFS[recipe.level_shifter])
+
+
+def recipe_of(subckt: str, recipe=None):
+    """The recipe the bench reads: `recipe` (a flow.cells.Recipe, or a recipe file whose
+    schematic is the .cdl beside it and whose cell is `subckt`), else the registry's `subckt`."""
+    if recipe is None:
+        if subckt not in cells.names():
+            raise ValueError(f"{subckt} is no registry cell: give its recipe (--recipe)")
+        return cells.recipe(subckt)
+    if isinstance(recipe, (str, Path)):
+        path = Path(recipe).resolve()
+        return cells.recipe_file(path, path.with_suffix(".cdl"), subckt)
+    return recipe
+
+
+def _measures(tag: str, io: Shift) -> str:
     """Measure statements for one cell: input a_<tag>, output x_<tag>, its own sources."""
     half = PERIOD / 2
     t1, t2 = T_MEAS, T_MEAS + PERIOD
-    v50 = VDDH / 2
+    v50 = io.v_out / 2
     return "\n".join([
-        f".meas tran {tag}_tlh trig v(a_{tag}) val={VDD/2} rise=1 td={t1 - 1e-9} "
+        f".meas tran {tag}_tlh trig v(a_{tag}) val={io.v_in/2} rise=1 td={t1 - 1e-9} "
         f"targ v(x_{tag}) val={v50} rise=1 td={t1 - 1e-9}",
-        f".meas tran {tag}_thl trig v(a_{tag}) val={VDD/2} fall=1 td={t1 + half - 1e-9} "
+        f".meas tran {tag}_thl trig v(a_{tag}) val={io.v_in/2} fall=1 td={t1 + half - 1e-9} "
         f"targ v(x_{tag}) val={v50} fall=1 td={t1 + half - 1e-9}",
         f".meas tran {tag}_ivdd avg i(v{tag}_vdd) from={t1} to={t2}",
         f".meas tran {tag}_ivddh avg i(v{tag}_vddh) from={t1} to={t2}",
@@ -71,11 +178,15 @@ def _measures(tag: str) -> str:
     ]) + "\n"
 
 
-def _cell_block(tag: str, sub, roles, name: str = "", cload: float = CLOAD) -> str:
-    nets = {"A": f"a_{tag}", "X": f"x_{tag}", "VDD": f"{tag}_vdd", "VDDH": f"{tag}_vddh", "VSS": "0"}
+def _cell_block(tag: str, sub, roles, io: Shift, pins: tuple, name: str = "",
+                cload: float = CLOAD) -> str:
+    """Sources, instance and load of one cell; pins: the roles of its input and output (the
+    recipe's pin names for the cell under test, A and X for the kit cell)."""
+    nets = {pins[0]: f"a_{tag}", pins[1]: f"x_{tag}", "VDD": f"{tag}_vdd",
+            "VDDH": f"{tag}_vddh", "VSS": "0"}
     return "\n".join([
         # each cell has its own input source, so its input power can be told apart
-        f"v{tag}_a a_{tag} 0 pulse(0 {VDD} {T0} {EDGE} {EDGE} {PERIOD/2 - EDGE} {PERIOD})",
+        f"v{tag}_a a_{tag} 0 pulse(0 {io.v_in} {T0} {EDGE} {EDGE} {PERIOD/2 - EDGE} {PERIOD})",
         f"v{tag}_vdd {tag}_vdd 0 {VDD}",
         f"v{tag}_vddh {tag}_vddh 0 {VDDH}",
         instance_line(f"x{tag}", sub, roles, nets, name),
@@ -84,7 +195,10 @@ def _cell_block(tag: str, sub, roles, name: str = "", cload: float = CLOAD) -> s
 
 
 def build_deck(netlist: Path, subckt: str, roles: list, corner: str,
-               with_ref: bool = True, cload: float = CLOAD) -> str:
+               with_ref: bool = True, cload: float = CLOAD, recipe=None) -> str:
+    """The deck; recipe: see recipe_of (its pin domains set the swings, its level-shifter
+    type the kit cell)."""
+    io = shift_of(recipe_of(subckt, recipe))
     dut = read_subckt(netlist, subckt)
     parts = [f"* paper bench: {subckt} from {netlist}, corner {corner}\n",
              model_header(corner), ".temp 27\n",
@@ -93,19 +207,21 @@ def build_deck(netlist: Path, subckt: str, roles: list, corner: str,
              ".option method=gear\n",
              ngspice_netlist(netlist)]
     if with_ref:
-        parts.append(ngspice_subckt(read_subckt(ref_netlist(), REF_NAME), rename=REF_DECK_NAME))
-    parts.append(_cell_block("dut", dut, roles, cload=cload))
-    parts.append(_measures("dut"))
+        ref = io.ref.subckt()
+        parts.append(ngspice_subckt(ref, rename=io.ref.deck_name))
+    parts.append(_cell_block("dut", dut, roles, io, (io.inp, io.out), cload=cload))
+    parts.append(_measures("dut", io))
     if with_ref:
-        parts.append(_cell_block("ref", read_subckt(ref_netlist(), REF_NAME), REF_ROLES,
-                                 REF_DECK_NAME, cload))
-        parts.append(_measures("ref"))
+        parts.append(_cell_block("ref", ref, list(io.ref.roles), io, ("A", "X"),
+                                 io.ref.deck_name, cload))
+        parts.append(_measures("ref", io))
     parts.append(f".tran 1p {T_STOP} 0 {TMAX}\n.end\n")
     return "".join(parts)
 
 
-def figures(meas: dict, tag: str, cload: float = CLOAD) -> dict:
-    """Per-cell figures from the measures; a missing measure (e.g. no output edge) -> None."""
+def figures(meas: dict, tag: str, cload: float = CLOAD, vout: float = VDDH) -> dict:
+    """Per-cell figures from the measures; a missing measure (e.g. no output edge) -> None.
+    vout: the voltage of the output's domain (load power, full swing)."""
     g = lambda k: meas.get(f"{tag}_{k}")
     out = {"tlh_s": g("tlh"), "thl_s": g("thl"),
            "x_high_v": g("xhigh"), "x_low_v": g("xlow"),
@@ -117,8 +233,8 @@ def figures(meas: dict, tag: str, cload: float = CLOAD) -> dict:
         p_vdd = -g("ivdd") * VDD
         p_vddh = -g("ivddh") * VDDH
         out.update(p_vdd_w=p_vdd, p_vddh_w=p_vddh, p_total_w=p_vdd + p_vddh,
-                   p_load_w=cload * VDDH ** 2 * FREQ,
-                   p_internal_w=p_vdd + p_vddh - cload * VDDH ** 2 * FREQ)
+                   p_load_w=cload * vout ** 2 * FREQ,
+                   p_internal_w=p_vdd + p_vddh - cload * vout ** 2 * FREQ)
         # No supply power, no efficiency: a behavioural stand-in (tests/cases) drives X
         # from ideal sources and draws nothing from VDD or VDDH.
         out["efficiency"] = (out["p_load_w"] / out["p_total_w"] if out["p_total_w"] > 0
@@ -127,27 +243,33 @@ def figures(meas: dict, tag: str, cload: float = CLOAD) -> dict:
     # p_total (the paper's circuit power), reported so the two cells' inputs can be compared.
     out["p_input_w"] = g("pin")
     out["full_swing"] = (out["x_high_v"] is not None and out["x_low_v"] is not None
-                         and full_swing_high(out["x_high_v"], VDDH)
-                         and full_swing_low(out["x_low_v"], VDDH))
+                         and full_swing_high(out["x_high_v"], vout)
+                         and full_swing_low(out["x_low_v"], vout))
     return out
 
 
 def run_bench(netlist, subckt="ls_up_x1", roles=None, corner="mos_tt", tag=None,
-              with_ref=True, cload=CLOAD) -> dict:
+              with_ref=True, cload=CLOAD, recipe=None) -> dict:
+    """recipe: see recipe_of (default: the registry's recipe of `subckt`)."""
     kit_root()
     netlist = Path(netlist).resolve()
+    rec = recipe_of(subckt, recipe)
+    io = shift_of(rec)
     run_dir = fresh_run_dir(tag or f"paper_bench_{subckt}_{corner}")
-    deck = build_deck(netlist, subckt, roles or [], corner, with_ref, cload)
+    deck = build_deck(netlist, subckt, roles or [], corner, with_ref, cload, rec)
     meas = measures(run_deck(run_dir, deck))
     result = {"netlist": str(netlist), "subckt": subckt, "corner": corner,
+              "recipe": str(rec.recipe_path), "level_shifter": rec.level_shifter,
               "conditions": {"vdd": VDD, "vddh": VDDH, "cload_f": cload, "freq_hz": FREQ,
-                             "edge_s": EDGE, "power_from": "VDD and VDDH sources of the cell",
-                             "efficiency": "C*VDDH^2*f / (P_VDD + P_VDDH)"},
+                             "edge_s": EDGE, "input": f"{io.inp} on {io.in_domain}",
+                             "output": f"{io.out} on {io.out_domain}",
+                             "power_from": "VDD and VDDH sources of the cell",
+                             "efficiency": f"C*{io.out_domain}^2*f / (P_VDD + P_VDDH)"},
               "cells": {}, "run_dir": str(run_dir)}
-    dut_key = subckt if subckt != REF_NAME else f"{subckt} (under test)"
-    result["cells"][dut_key] = figures(meas, "dut", cload)
+    dut_key = subckt if subckt not in (REF_NAME, io.ref.name) else f"{subckt} (under test)"
+    result["cells"][dut_key] = figures(meas, "dut", cload, io.v_out)
     if with_ref:
-        result["cells"][REF_NAME] = figures(meas, "ref", cload)
+        result["cells"][io.ref.name] = figures(meas, "ref", cload, io.v_out)
     (run_dir / "paper_bench.json").write_text(json.dumps(result, indent=2))
     (run_dir / "paper_bench.md").write_text(markdown(result))
     return result
@@ -155,9 +277,11 @@ def run_bench(netlist, subckt="ls_up_x1", roles=None, corner="mos_tt", tag=None,
 
 def markdown(result: dict) -> str:
     f = lambda v, s, d: "n/a" if v is None else f"{v * s:.{d}f}"
-    cload = result["conditions"]["cload_f"]
+    cond = result["conditions"]
+    cload = cond["cload_f"]
     rows = [f"Corner {result['corner']}, VDD {VDD} V, VDDH {VDDH} V, {FREQ/1e6:g} MHz, "
-            f"C_L {cload*1e12:g} pF; power from VDD+VDDH sources; efficiency = C*VDDH^2*f / P.",
+            f"C_L {cload*1e12:g} pF, input {cond['input']}, output {cond['output']}; power from "
+            f"VDD+VDDH sources; efficiency = {cond['efficiency'].split(' / ')[0]} / P.",
             "",
             "| cell | t_LH (ps) | t_HL (ps) | delay (ps) | P_VDD (uW) | P_VDDH (uW) | "
             "P total (uW) | P internal (uW) | efficiency | P from A source (uW) | X low / high (V) |",
@@ -376,8 +500,11 @@ def main(argv=None) -> int:
     ap.add_argument("--corner", default="mos_tt")
     ap.add_argument("--tag", default=None)
     ap.add_argument("--no-ref", action="store_true")
+    ap.add_argument("--recipe", default=None,
+                    help="the cell's recipe file (its schematic: the .cdl beside it); "
+                         "default the registry's recipe of --subckt")
     ap.add_argument("--cload", type=float, default=CLOAD,
-                    help=f"load on X in farads (default {CLOAD:g}, the paper's 1 pF)")
+                    help=f"load on the output in farads (default {CLOAD:g}, the paper's 1 pF)")
     ap.add_argument("--report", action="store_true",
                     help="re-run the benches on build/ext/CELL.spice (mos_tt, mos_ss) and "
                          "rewrite the extracted section of reports/CELL_paper.md")
@@ -389,7 +516,7 @@ def main(argv=None) -> int:
     if not a.netlist:
         ap.error("NETLIST is required (or --report)")
     res = run_bench(a.netlist, a.subckt, a.pins.split(), a.corner, a.tag, not a.no_ref,
-                    a.cload)
+                    a.cload, a.recipe)
     print(markdown(res))
     print(json.dumps(res, indent=2))
     return 0

@@ -199,3 +199,27 @@ def test_benches_read_extracted_form_with_pin_order():
     assert st["pass"] and len(st["states"][0]["devices"]) == 11
     with pytest.raises(ValueError):
         paper_bench.build_deck(net, "ls_up_x1", pins[:4], "mos_tt")
+
+
+def test_paper_bench_hl_deck_takes_swings_and_kit_cell_from_the_recipe():
+    """An HL recipe (tests/cases/ls_dn_x1_ksf): the input swings to VDDH and is timed at half
+    of it, the output is timed at half of VDD, and the kit cell beside it is sg13g2_LevelDown's
+    core (its four transistors from the kit file, no protection instance), driven on padres."""
+    kit_root()
+    rec = CASES / "ls_dn_x1_ksf.recipe"
+    deck = paper_bench.build_deck(CASES / "ls_dn_x1_ksf.cdl", "ls_dn_x1", [], "mos_tt",
+                                  recipe=rec)
+    assert f"vdut_a a_dut 0 pulse(0 {paper_bench.VDDH} " in deck
+    assert f"vref_a a_ref 0 pulse(0 {paper_bench.VDDH} " in deck
+    tlh = next(l for l in deck.splitlines() if l.startswith(".meas tran dut_tlh"))
+    assert f"val={paper_bench.VDDH / 2} " in tlh and f"targ v(x_dut) val={paper_bench.VDD / 2} " in tlh
+    core = deck.split(f".subckt {paper_bench.HL_REF_DECK_NAME} ", 1)[1].split(".ends", 1)[0]
+    assert core.split("\n", 1)[0].split() == paper_bench.HL_REF_PORTS
+    assert len([l for l in core.splitlines() if l.startswith("X")]) == 4
+    assert "SecondaryProtection" not in deck and "secondprot" not in deck.lower()
+    assert f"xref ref_vdd 0 ref_vddh a_ref x_ref {paper_bench.HL_REF_DECK_NAME}" in deck
+    # the load-power term is the output domain's: C * VDD^2 * f for HL
+    meas = {"ref_ivdd": -2e-6, "ref_ivddh": 0.0, "ref_xhigh": 1.2, "ref_xlow": 0.0}
+    fig = paper_bench.figures(meas, "ref", 1e-12, paper_bench.VDD)
+    assert fig["p_load_w"] == pytest.approx(1e-12 * paper_bench.VDD ** 2 * paper_bench.FREQ)
+    assert fig["full_swing"]
