@@ -83,6 +83,45 @@ def limits(path: Path | str = SPEC) -> dict:
             for k in ("max_transition_ns", "max_capacitance_pf", "max_fanout")}
 
 
+@dataclass(frozen=True)
+class Soa:
+    """The [soa] section: the device ratings and the stress corner of the safe-operating
+    check (flow.soa_check)."""
+    lv_max_v: float          # thin-oxide (sg13_lv_*) devices
+    hv_max_v: float          # thick-oxide (sg13_hv_*) devices
+    process: str
+    vdd: float
+    vddh: float
+    temperatures: tuple      # C, one run each
+
+    def limit(self, oxide: str) -> float:
+        """The limit of an oxide class, "lv" or "hv"."""
+        return {"lv": self.lv_max_v, "hv": self.hv_max_v}[oxide]
+
+    def corner(self, temp: float) -> Corner:
+        """The stress corner at one of its temperatures (named soa_<temp>)."""
+        return Corner(f"soa_{temp:g}", self.process, self.vdd, self.vddh, float(temp))
+
+
+def soa(path: Path | str = SPEC) -> Soa:
+    """The [soa] section; SpecError for a missing key, a process that is not a kit MOS
+    corner, a limit that is not positive or no temperature."""
+    sec = _get(load(path), "soa", str(path))
+    where = f"{path} [soa]"
+    process = _get(sec, "process", where)
+    if process not in PROCESSES:
+        raise SpecError(f"{where}: process {process!r} is not a kit MOS corner {PROCESSES}")
+    temps = _get(sec, "temperatures", where)
+    if not isinstance(temps, list) or not temps:
+        raise SpecError(f"{where}: temperatures must be a non-empty list")
+    out = Soa(float(_get(sec, "lv_max_v", where)), float(_get(sec, "hv_max_v", where)), process,
+              float(_get(sec, "vdd", where)), float(_get(sec, "vddh", where)),
+              tuple(float(t) for t in temps))
+    if min(out.lv_max_v, out.hv_max_v, out.vdd, out.vddh) <= 0:
+        raise SpecError(f"{where}: limits and supplies must be positive")
+    return out
+
+
 def corner_table(name: str, path: Path | str = SPEC) -> dict:
     """The whole [[corner]] table of one corner (libraries and RC model too)."""
     for c in _get(load(path), "corner", str(path)):
