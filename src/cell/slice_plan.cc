@@ -401,7 +401,9 @@ struct RegionSpan {
 // nearer the left edge than the core ntap allows (NW.e + one contact + TGO.b) and holds the
 // hv strips TGO.a inside; a PMOS keeps its NWell enclosure (NW.c, NW.c1); the 1.2 V NWell
 // is at least NW.a wide and holds the core ntap; the 3.3 V NWell starts the template's gap
-// after it and ends hv_nwell_edge before the right edge. Each region needs its busiest row
+// after it and ends hv_nwell_edge before the right edge (without a 3.3 V NWell the core one
+// ends that gap, less hv_nwell_edge, before the right edge, where a mirrored neighbour's 3.3 V
+// NWell may reach). Each region needs its busiest row
 // (two_row_span); regions of one oxide share no x. The bound is the longest such chain
 // from the left edge to the right.
 Coord width_lower_bound(const std::vector<RegionSpan>& spans, const SlicePlan& p, const Rules& r) {
@@ -434,6 +436,7 @@ Coord width_lower_bound(const std::vector<RegionSpan>& spans, const SlicePlan& p
         }
   }
   if (p.io_well) bound = std::max(bound, core_well + p.tmpl.nwell_gap + r.nm("NW.a") + p.tmpl.hv_nwell_edge);
+  else bound = std::max(bound, core_well + p.tmpl.nwell_gap - p.tmpl.hv_nwell_edge);  // NW.b1 to a mirrored 3.3 V NWell
   return bound;
 }
 

@@ -42,7 +42,7 @@ const Layer kConductors[] = {lay::GatPoly, lay::Metal1, lay::Via1, lay::Metal2, 
 
 }  // namespace
 
-std::vector<Violation> check_cell(const Cell& cell, const Rules& rules) {
+std::vector<Violation> check_cell(const Cell& cell, const Rules& rules, const NeighbourWell* right) {
   std::vector<Violation> out;
   for (const LayerRule& lr : kLayerRules) {
     PolySet all;
@@ -78,6 +78,7 @@ std::vector<Violation> check_cell(const Cell& cell, const Rules& rules) {
     for (const Shape& s : cell.shapes)
       if (s.layer == lay::NWell) wells[s.net].insert(rect2(s.box));
     const long long g2 = 2 * rules.nm("NW.b1");
+    if (right) wells[right->net].insert(rect2(Box{right->x0, right->y0, right->x0 + Coord(g2), right->y1}));
     for (auto i = wells.begin(); i != wells.end(); ++i)
       for (auto j = std::next(i); j != wells.end(); ++j) {
         PolySet a = i->second, b = j->second;

@@ -153,6 +153,14 @@ Vars build(Model& M, const SlicePlan& plan, const Rules& r, const Damage& damage
     M.lin(cp.AddLessOrEqual(hvnw + r.nm("NW.a"), W - t.hv_nwell_edge));
   } else {
     M.lin(cp.AddEquality(hvnw, W));
+    M.begin("NW.b1 gap to the mirrored neighbour");
+    // No 3.3 V NWell here (no PMOS body is VDDH: a down shifter's VDDH touches no device), but
+    // the right edge may face a mirrored slice whose 3.3 V NWell reaches hv_nwell_edge from the
+    // seam: the core NWell keeps the template's gap (NW.b1) from it.
+    if (damage.drop_nwell_gap)
+      M.lin(cp.AddEquality(lvnw, W - r.nm("NW.b") / 2 + t.hv_nwell_edge));
+    else
+      M.lin(cp.AddLessOrEqual(lvnw, W - (t.nwell_gap - t.hv_nwell_edge)));
   }
 
   if (plan.io_well) {
