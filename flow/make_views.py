@@ -7,10 +7,12 @@ and draws GDS + LEF + the CDL as drawn, keeping the placement in build/lib/place
 extracts the GDS (devices + C); ngspice characterises every arc of the extracted netlist per
 corner; bslice runs again with the tables and that placement (solved once per cell) and
 writes Liberty, Verilog and the datasheet; the independent bench (flow.liberty_bench) checks
-each corner's Liberty on the extracted netlist (a failure stops `make`), and a last bslice
-run restates its worst ratios in the datasheet (build/bench/<cell>_<corner>.bench). bslice
-stages its files and replaces nothing unless all were written, so a failing step leaves the
-previous views intact.
+each corner's Liberty on the extracted netlist (a failure stops `make`); the safe-operating
+check (flow.soa_check) runs the extracted netlist under the spec's stress stimulus (a failing
+cell stops `make`: it is not shipped); a last bslice run restates the bench's worst ratios
+and the check's worst devices in the datasheet (build/bench/<cell>_<corner>.bench,
+build/soa/<cell>.soa). bslice stages its files and replaces nothing unless all were
+written, so a failing step leaves the previous views intact.
 """
 from __future__ import annotations
 
@@ -23,7 +25,7 @@ from pathlib import Path
 if __package__ in (None, ""):
     sys.path.insert(0, str(Path(__file__).resolve().parent.parent))
 from flow.kit import REPO, kit_root  # noqa: E402
-from flow import cells, characterize, extract, liberty_bench  # noqa: E402
+from flow import cells, characterize, extract, liberty_bench, soa_check, spec  # noqa: E402
 
 BSLICE = cells.BSLICE
 OUT = REPO / "build" / "lib"
@@ -93,9 +95,28 @@ def bench_views(cell: str, corners, netlist: Path, chars) -> None:
         if not cmp.ok:
             raise BenchFailed(f"{lib} against the independent bench:\n"
                               + liberty_bench.table_text(cmp))
+    soa = soa_summary(cell, corners, netlist)
     place = ["--placement", OUT / "place" / f"{cell}.place"]
-    r = bslice(cell, chars=chars, extra=place + [a for b in benches for a in ("--bench", b)])
+    r = bslice(cell, chars=chars, extra=place + [a for b in benches for a in ("--bench", b)]
+               + ["--soa", soa])
     print(r.stdout.strip())
+
+
+def soa_summary(cell: str, corners, netlist: Path) -> Path:
+    """The safe-operating check of the extracted netlist (the stimulus from the Liberty of the
+    corner at the check's process, else the first corner made); build/soa/<cell>.soa. A
+    failing cell stops here."""
+    process = spec.soa().process
+    made = [c for c in corners if characterize.CORNERS[c].process == process] or list(corners)
+    lib = OUT / "lib" / f"{cell}_{made[0]}.lib"
+    res = soa_check.run_soa(netlist, cells.recipe(cell), lib, schematic=OUT / "cdl" / f"{cell}.cdl",
+                            tag=f"views_soa_{cell}")
+    out = soa_check.write_summary(res)
+    print(f"make_views: {cell} safe operating area {'PASS' if res.ok else 'FAIL'}: "
+          f"{soa_check.worst_text(res)}")
+    if not res.ok:
+        raise BenchFailed(f"{cell} fails the safe-operating check:\n" + soa_check.table(res))
+    return out
 
 
 def main(argv=None) -> int:
@@ -108,7 +129,7 @@ def main(argv=None) -> int:
         try:
             make_cell(cell, args.corners)
         except (subprocess.CalledProcessError, cells.RecipeError, BenchFailed,
-                liberty_bench.BenchError) as err:
+                liberty_bench.BenchError, soa_check.SoaError) as err:
             print(getattr(err, "stderr", None) or str(err), file=sys.stderr)
             return 1
     return 0

@@ -29,6 +29,7 @@
 #include "views/datasheet.h"
 #include "views/lef_writer.h"
 #include "views/liberty_writer.h"
+#include "views/soa_summary.h"
 
 namespace fs = std::filesystem;
 using namespace bs;
@@ -38,14 +39,15 @@ namespace {
 const char* kUsageText =
     "usage: bslice --template FILE --cdl FILE --recipe FILE --cell NAME --out DIR [--kit DIR]\n"
     "              [--seed N] [--dtime N] [--length-dtime N] [--placement FILE] [--char FILE]...\n"
-    "              [--bench FILE]...\n"
+    "              [--bench FILE]... [--soa FILE]\n"
     "              [--damage drop-nwell-gap|open-drain=DEVICE|short-vddh-vdd|drop-ears]\n"
     "       bslice --describe --template FILE --cdl FILE --recipe FILE --cell NAME [--kit DIR]\n"
     "Writes DIR/{gds,lef,cdl}/NAME.* and the solver's placement DIR/place/NAME.place, and with\n"
     "--char also DIR/lib/NAME_<corner>.lib, DIR/verilog/NAME.v and DIR/doc/NAME.md. Nothing is\n"
     "replaced unless every view is made. --placement draws a placement written before (of the\n"
     "same plan) instead of solving again. --bench: the independent bench's summary of a corner\n"
-    "(flow/liberty_bench.py), restated in the datasheet.\n"
+    "(flow/liberty_bench.py), restated in the datasheet; --soa: the safe-operating check's summary\n"
+    "(flow/soa_check.py), restated in the datasheet (with --char).\n"
     "--dtime / --length-dtime: CP-SAT budgets (deterministic time) of the width proof and of the\n"
     "Metal2 length at that width; --length-dtime 0 keeps the width proof's placement.\n"
     "--describe checks the recipe against the schematic and the kit and prints the cell as JSON.\n";
@@ -153,7 +155,7 @@ std::string cdl_text(const SlicePlan& plan, const Subckt& sc, const Recipe& r) {
 }
 
 int run(int argc, char** argv) {
-  std::string tmpl_path, cdl_path, recipe_path, cell, out, kit, placement_path;
+  std::string tmpl_path, cdl_path, recipe_path, cell, out, kit, placement_path, soa_path;
   std::vector<std::string> chars, benches;
   bool describe_only = false;
   SolverLimits lim;
@@ -175,6 +177,7 @@ int run(int argc, char** argv) {
     else if (a == "--length-dtime") lim.length_dtime = std::stod(next());
     else if (a == "--char") chars.push_back(next());
     else if (a == "--bench") benches.push_back(next());
+    else if (a == "--soa") soa_path = next();
     else if (a == "--placement") placement_path = next();
     else if (a == "--describe") describe_only = true;
     else if (a == "--damage") {
@@ -229,6 +232,12 @@ int run(int argc, char** argv) {
     if (std::none_of(corners.begin(), corners.end(), [&](const CharData& c) { return c.corner == bench.back().corner; }))
       throw Error(534, b + ": corner " + bench.back().corner + " has no --char file");
   }
+  std::vector<SoaSummary> soa;
+  if (!soa_path.empty()) {
+    if (corners.empty()) throw Error(547, "--soa " + soa_path + " needs --char: the datasheet that restates it is written with the Liberty");
+    soa.push_back(read_soa(soa_path));
+    if (soa.back().cell != cell) throw Error(546, soa_path + " is the safe-operating summary of " + soa.back().cell + ", not " + cell);
+  }
   if (dmg.open_drain.size() && std::none_of(sc.devices.begin(), sc.devices.end(), [&](const Device& d) { return d.name == dmg.open_drain; }))
     throw Error(905, "damage open-drain: " + cell + " has no device " + dmg.open_drain);
   SlicePlan plan = plan_slice(sc, recipe, tmpl, rules, models);
@@ -241,7 +250,8 @@ int run(int argc, char** argv) {
       std::fprintf(stderr, "bslice: strip %-22s lane %d x %8.3f .. %8.3f um%s\n", plan.strips[i].name.c_str(), pl.strip_lane[i],
                    um(pl.strip_x[i]), um(pl.strip_x[i] + plan.strips[i].length), pl.strip_flip[i] ? " flipped" : "");
 
-  std::vector<Violation> bad = check_cell(layout, rules);
+  const NeighbourWell mirrored{kIoWell, pl.width + tmpl.hv_nwell_edge, 0, tmpl.pitch};
+  std::vector<Violation> bad = check_cell(layout, rules, &mirrored);
   if (!bad.empty()) {
     fs::path rej = fs::path(out) / "rejected" / (cell + ".gds");
     fs::create_directories(rej.parent_path());
@@ -273,7 +283,7 @@ int run(int argc, char** argv) {
     for (const CharData& c : corners)
       if (c.corner == "typ") typ = &c;
     st.text(o / "verilog" / (cell + ".v"), verilog_text(*typ, recipe));
-    st.text(o / "doc" / (cell + ".md"), datasheet_text(plan, pl, recipe, corners, bench));
+    st.text(o / "doc" / (cell + ".md"), datasheet_text(plan, pl, recipe, corners, bench, soa));
   }
   st.commit();
   std::printf("bslice: %s %d sites (%.3f x %.3f um), lower bound %d sites (%.3f um), Metal2 columns %.3f um, %zu shapes\n",

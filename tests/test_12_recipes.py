@@ -98,6 +98,7 @@ BAD = {
     "model not a kit device": (R, CASES / "ls_up_x1_model_not_kit.cdl", 210, ["ls_up_x1_model_not_kit.cdl:", "MN2", "nokit_nmos"]),
     "finger width outside model": (R, CASES / "ls_up_x1_mp3_below_model_w.cdl", 211, ["ls_up_x1_mp3_below_model_w.cdl:", "MP3", "0.295", "0.300", "sg13g2_moshv_parm.lib"]),
     "length outside model": (R, CASES / "ls_up_x1_mn2_below_model_l.cdl", 212, ["ls_up_x1_mn2_below_model_l.cdl:", "MN2", "0.445", "0.450", "sg13g2_moshv_parm.lib"]),
+    "signal port on no device": (R, CASES / "ls_up_x1_port_on_no_device.cdl", 214, ["ls_up_x1_port_on_no_device.cdl:", "signal port A", "no device"]),
     "net with one terminal": (R, CASES / "ls_up_x1_single_terminal.cdl", 213, ["ls_up_x1_single_terminal.cdl:", "net m ", "single terminal"]),
     "device fits no lane": (R, CASES / "ls_up_x1_nmos_body_vdd.cdl", 261, ["ls_up_x1_nmos_body_vdd.cdl:", "MN2", "fits no lane"]),
     "strip beyond the slice": (CASES / "bad_recipe_strip_too_long.recipe", C, 269, ["ls_up_x1.cdl:", "MI2N_MN1", "fits no lane", "bad_recipe_strip_too_long.recipe:", "'max_sites'"]),
@@ -184,6 +185,19 @@ def test_recipe_area_guard():
     assert "max_sites      21 " in (CASES / "bad_recipe_max_sites.recipe").read_text()
     assert "max_sites      49\n" in cells.files("ls_up_x4")[0].read_text()
     assert "max_sites      48 " in (CASES / "bad_recipe_x4_max_sites_48.recipe").read_text()
+
+
+def test_supply_port_on_no_device_accepted(tmp_path):
+    """The twin of BS-214: a supply port (here VDDH: ls_up_x1's output stage moved to VDD,
+    an hv inverter on the core supply) touching no device is accepted; its track runs through."""
+    text = REAL_CDL.read_text().replace(" VDDH VDDH ", " VDD VDD ")
+    assert " VDDH " not in text.split(".SUBCKT", 1)[1].split("\n", 1)[1]
+    cdl = tmp_path / "ls_up_x1.cdl"
+    cdl.write_text(text)
+    r = subprocess.run(cells.command(REAL_RECIPE, cdl, "ls_up_x1", "--describe"),
+                       capture_output=True, text=True, env=kit_env(), timeout=120)
+    assert r.returncode == 0, r.stderr
+    assert "VDDH" in json.loads(r.stdout)["ports"]
 
 
 def test_bad_cases_are_checked_cases():

@@ -120,3 +120,85 @@ def test_bench_summary_restated_in_datasheet(good):
     rows = dict(re.findall(r"^\| (\w+) \| ([-0-9.]+) \|$", doc, re.M))
     assert rows == {"cell_rise": "1.0123", "fall_power": "0.9871",
                     "cell_leakage_power": "1.0004"}, rows
+
+
+# ---------------------------------------------------------------- the safe-operating summary
+
+OK_SOA = CASES / "ok_soa_ls_up_x1.soa"
+
+
+def damaged_soa(dest, edit):
+    text = OK_SOA.read_text()
+    new = edit(text)
+    assert new != text, "the damage changed nothing"
+    dest.write_text(new)
+    return dest
+
+
+def _sub(old, new):
+    return lambda t: t.replace(old, new)
+
+
+SOA_CASES = {
+    "supply one value": (_sub("supply 1.32 3.6", "supply 1.32"), "BS-541"),
+    "temperature not a number": (_sub("temperatures -40 125", "temperatures -40 hot"), "BS-541"),
+    "worst line short": (_sub("worst hv MP2 gs 3.8734 125 0", "worst hv MP2 gs 3.8734 125"), "BS-541"),
+    "peak not a number": (_sub("worst lv MI1N ds 1.4662", "worst lv MI1N ds 1.4x62"), "BS-541"),
+    "unknown line": (lambda t: t + "margin lv 0.18\n", "BS-542"),
+    "limit twice": (lambda t: t + "limit lv 1.70\n", "BS-543"),
+    "worst class twice": (lambda t: t + "worst hv MP1 gd 3.80 -40 0.1\n", "BS-543"),
+    "cell twice": (lambda t: t + "cell ls_up_x1\n", "BS-543"),
+    "unknown class": (_sub("worst lv MI1N", "worst mv MI1N"), "BS-544"),
+    "unknown pair": (_sub("MI1N ds", "MI1N db"), "BS-544"),
+    "no limit hv": (_sub("limit hv 3.96\n", ""), "BS-545"),
+    "no worst line": (lambda t: "\n".join(l for l in t.splitlines() if not l.startswith("worst")) + "\n",
+                      "BS-545"),
+    "another cell": (_sub("cell ls_up_x1", "cell ls_up_x4"), "BS-546"),
+}
+
+
+def run_soa_input(good, path, chars=True):
+    out, all_chars, run = good
+    recipe, cdl = cells.files(CELL)
+    cmd = cells.command(recipe, cdl, CELL, "--out", out, "--placement",
+                        REPO / "build/lib/place" / f"{CELL}.place", "--soa", path)
+    for c in (all_chars if chars else []):
+        cmd += ["--char", str(c)]
+    return subprocess.run(cmd, capture_output=True, text=True, env=kit_env(), timeout=120)
+
+
+@pytest.mark.parametrize("case", sorted(SOA_CASES))
+def test_bad_soa_summary_refused_views_kept(good, case, tmp_path):
+    out = good[0]
+    edit, code = SOA_CASES[case]
+    before = snapshot(out)
+    bad = damaged_soa(tmp_path / OK_SOA.name, edit)
+    r = run_soa_input(good, bad)
+    assert r.returncode != 0 and r.stderr.startswith(code + ":"), r.stderr
+    assert str(bad) in r.stderr, "the message does not name the file"
+    assert snapshot(out) == before
+
+
+def test_missing_soa_summary_refused(good, tmp_path):
+    before = snapshot(good[0])
+    r = run_soa_input(good, tmp_path / "none.soa")
+    assert r.returncode != 0 and r.stderr.startswith("BS-540:"), r.stderr
+    assert snapshot(good[0]) == before
+
+
+def test_soa_summary_needs_the_liberty_run(good):
+    before = snapshot(good[0])
+    r = run_soa_input(good, OK_SOA, chars=False)
+    assert r.returncode != 0 and r.stderr.startswith("BS-547:"), r.stderr
+    assert snapshot(good[0]) == before
+
+
+def test_soa_summary_restated_in_datasheet(good):
+    r = run_soa_input(good, OK_SOA)
+    assert r.returncode == 0, r.stderr
+    doc = (good[0] / "doc" / f"{CELL}.md").read_text()
+    rows = re.findall(r"^\| (thin|thick) oxide \(sg13_(lv|hv)\) \| ([0-9.]+) V \| (\S+) \| (V\w\w) \| "
+                      r"([0-9.]+) V \| ([-+0-9.]+) V \| (.*) \|$", doc, re.M)
+    assert rows == [("thin", "lv", "1.65", "MI1N", "Vds", "1.466", "+0.184", "-40 C, load 0.1 pF"),
+                    ("thick", "hv", "3.96", "MP2", "Vgs", "3.873", "+0.087", "125 C, load 0 pF")], rows
+    assert "mos_ff, VDD 1.32 V, VDDH 3.6 V, -40 C and 125 C" in doc

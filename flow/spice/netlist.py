@@ -210,3 +210,72 @@ def instance_line(inst: str, sub: Subckt, roles: list, nets: dict, name: str = "
     if unused:
         raise ValueError(f"subckt {sub.name} ports {sub.ports} lack {unused}")
     return f"{inst} " + " ".join(conn) + f" {name or sub.name}"
+
+
+def schematic_devices(ext: Subckt, sch: Subckt) -> dict:
+    """{device of `ext`: the device(s) of `sch` it is, "/"-joined}: an extracted netlist's
+    fingers (Magic names them X0, X1 ... and internal nets by position) named by their
+    schematic devices. Nets are matched by colour refinement on both netlists at once: ports
+    start coloured by name, internal nets alike; a net's next colour is its colour and the
+    set of (terminal role, device signature) it touches, a device's signature its model, gate
+    colour, source/drain colours (either order) and body colour; until the number of colours
+    stops growing. Sets, not counts, so a device drawn as several fingers matches its one
+    schematic line. A finger then names every schematic device with its model and mapped
+    nets (parallel twins such as MI2Na/MI2Nb both). ValueError when the ports differ, an
+    internal net of `ext` matches no or several schematic nets, or a finger no device."""
+    from collections import defaultdict
+
+    ports = {p.lower() for p in ext.ports}
+    if ports != {p.lower() for p in sch.ports}:
+        raise ValueError(f"ports {ext.ports} of {ext.name} are not those of {sch.name} {sch.ports}")
+
+    def devs(sub):
+        return [(m.name, m.model.lower(), _node(m.d).lower(), _node(m.g).lower(),
+                 _node(m.s).lower(), _node(m.b).lower()) for m in sub.mos]
+
+    sides = {"e": devs(ext), "s": devs(sch)}
+    nets = {(side, n) for side, ds in sides.items() for d in ds for n in d[2:]}
+    colour = {(side, n): (f"port {n}" if n in ports or n == "0" else "internal")
+              for side, n in nets}
+    ids: dict = {}
+
+    def sig(side, d):
+        c = lambda n: colour[(side, n)]
+        return (d[1], c(d[3]), tuple(sorted((c(d[2]), c(d[4])), key=repr)), c(d[5]))
+
+    count = len(set(colour.values()))
+    while True:
+        touch = defaultdict(set)
+        for side, ds in sides.items():
+            for d in ds:
+                s = sig(side, d)
+                for role, n in (("sd", d[2]), ("g", d[3]), ("sd", d[4]), ("b", d[5])):
+                    touch[(side, n)].add((role, s))
+        colour = {n: ids.setdefault((colour[n], tuple(sorted(touch[n], key=repr))), len(ids))
+                  for n in nets}
+        new = len(set(colour.values()))
+        if new == count:
+            break
+        count = new
+    by_colour = defaultdict(list)
+    for (side, n), c in colour.items():
+        if side == "s":
+            by_colour[c].append(n)
+    net_map = {}
+    for (side, n), c in colour.items():
+        if side == "e":
+            if len(by_colour[c]) != 1:
+                raise ValueError(f"net {n} of {ext.name} matches schematic nets "
+                                 f"{sorted(by_colour[c])} of {sch.name}")
+            net_map[n] = by_colour[c][0]
+    sch_sig = defaultdict(list)
+    for d in sides["s"]:
+        sch_sig[(d[1], d[3], tuple(sorted((d[2], d[4]))), d[5])].append(d[0])
+    out = {}
+    for d in sides["e"]:
+        m = lambda n: net_map[n]
+        key = (d[1], m(d[3]), tuple(sorted((m(d[2]), m(d[4])))), m(d[5]))
+        if key not in sch_sig:
+            raise ValueError(f"device {d[0]} of {ext.name} ({d[1]}) is no device of {sch.name}")
+        out[d[0]] = "/".join(sorted(sch_sig[key]))
+    return out

@@ -15,7 +15,7 @@ std::string volts(const std::string& domain) { return domain == "VDDH" ? "3.3 V"
 }  // namespace
 
 std::string datasheet_text(const SlicePlan& plan, const Placement& pl, const Recipe& r, const std::vector<CharData>& corners,
-                           const std::vector<BenchSummary>& bench) {
+                           const std::vector<BenchSummary>& bench, const std::vector<SoaSummary>& soa) {
   const SliceTemplate& t = plan.tmpl;
   std::ostringstream o;
   std::string funcs;
@@ -37,10 +37,14 @@ std::string datasheet_text(const SlicePlan& plan, const Placement& pl, const Rec
     << f3(um(t.pitch / 2)) << " |\n";
   o << "| VDDH | Metal3 track at y=" << f3(um(t.vddh_y)) << ", " << f3(um(t.vddh_width)) << " um wide, full width |\n";
   o << "| pins | signals on Metal2 tracks x = " << f3(um(t.pin_offset)) << " + k x " << f3(um(t.pin_pitch)) << " um |\n";
-  o << "| NWell gap | " << f3(um(t.nwell_gap)) << " um between the 1.2 V and the 3.3 V NWell (NW.b1); "
-    << (t.hv_nwell_edge == 0 ? std::string("the 3.3 V NWell runs to the right edge and merges with the mirrored neighbour's (both VDDH)")
-                             : "3.3 V NWell " + f3(um(t.hv_nwell_edge)) + " um from the right edge (NW.b to the mirrored neighbour's)")
-    << " |\n";
+  if (plan.io_well)
+    o << "| NWell gap | " << f3(um(t.nwell_gap)) << " um between the 1.2 V and the 3.3 V NWell (NW.b1); "
+      << (t.hv_nwell_edge == 0 ? std::string("the 3.3 V NWell runs to the right edge and merges with the mirrored neighbour's (both VDDH)")
+                               : "3.3 V NWell " + f3(um(t.hv_nwell_edge)) + " um from the right edge (NW.b to the mirrored neighbour's)")
+      << " |\n";
+  else
+    o << "| NWell gap | no 3.3 V NWell (no PMOS body is VDDH); the 1.2 V NWell ends at least " << f3(um(t.nwell_gap - t.hv_nwell_edge))
+      << " um from the right edge, " << f3(um(t.nwell_gap)) << " um (NW.b1) from a mirrored neighbour's 3.3 V NWell |\n";
   o << "| taps | ptap1 under both VSS rails, ntap1 under VDD (1.2 V NWell)"
     << (plan.io_well ? " and one in the 3.3 V NWell (to VDDH)" : "") << " |\n";
   o << "| abutment | stacked slices R0 (VSS shared); side by side mirrored (MY); left edge faces 1.2 V core rows; "
@@ -99,6 +103,28 @@ std::string datasheet_text(const SlicePlan& plan, const Placement& pl, const Rec
         row += " " + (it == b.worst.end() ? std::string("-") : fmt("%.4f", it->second)) + " |";
       }
       if (any) o << "| " << e << " |" << row << "\n";
+    }
+  }
+  for (const SoaSummary& s : soa) {
+    std::string temps;
+    for (double tc : s.temps_c) temps += (temps.empty() ? "" : " and ") + fmt("%g", tc) + " C";
+    o << "\n## Safe operating area (flow/soa_check.py; limits: spec/signoff.toml [soa])\n\n"
+         "Extracted netlist, " << s.process << ", VDD " << fmt("%g", s.vdd) << " V, VDDH " << fmt("%g", s.vddh) << " V, " << temps
+      << "; every input through every state twice at the Liberty's fastest slew (" << fmt("%g", s.slew_ns)
+      << " ns); outputs unloaded and at the largest table load (" << fmt("%g", s.load_pf)
+      << " pF). Per device the peak over time of |Vgs|, |Vgd| and |Vds|; the worst of each oxide class:\n\n"
+         "| class | limit | worst device | pair | peak | margin | at |\n|---|---|---|---|---|---|---|\n";
+    for (const char* ox : {"lv", "hv"}) {
+      auto it = s.worst.find(ox);
+      const std::string cls = std::string(ox) == "lv" ? "thin oxide (sg13_lv)" : "thick oxide (sg13_hv)";
+      if (it == s.worst.end()) {
+        o << "| " << cls << " | " << fmt("%g", s.limit_v.at(ox)) << " V | none in this cell | | | | |\n";
+        continue;
+      }
+      const SoaWorst& w = it->second;
+      o << "| " << cls << " | " << fmt("%g", s.limit_v.at(ox)) << " V | " << w.device << " | V" << w.pair << " | " << fmt("%.3f", w.peak_v)
+        << " V | " << fmt("%+.3f", s.limit_v.at(ox) - w.peak_v) << " V | " << fmt("%g", w.temp_c) << " C, load " << fmt("%g", w.load_pf)
+        << " pF |\n";
     }
   }
   return o.str();
