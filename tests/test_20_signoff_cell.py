@@ -286,7 +286,8 @@ def test_down_shifter_from_its_two_files(jobs):
     assert f"bslice: {DOWN} 21 sites" in out, out
     assert drc_res.clean, f"{drc_res.total} DRC markers: {dict(drc_res.counts)} in {drc_res.run_dir}"
     assert lvs_res.match, f"LVS: {lvs_res.reason} ({lvs_res.run_dir})"
-    assert DOWN not in CELLS
+    # the registry's ls_dn_x1 is another circuit (the inverter pair): the case is not it
+    assert cells.files(DOWN)[1].read_text() != DOWN_FILES[1].read_text()
 
 
 # ---- mixed abutment array: every cell stacked on and beside every other ----------------
