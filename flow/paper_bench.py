@@ -19,7 +19,7 @@ four transistors without its sg13g2_SecondaryProtection instance, driven on its 
 padres), both read from the kit's io SPICE when the deck is written.
 
 Usage: python -m flow.paper_bench NETLIST [--subckt ls_up_x1] [--pins "A X VDD VDDH VSS"]
-       [--recipe FILE] [--corner mos_tt] [--tag NAME] [--cload 1e-12]
+       [--recipe FILE] [--corner mos_tt] [--tag NAME] [--cload 1e-12] [--tmax 1e-10]
 (--recipe: the cell's recipe, checked against the .cdl beside it by bslice --describe;
 default the registry's recipe of --subckt. --cload: the load on the output of both cells,
 in farads; default the paper's 1 pF)
@@ -50,7 +50,10 @@ PERIOD = 1.0 / FREQ
 T0 = PERIOD / 4              # first A rise; the first cycle only sets the latch state
 T_MEAS = T0 + PERIOD         # the measured cycle: A rises at T_MEAS, falls half a period later
 T_STOP = T_MEAS + PERIOD + PERIOD / 20
-# Max step 0.1 ns: power and delay within ~1 % of a 0.05 ns run (checked at mos_tt).
+# Max step 0.1 ns: power and delay within ~1 % of a 0.05 ns run (checked at mos_tt). That is
+# 1 % of the total power: an HL cell's internal power is about 3 % of its total at 1 pF
+# (0.3 % at 15 pF), and at 0.1 ns ls_dn_x1's read 0.052 uW where 0.02, 0.01 and 0.005 ns
+# runs agree on 0.044 (+-0.001): give such a bench --tmax 1e-11.
 TMAX = 1e-10
 
 REF_NAME = "sg13g2_LevelUp"
@@ -195,9 +198,10 @@ def _cell_block(tag: str, sub, roles, io: Shift, pins: tuple, name: str = "",
 
 
 def build_deck(netlist: Path, subckt: str, roles: list, corner: str,
-               with_ref: bool = True, cload: float = CLOAD, recipe=None) -> str:
+               with_ref: bool = True, cload: float = CLOAD, recipe=None,
+               tmax: float = TMAX) -> str:
     """The deck; recipe: see recipe_of (its pin domains set the swings, its level-shifter
-    type the kit cell)."""
+    type the kit cell); tmax: the transient's largest time step."""
     io = shift_of(recipe_of(subckt, recipe))
     dut = read_subckt(netlist, subckt)
     parts = [f"* paper bench: {subckt} from {netlist}, corner {corner}\n",
@@ -215,7 +219,7 @@ def build_deck(netlist: Path, subckt: str, roles: list, corner: str,
         parts.append(_cell_block("ref", ref, list(io.ref.roles), io, ("A", "X"),
                                  io.ref.deck_name, cload))
         parts.append(_measures("ref", io))
-    parts.append(f".tran 1p {T_STOP} 0 {TMAX}\n.end\n")
+    parts.append(f".tran 1p {T_STOP} 0 {tmax}\n.end\n")
     return "".join(parts)
 
 
@@ -249,19 +253,19 @@ def figures(meas: dict, tag: str, cload: float = CLOAD, vout: float = VDDH) -> d
 
 
 def run_bench(netlist, subckt="ls_up_x1", roles=None, corner="mos_tt", tag=None,
-              with_ref=True, cload=CLOAD, recipe=None) -> dict:
-    """recipe: see recipe_of (default: the registry's recipe of `subckt`)."""
+              with_ref=True, cload=CLOAD, recipe=None, tmax=TMAX) -> dict:
+    """recipe: see recipe_of (default: the registry's recipe of `subckt`); tmax: see TMAX."""
     kit_root()
     netlist = Path(netlist).resolve()
     rec = recipe_of(subckt, recipe)
     io = shift_of(rec)
     run_dir = fresh_run_dir(tag or f"paper_bench_{subckt}_{corner}")
-    deck = build_deck(netlist, subckt, roles or [], corner, with_ref, cload, rec)
+    deck = build_deck(netlist, subckt, roles or [], corner, with_ref, cload, rec, tmax)
     meas = measures(run_deck(run_dir, deck))
     result = {"netlist": str(netlist), "subckt": subckt, "corner": corner,
               "recipe": str(rec.recipe_path), "level_shifter": rec.level_shifter,
               "conditions": {"vdd": VDD, "vddh": VDDH, "cload_f": cload, "freq_hz": FREQ,
-                             "edge_s": EDGE, "input": f"{io.inp} on {io.in_domain}",
+                             "edge_s": EDGE, "tmax_s": tmax, "input": f"{io.inp} on {io.in_domain}",
                              "output": f"{io.out} on {io.out_domain}",
                              "power_from": "VDD and VDDH sources of the cell",
                              "efficiency": f"C*{io.out_domain}^2*f / (P_VDD + P_VDDH)"},
@@ -280,7 +284,8 @@ def markdown(result: dict) -> str:
     cond = result["conditions"]
     cload = cond["cload_f"]
     rows = [f"Corner {result['corner']}, VDD {VDD} V, VDDH {VDDH} V, {FREQ/1e6:g} MHz, "
-            f"C_L {cload*1e12:g} pF, input {cond['input']}, output {cond['output']}; power from "
+            f"C_L {cload*1e12:g} pF, max step {cond['tmax_s']*1e12:g} ps, input {cond['input']}, "
+            f"output {cond['output']}; power from "
             f"VDD+VDDH sources; efficiency = {cond['efficiency'].split(' / ')[0]} / P.",
             "",
             "| cell | t_LH (ps) | t_HL (ps) | delay (ps) | P_VDD (uW) | P_VDDH (uW) | "
@@ -505,6 +510,8 @@ def main(argv=None) -> int:
                          "default the registry's recipe of --subckt")
     ap.add_argument("--cload", type=float, default=CLOAD,
                     help=f"load on the output in farads (default {CLOAD:g}, the paper's 1 pF)")
+    ap.add_argument("--tmax", type=float, default=TMAX,
+                    help=f"largest time step in seconds (default {TMAX:g}; see TMAX)")
     ap.add_argument("--report", action="store_true",
                     help="re-run the benches on build/ext/CELL.spice (mos_tt, mos_ss) and "
                          "rewrite the extracted section of reports/CELL_paper.md")
@@ -516,7 +523,7 @@ def main(argv=None) -> int:
     if not a.netlist:
         ap.error("NETLIST is required (or --report)")
     res = run_bench(a.netlist, a.subckt, a.pins.split(), a.corner, a.tag, not a.no_ref,
-                    a.cload, a.recipe)
+                    a.cload, a.recipe, a.tmax)
     print(markdown(res))
     print(json.dumps(res, indent=2))
     return 0
