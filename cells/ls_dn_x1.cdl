@@ -24,6 +24,6 @@
 *.PININFO A:I X:O VDD:B VDDH:B VSS:B
 MI1N n1 A VSS VSS sg13_hv_nmos m=1 w=0.30u l=450.00n ng=1
 MI1P n1 A VDD VDD sg13_hv_pmos m=1 w=2.00u l=400.00n ng=2
-MI2N X n1 VSS VSS sg13_lv_nmos m=1 w=4.20u l=130.00n ng=8
+MI2N X n1 VSS VSS sg13_lv_nmos m=1 w=4.24u l=130.00n ng=8
 MI2P X n1 VDD VDD sg13_lv_pmos m=1 w=6.00u l=130.00n ng=8
 .ENDS
