@@ -303,7 +303,7 @@ def markdown(result: dict) -> str:
 
 # ---------------------------------------------------------------- the report's extracted section
 
-REPORT_CELL = "ls_up_x1"     # --report's default cell; --cell names another LH registry cell
+REPORT_CELL = "ls_up_x1"     # --report's default cell; --cell names another level shifter
 
 
 def report_path(cell: str = REPORT_CELL) -> Path:
@@ -380,23 +380,49 @@ def _extract_levelup(cell: str):
     return ex.spice
 
 
+# The report's largest time step per level-shifter type: an HL cell's internal power is a few
+# % of its total (TMAX), so its report runs at 0.01 ns; LH reports keep the bench's default.
+REPORT_TMAX = {"LH": TMAX, "HL": 1e-11}
+
+
+def report_shift(cell: str) -> Shift:
+    return shift_of(cells.recipe(cell))
+
+
+def report_tmax(cell: str) -> float:
+    """The largest time step of the cell's report runs (and of the test that re-runs them)."""
+    return REPORT_TMAX[cells.recipe(cell).level_shifter]
+
+
+def ref_name(cell: str) -> str:
+    """The kit cell's row in the cell's report (sg13g2_LevelUp or the LevelDown core)."""
+    return report_shift(cell).ref.name
+
+
 def report_runs(corners=REPORT_CORNERS, cell: str = REPORT_CELL) -> dict:
-    """{corner: {row name: figures}} for the extracted section; two ngspice at a time."""
+    """{corner: {row name: figures}} for the extracted section; two ngspice at a time. LH: the
+    Magic-extracted kit cell runs too; HL: the kit's LevelDown is drawn with its protection, so
+    no extraction of its core alone is run."""
     from concurrent.futures import ThreadPoolExecutor
     netlist = ext_netlist(cell)
     if not netlist.is_file():
         raise FileNotFoundError(f"{netlist} missing: run `make views` first")
-    ref_ext = _extract_levelup(cell)
+    rec = cells.recipe(cell)
+    io = shift_of(rec)
+    tmax = REPORT_TMAX[rec.level_shifter]
+    ref_ext = _extract_levelup(cell) if rec.level_shifter == "LH" else None
     out = {}
     with ThreadPoolExecutor(max_workers=2) as pool:
         jobs = {c: (pool.submit(run_bench, netlist, cell, [], c,
-                                f"paper_report_ext_{cell}_{c}"),
-                    pool.submit(run_bench, ref_ext, REF_NAME, [], c,
-                                f"paper_report_refext_{cell}_{c}", False)) for c in corners}
+                                f"paper_report_ext_{cell}_{c}", True, CLOAD, rec, tmax),
+                    ref_ext and pool.submit(run_bench, ref_ext, REF_NAME, [], c,
+                                            f"paper_report_refext_{cell}_{c}", False, CLOAD,
+                                            rec, tmax)) for c in corners}
         for c, (ours, ref) in jobs.items():
-            r1, r2 = ours.result(), ref.result()
-            out[c] = {ext_row(cell): r1["cells"][cell], REF_NAME: r1["cells"][REF_NAME],
-                      REF_EXT_ROW: r2["cells"][f"{REF_NAME} (under test)"]}
+            r1 = ours.result()
+            out[c] = {ext_row(cell): r1["cells"][cell], io.ref.name: r1["cells"][io.ref.name]}
+            if ref:
+                out[c][REF_EXT_ROW] = ref.result()["cells"][f"{REF_NAME} (under test)"]
     return out
 
 
@@ -411,9 +437,14 @@ def _row(corner: str, name: str, c: dict) -> str:
 
 def extracted_section(runs: dict, cell: str = REPORT_CELL) -> str:
     root = kit_root()
+    rec = cells.recipe(cell)
+    io = shift_of(rec)
+    lh = rec.level_shifter == "LH"
+    kit_cell = REF_NAME if lh else HL_REF_KIT_CELL
+    ref_sub = io.ref.subckt()
     w, h = lef_size_um(REPO / "build" / "lib" / "lef" / f"{cell}.lef", cell)
     ours_gds = gds_extent_um(REPO / "build" / "lib" / "gds" / f"{cell}.gds", cell)
-    ref_gds = gds_extent_um(root / "libs.ref/sg13g2_io/gds/sg13g2_io.gds", REF_NAME)
+    ref_gds = gds_extent_um(root / "libs.ref/sg13g2_io/gds/sg13g2_io.gds", kit_cell)
     if ref_gds["prBoundary"]:
         ref_kind, (rw, rh) = "GDS prBoundary 189/4", ref_gds["prBoundary"]
     else:
@@ -422,40 +453,62 @@ def extracted_section(runs: dict, cell: str = REPORT_CELL) -> str:
     netlist = ext_netlist(cell)
     n_dev = len(read_subckt(netlist, cell).mos)
     w_ours = total_width_um(netlist, cell)
-    w_ref = total_width_um(ref_netlist(), REF_NAME)
+    w_ref = sum(_si(m.params["w"]) * float(m.params.get("m", 1)) for m in ref_sub.mos) * 1e6
+    tmax = REPORT_TMAX[rec.level_shifter]
+    if lh:
+        beside = (f"{REF_NAME} is the kit io SPICE in the same deck; the Magic-extracted kit cell "
+                  "(same extraction flow, from the kit GDS) runs alone in its own deck.")
+    else:
+        beside = (f"{io.ref.name} is the four transistors of the kit's {HL_REF_KIT_CELL} (io "
+                  f"SPICE, without its {HL_REF_DROPPED}, driven on its inner net padres) in the "
+                  "same deck; no extraction of that core alone is run (the kit draws it with "
+                  "its protection).")
     lines = [SECTION_BEGIN, "## Extracted layout (paper bench, first form)", "",
-             "Written by `python -m flow.paper_bench --report` (re-run it after a layout change; "
+             "Written by `python -m flow.paper_bench --report"
+             + ("" if cell == REPORT_CELL else f" --cell {cell}")
+             + "` (re-run it after a layout change; "
              f"tests/test_30_cell_sim.py re-runs the mos_tt bench on build/ext/{cell}.spice "
              f"and holds the {cell} (extracted) delay and P total below to 1 %).",
              f"Netlist: `build/ext/{cell}.spice` (Magic, devices + C, {n_dev} devices) of "
              f"`build/lib/gds/{cell}.gds`. The bench (1 MHz, 1 pF, 50 ps edges, "
-             f"VDD {VDD} V, VDDH {VDDH} V, 27 C, Gear, max step 0.1 ns); {REF_NAME} is the kit "
-             "io SPICE in the same deck; the Magic-extracted kit cell (same extraction flow, "
-             "from the kit GDS) runs alone in its own deck.", "",
+             f"VDD {VDD} V, VDDH {VDDH} V, 27 C, Gear, max step {tmax * 1e9:g} ns"
+             + ("" if lh else f"; input {io.inp} on {io.in_domain}, output {io.out} on "
+                f"{io.out_domain}, load power C*{io.out_domain}^2*f")
+             + f"); {beside}", "",
              "| corner | cell | t_LH (ps) | t_HL (ps) | delay (ps) | P_VDD (uW) | P_VDDH (uW) | "
              "P total (uW) | P internal (uW) | efficiency | X low / high (V) |",
              "|---|---|---|---|---|---|---|---|---|---|---|"]
     for corner, rows in runs.items():
         for name, c in rows.items():
             lines.append(_row(corner, name, c))
+    ref_dev = (f"io SPICE, {len(ref_sub.mos)} devices" if lh else
+               f"io SPICE, its {len(ref_sub.mos)} core devices")
     lines += ["", "| cell | outline | W x H (um) | area (um^2) | total transistor W (um) |",
               "|---|---|---|---|---|",
               f"| {cell} | LEF SIZE (build/lib/lef) | {w:.3f} x {h:.3f} | {w * h:.2f} | "
               f"{w_ours:.2f} (extracted, {n_dev} devices) |",
               f"| {cell} | GDS bbox of all layers | {gw:.3f} x {gh:.3f} | {gw * gh:.2f} | |",
-              f"| {REF_NAME} | {ref_kind} | {rw:.3f} x {rh:.3f} | {rw * rh:.2f} | "
-              f"{w_ref:.2f} (io SPICE, {len(read_subckt(ref_netlist(), REF_NAME).mos)} devices) |",
-              "", "sg13g2_LevelUp has no LEF and no prBoundary: its outline is the bounding box "
-              "of all its shapes in `libs.ref/sg13g2_io/gds/sg13g2_io.gds` (NWell and "
-              "ThickGateOx overhang the Activ/Metal1 extent; in the io ring it sits inside a pad "
-              f"cell). The {cell} rows give its LEF SIZE and, like for like, its own GDS bbox.",
-              ""]
+              f"| {kit_cell} | {ref_kind} | {rw:.3f} x {rh:.3f} | {rw * rh:.2f} | "
+              f"{w_ref:.2f} ({ref_dev}) |", ""]
+    if lh:
+        lines.append("sg13g2_LevelUp has no LEF and no prBoundary: its outline is the bounding box "
+                     "of all its shapes in `libs.ref/sg13g2_io/gds/sg13g2_io.gds` (NWell and "
+                     "ThickGateOx overhang the Activ/Metal1 extent; in the io ring it sits inside a pad "
+                     f"cell). The {cell} rows give its LEF SIZE and, like for like, its own GDS bbox.")
+    else:
+        lines.append(f"{kit_cell}'s outline is that of the whole kit cell in "
+                     "`libs.ref/sg13g2_io/gds/sg13g2_io.gds`, its "
+                     f"{HL_REF_DROPPED} included: it bounds the core's area from above, it is not "
+                     f"the core's. The {cell} rows give its LEF SIZE and its own GDS bbox.")
+    lines.append("")
     tt = runs.get("mos_tt")
     if tt:
-        o, r = tt[ext_row(cell)], tt[REF_NAME]
+        o, r = tt[ext_row(cell)], tt[io.ref.name]
+        area = (f"in {w * h / (rw * rh):.2f}x its area (LEF SIZE vs kit bbox) and " if lh else
+                f"in {w * h / (rw * rh):.2f}x the whole kit cell's area (LEF SIZE vs kit bbox) and ")
         lines.append(f"At mos_tt the extracted {cell} is {o['delay_s'] / r['delay_s']:.2f}x the "
                      f"kit cell's delay (io SPICE) and {o['p_internal_w'] / r['p_internal_w']:.2f}x "
-                     f"its internal power, in {w * h / (rw * rh):.2f}x its area (LEF SIZE vs kit bbox) and "
+                     f"its internal power, {area}"
                      f"{w_ours / w_ref:.2f}x its transistor width.")
     lines.append(SECTION_END)
     return "\n".join(lines) + "\n"
@@ -515,7 +568,7 @@ def main(argv=None) -> int:
     ap.add_argument("--report", action="store_true",
                     help="re-run the benches on build/ext/CELL.spice (mos_tt, mos_ss) and "
                          "rewrite the extracted section of reports/CELL_paper.md")
-    ap.add_argument("--cell", default=REPORT_CELL, help="the registry cell of --report (an LH level shifter)")
+    ap.add_argument("--cell", default=REPORT_CELL, help="the registry cell of --report (an LH or HL level shifter)")
     a = ap.parse_args(argv)
     if a.report:
         print(write_report(cell=a.cell))

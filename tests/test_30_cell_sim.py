@@ -19,12 +19,14 @@
   same comparison (and the static check at A=0) fails.
 - Damaged (every registry cell): the only contact of a node removed from the cell's GDS
   (flow.gds_damage.damage_only_contact: the one Cont of a poly strap or diffusion that alone
-  carries a transistor's terminal), Magic-extracted: the same comparison fails (test_20 has
-  its kit LVS).
-- Paper bench (flow.paper_bench, the cell beside sg13g2_LevelUp) re-run at mos_tt on the
-  extracted netlist of every cell with a report (reports/<cell>_paper.md; every LH registry
-  cell has one): full swing, and the committed report's extracted delay and total power agree
-  within 1 %.
+  carries a transistor's terminal), Magic-extracted: the same comparison fails, or, for a
+  floating gate whose stage still switches, the static-current check (test_20 has its kit
+  LVS).
+- Paper bench (flow.paper_bench, the cell beside the kit cell of its level-shifter type:
+  sg13g2_LevelUp, or sg13g2_LevelDown's core) re-run at mos_tt on the extracted netlist of
+  every cell with a report (reports/<cell>_paper.md; every LH and HL registry cell has one),
+  at the report's time step: full swing, and the committed report's extracted delay and total
+  power agree within 1 %.
 Missing build files or kit: the test fails with a message (never skips).
 """
 import re
@@ -166,12 +168,20 @@ def only_contact_netlist(cell):
 
 def test_only_contact_removed_fails_the_comparison(cell, model_samples, only_contact_netlist):
     """The comparison of test_extracted_matches_verilog_model fails on the cell without the
-    only contact of a node (a transistor's whole gate or diffusion cut off its net)."""
+    only contact of a node (a transistor's whole gate or diffusion cut off its net). A gate
+    cut off its net floats, and ngspice holds it near 0 V (gmin): a PMOS so cut stays on, and
+    where an NMOS wins against it (ls_dn_x1's MI1P against MI1N, gate A at 3.3 V) the outputs
+    still follow the inputs; the static-current check must then fail (the two fight in the
+    state where the NMOS is on)."""
     choice, netlist = only_contact_netlist
     assert choice.lost, choice
     got = spice_samples(netlist, cell, f"test30_func_only_contact_{cell.cell}")
-    for process, samples in got.items():
-        assert samples != model_samples, (process, choice, samples)
+    if all(samples != model_samples for samples in got.values()):
+        return
+    assert choice.piece == "gate", (choice, got)
+    res = static_current.run_static(netlist, cell, [], "mos_tt",
+                                    tag=f"test30_static_only_contact_{cell.cell}")
+    assert not res["pass"], static_current.summary(res)
 
 
 # ------------------------------------------------------- the KSF circuit (ls_up_x1, ls_up_x4)
@@ -223,16 +233,17 @@ def _num(text: str) -> float:
     return float(text.split()[0])
 
 
-def test_every_lh_cell_has_a_paper_report():
-    lh = [c for c in cells.names() if cells.recipe(c).level_shifter == "LH"]
-    assert lh and set(lh) <= set(PAPER), (lh, PAPER)
+def test_every_level_shifter_has_a_paper_report():
+    shifters = [c for c in cells.names() if cells.recipe(c).level_shifter in ("LH", "HL")]
+    assert shifters and set(shifters) <= set(PAPER), (shifters, PAPER)
 
 
 @pytest.fixture(scope="module", params=PAPER)
 def tt_bench(request):
     need_kit()
     c = request.param
-    res = paper_bench.run_bench(ext(c), c, [], "mos_tt", tag=f"test30_paper_tt_{c}")
+    res = paper_bench.run_bench(ext(c), c, [], "mos_tt", tag=f"test30_paper_tt_{c}",
+                                tmax=paper_bench.report_tmax(c))
     assert res["cells"][c]["full_swing"], res["cells"][c]
     return c, res
 
@@ -241,7 +252,8 @@ def report_mismatches(report, res, cell) -> list:
     """Figures of the report's extracted mos_tt rows that differ from a fresh run by > 1 %."""
     rows = paper_bench.read_report_rows(report)
     bad = []
-    for name, key in ((paper_bench.ext_row(cell), cell), (paper_bench.REF_NAME, paper_bench.REF_NAME)):
+    ref = paper_bench.ref_name(cell)
+    for name, key in ((paper_bench.ext_row(cell), cell), (ref, ref)):
         row = rows.get(("mos_tt", name))
         if row is None:
             bad.append(f"no mos_tt row {name!r} (python -m flow.paper_bench --report --cell {cell})")
