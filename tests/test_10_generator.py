@@ -186,7 +186,14 @@ def test_template_hv_nwell_reaches_the_right_edge(runs):
     neighbour's (the array DRC is test_20's)."""
     cell = runs["cell"]
     assert float(_template_keys(TEMPLATE)["hv_nwell_edge_um"][0]) == 0
-    assert _hv_nwell_edge_gap_um(runs["a"] / "gds" / f"{cell}.gds", cell) == 0
+    gap = _hv_nwell_edge_gap_um(runs["a"] / "gds" / f"{cell}.gds", cell)
+    text = cells.files(cell)[1].read_text()
+    if re.search(r"^M\S+ \S+ \S+ \S+ VDDH \S*pmos", text, re.M | re.I):
+        assert gap == 0
+    else:
+        # no 3.3 V NWell (ls_dn_x1): the core NWell keeps NW.b1 from the edge, where a
+        # mirrored neighbour's 3.3 V NWell may end
+        assert gap >= rule_um("NW.b1"), gap
 
 
 @pytest.fixture(scope="module")
@@ -609,10 +616,16 @@ def test_placement_of_another_plan_refused(runs, tmp_path):
     recipe, cdl = cells.files(cell)
     place = a / "place" / f"{cell}.place"
     text = cdl.read_text()
-    m = re.search(r"^(M\S+ .* w=)(\d+\.\d+)u", text, re.M)
-    assert m, text
     narrower = tmp_path / cdl.name
-    narrower.write_text(text.replace(m.group(0), f"{m.group(1)}{float(m.group(2)) - 0.05:.2f}u", 1))
+    # the first device that bslice still accepts 50 nm narrower (ls_dn_x1's MI1N is at the
+    # hv model's least width)
+    for m in re.finditer(r"^(M\S+ .* w=)(\d+\.\d+)u", text, re.M):
+        narrower.write_text(text.replace(m.group(0), f"{m.group(1)}{float(m.group(2)) - 0.05:.2f}u", 1))
+        if bslice(tmp_path / "describe", cell=cell, cdl=narrower, recipe=recipe,
+                  extra=["--describe"]).returncode == 0:
+            break
+    else:
+        pytest.fail(f"no device of {cdl} can be 50 nm narrower")
     out = tmp_path / "out"
     r = bslice(out, cell=cell, cdl=narrower, recipe=recipe, extra=["--placement", place])
     assert r.returncode == 2 and r.stderr.startswith("BS-311:"), r.stderr

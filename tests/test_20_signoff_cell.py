@@ -72,6 +72,27 @@ def _array_drc(cell):
     return out, top, drc.run_drc(out, top)
 
 
+def has_hv_nwell(cell: str) -> bool:
+    """A PMOS with its body on VDDH: the cell draws a 3.3 V NWell."""
+    sch = read_subckt(cells.files(cell)[1], cell)
+    return any(m.is_pmos and m.b.upper() == "VDDH" for m in sch.mos)
+
+
+def _nwell_gap_drc(cell):
+    """Kit DRC of bslice --damage drop-nwell-gap. A cell without a 3.3 V NWell (ls_dn_x1)
+    keeps its gap for a mirrored neighbour's 3.3 V NWell at the shared edge: its damaged
+    layout alone has no second NWell to be near, so it is checked beside a mirrored
+    registry cell that has one, as the column stands them."""
+    bad = damaged_gds(cell, "drop-nwell-gap")
+    if has_hv_nwell(cell):
+        return drc.run_drc(bad, cell)
+    other = next(c for c in CELLS if has_hv_nwell(c))
+    out = run_dir(f"nwell_gap_pair_{cell}") / f"{cell}_pair.gds"
+    top = array.build_mixed_array({cell: bad, other: gds_of(other)}, [(cell, other)], out,
+                                  top_name=f"{cell}_beside_{other}")
+    return drc.run_drc(out, top)
+
+
 def _m1_cut_drc(cell):
     out = run_dir(f"m1_cut_{cell}") / f"{cell}_m1_cut.gds"
     cut = gds_damage.damage_spacing(gds_of(cell), cell, out, (8, 0), "M1.b")
@@ -144,7 +165,7 @@ def cell_jobs(cell: str) -> dict:
     return {
         "drc": lambda: drc.run_drc(gds_of(cell), cell),
         "array": lambda: _array_drc(cell),
-        "nwell_gap": lambda: drc.run_drc(damaged_gds(cell, "drop-nwell-gap"), cell),
+        "nwell_gap": lambda: _nwell_gap_drc(cell),
         "m1_cut": lambda: _m1_cut_drc(cell),
         "lvs": lambda: lvs.run_lvs(gds_of(cell), cell, cdl),
         "open_drain": lambda: lvs.run_lvs(damaged_gds(cell, f"open-drain={open_drain_device(cell)}"), cell, cdl),
@@ -237,7 +258,9 @@ def test_drc_catches_m1_spacing_cut(jobs, cell):
 
 @pytest.mark.parametrize("cell", CELLS)
 def test_drc_catches_dropped_nwell_gap(jobs, cell):
-    """bslice --damage drop-nwell-gap draws the 1.2 V and 3.3 V NWells half NW.b apart.
+    """bslice --damage drop-nwell-gap draws the 1.2 V and 3.3 V NWells half NW.b apart (in a
+    cell without a 3.3 V NWell, the 1.2 V NWell half NW.b from the edge, checked beside a
+    mirrored neighbour's 3.3 V NWell: _nwell_gap_drc).
     The kit deck cannot fire NW.b1 (different-net NWells) here: it joins the two NWells
     into one net through device diffusion, so it sees same-net NWells, and its same-net
     rule NW.b (0.62 um) is the one that fires. bslice's own check names NW.b1 (test_10)."""

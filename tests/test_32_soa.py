@@ -312,7 +312,9 @@ def test_schematic_not_the_layouts_refused(recipe, tmp_path):
     """The CDL with two devices' gates exchanged (a wrong schematic) names no finger."""
     cdl = need(LIB / "cdl" / f"{recipe.cell}.cdl")
     sch = read_subckt(cdl, recipe.cell)
-    a, b = next((a, b) for a in sch.mos for b in sch.mos if a.g != b.g and a.model == b.model)
+    pairs = [(a, b) for a in sch.mos for b in sch.mos if a.g != b.g]
+    # two devices of one model where the cell has them (ls_dn_x1 has one device a model)
+    a, b = next(((a, b) for a, b in pairs if a.model == b.model), pairs[0])
     text = cdl.read_text().splitlines()
     out = []
     for line in text:

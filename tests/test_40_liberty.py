@@ -247,7 +247,9 @@ DAMAGES = {
     "level_shifter_type": (_ls_type, "level_shifter_type"),
     "is_level_shifter": (lambda t: ("is_level_shifter : true;", "is_level_shifter : false;"),
                          "is_level_shifter"),
-    "input_signal_level": (lambda t: ("input_signal_level : VDD;", "input_signal_level : VDDH;"),
+    "input_signal_level": (lambda t: ("input_signal_level : VDD;", "input_signal_level : VDDH;")
+                           if "input_signal_level : VDD;" in t else
+                           ("input_signal_level : VDDH;", "input_signal_level : VDD;"),
                            "input_signal_level"),
     "pg_type": (lambda t: ("pg_type : primary_ground;", "pg_type : backup_ground;"), "pg_type"),
     "pg_pin argument": (lambda t: ("pg_pin (VSS)", "pg_pin (GND)"), "group pg_pin("),
