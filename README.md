@@ -38,7 +38,7 @@ takes about 8 minutes (two cells, three corners each) and `make test` about 18 i
 | `src/views` | LEF, Liberty, Verilog and datasheet writers |
 | `flow/` | drivers: `cells` (the registry), `make_views`, `bench` (`make bench`), `extract` (Magic), `characterize`/`func_check`/`paper_bench`/`static_current` (ngspice), `liberty_bench` (a second, independent ngspice bench of a Liberty file), `drc`/`lvs` (kit KLayout decks), `array`, `xor_check`, `lef_check`, `liberty_check`, `verilog_model` (Icarus), `spec` (reads `spec/signoff.toml`), `block/` (ORFS) |
 | `lib/` | committed small views: `lef/`, `lib/` (typ, slow, fast), `verilog/`, `doc/` |
-| `reports/` | short reports (`ls_up_x1_paper.md`: the paper's bench beside `sg13g2_LevelUp`) |
+| `reports/` | short reports (`ls_up_x1_paper.md`: the paper's bench beside `sg13g2_LevelUp`; `ls_dn_x1_paper.md`: beside the core of `sg13g2_LevelDown`) |
 | `tests/` | pytest; `cases/` inputs we wrote, `fixtures/` inputs taken from elsewhere |
 
 ## Cells: a schematic and a recipe
@@ -46,8 +46,9 @@ takes about 8 minutes (two cells, three corners each) and `make test` about 18 i
 A cell is data, not code: `cells/<cell>.cdl` and `cells/<cell>.recipe`. `make`, every test
 (parametrised over `flow.cells.names()`) and the block read that registry; a new cell is its
 two files (and, to join the block's column, one instance line in `flow/block/ls_block.v`).
-Today: `ls_up_x1` (22 sites) and `ls_up_x4` (four times its output drive, loads to four times
-x1's, 49 sites). The block's column holds four x1 and one x4 (driving the spec's x4 load); its
+Today: `ls_up_x1` (22 sites), `ls_up_x4` (four times its output drive, loads to four times
+x1's, 49 sites) and the down shifter `ls_dn_x1` (HL: an hv inverter on VDD, then an lv
+inverter; its VDDH port touches no device; 20 sites; not in the block's column yet). The block's column holds four x1 and one x4 (driving the spec's x4 load); its
 slices are right-aligned, and beside a slice narrower than the column a hard placement
 blockage reaches to the column's left edge, so no core cell stands above or below a slice
 (the rows stay whole: their Metal1 followpins still meet the slice's rails).
@@ -55,9 +56,11 @@ blockage reaches to the column's left edge, so no core cell stands above or belo
 kit DRC and LVS from its two files alone (test_20); so must the stress cell
 `tests/cases/tst_stress_x2` (26 devices, 14 signal nets; also a row of `make bench`), which
 today's placer proves unplaceable within its 40 sites (BS-301) until the placement/routing
-model's rewrite lands. `tests/cases/ls_dn_x1_ksf.{cdl,recipe}` (cell `ls_dn_x1`) is a down
-shifter (HL), the KSF circuit turned around: 21 sites, at its bound, kit DRC clean and LVS
-matched (test_10, test_20).
+model's rewrite lands. `tests/cases/ls_dn_x1_ksf.{cdl,recipe}` (cell `ls_dn_x1`, another
+circuit than the registry's) is a down shifter (HL), the KSF circuit turned around, unsized:
+21 sites, at its bound, kit DRC clean and LVS matched (test_10, test_20);
+`tests/cases/ls_dn_x1_ksf_sized.{cdl,recipe}` is the same circuit sized, the candidate
+`ls_dn_x1` was chosen over (reports/ls_dn_x1_paper.md).
 
 The schematic: one `.SUBCKT`, M-devices of the kit's MOS (`sg13_lv_nmos`, `sg13_lv_pmos`,
 `sg13_hv_nmos`, `sg13_hv_pmos`), `w` the total width over `ng` fingers. Each finger's width
