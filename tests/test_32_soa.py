@@ -95,33 +95,42 @@ def test_datasheet_states_the_worst_devices(checked):
         assert float(row.group(5)) == pytest.approx(SOA.limit(ox) - p.value, abs=1.5e-3)
 
 
-def meas_deck(res, recipe, device, pair: str, temp: float, load: str) -> str:
-    """The check's own stimulus deck at one temperature, with ngspice .meas of the pair's
-    greatest and least difference on the instance of `load` (no Python peak code)."""
+def meas_deck(res, recipe, temp: float, worst: list) -> str:
+    """The check's own stimulus deck at one temperature, with ngspice .meas of each worst
+    pair's greatest and least difference (`worst`: (name, device, pair, load) each) on the
+    instance of its load; no Python peak code."""
     sub = read_subckt(res.netlist, res.subckt)
     deck, _, nodes = soa_check.build_deck(sub, (), recipe, SOA.corner(temp), res.stim)
-    k = soa_check.LOADS.index(load)
-    m = next(m for m in sub.mos if m.name == device)
-    term = {"g": m.g, "s": m.s, "d": m.d}
-    a, b = (nodes[k][term[pair[0]].lower()], nodes[k][term[pair[1]].lower()])
     v = lambda n: "0" if n == "0" else f"v({n})"
-    diff = f"{v(a)}-{v(b)}"
+    meas = ""
+    for name, device, pair, load in worst:
+        k = soa_check.LOADS.index(load)
+        m = next(m for m in sub.mos if m.name == device)
+        term = {"g": m.g, "s": m.s, "d": m.d}
+        a, b = (nodes[k][term[pair[0]].lower()], nodes[k][term[pair[1]].lower()])
+        meas += (f".meas tran {name}_max max par('{v(a)}-{v(b)}')\n"
+                 f".meas tran {name}_min min par('{v(a)}-{v(b)}')\n")
     control = deck[deck.index(".control"):]
-    meas = (f".meas tran pmax max par('{diff}')\n.meas tran pmin min par('{diff}')\n")
     return deck[:deck.index(".control")] + meas + control.replace("write soa.raw", "* write")
 
 
 def test_worst_peaks_agree_with_ngspice_meas(checked, tmp_path):
+    """Each class's worst peak against ngspice's .meas max/min of the same pair in a deck of
+    its own (one deck per temperature), within 1 mV."""
     recipe, res = checked
+    by_temp = {}
     for ox in ("lv", "hv"):
         w = res.worst(ox)
-        if w is None:
-            continue
-        d, pair, p = w
-        out = run_deck(tmp_path / ox, meas_deck(res, recipe, d.name, pair, p.temp, p.load), "meas")
-        got = dict(re.findall(r"^(pmax|pmin)\s*=\s*([-+0-9.eE]+)", out, re.M))
-        peak = max(abs(float(got["pmax"])), abs(float(got["pmin"])))
-        assert peak == pytest.approx(p.value, abs=1e-3), (ox, d.name, pair, got, p)
+        if w:
+            by_temp.setdefault(w[2].temp, []).append((ox, w))
+    assert by_temp, "no device"
+    for temp, items in by_temp.items():
+        deck = meas_deck(res, recipe, temp, [(ox, d.name, pair, p.load) for ox, (d, pair, p) in items])
+        out = run_deck(tmp_path / f"{temp:g}C", deck, "meas")
+        got = dict(re.findall(r"^(\w+_(?:max|min))\s*=\s*([-+0-9.eE]+)", out, re.M))
+        for ox, (d, pair, p) in items:
+            peak = max(abs(float(got[f"{ox}_max"])), abs(float(got[f"{ox}_min"])))
+            assert peak == pytest.approx(p.value, abs=1e-3), (ox, d.name, pair, got, p)
 
 
 # ---------------------------------------------------------------- twins: an hv device made lv

@@ -149,10 +149,10 @@ SOA_CASES = {
     "worst class twice": (lambda t: t + "worst hv MP1 gd 3.80 -40 0.1\n", "BS-543"),
     "cell twice": (lambda t: t + "cell ls_up_x1\n", "BS-543"),
     "unknown class": (_sub("worst lv MI1N", "worst mv MI1N"), "BS-544"),
-    "unknown pair": (_sub("MI1N ds", "MI1N db"), "BS-544"),
+    "unknown pair": (_sub("MI1N ds", "MI1N db"), "BS-548"),
     "no limit hv": (_sub("limit hv 3.96\n", ""), "BS-545"),
     "no worst line": (lambda t: "\n".join(l for l in t.splitlines() if not l.startswith("worst")) + "\n",
-                      "BS-545"),
+                      "BS-549"),
     "another cell": (_sub("cell ls_up_x1", "cell ls_up_x4"), "BS-546"),
 }
 

@@ -58,7 +58,7 @@ SoaSummary read_soa(const std::string& path) {
       if (!(ls >> ox >> w.device >> w.pair >> w.peak_v >> w.temp_c >> w.load_pf) || !ended() || w.peak_v < 0 || w.load_pf < 0)
         throw bad("worst <lv|hv> DEVICE <gs|gd|ds> PEAK_V TEMP_C LOAD_PF");
       oxide(ox);
-      if (w.pair != "gs" && w.pair != "gd" && w.pair != "ds") throw Error(544, where + "pair " + w.pair + " is not gs, gd or ds");
+      if (w.pair != "gs" && w.pair != "gd" && w.pair != "ds") throw Error(548, where + "pair " + w.pair + " is not gs, gd or ds");
       once("worst " + ox);
       s.worst[ox] = w;
     } else {
@@ -67,7 +67,7 @@ SoaSummary read_soa(const std::string& path) {
   }
   for (const char* key : {"cell", "process", "supply", "temperatures", "slew_ns", "load_pf", "limit lv", "limit hv"})
     if (!seen.count(key)) throw Error(545, path + ": no `" + std::string(key) + "` line");
-  if (s.worst.empty()) throw Error(545, path + ": no `worst` line");
+  if (s.worst.empty()) throw Error(549, path + ": no `worst` line");
   return s;
 }
 

@@ -26,8 +26,8 @@ struct SoaSummary {
 };
 
 // Throws BS-540 (unreadable), BS-541 (a line's values malformed), BS-542 (unknown line),
-// BS-543 (a key, limit or worst class twice), BS-544 (a class or pair not known), BS-545 (a
-// key missing, or no worst line).
+// BS-543 (a key, limit or worst class twice), BS-544 (an oxide class not known), BS-548 (a
+// pair not known), BS-545 (a key missing), BS-549 (no worst line).
 SoaSummary read_soa(const std::string& path);
 
 }  // namespace bs
