@@ -335,3 +335,39 @@ def test_schematic_not_the_layouts_refused(recipe, tmp_path):
     ext = read_subckt(need(EXT / f"{recipe.cell}.spice"), recipe.cell)
     with pytest.raises(ValueError):
         schematic_devices(ext, read_subckt(bad, recipe.cell))
+
+
+# ---------------------------------------------------------------- one load past, the other inside
+
+def _raw_two_instances(v_none: float, v_largest: float) -> tuple:
+    """A made-up run (as read_ascii_raw gives it) of a one-device cell MLV (lv NMOS, gate on
+    net g, source VSS, drain on net d) in both instances: |Vgs| peaks at v_none in the
+    unloaded instance and at v_largest in the loaded one; every other pair stays low."""
+    from flow.spice.netlist import Mos, Subckt
+    sub = Subckt("standin", ["A", "X", "VDD", "VDDH", "VSS"], [],
+                 [Mos("MLV", "d", "g", "VSS", "VSS", "sg13_lv_nmos", {})])
+    nodes = {k: {"d": f"xsoa{k}.d", "g": f"xsoa{k}.g", "vss": "0"} for k in range(2)}
+    raw = {"time": [0.0, 1e-9, 2e-9],
+           "v(xsoa0.g)": [0.0, v_none, 0.0], "v(xsoa0.d)": [0.0, v_none / 2, 0.0],
+           "v(xsoa1.g)": [0.0, v_largest, 0.0], "v(xsoa1.d)": [0.0, v_largest / 2, 0.0]}
+    return sub, nodes, raw
+
+
+@pytest.mark.parametrize("load", soa_check.LOADS)
+@pytest.mark.parametrize("side", ["past", "inside"])
+def test_one_load_past_the_limit(load, side):
+    """The fold over the two instances (device_peaks): the item of one load 1 mV past the lv
+    limit, the other load's well inside: the verdict fails on that load alone; 1 mV inside
+    passes. Both orders of the two loads."""
+    lim = SOA.lv_max_v
+    v = lim + (1e-3 if side == "past" else -1e-3)
+    low = 0.5 * lim
+    sub, nodes, raw = _raw_two_instances(v if load == "none" else low, v if load == "largest" else low)
+    found = {"MLV": soa_check.DevicePeaks("MLV", "sg13_lv_nmos", "lv", "MLV")}
+    for k, name in enumerate(soa_check.LOADS):
+        soa_check.device_peaks(raw, sub, nodes[k], 25.0, name, found, "made-up run")
+    d = found["MLV"]
+    assert d.peaks["gs"].value == pytest.approx(v) and d.peaks["gs"].load == load
+    assert d.peaks["gd"].value == pytest.approx(v / 2) and d.peaks["ds"].value == pytest.approx(v / 2)
+    fails = soa_check.failures_of([d], SOA)
+    assert fails == ([("MLV", "gs", pytest.approx(v), lim)] if side == "past" else [])
