@@ -503,23 +503,56 @@ def kit_cells() -> dict:
 REPORT = REPO / "reports" / "soa_kit.md"
 
 
-def report(lib_dir: Path = REPO / "build" / "lib" / "lib") -> str:
+def run_stamp() -> str:
+    """Command, commit (with -dirty when the tree has changes), date and cores of a report."""
+    import datetime
+    import os
+    import subprocess
+    git = lambda *a: subprocess.run(["git", *a], cwd=REPO, capture_output=True, text=True).stdout.strip()
+    commit = git("rev-parse", "--short", "HEAD") or "unknown"
+    if git("status", "--porcelain", "--untracked-files=no"):
+        commit += "-dirty"
+    return (f"`python -m flow.soa_check --report`, commit {commit}, "
+            f"{datetime.date.today().isoformat()}, {os.cpu_count()} cores (two ngspice at once)")
+
+
+def kit_results(lib_dir: Path = REPO / "build" / "lib" / "lib") -> dict:
+    """{kit cell: (Result, our cell, its Liberty)} under the stimulus of our cell of its kind."""
     soa = spec.soa()
     fast = next(c.name for c in spec.corners().values() if c.process == soa.process)
-    parts = ["# Safe operating area of the kit's level shifters\n",
-             "Written by `python -m flow.soa_check --report` (the module's doc says what is run). "
-             "Each kit cell is driven with the stimulus of the registry cell of its kind (the "
-             "fastest slew and largest load of that cell's Liberty), from the kit's io SPICE "
-             "(no layout parasitics); our cells' own figures, on their extracted netlists, "
-             "are in their datasheets (lib/doc).\n"]
+    out = {}
     for name, (netlist, sub, roles, ours) in kit_cells().items():
-        rec = cells.recipe(ours)
         lib = lib_dir / f"{ours}_{fast}.lib"
-        r = run_soa(netlist, rec, lib, roles, sub, tag=f"soa_kit_{sub}")
+        out[name] = (run_soa(netlist, cells.recipe(ours), lib, roles, sub, tag=f"soa_kit_{sub}"),
+                     ours, lib)
+    return out
+
+
+def report(results: dict) -> str:
+    parts = ["# Safe operating area of the kit's level shifters\n",
+             f"Written by {run_stamp()}; the module's doc says what is run. Each kit cell is "
+             "driven with the stimulus of the registry cell of its kind (the fastest slew and "
+             "largest load of that cell's Liberty), from the kit's io SPICE (no layout "
+             "parasitics). Our cells' own figures, on their extracted netlists, are in their "
+             "datasheets (lib/doc). Limits: spec/signoff.toml [soa].\n"]
+    for name, (r, ours, lib) in results.items():
         parts += [f"## {name} (stimulus of {ours}, {lib.name})\n", table(r),
                   f"\nWorst: {worst_text(r)}. Verdict against the spec's limits: "
                   f"{'pass' if r.ok else 'fail'}.\n"]
     return "\n".join(parts)
+
+
+def read_report(path) -> dict:
+    """{kit cell: {device: {pair: peak V}}} of a report's tables."""
+    out, cell = {}, None
+    for line in Path(path).read_text().splitlines():
+        if line.startswith("## "):
+            cell = line[3:].split(" (stimulus", 1)[0]
+            out[cell] = {}
+        elif cell and line.startswith("| ") and not line.startswith(("| device", "|---")):
+            cols = [c.strip() for c in line.strip("|").split("|")]
+            out[cell][cols[0]] = {p: float(v) for p, v in zip(PAIRS, cols[4:7])}
+    return out
 
 
 def main(argv=None) -> int:
@@ -533,7 +566,7 @@ def main(argv=None) -> int:
     a = ap.parse_args(argv)
     try:
         if a.report:
-            REPORT.write_text(report())
+            REPORT.write_text(report(kit_results()))
             print(REPORT.read_text())
             return 0
         if not (a.cell and a.netlist and a.lib):

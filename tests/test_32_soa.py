@@ -371,3 +371,48 @@ def test_one_load_past_the_limit(load, side):
     assert d.peaks["gd"].value == pytest.approx(v / 2) and d.peaks["ds"].value == pytest.approx(v / 2)
     fails = soa_check.failures_of([d], SOA)
     assert fails == ([("MLV", "gs", pytest.approx(v), lim)] if side == "past" else [])
+
+
+# ---------------------------------------------------------------- the kit cells' report
+
+@pytest.fixture(scope="module")
+def kit_fresh():
+    for name, (_, _, _, ours) in soa_check.kit_cells().items():
+        need(LIB / "lib" / f"{ours}_{FAST}.lib")
+    return soa_check.kit_results()
+
+
+def report_mismatches(path, fresh) -> list:
+    """Peaks of the report that differ from a fresh run by more than 1 mV, and cells or
+    devices the one has and the other not."""
+    got = soa_check.read_report(path)
+    bad = []
+    if set(got) != set(fresh):
+        bad.append(f"cells {sorted(got)} vs {sorted(fresh)}")
+    for name, (r, _, _) in fresh.items():
+        rows = got.get(name, {})
+        if set(rows) != {d.name for d in r.devices}:
+            bad.append(f"{name}: devices {sorted(rows)}")
+        for d in r.devices:
+            for pair in soa_check.PAIRS:
+                v = rows.get(d.name, {}).get(pair)
+                if v is None or abs(v - d.peaks[pair].value) > 1e-3:
+                    bad.append(f"{name} {d.name} {pair}: report {v} vs fresh {d.peaks[pair].value:.4f}")
+    return bad
+
+
+def test_kit_report_reproduces(kit_fresh):
+    """reports/soa_kit.md (python -m flow.soa_check --report) holds the figures a fresh run
+    gives, within 1 mV."""
+    assert report_mismatches(REPO / "reports" / "soa_kit.md", kit_fresh) == []
+
+
+def test_kit_report_check_catches_a_stale_figure(kit_fresh, tmp_path):
+    text = (REPO / "reports" / "soa_kit.md").read_text()
+    row = next(l for l in text.splitlines() if l.startswith("| ") and " | hv | " in l)
+    cols = row.split("|")
+    cols[5] = f" {float(cols[5]) + 0.002:.3f} "
+    stale = tmp_path / "soa_kit.md"
+    stale.write_text(text.replace(row, "|".join(cols), 1))
+    bad = report_mismatches(stale, kit_fresh)
+    assert len(bad) == 1 and " gs: " in bad[0], bad
