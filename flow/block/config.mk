@@ -21,11 +21,9 @@ ifneq ($(SLICE_LIBS_FAST),)
 export ADDITIONAL_FAST_LIBS = $(SLICE_LIBS_FAST)
 endif
 
-# Die / core on the site grid (0.48 x 3.78): 94 sites x 10 rows; the ring needs ~12 um. The
-# column (right-aligned, as wide as its widest slice, ls_up_x4's 49 sites) leaves the core
-# rows beside it 45 sites.
-export DIE_AREA  = 0 0 75.84 68.04
-export CORE_AREA = 15.36 15.12 60.48 52.92
+# DIE_AREA and CORE_AREA come from run_block.py (flow/block/plan.py floorplan()): the core
+# as tall as the column (its slices' rows) and as wide as the widest slice plus 45 sites of
+# rows beside it, on the CoreSite grid, with a 32-site / 4-row margin for the power ring.
 
 export MACRO_PLACE_HALO    = 0 0
 export MACRO_PLACEMENT_TCL = $(BLOCK_DIR)/macro_place.tcl

@@ -16,9 +16,18 @@ this plan; test_26 compares it with spec/signoff.toml through its own reading.
 - STA corners (sta_corners): per spec corner, the kit stdcell Liberty and the slices' own
   Liberty of that corner, and the RC rule file; the platform makes one SPEF per run, so all
   corners must name one RC file (PlanError otherwise).
+- Floorplan (floorplan): the core is exactly as tall as the column (the sum of the slices'
+  LEF heights, a whole number of the kit's CoreSite rows), so the column runs from the
+  core's bottom edge to its top; it is as wide as the widest slice plus CORE_SITES_BESIDE
+  sites of standard-cell rows; the die adds MARGIN_SITES / MARGIN_ROWS on each side for the
+  power ring. A new slice in ls_block.v adds its rows by itself.
+- Pins (io_pins): ports on a slice pin of the VDDH domain (3.3 V inputs and outputs) on
+  the right, next to the column, the others on the left; the nets on a slice's VDDH pin
+  (dont_touch: no 1.2 V buffer).
 Edge cases: a port the spec gives no value for (a 1.2 V output, an output driven by no
-slice, a drive without its load key), a missing Liberty, or a column cell whose name has no
-drive raise PlanError naming it; nothing falls back to a default.
+slice, a drive without its load key), a missing Liberty or LEF, a slice not a whole number
+of rows or sites, or a column cell whose name has no drive raise PlanError naming it;
+nothing falls back to a default.
 """
 from __future__ import annotations
 
@@ -36,6 +45,11 @@ from flow.kit import REPO  # noqa: E402
 HERE = Path(__file__).resolve().parent
 VERILOG = HERE / "ls_block.v"
 SLICE_LIB = "build/lib/lib/{cell}_{corner}.lib"
+SLICE_LEF = "build/lib/lef/{cell}.lef"
+STDCELL_LEF = "lef/sg13g2_stdcell.lef"    # in the platform folder: its CoreSite makes the rows
+CORE_SITES_BESIDE = 45   # standard-cell sites of each row beside the column (the counter at 0.55)
+MARGIN_SITES = 32        # die edge to core edge, x (15.36 um: the power ring takes ~12 um)
+MARGIN_ROWS = 4          # die edge to core edge, y (15.12 um)
 
 
 class PlanError(RuntimeError):
@@ -204,6 +218,75 @@ def sta_corners(platform: Path, spec_path=spec.SPEC, verilog: Path = VERILOG,
     return out
 
 
+def io_pins(verilog: Path = VERILOG, registry=None) -> tuple:
+    """(left ports, right ports, 3.3 V nets) of the module doc's Pins, ports in declaration
+    order, nets sorted."""
+    hv_nets = set()
+    for sl in column(verilog, registry):
+        rec = cells.recipe(sl.cell)
+        hv_nets |= {net for pin, net in sl.pins if rec.pin(pin).domain == "VDDH"}
+    left, right = [], []
+    for p in ports(verilog):
+        (right if p.name in hv_nets else left).append(p.name)
+    return left, right, sorted(hv_nets)
+
+
+def _nm(um: str) -> int:
+    return round(float(um) * 1000)
+
+
+def _um(nm: int) -> str:
+    return f"{nm / 1000:.3f}".rstrip("0").rstrip(".")
+
+
+def _lef_size(path: Path, pattern: str) -> tuple:
+    if not Path(path).is_file():
+        raise PlanError(f"{path} missing")
+    m = re.search(pattern, Path(path).read_text(), re.S)
+    if not m:
+        raise PlanError(f"{path}: no {pattern}")
+    return _nm(m.group(1)), _nm(m.group(2))
+
+
+@dataclass(frozen=True)
+class Floorplan:
+    site: tuple        # CoreSite (width, height), nm
+    core: tuple        # (x0, y0, x1, y1), nm
+    die: tuple
+    rows: int          # core rows, = the column's
+    slices: tuple      # ((inst, cell, width, height), ...) nm, bottom to top
+
+    @staticmethod
+    def text(box: tuple) -> str:
+        """ORFS's DIE_AREA / CORE_AREA form: x0 y0 x1 y1 in um."""
+        return " ".join(_um(v) for v in box)
+
+
+def floorplan(platform: Path, verilog: Path = VERILOG, registry=None,
+              repo: Path = REPO) -> Floorplan:
+    """Die and core from the column (module doc)."""
+    site_w, site_h = _lef_size(Path(platform) / STDCELL_LEF,
+                               r"SITE\s+CoreSite\b.*?SIZE\s+([\d.]+)\s+BY\s+([\d.]+)")
+    col = column(verilog, registry)
+    if not col:
+        raise PlanError(f"{verilog}: no slice in the column")
+    sizes = {}
+    for cell in sorted({sl.cell for sl in col}):
+        w, h = _lef_size(repo / SLICE_LEF.format(cell=cell),
+                         rf"MACRO\s+{cell}\b.*?SIZE\s+([\d.]+)\s+BY\s+([\d.]+)")
+        if w % site_w or h % site_h:
+            raise PlanError(f"{cell}: {_um(w)} x {_um(h)} um is not whole sites x rows of "
+                            f"CoreSite {_um(site_w)} x {_um(site_h)}")
+        sizes[cell] = (w, h)
+    rows = sum(sizes[sl.cell][1] for sl in col) // site_h
+    sites = max(w for w, _ in sizes.values()) // site_w + CORE_SITES_BESIDE
+    x0, y0 = MARGIN_SITES * site_w, MARGIN_ROWS * site_h
+    core = (x0, y0, x0 + sites * site_w, y0 + rows * site_h)
+    die = (0, 0, core[2] + x0, core[3] + y0)
+    return Floorplan((site_w, site_h), core, die, rows,
+                     tuple((sl.inst, sl.cell) + sizes[sl.cell] for sl in col))
+
+
 def _main(argv=None) -> int:
     ap = argparse.ArgumentParser(description=__doc__.splitlines()[0])
     ap.add_argument("--spec", default=str(spec.SPEC))
@@ -214,6 +297,11 @@ def _main(argv=None) -> int:
         for c in sta_corners(Path(args.platform), args.spec):
             print(f"# corner {c.name}: {c.stdcell_lib.name} + "
                   f"{' '.join(p.name for p in c.slice_libs)}, RC {c.rc.name}")
+        fp = floorplan(Path(args.platform))
+        print(f"# floorplan: DIE_AREA {fp.text(fp.die)}, CORE_AREA {fp.text(fp.core)} "
+              f"({fp.rows} rows, column {' '.join(s[0] for s in fp.slices)})")
+        left, right, hv = io_pins()
+        print(f"# pins: left {' '.join(left)}; right {' '.join(right)}; 3.3 V nets {' '.join(hv)}")
     except (PlanError, spec.SpecError) as err:
         print(f"plan: FAIL {err}", file=sys.stderr)
         return 1

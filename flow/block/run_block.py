@@ -7,12 +7,16 @@ of the spec.
    ls_block.v, in file order, bottom to top (a cell joins the block with one instance line
    there); the SDC is written from spec/signoff.toml; each spec corner pairs the kit stdcell
    Liberty with the slices' own Liberty of that corner and the spec's RC rule file (the
-   flow's RCX_RULES). Slice views: build/lib/{gds,lef,lib} from `make views` and
-   cells/<cell>.cdl; a missing one fails the run (there is no stand-in).
+   flow's RCX_RULES); DIE_AREA/CORE_AREA make the core as tall as the column; the pins
+   and 3.3 V nets follow the recipes' pin domains (plan.io_pins). Slice views:
+   build/lib/{gds,lef,lib} from `make views` and cells/<cell>.cdl; a missing one fails the
+   run (there is no stand-in).
 2. Copies this folder's config (and the plan's constraint.sdc) to runs/<name>/config and
-   runs make -f $FLOW_HOME/Makefile DESIGN_CONFIG=... WORK_HOME=runs/<name>/work NUM_CORES=2.
+   runs make -f $FLOW_HOME/Makefile DESIGN_CONFIG=... WORK_HOME=runs/<name>/work NUM_CORES=2,
+   the plan's areas, slices and pins in its environment.
 3. Checks, each one a pass/fail line; exit 1 on any miss:
    - flow finished, 6_final.gds written, slices placed as a column at the core's right edge
+     from its bottom edge to its top edge
    - every slice pin on a routing track (no DRT-0419 for a slice's terminal)
    - detailed-route DRC count 0 (5_2_route.json and 5_route_drc.rpt)
    - top-level pin labels on datatype 25 for every port and VDD/VDDH/VSS
@@ -21,8 +25,11 @@ of the spec.
      + kit stdcell CDL + the slices' transistor-level CDL: "Netlists match" (the script's exit
      code says nothing)
    - OpenSTA per spec corner on 6_final.v + 6_final.spef + 6_final.sdc + that corner's
-     Liberty: no setup warnings, every slice arc timed, setup and hold slack >= 0, no
-     slew/cap/fanout violations. The per-corner lines give setup and hold WNS.
+     Liberty: no setup warnings, every slice arc on a timed max and min path with slack
+     >= 0, setup and hold slack >= 0, no slew/cap/fanout violations; each 3.3 V input
+     port (on a slice input of the VDDH domain) timed, its worst setup path entering that
+     slice pin and leaving by the slice's output. The per-corner lines give setup and hold
+     WNS and each 3.3 V input's path, slacks and input transition.
 """
 import argparse
 import json
@@ -59,17 +66,25 @@ def column(verilog: Path = HERE / "ls_block.v", registry=None) -> list:
 
 
 def io_env(verilog: Path = HERE / "ls_block.v") -> dict:
-    """io.tcl's pins and nets: 1.2 V ports left, 3.3 V ports right (a port on a slice pin of
-    the VDDH domain), and the nets on slice pins of the VDDH domain."""
-    hv_nets = set()
+    """io.tcl's and pre_floorplan.tcl's pins and nets (plan.io_pins): 1.2 V ports left,
+    3.3 V ports right (a port on a slice pin of the VDDH domain, input or output), and the
+    nets on slice pins of the VDDH domain."""
+    left, right, hv_nets = plan.io_pins(verilog)
+    return {"BLOCK_LEFT_PINS": " ".join(left), "BLOCK_RIGHT_PINS": " ".join(right),
+            "BLOCK_HV_NETS": " ".join(hv_nets)}
+
+
+def hv_inputs(verilog: Path = HERE / "ls_block.v") -> dict:
+    """{3.3 V input port: (instance, slice pin)}: input ports on a slice input of the VDDH
+    domain (the recipe's pin domains)."""
+    names = {p.name for p in plan.ports(verilog) if p.direction == "input"}
+    out = {}
     for sl in plan.column(verilog):
         rec = cells.recipe(sl.cell)
-        hv_nets |= {net for pin, net in sl.pins if rec.pin(pin).domain == "VDDH"}
-    left, right = [], []
-    for p in plan.ports(verilog):
-        (right if p.name in hv_nets else left).append(p.name)
-    return {"BLOCK_LEFT_PINS": " ".join(left), "BLOCK_RIGHT_PINS": " ".join(right),
-            "BLOCK_HV_NETS": " ".join(sorted(hv_nets))}
+        for pin, net in sl.pins:
+            if net in names and rec.pin(pin).direction == "input" and rec.pin(pin).domain == "VDDH":
+                out[net] = (sl.inst, pin)
+    return out
 
 
 class Report:
@@ -109,24 +124,27 @@ def slice_views(rep: Report, masters) -> dict:
     return views
 
 
-def check_column(log: Path, lefs: dict, col: list, rep: Report):
+def check_column(log: Path, fp, col: list, rep: Report):
     """The macro_place.tcl log lines: right edges on the core's right edge (within a site),
-    y stepping by each slice's height from the core's bottom, in Verilog order."""
+    y stepping by each slice's height from the core's bottom, in Verilog order, and the last
+    slice's top on the core's top edge (the column runs the core's full height). `fp` is the
+    plan's Floorplan (what the flow was given as CORE_AREA)."""
     text = log.read_text() if log.is_file() else ""
     pos = {m.group(1): (float(m.group(2)), float(m.group(3)))
            for m in re.finditer(r"ls_block: (\S+) at \(([\d.]+), ([\d.]+)\) R0", text)}
-    core = re.search(r"CORE_AREA\s*=\s*([\d.]+) ([\d.]+) ([\d.]+) ([\d.]+)",
-                     (HERE / "config.mk").read_text())
+    core = [v / 1000 for v in fp.core]
     ok = [inst for inst, _ in col] == list(pos)
-    y = float(core.group(2))
+    y = core[1]
+    sizes = {inst: (w / 1000, h / 1000) for inst, _, w, h in fp.slices}
     for inst, master in col:
-        size = re.search(r"SIZE\s+([\d.]+)\s+BY\s+([\d.]+)", lefs[master].read_text())
-        w, h = float(size.group(1)), float(size.group(2))
+        w, h = sizes[inst]
         x0, y0 = pos.get(inst, (-1.0, -1.0))
-        ok = ok and abs(y0 - y) < 1e-3 and abs(x0 + w - float(core.group(3))) < 0.48 + 1e-3
+        ok = ok and abs(y0 - y) < 1e-3 and abs(x0 + w - core[2]) < 0.48 + 1e-3
         y += h
-    rep.check(ok, "slice column placed (R0, abutted, core right edge)",
-              " ".join(f"{k}@{v}" for k, v in pos.items()))
+    ok = ok and abs(y - core[3]) < 1e-3
+    rep.check(ok, "slice column placed (R0, abutted, core right edge, core bottom to top)",
+              " ".join(f"{k}@{v}" for k, v in pos.items()) +
+              f"; column top {y:.2f}, core {' '.join(f'{v:g}' for v in core)} ({fp.rows} rows)")
 
 
 def route_drc(res_logs: Path, reports: Path, rep: Report):
@@ -194,12 +212,15 @@ def kit_lvs(kit: Path, res: Path, views: dict, col: list, rundir: Path, env: dic
 
 
 def sta(corner, res: Path, col: list, rundir: Path, env: dict, rep: Report):
-    """OpenSTA of the routed block at one plan corner (plan.StaCorner)."""
+    """OpenSTA of the routed block at one plan corner (plan.StaCorner): setup and hold met,
+    no limit violated, every slice arc on a timed max and min path, and each 3.3 V input
+    port's worst setup path through the slice pin it meets and on through that slice's arc."""
     libs = [corner.stdcell_lib] + list(corner.slice_libs)
     arcs = [f"{inst}/{a.related}:{inst}/{a.pin}" for inst, master in col
             for a in cells.recipe(master).arcs]
+    hv_in = hv_inputs()
     senv = dict(env, STA_LIBS=" ".join(str(x) for x in libs), STA_DIR=str(res),
-                STA_SLICE_ARCS=" ".join(arcs))
+                STA_SLICE_ARCS=" ".join(arcs), STA_HV_INPUTS=" ".join(hv_in))
     log = rundir / f"sta_{corner.name}.log"
     rc, _ = run(["sta", "-no_init", "-no_splash", "-exit", HERE / "sta.tcl"], log, env=senv)
     text = log.read_text()
@@ -208,19 +229,44 @@ def sta(corner, res: Path, col: list, rundir: Path, env: dict, rep: Report):
     warn = [ln for ln in text.splitlines() if re.search(r"\b(warning|error)\b", ln, re.I)]
     summ = dict(re.findall(r"STA-SUMMARY (\S+) (\S+)", text))
     untimed = re.findall(r"STA-ARC (\S+): untimed", text)
-    timed = re.findall(r"STA-ARC (\S+): slack", text)
+    timed = re.findall(r"STA-ARC (\S+): slack (\S+) hold_slack (\S+)", text)
     read = re.findall(r"STA-LIB (\S+)", text)
     try:
         wmax, wmin = float(summ["wns_max"]), float(summ["wns_min"])
         viol = sum(int(summ[k]) for k in ("slew_violations", "cap_violations", "fanout_violations"))
+        arc_ok = all(float(s) >= 0 and float(h) >= 0 for _, s, h in timed)
     except (KeyError, ValueError):
         wmax = wmin = float("-inf")
         viol = -1
+        arc_ok = False
+    # 3.3 V inputs: timed, and the setup path goes port -> slice pin -> that slice's output
+    hv_detail, hv_ok = [], True
+    for port, (inst, pin) in hv_in.items():
+        m = re.search(rf"STA-HVIN {re.escape(port)}: (.*?) slack (\S+) to (\S+) "
+                      rf"hold_slack (\S+) to (\S+)$", text, re.M)
+        path = re.search(rf"STA-HVIN-PATH {re.escape(port)}: (.*)$", text, re.M)
+        outs = [f"{inst}/{a.pin}" for a in cells.recipe(dict(col)[inst]).arcs if a.related == pin]
+        pins = path.group(1).split() if path else []
+        through = (len(pins) > 2 and pins[0] == port and pins[1] == f"{inst}/{pin}"
+                   and pins[2] in outs and pins[-1] != port)
+        if not m or not through or float(m.group(2)) < 0 or float(m.group(4)) < 0:
+            hv_ok = False
+            hv_detail.append(f"{port}: " + (f"path {' '.join(pins)}" if m else "untimed"))
+            continue
+        slews = dict(zip(m.group(1).split()[::2], m.group(1).split()[1::2]))
+        hv_detail.append(f"{port} -> {' -> '.join(pins[1:3])} -> {m.group(3)} slack "
+                         f"{float(m.group(2)):.3f} ns, hold {float(m.group(4)):.3f} ns "
+                         f"(to {m.group(5)}), input transition "
+                         f"{'/'.join(sorted(set(slews.values())))} ns")
     ok = (rc == 0 and not setup_txt and not warn and not untimed and len(timed) == len(arcs)
-          and wmax >= 0 and wmin >= 0 and viol == 0 and read == [str(x) for x in libs])
+          and arc_ok and hv_ok and wmax >= 0 and wmin >= 0 and viol == 0
+          and read == [str(x) for x in libs])
     detail = (f"setup WNS {wmax * 1e9:.3f} ns, hold WNS {wmin * 1e9:.3f} ns, "
-              f"{viol} slew/cap/fanout violations, slice arcs timed {len(timed)}/{len(arcs)}, "
+              f"{viol} slew/cap/fanout violations, slice arcs timed {len(timed)}/{len(arcs)}"
+              f"{'' if arc_ok else ' (one with negative slack)'}, "
               f"libs {' '.join(Path(x).name for x in read)}, RC {corner.rc.name}")
+    if hv_detail:
+        detail += "; 3.3 V inputs: " + "; ".join(hv_detail)
     if setup_txt:
         detail += f"; check_setup: {setup_txt[:200]}"
     if warn:
@@ -266,6 +312,7 @@ def main(argv=None) -> int:
         col = column()
         corners = plan.sta_corners(platform)
         sdc = plan.sdc_text()
+        fp = plan.floorplan(platform)
     except (plan.PlanError, spec.SpecError, cells.RecipeError) as err:
         rep.check(False, "block plan (flow/block/plan.py)", str(err))
         return finish(rep, rundir)
@@ -286,7 +333,10 @@ def main(argv=None) -> int:
     by_corner = {c.name: c for c in corners}
     fenv = dict(env, FLOW_HOME=str(flow_home), SLICE_CELLS=" ".join(masters),
                 SLICE_INSTANCES=" ".join(inst for inst, _ in col),
-                SLICE_LEFS=join(views["lef"]), SLICE_GDS=join(views["gds"]), **io_env())
+                SLICE_LEFS=join(views["lef"]), SLICE_GDS=join(views["gds"]),
+                DIE_AREA=fp.text(fp.die), CORE_AREA=fp.text(fp.core), **io_env())
+    rep.note(f"floorplan: DIE_AREA {fp.text(fp.die)}, CORE_AREA {fp.text(fp.core)} "
+             f"({fp.rows} rows = the column's {len(col)} slices)")
     # ORFS's own timing-driven steps read one library per corner name it knows.
     for name, var in (("typ", "SLICE_LIBS_TYP"), ("slow", "SLICE_LIBS_SLOW"),
                       ("fast", "SLICE_LIBS_FAST")):
@@ -302,7 +352,7 @@ def main(argv=None) -> int:
                      f"exit {rc}, {dt:.0f} s, log {rundir / 'flow.log'}"):
         return finish(rep, rundir)
 
-    check_column(logs / "2_2_floorplan_macro.log", dict(zip(masters, views["lef"])), col, rep)
+    check_column(logs / "2_2_floorplan_macro.log", fp, col, rep)
     pins_on_tracks(logs, col, rep)
     route_drc(logs, reports, rep)
     ports = [p.name for p in plan.ports()] + SUPPLY_PORTS
