@@ -143,6 +143,13 @@ def design(verilog: Path = BLOCK_V) -> tuple:
     return ports, drivers, sinks
 
 
+def slice_cells(verilog: Path = BLOCK_V) -> list:
+    """Every slice cell the block instantiates, sorted: up shifters (which drive an output
+    port) and down shifters (which an input port drives) alike."""
+    text = re.sub(r"//[^\n]*", "", verilog.read_text())
+    return sorted(set(re.findall(r"^[ \t]*(ls_\w+)\s+\w+\s*\([^;]*\)\s*;", text, re.M)))
+
+
 def hv_inputs(verilog: Path = BLOCK_V) -> set:
     """Input ports on a slice pin of the VDDH domain (the recipe says): 3.3 V inputs."""
     from flow import cells

@@ -53,6 +53,61 @@ def test_plan_sdc_is_the_spec():
     # every output has its load, every non-clock input its delay: nothing is left out
     assert {k[1] for k in got if k[0] == "load"} == {p for p, d in ports.items() if d == "output"}
     assert len(drivers) == len([p for p, d in ports.items() if d == "output"])
+    # the 3.3 V input (a port on ls_dn_x1's A, a VDDH pin): the spec's transition and input
+    # delay, no 1.2 V driving cell
+    spec = tomllib.loads(SPEC.read_text())
+    assert sdc_spec.hv_inputs() == {"en_hv"}
+    assert got[("input_transition", "en_hv")] == spec["io"]["hv_input_transition_ns"]
+    assert got[("input_delay", "en_hv")] == (spec["io"]["input_delay_ns"], spec["clock"]["name"])
+    assert ("driving_cell", "en_hv") not in got
+
+
+# ---- floorplan and pins -----------------------------------------------------------------
+
+def _lef_um(path: Path, pattern: str) -> tuple:
+    m = re.search(pattern, path.read_text(), re.S)
+    assert m, (path, pattern)
+    return round(float(m.group(1)) * 1000), round(float(m.group(2)) * 1000)
+
+
+def test_floorplan_core_is_the_column(tmp_path):
+    """The core is as tall as the column (the slices' LEF heights summed, read here): the
+    column runs the core's full height; its edges lie on the CoreSite grid, and it is wider
+    than the widest slice. One more instance line in ls_block.v adds that slice's rows."""
+    site = _lef_um(PLATFORM / "lef/sg13g2_stdcell.lef",
+                   r"SITE\s+CoreSite\b.*?SIZE\s+([\d.]+)\s+BY\s+([\d.]+)")
+
+    def sizes(verilog):
+        text = re.sub(r"//[^\n]*", "", verilog.read_text())
+        insts = re.findall(r"^[ \t]*(ls_\w+)\s+\w+\s*\(", text, re.M)
+        return [_lef_um(REPO / f"build/lib/lef/{c}.lef",
+                        rf"MACRO\s+{c}\b.*?SIZE\s+([\d.]+)\s+BY\s+([\d.]+)") for c in insts]
+
+    fp = plan.floorplan(PLATFORM)
+    col = sizes(sdc_spec.BLOCK_V)
+    x0, y0, x1, y1 = fp.core
+    assert y1 - y0 == sum(h for _, h in col)
+    assert fp.rows * site[1] == y1 - y0 and fp.rows == 12      # six two-row slices
+    assert x1 - x0 > max(w for w, _ in col)
+    assert all(v % site[0] == 0 for v in (x0, x1)) and all(v % site[1] == 0 for v in (y0, y1))
+    assert fp.die[0] < x0 and fp.die[1] < y0 and fp.die[2] > x1 and fp.die[3] > y1
+    # a seventh slice: one instance line, two more rows
+    v = tmp_path / "ls_block.v"
+    v.write_text(sdc_spec.BLOCK_V.read_text().replace(
+        "endmodule", "  ls_up_x1 lsx (.A(cnt[0]), .X(q_hv[0]));\nendmodule"))
+    fp7 = plan.floorplan(PLATFORM, v)
+    assert fp7.core[3] - fp7.core[1] == sum(h for _, h in sizes(v)) == y1 - y0 + col[0][1]
+
+
+def test_pins_follow_the_recipe_domains():
+    """Ports on a slice pin of the VDDH domain (the 3.3 V output of an up shifter, the 3.3 V
+    input of a down shifter) on the right and their nets dont_touch; the rest on the left."""
+    ports, drivers, sinks = sdc_spec.design()
+    hv = {p for p, d in ports.items() if d == "output" and p in drivers} | sdc_spec.hv_inputs()
+    left, right, nets = plan.io_pins()
+    assert set(right) == hv and "en_hv" in right
+    assert set(left) == set(ports) - hv and "en" not in left + right
+    assert hv <= set(nets) and "en" not in nets
 
 
 SDC_TWINS = [
@@ -64,6 +119,7 @@ SDC_TWINS = [
     ("io", "driving_cell", '"sg13g2_buf_2"', "'driving_cell'"),
     ("io", "hv_output_load_pf", "0.021", "'load'"),
     ("io", "hv_output_load_x4_pf", "0.19", "'load', 'q_hv[4]'"),
+    ("io", "hv_input_transition_ns", "0.45", "'input_transition', 'en_hv'"),
     ("derate", "cell_early", "0.94", "'cell', 'early'"),
     ("derate", "cell_late", "1.06", "'cell', 'late'"),
     ("derate", "net_early", "0.96", "'net', 'early'"),
@@ -93,10 +149,12 @@ def test_sdc_reader_reads_write_sdc_form():
         "set_propagated_clock [get_clocks {clk}]",
         "set_clock_uncertainty -setup 0.1000 [get_clocks {clk}]",
         "set_clock_uncertainty -hold 0.0500 [get_clocks {clk}]",
-        "set_input_delay 2.0000 -clock [get_clocks {clk}] -add_delay [get_ports {en}]",
+        "set_input_delay 2.0000 -clock [get_clocks {clk}] -add_delay [get_ports {rst_n}]",
+        "set_input_delay 2.0000 -clock [get_clocks {clk}] -add_delay [get_ports {en_hv}]",
         "set_load -pin_load 0.2000 [get_ports {q_hv[4]}]",
         "set_driving_cell -lib_cell sg13g2_buf_4 -pin {X} -input_transition_rise 0.0000 "
-        "-input_transition_fall 0.0000 [get_ports {en}]",
+        "-input_transition_fall 0.0000 [get_ports {rst_n}]",
+        "set_input_transition 0.5000 [get_ports {en_hv}]",
         "set_timing_derate -early 0.9500",
         "set_max_fanout 8.0000 [current_design]",
     ])
@@ -125,7 +183,7 @@ def corner_misses(corners, spec_path) -> list:
     misses = []
     if [c.name for c in corners] != list(want):
         misses.append(f"corners {[c.name for c in corners]} != spec {list(want)}")
-    masters = sorted({cell for cell in sdc_spec.design()[1].values()})
+    masters = sdc_spec.slice_cells()
     for c in corners:
         w = want.get(c.name)
         if w is None:
