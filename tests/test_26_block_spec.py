@@ -228,6 +228,16 @@ def test_corner_twin_spec_fails(tmp_path, corner, key, value, word):
     assert misses and all(word in m for m in misses), misses
 
 
+def test_plan_refuses_an_instance_of_no_registry_cell():
+    """ls_block.v's ls_dn_x1 with a registry that lacks it: the plan names it instead of
+    dropping the slice and calling en_hv a 1.2 V input."""
+    reg = [c for c in cells.names() if c != "ls_dn_x1"]
+    for call in (lambda: plan.column(registry=reg), lambda: plan.sdc_text(SPEC, registry=reg),
+                 lambda: plan.io_pins(registry=reg)):
+        with pytest.raises(plan.PlanError, match=r"ls_en of ls_dn_x1, which is no registry cell"):
+            call()
+
+
 def test_plan_refuses_what_the_spec_does_not_give(tmp_path):
     """A drive with no load key in the spec, and corners naming two RC files, are errors."""
     text = SPEC.read_text().replace("hv_output_load_x4_pf", "hv_output_load_x8_pf")

@@ -24,8 +24,9 @@ this plan; test_26 compares it with spec/signoff.toml through its own reading.
 - Pins (io_pins): ports on a slice pin of the VDDH domain (3.3 V inputs and outputs) on
   the right, next to the column, the others on the left; the nets on a slice's VDDH pin
   (dont_touch: no 1.2 V buffer).
-Edge cases: a port the spec gives no value for (a 1.2 V output, an output driven by no
-slice, a drive without its load key), a missing Liberty or LEF, a slice not a whole number
+Edge cases: an instance of a master that is no registry cell, a port the spec gives no
+value for (a 1.2 V output, an output driven by no slice, a drive without its load key), a
+missing Liberty or LEF, a slice not a whole number
 of rows or sites, or a column cell whose name has no drive raise PlanError naming it;
 nothing falls back to a default.
 """
@@ -93,7 +94,10 @@ def ports(verilog: Path = VERILOG) -> list:
 
 
 def column(verilog: Path = VERILOG, registry=None) -> list:
-    """[Slice] of every instance of a registry cell, in file order (bottom to top)."""
+    """[Slice] of every instance of a registry cell, in file order (bottom to top). An
+    instance (named connections) of any other master is refused: the block instantiates
+    only slices, and a slice whose cell is not (yet) in cells/ must not drop out of the
+    column silently, its ports turning 1.2 V."""
     registry = set(registry if registry is not None else cells.names())
     out = []
     for master, inst, body in re.findall(r"^[ \t]*(\w+)\s+(\w+)\s*\(([^;]*)\)\s*;", _text(verilog),
@@ -101,6 +105,9 @@ def column(verilog: Path = VERILOG, registry=None) -> list:
         if master in registry:
             pins = tuple(re.findall(r"\.(\w+)\s*\(\s*([\w\[\]]+)\s*\)", body))
             out.append(Slice(inst, master, pins))
+        elif body.lstrip().startswith("."):
+            raise PlanError(f"{verilog}: instance {inst} of {master}, which is no registry cell "
+                            f"(no cells/{master}.recipe)")
     return out
 
 
