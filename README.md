@@ -47,7 +47,9 @@ A cell is data, not code: `cells/<cell>.cdl` and `cells/<cell>.recipe`. `make`, 
 (parametrised over `flow.cells.names()`) and the block read that registry; a new cell is its
 two files (and, to join the block's column, one instance line in `flow/block/ls_block.v`).
 Today: `ls_up_x1` (22 sites) and `ls_up_x4` (four times its output drive, loads to four times
-x1's, 49 sites). The block's column holds four x1 and one x4 (driving the spec's x4 load); its
+x1's, 49 sites). The block's column holds four x1 and one x4 (driving the spec's x4 load) and
+one down shifter `ls_dn_x1` (the 3.3 V input `en_hv` to the counter's enable; the cell joins
+`cells/` from its own branch, and until it does the block plan refuses the instance); its
 slices are right-aligned, and beside a slice narrower than the column a hard placement
 blockage reaches to the column's left edge, so no core cell stands above or below a slice
 (the rows stay whole: their Metal1 followpins still meet the slice's rails).
@@ -162,27 +164,64 @@ datasheet states width / bound. ls_up_x1 places at its bound (22 sites); its old
 
 ## The block against the spec
 
-`flow/block/run_block.py` (test_25) routes `ls_block` (a 5-bit 1.2 V counter and the slice
-column) with ORFS and signs it off. What it is asked to do comes from `flow/block/plan.py`:
+`flow/block/run_block.py` (test_25) routes `ls_block` and signs it off: a 5-bit 1.2 V counter
+and a column of six slices, bottom to top four `ls_up_x1` and one `ls_up_x4` (the counter's
+bits out to the 3.3 V ports `q_hv[4:0]`) and one `ls_dn_x1` (instance `ls_en`: the 3.3 V input
+port `en_hv` on its A, the counter's 1.2 V enable on its X). What the flow is asked to do
+comes from `flow/block/plan.py`:
 - the column: every instance of a registry cell in `ls_block.v`, bottom to top, with its pin
-  connections; PDN, macro placement, tapcell blockages and pin placement (`io.tcl`: 1.2 V
-  ports left, ports on a slice's 3.3 V pin right, their nets dont_touch) all take it from
-  there, so a new cell joins with one instance line;
-- the SDC, written from `spec/signoff.toml`: clock and its setup/hold uncertainty, input and
-  output delays, the driving cell on 1.2 V inputs (the spec's input transition on 3.3 V
-  ones), on each 3.3 V output the load of the slice driving it (`hv_output_load_pf` for an
-  x1, `hv_output_load_x<N>_pf` for an xN), cell and net derates, and the design limits;
+  connections (an instance of any other master is refused, naming it); PDN, macro placement,
+  tapcell blockages and pins all take it from there, so a new cell joins with one instance
+  line. Nothing assumes a slice is an up shifter: which ports sit on the right (`io.tcl`) and
+  which nets are dont_touch (`pre_floorplan.tcl`, `io.tcl`; no 1.2 V buffer) follow the
+  recipes' pin domains: a port or net on a slice pin of the VDDH domain, an up shifter's
+  output or a down shifter's input, is 3.3 V (`plan.io_pins`);
+- the floorplan (`plan.floorplan`): the core is as tall as the column, the slices' LEF heights
+  summed on the kit's CoreSite grid (six two-row slices: twelve rows), so the column runs from
+  the core's bottom edge to its top; it is as wide as the widest slice plus 45 sites of rows,
+  with a 32-site / 4-row margin for the ring. run_block.py hands `DIE_AREA`/`CORE_AREA` to
+  ORFS (`config.mk` no longer fixes them) and checks the placed column's top is the core's;
+- the SDC, written from `spec/signoff.toml`: clock and its setup/hold uncertainty, the input
+  delay on every input but the clock, output delays, the driving cell on 1.2 V inputs and the
+  spec's `hv_input_transition_ns` (`set_input_transition`) on 3.3 V ones (a port on a slice
+  input of the VDDH domain: `en_hv`), on each 3.3 V output the load of the slice driving it
+  (`hv_output_load_pf` for an x1, `hv_output_load_x<N>_pf` for an xN), cell and net
+  derates, and the design limits;
 - the STA corners: each spec corner with its kit stdcell Liberty, the slices' Liberty of that
   corner and the spec's RC rule file (the platform has one, `rcx_patterns.rules`; one SPEF
   serves every corner, and the run checks OpenRCX read that file).
 STA runs at typ, slow and fast on the routed netlist, its SPEF and the SDC the flow wrote
-(`6_final.sdc`): setup and hold met, no slew/capacitance/fanout violation, every slice arc
-timed. Routing uses the kit tech LEF's tracks (`flow/block/make_tracks.tcl`; the platform's
-own put Metal2 at 0.42), and the template puts the slices' Metal2 pins on that grid (PITCH
-0.48, OFFSET 0; bslice refuses a template that does not, BS-133), so the router finds a track
-through every slice pin (no DRT-0419). test_26 reads the plan's SDC and corners with the tests'
-own code (`tests/sdc_spec.py`) and compares them with the spec; a twin spec with one value
-changed fails on that value; test_25 does the same for what the run used.
+(`6_final.sdc`): setup and hold met, no slew/capacitance/fanout violation, every slice arc on
+a timed max and min path with slack >= 0 (`STA-ARC` lines of `sta.tcl`), and each 3.3 V input
+port timed: its worst setup path must enter the slice pin it meets and leave by that slice's
+output (`STA-HVIN`, `STA-HVIN-PATH`). Routing uses the kit tech LEF's tracks
+(`flow/block/make_tracks.tcl`; the platform's own put Metal2 at 0.42), and the template puts
+the slices' Metal2 pins on that grid (PITCH 0.48, OFFSET 0; bslice refuses a template that
+does not, BS-133), so the router finds a track through every slice pin (no DRT-0419).
+test_26 reads the plan's SDC, corners, floorplan and pin sides with the tests' own code
+(`tests/sdc_spec.py`) and compares them with the spec and the slices' LEFs; a twin spec with
+one value changed (among them `hv_input_transition_ns`) fails on that value; test_25 does the
+same for what the run used: `6_final.sdc`, and in every corner's STA log the transition on
+`en_hv`, its path through `ls_en` and its slacks.
+
+Slew thresholds: OpenSTA reads `set_input_transition` in the thresholds of the first Liberty
+it loads, the kit stdcell's (20-80 %); the slices' Liberty is 10-90 %, so the spec's 0.5 ns
+on `en_hv` shows as 0.67 ns at `ls_en/A`. The spec does not say which thresholds its 0.5 ns
+means.
+
+The run below used a development copy of `ls_dn_x1` (`tests/cases/ls_dn_x1_ksf.{cdl,recipe}`
+copied to `cells/`, not committed; 21 sites); the real cell merged from its branch will have
+other figures. `.venv/bin/python -m pytest -q tests/test_25_block.py tests/test_26_block_spec.py`
+(30 passed, 3 min 6 s wall; ORFS with NUM_CORES=2, KLayout DRC `--mp=2`), commit 8de70fe,
+2026-12-17, on an 8-core machine; views from `python -m flow.make_views --cells ls_dn_x1
+ls_up_x1 ls_up_x4` at that tree. Die 75.84 x 75.6 um, core 45.12 x 45.36 um (12 rows); route
+DRC 0, kit DRC 0 markers, kit LVS "netlists match" (6 slices, 64 fillers).
+
+| corner | setup WNS (ns) | hold WNS (ns) | en_hv -> ls_en A->X -> counter: setup / hold slack (ns) |
+|---|---|---|---|
+| typ | 6.410 | 0.267 | 7.228 (to cnt[4] D) / 2.103 (to cnt[0] D) |
+| slow | 5.329 | 0.458 | 6.831 / 2.199 |
+| fast | 6.952 | 0.161 | 7.444 / 2.021 |
 
 ## Honest views
 
