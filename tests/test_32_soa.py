@@ -95,33 +95,42 @@ def test_datasheet_states_the_worst_devices(checked):
         assert float(row.group(5)) == pytest.approx(SOA.limit(ox) - p.value, abs=1.5e-3)
 
 
-def meas_deck(res, recipe, device, pair: str, temp: float, load: str) -> str:
-    """The check's own stimulus deck at one temperature, with ngspice .meas of the pair's
-    greatest and least difference on the instance of `load` (no Python peak code)."""
+def meas_deck(res, recipe, temp: float, worst: list) -> str:
+    """The check's own stimulus deck at one temperature, with ngspice .meas of each worst
+    pair's greatest and least difference (`worst`: (name, device, pair, load) each) on the
+    instance of its load; no Python peak code."""
     sub = read_subckt(res.netlist, res.subckt)
     deck, _, nodes = soa_check.build_deck(sub, (), recipe, SOA.corner(temp), res.stim)
-    k = soa_check.LOADS.index(load)
-    m = next(m for m in sub.mos if m.name == device)
-    term = {"g": m.g, "s": m.s, "d": m.d}
-    a, b = (nodes[k][term[pair[0]].lower()], nodes[k][term[pair[1]].lower()])
     v = lambda n: "0" if n == "0" else f"v({n})"
-    diff = f"{v(a)}-{v(b)}"
+    meas = ""
+    for name, device, pair, load in worst:
+        k = soa_check.LOADS.index(load)
+        m = next(m for m in sub.mos if m.name == device)
+        term = {"g": m.g, "s": m.s, "d": m.d}
+        a, b = (nodes[k][term[pair[0]].lower()], nodes[k][term[pair[1]].lower()])
+        meas += (f".meas tran {name}_max max par('{v(a)}-{v(b)}')\n"
+                 f".meas tran {name}_min min par('{v(a)}-{v(b)}')\n")
     control = deck[deck.index(".control"):]
-    meas = (f".meas tran pmax max par('{diff}')\n.meas tran pmin min par('{diff}')\n")
     return deck[:deck.index(".control")] + meas + control.replace("write soa.raw", "* write")
 
 
 def test_worst_peaks_agree_with_ngspice_meas(checked, tmp_path):
+    """Each class's worst peak against ngspice's .meas max/min of the same pair in a deck of
+    its own (one deck per temperature), within 1 mV."""
     recipe, res = checked
+    by_temp = {}
     for ox in ("lv", "hv"):
         w = res.worst(ox)
-        if w is None:
-            continue
-        d, pair, p = w
-        out = run_deck(tmp_path / ox, meas_deck(res, recipe, d.name, pair, p.temp, p.load), "meas")
-        got = dict(re.findall(r"^(pmax|pmin)\s*=\s*([-+0-9.eE]+)", out, re.M))
-        peak = max(abs(float(got["pmax"])), abs(float(got["pmin"])))
-        assert peak == pytest.approx(p.value, abs=1e-3), (ox, d.name, pair, got, p)
+        if w:
+            by_temp.setdefault(w[2].temp, []).append((ox, w))
+    assert by_temp, "no device"
+    for temp, items in by_temp.items():
+        deck = meas_deck(res, recipe, temp, [(ox, d.name, pair, p.load) for ox, (d, pair, p) in items])
+        out = run_deck(tmp_path / f"{temp:g}C", deck, "meas")
+        got = dict(re.findall(r"^(\w+_(?:max|min))\s*=\s*([-+0-9.eE]+)", out, re.M))
+        for ox, (d, pair, p) in items:
+            peak = max(abs(float(got[f"{ox}_max"])), abs(float(got[f"{ox}_min"])))
+            assert peak == pytest.approx(p.value, abs=1e-3), (ox, d.name, pair, got, p)
 
 
 # ---------------------------------------------------------------- twins: an hv device made lv
@@ -328,3 +337,84 @@ def test_schematic_not_the_layouts_refused(recipe, tmp_path):
     ext = read_subckt(need(EXT / f"{recipe.cell}.spice"), recipe.cell)
     with pytest.raises(ValueError):
         schematic_devices(ext, read_subckt(bad, recipe.cell))
+
+
+# ---------------------------------------------------------------- one load past, the other inside
+
+def _raw_two_instances(v_none: float, v_largest: float) -> tuple:
+    """A made-up run (as read_ascii_raw gives it) of a one-device cell MLV (lv NMOS, gate on
+    net g, source VSS, drain on net d) in both instances: |Vgs| peaks at v_none in the
+    unloaded instance and at v_largest in the loaded one; every other pair stays low."""
+    from flow.spice.netlist import Mos, Subckt
+    sub = Subckt("standin", ["A", "X", "VDD", "VDDH", "VSS"], [],
+                 [Mos("MLV", "d", "g", "VSS", "VSS", "sg13_lv_nmos", {})])
+    nodes = {k: {"d": f"xsoa{k}.d", "g": f"xsoa{k}.g", "vss": "0"} for k in range(2)}
+    raw = {"time": [0.0, 1e-9, 2e-9],
+           "v(xsoa0.g)": [0.0, v_none, 0.0], "v(xsoa0.d)": [0.0, v_none / 2, 0.0],
+           "v(xsoa1.g)": [0.0, v_largest, 0.0], "v(xsoa1.d)": [0.0, v_largest / 2, 0.0]}
+    return sub, nodes, raw
+
+
+@pytest.mark.parametrize("load", soa_check.LOADS)
+@pytest.mark.parametrize("side", ["past", "inside"])
+def test_one_load_past_the_limit(load, side):
+    """The fold over the two instances (device_peaks): the item of one load 1 mV past the lv
+    limit, the other load's well inside: the verdict fails on that load alone; 1 mV inside
+    passes. Both orders of the two loads."""
+    lim = SOA.lv_max_v
+    v = lim + (1e-3 if side == "past" else -1e-3)
+    low = 0.5 * lim
+    sub, nodes, raw = _raw_two_instances(v if load == "none" else low, v if load == "largest" else low)
+    found = {"MLV": soa_check.DevicePeaks("MLV", "sg13_lv_nmos", "lv", "MLV")}
+    for k, name in enumerate(soa_check.LOADS):
+        soa_check.device_peaks(raw, sub, nodes[k], 25.0, name, found, "made-up run")
+    d = found["MLV"]
+    assert d.peaks["gs"].value == pytest.approx(v) and d.peaks["gs"].load == load
+    assert d.peaks["gd"].value == pytest.approx(v / 2) and d.peaks["ds"].value == pytest.approx(v / 2)
+    fails = soa_check.failures_of([d], SOA)
+    assert fails == ([("MLV", "gs", pytest.approx(v), lim)] if side == "past" else [])
+
+
+# ---------------------------------------------------------------- the kit cells' report
+
+@pytest.fixture(scope="module")
+def kit_fresh():
+    for name, (_, _, _, ours) in soa_check.kit_cells().items():
+        need(LIB / "lib" / f"{ours}_{FAST}.lib")
+    return soa_check.kit_results()
+
+
+def report_mismatches(path, fresh) -> list:
+    """Peaks of the report that differ from a fresh run by more than 1 mV, and cells or
+    devices the one has and the other not."""
+    got = soa_check.read_report(path)
+    bad = []
+    if set(got) != set(fresh):
+        bad.append(f"cells {sorted(got)} vs {sorted(fresh)}")
+    for name, (r, _, _) in fresh.items():
+        rows = got.get(name, {})
+        if set(rows) != {d.name for d in r.devices}:
+            bad.append(f"{name}: devices {sorted(rows)}")
+        for d in r.devices:
+            for pair in soa_check.PAIRS:
+                v = rows.get(d.name, {}).get(pair)
+                if v is None or abs(v - d.peaks[pair].value) > 1e-3:
+                    bad.append(f"{name} {d.name} {pair}: report {v} vs fresh {d.peaks[pair].value:.4f}")
+    return bad
+
+
+def test_kit_report_reproduces(kit_fresh):
+    """reports/soa_kit.md (python -m flow.soa_check --report) holds the figures a fresh run
+    gives, within 1 mV."""
+    assert report_mismatches(REPO / "reports" / "soa_kit.md", kit_fresh) == []
+
+
+def test_kit_report_check_catches_a_stale_figure(kit_fresh, tmp_path):
+    text = (REPO / "reports" / "soa_kit.md").read_text()
+    row = next(l for l in text.splitlines() if l.startswith("| ") and " | hv | " in l)
+    cols = row.split("|")
+    cols[5] = f" {float(cols[5]) + 0.002:.3f} "
+    stale = tmp_path / "soa_kit.md"
+    stale.write_text(text.replace(row, "|".join(cols), 1))
+    bad = report_mismatches(stale, kit_fresh)
+    assert len(bad) == 1 and " gs: " in bad[0], bad
