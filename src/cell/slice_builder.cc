@@ -194,6 +194,24 @@ Cell build_slice(const SlicePlan& plan, const Placement& pl, const Rules& r, con
     cell.add(lay::Metal3, Box{span.first - ve, ty - f.m3_w / 2, span.second + ve, ty - f.m3_w / 2 + f.m3_w}, net);
   }
   if (damage.short_vddh_vdd && short_x >= 0) cell.add(lay::Via1, box_centred(short_x, f.mid, v1, v1), "VDDH");
+  if (damage.short_vddh_vdd && short_x < 0) {
+    // No VDDH column crosses the VDD rail (no device touches VDDH): a Via1, Metal2 pad and Via2
+    // stack from the rail to the VDDH track (which runs over it), at the first x from the right
+    // edge whose pad keeps M2.b from every other Metal2 shape, so the short is the only fault.
+    const Coord pad = v1 + 2 * ve, keep = r.nm("M2.b");
+    for (Coord x = W - pad; x > pad && short_x < 0; x -= 5) {
+      const Box b = box_centred(x, f.mid, pad, pad);
+      bool clear = true;
+      for (const Shape& s : cell.shapes)
+        if (s.layer == lay::Metal2 && s.box.x0 < b.x1 + keep && b.x0 < s.box.x1 + keep && s.box.y0 < b.y1 + keep && b.y0 < s.box.y1 + keep)
+          clear = false;
+      if (!clear) continue;
+      short_x = x;
+      cell.add(lay::Via1, box_centred(x, f.mid, v1, v1), "VDDH");
+      cell.add(lay::Metal2, b, "VDDH");
+      cell.add(lay::Via2, box_centred(x, f.mid, v2, v2), "VDDH");
+    }
+  }
 
   // Rails, VDDH track, taps, wells, ThickGateOx, boundary.
   const Coord rh = t.rail_width / 2;
