@@ -478,26 +478,28 @@ def worst_text(r: Result) -> str:
 
 # ---------------------------------------------------------------- the kit's level shifters
 
-KIT_IO_SPICE = "libs.ref/sg13g2_io/spice/sg13g2_io.spi"
-
-
 def kit_cells() -> dict:
     """{name: (netlist, subckt, roles, our registry cell whose stimulus it takes)} of the
-    kit's level shifters as the report runs them: sg13g2_LevelUp as the kit states it, and
-    the four transistors of sg13g2_LevelDown without its secondary protection, driven on its
-    inner net padres (written at run time from the kit file into the run folder)."""
-    root = kit_root()
-    io = root / KIT_IO_SPICE
-    down = read_subckt(io, "sg13g2_LevelDown")
-    core = [l for l in down.lines if not l.split()[0].lower().startswith("xsecondprot")]
+    kit's level shifters as the report runs them: the paper bench's kit cell of each
+    level-shifter type (flow.paper_bench.KIT_REFS: sg13g2_LevelUp; the four transistors of
+    sg13g2_LevelDown without its secondary protection, driven on its inner net padres),
+    written from the kit at run time into a run folder, each with the stimulus of the first
+    registry cell of its type."""
+    from flow import paper_bench
     run = fresh_run_dir("soa_kit_netlists")
-    core_file = run / "sg13g2_LevelDown_core.spi"
-    core_file.write_text("* sg13g2_LevelDown without sg13g2_SecondaryProtection, input on padres "
-                         f"(from {io})\n.subckt sg13g2_LevelDown_core vdd vss iovdd padres core\n"
-                         + "\n".join(core) + "\n.ends\n")
-    return {"sg13g2_LevelUp": (io, "sg13g2_LevelUp", ["VDD", "VDDH", "VSS", "A", "X"], "ls_up_x1"),
-            "sg13g2_LevelDown core": (core_file, "sg13g2_LevelDown_core",
-                                      ["VDD", "VSS", "VDDH", "A", "X"], "ls_dn_x1")}
+    out = {}
+    for kind, ref in paper_bench.KIT_REFS.items():
+        ours = next((c for c in cells.names() if cells.recipe(c).level_shifter == kind), None)
+        if ours is None:
+            raise SoaError(f"no registry cell of level-shifter type {kind} to take the stimulus of "
+                           f"{ref.name} from")
+        sub = ref.subckt()
+        path = run / f"{ref.deck_name}.spi"
+        path.write_text(f"* {ref.name}, from the kit ({paper_bench.ref_netlist()})\n"
+                        f".subckt {ref.deck_name} {' '.join(sub.ports)}\n"
+                        + "\n".join(sub.lines) + "\n.ends\n")
+        out[ref.name] = (path, ref.deck_name, list(ref.roles), ours)
+    return out
 
 
 REPORT = REPO / "reports" / "soa_kit.md"
