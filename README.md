@@ -36,9 +36,9 @@ takes about 8 minutes (two cells, three corners each) and `make test` about 18 i
 | `src/solve` | the CP-SAT placement/track model (the only code that includes OR-Tools) |
 | `src/check` | the internal geometry check (the only code that includes Boost.Polygon) |
 | `src/views` | LEF, Liberty, Verilog and datasheet writers |
-| `flow/` | drivers: `cells` (the registry), `make_views`, `bench` (`make bench`), `extract` (Magic), `characterize`/`func_check`/`paper_bench`/`static_current` (ngspice), `liberty_bench` (a second, independent ngspice bench of a Liberty file), `drc`/`lvs` (kit KLayout decks), `array`, `xor_check`, `lef_check`, `liberty_check`, `verilog_model` (Icarus), `spec` (reads `spec/signoff.toml`), `block/` (ORFS) |
+| `flow/` | drivers: `cells` (the registry), `make_views`, `bench` (`make bench`), `extract` (Magic), `characterize`/`func_check`/`paper_bench`/`static_current`/`soa_check` (ngspice), `liberty_bench` (a second, independent ngspice bench of a Liberty file), `drc`/`lvs` (kit KLayout decks), `array`, `xor_check`, `lef_check`, `liberty_check`, `verilog_model` (Icarus), `spec` (reads `spec/signoff.toml`), `block/` (ORFS) |
 | `lib/` | committed small views: `lef/`, `lib/` (typ, slow, fast), `verilog/`, `doc/` |
-| `reports/` | short reports (`ls_up_x1_paper.md`: the paper's bench beside `sg13g2_LevelUp`; `ls_dn_x1_paper.md`: beside the core of `sg13g2_LevelDown`) |
+| `reports/` | short reports (`ls_up_x1_paper.md`: the paper's bench beside `sg13g2_LevelUp`; `ls_dn_x1_paper.md`: beside the core of `sg13g2_LevelDown`; `soa_kit.md`: the kit cells' safe-operating peaks) |
 | `tests/` | pytest; `cases/` inputs we wrote, `fixtures/` inputs taken from elsewhere |
 
 ## Cells: a schematic and a recipe
@@ -225,6 +225,28 @@ DRC 0, kit DRC 0 markers, kit LVS "netlists match" (6 slices, 64 fillers).
 | typ | 6.410 | 0.267 | 7.228 (to cnt[4] D) / 2.103 (to cnt[0] D) |
 | slow | 5.329 | 0.458 | 6.831 / 2.199 |
 | fast | 6.952 | 0.161 | 7.444 / 2.021 |
+
+## Safe operating area
+
+`flow/soa_check.py` (run by `make` after the independent bench, a failing cell stops it; test_32)
+checks every device of a cell's extracted netlist against the spec's device ratings
+(`spec/signoff.toml` `[soa]`: thin oxide 1.65 V, SG13G2 Process Specification sections 2.1 and
+2.2; thick oxide 3.96 V, the `vddh_max` plus 10 %): at `mos_ff`, 1.32 / 3.6 V, -40 and 125 C,
+every input walks every state twice (a Gray-code cycle, twice round) with ramps of the
+fastest slew of the cell's own Liberty slew axis (thresholds and derate read from that
+Liberty), and two instances run side by side, outputs unloaded and at the Liberty's largest
+load. Per device the peak over time of |Vgs|, |Vgd| and |Vds| against its class's limit; a
+peak equal to the limit passes. The outputs must reach their rails at the end of every hold,
+or the check has no verdict and fails. Magic's fingers are named by their schematic devices
+(nets matched by colour refinement, `flow.spice.netlist.schematic_devices`), and the
+datasheet states each class's worst device, pair, peak, margin, temperature and load
+(`build/soa/<cell>.soa`, `bslice --soa`, BS-540..549). `python -m flow.soa_check --report`
+writes `reports/soa_kit.md`: the kit's `sg13g2_LevelUp` and the `sg13g2_LevelDown` core under
+the stimulus of our cell of their type (both fail the spec's limits). Twins (test_32): each
+registry cell's schematic with its most stressed hv device made lv fails on it; stand-ins
+with one item 1 mV past / inside its limit for each class, pair and temperature (the rest
+at half) fail / pass; the fold over the two loads with one load past; ngspice's own `.meas`
+of each worst pair agrees within 1 mV.
 
 ## Honest views
 
