@@ -78,3 +78,12 @@ Its own decks and measurement code, at each table's index corners and one interi
 | capacitance | 1.0006 | 1.0007 | 1.0006 |
 | leakage_power | 1.0000 | 1.0000 | 1.0000 |
 | cell_leakage_power | 1.0000 | 1.0000 | 1.0000 |
+
+## Safe operating area (flow/soa_check.py; limits: spec/signoff.toml [soa])
+
+Extracted netlist, mos_ff, VDD 1.32 V, VDDH 3.6 V, -40 C and 125 C; every input through every state twice at the Liberty's fastest slew (0.02 ns); outputs unloaded and at the largest table load (0.1 pF). Per device the peak over time of |Vgs|, |Vgd| and |Vds|; the worst of each oxide class:
+
+| class | limit | worst device | pair | peak | margin | at |
+|---|---|---|---|---|---|---|
+| thin oxide (sg13_lv) | 1.65 V | MI1N | Vds | 1.466 V | +0.184 V | -40 C, load 0.1 pF |
+| thick oxide (sg13_hv) | 3.96 V | MP2 | Vgs | 3.873 V | +0.087 V | -40 C, load 0.1 pF |
