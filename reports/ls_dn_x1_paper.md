@@ -218,3 +218,92 @@ takes 22 sites and gives 888 ps / 0.073 uW extracted at mos_tt, with a worst lv 
 1.577 V extracted (MI1P 2.4 um: 22 sites, 937 ps, 1.551 V); `runs/dn/extcand.py`,
 commit 47ed3eb plus the report's files, 2026-12-17 12:08 UTC. The shipped cell keeps 20
 sites and the larger SOA margin (1.534 V extracted).
+
+## Sizing on the extracted layout
+
+The sections above size the cell on its schematic; the shipped cell is that 20-site sizing
+(commit 5ccec41). Extracted, it is 1.23x the LevelDown core's delay (the extracted section
+above), so a search on the extracted layout followed (on the branch h-dn2, commit b0160e6):
+every candidate laid out by bslice, Magic-extracted, then the paper bench on the extracted
+netlist (1 pF, max step 0.01 ns, the core in the same deck) and the safe-operating check on
+it. One sizing meets the core's delay at tt and ss, g10 below (MI1N 0.40 um, MI1P 3.6 um in 4
+fingers, MI2N 4.24 um in 8, MI2P 6.4 um in 8; 24 sites). It is not shipped: its lv peak is
+0.014 V under the limit on its extracted netlist and over it on its schematic (1.657 V), and
+the same sizes placed another way (g3) already fail, so any change of the placer could stop
+`make` on it; it is also 20 % wider. The shipped cell keeps 0.116 V of margin; its delay and
+internal power against the core are rows of UNMET.md.
+
+Runs: throwaway script `runs/dn2/cand.py` (not committed; per candidate: bslice on a copy of
+the recipe, `flow.extract.extract`, `flow.paper_bench.run_bench(..., tmax=1e-11)`,
+`flow.soa_check.run_soa` with the committed `lib/lib/ls_dn_x1_fast.lib`, whose slew axis, loads
+and thresholds, all the stimulus reads, equal the fresh one's), commit c09cdb4 with the
+candidate's files under `runs/dn2/<name>/`, 2026-12-17 13:03-13:33 UTC, on this 8-core
+machine, ngspice one thread a run, at most 2 at once. Candidates b*-s* were placed with
+`max_sites 40`, g* with `max_sites 24`: the width is the same, the placement is not (see below).
+The final cell: `python -m flow.make_views --cells ls_dn_x1 --corners fast` (13:32-13:34),
+`python -m flow.paper_bench --report --cell ls_dn_x1` (13:34-13:36), `python -m flow.paper_bench
+{build/ext/ls_dn_x1.spice, cells/ls_dn_x1.cdl} --subckt ls_dn_x1 --corner {mos_tt,mos_ss}
+[--cload 15e-12] --tmax 1e-11` (13:36-13:40), `python -m flow.soa_check --cell ls_dn_x1 --netlist
+{build/ext/ls_dn_x1.spice --schematic build/lib/cdl/ls_dn_x1.cdl, cells/ls_dn_x1.cdl} --lib
+build/lib/lib/ls_dn_x1_fast.lib`, `python -m flow.static_current build/ext/ls_dn_x1.spice --cell
+ls_dn_x1 --corner {mos_tt,mos_ss,mos_ff,mos_sf,mos_fs}`, `python -m flow.drc` and `python -m
+flow.lvs` on build/lib (13:40-13:41); commit c09cdb4 with this change's cells files.
+
+Sizes in um (total / fingers); delay in ps at 1 pF (t_LH / t_HL), the core 840.0 tt and
+1047.8 ss in every deck; internal power at tt, 1 pF (core 0.0559 uW); lv / hv peak from the
+safe-operating check (limits 1.65 / 3.96 V); "-" not run.
+
+| name | MI1N | MI1P | MI2N | MI2P | sites | delay tt | delay ss | P int tt (uW) | peak lv / hv (V) |
+|---|---|---|---|---|---|---|---|---|---|
+| base (earlier sizing) | 0.30/1 | 2.00/2 | 4.24/8 | 6.00/8 | 20 | 1015.9 (804/1228) | - | 0.0718 | - |
+| p4 | 0.30/1 | 4.00/4 | 4.24/8 | 6.00/8 | 24 | 850.4 (829/871) | - | 0.0777 | 1.623 / 3.600 |
+| p5 | 0.30/1 | 5.00/5 | 4.24/8 | 6.00/8 | 25 | 827.1 (846/809) | - | 0.0802 | 1.723 / 3.600 fail |
+| m4 | 0.40/1 | 4.00/4 | 4.24/8 | 6.00/8 | 24 | 822.8 (770/876) | - | 0.0782 | 1.638 / 3.600 |
+| s4 | 0.30/1 | 4.00/4 | 3.60/8 | 5.04/8 | 24 | 900.8 (899/902) | - | 0.0695 | - |
+| t3m | 0.40/1 | 3.00/3 | 4.24/8 | 6.00/8 | 22 | 872.1 (758/987) | - | 0.0758 | 1.572 / 3.600 |
+| t3n | 0.50/1 | 3.00/3 | 4.24/8 | 6.00/8 | 22 | 855.2 (718/993) | - | 0.0763 | 1.588 / 3.600 |
+| c6 | 0.60/2 | 3.00/3 | 4.24/8 | 6.00/8 | 22 | 845.4 (680/1011) | - | 0.0749 | 1.648 / 3.600 |
+| c7 | 0.50/1 | 3.00/3 | 4.24/8 | 7.20/8 | 22 | 847.8 (645/1051) | - | 0.0800 | 1.637 / 3.600 |
+| d1 | 0.50/1 | 3.00/3 | 4.24/8 | 5.44/8 | 22 | 869.1 (765/973) | - | 0.0738 | 1.600 / 3.600 |
+| d3 | 0.50/1 | 3.00/3 | 4.24/8 | 4.80/8 | 22 | 891.8 (835/949) | - | 0.0703 | 1.616 / 3.600 |
+| d2 | 0.60/2 | 3.00/3 | 4.24/8 | 5.44/8 | 22 | - | - | - | 1.662 / 3.600 fail |
+| f3 | 0.40/1 | 4.00/4 | 4.24/8 | 6.40/8 | 24 | 814.4 (742/887) | 1012.4 (888/1137) | 0.0800 | 1.628 / 3.600 |
+| f6 | 0.35/1 | 4.00/4 | 4.24/8 | 6.40/8 | 24 | 827.2 (770/884) | - | 0.0798 | 1.621 / 3.600 |
+| f7 | 0.40/1 | 3.80/4 | 4.24/8 | 6.40/8 | 24 | 820.9 (739/903) | - | 0.0793 | 1.622 / 3.600 |
+| g3 | 0.40/1 | 4.00/4 | 4.24/8 | 6.40/8 | 24 | - | - | - | 1.651 / 3.600 fail |
+| g7 | 0.40/1 | 3.80/4 | 4.24/8 | 6.40/8 | 24 | 818.1 (736/900) | - | 0.0768 | 1.644 / 3.600 |
+| g8 | 0.40/1 | 3.80/4 | 4.24/8 | 6.72/8 | 24 | 830.2 (730/930) | - | 0.0847 | 1.606 / 3.600 |
+| g9 | 0.35/1 | 3.80/4 | 4.24/8 | 6.40/8 | 24 | 830.6 (763/898) | - | 0.0766 | 1.637 / 3.600 |
+| **g10 (meets the delay; not shipped)** | 0.40/1 | 3.60/4 | 4.24/8 | 6.40/8 | 24 | 827.5 (734/921) | 1031.0 (879/1183) | 0.0764 | 1.636 / 3.600 |
+
+Safe-operating check only (max_sites 40 unless g*): MI1N 0.40, MI2 4.24/6.0 with MI1P 4.2 in 3
+or 4 fingers 1.646 V; MI1N 0.35 / MI1P 4.0: 1.631; MI1P 3.8: 1.631; MI2P 5.6 with MI1P 4.0:
+1.648; MI1N 0.50 / MI1P 3.6 (MI2P 6.0): 1.638; MI2N 4.8 with MI1P 4.0 (26 sites): 1.719 fail;
+g6 (f6's sizes at max_sites 24): 1.643.
+
+g10, extracted: 15 pF 6932.8 ps tt / 8656.8 ps ss (core 9217.9 / 11507.9),
+internal power 0.077 / 0.075 uW; static current passes at every corner, ratios A=0 / A=1
+tt 1.34 / 2.05, ss 2.33 / 7.01, ff 1.13 / 1.47, sf 1.05 / 8.73, fs 3.58 / 1.22 (limit 10; the
+worst, sf A=1, is the thin-oxide gate leakage on n1 described above, up from 8.30 with the
+wider MI2P); kit DRC 0 markers, LVS match; safe-operating peaks lv 1.636 V (MI2P gd, 125 C,
+unloaded), hv 3.600 V. Its schematic: 704.1 / 871.4 ps at 1 pF, 6807.8 / 8495.7 ps at 15 pF,
+internal power 0.0514 / 0.0491 uW at 1 pF, 0.0517 / 0.0494 uW at 15 pF.
+
+What the runs showed:
+- 22 sites hold MI1P up to 3.0 um (3 fingers of 1.0 um); no candidate there reached the
+  core (best 845.4 ps, c6, at 1.648 V): X's fall stays near 1000 ps. 24 sites hold MI1P up to
+  about 4.2 um.
+- A wider MI1P speeds X's fall and slows its rise (more drain on n1, pulled down by the narrow
+  MI1N); MI1N 0.40 (0.30 in the earlier sizing) balances the two. A smaller lv inverter is
+  slower at 1 pF (s4, d3): the output stage dominates the delay.
+- The lv peak (MI2P, at A's falling edge, n1 pushed below 0 while X is at VDD) depends on the
+  placement as much as on the sizes: f3 and g3 are the same sizes, 1.628 V at max_sites 40
+  and 1.651 V at max_sites 24 (A-n1 wiring 0.40 against 0.52 fF; n1-X 1.55 against 1.02 fF,
+  which is why g7 is faster and spends less than f7). The margin of g10 is
+  0.014 V.
+- The schematic of g10's sizes fails the check (1.657 V, MI2P gs, 125 C): without the
+  wiring capacitance n1 has less load against A's coupling. The gate (make_views) checks the
+  extracted netlist, which passes; a schematic-level check of this cell would refuse it.
+- Internal power rises with the sizing, 0.0718 (base) to 0.0764 uW, 1.37x the core's; the
+  lowest-power candidates meeting the delay at 24 sites were g10 (0.0764) and g9 (0.0766).
+- Not done: mismatch, and the KSF candidate on its extracted layout.
