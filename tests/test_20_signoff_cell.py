@@ -73,9 +73,10 @@ def _array_drc(cell):
 
 
 def has_hv_nwell(cell: str) -> bool:
-    """A PMOS with its body on VDDH: the cell draws a 3.3 V NWell."""
-    sch = read_subckt(cells.files(cell)[1], cell)
-    return any(m.is_pmos and m.b.upper() == "VDDH" for m in sch.mos)
+    """A PMOS with its body on VDDH: the cell draws a 3.3 V NWell (to the right edge). A
+    registry cell's schematic, else a case's (tests/cases)."""
+    cdl = cells.files(cell)[1] if cell in CELLS else CASES / f"{cell}.cdl"
+    return any(m.is_pmos and m.b.upper() == "VDDH" for m in read_subckt(cdl, cell).mos)
 
 
 def _nwell_gap_drc(cell):
@@ -356,13 +357,17 @@ def test_mixed_array_drc_clean(jobs):
 
 
 def test_mixed_array_open_seam_caught(jobs):
-    """Twin: the same array with the mirrored column 5 nm off the seam. The 3.3 V NWells
-    stop merging and stand 5 nm apart: the kit's same-net NWell space NW.b fires in every row."""
+    """Twin: the same array with the mirrored column 5 nm off the seam. Where both slices of a
+    row draw a 3.3 V NWell to the seam, the two stop merging and stand 5 nm apart: the kit's
+    same-net NWell space NW.b fires in every such row (a slice without a 3.3 V NWell, ls_dn_x1,
+    keeps its core NWell NW.b1 from the seam: no NWell meets it there)."""
     out, top, res = jobs[("mixed", "seam_gap")].result()
     ly, rows = _mixed_layout(out, top)
     gaps = {rbox.left - lbox.right for (_, lbox), (_, rbox) in rows.values()}
     assert gaps == {round(SEAM_GAP_NM * 1e-3 / ly.dbu)}, gaps
-    assert res.counts["NW.b"] >= len(rows), f"NW.b not reported per row: {dict(res.counts)} in {res.run_dir}"
+    both = [y for y, ((a, _), (b, _)) in rows.items() if has_hv_nwell(a) and has_hv_nwell(b)]
+    assert both, "no row with a 3.3 V NWell on both sides of the seam"
+    assert res.counts["NW.b"] >= len(both), f"NW.b not reported per such row ({len(both)}): {dict(res.counts)} in {res.run_dir}"
 
 
 def test_stress_cell_from_its_two_files(jobs):
