@@ -1,10 +1,10 @@
 # Safe operating area of the kit's level shifters
 
-Written by `python -m flow.soa_check --report`, commit 4292e1a, 2026-12-17, 8 cores (two ngspice at once); the module's doc says what is run. Each kit cell is driven with the stimulus of the registry cell of its kind (the fastest slew and largest load of that cell's Liberty), from the kit's io SPICE (no layout parasitics). Our cells' own figures, on their extracted netlists, are in their datasheets (lib/doc). Limits: spec/signoff.toml [soa].
+Written by `python -m flow.soa_check --report`, commit 10ad1c9, 2026-12-17, 8 cores (two ngspice at once); the module's doc says what is run. Each kit cell is driven with the stimulus of the registry cell of its kind (the fastest slew and largest load of that cell's Liberty), from the kit's io SPICE (no layout parasitics). Our cells' own figures, on their extracted netlists, are in their datasheets (lib/doc). Limits: spec/signoff.toml [soa].
 
 ## sg13g2_LevelUp (stimulus of ls_up_x1, ls_up_x1_fast.lib)
 
-ls_up_x1 (sg13g2_LevelUp, sg13g2_io.spi): mos_ff, VDD 1.32 V, VDDH 3.6 V, -40 C / 125 C; input slew 20 ps (full ramp 25 ps); loads 0 and 0.1 pF
+ls_up_x1 (kitref_sg13g2_levelup, kitref_sg13g2_levelup.spi): mos_ff, VDD 1.32 V, VDDH 3.6 V, -40 C / 125 C; input slew 20 ps (full ramp 25 ps); loads 0 and 0.1 pF
 
 | device | schematic | class | limit (V) | gs (V) | gd (V) | ds (V) | worst at | margin (V) |
 |---|---|---|---|---|---|---|---|---|
@@ -22,7 +22,7 @@ Worst: lv Xn_i_inv |Vds| 1.429 V (limit 1.65, margin +0.221 V); hv Xp_lvld_n |Vg
 
 ## sg13g2_LevelDown core (stimulus of ls_dn_x1, ls_dn_x1_fast.lib)
 
-ls_dn_x1 (sg13g2_LevelDown_core, sg13g2_LevelDown_core.spi): mos_ff, VDD 1.32 V, VDDH 3.6 V, -40 C / 125 C; input slew 20 ps (full ramp 25 ps); loads 0 and 0.1 pF
+ls_dn_x1 (kitref_sg13g2_leveldown_core, kitref_sg13g2_leveldown_core.spi): mos_ff, VDD 1.32 V, VDDH 3.6 V, -40 C / 125 C; input slew 20 ps (full ramp 25 ps); loads 0 and 0.1 pF
 
 | device | schematic | class | limit (V) | gs (V) | gd (V) | ds (V) | worst at | margin (V) |
 |---|---|---|---|---|---|---|---|---|
