@@ -212,19 +212,16 @@ it loads, the kit stdcell's (20-80 %); the slices' Liberty is 10-90 %, so the sp
 on `en_hv` shows as 0.67 ns at `ls_en/A`. The spec does not say which thresholds its 0.5 ns
 means.
 
-The run below used a development copy of `ls_dn_x1` (`tests/cases/ls_dn_x1_ksf.{cdl,recipe}`
-copied to `cells/`, not committed; 21 sites); the real cell merged from its branch will have
-other figures. `.venv/bin/python -m pytest -q tests/test_25_block.py tests/test_26_block_spec.py`
-(30 passed, 3 min 6 s wall; ORFS with NUM_CORES=2, KLayout DRC `--mp=2`), commit 8de70fe,
-2026-12-17, on an 8-core machine; views from `python -m flow.make_views --cells ls_dn_x1
-ls_up_x1 ls_up_x4` at that tree. Die 75.84 x 75.6 um, core 45.12 x 45.36 um (12 rows); route
-DRC 0, kit DRC 0 markers, kit LVS "netlists match" (6 slices, 64 fillers).
+The figures below: `make test` (test_25's run of `flow/block/run_block.py`, ORFS with
+NUM_CORES=2, KLayout DRC `--mp=2`) at commit 60e78a3 on views from `make` at that tree,
+2026-12-17, on an 8-core machine. Die 75.84 x 75.6 um, core 45.12 x 45.36 um (12 rows); route
+DRC 0, kit DRC 0 markers, kit LVS "netlists match" (6 slices, 63 fillers).
 
 | corner | setup WNS (ns) | hold WNS (ns) | en_hv -> ls_en A->X -> counter: setup / hold slack (ns) |
 |---|---|---|---|
-| typ | 6.410 | 0.267 | 7.228 (to cnt[4] D) / 2.103 (to cnt[0] D) |
-| slow | 5.329 | 0.458 | 6.831 / 2.199 |
-| fast | 6.952 | 0.161 | 7.444 / 2.021 |
+| typ | 6.405 | 0.273 | 6.516 (to cnt[4] D) / 2.192 (to cnt[0] D) |
+| slow | 5.320 | 0.469 | 5.880 / 2.322 |
+| fast | 6.933 | 0.165 | 6.933 / 2.095 |
 
 ## Safe operating area
 
