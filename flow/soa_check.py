@@ -59,8 +59,8 @@ from flow import cells, spec  # noqa: E402
 from flow.kit import REPO, fresh_run_dir, kit_root  # noqa: E402
 from flow.liberty_bench import BenchError, file_sha256, ramp_points, read_cell  # noqa: E402
 from flow.liberty_check import LibertyError  # noqa: E402
-from flow.spice.netlist import (instance_line, ngspice_subckt, read_subckt,  # noqa: E402
-                                schematic_devices)
+from flow.spice.netlist import (instance_line, ngspice_subckt, port_map,  # noqa: E402
+                                read_subckt, schematic_devices)
 from flow.spice.run import (SimError, full_swing_high, full_swing_low, model_header,  # noqa: E402
                             num, read_ascii_raw, run_deck, supply_sources)
 
@@ -182,7 +182,6 @@ def instance_nets(recipe, k: int) -> dict:
 def terminal_nodes(sub, roles, recipe, k: int) -> dict:
     """{subckt net (lower case): bench vector name} of instance k, for every net a device
     terminal touches: ports on the bench nets, internal nets as xsoa<k>.<net>."""
-    from flow.spice.netlist import port_map
     pm = port_map(sub, list(roles))
     nets = {r.upper(): n for r, n in instance_nets(recipe, k).items()}
     ports = {sub.ports[i].lower(): nets[r] for r, i in pm.items() if r in nets}
