@@ -203,6 +203,23 @@ sg13g2_LevelDown's outline is that of the whole kit cell in `libs.ref/sg13g2_io/
 At mos_tt the extracted ls_dn_x1 is 1.23x the kit cell's delay (io SPICE) and 1.35x its internal power, in 0.33x the whole kit cell's area (LEF SIZE vs kit bbox) and 0.85x its transistor width.
 <!-- extracted:end -->
 
+### Extracted, 15 pF
+
+`python -m flow.paper_bench build/ext/ls_dn_x1.spice --subckt ls_dn_x1 --corner {mos_tt,mos_ss}
+--cload 15e-12 --tmax 1e-11`, commit 243a414 (views from `make` at that tree), 2026-12-17, an
+8-core machine, the two corners pinned to 2 cores (taskset), one ngspice each; the LevelDown
+core in the same deck.
+
+| corner | cell | t_LH (ps) | t_HL (ps) | delay (ps) | P internal (uW) |
+|---|---|---|---|---|---|
+| mos_tt | ls_dn_x1 (extracted) | 7976 | 6747 | 7362 | 0.077 |
+| mos_tt | sg13g2_LevelDown core | 10092 | 8344 | 9218 | 0.056 |
+| mos_ss | ls_dn_x1 (extracted) | 9837 | 8561 | 9199 | 0.074 |
+| mos_ss | sg13g2_LevelDown core | 12608 | 10408 | 11508 | 0.054 |
+
+At 15 pF the extracted cell is 0.80x the core's delay at both corners and 1.37x its internal
+power (the core from the kit's io SPICE, without parasitics).
+
 Why the extracted cell is slower and spends more than its schematic (mos_tt, 1 pF, max step
 0.01 ns; probe runs on edited copies of `build/ext/ls_dn_x1.spice`, `runs/dnx_*`, not part
 of the script): without any of the extracted C lines it gives 900 ps and 0.057 uW, without
