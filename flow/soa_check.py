@@ -198,8 +198,10 @@ def terminal_nodes(sub, roles, recipe, k: int) -> dict:
     return out
 
 
-def build_deck(sub, roles, recipe, corner, stim: Stimulus, step_s: float = STEP_S) -> tuple:
-    """(deck, checks, {instance: terminal_nodes}) of one temperature."""
+def build_deck(sub, roles, recipe, corner, stim: Stimulus, step_s: float = STEP_S,
+               loads=LOADS) -> tuple:
+    """(deck, checks, {instance: terminal_nodes}) of one temperature; `loads`: the instances
+    it holds (the check runs both; an instance keeps its LOADS index as its number)."""
     sources, checks = input_sources(recipe, corner, stim)
     supplies, _ = supply_sources(recipe, corner)
     t_end = checks[-1][0]
@@ -210,6 +212,8 @@ def build_deck(sub, roles, recipe, corner, stim: Stimulus, step_s: float = STEP_
     nodes = {}
     vecs = set()
     for k, load in enumerate(LOADS):
+        if load not in loads:
+            continue
         lines.append(instance_line(_inst(k), sub, list(roles), instance_nets(recipe, k)) + "\n")
         if load == "largest":
             for o in recipe.outputs:

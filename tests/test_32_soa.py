@@ -96,11 +96,12 @@ def test_datasheet_states_the_worst_devices(checked):
 
 
 def meas_deck(res, recipe, temp: float, worst: list) -> str:
-    """The check's own stimulus deck at one temperature, with ngspice .meas of each worst
-    pair's greatest and least difference (`worst`: (name, device, pair, load) each) on the
-    instance of its load; no Python peak code."""
+    """The check's own stimulus deck at one temperature, holding only the instances of the
+    loads in `worst` ((name, device, pair, load) each), with ngspice .meas of each worst
+    pair's greatest and least difference on the instance of its load; no Python peak code."""
     sub = read_subckt(res.netlist, res.subckt)
-    deck, _, nodes = soa_check.build_deck(sub, (), recipe, SOA.corner(temp), res.stim)
+    deck, _, nodes = soa_check.build_deck(sub, (), recipe, SOA.corner(temp), res.stim,
+                                          loads={load for _, _, _, load in worst})
     v = lambda n: "0" if n == "0" else f"v({n})"
     meas = ""
     for name, device, pair, load in worst:
