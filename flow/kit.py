@@ -78,6 +78,19 @@ def grid_nm() -> int:
     return int(m.group(1))
 
 
+def run_stamp(command: str) -> str:
+    """How a report names the run that made it: the command, the commit (-dirty when tracked
+    files have changes), the date and the machine's cores."""
+    import datetime
+    import subprocess
+    git = lambda *a: subprocess.run(["git", *a], cwd=REPO, capture_output=True, text=True).stdout.strip()
+    commit = git("rev-parse", "--short", "HEAD") or "unknown"
+    if git("status", "--porcelain", "--untracked-files=no"):
+        commit += "-dirty"
+    return (f"`{command}`, commit {commit}, {datetime.date.today().isoformat()}, "
+            f"{os.cpu_count()} cores")
+
+
 def fresh_run_dir(name: str) -> Path:
     """A new, empty run folder runs/<name>; an old one of that name is removed first,
     so a stale verdict can never be read (kit-notes: reused LVS folders show old PASS)."""

@@ -36,7 +36,7 @@ from dataclasses import dataclass
 from pathlib import Path
 
 from flow import cells
-from flow.kit import REPO, fresh_run_dir, kit_root
+from flow.kit import REPO, fresh_run_dir, kit_root, run_stamp
 from flow.spice.netlist import (Subckt, instance_line, ngspice_netlist, ngspice_subckt,
                                 parse_mos, read_subckt)
 from flow.spice.run import full_swing_high, full_swing_low, measures, model_header, run_deck
@@ -381,8 +381,11 @@ def _extract_levelup(cell: str):
 
 
 # The report's largest time step per level-shifter type: an HL cell's internal power is a few
-# % of its total (TMAX), so its report runs at 0.01 ns; LH reports keep the bench's default.
-REPORT_TMAX = {"LH": TMAX, "HL": 1e-11}
+# % of its total (TMAX), so its report runs at 0.02 ns; LH reports keep the bench's default.
+# At 0.02 ns ls_dn_x1's extracted figures (1 pF, mos_tt / mos_ss) are those of a 0.01 ns run
+# to 0.6 ps and 0.0001 uW, the LevelDown core's to 0.5 ps and 0.0002 uW (run_bench at commit
+# 520f385, 2026-12-17), in half the time.
+REPORT_TMAX = {"LH": TMAX, "HL": 2e-11}
 
 
 def report_shift(cell: str) -> Shift:
@@ -464,9 +467,9 @@ def extracted_section(runs: dict, cell: str = REPORT_CELL) -> str:
                   "same deck; no extraction of that core alone is run (the kit draws it with "
                   "its protection).")
     lines = [SECTION_BEGIN, "## Extracted layout (paper bench, first form)", "",
-             "Written by `python -m flow.paper_bench --report"
-             + ("" if cell == REPORT_CELL else f" --cell {cell}")
-             + "` (re-run it after a layout change; "
+             "Written by " + run_stamp("python -m flow.paper_bench --report"
+                                       + ("" if cell == REPORT_CELL else f" --cell {cell}"))
+             + " (two ngspice at once; re-run it after a layout change; "
              f"tests/test_30_cell_sim.py re-runs the mos_tt bench on build/ext/{cell}.spice "
              f"and holds the {cell} (extracted) delay and P total below to 1 %).",
              f"Netlist: `build/ext/{cell}.spice` (Magic, devices + C, {n_dev} devices) of "

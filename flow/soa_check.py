@@ -56,7 +56,7 @@ from pathlib import Path
 if __package__ in (None, ""):
     sys.path.insert(0, str(Path(__file__).resolve().parent.parent))
 from flow import cells, spec  # noqa: E402
-from flow.kit import REPO, fresh_run_dir, kit_root  # noqa: E402
+from flow.kit import REPO, fresh_run_dir, kit_root, run_stamp  # noqa: E402
 from flow.liberty_bench import BenchError, file_sha256, ramp_points, read_cell  # noqa: E402
 from flow.liberty_check import LibertyError  # noqa: E402
 from flow.spice.netlist import (instance_line, ngspice_subckt, port_map,  # noqa: E402
@@ -508,19 +508,6 @@ def kit_cells() -> dict:
 REPORT = REPO / "reports" / "soa_kit.md"
 
 
-def run_stamp() -> str:
-    """Command, commit (with -dirty when the tree has changes), date and cores of a report."""
-    import datetime
-    import os
-    import subprocess
-    git = lambda *a: subprocess.run(["git", *a], cwd=REPO, capture_output=True, text=True).stdout.strip()
-    commit = git("rev-parse", "--short", "HEAD") or "unknown"
-    if git("status", "--porcelain", "--untracked-files=no"):
-        commit += "-dirty"
-    return (f"`python -m flow.soa_check --report`, commit {commit}, "
-            f"{datetime.date.today().isoformat()}, {os.cpu_count()} cores (two ngspice at once)")
-
-
 def kit_results(lib_dir: Path = REPO / "build" / "lib" / "lib") -> dict:
     """{kit cell: (Result, our cell, its Liberty)} under the stimulus of our cell of its kind."""
     soa = spec.soa()
@@ -535,7 +522,8 @@ def kit_results(lib_dir: Path = REPO / "build" / "lib" / "lib") -> dict:
 
 def report(results: dict) -> str:
     parts = ["# Safe operating area of the kit's level shifters\n",
-             f"Written by {run_stamp()}; the module's doc says what is run. Each kit cell is "
+             f"Written by {run_stamp('python -m flow.soa_check --report')} (two ngspice at "
+             "once); the module's doc says what is run. Each kit cell is "
              "driven with the stimulus of the registry cell of its kind (the fastest slew and "
              "largest load of that cell's Liberty), from the kit's io SPICE (no layout "
              "parasitics). Our cells' own figures, on their extracted netlists, are in their "

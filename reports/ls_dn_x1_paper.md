@@ -183,14 +183,14 @@ shipped cell's output stage then) today's placer finds no placement within 60 si
 ## Extracted layout (paper bench, first form)
 
 Written by `python -m flow.paper_bench --report --cell ls_dn_x1` (re-run it after a layout change; tests/test_30_cell_sim.py re-runs the mos_tt bench on build/ext/ls_dn_x1.spice and holds the ls_dn_x1 (extracted) delay and P total below to 1 %).
-Netlist: `build/ext/ls_dn_x1.spice` (Magic, devices + C, 19 devices) of `build/lib/gds/ls_dn_x1.gds`. The bench (1 MHz, 1 pF, 50 ps edges, VDD 1.2 V, VDDH 3.3 V, 27 C, Gear, max step 0.01 ns; input A on VDDH, output X on VDD, load power C*VDD^2*f); sg13g2_LevelDown core is the four transistors of the kit's sg13g2_LevelDown (io SPICE, without its sg13g2_SecondaryProtection, driven on its inner net padres) in the same deck; no extraction of that core alone is run (the kit draws it with its protection).
+Netlist: `build/ext/ls_dn_x1.spice` (Magic, devices + C, 19 devices) of `build/lib/gds/ls_dn_x1.gds`. The bench (1 MHz, 1 pF, 50 ps edges, VDD 1.2 V, VDDH 3.3 V, 27 C, Gear, max step 0.02 ns; input A on VDDH, output X on VDD, load power C*VDD^2*f); sg13g2_LevelDown core is the four transistors of the kit's sg13g2_LevelDown (io SPICE, without its sg13g2_SecondaryProtection, driven on its inner net padres) in the same deck; no extraction of that core alone is run (the kit draws it with its protection).
 
 | corner | cell | t_LH (ps) | t_HL (ps) | delay (ps) | P_VDD (uW) | P_VDDH (uW) | P total (uW) | P internal (uW) | efficiency | X low / high (V) |
 |---|---|---|---|---|---|---|---|---|---|---|
-| mos_tt | ls_dn_x1 (extracted) | 813.7 | 1250.0 | 1031.9 | 1.5153 | 0.0000 | 1.5153 | 0.0753 | 95.03 % | 0.000 / 1.200 |
-| mos_tt | sg13g2_LevelDown core | 718.8 | 961.2 | 840.0 | 1.4959 | -0.0000 | 1.4959 | 0.0559 | 96.27 % | 0.000 / 1.200 |
-| mos_ss | ls_dn_x1 (extracted) | 974.4 | 1618.0 | 1296.2 | 1.5129 | 0.0000 | 1.5129 | 0.0729 | 95.18 % | 0.000 / 1.200 |
-| mos_ss | sg13g2_LevelDown core | 891.7 | 1204.0 | 1047.8 | 1.4942 | -0.0000 | 1.4942 | 0.0542 | 96.37 % | 0.000 / 1.200 |
+| mos_tt | ls_dn_x1 (extracted) | 813.4 | 1249.3 | 1031.3 | 1.5153 | 0.0000 | 1.5153 | 0.0753 | 95.03 % | 0.000 / 1.200 |
+| mos_tt | sg13g2_LevelDown core | 719.0 | 960.1 | 839.5 | 1.4960 | -0.0000 | 1.4960 | 0.0560 | 96.26 % | 0.000 / 1.200 |
+| mos_ss | ls_dn_x1 (extracted) | 974.2 | 1617.2 | 1295.7 | 1.5129 | 0.0000 | 1.5129 | 0.0729 | 95.18 % | 0.000 / 1.200 |
+| mos_ss | sg13g2_LevelDown core | 892.1 | 1203.0 | 1047.6 | 1.4944 | -0.0000 | 1.4944 | 0.0544 | 96.36 % | 0.000 / 1.200 |
 
 | cell | outline | W x H (um) | area (um^2) | total transistor W (um) |
 |---|---|---|---|---|
