@@ -1,6 +1,6 @@
 # Safe operating area of the kit's level shifters
 
-Written by `python -m flow.soa_check --report`, commit 10ad1c9, 2026-12-17, 8 cores (two ngspice at once); the module's doc says what is run. Each kit cell is driven with the stimulus of the registry cell of its kind (the fastest slew and largest load of that cell's Liberty), from the kit's io SPICE (no layout parasitics). Our cells' own figures, on their extracted netlists, are in their datasheets (lib/doc). Limits: spec/signoff.toml [soa].
+Written by `python -m flow.soa_check --report`, commit f895db3, 2026-12-17, 8 cores (two ngspice at once); the module's doc says what is run. Each kit cell is driven with the stimulus of the registry cell of its kind (the fastest slew and largest load of that cell's Liberty), from the kit's io SPICE (no layout parasitics). Our cells' own figures, on their extracted netlists, are in their datasheets (lib/doc). Limits: spec/signoff.toml [soa].
 
 ## sg13g2_LevelUp (stimulus of ls_up_x1, ls_up_x1_fast.lib)
 
