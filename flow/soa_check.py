@@ -14,16 +14,17 @@ VDDH; one thread each, WORKERS at a time, each in its own run folder):
   0 1 0 1 0). Each edge is a linear full-swing ramp of the input's domain whose slew
   (lower to upper slew threshold, x slew_derate_from_library) is the fastest slew of the
   cell's Liberty slew axis: the thresholds and the axis are read from the Liberty file given
-  (the one source of the trip points; its tables' first index_1 value, the least over them).
+  (the one source of the trip points; the least index_1 value of all its tables).
   Each state is held HOLD_S + HOLD_S_PER_F x load.
 - loads: two instances of the cell in the deck, on the same inputs and supplies: one with
-  every output unloaded, one with every output at the largest load of its tables (the last
-  index_2 value of the output's tables, the greatest over them).
+  every output unloaded, one with every output at the largest load of its tables (the
+  greatest index_2 value of all the output's tables).
 - measurement: the node voltages of every device terminal of both instances, saved by
   ngspice at every time point (time step at most STEP_S, and ramp / RAMP_POINTS inside a
-  ramp: every ramp is written as RAMP_POINTS segments, each corner a breakpoint); per device
-  the greatest |Vg - Vs|, |Vg - Vd| and |Vd - Vs| over the run, over both instances and
-  every temperature (the pair's peak, with the temperature and load where it happened).
+  ramp: every ramp is written as flow.liberty_bench's RAMP_POINTS segments, each corner a
+  breakpoint); per device the greatest |Vg - Vs|, |Vg - Vd| and |Vd - Vs| over the run,
+  over both instances and every temperature (the pair's peak, with the temperature and load
+  where it happened).
   STEP_S 5 ps: on ls_up_x1 extracted the greatest peak is 0.5 mV under a 1 ps run's (3.8730
   against 3.8735 V; 20 ps: 6 mV under), at a fifth of its cost.
 - the stimulus must have worked: at the end of every hold every output of both instances is
@@ -67,7 +68,6 @@ from flow.spice.run import (SimError, full_swing_high, full_swing_low, model_hea
 PAIRS = ("gs", "gd", "ds")
 WORKERS = 2
 STEP_S = 5e-12            # largest time step outside the ramps (module doc)
-RAMP_POINTS = 20          # segments a ramp is written as (each corner a breakpoint)
 T0_S = 1e-9               # first edge; the operating point holds before it
 HOLD_S = 10e-9            # a state's hold: base + per farad of the largest load
 HOLD_S_PER_F = 25e3       # 25 ns per pF
@@ -117,8 +117,8 @@ def stimulus(lib_path, cell: str) -> Stimulus:
     slews, loads = [], {}
     for arc in lc.arcs:
         for tab in lc.tables(arc).values():
-            slews.append(tab.slews_s[0])
-            loads[arc.pin] = max(loads.get(arc.pin, 0.0), tab.loads_f[-1])
+            slews.append(min(tab.slews_s))
+            loads[arc.pin] = max(loads.get(arc.pin, 0.0), max(tab.loads_f))
     if not slews:
         raise SoaError(f"{lib_path}: cell {cell} has no table: no slew axis to take the "
                        f"fastest slew from")

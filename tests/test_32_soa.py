@@ -419,3 +419,23 @@ def test_kit_report_check_catches_a_stale_figure(kit_fresh, tmp_path):
     stale.write_text(text.replace(row, "|".join(cols), 1))
     bad = report_mismatches(stale, kit_fresh)
     assert len(bad) == 1 and " gs: " in bad[0], bad
+
+
+# ---------------------------------------------------------------- the stimulus: least slew, greatest load
+
+@pytest.mark.parametrize("where", ["cell_rise", "fall_power"])
+def test_stimulus_takes_the_least_slew_and_greatest_load(where, tmp_path):
+    """One table of the Liberty gets its own index_1 (a slew below the template's least) and
+    index_2 (a load above its greatest): the stimulus takes them, whichever table it is (a
+    delay table or a power table, first or last of the arc), not the template's axis."""
+    text = _fast_lib().read_text()
+    head = next(l for l in text.splitlines() if l.strip().startswith(f"{where} ("))
+    ind = head[: len(head) - len(head.lstrip())] + "  "
+    new = (head + f"\n{ind}index_1 (\"0.015, 0.05, 0.1, 0.3, 1\");"
+                  f"\n{ind}index_2 (\"0.001, 0.005, 0.02, 0.05, 0.12\");")
+    lib = tmp_path / _fast_lib().name
+    lib.write_text(text.replace(head, new, 1))
+    st = soa_check.stimulus(lib, STAND_IN_CELL)
+    assert st.slew_s == pytest.approx(0.015e-9) and st.load_f == pytest.approx(0.12e-12)
+    base = soa_check.stimulus(_fast_lib(), STAND_IN_CELL)
+    assert base.slew_s == pytest.approx(0.02e-9) and base.load_f == pytest.approx(0.1e-12)
