@@ -22,10 +22,11 @@ C++ headers, so `make` stops with a message naming the folder when it is missing
 kit is read from `$PDK_ROOT/ihp-sg13g2` (default `/opt/pdk`); the Makefile exports
 `PDK=ihp-sg13g2` (the machine sets `sky130A`). A kit-dependent step without an SG13G2 kit says
 `nokit` and fails. On 2 cores (`HOME=$(mktemp -d) taskset -c 6,7 bash .ci/run` on a fresh clone of
-commit 243a414, 2026-12-17, an 8-core machine with other runs on its other cores) `.ci/run` took
-60 min 32 s: about 8 minutes of venv and generator build, 30 of `make views` (three cells, three
-corners each; ls_up_x4's characterisation alone 16) and 30 of tests (870). That is over the
-hour CI must keep; the characterisation's speed is the open work that brings it back.
+commit 6e22933, 2026-12-17, an 8-core machine otherwise idle) `.ci/run` took 50 min 18 s: about
+1 minute of venv and generator build, 25 of `make views` (three cells, three corners each;
+ls_up_x4's characterisation alone 13) and 24 of tests (872). An earlier run (commit 243a414)
+with other runs on the machine's other cores took 60 min 32 s: the margin to the hour CI must
+keep is thin, and the characterisation's speed is the open work that widens it.
 
 ## Layout of the repository
 
