@@ -1,4 +1,4 @@
-// Reads one subcircuit of a hand-written CDL schematic: ports and M-devices.
+// Reads one subcircuit of a CDL schematic (a cell's source, written, not generated): ports and M-devices.
 #pragma once
 #include <string>
 #include <vector>

@@ -4,7 +4,7 @@
 * and an hv NAND2 on VDDH of X1 and X2 giving Y. 26 devices, 14 in-slice signal nets
 * (per copy A, X, n1, n2, n4, m; then Y and the NAND's stack node ny).
 * Made by: grep '^M' cells/ls_up_x1.cdl | awk (fields 2-4: A->Ak, X->Xk, n1/n2/n4/m -> _k;
-* device name -> _k) for k = 1, 2; the NAND2 written by hand. Every finger lies in its kit
+* device name -> _k) for k = 1, 2; the NAND2 written for this case. Every finger lies in its kit
 * model's valid range (hv W 0.30-10 um, nmos L >= 0.45, pmos L >= 0.40; lv W 0.15-10, L >= 0.13).
 .SUBCKT tst_stress_x2 A1 A2 X1 X2 Y VDD VDDH VSS
 MI1N_1 n1_1 A1 VSS VSS sg13_lv_nmos m=1 w=0.30u l=130.00n ng=1

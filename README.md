@@ -3,7 +3,7 @@
 Pitch-matched boundary slices between a 1.2 V core and a 3.3 V domain for IHP SG13G2:
 level shifters first (`ls_up_x1`), one bit a slice, slices stacked into a column beside
 `sg13g2_stdcell` rows. A C++17 generator (`bslice`) reads a slice template, the kit's rule
-and model files and a cell (a hand-written schematic and its recipe), places and routes the
+and model files and a cell (a schematic written as a file, not generated, and its recipe), places and routes the
 slice with a CP-SAT model (OR-Tools), checks it with Boost.Polygon and writes GDS, LEF and CDL; thin Python
 drivers in `flow/` run Magic, ngspice, KLayout (kit DRC/LVS) and OpenROAD-flow-scripts for the
 other views and the sign-off.
@@ -33,7 +33,7 @@ keep is thin, and the characterisation's speed is the open work that widens it.
 | folder | what |
 |---|---|
 | `templates/` | slice template (`sg13g2_slice.tmpl`): pitch, sites, rails, VDDH track, pin tracks, NWell gap, taps |
-| `cells/` | the registry: each cell is `<cell>.cdl` (hand-written schematic, sizes by simulation) and `<cell>.recipe` |
+| `cells/` | the registry: each cell is `<cell>.cdl` (the schematic, written as a file, not generated; sizes by simulation) and `<cell>.recipe` |
 | `src/core` | integer-nm geometry, cell, GDS writer, numbered messages (`error.h`) |
 | `src/tech` | kit rule and model-range readers, template, CDL and recipe readers, Boolean functions, schematic checks |
 | `src/cell` | the planner `plan_slice` (lanes, folding, Euler chains, wells, taps, terminals) and the layout builder |
@@ -108,7 +108,7 @@ the busier row, then fewest Metal2 columns, then fewest strips); an ntap strip i
 NWell, ptaps under both VSS rails and the ntap under the VDD rail. The placer chooses each
 strip's row, x and flip.
 
-The routing model (src/solve/placer.cc, issue 6): each device's gate fingers are joined by one
+The routing model (src/solve/placer.cc): each device's gate fingers are joined by one
 poly strap along the pad row with one contact pad, which the solver slides along its range;
 the contacts of one signal net in one strip are joined by a Metal2 strap through their Via1s
 (where it keeps M2.b from every other via landing), so the net rises once from that strip, at
@@ -128,7 +128,7 @@ inside, PMOS NWell enclosures, the 1.2 V NWell at least NW.a wide, the template'
 right-edge distance, and each lane region's busiest row in the tightest two-row packing of its
 strips; the longest chain from the left edge to the right. bslice prints width and bound; the
 datasheet states width / bound. ls_up_x1 places at its bound (22 sites); its old `strip` hints
-(the hand-planned floorplan) now cost 2 sites and 0.05 uW and are gone.
+(the floorplan planned in sizing rounds 1-5) now cost 2 sites and 0.05 uW and are gone.
 
 ## Choices
 - Solver: OR-Tools CP-SAT (C++, `/opt/or-tools`), one worker, fixed seed, budgets in
@@ -274,7 +274,7 @@ it (the tests are parametrised over the registry and every corner):
   `USE_POWER_PINS`; its function against the recipe and its delays, measured, against the
   typ Liberty's middle table point (1 ps).
 - **Twins**: every gate has a case just past its limit that must fail and one just inside
-  that must pass (the closing note of issue 7 lists them).
+  that must pass (each test module's docstring lists its twins).
 
 ## Benchmark
 

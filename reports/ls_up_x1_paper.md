@@ -10,7 +10,7 @@ C*VDDH^2*f (10.89 uW) over that power. "P from A" is the ideal input source's po
 Gear integration, max step 0.1 ns (power and delay within ~1 % of a 0.05 ns run).
 
 The cell's sizes today are those of `cells/ls_up_x1.cdl` (round 5, below), its layout that
-of issue 6's model (section "Layout, issue 6"); the sections before
+of the CP-SAT model (section "Layout, CP-SAT model"); the sections before
 round 5 record how earlier sizings measured (round 4's keepers, 0.15 um wide, lie outside the
 hv model's valid width, 0.30-10 um: its figures describe a device the model does not cover).
 
@@ -207,7 +207,7 @@ with that check K6e's ratio there is 4.36 (static table above).
 
 bslice now reads the valid W/L range of each kit model from the model files' "Valid range for
 model" headers and refuses a schematic outside it: round 4's keepers (0.15 um hv PMOS) are
-out, the hv model's least width is 0.30 um. A helper searched 46 layouts (bslice as it was
+out, the hv model's least width is 0.30 um. 46 layouts were searched (bslice as it was
 before the new planner, Magic extraction, the paper bench at mos_tt and mos_ss beside the kit
 cell, static current at both; about 550 schematic runs before that), all full swing and
 passing the static check; the kit cell in the same deck: 2523 ps tt, 3021 ps ss. L3/L2/L4 are
@@ -247,7 +247,7 @@ MP3's length has a flat optimum at 2.5-4 um. MI2P and MP1 at L 0.40 um (the hv p
 minimum) would save 190 ps and 0.02 uW in the schematic but cost 2-6 sites in today's
 placement model.
 
-## Layout, issue 6: one strap a device, shared tracks, CP-SAT
+## Layout, CP-SAT model: one strap a device, shared tracks, CP-SAT
 
 Same sizes (round 5). The new model joins each device's gate fingers with one poly strap and
 one pad, a net's contacts in a strip with one Metal2 strap and one riser, lets nets share a
@@ -258,10 +258,10 @@ Extracted, paper bench (mos_tt / mos_ss, delay ps / internal power uW):
 | layout | sites | tt | ss |
 |---|---|---|---|
 | round 5 (z3 model, hints, NWell 0.90 um from the edge) | 25 | 2474 / 0.841 | 3006 / 0.824 |
-| round 5 hints, NWell at the edge, z3 model (a helper's run) | 24 | 2506 / 0.87 | 3047 / (n/a) |
-| issue 6 model, no `strip` hints (as `make` writes it; extracted section below) | 22 | 2457 / 0.798 | 2984 / 0.780 |
+| round 5 hints, NWell at the edge, z3 model (a run of that time) | 24 | 2506 / 0.87 | 3047 / (n/a) |
+| CP-SAT model, no `strip` hints (as `make` writes it; extracted section below) | 22 | 2457 / 0.798 | 2984 / 0.780 |
 
-With the hand-planned hints the new model also takes 24 sites (its lower bound with those
+With the strip hints of rounds 1-5 the new model also takes 24 sites (its lower bound with those
 strips is 24); without them the planner's own chains place at their lower bound, 22 sites, so
 the recipe has dropped them. 22 sites is 79.8 um2, 0.84x the kit cell's bounding box.
 
