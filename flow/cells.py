@@ -134,3 +134,10 @@ def recipe_file(rec: Path, cdl: Path, cell: str) -> Recipe:
     """A recipe file outside the registry (a test case, a candidate) as bslice reads it,
     checked against the schematic `cdl` whose subckt is `cell`."""
     return from_json(json.loads(_describe(Path(rec).resolve(), Path(cdl).resolve(), cell)))
+
+
+def pmos_bodies(cell: str, folder: Path = CELLS_DIR) -> set:
+    """The nets its schematic puts PMOS bodies on: the NWells the slice draws (VDDH: a 3.3 V
+    NWell to the right edge; a down shifter's VDDH is none)."""
+    from flow.spice.netlist import read_subckt
+    return {m.b.upper() for m in read_subckt(files(cell, folder)[1], cell).mos if m.is_pmos}

@@ -187,8 +187,7 @@ def test_template_hv_nwell_reaches_the_right_edge(runs):
     cell = runs["cell"]
     assert float(_template_keys(TEMPLATE)["hv_nwell_edge_um"][0]) == 0
     gap = _hv_nwell_edge_gap_um(runs["a"] / "gds" / f"{cell}.gds", cell)
-    text = cells.files(cell)[1].read_text()
-    if re.search(r"^M\S+ \S+ \S+ \S+ VDDH \S*pmos", text, re.M | re.I):
+    if "VDDH" in cells.pmos_bodies(cell):
         assert gap == 0
     else:
         # no 3.3 V NWell (ls_dn_x1): the core NWell keeps NW.b1 from the edge, where a

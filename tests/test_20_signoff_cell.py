@@ -75,8 +75,7 @@ def _array_drc(cell):
 def has_hv_nwell(cell: str) -> bool:
     """A PMOS with its body on VDDH: the cell draws a 3.3 V NWell (to the right edge). A
     registry cell's schematic, else a case's (tests/cases)."""
-    cdl = cells.files(cell)[1] if cell in CELLS else CASES / f"{cell}.cdl"
-    return any(m.is_pmos and m.b.upper() == "VDDH" for m in read_subckt(cdl, cell).mos)
+    return "VDDH" in cells.pmos_bodies(cell, cells.CELLS_DIR if cell in CELLS else CASES)
 
 
 def _nwell_gap_drc(cell):
@@ -110,7 +109,7 @@ def _only_contact_lvs(cell):
 
 def _made_up():
     """The made-up cell from its two files only: generator, then kit DRC and LVS against
-    its own hand-written CDL."""
+    its own written CDL."""
     out = run_dir("made_up")
     r = bslice(MADE_UP, out=out, folder=CASES)
     gds = out / "gds" / f"{MADE_UP}.gds"

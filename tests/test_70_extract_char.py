@@ -13,13 +13,13 @@ import re
 
 import pytest
 
-from flow import static_current, verilog_model
+from flow import cells, static_current, verilog_model
 from flow import characterize as ch
 from flow.cells import Arc, Pin, Recipe
 from flow.extract import ExtractError, extract, schematic_model_counts
 from flow.func_check import func_check, pattern
 from flow.kit import NoKit, REPO, fresh_run_dir, kit_root
-from flow.spice.netlist import prepare_netlist, read_subckt
+from flow.spice.netlist import prepare_netlist
 from flow.spice.run import FULL_SWING_HIGH
 
 try:
@@ -349,7 +349,7 @@ def test_extracts_like_its_schematic(extracted):
     assert ex.total_cap_fF > 1.0
     # every PMOS in the well of its schematic body (a down shifter's VDDH is no body)
     pmos_bulks = {d.b for d in ex.devices if d.model.endswith("pmos")}
-    bodies = {m.b for m in read_subckt(REPO / f"cells/{recipe.cell}.cdl", recipe.cell).mos if m.is_pmos}
+    bodies = cells.pmos_bodies(recipe.cell)
     powers = {p.name for p in recipe.pins if p.direction == "power"}
     assert bodies <= powers and pmos_bulks == bodies, (pmos_bulks, bodies, powers)
 
