@@ -14,8 +14,9 @@ NPROC := $(shell nproc)
 .PHONY: all views deps venv generator test bench clean
 all: views
 
-# System packages the build and the flow need; installed only when missing.
-DEB_PKGS := cmake g++ libboost-dev
+# System packages the build, the flow and the tests need (patch: the tests apply tests/damage/
+# to copies of src/); installed only when missing.
+DEB_PKGS := cmake g++ libboost-dev patch
 deps:
 	@missing=""; for p in $(DEB_PKGS); do dpkg -s $$p >/dev/null 2>&1 || missing="$$missing $$p"; done; \
 	if [ -n "$$missing" ]; then echo "installing:$$missing"; apt-get update -qq && apt-get install -y -qq $$missing; fi

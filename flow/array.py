@@ -95,13 +95,10 @@ def mixed_rows(cells) -> list:
     return [(loop[i % n], loop[(i + 1) % n]) for i in range(n + 1)]
 
 
-def build_mixed_array(gds_of: dict, rows, out_gds, top_name: str = "mixed_array",
-                      seam_gap: int = 0) -> str:
+def build_mixed_array(gds_of: dict, rows, out_gds, top_name: str = "mixed_array") -> str:
     """Write out_gds with top cell `top_name`: rows [(left, right or None)] bottom to top,
     cells read from gds_of[cell]. Left slices R0, right edges on the seam x = X (the widest
     left slice); right slices MY, right edges on the same seam. All slices one height.
-    seam_gap (database units) moves the mirrored column that far off the seam: only the
-    tests' twin uses it, to see the kit deck fire at a seam that does not close.
     Returns the top cell name."""
     rows = list(rows)
     if not rows:
@@ -132,7 +129,7 @@ def build_mixed_array(gds_of: dict, rows, out_gds, top_name: str = "mixed_array"
             b = bnd[right]
             # MY maps x -> -x: the right edge b.right lands on -b.right, shifted onto the seam.
             top.insert(db.CellInstArray(ly.cell(right).cell_index(),
-                                        db.Trans(db.Trans.M90, seam + seam_gap + b.right, y - b.bottom)))
+                                        db.Trans(db.Trans.M90, seam + b.right, y - b.bottom)))
     _prune_to(ly, top)
     ly.write(str(out_gds))
     return top_name

@@ -108,7 +108,7 @@ def files(cell: str, folder: Path = CELLS_DIR) -> tuple:
 
 def command(recipe: Path, cdl: Path, cell: str, *extra) -> list:
     """The bslice command line for one cell (the project's template, this machine's kit);
-    `extra` adds --out DIR, --describe, --char FILE, --damage ... ."""
+    `extra` adds --out DIR, --describe, --char FILE ... ."""
     return [str(BSLICE), "--template", str(TEMPLATE), "--recipe", str(recipe), "--cdl", str(cdl),
             "--cell", cell, "--kit", str(kit_root())] + [str(e) for e in extra]
 

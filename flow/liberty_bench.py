@@ -4,7 +4,7 @@ extracted netlist with decks and measurement code of its own (nothing of flow.ch
     python -m flow.liberty_bench --cell ls_up_x1 --lib build/lib/lib/ls_up_x1_typ.lib \
         --netlist build/ext/ls_up_x1.spice [--measured FILE] [--out-dir build/bench]
 
-Two steps, so that damaged twins of a Liberty cost no simulation:
+Two steps, so that the tests' edited copies of a Liberty (its twins) cost no simulation:
 - measure() simulates the cell once (per cell and corner) and returns, and saves as JSON
   (build/bench/<cell>_<corner>.json), the measured figures in SI units (s, F, J, W, V);
 - compare() is pure: it reads a Liberty file, converts its figures to SI with the file's own

@@ -31,7 +31,7 @@ from pathlib import Path
 from flow import cells
 from flow.kit import fresh_run_dir, kit_root
 from flow.spice.netlist import (instance_line, ngspice_netlist, port_map, probe_name,
-                                read_subckt, with_lines)
+                                read_subckt)
 from flow.spice.run import (Corner, SimError, assignment, full_swing_high, full_swing_low,
                             input_volts, model_header, read_ascii_raw, run_deck,
                             supply_sources)
@@ -41,8 +41,6 @@ VDDH = 3.3
 TEMP = 27.0
 VGS_OFF = 0.3          # V; gates sit at a rail in a held state, so on/off is unambiguous
 RATIO_LIMIT = 10.0
-# The ratio check's twins (tests): a resistor puts the tightest state 5 % past / inside it.
-TWIN_RATIOS = (RATIO_LIMIT * 1.05, RATIO_LIMIT * 0.95)
 T_HOLD = 20e-6         # hold after the last edge of any input
 EDGE = 50e-12
 T_RISE, T_FALL, T_LAST = 10e-9, 100e-9, 200e-9   # first input's edges
@@ -184,38 +182,6 @@ def run_static(netlist, recipe, roles=None, corner="mos_tt", tag=None) -> dict:
         result["states"].append(res)
     result["pass"] = all(s["pass"] for s in result["states"])
     return result
-
-
-def shunt_for_ratio(result: dict, recipe, ratio: float) -> tuple:
-    """(ohms, supply pin): the resistor from the supply of the recipe's first output to VSS
-    that puts the tightest state of a measured run_static result at exactly `ratio` times its
-    off-device leakage (every other state below). The resistor draws V/R more from that
-    supply; with x = V/R a state's static current is sum_other|I| + |I_sup - x| (a delivering
-    source reads negative), so x = ratio * off - sum_other|I| + I_sup. For the checks' twins:
-    measure once, add this resistor, run again. ValueError when a state is already past it."""
-    domain = recipe.pin(recipe.outputs[0]).domain
-    src = f"v{domain.lower()}"
-    volts = corner_of(result["corner"]).volts(domain)
-    xs = []
-    for s in result["states"]:
-        i_sup = s["i_supply_a"][src]
-        others = sum(abs(i) for k, i in s["i_supply_a"].items() if k != src)
-        xs.append(ratio * s["off_leakage_sum_a"] - others + i_sup)
-    x = min(xs)
-    if x <= 0:
-        raise ValueError(f"{recipe.cell}: a state is already at or past {ratio}x its off leakage")
-    return volts / x, domain
-
-
-def run_with_shunt(netlist, recipe, measured: dict, ratio: float, tag: str) -> tuple:
-    """(ohms, run_static result) of `netlist` (the one `measured` came from, subckt
-    recipe.cell) with shunt_for_ratio's resistor added inside the subckt, written to the run
-    folder `tag`: the static check's twin just past (ratio > RATIO_LIMIT) or inside its limit."""
-    ohms, supply = shunt_for_ratio(measured, recipe, ratio)
-    vss = next(p for p in recipe.supplies() if recipe.pin(p).direction == "ground")
-    shunted = with_lines(netlist, recipe.cell, [f"RTWIN {supply} {vss} {ohms:.9g}"],
-                         fresh_run_dir(tag) / f"{recipe.cell}_shunt.sp")
-    return ohms, run_static(shunted, recipe, [], measured["corner"], tag=tag)
 
 
 def summary(result: dict) -> str:

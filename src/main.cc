@@ -40,7 +40,6 @@ const char* kUsageText =
     "usage: bslice --template FILE --cdl FILE --recipe FILE --cell NAME --out DIR [--kit DIR]\n"
     "              [--seed N] [--dtime N] [--length-dtime N] [--placement FILE] [--char FILE]...\n"
     "              [--bench FILE]... [--soa FILE]\n"
-    "              [--damage drop-nwell-gap|open-drain=DEVICE|short-vddh-vdd|drop-ears]\n"
     "       bslice --describe --template FILE --cdl FILE --recipe FILE --cell NAME [--kit DIR]\n"
     "Writes DIR/{gds,lef,cdl}/NAME.* and the solver's placement DIR/place/NAME.place, and with\n"
     "--char also DIR/lib/NAME_<corner>.lib, DIR/verilog/NAME.v and DIR/doc/NAME.md. Nothing is\n"
@@ -159,7 +158,6 @@ int run(int argc, char** argv) {
   std::vector<std::string> chars, benches;
   bool describe_only = false;
   SolverLimits lim;
-  Damage dmg;
   for (int i = 1; i < argc; ++i) {
     std::string a = argv[i];
     auto next = [&]() -> std::string {
@@ -180,14 +178,7 @@ int run(int argc, char** argv) {
     else if (a == "--soa") soa_path = next();
     else if (a == "--placement") placement_path = next();
     else if (a == "--describe") describe_only = true;
-    else if (a == "--damage") {
-      std::string d = next();
-      if (d == "drop-nwell-gap") dmg.drop_nwell_gap = true;
-      else if (d.rfind("open-drain=", 0) == 0) dmg.open_drain = d.substr(11);
-      else if (d == "short-vddh-vdd") dmg.short_vddh_vdd = true;
-      else if (d == "drop-ears") dmg.drop_ears = true;
-      else throw Error(902, "unknown damage '" + d + "'");
-    } else if (a == "-h" || a == "--help") {
+    else if (a == "-h" || a == "--help") {
       std::cout << kUsageText;
       return 0;
     } else
@@ -238,13 +229,9 @@ int run(int argc, char** argv) {
     soa.push_back(read_soa(soa_path));
     if (soa.back().cell != cell) throw Error(546, soa_path + " is the safe-operating summary of " + soa.back().cell + ", not " + cell);
   }
-  if (dmg.open_drain.size() && std::none_of(sc.devices.begin(), sc.devices.end(), [&](const Device& d) { return d.name == dmg.open_drain; }))
-    throw Error(905, "damage open-drain: " + cell + " has no device " + dmg.open_drain);
   SlicePlan plan = plan_slice(sc, recipe, tmpl, rules, models);
-  const bool damaged = dmg.drop_nwell_gap || !dmg.open_drain.empty() || dmg.short_vddh_vdd || dmg.drop_ears;
-  if (!placement_path.empty() && damaged) throw Error(906, "--placement draws a solved placement as it is; --damage needs its own solve");
-  Placement pl = placement_path.empty() ? place_slice(plan, rules, dmg, lim) : read_placement(placement_path, plan);
-  Cell layout = build_slice(plan, pl, rules, dmg);
+  Placement pl = placement_path.empty() ? place_slice(plan, rules, lim) : read_placement(placement_path, plan);
+  Cell layout = build_slice(plan, pl, rules);
   if (std::getenv("BSLICE_TRACE"))
     for (size_t i = 0; i < plan.strips.size(); ++i)
       std::fprintf(stderr, "bslice: strip %-22s lane %d x %8.3f .. %8.3f um%s\n", plan.strips[i].name.c_str(), pl.strip_lane[i],

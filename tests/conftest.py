@@ -19,7 +19,7 @@ def recipe(request):
 @pytest.fixture(scope="session")
 def check_ratio_twin():
     """check(measured, twin, ratio): `twin` is run_static on the netlist `measured` came from
-    with static_current.run_with_shunt's resistor for `ratio`. Its off-device leakage is the
+    with tests/damage/net_supply_shunt.py's resistor for `ratio`. Its off-device leakage is the
     measured one (the resistor touches no device), every output is still at its rail, its
     tightest state sits at `ratio` (1 %), and the verdict is RATIO_LIMIT's alone."""
     def check(measured: dict, twin: dict, ratio: float):

@@ -1,6 +1,7 @@
-"""bslice itself: deterministic output, numbered template errors, no lost files, damage
-rejection, dog-bone fingers (narrower than one contact's Activ), committed views up to date
-for every registry cell; the views read whole:
+"""bslice itself: deterministic output, numbered template errors, no lost files, its own
+check rejecting what a generator patched to break a rule draws (tests/damage/), dog-bone
+fingers (narrower than one contact's Activ), committed views up to date for every registry
+cell; the views read whole:
 - LEF (flow.lef_check): every statement read and checked against the GDS and the recipe;
   twins: each statement kind changed (a RECT edge, SIZE, ORIGIN or FOREIGN by 1 nm; CLASS,
   USE, DIRECTION, SHAPE, LAYER, names, END lines) or an unknown statement added fails.
@@ -23,6 +24,7 @@ from pathlib import Path
 import klayout.db as db
 import pytest
 
+import planted
 from flow import cells, lef_check, verilog_model
 from flow.kit import REPO, fresh_run_dir, kit_env, kit_root, rule_um
 
@@ -30,7 +32,7 @@ BSLICE = cells.BSLICE
 TEMPLATE = cells.TEMPLATE
 CASES = Path(__file__).parent / "cases"
 BUILD_LIB = REPO / "build" / "lib"
-CELL = "ls_up_x1"        # the cell the template, damage and dog-bone cases are drawn from
+CELL = "ls_up_x1"        # the cell the template, patched-generator and dog-bone cases are drawn from
 RECIPE, CDL = cells.files(CELL)
 
 
@@ -62,8 +64,8 @@ def run_dir(name: str) -> Path:
 @pytest.fixture(scope="module", params=cells.names())
 def runs(request):
     """Per registry cell: two good runs (A, B) in parallel; then into B, already full: a
-    bad-template run and, separately, a --damage drop-nwell-gap run. Snapshots of B before
-    and after each."""
+    bad-template run and, separately, a run of the generator built with
+    src_nwell_gap_dropped.diff (tests/damage/). Snapshots of B before and after each."""
     kit_root()  # no kit -> `nokit`, the module fails
     cell = request.param
     recipe, cdl = cells.files(cell)
@@ -76,8 +78,8 @@ def runs(request):
     res = {"cell": cell, "a": a, "b": b, "snap_a": snapshot(a), "snap_b": snapshot(b)}
     res["bad_tmpl"] = run(b, template=CASES / "bad_nwell_gap.tmpl")
     res["snap_b_bad_tmpl"] = snapshot(b)
-    res["damage"] = run(b, extra=["--damage", "drop-nwell-gap"])
-    res["snap_b_damage"] = snapshot(b)
+    res["no_gap"] = planted.run_generator("src_nwell_gap_dropped.diff", cell, b)
+    res["snap_b_no_gap"] = snapshot(b)
     return res
 
 
@@ -198,14 +200,16 @@ def test_template_hv_nwell_reaches_the_right_edge(runs):
 @pytest.fixture(scope="module")
 def narrow():
     """ls_up_x1 with MI1N a 0.15 um lv finger (the lv model's least width, below one
-    contact's Activ), drawn as it is and with --damage drop-ears, on 2 workers."""
+    contact's Activ), drawn as it is and by the generator built with
+    src_dog_bone_ears_dropped.diff, on 2 workers."""
     kit_root()
-    out, dmg = run_dir("narrow_mi1n"), run_dir("narrow_mi1n_no_ears")
+    out, no_ears = run_dir("narrow_mi1n"), run_dir("narrow_mi1n_no_ears")
     cdl = CASES / "ls_up_x1_narrow_mi1n.cdl"
+    planted.patched_generator("src_dog_bone_ears_dropped.diff")    # built before the pool's runs
     with ThreadPoolExecutor(2) as pool:
         r = pool.submit(bslice, out, cdl=cdl)
-        rd = pool.submit(bslice, dmg, cdl=cdl, extra=["--damage", "drop-ears"])
-        return {"out": out, "r": r.result(), "dmg": dmg, "r_dmg": rd.result()}
+        rd = pool.submit(planted.run_generator, "src_dog_bone_ears_dropped.diff", CELL, no_ears, cdl=cdl)
+        return {"out": out, "r": r.result(), "no_ears": no_ears, "r_no_ears": rd.result()}
 
 
 def test_narrow_finger_drawn_as_dog_bone(narrow):
@@ -239,9 +243,10 @@ def test_narrow_finger_drawn_as_dog_bone(narrow):
 
 
 def test_dog_bone_without_ears_rejected(narrow):
-    """Damage: the same dog-bone drawn without its ears leaves the finger's Cont half
-    outside Activ; bslice's own check must reject it (BS-401, Cnt.g) and write no view."""
-    out, r = narrow["dmg"], narrow["r_dmg"]
+    """The same dog-bone drawn without its ears (src_dog_bone_ears_dropped.diff) leaves the
+    finger's Cont half outside Activ; bslice's own check must reject it (BS-401, Cnt.g) and
+    write no view."""
+    out, r = narrow["no_ears"], narrow["r_no_ears"]
     assert r.returncode == 2, f"exit {r.returncode}: {r.stderr}"
     assert r.stderr.startswith("BS-401:"), r.stderr
     assert "Cnt.g" in r.stderr, r.stderr
@@ -290,10 +295,10 @@ def test_bad_template_keeps_existing_views(runs):
     assert after == before, "a failed run changed, removed or added files"
 
 
-def test_damage_run_keeps_existing_views(runs):
-    r, cell = runs["damage"], runs["cell"]
+def test_rejected_run_keeps_existing_views(runs):
+    r, cell = runs["no_gap"], runs["cell"]
     assert r.returncode == 2, r.stderr
-    before, after = runs["snap_b"], runs["snap_b_damage"]
+    before, after = runs["snap_b"], runs["snap_b_no_gap"]
     for path, data in before.items():
         assert path in after, f"{path} was removed"
         assert after[path] == data, f"{path} was changed"
@@ -301,15 +306,37 @@ def test_damage_run_keeps_existing_views(runs):
     assert _stray(runs["b"]) == []
 
 
-def test_drop_nwell_gap_rejected(runs):
-    r, cell = runs["damage"], runs["cell"]
+def nwell_gap_um(gds: Path, cell: str) -> float:
+    """The PWell the layout leaves between its 1.2 V and 3.3 V NWells; in a cell with one
+    NWell, between it and where a mirrored neighbour's 3.3 V NWell begins (hv_nwell_edge_um
+    past the right edge)."""
+    ly = db.Layout()
+    ly.read(str(gds))
+    top = ly.cell(cell)
+    wells = sorted((p.bbox() for p in db.Region(top.begin_shapes_rec(ly.layer(31, 0))).merged().each()),
+                   key=lambda b: b.left)
+    if len(wells) == 2:
+        return (wells[1].left - wells[0].right) * ly.dbu
+    assert len(wells) == 1, wells
+    edge = float(_template_keys(TEMPLATE)["hv_nwell_edge_um"][0])
+    width = top.bbox_per_layer(ly.layer(189, 4)).right * ly.dbu      # prBoundary
+    return round(width + edge - wells[0].right * ly.dbu, 3)
+
+
+def test_nwell_gap_dropped_rejected(runs):
+    """The generator built with src_nwell_gap_dropped.diff writes the NWells half NW.b apart
+    (shown on the layout it rejects); its own check names NW.b1 (BS-401) and writes the
+    layout to rejected/ only. The kit DRC of that layout is test_20's."""
+    r, cell = runs["no_gap"], runs["cell"]
     assert r.returncode == 2, r.stderr
     assert r.stderr.startswith("BS-401:"), r.stderr
     assert "NW.b1" in r.stderr, r.stderr
     rej = runs["b"] / "rejected" / f"{cell}.gds"
     assert rej.is_file() and rej.stat().st_size > 0
     assert str(rej) in r.stderr, "message does not say where the rejected layout is"
-    assert runs["snap_b_damage"][f"rejected/{cell}.gds"] != runs["snap_b"][f"gds/{cell}.gds"]
+    assert runs["snap_b_no_gap"][f"rejected/{cell}.gds"] != runs["snap_b"][f"gds/{cell}.gds"]
+    assert nwell_gap_um(rej, cell) == pytest.approx(rule_um("NW.b") / 2, abs=1e-6)
+    assert nwell_gap_um(runs["b"] / "gds" / f"{cell}.gds", cell) >= rule_um("NW.b1")
 
 
 # ---- committed views -------------------------------------------------------------------
@@ -634,8 +661,6 @@ def test_placement_of_another_plan_refused(runs, tmp_path):
     assert r.returncode == 2 and r.stderr.startswith("BS-312:"), r.stderr
     r = bslice(out, cell=cell, cdl=cdl, recipe=recipe, extra=["--placement", tmp_path / "none.place"])
     assert r.returncode == 2 and r.stderr.startswith("BS-310:"), r.stderr
-    r = bslice(out, cell=cell, cdl=cdl, recipe=recipe, extra=["--placement", place, "--damage", "short-vddh-vdd"])
-    assert r.returncode == 2 and r.stderr.startswith("BS-906:"), r.stderr
     assert not out.exists() or not any(out.rglob("*.gds")), "a refused run wrote views"
 
 

@@ -1,5 +1,5 @@
 """Kit sign-off of the generated cells: DRC, abutment-array DRC, LVS, XOR against the kit,
-and damaged layouts that each check must catch, for every registry cell; and the made-up
+and damaged copies that each check must catch, for every registry cell; and the made-up
 cell of tests/cases (tst_inv2_x1: two inverters) and the stress cell (tst_stress_x2: two KSF
 level shifters and an hv NAND2, 26 devices, 14 signal nets) through the generator, kit DRC and
 kit LVS from nothing but their two files; and a mixed abutment array of all of them (every cell
@@ -7,8 +7,10 @@ stacked on and beside every other, right edges on one seam, array.build_mixed_ar
 
 The kit runs are independent, so a module fixture starts them all on a 2-worker pool
 (each kit DRC/LVS and each bslice run is single-threaded: 2 cores in total); each test
-waits for its own result. Inputs come from `make views` (build/lib/gds/<cell>.gds);
-the damaged layouts are drawn by bslice --damage into fresh run folders.
+waits for its own result. Inputs come from `make views` (build/lib/gds/<cell>.gds).
+The damaged copies are the deliberate test bugs of tests/damage/ (tests/planted.py): a
+patch to a copy of src/ whose generator draws the cell into a fresh run folder, or a KLayout
+script applied to a copy of a GDS.
 """
 import os
 import re
@@ -20,16 +22,25 @@ from pathlib import Path
 import klayout.db as db
 import pytest
 
-from flow import array, bench, cells, drc, gds_damage, lvs, xor_check
+import planted
+from flow import array, bench, cells, drc, lvs, xor_check
 from flow.kit import REPO, fresh_run_dir, kit_root
 from flow.make_views import BSLICE, bslice
 from flow.spice.netlist import read_subckt
+from unmet import miss
 
 CELLS = cells.names()
 CASES = Path(__file__).parent / "cases"
 MADE_UP = "tst_inv2_x1"
 STRESS = bench.STRESS  # tst_stress_x2: also a row of `make bench`
 ROWS, COLS = 4, 2
+SPACE_CUT = planted.script("gds_space_cut")
+ONLY_CONTACT = planted.script("gds_only_contact_removed")
+SEAM_OPENED = planted.script("gds_seam_opened")
+HV_TIES_REMOVED = planted.script("gds_hv_ptaps_removed")
+# The patches whose generator draws a device's drain open: a device of that name in the
+# schematic is where each applies.
+OPEN_DRAIN = {"MI1N": "src_mi1n_drain_open.diff"}
 
 
 def gds_of(cell: str) -> Path:
@@ -40,30 +51,31 @@ def run_dir(name: str) -> Path:
     return fresh_run_dir(f"test20_{name}_{os.getpid()}")
 
 
-def open_drain_device(cell: str) -> str:
-    """The first device of the schematic whose drain is a signal net: its drain's Via1 is
-    left out by --damage open-drain."""
-    sub = read_subckt(cells.files(cell)[1], cell)
-    return next(m.name for m in sub.mos if m.d not in ("VDD", "VDDH", "VSS"))
+def has_device(cell: str, name: str) -> bool:
+    return any(m.name == name for m in read_subckt(cells.files(cell)[1], cell).mos)
 
 
-def damaged_gds(cell: str, kind: str) -> Path:
-    """bslice --damage KIND into a fresh folder; the GDS it wrote (rejected or not)."""
-    out = run_dir(f"damage_{cell}_{kind.split('=')[0]}")
-    try:
-        bslice(cell, out=out, extra=["--damage", kind])
-    except subprocess.CalledProcessError as err:
-        if kind != "drop-nwell-gap":
-            raise AssertionError(f"bslice --damage {kind} failed: {err.stderr}")
-        # The generator's own geometry check must reject this one (exit 2, BS-401).
-        assert err.returncode == 2 and err.stderr.startswith("BS-401:"), err.stderr
-        rej = out / "rejected" / f"{cell}.gds"
-        assert rej.is_file(), f"no rejected layout: {err.stderr}"
-        assert not (out / "gds").exists(), "a rejected layout was also written as a view"
-        return rej
-    if kind == "drop-nwell-gap":
-        raise AssertionError("bslice accepted a layout without the NWell gap")
+def patched_gds(cell: str, patch: str) -> Path:
+    """The cell drawn by the generator built with `patch` (tests/damage/) into a fresh folder;
+    the GDS it wrote as a view (a refusal fails the job)."""
+    out = run_dir(f"patched_{cell}_{Path(patch).stem}")
+    r = planted.run_generator(patch, cell, out)
+    if r.returncode != 0:
+        raise AssertionError(f"the generator with {patch} refused {cell} (exit {r.returncode}): {r.stderr}")
     return out / "gds" / f"{cell}.gds"
+
+
+def nwell_gap_rejected(cell: str) -> Path:
+    """The cell drawn by the generator without the NWell gap (src_nwell_gap_dropped.diff):
+    its own geometry check must reject it (exit 2, BS-401) and write the layout to rejected/
+    only; that layout."""
+    out = run_dir(f"patched_{cell}_nwell_gap_dropped")
+    r = planted.run_generator("src_nwell_gap_dropped.diff", cell, out)
+    assert r.returncode == 2 and r.stderr.startswith("BS-401:"), f"exit {r.returncode}: {r.stderr}"
+    rej = out / "rejected" / f"{cell}.gds"
+    assert rej.is_file(), f"no rejected layout: {r.stderr}"
+    assert not (out / "gds").exists(), "a rejected layout was also written as a view"
+    return rej
 
 
 def _array_drc(cell):
@@ -79,11 +91,11 @@ def has_hv_nwell(cell: str) -> bool:
 
 
 def _nwell_gap_drc(cell):
-    """Kit DRC of bslice --damage drop-nwell-gap. A cell without a 3.3 V NWell (ls_dn_x1)
+    """Kit DRC of the layout drawn without the NWell gap. A cell without a 3.3 V NWell (ls_dn_x1)
     keeps its gap for a mirrored neighbour's 3.3 V NWell at the shared edge: its damaged
     layout alone has no second NWell to be near, so it is checked beside a mirrored
     registry cell that has one, as the column stands them."""
-    bad = damaged_gds(cell, "drop-nwell-gap")
+    bad = nwell_gap_rejected(cell)
     if has_hv_nwell(cell):
         return drc.run_drc(bad, cell)
     other = next(c for c in CELLS if has_hv_nwell(c))
@@ -95,15 +107,15 @@ def _nwell_gap_drc(cell):
 
 def _m1_cut_drc(cell):
     out = run_dir(f"m1_cut_{cell}") / f"{cell}_m1_cut.gds"
-    cut = gds_damage.damage_spacing(gds_of(cell), cell, out, (8, 0), "M1.b")
+    cut = SPACE_CUT.apply(gds_of(cell), cell, out, (8, 0), "M1.b")
     return cut, drc.run_drc(out, cell)
 
 
 def _only_contact_lvs(cell):
-    """The cell's GDS without the only contact of a node (gds_damage.damage_only_contact),
+    """The cell's GDS without the only contact of a node (gds_only_contact_removed.py),
     through kit LVS against the cell's schematic."""
     out = run_dir(f"only_contact_{cell}") / f"{cell}.gds"
-    choice = gds_damage.damage_only_contact(gds_of(cell), cell, out)
+    choice = ONLY_CONTACT.apply(gds_of(cell), cell, out)
     return choice, lvs.run_lvs(out, cell, cells.files(cell)[1])
 
 
@@ -118,34 +130,44 @@ def _made_up():
 
 
 # The mixed array: every registry cell and the made-up cell (a second width while the registry
-# holds one cell), rows from array.mixed_rows. The twin moves the mirrored column one 5 nm grid
-# step off the seam: the 3.3 V NWells (drawn to the right edge) no longer merge, NW.b must fire.
+# holds one cell), rows from array.mixed_rows. The twin (gds_seam_opened.py) moves the mirrored
+# column of a copy one 5 nm grid step off the seam: the 3.3 V NWells (drawn to the right edge)
+# no longer merge, NW.b must fire.
 MIXED_CELLS = CELLS + [MADE_UP]
 SEAM_GAP_NM = 5
 
 
-def _mixed(seam_gap: int = 0):
-    folder = run_dir(f"mixed_gap{seam_gap}")
+def _mixed(open_seam: bool = False):
+    folder = run_dir(f"mixed{'_open_seam' if open_seam else ''}")
     made_up = folder / "made_up"
     bslice(MADE_UP, out=made_up, folder=CASES)
     gds = {c: gds_of(c) for c in CELLS}
     gds[MADE_UP] = made_up / "gds" / f"{MADE_UP}.gds"
     out = folder / "mixed_array.gds"
-    top = array.build_mixed_array(gds, array.mixed_rows(MIXED_CELLS), out, seam_gap=seam_gap)
+    top = array.build_mixed_array(gds, array.mixed_rows(MIXED_CELLS), out)
+    if open_seam:
+        opened = folder / "mixed_array_open_seam.gds"
+        SEAM_OPENED.apply(out, top, opened, SEAM_GAP_NM)
+        out = opened
     return out, top, drc.run_drc(out, top)
 
 
 def _stress():
-    """The stress cell from its two files: generator, kit DRC, kit LVS. A bslice refusal
-    is returned (its message), not raised, so the test names it."""
+    """The stress cell from its two files: generator, kit DRC, kit LVS; then a copy of its GDS
+    without its substrate ties in the ThickGateOx (gds_hv_ptaps_removed.py) through kit DRC,
+    as (Activ shapes removed, DRC result). A bslice refusal is returned (its message), not
+    raised, so the test names it."""
     out = run_dir("stress")
     try:
         r = bslice(STRESS, out=out, folder=CASES)
     except subprocess.CalledProcessError as err:
-        return err, None, None, None
+        return err, None, None, None, None
     gds = out / "gds" / f"{STRESS}.gds"
     drawn = (out / "cdl" / f"{STRESS}.cdl").read_text()
-    return r.stdout, drawn, drc.run_drc(gds, STRESS), lvs.run_lvs(gds, STRESS, CASES / f"{STRESS}.cdl")
+    bad = out / f"{STRESS}_no_hv_ties.gds"
+    removed = HV_TIES_REMOVED.apply(gds, STRESS, bad)
+    return (r.stdout, drawn, drc.run_drc(gds, STRESS), lvs.run_lvs(gds, STRESS, CASES / f"{STRESS}.cdl"),
+            (removed, drc.run_drc(bad, STRESS)))
 
 
 DOWN = "ls_dn_x1"  # a down shifter (HL), tests/cases/ls_dn_x1_ksf.{cdl,recipe}
@@ -168,8 +190,9 @@ def cell_jobs(cell: str) -> dict:
         "nwell_gap": lambda: _nwell_gap_drc(cell),
         "m1_cut": lambda: _m1_cut_drc(cell),
         "lvs": lambda: lvs.run_lvs(gds_of(cell), cell, cdl),
-        "open_drain": lambda: lvs.run_lvs(damaged_gds(cell, f"open-drain={open_drain_device(cell)}"), cell, cdl),
-        "short": lambda: lvs.run_lvs(damaged_gds(cell, "short-vddh-vdd"), cell, cdl),
+        **{f"open_drain_{dev}": (lambda patch=patch: lvs.run_lvs(patched_gds(cell, patch), cell, cdl))
+           for dev, patch in OPEN_DRAIN.items() if has_device(cell, dev)},
+        "short": lambda: lvs.run_lvs(patched_gds(cell, "src_vddh_vdd_short.diff"), cell, cdl),
         "only_contact": lambda: _only_contact_lvs(cell),
         "xor": lambda: xor_check.equal_cells(gds_of(cell), cell),
     }
@@ -179,7 +202,7 @@ JOBS = {(cell, name): job for cell in CELLS for name, job in cell_jobs(cell).ite
 JOBS[(MADE_UP, "made_up")] = _made_up
 JOBS[(DOWN, "down")] = _down
 JOBS[("mixed", "array")] = _mixed
-JOBS[("mixed", "seam_gap")] = lambda: _mixed(SEAM_GAP_NM)
+JOBS[("mixed", "open_seam")] = lambda: _mixed(open_seam=True)
 JOBS[(STRESS, "stress")] = _stress   # last: the longest solves
 SECONDS = {}
 
@@ -258,9 +281,9 @@ def test_drc_catches_m1_spacing_cut(jobs, cell):
 
 @pytest.mark.parametrize("cell", CELLS)
 def test_drc_catches_dropped_nwell_gap(jobs, cell):
-    """bslice --damage drop-nwell-gap draws the 1.2 V and 3.3 V NWells half NW.b apart (in a
-    cell without a 3.3 V NWell, the 1.2 V NWell half NW.b from the edge, checked beside a
-    mirrored neighbour's 3.3 V NWell: _nwell_gap_drc).
+    """The generator built with src_nwell_gap_dropped.diff draws the 1.2 V and 3.3 V NWells
+    half NW.b apart (in a cell without a 3.3 V NWell, the 1.2 V NWell half NW.b from the edge,
+    checked beside a mirrored neighbour's 3.3 V NWell: _nwell_gap_drc).
     The kit deck cannot fire NW.b1 (different-net NWells) here: it joins the two NWells
     into one net through device diffusion, so it sees same-net NWells, and its same-net
     rule NW.b (0.62 um) is the one that fires. bslice's own check names NW.b1 (test_10)."""
@@ -268,12 +291,22 @@ def test_drc_catches_dropped_nwell_gap(jobs, cell):
     assert res.counts["NW.b"] >= 1, f"NW.b not reported: {dict(res.counts)} in {res.run_dir}"
 
 
+def test_every_cell_has_an_open_drain_patch():
+    """Each registry cell has a device that one of the open-drain patches opens."""
+    assert all(any(has_device(c, dev) for dev in OPEN_DRAIN) for c in CELLS), CELLS
+
+
 @pytest.mark.parametrize("cell", CELLS)
 @pytest.mark.parametrize("job", ["open_drain", "short"])
 def test_lvs_catches_damage(jobs, cell, job):
-    res = jobs[(cell, job)].result()
-    assert not res.match, f"LVS matched a damaged layout ({job}): {res.reason} in {res.run_dir}"
-    assert "don't match" in res.reason or "not matching" in res.reason, res.reason
+    """The generator built with an open-drain patch (src_mi1n_drain_open.diff) or the
+    VDDH-VDD short (src_vddh_vdd_short.diff) draws the cell: kit LVS must mismatch."""
+    keys = [k for k in JOBS if k[0] == cell and k[1].startswith(job)]
+    assert keys, f"no {job} job for {cell}"
+    for key in keys:
+        res = jobs[key].result()
+        assert not res.match, f"LVS matched a damaged layout ({key[1]}): {res.reason} in {res.run_dir}"
+        assert "don't match" in res.reason or "not matching" in res.reason, res.reason
 
 
 @pytest.mark.parametrize("cell", CELLS)
@@ -356,11 +389,11 @@ def test_mixed_array_drc_clean(jobs):
 
 
 def test_mixed_array_open_seam_caught(jobs):
-    """Twin: the same array with the mirrored column 5 nm off the seam. Where both slices of a
+    """Twin: a copy of the same array with the mirrored column 5 nm off the seam. Where both slices of a
     row draw a 3.3 V NWell to the seam, the two stop merging and stand 5 nm apart: the kit's
     same-net NWell space NW.b fires in every such row (a slice without a 3.3 V NWell, ls_dn_x1,
     keeps its core NWell NW.b1 from the seam: no NWell meets it there)."""
-    out, top, res = jobs[("mixed", "seam_gap")].result()
+    out, top, res = jobs[("mixed", "open_seam")].result()
     ly, rows = _mixed_layout(out, top)
     gaps = {rbox.left - lbox.right for (_, lbox), (_, rbox) in rows.values()}
     assert gaps == {round(SEAM_GAP_NM * 1e-3 / ly.dbu)}, gaps
@@ -373,8 +406,8 @@ def test_stress_cell_from_its_two_files(jobs):
     """tests/cases/tst_stress_x2.{cdl,recipe}: ls_up_x1's KSF circuit twice (A1 -> X1,
     A2 -> X2) and an hv NAND2 of X1, X2 giving Y (26 devices, 14 signal nets), within its
     recipe's 60 sites; the generator places and routes it and the kit's DRC (no marker) and
-    LVS (match) pass it. (The z3 placer before issue 6 found no placement within 40 sites.)"""
-    out, drawn, drc_res, lvs_res = jobs[(STRESS, "stress")].result()
+    LVS (match) pass it. (An earlier placer, on z3, found no placement within 40 sites.)"""
+    out, drawn, drc_res, lvs_res, _ = jobs[(STRESS, "stress")].result()
     if isinstance(out, subprocess.CalledProcessError):
         pytest.fail(f"bslice refused {STRESS} (exit {out.returncode}): {out.stderr[:800]}")
     stats = bench.parse_stats(out, STRESS)
@@ -385,3 +418,21 @@ def test_stress_cell_from_its_two_files(jobs):
     assert lvs_res.match, f"LVS: {lvs_res.reason} ({lvs_res.run_dir})"
     assert STRESS not in CELLS
 
+
+def test_stress_cell_copy_without_hv_ties(jobs):
+    """The copy of the stress cell the latch-up case checks: its ThickGateOx ties (one under
+    each VSS rail) are gone, and the kit DRC ran on it."""
+    out, _, _, _, no_ties = jobs[(STRESS, "stress")].result()
+    if isinstance(out, subprocess.CalledProcessError):
+        pytest.fail(f"bslice refused {STRESS} (exit {out.returncode}): {out.stderr[:800]}")
+    removed, res = no_ties
+    assert removed == 2, removed
+    assert res.run_dir.is_dir()
+
+
+@pytest.mark.xfail(strict=True, raises=AssertionError, reason=miss("stress-latch-up"))
+def test_stress_cell_without_hv_ties_breaks_latch_up_rule(jobs):
+    """A copy of the stress cell without its substrate ties in the ThickGateOx must show LU.b
+    at the kit DRC."""
+    _, _, _, _, (_, res) = jobs[(STRESS, "stress")].result()
+    assert res.counts["LU.b"] > 0, f"no LU.b without the ThickGateOx ties: {dict(res.counts)} in {res.run_dir}"

@@ -13,12 +13,13 @@
   <= 10 x that sum, and every output at the state's rail.
 - Static-current twins: the extracted netlist with a resistor from its output's supply to
   VSS that puts the tightest state at 10.5x / 9.5x the off-device leakage measured without
-  it (static_current.run_with_shunt): 10.5x must fail, 9.5x pass.
-- Damaged (every KSF cell, ls_up_x1 and ls_up_x4): bslice --damage open-drain=MN3 (MN3's drain n4 left open)
-  into a run folder, Magic-extracted (flow.extract): X cannot fall after A falls, so the
-  same comparison (and the static check at A=0) fails.
+  it (tests/damage/net_supply_shunt.py, on a copy): 10.5x must fail, 9.5x pass.
+- Damaged (every KSF cell, ls_up_x1 and ls_up_x4): the generator built with
+  tests/damage/src_mn3_drain_open.diff (MN3's drain n4 left open) draws the cell into a run
+  folder, Magic-extracted (flow.extract): X cannot fall after A falls, so the same comparison
+  (and the static check at A=0) fails.
 - Damaged (every registry cell): the only contact of a node removed from the cell's GDS
-  (flow.gds_damage.damage_only_contact: the one Cont of a poly strap or diffusion that alone
+  (tests/damage/gds_only_contact_removed.py: the one Cont of a poly strap or diffusion that alone
   carries a transistor's terminal), Magic-extracted: the same comparison fails, or, for a
   floating gate whose stage still switches, the static-current check (test_20 has its kit
   LVS).
@@ -34,16 +35,18 @@ from concurrent.futures import ThreadPoolExecutor
 
 import pytest
 
-from flow import cells, gds_damage, paper_bench, static_current, verilog_model
+import planted
+from flow import cells, paper_bench, static_current, verilog_model
 from flow.extract import extract
 from flow.func_check import FUNC_CORNERS, pattern, run_pattern, sequences
 from flow.kit import REPO, NoKit, fresh_run_dir, kit_root
-from flow.make_views import bslice
 from flow.spice.netlist import prepare_netlist
 
 # Cells with a paper-bench report (python -m flow.paper_bench --report --cell CELL).
 PAPER = sorted(p.name[: -len("_paper.md")] for p in (REPO / "reports").glob("*_paper.md"))
 CORNERS = {"mos_tt": "typ", "mos_ss": "ss_nom"}     # func_check corners at 1.2 / 3.3 V
+SHUNT = planted.script("net_supply_shunt")
+ONLY_CONTACT = planted.script("gds_only_contact_removed")
 
 
 def need_kit():
@@ -141,13 +144,13 @@ def test_extracted_static_current(cell, corner, extracted_static):
     assert res["pass"]
 
 
-@pytest.mark.parametrize("ratio", static_current.TWIN_RATIOS)
+@pytest.mark.parametrize("ratio", SHUNT.TWIN_RATIOS)
 def test_extracted_static_current_ratio_twin(cell, ratio, extracted_static, check_ratio_twin):
     """build/ext/<cell>.spice with a resistor drawing the output supply's current up to
     `ratio` x the off-device leakage in the tightest state: 10.5x must fail, 9.5x pass."""
     measured = extracted_static(cell, "mos_tt")
     assert measured["pass"], static_current.summary(measured)
-    _, twin = static_current.run_with_shunt(ext(cell.cell), cell, measured, ratio,
+    _, twin = SHUNT.apply(ext(cell.cell), cell, measured, ratio,
                                             f"test30_static_twin_{cell.cell}_{ratio:g}x")
     check_ratio_twin(measured, twin, ratio)
 
@@ -161,7 +164,7 @@ def only_contact_netlist(cell):
     c = cell.cell
     run_dir = fresh_run_dir(f"test30_only_contact_{c}")
     gds = run_dir / f"{c}.gds"
-    choice = gds_damage.damage_only_contact(need(REPO / f"build/lib/gds/{c}.gds"), c, gds)
+    choice = ONLY_CONTACT.apply(need(REPO / f"build/lib/gds/{c}.gds"), c, gds)
     ex = extract(gds, c, list(cell.ports), run_name=f"test30_only_contact_extract_{c}")
     return choice, ex.spice
 
@@ -199,7 +202,8 @@ def open_n4_netlist(ksf):
     need_kit()
     c = ksf.cell
     run_dir = fresh_run_dir(f"test30_open_n4_{c}")
-    bslice(c, out=run_dir / "views", extra=["--damage", "open-drain=MN3"])
+    r = planted.run_generator("src_mn3_drain_open.diff", c, run_dir / "views")
+    assert r.returncode == 0, f"the generator with src_mn3_drain_open.diff refused {c}: {r.stderr}"
     ex = extract(run_dir / "views/gds" / f"{c}.gds", c, list(ksf.ports),
                  run_name=f"test30_open_n4_extract_{c}")
     return ex.spice

@@ -4,16 +4,22 @@ kit DRC gate's twins: Metal1 and Metal2 line pairs exactly at their width and sp
 import os
 import re
 from concurrent.futures import ThreadPoolExecutor
+from dataclasses import dataclass
 from pathlib import Path
 
 import klayout.db as db
 import pytest
 
-from flow import array, drc, gds_damage, lvs, xor_check
+import planted
+from flow import array, drc, lvs, xor_check
 from flow.kit import fresh_run_dir, grid_nm, kit_root, rule_nm, rule_um
 
 CASES = Path(__file__).parent / "cases"
 CELL = "sg13g2_inv_1"
+# Deliberate test bugs (tests/damage/), each applied to a copy of the kit cell's GDS.
+SHORT = planted.script("gds_nets_shorted")
+SPACE_CUT = planted.script("gds_space_cut")
+ONLY_CONTACT = planted.script("gds_only_contact_removed")
 
 
 @pytest.fixture(scope="module")
@@ -63,7 +69,7 @@ def test_lvs_wrong_schematic_mismatches(inv_gds, case):
 
 def test_lvs_layout_short_mismatches(work, inv_gds, inv_cdl):
     shorted = work / "inv_short_A_Y.gds"
-    assert gds_damage.damage_short(inv_gds, CELL, shorted, "A", "Y") == 10  # Metal2 route
+    assert SHORT.apply(inv_gds, CELL, shorted, "A", "Y") == 10  # Metal2 route
     res = lvs.run_lvs(shorted, CELL, inv_cdl)
     assert not res.match, res.reason
 
@@ -76,7 +82,7 @@ def test_lvs_cli_exit_codes(inv_gds, inv_cdl):
 
 def test_drc_finds_spacing_cut(work, inv_gds):
     cut_gds = work / "inv_m1_cut.gds"
-    cut = gds_damage.damage_spacing(inv_gds, CELL, cut_gds, (8, 0), "M1.b")
+    cut = SPACE_CUT.apply(inv_gds, CELL, cut_gds, (8, 0), "M1.b")
     assert cut.old_space_um >= cut.rule_um > cut.new_space_um
     assert cut.new_space_um == pytest.approx(cut.rule_um / 2, abs=0.001)
     res = drc.run_drc(cut_gds, CELL)
@@ -124,7 +130,7 @@ def test_xor_finds_mirrored_copy(work, inv_gds):
 
 def test_xor_damaged_copy_is_not_equal(work, inv_gds):
     cut_gds = work / "inv_m1_cut_for_xor.gds"
-    gds_damage.damage_spacing(inv_gds, CELL, cut_gds, (8, 0), "M1.b")
+    SPACE_CUT.apply(inv_gds, CELL, cut_gds, (8, 0), "M1.b")
     assert xor_check.equal_cells(cut_gds, CELL) == []
     assert xor_check.main([str(cut_gds), CELL]) == 0
 
@@ -152,7 +158,7 @@ def test_short_joins_metal1_rail_to_metal3_track():
         return len(list(l2n.netlist().circuit_by_name("slice").each_net()))
 
     assert net_count() == 2
-    assert gds_damage.short_nets(ly, top, "VDD", "VDDH") == 30
+    assert SHORT.short_nets(ly, top, "VDD", "VDDH") == 30
     assert net_count() == 1
 
 
@@ -162,6 +168,35 @@ RULE_LAYERS = [((8, 0), "M1.a", "M1.b", "M1.d"), ((10, 0), "M2.a", "M2.b", "M2.d
 # Pairs stand this far apart: twice the widest space rule of these layers (M1.f / M2.f, which
 # applies only to lines wider than 10 um), so no rule sees two pairs together.
 APART_RULES = ("M1.f", "M2.f")
+
+
+@dataclass(frozen=True)
+class LinePair:
+    """Two parallel vertical lines on one layer: the left `left_nm` wide, the right `right_nm`,
+    `space_nm` apart, both `length_nm` long."""
+    layer: tuple
+    left_nm: int
+    right_nm: int
+    space_nm: int
+    length_nm: int
+
+
+def draw_line_pairs(out_gds, top_name: str, pairs: list, apart_nm: int) -> list:
+    """One cell holding the pairs left to right, `apart_nm` between neighbours; returns each
+    pair's bounding box in um (left, bottom, right, top), in the pairs' order. Integer nm."""
+    ly = db.Layout()
+    ly.dbu = 0.001
+    top = ly.create_cell(top_name)
+    x, boxes = 0, []
+    for p in pairs:
+        li = ly.layer(*p.layer)
+        top.shapes(li).insert(db.Box(x, 0, x + p.left_nm, p.length_nm))
+        x2 = x + p.left_nm + p.space_nm
+        top.shapes(li).insert(db.Box(x2, 0, x2 + p.right_nm, p.length_nm))
+        boxes.append((x * ly.dbu, 0.0, (x2 + p.right_nm) * ly.dbu, p.length_nm * ly.dbu))
+        x = x2 + p.right_nm + apart_nm
+    ly.write(str(out_gds))
+    return boxes
 
 
 def _ceil_to(value: int, step: int) -> int:
@@ -178,8 +213,8 @@ def rule_twin_pairs(under: bool) -> list:
         a, b = rule_nm(width), rule_nm(space)
         area_nm2 = round(rule_um(area) * 1e6)
         length = _ceil_to(-(-2 * area_nm2 // (a - g)), g)
-        out.append((width, gds_damage.LinePair(layer, a - g if under else a, a, b, length)))
-        out.append((space, gds_damage.LinePair(layer, a, a, b - g if under else b, length)))
+        out.append((width, LinePair(layer, a - g if under else a, a, b, length)))
+        out.append((space, LinePair(layer, a, a, b - g if under else b, length)))
     return out
 
 
@@ -187,7 +222,7 @@ def _rule_twin_drc(under: bool, work):
     pairs = rule_twin_pairs(under)
     gds = work / f"rule_twins_{'under' if under else 'at'}.gds"
     apart = 2 * max(rule_nm(r) for r in APART_RULES)
-    boxes = gds_damage.draw_line_pairs(gds, "rule_twins", [p for _, p in pairs], apart)
+    boxes = draw_line_pairs(gds, "rule_twins", [p for _, p in pairs], apart)
     return pairs, boxes, drc.run_drc(gds, "rule_twins")
 
 
@@ -236,17 +271,17 @@ def test_drc_rule_twins_under_the_limit_name_their_rule(rule_twins):
         assert len(on_slot) == 1, (rule, (l, b, r, t), res.markers)
 
 
-# ---- the only-contact damage's choice, on a drawn three-transistor layout ------------------
+# ---- the only-contact fault's choice, on a drawn three-transistor layout -------------------
 
 def _nmos(top, ly, x: int, nets: dict):
     """One thin-oxide NMOS finger at x (nm): Activ 1000 x 400, a GatPoly finger with a pad
     above it, one Cont each on source, drain and pad, each under its own labelled Metal1."""
     box = lambda l, b, r, t: db.Box(x + l, b, x + r, t)
-    top.shapes(ly.layer(*gds_damage.ACTIV)).insert(box(0, 0, 1000, 400))
-    top.shapes(ly.layer(*gds_damage.GATPOLY)).insert(box(435, -180, 565, 600))
-    top.shapes(ly.layer(*gds_damage.GATPOLY)).insert(box(400, 600, 600, 900))
+    top.shapes(ly.layer(*planted.ACTIV)).insert(box(0, 0, 1000, 400))
+    top.shapes(ly.layer(*planted.GATPOLY)).insert(box(435, -180, 565, 600))
+    top.shapes(ly.layer(*planted.GATPOLY)).insert(box(400, 600, 600, 900))
     for term, (l, b) in {"S": (100, 120), "D": (740, 120), "G": (420, 670)}.items():
-        top.shapes(ly.layer(*gds_damage.CONT)).insert(box(l, b, l + 160, b + 160))
+        top.shapes(ly.layer(*planted.CONT)).insert(box(l, b, l + 160, b + 160))
         top.shapes(ly.layer(8, 0)).insert(box(l - 40, b - 40, l + 200, b + 200))
         top.shapes(ly.layer(8, 25)).insert(db.Text(nets[term], db.Trans(x + l + 80, b + 80)))
 
@@ -262,10 +297,10 @@ def test_only_contact_skips_fingers_in_parallel():
     _nmos(top, ly, 0, {"S": "VSS", "D": "Y", "G": "A"})
     _nmos(top, ly, 2000, {"S": "VSS", "D": "Y", "G": "A"})
     _nmos(top, ly, 4000, {"S": "VSS", "D": "Z", "G": "B"})
-    choice = gds_damage.only_contact(ly, top)
+    choice = ONLY_CONTACT.only_contact(ly, top)
     assert choice.candidates == 3, choice
     assert choice.lost == [("nlv", "B", ("VSS", "Z"))], choice
     assert (choice.piece, choice.net, choice.contact) == ("diffusion", "VSS", db.Box(4100, 120, 4260, 280))
-    n_cont = top.shapes(ly.layer(*gds_damage.CONT)).size()
-    gds_damage.drop_only_contact(ly, top)
-    assert top.shapes(ly.layer(*gds_damage.CONT)).size() == n_cont - 1
+    n_cont = top.shapes(ly.layer(*planted.CONT)).size()
+    ONLY_CONTACT.drop_only_contact(ly, top)
+    assert top.shapes(ly.layer(*planted.CONT)).size() == n_cont - 1

@@ -16,10 +16,13 @@ from pathlib import Path
 
 import pytest
 
+import planted
 from flow.kit import REPO, kit_root
 from flow import cells, paper_bench, static_current
 from flow.spice.netlist import ngspice_subckt, read_subckt
 from flow.spice.run import FULL_SWING_HIGH, FULL_SWING_LOW
+
+SHUNT = planted.script("net_supply_shunt")   # the static check's twins, on a copy of a netlist
 
 CDL = REPO / "cells" / "ls_up_x1.cdl"
 CASES = REPO / "tests" / "cases"
@@ -142,13 +145,13 @@ def test_static_current(recipe, corner, schematic_static):
     assert res["pass"]
 
 
-@pytest.mark.parametrize("ratio", static_current.TWIN_RATIOS)
+@pytest.mark.parametrize("ratio", SHUNT.TWIN_RATIOS)
 def test_static_current_ratio_twin(recipe, ratio, schematic_static, check_ratio_twin):
     """cells/<cell>.cdl with a resistor drawing the output supply's current up to `ratio` x
     the off-device leakage in the tightest state: 10.5x must fail, 9.5x pass."""
     measured = schematic_static(recipe, "mos_tt")
     assert measured["pass"], static_current.summary(measured)
-    ohms, twin = static_current.run_with_shunt(
+    ohms, twin = SHUNT.apply(
         REPO / "cells" / f"{recipe.cell}.cdl", recipe, measured, ratio,
         f"test_sch_static_twin_{recipe.cell}_{ratio:g}x")
     check_ratio_twin(measured, twin, ratio)

@@ -118,23 +118,6 @@ def prepare_netlist(path, dest: Path) -> Path:
     return dest
 
 
-def with_lines(path, subckt: str, lines: list, dest) -> Path:
-    """A copy of the netlist file at dest with `lines` appended to subckt `subckt` (before its
-    .ends): a deliberate fault added to a real netlist. ValueError without that subckt."""
-    text = Path(path).read_text().splitlines()
-    inside = False
-    for k, line in enumerate(text):
-        toks = line.split()
-        key = toks[0].lower() if toks else ""
-        if key == ".subckt" and len(toks) > 1 and toks[1].lower() == subckt.lower():
-            inside = True
-        elif inside and key == ".ends":
-            dest = Path(dest)
-            dest.write_text("\n".join(text[:k] + list(lines) + text[k:]) + "\n")
-            return dest
-    raise ValueError(f"subckt {subckt} (with its .ends) not found in {path}")
-
-
 def _node(net: str) -> str:
     return "0" if net.lower() in GROUND_NETS else net
 

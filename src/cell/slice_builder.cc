@@ -49,7 +49,7 @@ struct Painter {
 
 }  // namespace
 
-Cell build_slice(const SlicePlan& plan, const Placement& pl, const Rules& r, const Damage& damage) {
+Cell build_slice(const SlicePlan& plan, const Placement& pl, const Rules& r) {
   const Frame& f = plan.frame;
   const SliceTemplate& t = plan.tmpl;
   Cell cell;
@@ -81,8 +81,7 @@ Cell build_slice(const SlicePlan& plan, const Placement& pl, const Rules& r, con
     const Coord dy1 = p_lane ? f.p_bot + s.diff_w : f.n_top;
     auto put = [&](Layer l, Box b, const std::string& net = "") { cell.add(l, pt.place(b, s, sx, flip), net); };
     put(lay::Activ, Box{0, ay0, s.length, ay1}, s.tap ? s.well : "");
-    if (!damage.drop_ears)
-      for (const DiffRegion& d : s.diffs) put(lay::Activ, Box{d.ear_x0, dy0, d.ear_x1, dy1});
+    for (const DiffRegion& d : s.diffs) put(lay::Activ, Box{d.ear_x0, dy0, d.ear_x1, dy1});
     if (s.pmos) {
       // pSD.i1/pSD.i: enclosure of the PFET gate; the ears get the same, more than pSD.c.
       // The core cells' pSD reaches up to core_psd_reach over our left edge, each cell by its
@@ -146,18 +145,11 @@ Cell build_slice(const SlicePlan& plan, const Placement& pl, const Rules& r, con
     cell.add(lay::Metal2, Box{cx - f.m2_w / 2, lo, cx - f.m2_w / 2 + f.m2_w, hi}, net);
   };
   const Coord v1 = r.nm("V1.a"), v2 = r.nm("V2.a");
-  // Damage open_drain: the Via1s of that device's drain net in the device's own strip.
-  std::string open_net;
-  for (const Device& d : plan.devices)
-    if (d.name == damage.open_drain) open_net = d.d;
-  auto opened = [&](const Strip& s, const std::string& net) {
-    return !open_net.empty() && net == open_net && std::count(s.devices.begin(), s.devices.end(), damage.open_drain) > 0;
-  };
   // A Via1 on every contacted signal or VDDH diffusion.
   for (size_t si = 0; si < strips.size(); ++si) {
     const Strip& s = strips[si];
     for (const DiffRegion& d : s.diffs) {
-      if (!d.contacted || d.net == "VSS" || d.net == "VDD" || opened(s, d.net)) continue;
+      if (!d.contacted || d.net == "VSS" || d.net == "VDD") continue;
       const Coord cx = strip_abs_x(s, d.cx, pl.strip_x[si], pl.strip_flip[si]);
       cell.add(lay::Via1, box_centred(cx, lane_y(f, s.lane, bar_via_y(f, s, d.net)), v1, v1), d.net);
     }
@@ -169,7 +161,6 @@ Cell build_slice(const SlicePlan& plan, const Placement& pl, const Rules& r, con
     const Coord y = lane_y(f, s.lane, st.y_via0);
     cell.add(lay::Metal2, Box{std::min(x0, x1) - ve, y - f.m2_w / 2, std::max(x0, x1) + ve, y - f.m2_w / 2 + f.m2_w}, st.net);
   }
-  Coord short_x = -1;
   for (size_t k = 0; k < plan.terminals.size(); ++k) {
     const Terminal& tm = plan.terminals[k];
     const Strip& s = strips[tm.strip];
@@ -179,7 +170,6 @@ Cell build_slice(const SlicePlan& plan, const Placement& pl, const Rules& r, con
     if (tm.gate) cell.add(lay::Via1, box_centred(cx, y_via, v1, v1), tm.net);
     column(tm.net, cx, y_via, ty);
     cell.add(lay::Via2, box_centred(cx, ty, v2, v2), tm.net);
-    if (tm.net == "VDDH" && short_x < 0 && std::min(y_via, ty) - ve <= f.mid && std::max(y_via, ty) + ve >= f.mid) short_x = cx;
   }
   for (auto& p : plan.pins) {
     const Coord cx = pl.pin_x.at(p), ty = pl.track_y.at(p);
@@ -192,25 +182,6 @@ Cell build_slice(const SlicePlan& plan, const Placement& pl, const Rules& r, con
   for (auto& [net, span] : pl.track_span) {
     const Coord ty = pl.track_y.at(net);
     cell.add(lay::Metal3, Box{span.first - ve, ty - f.m3_w / 2, span.second + ve, ty - f.m3_w / 2 + f.m3_w}, net);
-  }
-  if (damage.short_vddh_vdd && short_x >= 0) cell.add(lay::Via1, box_centred(short_x, f.mid, v1, v1), "VDDH");
-  if (damage.short_vddh_vdd && short_x < 0) {
-    // No VDDH column crosses the VDD rail (no device touches VDDH): a Via1, Metal2 pad and Via2
-    // stack from the rail to the VDDH track (which runs over it), at the first x from the right
-    // edge whose pad keeps M2.b from every other Metal2 shape, so the short is the only fault.
-    const Coord pad = v1 + 2 * ve, keep = r.nm("M2.b");
-    for (Coord x = W - pad; x > pad && short_x < 0; x -= 5) {
-      const Box b = box_centred(x, f.mid, pad, pad);
-      bool clear = true;
-      for (const Shape& s : cell.shapes)
-        if (s.layer == lay::Metal2 && s.box.x0 < b.x1 + keep && b.x0 < s.box.x1 + keep && s.box.y0 < b.y1 + keep && b.y0 < s.box.y1 + keep)
-          clear = false;
-      if (!clear) continue;
-      short_x = x;
-      cell.add(lay::Via1, box_centred(x, f.mid, v1, v1), "VDDH");
-      cell.add(lay::Metal2, b, "VDDH");
-      cell.add(lay::Via2, box_centred(x, f.mid, v2, v2), "VDDH");
-    }
   }
 
   // Rails, VDDH track, taps, wells, ThickGateOx, boundary.

@@ -7,7 +7,6 @@
 namespace bs {
 
 // Geometry of the slice in integer nm, each shape tagged with its net where it has one.
-// `damage` adds the deliberate faults used by the failure tests.
-Cell build_slice(const SlicePlan& plan, const Placement& pl, const Rules& rules, const Damage& damage);
+Cell build_slice(const SlicePlan& plan, const Placement& pl, const Rules& rules);
 
 }  // namespace bs

@@ -170,14 +170,6 @@ struct Placement {
   double solver_dtime = 0;               // CP-SAT deterministic time the solve used (a count of work, not seconds)
 };
 
-// Damage switches for the tests that expect a failure.
-struct Damage {
-  bool drop_nwell_gap = false;  // the placer forgets NW.b1 between the two NWells
-  std::string open_drain;       // this device's drain left without its Via1 (an open net)
-  bool short_vddh_vdd = false;  // a Via1 joins a VDDH column to the VDD rail
-  bool drop_ears = false;       // dog-bone fingers drawn without their ears (Cont outside Activ)
-};
-
 // How far a PMOS strip's pSD reaches beyond its Activ: the PFET gate enclosure, pSD.i1 in
 // ThickGateOx, pSD.i otherwise (planner, placer and builder all draw it so).
 inline Coord psd_enclosure(const Strip& s, const Rules& r) { return s.hv ? r.nm("pSD.i1") : r.nm("pSD.i"); }

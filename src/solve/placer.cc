@@ -72,7 +72,7 @@ struct Vars {
 };
 
 // Builds the whole model; with max_sites fixed by the caller's bounds.
-Vars build(Model& M, const SlicePlan& plan, const Rules& r, const Damage& damage, int max_sites) {
+Vars build(Model& M, const SlicePlan& plan, const Rules& r, int max_sites) {
   const Frame& f = plan.frame;
   const SliceTemplate& t = plan.tmpl;
   sat::CpModelBuilder& cp = M.cp;
@@ -143,13 +143,7 @@ Vars build(Model& M, const SlicePlan& plan, const Rules& r, const Damage& damage
   if (plan.io_well) {
     M.begin("NW.b1 gap");
     // NW.b1: PWell between the 1.2 V and the 3.3 V NWell (the template's stated gap).
-    // Damage: without the gap the wells are drawn half NW.b apart. The kit deck joins the two
-    // NWells into one net through the device diffusions, so NW.b1 alone would not fire there;
-    // its same-net NW.b does.
-    if (damage.drop_nwell_gap)
-      M.lin(cp.AddEquality(hvnw, lvnw + r.nm("NW.b") / 2));
-    else
-      M.lin(cp.AddGreaterOrEqual(hvnw, lvnw + t.nwell_gap));
+    M.lin(cp.AddGreaterOrEqual(hvnw, lvnw + t.nwell_gap));
     M.lin(cp.AddLessOrEqual(hvnw + r.nm("NW.a"), W - t.hv_nwell_edge));
   } else {
     M.lin(cp.AddEquality(hvnw, W));
@@ -157,10 +151,7 @@ Vars build(Model& M, const SlicePlan& plan, const Rules& r, const Damage& damage
     // No 3.3 V NWell here (no PMOS body is VDDH: a down shifter's VDDH touches no device), but
     // the right edge may face a mirrored slice whose 3.3 V NWell reaches hv_nwell_edge from the
     // seam: the core NWell keeps the template's gap (NW.b1) from it.
-    if (damage.drop_nwell_gap)
-      M.lin(cp.AddEquality(lvnw, W - r.nm("NW.b") / 2 + t.hv_nwell_edge));
-    else
-      M.lin(cp.AddLessOrEqual(lvnw, W - (t.nwell_gap - t.hv_nwell_edge)));
+    M.lin(cp.AddLessOrEqual(lvnw, W - (t.nwell_gap - t.hv_nwell_edge)));
   }
 
   if (plan.io_well) {
@@ -448,11 +439,11 @@ Placement finish(const SlicePlan& plan, const Vars& v, const sat::CpSolverRespon
 
 }  // namespace
 
-Placement place_slice(const SlicePlan& plan, const Rules& r, const Damage& damage, const SolverLimits& lim) {
+Placement place_slice(const SlicePlan& plan, const Rules& r, const SolverLimits& lim) {
   const int max_sites = plan.max_sites;
   const bool trace = std::getenv("BSLICE_TRACE") != nullptr;
   Model M;
-  Vars v = build(M, plan, r, damage, max_sites);
+  Vars v = build(M, plan, r, max_sites);
   double dtime = 0;
 
   // 1. Least width: minimise the site count; the answer counts only when proven.
@@ -465,7 +456,7 @@ Placement place_slice(const SlicePlan& plan, const Rules& r, const Damage& damag
     // Name the rule groups of a sufficient infeasible core.
     Model E;
     E.explain = true;
-    build(E, plan, r, damage, max_sites);
+    build(E, plan, r, max_sites);
     for (auto& [lit, label] : E.groups) E.cp.AddAssumption(lit);
     sat::CpSolverResponse why = sat::SolveWithParameters(E.cp.Build(), params(lim, lim.width_dtime));
     std::string names;

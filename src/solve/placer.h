@@ -18,6 +18,6 @@ struct SolverLimits {
 // column length the length budget finds at that width. Throws BS-301 when no placement
 // exists within the recipe's max_sites, naming the rule groups of an infeasible core, and
 // BS-302 when the budget runs out before the least width is proven.
-Placement place_slice(const SlicePlan& plan, const Rules& rules, const Damage& damage, const SolverLimits& lim);
+Placement place_slice(const SlicePlan& plan, const Rules& rules, const SolverLimits& lim);
 
 }  // namespace bs

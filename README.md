@@ -15,7 +15,7 @@ make          # build bslice and write every cell's views to build/lib/{gds,lef,
 make test     # the same, then every test (CI: .ci/run)
 ```
 
-Both install what is missing: Debian packages (`cmake g++ libboost-dev`, via apt-get when
+Both install what is missing: Debian packages (`cmake g++ libboost-dev patch`, via apt-get when
 absent) and a pinned venv `.venv` from `requirements.txt` (pytest, klayout); the solver is OR-Tools' C++
 CP-SAT from the machine's `/opt/or-tools` (`ORTOOLS_ROOT`; no Debian or PyPI package ships its
 C++ headers, so `make` stops with a message naming the folder when it is missing). The
@@ -43,7 +43,7 @@ keep is thin, and the characterisation's speed is the open work that widens it.
 | `flow/` | drivers: `cells` (the registry), `make_views`, `bench` (`make bench`), `extract` (Magic), `characterize`/`func_check`/`paper_bench`/`static_current`/`soa_check` (ngspice), `liberty_bench` (a second, independent ngspice bench of a Liberty file), `drc`/`lvs` (kit KLayout decks), `array`, `xor_check`, `lef_check`, `liberty_check`, `verilog_model` (Icarus), `spec` (reads `spec/signoff.toml`), `block/` (ORFS) |
 | `lib/` | committed small views: `lef/`, `lib/` (typ, slow, fast), `verilog/`, `doc/` |
 | `reports/` | short reports (`ls_up_x1_paper.md`: the paper's bench beside `sg13g2_LevelUp`; `ls_dn_x1_paper.md`: beside the core of `sg13g2_LevelDown`; `soa_kit.md`: the kit cells' safe-operating peaks) |
-| `tests/` | pytest; `cases/` inputs we wrote, `fixtures/` inputs taken from elsewhere |
+| `tests/` | pytest; `cases/` inputs we wrote, `fixtures/` inputs taken from elsewhere, `damage/` the deliberate test bugs (one file a fault, applied to copies by `tests/planted.py`) |
 
 ## Cells: a schematic and a recipe
 
@@ -276,6 +276,36 @@ it (the tests are parametrised over the registry and every corner):
 - **Twins**: every gate has a case just past its limit that must fail and one just inside
   that must pass (each test module's docstring lists its twins).
 
+## Deliberate test bugs
+
+A check is shown to catch a fault by a test that plants the fault in a copy and sees the check
+fail. The product holds no fault code: bslice has no fault option and `flow/` no fault
+function. Each fault is one file in `tests/damage/`, its first line saying that it is a
+deliberate test bug and its comments what it breaks (test_95 holds them to that, builds every
+patch, and finds a test that plants each):
+- `src_*.diff`: a unified diff of `src/`, applied to a copy of `src/` and `CMakeLists.txt` in a
+  run folder (`runs/patched_<name>_<pid>/`) and built there into a generator of its own;
+- `gds_*.py`: a KLayout Python script that edits a copy of a GDS;
+- `net_*.py`: a script that edits a copy of a SPICE netlist.
+
+| fault | copy it patches | cells | the check that fails it (test) |
+|---|---|---|---|
+| `src_nwell_gap_dropped.diff`: the placer draws the NWells half NW.b apart (or, with one NWell, half NW.b short of a mirrored neighbour's) | `src/solve/placer.cc` | ls_up_x1, ls_up_x4, ls_dn_x1 | bslice's own check rejects the layout (BS-401, NW.b1) and writes it to `rejected/` only (test_10, which measures the written gap: 0.31 um); the kit DRC of that layout fires NW.b, ls_dn_x1 beside a mirrored ls_up_x1 (test_20). A gap between NW.b and NW.b1 the kit deck would not see: `copy-nwell-gap-written` in UNMET.md |
+| `src_dog_bone_ears_dropped.diff`: a dog-bone finger without its ears | `src/cell/slice_builder.cc` | ls_up_x1 with a 0.15 um MI1N (`tests/cases/ls_up_x1_narrow_mi1n.cdl`); no registry cell has a finger narrower than one contact | bslice's own check, BS-401 Cnt.g (test_10) |
+| `src_mi1n_drain_open.diff`: MI1N's drain loses its Via1s | `src/cell/slice_builder.cc` | ls_up_x1, ls_up_x4, ls_dn_x1 | kit LVS mismatch (test_20) |
+| `src_mn3_drain_open.diff`: MN3's drain (n4) loses its Via1s | `src/cell/slice_builder.cc` | ls_up_x1, ls_up_x4 (the KSF cells) | the extracted netlist's function against the Verilog model at mos_tt and mos_ss, and the static-current check at A=0 (test_30) |
+| `src_vddh_vdd_short.diff`: a via stack joins the VDD rail to the VDDH track | `src/cell/slice_builder.cc` | ls_up_x1, ls_up_x4, ls_dn_x1 | kit LVS mismatch (test_20) |
+| `gds_space_cut.py`: one Metal1 space cut to half M1.b | a cell's GDS | ls_up_x1, ls_up_x4, ls_dn_x1; the kit's sg13g2_inv_1 | kit DRC M1.b (test_20, test_60); the XOR no longer finds the kit cell (test_60) |
+| `gds_only_contact_removed.py`: the only contact of a transistor's gate or diffusion removed | a cell's GDS | ls_up_x1, ls_up_x4, ls_dn_x1 | kit LVS mismatch (test_20); the extracted function against the Verilog model, or for a floating gate whose stage still switches the static-current check (test_30) |
+| `gds_nets_shorted.py`: two labelled nets joined by vias and a metal path | a GDS | the kit's sg13g2_inv_1 (A to Y); a drawn VDD rail and VDDH track | kit LVS mismatch; the net count (test_60) |
+| `gds_seam_opened.py`: the mirrored column of an abutment array 5 nm off the seam | the mixed array's GDS | every registry cell and tst_inv2_x1 | kit DRC NW.b in every row with a 3.3 V NWell on both sides (test_20) |
+| `gds_hv_ptaps_removed.py`: the substrate ties in the ThickGateOx removed | the stress cell's GDS | tst_stress_x2 | LU.b expected, not fired: a listed miss (`miss-stress-latch-up`) |
+| `net_supply_shunt.py`: a resistor from the output's supply to VSS, the tightest state at 10.5x / 9.5x its off-device leakage | a netlist (`build/ext/<cell>.spice`, `cells/<cell>.cdl`) | ls_up_x1, ls_up_x4, ls_dn_x1 | the static-current check: 10.5x fails, 9.5x passes (test_30 extracted, test_80 schematic) |
+
+Edited copies of views (a Liberty value, a LEF statement, a Verilog delay) are made inside the
+tests that check those views (test_10, test_40, test_42, test_45), and wrong inputs are files
+of `tests/cases/` (a template, a schematic, a recipe), each refused with its numbered message.
+
 ## Benchmark
 
 ```
@@ -300,7 +330,11 @@ and the date. Speed goals are measured and judged there, never in tests: tests l
 counts (CP-SAT's deterministic time, run and marker counts), not seconds.
 
 ## Known limits
-`UNMET.md` lists every figure not yet met, with the command that measures it.
+`UNMET.md` is the one list of what is not met: figures short of their target (with the command
+that measures each), cells, drives and methods not yet built, phase 2, the damaged copies no
+check catches yet, known gaps, and the test cases that fail, kept in as strict xfails whose
+reasons name their rows (`tests/unmet.py`; test_01 holds every xfail to a row and finds no
+skip). CI prints it first.
 - Gate pads sit in the channel on their device's poly strap. A short (lv) finger between two
   other devices' fingers (an lv series stack, a NAND's NMOS) has no room for its pad: the
   planner says so (BS-271) or the placer finds no placement (BS-301). Today's cells have

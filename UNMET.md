@@ -1,10 +1,111 @@
-# Figures not yet met
+# What is not met
 
-One row a figure; the command measures it. A row is deleted in the commit that meets it.
-No release is cut while this table holds a row.
+The one list of what the release wants and does not have: figures short of their target,
+cells, drives and methods not yet built, phase 2, the damaged copies no check catches yet, and
+known misses. No release is cut while it holds a row; a row is deleted in the commit that meets
+or builds it. Each row starts with its key; a test case that fails stays in as a strict xfail
+whose reason names its `miss-` row (tests/unmet.py reads this file, test_01 holds the tests to it).
 
-| figure | target | measured now | command |
+## Figures short of their target
+
+| key | figure | target | measured now | command |
+|---|---|---|---|---|
+| `fig-ls_up_x1-internal-power` | ls_up_x1 internal power, extracted, 1 pF, 1 MHz, mos_tt | <= sg13g2_LevelUp's in the same deck (0.49 uW) | 0.80 uW (1.63x), keepers at the hv model's least width 0.30 um | `PDK=ihp-sg13g2 .venv/bin/python -m flow.paper_bench --report` (reports/ls_up_x1_paper.md) |
+| `fig-ls_dn_x1-delay` | ls_dn_x1 delay, extracted, 1 pF, 1 MHz, mos_tt / mos_ss | <= the sg13g2_LevelDown core's in the same deck (840 / 1048 ps) | 1031 / 1296 ps (1.23x / 1.24x); X's fall through MI1P, whose width the safe-operating limit holds down at the 0.02 ns slew (a 24-site sizing meets the delay with 0.014 V of margin and fails on its schematic; reports/ls_dn_x1_paper.md, "Sizing on the extracted layout") | `PDK=ihp-sg13g2 .venv/bin/python -m flow.paper_bench --report --cell ls_dn_x1` (reports/ls_dn_x1_paper.md) |
+| `fig-ls_dn_x1-internal-power` | ls_dn_x1 internal power, extracted, 1 pF, 1 MHz, mos_tt | <= the sg13g2_LevelDown core's in the same deck (0.056 uW) | 0.075 uW (1.35x); 0.047 uW on the schematic: the wiring on n1 | `PDK=ihp-sg13g2 .venv/bin/python -m flow.paper_bench --report --cell ls_dn_x1` (reports/ls_dn_x1_paper.md) |
+
+## Cells not built
+
+Each waits for its schematic and recipe and then every check the registry cells pass (kit DRC
+and LVS, extraction, characterisation, the routed block).
+
+| key | cell | what it waits for besides |
+|---|---|---|
+| `cell-ls_dlat_x1` | ls_dlat_x1: a 3.3 V latch whose D arrives through the converter | a latch recipe kind; sequential characterisation (setup, hold, the latch group in Liberty, a Verilog latch with timing checks) |
+| `cell-ls_icg_x2` | ls_icg_x2: clock gate, enable latched on the 1.2 V side, ANDed with the clock | lv series stacks and transmission gates in the routing model (an lv NAND2 into the KSF converter finds no placement within 80 sites today, BS-301); clock-gating checks in Liberty |
+| `cell-ls_cmux2_x2` | ls_cmux2_x2: glitch-free 2:1 clock mux | lv stacks and latches in the routing model, as above; a glitch check on its switching |
+| `cell-reset-latch` | a latch with reset | the latch of `cell-ls_dlat_x1` and lv stacks |
+| `cell-scan-clock-gate` | a clock gate with scan enable | `cell-ls_icg_x2` |
+| `cell-clock-mux4` | a 4:1 clock mux | `cell-ls_cmux2_x2` |
+| `cell-tap` | a tap slice: rails, VDDH track, ntap1 and ptap1, no device | a recipe with no device and no function |
+| `cell-fill` | fill slices (1, 2, 4 sites) | a recipe with no device and no function |
+
+## Drives not built
+
+Today: ls_up_x1, ls_up_x4, ls_dn_x1. The others of x2, x4 and x8 are not drawn; the size sweep
+that would show each is clean is not built, and a 1.5x output stage of ls_up_x1 is not clean
+today (`gap-generator-off-grid`).
+
+| key | drive | what it waits for |
+|---|---|---|
+| `drive-ls_up_x2` | ls_up_x2 | its sizing and the size sweep |
+| `drive-ls_up_x8` | ls_up_x8 | its sizing and the size sweep (an x8 output stage is twice x4's fingers) |
+| `drive-ls_dn_x2` | ls_dn_x2 | its sizing and the size sweep |
+| `drive-ls_dn_x4` | ls_dn_x4 | its sizing and the size sweep |
+| `drive-ls_dn_x8` | ls_dn_x8 | its sizing and the size sweep |
+| `drive-ls_dlat_x2` | ls_dlat_x2 | `cell-ls_dlat_x1` |
+| `drive-ls_dlat_x4` | ls_dlat_x4 | `cell-ls_dlat_x1` |
+| `drive-ls_dlat_x8` | ls_dlat_x8 | `cell-ls_dlat_x1` |
+| `drive-ls_icg_x4` | ls_icg_x4 | `cell-ls_icg_x2` |
+| `drive-ls_icg_x8` | ls_icg_x8 | `cell-ls_icg_x2` |
+| `drive-ls_cmux2_x4` | ls_cmux2_x4 | `cell-ls_cmux2_x2` |
+| `drive-ls_cmux2_x8` | ls_cmux2_x8 | `cell-ls_cmux2_x2` |
+
+## Methods not run
+
+The paper's measurement method in full: delay and power efficiency over a 1-15 pF sweep, and the
+greatest frequency at which the output still swings full at 1 pF, each beside the kit cell of
+the same kind. Today flow.paper_bench runs one point (1 pF, 1 MHz; ls_dn_x1 also 15 pF).
+
+| key | cell | beside | what is missing |
 |---|---|---|---|
-| ls_up_x1 internal power, extracted, 1 pF, 1 MHz, mos_tt | <= sg13g2_LevelUp's in the same deck (0.49 uW) | 0.80 uW (1.63x), keepers at the hv model's least width 0.30 um | `PDK=ihp-sg13g2 .venv/bin/python -m flow.paper_bench --report` (reports/ls_up_x1_paper.md) |
-| ls_dn_x1 delay, extracted, 1 pF, 1 MHz, mos_tt / mos_ss | <= the sg13g2_LevelDown core's in the same deck (840 / 1048 ps) | 1031 / 1296 ps (1.23x / 1.24x); X's fall through MI1P, whose width the safe-operating limit holds down at the 0.02 ns slew (a 24-site sizing meets the delay with 0.014 V of margin and fails on its schematic; reports/ls_dn_x1_paper.md, "Sizing on the extracted layout") | `PDK=ihp-sg13g2 .venv/bin/python -m flow.paper_bench --report --cell ls_dn_x1` (reports/ls_dn_x1_paper.md) |
-| ls_dn_x1 internal power, extracted, 1 pF, 1 MHz, mos_tt | <= the sg13g2_LevelDown core's in the same deck (0.056 uW) | 0.075 uW (1.35x); 0.047 uW on the schematic: the wiring on n1 | `PDK=ihp-sg13g2 .venv/bin/python -m flow.paper_bench --report --cell ls_dn_x1` (reports/ls_dn_x1_paper.md) |
+| `method-ls_up_x1-paper` | ls_up_x1 | sg13g2_LevelUp | the 1-15 pF sweep with its efficiency, the full-swing frequency at 1 pF |
+| `method-ls_up_x4-paper` | ls_up_x4 | sg13g2_LevelUp | the same |
+| `method-ls_dn_x1-paper` | ls_dn_x1 | the sg13g2_LevelDown core | the same (1 and 15 pF run) |
+| `method-kit-buffer` | every cell | a kit buffer (sg13g2_buf_1) | no bench sets any cell beside a kit buffer |
+| `method-dlhq` | the latches | sg13g2_dlhq_1 | waits for `cell-ls_dlat_x1` |
+| `method-lgcp` | the clock gates | sg13g2_lgcp_1 | waits for `cell-ls_icg_x2` |
+| `method-mux2` | the clock muxes | sg13g2_mux2_1 | waits for `cell-ls_cmux2_x2` |
+
+## Phase 2
+
+| key | what | what it waits for |
+|---|---|---|
+| `phase2-column` | an eight-bit column of slices with sg13g2_io pads | the phase-1 cells |
+| `phase2-seal-ring` | the column's seal ring | `phase2-column` |
+| `phase2-full-density-drc` | a make target running the kit's full-density DRC on the column | `phase2-column` |
+| `phase2-peer-slice` | a cross-coupled two-feedback converter slice as a peer of the KSF one | its schematic and recipe |
+
+## Damaged copies no check catches
+
+Each was made once on today's views (each fault alone, the project's checks called as its tests
+call them); CI plants none of them yet, and none fails a check today except where said.
+
+| key | damaged copy | what the checks say today |
+|---|---|---|
+| `copy-nwell-gap-written` | the written GDS with the 1.2 V to 3.3 V NWell gap at 1.795 and 1.000 um (NW.b1 1.80 um) | kit DRC 0 markers, LVS match: the deck joins the two NWells into one net and fires only below NW.b (0.62 um); only bslice's own check, at generation, holds NW.b1 |
+| `copy-ports-swapped` | two ports swapped in the schematic's subcircuit line (A X -> X A) | LVS matches (pins matched by name) |
+| `copy-finger-count` | a device's finger count changed in the schematic (MN3 4 -> 3) | LVS matches (the deck does not read ng) |
+| `copy-ptap-removed` | one of the four ptaps removed | DRC 0, LVS match |
+| `copy-floating-shape` | a floating GatPoly or Metal2 shape added (and the LEF's OBS with it) | DRC 0, LVS match, the LEF check passes |
+| `copy-boundary-narrower` | prBoundary and the LEF SIZE both 5 nm narrower | every check passes |
+| `copy-liberty-unsampled-point` | a Liberty delay or power value halved where the independent bench does not sample | the bench passes; only the committed-against-fresh comparison sees it |
+| `copy-power-down-function` | power_down_function changed in the Liberty | only the committed-against-fresh comparison sees it |
+| `copy-wl-grid-step` | one device's W or L one 5 nm grid step off in a schematic copy (past the LVS setup's relative tolerance) | LVS fails, but no CI test plants it on a registry cell |
+
+## Known gaps
+
+| key | gap | what it waits for |
+|---|---|---|
+| `gap-generator-off-grid` | ls_up_x1 with MI2N and MI2P both 1.5x: bslice writes the slice and kit DRC finds 97 markers (Cont and Metal1 off the 5 nm grid, pSD.i1) that bslice's own check does not see | a grid and pSD-enclosure check in bslice, the size sweep |
+| `gap-power-sequencing` | no bench of either supply off or ramping; the Liberty's power_down_function is not checked against one | the sequencing bench and its limits in the spec |
+| `gap-cannot-run` | some checks pass where they cannot run: a CDL line bslice does not understand is drawn, `.char` values that do not parse read as 0, a truncated ngspice raw file is read as whole, a crashed LVS run passes test_60; the block's STA log and report parsers have no test on a made-up or garbled log | a numbered error on every unparsed line, and a garbled-input test per gate |
+| `gap-min-max` | no test on unequal inputs in both orders for max_capacitance, default_max_transition, the bench's worst ratio per entry type, the worst static-current ratio, the lower bound against the width, the STA worst slack per corner | those tests |
+
+## Known misses
+
+A test case that fails, kept in as a strict xfail whose reason names the row.
+
+| key | test | why it fails | what it waits for |
+|---|---|---|---|
+| `miss-stress-latch-up` | tests/test_20_signoff_cell.py::test_stress_cell_without_hv_ties_breaks_latch_up_rule: the stress cell without its ThickGateOx substrate ties must show LU.b at the kit DRC | the kit deck flags an NMOS Activ only when no part of it lies within LU.b (20 um) of a ptap; the stress cell (26.4 um) keeps its thin-oxide ties at x < 1.12 um and its last NMOS Activ starts at 16.26 um, so none is that far (kit DRC clean, measured on the copy) | a slice wide enough that an NMOS lies more than 20 um from the thin-oxide ties |
