@@ -22,11 +22,13 @@ C++ headers, so `make` stops with a message naming the folder when it is missing
 kit is read from `$PDK_ROOT/ihp-sg13g2` (default `/opt/pdk`); the Makefile exports
 `PDK=ihp-sg13g2` (the machine sets `sky130A`). A kit-dependent step without an SG13G2 kit says
 `nokit` and fails. On 2 cores (`HOME=$(mktemp -d) taskset -c 6,7 bash .ci/run` on a fresh clone of
-commit 6e22933, 2026-12-17, an 8-core machine otherwise idle) `.ci/run` took 50 min 18 s: about
-1 minute of venv and generator build, 25 of `make views` (three cells, three corners each;
-ls_up_x4's characterisation alone 13) and 24 of tests (872). An earlier run (commit 243a414)
-with other runs on the machine's other cores took 60 min 32 s: the margin to the hour CI must
-keep is thin, and the characterisation's speed is the open work that widens it.
+commit 6991910, 2026-12-17, an 8-core machine otherwise idle) `.ci/run` took 28 min 9 s, of
+which the tests (944 passed, 1 listed miss) took 16 min 12 s, the builds of the five patched
+generators (`tests/damage/`, 31 to 39 s each on 2 cores in a local run) among them. Earlier
+fresh-clone runs of the same command on the same machine took 50 min 18 s (commit 6e22933,
+machine otherwise idle too) and 60 min 32 s (commit 243a414, other runs on the other cores).
+What moves the figure that much between idle runs is not known, so the margin to the hour CI
+must keep is read from the slowest.
 
 ## Layout of the repository
 

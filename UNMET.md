@@ -55,7 +55,8 @@ today (`gap-generator-off-grid`).
 
 The paper's measurement method in full: delay and power efficiency over a 1-15 pF sweep, and the
 greatest frequency at which the output still swings full at 1 pF, each beside the kit cell of
-the same kind. Today flow.paper_bench runs one point (1 pF, 1 MHz; ls_dn_x1 also 15 pF).
+the same kind. Today flow.paper_bench runs one load a run (`--cload`, 1 MHz), and the reports
+hold the 1 pF point (ls_dn_x1's also 15 pF); no run measures the full-swing frequency.
 
 | key | cell | beside | what is missing |
 |---|---|---|---|
@@ -78,8 +79,9 @@ the same kind. Today flow.paper_bench runs one point (1 pF, 1 MHz; ls_dn_x1 also
 
 ## Damaged copies no check catches
 
-Each was made once on today's views (each fault alone, the project's checks called as its tests
-call them); CI plants none of them yet, and none fails a check today except where said.
+Each was made once on the views of ls_up_x1 and ls_up_x4 before ls_dn_x1 was built (each fault
+alone, the project's checks called as its tests call them); CI plants none of them yet, and none
+fails a check except where said.
 
 | key | damaged copy | what the checks say today |
 |---|---|---|
