@@ -19,7 +19,11 @@ from pathlib import Path
 
 from flow.kit import fresh_run_dir, kit_env, kit_python, kit_root
 
-THREADS = 2  # machine is shared: at most 2 cores per worker
+# One thread a deck. With 2, KLayout 0.30.8 crashed (signal 11 in DeepShapeStore's destructor,
+# after the deck had written its report) in 3 of 60 runs of the kit's sg13g2_maximal deck on the
+# mixed abutment array (6 runs at a time on 8 cores), and once in a CI run; with 1, in none of
+# 150. run_drc then fails (its exit disagrees with the report), as a run that crashed must.
+THREADS = 1
 # Per-deck log suffix -> line that deck writes when it has finished.
 DECK_DONE = {
     "main": "KLayout DRC run for tables 'main' completed",

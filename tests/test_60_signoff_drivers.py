@@ -97,6 +97,18 @@ def test_drc_missing_cell_is_an_error_not_a_pass(inv_gds):
     assert drc.main([str(inv_gds.with_name("absent.gds")), CELL]) == 1
 
 
+def test_drc_run_that_exits_wrong_fails(work, inv_gds, monkeypatch):
+    """A run whose decks finish and write a clean report but whose process then exits 1 (as
+    KLayout's crash at exit does: signal 11 after the report is written) gives no verdict: the
+    driver raises, it does not pass the layout."""
+    wrapper = work / "python_then_exit_1.sh"
+    wrapper.write_text(f'#!/bin/sh\n"{drc.kit_python()}" "$@"\nexit 1\n')
+    wrapper.chmod(0o755)
+    monkeypatch.setattr(drc, "kit_python", lambda: str(wrapper))
+    with pytest.raises(drc.DrcError, match="exit 1 disagrees with 0 markers"):
+        drc.run_drc(inv_gds, CELL)
+
+
 def test_array_of_kit_cell_tiles_drc_clean(work, stdcell_gds):
     out = work / "inv_array.gds"
     top = array.build_array(stdcell_gds, CELL, out, rows=3, cols=2, flip_rows=True)
