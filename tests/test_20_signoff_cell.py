@@ -137,19 +137,19 @@ MIXED_CELLS = CELLS + [MADE_UP]
 SEAM_GAP_NM = 5
 
 
-def _mixed(open_seam: bool = False):
-    folder = run_dir(f"mixed{'_open_seam' if open_seam else ''}")
+def _mixed():
+    """The mixed array and its kit DRC; then a copy with the seam opened (gds_seam_opened.py)
+    and its kit DRC: ((GDS, top, DRC result) of the array, the same of the copy)."""
+    folder = run_dir("mixed")
     made_up = folder / "made_up"
     bslice(MADE_UP, out=made_up, folder=CASES)
     gds = {c: gds_of(c) for c in CELLS}
     gds[MADE_UP] = made_up / "gds" / f"{MADE_UP}.gds"
     out = folder / "mixed_array.gds"
     top = array.build_mixed_array(gds, array.mixed_rows(MIXED_CELLS), out)
-    if open_seam:
-        opened = folder / "mixed_array_open_seam.gds"
-        SEAM_OPENED.apply(out, top, opened, SEAM_GAP_NM)
-        out = opened
-    return out, top, drc.run_drc(out, top)
+    opened = folder / "mixed_array_open_seam.gds"
+    SEAM_OPENED.apply(out, top, opened, SEAM_GAP_NM)
+    return (out, top, drc.run_drc(out, top)), (opened, top, drc.run_drc(opened, top))
 
 
 def _stress():
@@ -202,7 +202,6 @@ JOBS = {(cell, name): job for cell in CELLS for name, job in cell_jobs(cell).ite
 JOBS[(MADE_UP, "made_up")] = _made_up
 JOBS[(DOWN, "down")] = _down
 JOBS[("mixed", "array")] = _mixed
-JOBS[("mixed", "open_seam")] = lambda: _mixed(open_seam=True)
 JOBS[(STRESS, "stress")] = _stress   # last: the longest solves
 SECONDS = {}
 
@@ -366,7 +365,7 @@ def _mixed_layout(out, top):
 def test_mixed_array_drc_clean(jobs):
     """Every cell (registry + made-up) stacked on every other in both columns, and beside
     every other's mirror image, right edges on one straight seam: kit DRC clean."""
-    out, top, res = jobs[("mixed", "array")].result()
+    (out, top, res), _ = jobs[("mixed", "array")].result()
     ly, rows = _mixed_layout(out, top)
     ys = sorted(rows)
     assert len(ys) == len(MIXED_CELLS) ** 2 + 1
@@ -389,11 +388,11 @@ def test_mixed_array_drc_clean(jobs):
 
 
 def test_mixed_array_open_seam_caught(jobs):
-    """Twin: a copy of the same array with the mirrored column 5 nm off the seam. Where both slices of a
-    row draw a 3.3 V NWell to the seam, the two stop merging and stand 5 nm apart: the kit's
-    same-net NWell space NW.b fires in every such row (a slice without a 3.3 V NWell, ls_dn_x1,
-    keeps its core NWell NW.b1 from the seam: no NWell meets it there)."""
-    out, top, res = jobs[("mixed", "open_seam")].result()
+    """Twin: a copy of the same array with the mirrored column 5 nm off the seam. Where both
+    slices of a row draw a 3.3 V NWell to the seam, the two stop merging and stand 5 nm apart:
+    the kit's same-net NWell space NW.b fires in every such row (a slice without a 3.3 V NWell,
+    ls_dn_x1, keeps its core NWell NW.b1 from the seam: no NWell meets it there)."""
+    _, (out, top, res) = jobs[("mixed", "array")].result()
     ly, rows = _mixed_layout(out, top)
     gaps = {rbox.left - lbox.right for (_, lbox), (_, rbox) in rows.values()}
     assert gaps == {round(SEAM_GAP_NM * 1e-3 / ly.dbu)}, gaps
