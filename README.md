@@ -24,7 +24,8 @@ kit is read from `$PDK_ROOT/ihp-sg13g2` (default `/opt/pdk`); the Makefile expor
 `nokit` and fails. On 2 cores (`HOME=$(mktemp -d) taskset -c 6,7 bash .ci/run` on a fresh clone of
 commit d910fa8, 2026-12-17, an 8-core machine otherwise idle) `.ci/run` took 35 min 49 s, of
 which the tests (945 passed, 1 listed miss) took 18 min 51 s, the builds of the five patched
-generators (`tests/damage/`, 31 to 39 s each on 2 cores in a local run) among them. Earlier
+generators (`tests/damage/`) among them: 31 to 39 s each in a `pytest tests` run on 2 cores
+(`taskset -c 6,7`, 2026-12-17) of the working tree just before commit 6991910. Earlier
 fresh-clone runs of the same command on the same machine took 28 min 9 s (commit 6991910, DRC
 at 2 threads a deck), 50 min 18 s (commit 6e22933) and 60 min 32 s (commit 243a414, other runs
 on the other cores). What moves the figure that much between runs on an idle machine is not
