@@ -36,8 +36,16 @@ class Pin:
 class Arc:
     related: str      # input pin
     pin: str          # output pin
-    sense: str        # positive_unate or negative_unate
+    sense: str        # positive_unate, negative_unate or non_unate (a latch's enable arc)
     when: tuple = ()  # ((side input, 0/1), ...) held while the arc is measured
+    type: str = "combinational"   # Liberty timing_type: combinational or rising_edge
+
+
+@dataclass(frozen=True)
+class Check:
+    type: str         # setup_falling, hold_falling or min_pulse_width (Liberty timing_type)
+    pin: str          # the constrained pin
+    related: str      # the clock it is checked against
 
 
 @dataclass
@@ -51,11 +59,14 @@ class Recipe:
     outputs: list
     functions: dict                  # output -> Liberty expression
     truth: dict                      # output -> [0/1] indexed by sum(bit_k << k) over inputs
+                                     # (a latch: {}, its outputs follow its state)
     arcs: list                       # [Arc]
     slews_ns: list
     loads_pf: list
     recipe_path: Path = None
     cdl_path: Path = None
+    latch: dict = None               # kind latch: {"enable": pin, "data_in": pin}
+    checks: list = ()                # [Check] (kind latch)
 
     def pin(self, name: str) -> Pin:
         for p in self.pins:
@@ -67,14 +78,42 @@ class Recipe:
         return [p.name for p in self.pins if p.direction in ("power", "ground")]
 
     def value(self, output: str, state: dict) -> int:
-        """The output's logic value for input values {pin: 0/1} (every input given)."""
+        """The output's logic value for input values {pin: 0/1} (every input given); a
+        latch's outputs have none (they follow its state: held_states())."""
+        if self.kind == "latch":
+            raise ValueError(f"{self.cell} is a latch: its outputs follow its state, not its inputs")
         index = sum(int(state[name]) << k for k, name in enumerate(self.inputs))
         return self.truth[output][index]
 
     def states(self) -> list:
         """Every input assignment, as {pin: 0/1}, in truth-table order."""
+        if self.kind == "latch":
+            raise ValueError(f"{self.cell} is a latch: its states are held_states()")
         return [{name: (i >> k) & 1 for k, name in enumerate(self.inputs)}
                 for i in range(1 << len(self.inputs))]
+
+    def held_states(self) -> list:
+        """A latch's states as {pin: 0/1} over its inputs and outputs, in the kit's order (the
+        sg13g2_dlhq_1 leakage groups): with the enable low every data value with every
+        stored value, with it high the outputs following the data."""
+        if self.kind != "latch":
+            raise ValueError(f"{self.cell} is not a latch")
+        en, d = self.latch["enable"], self.latch["data_in"]
+        out = []
+        for dv in (0, 1):
+            for ev in (0, 1):
+                for q in ((0, 1) if ev == 0 else (dv,)):
+                    out.append({d: dv, en: ev, **{o: self.latch_output(o, q) for o in self.outputs}})
+        return out
+
+    def latch_output(self, output: str, stored: int) -> int:
+        """A latch output's value when the latch holds `stored` (IQ)."""
+        expr = self.functions[output].replace(" ", "")
+        if expr in ("IQ", "!IQN", "IQN'"):
+            return stored
+        if expr in ("IQN", "!IQ", "IQ'"):
+            return 1 - stored
+        raise ValueError(f"{self.cell}: function {expr} of {output} is not IQ or IQN")
 
     def nodes(self) -> dict:
         """Bench node of every port: supplies on the bench's supply nodes (VSS is 0),
@@ -89,15 +128,18 @@ def names(folder: Path = CELLS_DIR) -> list:
 
 def from_json(data: dict) -> Recipe:
     pins = [Pin(p["name"], p["direction"], p["domain"]) for p in data["pins"]]
-    arcs = [Arc(a["related"], a["pin"], a["sense"], tuple(sorted(a.get("when", {}).items())))
-            for a in data["arcs"]]
+    arcs = [Arc(a["related"], a["pin"], a["sense"], tuple(sorted(a.get("when", {}).items())),
+                a["type"]) for a in data["arcs"]]
     return Recipe(cell=data["cell"], kind=data["kind"], level_shifter=data["level_shifter"],
                   ports=list(data["ports"]), pins=pins, inputs=list(data["inputs"]),
                   outputs=list(data["outputs"]),
                   functions={o: f["expr"] for o, f in data["functions"].items()},
-                  truth={o: list(f["truth"]) for o, f in data["functions"].items()},
+                  truth={o: list(f["truth"]) for o, f in data["functions"].items()
+                         if f["truth"] is not None},
                   arcs=arcs, slews_ns=list(data["slews_ns"]), loads_pf=list(data["loads_pf"]),
-                  recipe_path=Path(data["recipe"]), cdl_path=Path(data["cdl"]))
+                  recipe_path=Path(data["recipe"]), cdl_path=Path(data["cdl"]),
+                  latch=data["latch"],
+                  checks=[Check(c["type"], c["pin"], c["related"]) for c in data["checks"]])
 
 
 def files(cell: str, folder: Path = CELLS_DIR) -> tuple:

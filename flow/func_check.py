@@ -2,6 +2,9 @@
 
     python -m flow.func_check --netlist build/ext/ls_up_x1.spice --cell ls_up_x1 \
         [--corners typ ss_nom slow] [--bit-ns 4]
+    python -m flow.func_check --netlist build/ext/ls_dlat_x1.spice --cell ls_dlat_x1 \
+        [--verilog build/lib/verilog/ls_dlat_x1.v] [--char build/char/ls_dlat_x1_typ.char] \
+        [--corners typ ss_nom] [--inside hold]
 
 The inputs walk pattern(recipe): a single-input cell gets PATTERN, which holds 1,1 and 0,0
 so a keeper must hold a state across a bit; a multi-input cell walks every input state in
@@ -9,10 +12,31 @@ Gray-code order (one input changes per bit), twice, so every state is entered fr
 neighbour and every input switches both ways. Each output is sampled at the end of each bit
 and compared with recipe.value(); a sample counts only at full swing of the output's domain:
 high >= 95 %, low <= 5 % (flow.spice.run.FULL_SWING_HIGH / _LOW). Prints one table per corner; exit 1 on any mismatch.
+
+A latch (recipe kind "latch") has no truth table: latch_sequence() writes a fixed-seed random
+sequence of LATCH_SLOTS slots of SLOT_NS, one event kind a slot (module constants below):
+  d       the data pin toggles (followed while the enable is high, ignored while it is low);
+  en      the enable toggles;
+  setup   (enable high) the data toggles, and the enable falls SETUP_FACTOR x the typ setup
+          time of that data edge later: the new value is stored;
+  hold    (enable high) the enable falls, and the data toggles HOLD_MARGIN_NS later than the
+          typ hold time (negative: before the enable falls): the old value is kept;
+  pulse   (enable low) the data toggles, then an enable-high pulse PULSE_FACTOR x the typ
+          minimum pulse width, its fall at least SETUP_FACTOR x the setup time after the
+          data edge: stores the data.
+So every data edge lies outside its setup/hold window by at least the margin (the typ
+windows from the typ .char: char_checks(), the middle point of the constraint tables, as the
+Verilog model takes them). The output is sampled at each slot's end (SAMPLE_BEFORE_NS before
+it), full swing as above, in ngspice and in the Verilog model (Icarus, flow.verilog_model),
+and both are compared with latch_expected(), the recipe's latch semantics (transparent while
+the enable is high; at its fall the data value from before the window is stored).
+inside="hold" (the twin): the first hold slot's data edge lies at the middle of its window
+instead; the model must flag it (its output goes x), so the comparison fails there.
 """
 from __future__ import annotations
 
 import argparse
+import random
 import sys
 from concurrent.futures import ThreadPoolExecutor
 from pathlib import Path
@@ -128,6 +152,269 @@ def func_check(netlist, recipe, corners=("typ", "ss_nom", "slow"), run_name: str
         return {c: f.result() for c, f in futures.items()}
 
 
+# ---------------------------------------------------------------- latch (recipe kind "latch")
+
+LATCH_SEED = 20261217
+LATCH_SLOTS = 64
+SLOT_NS = 6.0
+EVENT_NS = 0.5          # a slot's first event, after the slot's start
+PULSE_DATA_NS = 0.2     # a pulse slot's data edge, after the slot's start
+# The margins outside the typ windows (module doc). The setup side's is relative and wide:
+# the setup time is mostly the converter's delay, which grows at mos_ss. A data edge after
+# the window is kept out of the latch by that same delay, so the hold side's is narrow and
+# keeps a negative hold's edges before the enable's fall, where the model's data path
+# (its delay by -hold) is what tells the old value from the new.
+SETUP_FACTOR = 1.5      # data edges at least 1.5 x the typ setup time before the close
+HOLD_MARGIN_NS = 0.05   # and at least 50 ps after the typ hold limit
+PULSE_FACTOR = 2.0      # enable pulses 2 x the typ minimum pulse width
+SETTLE_NS = 2.5         # a slot's last event at least this long before its sample
+LATCH_KINDS = ("d", "en", "setup", "hold", "pulse")
+# The transient: Gear, reltol 1e-4 (the characteriser's arc decks'), steps of at most 5 ps.
+# Trapezoidal at 5 ps (run_pattern's) aborted a latch deck on the draft extraction with
+# "Timestep too small" at the corner of a data ramp, at mos_tt and mos_ss (runs/vw_conv,
+# 2026-12-17, one core each); on the sized extraction the 64-slot sequence ran at mos_tt and
+# mos_ss with Gear at 5 ps (34 s each), trapezoidal at 5 ps (33 s) and trapezoidal at 2 ps
+# (81 s), every sample on its expected rail in all four (scratch script calling run_latch,
+# 2026-12-17, one core each).
+LATCH_OPTIONS = ".options method=gear reltol=1e-4\n"
+LATCH_MAX_STEP_PS = 5.0
+# The sequence keeps out of the typ windows by margins sized for mos_ss at nominal supplies;
+# the slow corner (low supplies, 125 C) widens the windows past them.
+LATCH_CORNERS = ("typ", "ss_nom")
+
+
+class CheckError(RuntimeError):
+    """A .char file without the latch checks this module needs, or with a malformed one."""
+
+
+def char_checks(path, recipe) -> dict:
+    """{setup_rise, setup_fall, hold_rise, hold_fall, mpw} in ns from a latch's .char file at
+    the constraint axis' middle point (index_c[n // 2] on both axes of setup and hold, as the
+    Verilog model takes them); rise/fall: the data pin rising/falling; mpw: the enable's high
+    pulse. CheckError naming the file (and line) of what is missing or malformed."""
+    path = Path(path)
+    if not path.is_file():
+        raise CheckError(f"no .char file {path}")
+    index_c, tables = None, {}
+    for no, line in enumerate(path.read_text().splitlines(), start=1):
+        toks = line.split()
+        if not toks or toks[0] not in ("index_c", "check"):
+            continue
+        try:
+            values = [float(v) for v in toks[1:] if not v[0].isalpha()]
+        except ValueError as err:
+            raise CheckError(f"{path}:{no}: {err}") from err
+        if toks[0] == "index_c":
+            index_c = values
+        elif len(toks) < 6:
+            raise CheckError(f"{path}:{no}: a check is 'check TYPE PIN RELATED TABLE VALUES'")
+        else:
+            tables[tuple(toks[1:5])] = values
+    if not index_c:
+        raise CheckError(f"{path}: no index_c line")
+    en, d = recipe.latch["enable"], recipe.latch["data_in"]
+    want = {"setup_rise": ("setup_falling", d, en, "rise_constraint"),
+            "setup_fall": ("setup_falling", d, en, "fall_constraint"),
+            "hold_rise": ("hold_falling", d, en, "rise_constraint"),
+            "hold_fall": ("hold_falling", d, en, "fall_constraint"),
+            "mpw": ("min_pulse_width", en, en, "rise_constraint")}
+    n, m = len(index_c), len(index_c) // 2
+    out = {}
+    for key, k in want.items():
+        vals = tables.get(k)
+        if vals is None:
+            raise CheckError(f"{path}: no line 'check {' '.join(k)} ...'")
+        if len(vals) != (n if key == "mpw" else n * n):
+            raise CheckError(f"{path}: check {' '.join(k)} has {len(vals)} values, index_c {n}")
+        out[key] = vals[m] if key == "mpw" else vals[m * n + m]
+    return out
+
+
+class LatchSequence(NamedTuple):
+    start: dict          # {input: 0/1} at time 0
+    events: list         # [(t ns at the 50 % point, input, 0/1)] in time order
+    kinds: list          # the event kind of each slot
+    samples: list        # the sampling instant of each slot, ns
+    t_end: float         # ns
+    inside: object       # the twin's slot (its data edge inside its window), else None
+    checks: dict         # the check values the sequence keeps out of (char_checks)
+
+
+def _setup(checks, v):
+    return checks["setup_rise" if v else "setup_fall"]
+
+
+def _hold(checks, v):
+    return checks["hold_rise" if v else "hold_fall"]
+
+
+def latch_sequence(recipe, checks: dict, seed: int = LATCH_SEED, n_slots: int = LATCH_SLOTS,
+                   inside: str | None = None, hold_margin_ns: float = HOLD_MARGIN_NS) -> LatchSequence:
+    """The fixed-seed random sequence of the module doc; inside="hold": the twin, the first
+    hold slot's data edge at the middle of its window. SimError when the checks do not fit a
+    slot (an event later than SETTLE_NS before its sample) or no hold slot is drawn for the
+    twin."""
+    if inside not in (None, "hold"):
+        raise ValueError(f"inside={inside!r}: only 'hold'")
+    if min(checks[k] for k in ("setup_rise", "setup_fall", "mpw")) <= 0:
+        raise SimError(f"checks {checks}: a setup time or the pulse width is not positive")
+    rng = random.Random(seed)
+    en, d = recipe.latch["enable"], recipe.latch["data_in"]
+    start = {d: 0, en: 1}
+    state = dict(start)
+    events, kinds, twin = [], [], None
+    for k in range(n_slots):
+        t0 = k * SLOT_NS
+        kind = rng.choice(("d", "en", "setup", "hold") if state[en] else ("d", "en", "pulse"))
+        nd = 1 - state[d]
+        if kind == "d":
+            ev = [(t0 + EVENT_NS, d, nd)]
+        elif kind == "en":
+            ev = [(t0 + EVENT_NS, en, 1 - state[en])]
+        elif kind == "setup":
+            ev = [(t0 + EVENT_NS, d, nd),
+                  (t0 + EVENT_NS + SETUP_FACTOR * _setup(checks, nd), en, 0)]
+        elif kind == "hold":
+            # late enough that a data edge anywhere in the window lies in the slot
+            close = t0 + EVENT_NS + _setup(checks, nd)
+            if inside and twin is None:
+                twin = k
+                at = close + (_hold(checks, nd) - _setup(checks, nd)) / 2
+            else:
+                at = close + _hold(checks, nd) + hold_margin_ns
+            ev = [(close, en, 0), (at, d, nd)]
+        else:
+            rise = t0 + EVENT_NS
+            fall = rise + PULSE_FACTOR * checks["mpw"]
+            fall = max(fall, t0 + PULSE_DATA_NS + SETUP_FACTOR * _setup(checks, nd))
+            ev = [(t0 + PULSE_DATA_NS, d, nd), (rise, en, 1), (fall, en, 0)]
+        for t, pin, v in ev:
+            if not t0 < t <= t0 + SLOT_NS - SETTLE_NS:
+                raise SimError(f"slot {k} ({kind}): an event at {t - t0:.3f} ns of a {SLOT_NS} ns "
+                               f"slot (checks {checks}): longer than a slot allows")
+            state[pin] = v
+        events += sorted(ev)
+        kinds.append(kind)
+    if inside and twin is None:
+        raise SimError(f"seed {seed}, {n_slots} slots: no hold slot for the twin")
+    samples = sample_times_ns(n_slots, SLOT_NS)
+    return LatchSequence(start, events, kinds, samples, n_slots * SLOT_NS, twin, dict(checks))
+
+
+def latch_expected(recipe, seq: LatchSequence) -> dict:
+    """{output: [0/1/None per slot]}: the recipe's latch semantics over the events, without
+    timing: transparent while the enable is high; at its fall the stored value is the data's
+    after its last edge before that edge's window [fall - setup, fall + hold]; a data edge
+    inside a window, or an enable-high pulse narrower than mpw, stores None (unknown) until
+    the enable opens again."""
+    en, d = recipe.latch["enable"], recipe.latch["data_in"]
+    c = seq.checks
+    d_edges = [(t, v) for t, p, v in seq.events if p == d]
+    value = dict(seq.start)
+    stored = value[d] if value[en] else None
+    t_open, out, evs, n = None, {o: [] for o in recipe.outputs}, seq.events, 0
+    for ts in seq.samples:
+        while n < len(evs) and evs[n][0] <= ts:
+            t, pin, v = evs[n]
+            n += 1
+            if pin == en and v == 1 and value[en] == 0:
+                t_open = t
+            if pin == en and v == 0 and value[en] == 1:
+                before = [(te, dv) for te, dv in d_edges if te < t - _setup(c, dv)]
+                inside = any(t - _setup(c, dv) <= te <= t + _hold(c, dv) for te, dv in d_edges)
+                narrow = t_open is not None and t - t_open < c["mpw"]
+                start_d = seq.start[d]
+                stored = None if inside or narrow else (before[-1][1] if before else start_d)
+            value[pin] = v
+        q = value[d] if value[en] else stored
+        for o in recipe.outputs:
+            out[o].append(None if q is None else recipe.latch_output(o, q))
+    return out
+
+
+def latch_pwl(recipe, corner: Corner, pin: str, seq: LatchSequence) -> str:
+    """PWL of one input: each event a linear EDGE_NS ramp centred on its time."""
+    level = seq.start[pin]
+    pts = ["0", num(input_volts(recipe, corner, pin, level))]
+    for t, p, v in seq.events:
+        if p != pin or v == level:
+            continue
+        pts += [f"{num(t - EDGE_NS / 2)}n", num(input_volts(recipe, corner, pin, level)),
+                f"{num(t + EDGE_NS / 2)}n", num(input_volts(recipe, corner, pin, v))]
+        level = v
+    return f"v{pin.lower()} {recipe.nodes()[pin]} 0 PWL({' '.join(pts)})\n"
+
+
+class LatchSample(NamedTuple):
+    slot: int
+    kind: str
+    pin: str           # output sampled
+    expect: object     # latch_expected (None: unknown)
+    volts: float
+    level: object      # 1 / 0 at full swing, None in between
+
+
+def run_latch(dut: Path, recipe, corner: Corner, run_dir: Path, seq: LatchSequence,
+              roles=()) -> list:
+    """[LatchSample] per slot and output of one ngspice run of the sequence; dut as
+    run_pattern's."""
+    nodes = recipe.nodes()
+    deck = [bench_head(f"latch func {recipe.cell} {corner.name}", dut, recipe, corner), LATCH_OPTIONS]
+    deck += [latch_pwl(recipe, corner, p, seq) for p in recipe.inputs]
+    deck.append(dut_line(dut, recipe, roles))
+    deck += [f"CL{o.lower()} {nodes[o]} 0 {num(LOAD_PF)}p\n" for o in recipe.outputs]
+    deck.append(f".tran 2p {num(seq.t_end)}n 0 {num(LATCH_MAX_STEP_PS)}p\n")
+    names = {}
+    for k, t in enumerate(seq.samples):
+        for o in recipe.outputs:
+            names[(k, o)] = f"v{o.lower()}_{k}"
+            deck.append(f".meas tran {names[(k, o)]} FIND v({nodes[o]}) AT={num(t)}n\n")
+    deck.append(".end\n")
+    m = measures(run_deck(run_dir, "".join(deck)), names.values(), run_dir)
+    expect = latch_expected(recipe, seq)
+    return [LatchSample(k, seq.kinds[k], o, expect[o][k], m[name],
+                        level(m[name], corner.volts(recipe.pin(o).domain)))
+            for (k, o), name in names.items()]
+
+
+def latch_func_check(netlist, recipe, verilog, char, corners=LATCH_CORNERS,
+                     run_name: str | None = None, roles=(), inside: str | None = None,
+                     hold_margin_ns: float = HOLD_MARGIN_NS) -> dict:
+    """The netlist at each corner against the Verilog model (Icarus) on latch_sequence (the
+    checks from the typ .char `char`): {"sequence", "model": {output: [0/1/None]}, "expect",
+    "spice": {corner: [LatchSample]}, "mismatches": [text], "pass"}. A sample passes when
+    ngspice's full-swing level, the model's and latch_expected's are one value."""
+    from flow import verilog_model   # it imports this module
+    seq = latch_sequence(recipe, char_checks(char, recipe), inside=inside,
+                         hold_margin_ns=hold_margin_ns)
+    run_dir = fresh_run_dir(run_name or f"func_{recipe.cell}")
+    dut = prepare_netlist(netlist, run_dir / "dut.sp")
+    model = verilog_model.simulate_events(verilog, recipe, seq.start, seq.events, seq.samples,
+                                          run_name=f"{run_dir.name}_vmodel")
+    with ThreadPoolExecutor(max_workers=WORKERS) as pool:
+        futures = {c: pool.submit(run_latch, dut, recipe, FUNC_CORNERS[c], run_dir / c, seq,
+                                  roles) for c in corners}
+        spice = {c: f.result() for c, f in futures.items()}
+    expect = latch_expected(recipe, seq)
+    bad = [f"{o} slot {k} ({seq.kinds[k]}): model {model[o][k]}, expected {expect[o][k]}"
+           for o in recipe.outputs for k in range(len(seq.samples))
+           if model[o][k] is None or model[o][k] != expect[o][k]]
+    for c, rows in spice.items():
+        bad += [f"{c}: {r.pin} slot {r.slot} ({r.kind}): {r.volts:.3f} V (level {r.level}), "
+                f"model {model[r.pin][r.slot]}" for r in rows
+                if r.level is None or r.level != model[r.pin][r.slot]]
+    return {"sequence": seq, "model": model, "expect": expect, "spice": spice,
+            "mismatches": bad, "pass": not bad}
+
+
+def latch_sequences(rows) -> dict:
+    """{output: [level per slot]} of run_latch's rows."""
+    out = {}
+    for r in rows:
+        out.setdefault(r.pin, []).append(r.level)
+    return out
+
+
 def format_table(recipe, results: dict) -> str:
     lines = []
     for name, rows in results.items():
@@ -140,18 +427,49 @@ def format_table(recipe, results: dict) -> str:
     return "\n".join(lines)
 
 
+def _latch_main(args, recipe) -> int:
+    from flow.kit import REPO
+    verilog = args.verilog or REPO / "build" / "lib" / "verilog" / f"{recipe.cell}.v"
+    char = args.char or REPO / "build" / "char" / f"{recipe.cell}_typ.char"
+    res = latch_func_check(args.netlist, recipe, verilog, char, args.corners or LATCH_CORNERS,
+                           inside=args.inside)
+    seq = res["sequence"]
+    print(f"latch sequence: seed {LATCH_SEED}, {len(seq.kinds)} slots of {SLOT_NS} ns, checks "
+          f"{seq.checks}" + (f", data edge inside the window of slot {seq.inside}"
+                             if seq.inside is not None else ""))
+    show = lambda v: "x" if v is None else str(v)
+    print("slot  kind   " + "  ".join(f"{h:>6s}" for h in ["expect", "model", *res["spice"]]))
+    for o in recipe.outputs:
+        for k, kind in enumerate(seq.kinds):
+            cols = [res["expect"][o][k], res["model"][o][k],
+                    *(rows[k * len(recipe.outputs) + recipe.outputs.index(o)].level
+                      for rows in res["spice"].values())]
+            print(f"{k:4d}  {kind:5s}  " + "  ".join(f"{show(v):>6s}" for v in cols))
+    for m in res["mismatches"]:
+        print("  " + m)
+    bad = len(res["mismatches"])
+    print(f"func_check: {'PASS' if res['pass'] else f'FAIL ({bad} mismatches)'}")
+    return 0 if res["pass"] else 1
+
+
 def _main(argv=None) -> int:
     ap = argparse.ArgumentParser(description=__doc__.splitlines()[0])
     ap.add_argument("--netlist", required=True)
     ap.add_argument("--cell", required=True, help="a registry cell (cells/<cell>.recipe)")
-    ap.add_argument("--corners", nargs="+", default=["typ", "ss_nom", "slow"],
-                    choices=sorted(FUNC_CORNERS))
+    ap.add_argument("--corners", nargs="+", choices=sorted(FUNC_CORNERS),
+                    help="default typ ss_nom slow; a latch: typ ss_nom (LATCH_CORNERS)")
     ap.add_argument("--bit-ns", type=float, default=BIT_NS)
+    ap.add_argument("--verilog", help="a latch: its model, default build/lib/verilog/<cell>.v")
+    ap.add_argument("--char", help="a latch: its typ .char, default build/char/<cell>_typ.char")
+    ap.add_argument("--inside", choices=["hold"], help="a latch: the twin sequence")
     args = ap.parse_args(argv)
     try:
         recipe = cells.recipe(args.cell)
-        results = func_check(args.netlist, recipe, args.corners, bit_ns=args.bit_ns)
-    except (SimError, cells.RecipeError) as err:
+        if recipe.kind == "latch":
+            return _latch_main(args, recipe)
+        results = func_check(args.netlist, recipe, args.corners or ("typ", "ss_nom", "slow"),
+                             bit_ns=args.bit_ns)
+    except (SimError, CheckError, cells.RecipeError, RuntimeError) as err:
         print(f"func_check: FAIL {err}", file=sys.stderr)
         return 1
     print(format_table(recipe, results))

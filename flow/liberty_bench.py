@@ -78,6 +78,82 @@ fails when the file it is given states other ones than those measured):
   (grid_points), so that a transposed table is caught where transposing changes it.
 - tolerance (within()): |Liberty - simulated| <= REL_TOL x |simulated|, or TIME_ABS_S for
   timing figures when that is larger. Ratio = Liberty / simulated.
+
+Latches (a cell with a `latch (IQ, IQN) { enable; data_in; }` group; the enable and the data
+pin are read from it, the enable active high unless written "!EN"/"EN'"; one output):
+- states: the latch is bistable while the enable is inactive, so no DC operating point
+  stands for a held state. Each held state (data, enable, stored), the kit's six of
+  sg13g2_dlhq_1 (held_list()), is set by a sequence from a transparent start (enable
+  active, data = the value to store): the enable goes inactive, the data moves; then the
+  state is held LEAK_HOLD_S (held_job()). Its supply power and input currents are averaged
+  over the hold's last tenth; BenchError when that power differs by more than
+  LEAK_SETTLE_REL from its average a decade earlier, or, for the two transparent states,
+  by more than LEAK_OP_REL from their DC operating point (which is unique there). Why 1 ms:
+  at typ the held states' power is still 2 % above its end value at 100 us and within
+  0.2 % of the DC operating point at 1 ms (runs/lbx_exp1_typ, 2026-12-17, cores 6-7).
+- function: the output in every held state against the Liberty function with IQ = the
+  stored value, IQN its inverse; the latch rows: the file's enable, data_in and polarity
+  are those measured under, and every held state's output is its stored value (the latch
+  holds). The transparent DC states (enable active) must have the output follow the data.
+- leakage_power: a group's `when` over the held states' (data, enable, output) levels,
+  averaged; every held state covered; cell_leakage_power their mean (the kit's convention).
+- data arc (transparent): as a combinational arc (EdgeJob) with the enable held active
+  (the recipe's `when` if given, else the latch group's active level).
+- enable arc (the edge to the active level: rising_edge for an active-high enable): one
+  sequence per table point (enable_job()): from (data 1, enable active) the enable goes
+  inactive, the data falls, the enable goes active (the output falls), inactive, the data
+  rises, active (the output rises); each edge one window (as above), the enable's edges at
+  the point's slew, the point's load on the output. cell_rise/rise_transition when the
+  output rises, cell_fall/fall_transition when it falls; rise_power/fall_power the
+  internal energy of that edge's window as above, the leakage being the held state's before
+  the edge. timing_type is rising_edge (falling_edge) when the output moves (leaves its rail
+  by more than LEVEL_REL) only in windows where the enable rises (falls); timing_sense
+  non_unate when it rises on one and falls on another.
+- pin capacitance: the data pin as a combinational input (enable active); the enable pin
+  from an unloaded enable_job() at the middle slew of its arc's table: rise the mean over
+  its two active-going edges (the output switches on them), fall over its two others; the
+  static current is the held state's before the edge.
+- timing checks, the bench's own criterion: the capture boundary. A capture transient
+  (capture_job()) starts transparent with the old data value; the data moves to the new
+  value (at the constrained slew) and the enable goes inactive (at the related slew), the
+  data's threshold crossing `sep` before the enable's. The only criterion is the rail the
+  output ends at, CAPTURE_TAIL_S after the last edge: the new value's or the old one's
+  (neither: BenchError, undecided). CHECK_STEPS halvings of the bracket
+  [-(CAPTURE_BRACKET_S + ramps), +(...)] (its ends must end old and new, else BenchError)
+  give the least separation that captures (setup boundary) and the least delay of the data
+  after the enable that keeps the old value (hold boundary = minus the largest separation
+  that does not capture; setup + hold boundaries = 0 within the bisection's step). The
+  Liberty's setup_rise/setup_fall (rise_constraint: data rising) at each of the four
+  corners of its table must lie in [boundary - CHECK_BELOW_S, boundary + SETUP_TOL_S],
+  hold likewise with HOLD_TOL_REL x |boundary| (check_within()). min_pulse_width (the enable's active
+  pulse, threshold to threshold, the data set to the new value one window before,
+  pulse_job(); a pulse too short to reach the rail is a triangle at the ramps' rates):
+  the least width that writes the new value, the larger over both new values, at the first
+  and last index of its table, in [width - CHECK_BELOW_S, width + PULSE_TOL_S]. The
+  characteriser (flow/characterize.py, README "Constraint criteria") judges setup by a
+  10 % push-out of the data-to-output delay and hold by a 10 % glitch of the output, so
+  its values lie above the pure capture boundary. TOLERANCES, measured on ls_dlat_x1's
+  draft extraction (scratch script applying the characteriser's two criteria to the
+  bench's capture transients at the four table corners, both data edges, 13 halvings of a 4.1 ns bracket,
+  2026-12-17, cores 6-7): the push-out setup lies 0.2-2.1 ps above the capture boundary at
+  typ (the output's delay grows sharply only within ps of the boundary), so SETUP_TOL_S is
+  10 ps (that, plus the two bisections' steps and time steps); the glitch hold lies
+  114-236 ps above the hold boundary at typ, 194-207 ps at slow (data rising), i.e. 12-27 %
+  of |hold boundary|, so HOLD_TOL_REL is 0.35: a hold doubled falls below the boundary
+  and a hold halved lies >= 50 % of |boundary| above it, both caught, as is setup swapped
+  for hold (the boundaries are opposite, 0.4-1.6 ns apart from 0). On the sized cell a slow
+  enable edge (1 ns) with a fast data edge (0.05 ns) brings the hold boundary near 0, where
+  the glitch hold lies 97 ps above it at typ (-70 ps over -167 ps) and 74 ps at fast (+86 ps
+  over +12 ps) (`python -m flow.liberty_bench` on build/lib/lib/ls_dlat_x1_{typ,fast}.lib,
+  2026-12-17, 2 cores each): a tolerance relative to |boundary| alone fails the Liberty
+  there, so the hold's is at least HOLD_TOL_ABS_S, 120 ps. A factor of 2 in hold is then
+  caught where |hold| >= 240 ps; nearer 0 the hold is checked to 120 ps (UNMET.md,
+  gap-latch-hold-near-zero). min_pulse_width is
+  judged as the characteriser judges it (one boundary: the pulse writes or not), so
+  PULSE_TOL_S is 10 ps, the steps alone. Below the boundary CHECK_BELOW_S (2 ps, the
+  timing floor) for the same steps. Transients of these checks take steps of at most
+  CHECK_STEP_S (20 ps: the boundary moves by <= 1.1 ps against 5 ps, runs/lbx_exp3_typ_*).
+  Ratio of a check row = Liberty / the bench's boundary.
 ngspice (flow.spice.run.run_deck) runs one thread each, WORKERS at a time, each in its own
 folder under runs/<run_name>/ (default lbench_<cell>_<corner>), method gear (trapezoidal
 integration rings on the forced steps, and its source currents then have a false mean);
@@ -111,7 +187,8 @@ from flow.spice.run import SimError, model_header, num, read_ascii_raw, run_deck
 TIMING = ("cell_rise", "cell_fall", "rise_transition", "fall_transition")
 POWER = ("rise_power", "fall_power")
 KINDS = TIMING + POWER
-ENTRIES = KINDS + ("capacitance", "leakage_power", "cell_leakage_power")
+CHECK_ENTRIES = ("setup_rise", "setup_fall", "hold_rise", "hold_fall", "min_pulse_width")
+ENTRIES = KINDS + ("capacitance", "leakage_power", "cell_leakage_power") + CHECK_ENTRIES
 REL_TOL = 0.05
 TIME_ABS_S = 2e-12
 WORKERS = 2                 # the machine is shared: at most 2 ngspice at once
@@ -128,6 +205,24 @@ LEVEL_REL = 0.1             # of a swing: a DC level this near a rail is a logic
 SLEW_VARS = ("input_net_transition", "input_transition_time")
 LOAD_VARS = ("total_output_net_capacitance",)
 BENCH_DIR = REPO / "build" / "bench"
+# latches (module doc, "Latches")
+LEAK_HOLD_S = 1.0           # a held state's transient: the edges, then a hold this long
+LEAK_POINTS = 2000          # its largest step: LEAK_HOLD_S / LEAK_POINTS
+LEAK_TAIL = 0.1             # supply power averaged over the hold's last tenth ...
+LEAK_SETTLE_REL = 0.05      # ... within this of its average a decade earlier
+LEAK_OP_REL = 0.01          # a held transparent state's power within this of its DC power
+CAPTURE_TAIL_S = 10e-9      # a capture transient ends this long after its last edge
+CAPTURE_BRACKET_S = 4e-9    # separations searched: +-(this + both ramps); slow
+                            # needs > 2 ns (data falling: setup beyond 2.05 ns)
+PULSE_PREP_S = 5e-9         # a pulse transient's edges before the pulse: this + 4 ramps
+PULSE_BRACKET_S = 2e-9      # pulse widths searched: 0 .. this + both ramps
+CHECK_STEPS = 14            # halvings of a bracket (~0.5 ps over 8 ns)
+CHECK_STEP_S = 20e-12       # largest time step of a capture or pulse transient
+SETUP_TOL_S = 10e-12        # setup: at most this above the capture boundary (TOLERANCES)
+HOLD_TOL_REL = 0.35         # hold: at most this x |boundary| above the hold boundary (idem),
+HOLD_TOL_ABS_S = 120e-12    # ... or this, whichever is more (a boundary near 0: TOLERANCES)
+PULSE_TOL_S = 10e-12        # min_pulse_width: at most this above the least writing pulse
+CHECK_BELOW_S = 2e-12       # either: at most this below it
 LIBERTY_DEFAULTS = {"input_threshold_pct_rise": 50.0, "input_threshold_pct_fall": 50.0,
                     "output_threshold_pct_rise": 50.0, "output_threshold_pct_fall": 50.0,
                     "slew_lower_threshold_pct_rise": 20.0,
@@ -425,6 +520,8 @@ class LibCell:
     outputs: list
     pins: dict              # name -> pin Group
     arcs: list              # [LibArc]
+    latch: dict | None = None   # {"enable", "data_in", "active"} of a latch (IQ, IQN) group
+    checks: list = field(default_factory=list)  # [LibCheck] of the input pins
 
     def swing(self, pin: str) -> tuple:
         """(low, high) volts of a signal pin: its related ground and power pins."""
@@ -481,7 +578,97 @@ def read_cell(lib_path, cell: str | None = None) -> LibCell:
                                 if r in _related(g) and "when" not in g.simple],
                                [g for g in pins[o].find("internal_power")
                                 if r in _related(g) and "when" not in g.simple]))
-    return LibCell(lib, c, defs, inputs, outputs, pins, arcs)
+    latch = read_latch(c, inputs, lib_path)
+    checks = []
+    for p in inputs:
+        for g in pins[p].find("timing"):
+            ttype = g.simple.get("timing_type", "combinational")
+            if ttype in CHECK_TYPES:
+                checks.append(LibCheck(p, " ".join(_related(g)), ttype, g))
+    return LibCell(lib, c, defs, inputs, outputs, pins, arcs, latch, checks)
+
+
+CHECK_TYPES = ("setup_falling", "hold_falling", "setup_rising", "hold_rising", "min_pulse_width")
+CONSTRAINED_VARS = ("constrained_pin_transition",)
+RELATED_VARS = ("related_pin_transition",)
+
+
+@dataclass
+class LibCheck:
+    """A timing check of an input pin: one timing() group of timing_type in CHECK_TYPES."""
+    pin: str                # the constrained pin
+    related: str
+    timing_type: str
+    group: Group
+
+
+@dataclass
+class CheckTable:
+    """A constraint table in (constrained slew, related slew) order whatever the template's
+    order; a 1-D table (min_pulse_width) has related_s [] and one column."""
+    constrained_s: list
+    related_s: list
+    values: list            # values[i][j], the Liberty's own unit
+
+
+def read_latch(cell: Group, inputs: list, lib_path) -> dict | None:
+    """{"enable", "data_in", "active"} of the cell's latch (IQ, IQN) group (active 1: the
+    enable is written plain, the latch transparent while it is high; 0: written "!EN" or
+    "EN'"); None without one."""
+    groups = cell.find("latch")
+    if not groups:
+        return None
+    if len(groups) != 1:
+        raise BenchError(f"{lib_path}: cell {cell.args[0]} has {len(groups)} latch groups")
+    g = groups[0]
+    en, data = g.simple.get("enable", "").strip(), g.simple.get("data_in", "").strip()
+    m = re.fullmatch(r"(!?)\s*([A-Za-z_][A-Za-z0-9_]*)\s*(')?", en)
+    if not m or m.group(2) not in inputs:
+        raise BenchError(f"{lib_path} line {g.line}: latch enable {en!r} is not an input pin "
+                         f"of {inputs} (or its inverse)")
+    if data not in inputs or data == m.group(2):
+        raise BenchError(f"{lib_path} line {g.line}: latch data_in {data!r} is not another "
+                         f"input pin of {inputs}")
+    return {"enable": m.group(2), "data_in": data,
+            "active": 0 if (m.group(1) or m.group(3)) else 1, "args": list(g.args)}
+
+
+def read_check_table(lib: Group, tab: Group, defs: Definitions) -> CheckTable:
+    """A rise_constraint/fall_constraint group through its template: variables
+    constrained_pin_transition and (2-D) related_pin_transition, in either order."""
+    tmpl_name = tab.args[0] if tab.args else ""
+    tmpls = [g for g in lib.groups if g.kind == "lu_table_template"
+             and g.args and g.args[0] == tmpl_name]
+    if len(tmpls) != 1:
+        raise BenchError(f"{tab.kind} (line {tab.line}): template {tmpl_name!r} found "
+                         f"{len(tmpls)} times")
+    tmpl = tmpls[0]
+    axes = []
+    for k in (1, 2, 3):
+        var = tmpl.simple.get(f"variable_{k}")
+        if var is None:
+            break
+        own = tab.complex_attr(f"index_{k}") or tmpl.complex_attr(f"index_{k}")
+        if not own:
+            raise BenchError(f"{tab.kind} ({tmpl_name}): no index_{k}")
+        axes.append((var, [v * defs.time_s for v in numbers(own[0])]))
+    vals = [numbers([row]) for row in (tab.complex_attr("values") or [[]])[0]]
+    names = [v for v, _ in axes]
+    if names == ["constrained_pin_transition"]:
+        n = len(axes[0][1])
+        if len(vals) != 1 or len(vals[0]) != n:
+            raise BenchError(f"{tab.kind} (line {tab.line}): values are not 1 x {n}")
+        return CheckTable(axes[0][1], [], [[v] for v in vals[0]])
+    if sorted(names) != ["constrained_pin_transition", "related_pin_transition"]:
+        raise BenchError(f"{tab.kind} ({tmpl_name}): variables {names} are not the "
+                         f"constrained and the related pin's transition")
+    (v1, i1), (_, i2) = axes
+    n1, n2 = len(i1), len(i2)
+    if len(vals) != n1 or any(len(r) != n2 for r in vals):
+        raise BenchError(f"{tab.kind} (line {tab.line}): values are not {n1} x {n2}")
+    if v1 == "constrained_pin_transition":
+        return CheckTable(i1, i2, vals)
+    return CheckTable(i2, i1, [[vals[j][i] for j in range(n1)] for i in range(n2)])
 
 
 def states(inputs: list) -> list:
@@ -856,6 +1043,18 @@ def measure(lib_path, netlist, cell: str | None = None, when: dict | None = None
     run_dir = fresh_run_dir(run_name or f"lbench_{cname}_{d.corner}")
     b = open_bench(lc, netlist, run_dir)
     when = when or {}
+    if lc.latch:
+        with ThreadPoolExecutor(max_workers=WORKERS) as pool:
+            part = measure_latch(lc, b, run_dir, when, step_s, pool)
+        measured = {"bench": "flow.liberty_bench", "cell": cname, "library": d.library,
+                    "liberty": str(lib_path), "netlist": str(netlist),
+                    "liberty_sha256": file_sha256(lib_path),
+                    "netlist_sha256": file_sha256(netlist),
+                    "measured_under": d.measured_under(), "step_s": step_s,
+                    "inputs": lc.inputs, "outputs": lc.outputs, **part,
+                    "seconds": round(time.monotonic() - t_start, 1), "run_dir": str(run_dir)}
+        save_measured(measured, out or BENCH_DIR / f"{cname}_{d.corner}.json")
+        return measured
     with ThreadPoolExecutor(max_workers=WORKERS) as pool:
         dc = dc_states(b, run_dir, pool)
         # arcs: what the simulation finds, each with the points of its Liberty tables
@@ -943,6 +1142,569 @@ def load_measured(path) -> dict:
         raise BenchError(f"measured file {path}: {err}") from None
 
 
+# ---------------------------------------------------------------- latches: sequences
+
+def full_ramp(defs: Definitions, slew_s: float, edge: str) -> float:
+    """Full-swing ramp time whose slew-threshold time of `edge` (rise/fall) is slew x derate."""
+    th = defs.thresholds
+    span = th[f"slew_upper_threshold_pct_{edge}"] - th[f"slew_lower_threshold_pct_{edge}"]
+    return slew_s * th["slew_derate_from_library"] / (span / 100.0)
+
+
+def edge_window(defs: Definitions, ramp_s: float, load_f: float) -> float:
+    """The window of one edge, as EdgeJob.window() (module doc)."""
+    return WINDOW_BASE_S + WINDOW_PER_RAMP * ramp_s + WINDOW_S_PER_F * load_f
+
+
+@dataclass(frozen=True)
+class SeqJob:
+    """A latch transient: the inputs start at `start` (the enable at its active level, so the
+    DC operating point is unique: the latch follows its data), then each edge (pin, start
+    time, full ramp, new 0/1) in time order. step_s None: a long hold, ngspice's own steps
+    (at most t_end / LEAK_POINTS) after the edges."""
+    title: str
+    start: tuple            # ((pin, 0/1), ...) of every input
+    edges: tuple            # ((pin, t_start_s, ramp_s, to), ...): to 0/1, or a fraction
+                            # of the swing (a pulse's turning point)
+    load_pin: str | None
+    load_f: float
+    t_end: float
+    step_s: float | None
+    brief: bool = False     # save the signals only (a capture verdict needs no currents)
+
+
+def seq_deck(b: Bench, job: SeqJob) -> str:
+    lc = b.lc
+    lines = [b.head(job.title)]
+    start = dict(job.start)
+    for p in lc.inputs:
+        lo, hi = lc.swing(p)
+        v = start[p]
+        pts = [(0.0, lo + v * (hi - lo))]
+        for _, t0, ramp, to in sorted((e for e in job.edges if e[0] == p), key=lambda e: e[1]):
+            if to == v or t0 < pts[-1][0]:
+                raise BenchError(f"{job.title}: edge of {p} at {t0:.4g} s does not follow on")
+            pts += ramp_points(t0, ramp, lo + v * (hi - lo), lo + to * (hi - lo))
+            v = to
+        if len(pts) == 1:
+            lines.append(f"vs_{p.lower()} {_node(p)} 0 {num(pts[0][1])}\n")
+        else:
+            lines.append(f"vs_{p.lower()} {_node(p)} 0 PWL("
+                         + " ".join(f"{num(t)} {num(v)}" for t, v in pts) + ")\n")
+    vecs = [f"v({_node(p)})" for p in lc.inputs + lc.outputs]
+    if not job.brief:
+        vecs += [f"i({s})" for s in b.rail_sources()]
+        vecs += [f"i(vs_{p.lower()})" for p in lc.inputs]
+    if job.load_pin:
+        o = job.load_pin.lower()
+        lines.append(f"vl_{o} {_node(job.load_pin)} l_{o} 0\ncl_{o} l_{o} 0 {num(job.load_f)}\n")
+        if not job.brief:
+            vecs.append(f"i(vl_{o})")
+    if job.step_s:
+        tran = f"tran {num(job.step_s)} {num(job.t_end)} 0 {num(job.step_s)}"
+    else:
+        tran = f"tran {num(job.t_end / LEAK_POINTS)} {num(job.t_end)}"
+    lines.append(f".control\n{tran}\nset filetype=ascii\nwrite tran.raw " + " ".join(vecs)
+                 + "\n.endc\n.end\n")
+    return "".join(lines)
+
+
+def run_seq(b: Bench, job: SeqJob, run_dir: Path) -> dict:
+    run_deck(run_dir, seq_deck(b, job))
+    return read_ascii_raw(run_dir / "tran.raw")
+
+
+def _power(b: Bench, raw: dict) -> list:
+    srcs = b.rail_sources()
+    return [-sum(v * raw[f"i({s})"][k] for s, v in srcs.items()) for k in range(len(raw["time"]))]
+
+
+def _rail_level(lc: LibCell, pin: str, volts: float):
+    lo, hi = lc.swing(pin)
+    rel = (volts - lo) / (hi - lo)
+    return 1 if rel >= 1 - LEVEL_REL else 0 if rel <= LEVEL_REL else None
+
+
+def held_list(lc: LibCell) -> list:
+    """(data, enable, stored) of every state a latch holds, in the kit's order (the
+    sg13g2_dlhq_1 leakage groups): with the enable inactive both stored values, with it
+    active the stored value is the data."""
+    act = lc.latch["active"]
+    return [(d, e, s) for d in (0, 1) for e in (0, 1)
+            for s in ((0, 1) if e != act else (d,))]
+
+
+def held_job(lc: LibCell, d: int, e: int, s: int) -> SeqJob:
+    """The sequence that leaves the latch in (data d, enable e, stored s) and holds it
+    LEAK_HOLD_S: enable active with the data at s (enable inactive) or at !d (enable active),
+    then the enable goes inactive if e is, then the data moves to d: each edge a middle-slew
+    ramp, one edge window apart."""
+    en, dp, act = lc.latch["enable"], lc.latch["data_in"], lc.latch["active"]
+    slew = latch_slew(lc)
+    w = edge_window(lc.defs, full_ramp(lc.defs, slew, "rise"), 0.0)
+    d0 = s if e != act else 1 - d
+    edges, t = [], T0_S
+    if e != act:
+        edges.append((en, t, full_ramp(lc.defs, slew, "fall" if act else "rise"), e))
+        t += w
+    if d != d0:
+        edges.append((dp, t, full_ramp(lc.defs, slew, "rise" if d else "fall"), d))
+    return SeqJob(f"hold {dp}={d} {en}={e} stored {s}", ((en, act), (dp, d0)), tuple(edges),
+                  None, 0.0, LEAK_HOLD_S, None)
+
+
+def latch_slew(lc: LibCell) -> float:
+    """The middle index_1 slew of the cell's first table: the ramp of a sequence's edges
+    that are not measured."""
+    tab = next((t for a in lc.arcs for t in lc.tables(a).values()), None)
+    if tab is None:
+        raise BenchError(f"cell {lc.cell.args[0]}: no table gives an input slew")
+    return tab.slews_s[len(tab.slews_s) // 2]
+
+
+def held_figures(b: Bench, raw: dict, d: int, e: int, s: int) -> dict:
+    """The held state's supply power (W per pg_pin), input currents and output levels,
+    averaged over the hold's last LEAK_TAIL; BenchError when the power a decade earlier
+    differs from it by more than LEAK_SETTLE_REL (the hold is too short)."""
+    lc = b.lc
+    t = raw["time"]
+    z = t[-1]
+    a = z * (1 - LEAK_TAIL)
+    # a decade earlier: an excess that decays as 1/t (or faster) is a ninth of the change
+    a0, z0 = a / 10, z / 10
+    supply = {b.pg_of(src): -v * average(t, raw[f"i({src})"], a, z)
+              for src, v in b.rail_sources().items()}
+    before = sum(-v * average(t, raw[f"i({src})"], a0, z0)
+                 for src, v in b.rail_sources().items())
+    total = sum(supply.values())
+    drift = abs(before - total) / max(abs(total), 1e-300)
+    outs = {o: raw[f"v({_node(o)})"][-1] for o in lc.outputs}
+    en, dp = lc.latch["enable"], lc.latch["data_in"]
+    rec = {"data": d, "enable": e, "stored": s, "supply_w": supply, "drift": drift,
+           "input_a": {p: -average(t, raw[f"i(vs_{p.lower()})"], a, z) for p in lc.inputs},
+           "outputs_v": outs, "level": {o: _rail_level(lc, o, v) for o, v in outs.items()}}
+    rec["state"] = dict({dp: d, en: e}, **rec["level"])
+    if drift > LEAK_SETTLE_REL:
+        raise BenchError(f"held state {dp}={d} {en}={e} stored {s}: the supply power still "
+                         f"moves by {drift:.3g} of itself over the hold's last decade "
+                         f"(> {LEAK_SETTLE_REL:g})")
+    return rec
+
+
+def enable_job(lc: LibCell, slew_s: float, load_f: float, step_s: float) -> tuple:
+    """(SeqJob, windows) of an enable arc point: from (data 1, enable active) the enable goes
+    inactive, the data falls, the enable goes active (the output falls), inactive, the data
+    rises, active (the output rises); each edge one window. windows: [(pin, to, a, z)]."""
+    en, dp, act = lc.latch["enable"], lc.latch["data_in"], lc.latch["active"]
+    d = lc.defs
+    seq = [(en, 1 - act), (dp, 0), (en, act), (en, 1 - act), (dp, 1), (en, act)]
+    ramps = {(p, to): full_ramp(d, slew_s, "rise" if to else "fall") for p, to in seq}
+    w = edge_window(d, max(ramps.values()), load_f)
+    edges, windows, t = [], [], T0_S
+    for p, to in seq:
+        edges.append((p, t, ramps[(p, to)], to))
+        windows.append((p, to, t, t + w))
+        t += w
+    return SeqJob(f"{en} edges, slew {slew_s:.4g} s, load {load_f:.4g} F",
+                  ((en, act), (dp, 1)), tuple(edges), lc.outputs[0] if load_f else None,
+                  load_f, t, step_s), windows
+
+
+def _held_of(held: dict, d: int, e: int, s: int) -> dict:
+    return held[f"{d}{e}{s}"]
+
+
+def enable_figures(b: Bench, job: SeqJob, windows: list, raw: dict, held: dict,
+                   where: str) -> dict:
+    """The enable arc's table figures from one enable_job transient (s, J): the output's edge
+    in each window where the enable goes active; `moves`: the windows in which the output
+    left its rail ((pin, to, direction) of each)."""
+    lc, d = b.lc, b.lc.defs
+    en, dp, act = lc.latch["enable"], lc.latch["data_in"], lc.latch["active"]
+    out = lc.outputs[0]
+    t = raw["time"]
+    olo, ohi = lc.swing(out)
+    oswing = ohi - olo
+    vout = raw[f"v({_node(out)})"]
+    power = _power(b, raw)
+    th = d.thresholds
+    res, moves, problems = {}, [], []
+    state = {dp: 1, en: act, "s": 1}
+    for p, to, a, z in windows:
+        before = (state[dp], state[en], state["s"])
+        state[p] = to
+        if state[en] == act:
+            state["s"] = state[dp]
+        after = (state[dp], state[en], state["s"])
+        v0, v1 = value_at(t, vout, a), value_at(t, vout, z)
+        dev = max(abs(vout[k] - v0) for k in range(_index(t, a), _index(t, z) + 1))
+        if dev > LEVEL_REL * oswing:
+            moves.append([p, to, "up" if v1 > v0 else "down" if v1 < v0 else "glitch"])
+        if not (p == en and to == act):
+            continue
+        if abs(v1 - v0) < 0.5 * oswing:
+            problems.append(f"{where}: {out} does not switch when {en} goes to {to} "
+                            f"({v0:.3g} -> {v1:.3g} V)")
+            continue
+        up = v1 > v0
+        oe = "rise" if up else "fall"
+        ie = "rise" if to else "fall"
+        vin = raw[f"v({_node(en)})"]
+        ilo, ihi = lc.swing(en)
+        t_in = crossing(t, vin, ilo + th[f"input_threshold_pct_{ie}"] / 100 * (ihi - ilo),
+                        to == 1, a, z, False, f"{where} input")
+        t_out, t_lo, t_hi = (crossing(t, vout, olo + th[k] / 100 * oswing, up, a, z, True,
+                                      f"{where} output")
+                             for k in (f"output_threshold_pct_{oe}",
+                                       f"slew_lower_threshold_pct_{oe}",
+                                       f"slew_upper_threshold_pct_{oe}"))
+        res[f"cell_{oe}"] = t_out - t_in
+        res[f"{oe}_transition"] = abs(t_hi - t_lo) / th["slew_derate_from_library"]
+        old, new = _held_of(held, *before), _held_of(held, *after)
+        e_gross = integral(t, power, a, z) - sum(old["supply_w"].values()) * (z - a)
+        e_load = ohi * integral(t, raw[f"i(vl_{out.lower()})"], a, z) if up else 0.0
+        res[f"{oe}_power"] = e_gross - e_load
+        share = unsettled(t, power, sum(new["supply_w"].values()), e_gross, a, z)
+        res[f"{oe}_unsettled"] = share
+        if share > SETTLE_REL:
+            problems.append(f"{where} {oe}: the supply power has not settled at the window's "
+                            f"end ({share:.3g} of the edge's energy > {SETTLE_REL:g})")
+        rail = ohi if up else olo
+        tail = max(abs(vout[k] - rail)
+                   for k in range(_index(t, z - TAIL_FRAC * (z - a)), _index(t, z) + 1))
+        if tail > SETTLE_V_REL * oswing:
+            problems.append(f"{where} {oe}: {out} {tail:.3g} V off its rail in the window's "
+                            f"tail")
+    if problems:
+        raise BenchError("; ".join(problems))
+    return dict(res, moves=moves)
+
+
+def enable_pin_figures(b: Bench, job: SeqJob, windows: list, raw: dict, held: dict,
+                       where: str) -> dict:
+    """The enable pin's capacitance from an unloaded enable_job transient: charge its source
+    delivers over each of its edges minus the held state's static current x window, / swing;
+    rise and fall each the mean of its two edges (the output switches on one kind)."""
+    lc = b.lc
+    en, dp, act = lc.latch["enable"], lc.latch["data_in"], lc.latch["active"]
+    t = raw["time"]
+    lo, hi = lc.swing(en)
+    i_del = [-i for i in raw[f"i(vs_{en.lower()})"]]
+    caps, problems = {"rise": [], "fall": []}, []
+    state = {dp: 1, en: act, "s": 1}
+    for p, to, a, z in windows:
+        before = (state[dp], state[en], state["s"])
+        state[p] = to
+        if state[en] == act:
+            state["s"] = state[dp]
+        if p != en:
+            continue
+        old = _held_of(held, *before)["input_a"][en]
+        new = _held_of(held, state[dp], state[en], state["s"])["input_a"][en]
+        q = integral(t, i_del, a, z) - old * (z - a)
+        share = unsettled(t, i_del, new, q, a, z)
+        if share > SETTLE_REL:
+            problems.append(f"{where} {en}->{to}: the input current has not settled at the "
+                            f"window's end ({share:.3g} of the edge's charge > {SETTLE_REL:g})")
+        caps["rise" if to else "fall"].append(abs(q) / (hi - lo))
+    if problems:
+        raise BenchError("; ".join(problems))
+    return {e: sum(v) / len(v) for e, v in caps.items()}
+
+
+# ---------------------------------------------------------------- latches: timing checks
+
+def capture_job(lc: LibCell, rising: bool, d_slew: float, en_slew: float, sep_s: float,
+                hi_s: float, load_f: float, step_s: float) -> SeqJob:
+    """The data moves from old to new (rising: 0 -> 1) while the enable goes inactive,
+    the data's threshold crossing sep_s before the enable's (negative: after); hi_s, the
+    bracket's largest separation, fixes where the enable's edge lies."""
+    en, dp, act = lc.latch["enable"], lc.latch["data_in"], lc.latch["active"]
+    d = lc.defs
+    th = d.thresholds
+    rd = full_ramp(d, d_slew, "rise" if rising else "fall")
+    rc = full_ramp(d, en_slew, "fall" if act else "rise")
+    # the ramps are linear: a threshold at p % of the swing is crossed p % into the ramp
+    fd = th[f"input_threshold_pct_{'rise' if rising else 'fall'}"] / 100
+    fc = th[f"input_threshold_pct_{'fall' if act else 'rise'}"] / 100
+    fd = fd if rising else 1 - fd
+    fc = 1 - fc if act else fc
+    t_c = T0_S + rd + max(hi_s, 0.0) + fc * rc
+    t_d = t_c - sep_s
+    edges = ((en, t_c - fc * rc, rc, 1 - act), (dp, t_d - fd * rd, rd, int(rising)))
+    t_end = max(t_c + rc, t_d + rd) + CAPTURE_TAIL_S
+    return SeqJob(f"capture: {dp} {'rises' if rising else 'falls'} {sep_s:.6g} s before {en} "
+                  f"goes inactive", ((en, act), (dp, 1 - int(rising))), edges, lc.outputs[0],
+                  load_f, t_end, step_s, brief=True)
+
+
+def pulse_job(lc: LibCell, new: int, en_slew: float, width_s: float, load_f: float,
+              step_s: float) -> SeqJob:
+    """From (data !new, enable active) the enable goes inactive, the data moves to new, the
+    enable pulses active for width_s, threshold crossing to threshold crossing: each ramp at
+    its full-swing rate, a pulse too short to reach the rail turning where the two ramps
+    meet (a triangle; width 0 touches the threshold)."""
+    en, dp, act = lc.latch["enable"], lc.latch["data_in"], lc.latch["active"]
+    d = lc.defs
+    th = d.thresholds
+    r_on = full_ramp(d, en_slew, "rise" if act else "fall")
+    r_off = full_ramp(d, en_slew, "fall" if act else "rise")
+    rd = full_ramp(d, en_slew, "rise" if new else "fall")
+    # no energy is measured: a window long enough for the edge to be over and settled
+    w = PULSE_PREP_S + WINDOW_PER_RAMP * max(r_on, r_off, rd)
+    # fractions of the swing, counted from the inactive rail towards the active one
+    p_on = th[f"input_threshold_pct_{'rise' if act else 'fall'}"] / 100
+    p_off = th[f"input_threshold_pct_{'fall' if act else 'rise'}"] / 100
+    p_on, p_off = (p_on, p_off) if act else (1 - p_on, 1 - p_off)
+    t_on = T0_S + 2 * w + p_on * r_on          # the on ramp's threshold crossing
+    # the ramps' turning point: (t_on + x, p_on + x / r_on) = (t_off - y, p_off + y / r_off)
+    x = (width_s + (p_off - p_on) * r_off) / (1 + r_off / r_on)
+    peak = p_on + x / r_on
+    if peak >= 1.0:
+        pulse = ((en, t_on - p_on * r_on, r_on, act),
+                 (en, t_on + width_s - (1 - p_off) * r_off, r_off, 1 - act))
+    else:
+        if peak < 0.0 or x < -p_on * r_on:
+            raise BenchError(f"pulse width {width_s:.4g} s: no pulse crosses the thresholds")
+        top = peak if act else 1 - peak
+        pulse = ((en, t_on - p_on * r_on, peak * r_on, top),
+                 (en, t_on + x, peak * r_off, 1 - act))
+    edges = ((en, T0_S, r_off, 1 - act), (dp, T0_S + w, rd, new)) + pulse
+    return SeqJob(f"pulse: {en} active {width_s:.6g} s, {dp}={new}",
+                  ((en, act), (dp, 1 - new)), edges, lc.outputs[0], load_f,
+                  pulse[1][1] + pulse[1][2] + CAPTURE_TAIL_S, step_s, brief=True)
+
+
+def verdict(b: Bench, job: SeqJob, run_dir: Path, want: int) -> str:
+    """"new" when the output ends at level `want` (its value at the transient's end within
+    LEVEL_REL of that rail), "old" at the other; BenchError when it ends at neither
+    (undecided)."""
+    raw = run_seq(b, job, run_dir)
+    out = b.lc.outputs[0]
+    lvl = _rail_level(b.lc, out, raw[f"v({_node(out)})"][-1])
+    if lvl is None:
+        raise BenchError(f"{job.title}: {out} ends at neither rail ({run_dir})")
+    return "new" if lvl == want else "old"
+
+
+def bisect_bracket(run, lo: float, hi: float, want_lo: str, want_hi: str, what: str) -> tuple:
+    """(lo, hi, runs): CHECK_STEPS halvings of [lo, hi] keeping run(lo) == want_lo and
+    run(hi) == want_hi; BenchError when the bracket's ends do not give those."""
+    got_lo, got_hi = run(lo), run(hi)
+    if (got_lo, got_hi) != (want_lo, want_hi):
+        raise BenchError(f"{what}: the bracket [{lo:.4g}, {hi:.4g}] s gives {got_lo}, "
+                         f"{got_hi}; wanted {want_lo}, {want_hi}: the check cannot decide")
+    for _ in range(CHECK_STEPS):
+        mid = (lo + hi) / 2
+        if run(mid) == want_hi:
+            hi = mid
+        else:
+            lo = mid
+    return lo, hi, CHECK_STEPS + 2
+
+
+def capture_boundary(b: Bench, rising: bool, d_slew: float, en_slew: float, load_f: float,
+                     step_s: float, run_dir: Path, follows: int) -> dict:
+    """The capture boundary of one data edge: the separation (enable's threshold crossing
+    minus the data's) above which the latch ends with the new value, below which with the
+    old one (module doc)."""
+    d = b.lc.defs
+    rd = full_ramp(d, d_slew, "rise")
+    rc = full_ramp(d, en_slew, "fall")
+    lo, hi = -(CAPTURE_BRACKET_S + rd + rc), CAPTURE_BRACKET_S + rd + rc
+    count = [0]
+
+    def run(sep):
+        count[0] += 1
+        job = capture_job(b.lc, rising, d_slew, en_slew, sep, hi, load_f, step_s)
+        return verdict(b, job, run_dir / f"s{count[0]:02d}", int(rising) == follows)
+
+    lo, hi, runs = bisect_bracket(run, lo, hi, "old", "new",
+                          f"capture boundary, data {'rising' if rising else 'falling'}, "
+                          f"slews {d_slew:.4g}/{en_slew:.4g} s")
+    return {"rising": rising, "d_slew_s": d_slew, "en_slew_s": en_slew, "load_f": load_f,
+            "setup_s": hi, "hold_s": -lo, "runs": runs}
+
+
+def pulse_boundary(b: Bench, en_slew: float, load_f: float, step_s: float,
+                   run_dir: Path, follows: int) -> dict:
+    """The least active pulse width (threshold to threshold) that writes the new value,
+    for either new value; min_pulse_width is the larger."""
+    d = b.lc.defs
+    r = full_ramp(d, en_slew, "rise") + full_ramp(d, en_slew, "fall")
+    per = {}
+    runs = 0
+    for new in (0, 1):
+        count = [0]
+
+        def run(width, new=new, count=count):
+            count[0] += 1
+            job = pulse_job(b.lc, new, en_slew, width, load_f, step_s)
+            return verdict(b, job, run_dir / f"n{new}_{count[0]:02d}", new == follows)
+
+        lo, hi, k = bisect_bracket(run, 0.0, PULSE_BRACKET_S + r, "old", "new",
+                           f"pulse width, new value {new}, slew {en_slew:.4g} s")
+        per[str(new)] = hi
+        runs += k
+    return {"en_slew_s": en_slew, "load_f": load_f, "width_s": max(per.values()),
+            "per_value_s": per, "runs": runs}
+
+
+def _arc_points(lc: LibCell, related: str, out: str) -> list:
+    """(slew, load) of the points compare() checks in the Liberty arc's tables."""
+    lib_arc = next((a for a in lc.arcs if (a.related, a.pin) == (related, out)), None)
+    pts = set()
+    for tab in (lc.tables(lib_arc).values() if lib_arc else ()):
+        for i, j in grid_points(len(tab.slews_s), len(tab.loads_f)):
+            pts.add((tab.slews_s[i], tab.loads_f[j]))
+    return sorted(pts)
+
+
+def check_points(lc: LibCell) -> tuple:
+    """What the Liberty's timing checks ask to simulate: ({(rising, data slew, enable slew)}
+    of the corners of its setup and hold tables, [enable slews] of the first and last index
+    of its min_pulse_width tables)."""
+    en, dp = lc.latch["enable"], lc.latch["data_in"]
+    caps, pulses = set(), set()
+    for c in lc.checks:
+        for kind in ("rise_constraint", "fall_constraint"):
+            for g in c.group.find(kind):
+                tab = read_check_table(lc.lib, g, lc.defs)
+                if c.timing_type == "min_pulse_width" and c.pin == en:
+                    pulses |= {tab.constrained_s[0], tab.constrained_s[-1]}
+                elif c.pin == dp and c.related == en and tab.related_s:
+                    for i, j in corner_points(len(tab.constrained_s), len(tab.related_s)):
+                        caps.add((kind == "rise_constraint", tab.constrained_s[i],
+                                  tab.related_s[j]))
+    return sorted(caps), sorted(pulses)
+
+
+def corner_points(n1: int, n2: int) -> list:
+    """The four index corners of an n1 x n2 table (module doc: why not grid_points)."""
+    return sorted({(0, 0), (0, n2 - 1), (n1 - 1, 0), (n1 - 1, n2 - 1)})
+
+
+def measure_latch(lc: LibCell, b: Bench, run_dir: Path, when: dict, step_s: float,
+                  pool, check_step_s: float = CHECK_STEP_S) -> dict:
+    """What compare() checks of a latch (module doc, "Latches"): the measured dict's cell-
+    specific part (states, held, latch, arcs, pins, checks, runs)."""
+    en, dp, act = lc.latch["enable"], lc.latch["data_in"], lc.latch["active"]
+    if sorted(lc.inputs) != sorted([en, dp]) or len(lc.outputs) != 1:
+        raise BenchError(f"latch {lc.cell.args[0]}: inputs {lc.inputs}, outputs "
+                         f"{lc.outputs}; the bench takes the enable, the data and one output")
+    out = lc.outputs[0]
+    runs = 0
+    # transparent: the enable active, one DC operating point per data value
+    dc = {}
+    trans = [{en: act, dp: v} for v in (0, 1)]
+    for r in pool.map(lambda st: run_dc(b, st, run_dir / f"dc_{dp.lower()}{st[dp]}"), trans):
+        r["level"] = _levels(lc, r)
+        dc[r["state"]] = r
+    runs += len(trans)
+    lv = [dc[state_key(st, lc.inputs)]["level"][out] for st in trans]
+    if lv not in ([0, 1], [1, 0]):
+        raise BenchError(f"{out} is {lv} with {en}={act} and {dp}=0, 1: the latch is not "
+                         f"transparent while its enable {en} is {act}")
+    follows = lv[1]
+    held_f = {f"{d}{e}{s}": pool.submit(run_seq, b, held_job(lc, d, e, s),
+                                        run_dir / f"held_{d}{e}{s}")
+              for d, e, s in held_list(lc)}
+    # the data arc, transparent: as a combinational arc (EdgeJob)
+    side = dict(when.get(f"{dp}->{out}", {})) or {en: act}
+    if side != {en: act}:
+        raise BenchError(f"arc {dp}->{out}: side state {side} is not the transparent "
+                         f"{en}={act}")
+    data_arc = {"related": dp, "pin": out, "side": side,
+                "sense": "positive_unate" if follows else "negative_unate", "points": []}
+    jobs = []
+    for k, (s, c) in enumerate(_arc_points(lc, dp, out)):
+        job = EdgeJob(dp, tuple(sorted(side.items())), s, out, c, step_s)
+        run = f"arc_{dp.lower()}_{out.lower()}_{k}"
+        jobs.append((job, run, pool.submit(run_edges, b, job, run_dir / run)))
+    # the enable arc: one sequence per point
+    en_arc = {"related": en, "pin": out, "side": {}, "points": []}
+    en_jobs = []
+    for k, (s, c) in enumerate(_arc_points(lc, en, out)):
+        job, windows = enable_job(lc, s, c, step_s)
+        run = f"arc_{en.lower()}_{out.lower()}_{k}"
+        en_jobs.append((s, job, windows, run, pool.submit(run_seq, b, job, run_dir / run)))
+    # pin capacitances: the data pin transparent (EdgeJob), the enable pin by a sequence
+    tabs = {p: [t for a in lc.arcs if a.related == p for t in lc.tables(a).values()]
+            for p in (dp, en)}
+    slew = {p: (t[0] if t else None) for p, t in tabs.items()}
+    for p in slew:
+        if slew[p] is None:
+            raise BenchError(f"no table of an arc from {p} gives its input slew")
+        slew[p] = slew[p].slews_s[len(slew[p].slews_s) // 2]
+    pjob = EdgeJob(dp, tuple(sorted(side.items())), slew[dp], None, 0.0, step_s)
+    pfut = pool.submit(run_edges, b, pjob, run_dir / f"pin_{dp.lower()}")
+    ejob, ewin = enable_job(lc, slew[en], 0.0, step_s)
+    efut = pool.submit(run_seq, b, ejob, run_dir / f"pin_{en.lower()}")
+    # results
+    held = {k: held_figures(b, f.result(), *(int(x) for x in k)) for k, f in held_f.items()}
+    runs += len(held_f)
+    for st in trans:
+        h = held[f"{st[dp]}{act}{st[dp]}"]
+        w_dc = sum(dc[state_key(st, lc.inputs)]["supply_w"].values())
+        w_h = sum(h["supply_w"].values())
+        if abs(w_h - w_dc) > LEAK_OP_REL * abs(w_dc):
+            raise BenchError(f"held state {dp}={st[dp]} {en}={act}: {w_h:.4g} W after the "
+                             f"hold, {w_dc:.4g} W at its DC operating point (> "
+                             f"{LEAK_OP_REL:g} apart): the hold is too short")
+    for job, run, fut in jobs:
+        fig = edge_figures(b, job, fut.result(), dc, side, f"{run_dir / run}")
+        fig.update(slew_s=job.slew_s, load_f=job.load_f, window_s=job.window(lc.defs))
+        data_arc["points"].append(fig)
+    seen = {{(True, False): "positive_unate", (False, True): "negative_unate"}
+            .get(tuple(p.pop("moves_up")), "non_unate") for p in data_arc["points"]}
+    if seen and seen != {data_arc["sense"]}:
+        raise BenchError(f"arc {dp}->{out}: the transients show {sorted(seen)}, the DC "
+                         f"states {data_arc['sense']}")
+    data_arc["memory"] = [m for p in data_arc["points"] for m in p.pop("memory")]
+    data_arc["timing_type"] = "combinational" if not data_arc["memory"] else \
+        "not combinational"
+    moved = []
+    for slew_s, job, windows, run, fut in en_jobs:
+        fig = enable_figures(b, job, windows, fut.result(), held, f"{run_dir / run}")
+        moved += [tuple(m) for m in fig.pop("moves")]
+        fig.update(slew_s=slew_s, load_f=job.load_f)
+        en_arc["points"].append(fig)
+    ups = {m[2] for m in moved if (m[0], m[1]) == (en, act)}
+    others = sorted({f"{m[0]}->{m[1]} ({m[2]})" for m in moved if (m[0], m[1]) != (en, act)})
+    en_arc["sense"] = "non_unate" if ups == {"up", "down"} else \
+        ("positive_unate" if ups == {"up"} else "negative_unate") if act else \
+        ("negative_unate" if ups == {"up"} else "positive_unate")
+    en_arc["memory"] = [f"{out} also moves on {o}" for o in others]
+    en_arc["timing_type"] = ("rising_edge" if act else "falling_edge") if not others else \
+        "not an edge arc"
+    caps = pin_figures(b, pjob, pfut.result(), dc, side, f"{run_dir}/pin_{dp.lower()}")
+    ecaps = enable_pin_figures(b, ejob, ewin, efut.result(), held,
+                               f"{run_dir}/pin_{en.lower()}")
+    pins = {dp: {"slew_s": slew[dp], "rise_f": caps["rise"], "fall_f": caps["fall"]},
+            en: {"slew_s": slew[en], "rise_f": ecaps["rise"], "fall_f": ecaps["fall"]}}
+    runs += len(jobs) + len(en_jobs) + 2
+    # timing checks: bisections, WORKERS at a time (each runs its transients in turn)
+    cap_pts, pulse_pts = check_points(lc)
+    load = min((c for s, c in _arc_points(lc, en, out)), default=0.0)
+    with ThreadPoolExecutor(max_workers=WORKERS) as bis:
+        cfut = [bis.submit(capture_boundary, b, r, sd, se, load, check_step_s,
+                           run_dir / f"cap_{'r' if r else 'f'}{k}", follows)
+                for k, (r, sd, se) in enumerate(cap_pts)]
+        pfuts = [bis.submit(pulse_boundary, b, se, load, check_step_s, run_dir / f"mpw{k}",
+                            follows)
+                 for k, se in enumerate(pulse_pts)]
+        captures = [f.result() for f in cfut]
+        pulses = [f.result() for f in pfuts]
+    runs += sum(c["runs"] for c in captures) + sum(p["runs"] for p in pulses)
+    holds = all(h["level"][out] == ((h["stored"] if follows else 1 - h["stored"]))
+                for h in held.values())
+    return {"states": list(dc.values()), "held": list(held.values()),
+            "latch": {"enable": en, "data_in": dp, "active": act, "follows": follows,
+                      "holds": holds},
+            "arcs": [data_arc, en_arc], "pins": pins,
+            "checks": {"capture": captures, "pulse": pulses}, "runs": runs}
+
+
 # ---------------------------------------------------------------- compare
 
 @dataclass
@@ -1019,6 +1781,9 @@ def compare(lib_path, measured: dict, cell: str | None = None) -> Comparison:
         return cmp
     inputs = measured["inputs"]
     dc = {s["state"]: s for s in measured["states"]}
+    if measured.get("latch") is not None or lc.latch is not None:
+        compare_latch(lc, measured, rows)
+        return cmp
     # function
     for o in lc.outputs:
         expr = lc.pins[o].simple.get("function")
@@ -1034,65 +1799,8 @@ def compare(lib_path, measured: dict, cell: str | None = None) -> Comparison:
             continue
         rows.append(Row("function", o, f"{expr} ({lib})", sim, lib == sim,
                         f"truth table over {','.join(inputs)} (first pin lowest bit)"))
-    # arcs
-    sim_arcs = {(a["related"], a["pin"]): a for a in measured["arcs"]}
-    for la in lc.arcs:
-        if (la.related, la.pin) not in sim_arcs:
-            rows.append(Row("arc", f"{la.related}->{la.pin}", "present", "no such arc", False,
-                            "the related pin never toggles the output in simulation"))
-    for (r, o), arc in sim_arcs.items():
-        name = f"{r}->{o}"
-        la = next((a for a in lc.arcs if (a.related, a.pin) == (r, o)), None)
-        if la is None or len(la.timing) != 1:
-            rows.append(_missing("arc", name, arc["sense"],
-                                 f"{0 if la is None else len(la.timing)} unconditional "
-                                 f"timing() groups (one wanted)"))
-            continue
-        tg = la.timing[0]
-        sense = tg.simple.get("timing_sense")
-        rows.append(Row("timing_sense", name, sense, arc["sense"], sense == arc["sense"]))
-        ttype = tg.simple.get("timing_type", "combinational")
-        rows.append(Row("timing_type", name, ttype, arc["timing_type"],
-                        ttype == arc["timing_type"], "; ".join(arc.get("memory", []))))
-        if len(la.power) != 1:
-            rows.append(_missing("internal_power", name, None,
-                                 f"{len(la.power)} unconditional internal_power() groups"))
-        tables = lc.tables(la)
-        for kind in KINDS:
-            if kind not in tables:
-                rows.append(_missing(kind, name))
-                continue
-            tab = tables[kind]
-            unit = d.time_s if kind in TIMING else d.energy_j
-            for i, j in grid_points(len(tab.slews_s), len(tab.loads_f)):
-                s, c = tab.slews_s[i], tab.loads_f[j]
-                where = (f"{name} [{i},{j}] slew {s / d.time_s:.4g} load "
-                         f"{c / d.cap_f:.4g}")
-                pt = next((p for p in arc["points"]
-                           if _close(p["slew_s"], s) and _close(p["load_f"], c)), None)
-                if pt is None:
-                    rows.append(_missing(kind, where, None, "point not measured: this "
-                                         "table's index differs from the one measured"))
-                    continue
-                rows.append(_num_row(kind, where, tab.values[i][j] * unit, pt[kind]))
-    # pin capacitance
-    for p in lc.inputs:
-        pin = lc.pins[p]
-        m = measured["pins"].get(p)
-        if m is None:
-            rows.append(_missing("capacitance", p, None, "not measured"))
-            continue
-        avg = (m["rise_f"] + m["fall_f"]) / 2
-        if "capacitance" not in pin.simple:
-            rows.append(_missing("capacitance", p, avg))
-        else:
-            rows.append(_num_row("capacitance", p, float(pin.simple["capacitance"]) * d.cap_f,
-                                 avg))
-        for e in ("rise", "fall"):
-            if f"{e}_capacitance" in pin.simple:
-                rows.append(_num_row("capacitance", f"{p} {e}",
-                                     float(pin.simple[f"{e}_capacitance"]) * d.cap_f,
-                                     m[f"{e}_f"]))
+    arc_rows(lc, measured, rows)
+    pin_rows(lc, measured, rows)
     # leakage
     all_states = states(inputs)
 
@@ -1138,6 +1846,244 @@ def compare(lib_path, measured: dict, cell: str | None = None) -> Comparison:
     return cmp
 
 
+def arc_rows(lc: LibCell, measured: dict, rows: list) -> None:
+    """timing_sense, timing_type and the table points of every arc (compare())."""
+    d = lc.defs
+    # arcs
+    sim_arcs = {(a["related"], a["pin"]): a for a in measured["arcs"]}
+    for la in lc.arcs:
+        if (la.related, la.pin) not in sim_arcs:
+            rows.append(Row("arc", f"{la.related}->{la.pin}", "present", "no such arc", False,
+                            "the related pin never toggles the output in simulation"))
+    for (r, o), arc in sim_arcs.items():
+        name = f"{r}->{o}"
+        la = next((a for a in lc.arcs if (a.related, a.pin) == (r, o)), None)
+        if la is None or len(la.timing) != 1:
+            rows.append(_missing("arc", name, arc["sense"],
+                                 f"{0 if la is None else len(la.timing)} unconditional "
+                                 f"timing() groups (one wanted)"))
+            continue
+        tg = la.timing[0]
+        sense = tg.simple.get("timing_sense")
+        rows.append(Row("timing_sense", name, sense, arc["sense"], sense == arc["sense"]))
+        ttype = tg.simple.get("timing_type", "combinational")
+        rows.append(Row("timing_type", name, ttype, arc["timing_type"],
+                        ttype == arc["timing_type"], "; ".join(arc.get("memory", []))))
+        if len(la.power) != 1:
+            rows.append(_missing("internal_power", name, None,
+                                 f"{len(la.power)} unconditional internal_power() groups"))
+        tables = lc.tables(la)
+        for kind in KINDS:
+            if kind not in tables:
+                rows.append(_missing(kind, name))
+                continue
+            tab = tables[kind]
+            unit = d.time_s if kind in TIMING else d.energy_j
+            for i, j in grid_points(len(tab.slews_s), len(tab.loads_f)):
+                s, c = tab.slews_s[i], tab.loads_f[j]
+                where = (f"{name} [{i},{j}] slew {s / d.time_s:.4g} load "
+                         f"{c / d.cap_f:.4g}")
+                pt = next((p for p in arc["points"]
+                           if _close(p["slew_s"], s) and _close(p["load_f"], c)), None)
+                if pt is None:
+                    rows.append(_missing(kind, where, None, "point not measured: this "
+                                         "table's index differs from the one measured"))
+                    continue
+                rows.append(_num_row(kind, where, tab.values[i][j] * unit, pt[kind]))
+
+
+def pin_rows(lc: LibCell, measured: dict, rows: list) -> None:
+    """The input pins' capacitance (compare())."""
+    d = lc.defs
+    # pin capacitance
+    for p in lc.inputs:
+        pin = lc.pins[p]
+        m = measured["pins"].get(p)
+        if m is None:
+            rows.append(_missing("capacitance", p, None, "not measured"))
+            continue
+        avg = (m["rise_f"] + m["fall_f"]) / 2
+        if "capacitance" not in pin.simple:
+            rows.append(_missing("capacitance", p, avg))
+        else:
+            rows.append(_num_row("capacitance", p, float(pin.simple["capacitance"]) * d.cap_f,
+                                 avg))
+        for e in ("rise", "fall"):
+            if f"{e}_capacitance" in pin.simple:
+                rows.append(_num_row("capacitance", f"{p} {e}",
+                                     float(pin.simple[f"{e}_capacitance"]) * d.cap_f,
+                                     m[f"{e}_f"]))
+
+
+def check_tol(entry: str, boundary: float) -> float:
+    """How far above the bench's boundary a timing check may lie (module doc, TOLERANCES)."""
+    if entry.startswith("hold_"):
+        return max(HOLD_TOL_REL * abs(boundary), HOLD_TOL_ABS_S)
+    return {"min_pulse_width": PULSE_TOL_S, "setup_rise": SETUP_TOL_S,
+            "setup_fall": SETUP_TOL_S}[entry]
+
+
+def check_within(entry: str, liberty: float, boundary: float) -> bool:
+    """A timing check's value against the bench's boundary (module doc, "Latches"): at most
+    CHECK_BELOW_S below it, at most the entry's tolerance above it."""
+    tol = check_tol(entry, boundary)
+    return boundary - CHECK_BELOW_S <= liberty <= boundary + tol
+
+
+def compare_latch(lc: LibCell, measured: dict, rows: list) -> None:
+    """compare() of a latch: its latch group, function, arcs, pins, leakage and timing
+    checks (module doc, "Latches")."""
+    d = lc.defs
+    name = lc.cell.args[0]
+    lat = measured.get("latch")
+    if lat is None:
+        rows.append(Row("latch", name, "latch group", "no latch measured", False,
+                        "measured as a combinational cell"))
+        return
+    if lc.latch is None:
+        rows.append(_missing("latch", name, f"enable {lat['enable']}, data_in "
+                                            f"{lat['data_in']}"))
+    else:
+        for k in ("enable", "data_in", "active"):
+            rows.append(Row("latch", k, lc.latch[k], lat[k], lc.latch[k] == lat[k]))
+    rows.append(Row("latch", "holds", "holds while the enable is inactive",
+                    "holds" if lat["holds"] else "does not hold", bool(lat["holds"]),
+                    "a held state's output is not its stored value"))
+    held = measured["held"]
+    # function: the output in every held state against the Liberty function of (IQ, IQN)
+    for o in lc.outputs:
+        expr = lc.pins[o].simple.get("function")
+        sim = "".join("x" if h["level"][o] is None else str(h["level"][o]) for h in held)
+        if expr is None:
+            rows.append(_missing("function", o, sim))
+            continue
+        try:
+            lib = "".join(str(evaluate(expr, {"IQ": h["stored"], "IQN": 1 - h["stored"]}))
+                          for h in held)
+        except BenchError as err:
+            rows.append(Row("function", o, expr, sim, False, str(err)))
+            continue
+        rows.append(Row("function", o, f"{expr} ({lib})", sim, lib == sim,
+                        "over the held states (data, enable, stored) in the kit's order"))
+    arc_rows(lc, measured, rows)
+    pin_rows(lc, measured, rows)
+    # leakage: the held states, each with its output level
+    covered = set()
+
+    def key(h):
+        return ",".join(f"{p}={v}" for p, v in h["state"].items())
+
+    for g in lc.cell.find("leakage_power"):
+        cond = g.simple.get("when")
+        where = f"when {cond}" if cond else "no when"
+        pg = g.simple.get("related_pg_pin")
+        if pg:
+            where += f" {pg}"
+        try:
+            hs = [h for h in held if cond is None or evaluate(cond, h["state"])]
+            if not hs:
+                raise BenchError(f"when {cond!r} holds in no held state")
+            if pg and pg not in hs[0]["supply_w"]:
+                raise BenchError(f"related_pg_pin {pg} is not a measured supply")
+            sim = sum(h["supply_w"][pg] if pg else sum(h["supply_w"].values())
+                      for h in hs) / len(hs)
+        except BenchError as err:
+            rows.append(Row("leakage_power", where, g.simple.get("value"), None, False,
+                            str(err)))
+            continue
+        covered |= {key(h) for h in hs}
+        if "value" not in g.simple:
+            rows.append(_missing("leakage_power", where, sim))
+        else:
+            rows.append(_num_row("leakage_power", where, float(g.simple["value"]) * d.leak_w,
+                                 sim))
+    for h in held:
+        if key(h) not in covered:
+            rows.append(_missing("leakage_power", key(h), sum(h["supply_w"].values()),
+                                 "no leakage_power group holds in this state"))
+    mean = sum(sum(h["supply_w"].values()) for h in held) / len(held)
+    if "cell_leakage_power" not in lc.cell.simple:
+        rows.append(_missing("cell_leakage_power", name, mean))
+    else:
+        rows.append(_num_row("cell_leakage_power", name,
+                             float(lc.cell.simple["cell_leakage_power"]) * d.leak_w, mean))
+    check_rows(lc, measured, rows)
+
+
+def check_rows(lc: LibCell, measured: dict, rows: list) -> None:
+    """setup_rise ... min_pulse_width rows: the Liberty's setup and hold tables at their
+    four corners, min_pulse_width at its first and last index, against the bench's
+    boundaries; a missing group, table or point is a failing row."""
+    d = lc.defs
+    lat = measured["latch"]
+    en, dp, act = lat["enable"], lat["data_in"], lat["active"]
+    edge = "falling" if act else "rising"
+    captures = measured["checks"]["capture"]
+    for base in ("setup", "hold"):
+        ttype = f"{base}_{edge}"
+        groups = [c for c in lc.checks
+                  if (c.timing_type, c.pin, c.related) == (ttype, dp, en)]
+        for dirn in ("rise", "fall"):
+            entry = f"{base}_{dirn}"
+            kind = f"{dirn}_constraint"
+            where0 = f"{dp} {ttype} {en} {kind}"
+            if len(groups) != 1:
+                rows.append(_missing(entry, where0, None,
+                                     f"{len(groups)} timing() groups (one wanted)"))
+                continue
+            found = groups[0].group.find(kind)
+            if len(found) != 1:
+                rows.append(_missing(entry, where0))
+                continue
+            try:
+                tab = read_check_table(lc.lib, found[0], d)
+                if not tab.related_s:
+                    raise BenchError(f"{kind} (line {found[0].line}): a 1-D table")
+            except BenchError as err:
+                rows.append(Row(entry, where0, None, None, False, str(err)))
+                continue
+            for i, j in corner_points(len(tab.constrained_s), len(tab.related_s)):
+                sd, se = tab.constrained_s[i], tab.related_s[j]
+                where = (f"{where0} [{i},{j}] {dp} slew {sd / d.time_s:.4g} {en} slew "
+                         f"{se / d.time_s:.4g}")
+                m = next((c for c in captures if c["rising"] == (dirn == "rise")
+                          and _close(c["d_slew_s"], sd) and _close(c["en_slew_s"], se)), None)
+                if m is None:
+                    rows.append(_missing(entry, where, None, "point not measured: this "
+                                         "table's index differs from the one measured"))
+                    continue
+                lib = tab.values[i][j] * d.time_s
+                sim = m[f"{base}_s"]
+                rows.append(Row(entry, where, lib, sim, check_within(entry, lib, sim)))
+    kind = "rise_constraint" if act else "fall_constraint"
+    where0 = f"{en} min_pulse_width {kind}"
+    groups = [c for c in lc.checks if (c.timing_type, c.pin) == ("min_pulse_width", en)]
+    found = groups[0].group.find(kind) if len(groups) == 1 else []
+    if len(found) != 1:
+        rows.append(_missing("min_pulse_width", where0, None,
+                             f"{len(groups)} timing() groups, {len(found)} {kind}"))
+        return
+    try:
+        tab = read_check_table(lc.lib, found[0], d)
+        if tab.related_s:
+            raise BenchError(f"{kind} (line {found[0].line}): not a 1-D table")
+    except BenchError as err:
+        rows.append(Row("min_pulse_width", where0, None, None, False, str(err)))
+        return
+    n = len(tab.constrained_s)
+    for i in sorted({0, n - 1}):
+        se = tab.constrained_s[i]
+        where = f"{where0} [{i}] {en} slew {se / d.time_s:.4g}"
+        m = next((p for p in measured["checks"]["pulse"] if _close(p["en_slew_s"], se)), None)
+        if m is None:
+            rows.append(_missing("min_pulse_width", where, None, "point not measured: this "
+                                 "table's index differs from the one measured"))
+            continue
+        lib = tab.values[i][0] * d.time_s
+        rows.append(Row("min_pulse_width", where, lib, m["width_s"],
+                        check_within("min_pulse_width", lib, m["width_s"])))
+
+
 # ---------------------------------------------------------------- reports
 
 def worst(cmp: Comparison) -> dict:
@@ -1166,7 +2112,7 @@ def write_summary(cmp: Comparison, out_dir=BENCH_DIR) -> Path:
 
 def _show(v, entry: str) -> str:
     if isinstance(v, float):
-        if entry in TIMING:
+        if entry in TIMING or entry in CHECK_ENTRIES:
             return f"{v * 1e12:.2f} ps"
         if entry in POWER:
             return f"{v * 1e15:.4g} fJ"

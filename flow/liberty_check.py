@@ -9,8 +9,10 @@ attributes say what the recipe says, one arc re-simulates.
 (--cell: a registry cell, cells/<cell>.recipe; default the library's only cell.)
 
 - sta: OpenSTA (`sta`) runs read_liberty + report_lib_cell; any line with "Error" or
-  "Warning", a non-zero exit, or a report that does not show the cell and every arc of the
-  recipe (related pin -> pin, unconditional, the edges its sense implies) fails.
+  "Warning", a non-zero exit, or a report that does not show the cell, every arc of the
+  recipe (related pin -> pin, unconditional, OpenSTA's role for it and exactly the edges its
+  sense implies) and every check of a latch (setup, hold, width, with their edges), and no
+  other arc, fails.
 - compare (compare()): both files are read with parse() and walked group by group; every
   statement is compared: simple attributes (name : value), complex attributes (name (args)),
   groups (kind (args) { ... }), in the order written. Within a group the statements are
@@ -42,7 +44,14 @@ attributes say what the recipe says, one arc re-simulates.
   has one timing() group (related_pin, timing_sense, timing_type, no `when`: an arc is unate,
   and a condition would hide it under the other side-input states that also sensitise it;
   the recipe's `when` is only the bench's side-input state) and one internal_power() group;
-  leakage_power groups cover every input state once; and against spec/signoff.toml (flow.spec):
+  leakage_power groups cover every input state once (a latch: every held state, its output
+  named); a latch (recipe kind latch) has one `latch (IQ, IQN)` group whose enable and
+  data_in are the recipe's, its enable alone is `clock : true`, its enable arc is
+  `rising_edge` / non_unate, each recipe check is one timing() group on its pin (setup_falling
+  and hold_falling with rise and fall constraints, min_pulse_width with a rise constraint),
+  and a level shifter's data pins are those of the domain it shifts from (a latch's clock, in
+  the output's domain, claims neither level_shifter_data_pin nor input_signal_level); a
+  combinational cell has no latch or ff group; and against spec/signoff.toml (flow.spec):
   input/output_voltage_range (cell and pins) are the spec's supply range of the domain, the
   same in every corner's file; std_cell_main_rail is on VDD alone (the slice's Metal1 rails);
   cell_leakage_power is the mean of the states; default_max_transition is within the spec's
@@ -382,23 +391,39 @@ def when_literals(expr: str):
     return out
 
 
-EDGES = {"positive_unate": {"^ -> ^", "v -> v"}, "negative_unate": {"^ -> v", "v -> ^"}}
+EDGES = {"positive_unate": {"^ -> ^", "v -> v"}, "negative_unate": {"^ -> v", "v -> ^"},
+         "non_unate": {"^ -> ^", "^ -> v"}}   # non_unate: a latch's enable rising, either way
+# report_lib_cell's role line of a latch's arcs (OpenSTA's names) and of each timing check,
+# with the edges (related -> constrained) the check implies: setup and hold of both data
+# edges against the enable falling, the width of the enable's high pulse.
+LATCH_ROLES = {"combinational": "Latch D to Q", "rising_edge": "Latch En to Q"}
+CHECK_ROLES = {"setup_falling": ("setup", {"v -> ^", "v -> v"}),
+               "hold_falling": ("hold", {"v -> ^", "v -> v"}),
+               "min_pulse_width": ("width", {"^ -> v"})}
 
 
 def sta_arcs(report: str) -> list:
-    """[(related, pin, when {pin: 0/1} or {} , {edges})] of report_lib_cell's timing arcs."""
+    """[(related, pin, when {pin: 0/1} or {} , {edges}, role)] of report_lib_cell's timing
+    arcs; role is OpenSTA's line under the arc (combinational, setup, Latch D to Q, ...)."""
     arcs = []
     for line in report.split("Timing arcs", 1)[-1].splitlines():
         head = re.fullmatch(r" (\S+) -> (\S+)", line)
         if head:
-            arcs.append((head.group(1), head.group(2), {}, set()))
+            arcs.append((head.group(1), head.group(2), {}, set(), []))
         elif arcs and line.startswith("  "):
             text = line.strip()
             if text.startswith("when "):
                 arcs[-1][2].update(when_literals(text[5:]) or {"?": text})
             elif re.fullmatch(r"[\^v] -> [\^v]", text):
                 arcs[-1][3].add(text)
-    return arcs
+            else:
+                arcs[-1][4].append(text)
+    return [(r, p, w, e, " / ".join(role)) for r, p, w, e, role in arcs]
+
+
+def sta_role(recipe, arc) -> str:
+    """The role report_lib_cell shows for a recipe arc."""
+    return LATCH_ROLES[arc.type] if recipe.kind == "latch" else "combinational"
 
 
 def sta_read(lib_path, recipe, run_name: str | None = None) -> tuple:
@@ -423,13 +448,19 @@ def sta_read(lib_path, recipe, run_name: str | None = None) -> tuple:
         problems.append(f"report_lib_cell did not show the cell {cell}")
     shown = sta_arcs(out)
     for arc in recipe.arcs:
-        want = (arc.related, arc.pin, {})
-        if not any((r, p, w) == want and EDGES[arc.sense] <= e for r, p, w, e in shown):
+        want = (arc.related, arc.pin, {}, sta_role(recipe, arc))
+        if not any((r, p, w, role) == want and EDGES[arc.sense] == e for r, p, w, e, role in shown):
             problems.append(f"report_lib_cell did not show the unconditional arc {arc.related} -> "
-                            f"{arc.pin} {arc.sense} (shown: {shown})")
-    if len(shown) != len(recipe.arcs):
+                            f"{arc.pin} {arc.sense} ({want[3]}) (shown: {shown})")
+    for chk in recipe.checks:
+        role, edges = CHECK_ROLES[chk.type]
+        if not any((r, p, w, ro, e) == (chk.related, chk.pin, {}, role, edges)
+                   for r, p, w, e, ro in shown):
+            problems.append(f"report_lib_cell did not show the {role} check {chk.related} -> "
+                            f"{chk.pin} {sorted(edges)} (shown: {shown})")
+    if len(shown) != len(recipe.arcs) + len(recipe.checks):
         problems.append(f"report_lib_cell shows {len(shown)} arcs, the recipe has "
-                        f"{len(recipe.arcs)}")
+                        f"{len(recipe.arcs)} and {len(recipe.checks)} checks")
     return not problems, problems, out
 
 
@@ -475,6 +506,14 @@ def _supply_problems(lib: Group, c: Group, recipe) -> list:
     return bad
 
 
+def data_pins(recipe) -> list:
+    """A level shifter's data inputs: those of the domain it shifts from (LH: VDD)."""
+    if recipe.level_shifter == "none":
+        return []
+    source = "VDD" if recipe.level_shifter == "LH" else "VDDH"
+    return [p for p in recipe.inputs if recipe.pin(p).domain == source]
+
+
 def _level_shifter_problems(lib: Group, c: Group, pins: dict, recipe) -> list:
     if recipe.level_shifter == "none":
         return (["is_level_shifter is true for a cell that is not a level shifter"]
@@ -485,9 +524,18 @@ def _level_shifter_problems(lib: Group, c: Group, pins: dict, recipe) -> list:
     if c.simple.get("level_shifter_type") != recipe.level_shifter:
         bad.append(f"level_shifter_type {c.simple.get('level_shifter_type')} != "
                    f"{recipe.level_shifter}")
+    data = data_pins(recipe)
     for name in recipe.inputs:
         p, domain = pins.get(name), recipe.pin(name).domain
         if p is None:
+            continue
+        if name not in data:
+            # A latch's clock swings in the output's domain: not shifted, not a data pin.
+            if domain != recipe.pin(recipe.outputs[0]).domain:
+                bad.append(f"{name}: on {domain}, neither the domain shifted from nor the output's")
+            if "level_shifter_data_pin" in p.simple or "input_signal_level" in p.simple:
+                bad.append(f"{name}: a pin of the output's domain claims level_shifter_data_pin "
+                           f"or input_signal_level")
             continue
         if p.simple.get("level_shifter_data_pin") != "true":
             bad.append(f"{name}: level_shifter_data_pin is not true")
@@ -495,7 +543,7 @@ def _level_shifter_problems(lib: Group, c: Group, pins: dict, recipe) -> list:
             bad.append(f"{name}: input_signal_level {p.simple.get('input_signal_level')} "
                        f"!= {domain}")
     vmap = {a[0]: float(a[1]) for a in lib.complex_attr("voltage_map") if len(a) == 2}
-    for i in recipe.inputs:
+    for i in data:
         for o in recipe.outputs:
             vi, vo = vmap.get(recipe.pin(i).domain), vmap.get(recipe.pin(o).domain)
             if vi is None or vo is None:
@@ -549,15 +597,52 @@ def _arc_problems(pins: dict, recipe) -> list:
         else:
             if t.simple.get("timing_sense") != arc.sense:
                 bad.append(f"{name}: timing_sense {t.simple.get('timing_sense')} != {arc.sense}")
-            if recipe.kind == "combinational" and t.simple.get("timing_type") != "combinational":
-                bad.append(f"{name}: timing_type {t.simple.get('timing_type')} != combinational")
+            if t.simple.get("timing_type") != arc.type:
+                bad.append(f"{name}: timing_type {t.simple.get('timing_type')} != {arc.type}")
         if not arc_groups(pin, "internal_power", arc):
             bad.append(f"{name}: no internal_power() group")
     for name, pin in pins.items():
         n_arcs = sum(a.pin == name for a in recipe.arcs)
-        for kind in ("timing", "internal_power"):
-            if len(pin.find(kind)) != n_arcs:
-                bad.append(f"{name}: {len(pin.find(kind))} {kind}() groups for {n_arcs} arcs")
+        n_checks = sum(k.pin == name for k in recipe.checks)
+        if len(pin.find("timing")) != n_arcs + n_checks:
+            bad.append(f"{name}: {len(pin.find('timing'))} timing() groups for {n_arcs} arcs "
+                       f"and {n_checks} checks")
+        if len(pin.find("internal_power")) != n_arcs:
+            bad.append(f"{name}: {len(pin.find('internal_power'))} internal_power() groups for "
+                       f"{n_arcs} arcs")
+    return bad
+
+
+def _check_problems(c: Group, pins: dict, recipe) -> list:
+    """A latch: its latch (IQ, IQN) group names the recipe's enable and data pins, the enable
+    is a clock, and each recipe check is one timing() group on its pin (related pin, type) with
+    its tables (a pulse width: rise_constraint, a high pulse; setup and hold: both)."""
+    latches = c.find("latch") + c.find("ff")
+    if recipe.kind != "latch":
+        return [f"a {recipe.kind} cell with a {g.kind} group" for g in latches]
+    bad = []
+    if len(latches) != 1 or latches[0].kind != "latch" or latches[0].args != ["IQ", "IQN"]:
+        return [f"latch groups {[(g.kind, g.args) for g in latches]}, want one latch (IQ, IQN)"]
+    g = latches[0]
+    for attr in ("enable", "data_in"):
+        if g.simple.get(attr) != recipe.latch[attr]:
+            bad.append(f"latch {attr} {g.simple.get(attr)!r} != {recipe.latch[attr]!r}")
+    for name in recipe.inputs:
+        clock = pins.get(name) is not None and pins[name].simple.get("clock") == "true"
+        if clock != (name == recipe.latch["enable"]):
+            bad.append(f"{name}: clock is {'true' if clock else 'not true'}")
+    for chk in recipe.checks:
+        pin = pins.get(chk.pin)
+        if pin is None:
+            continue
+        found = [t for t in pin.find("timing") if t.simple.get("timing_type") == chk.type]
+        if len(found) != 1 or found[0].simple.get("related_pin") != chk.related:
+            bad.append(f"{chk.pin}: {len(found)} {chk.type} timing() groups against {chk.related}")
+            continue
+        want = ["rise_constraint"] + ([] if chk.type == "min_pulse_width" else ["fall_constraint"])
+        for kind in want:
+            if len(found[0].find(kind)) != 1:
+                bad.append(f"{chk.pin} {chk.type}: {len(found[0].find(kind))} {kind} tables")
     return bad
 
 
@@ -565,13 +650,16 @@ def _leakage_problems(c: Group, recipe) -> list:
     seen = []
     for g in c.find("leakage_power"):
         lits = when_literals(g.simple.get("when", ""))
-        if lits is None or set(lits) != set(recipe.inputs) or "value" not in g.simple:
-            return [f"leakage_power when {g.simple.get('when')!r}: not one full input state "
-                    f"with a value"]
+        names = recipe.inputs + (recipe.outputs if recipe.kind == "latch" else [])
+        if lits is None or set(lits) != set(names) or "value" not in g.simple:
+            return [f"leakage_power when {g.simple.get('when')!r}: not one full state of "
+                    f"{names} with a value"]
         seen.append(lits)
     key = lambda states: sorted(tuple(sorted(st.items())) for st in states)
-    if key(seen) != key(recipe.states()):
-        return [f"leakage_power states {seen} != every input state {recipe.states()}"]
+    want = recipe.held_states() if recipe.kind == "latch" else recipe.states()
+    if key(seen) != key(want) or len(seen) != len(want):
+        return [f"leakage_power states {seen} != every {'held' if recipe.kind == 'latch' else 'input'} "
+                f"state {want}"]
     return []
 
 
@@ -596,12 +684,13 @@ def _rating_problems(c: Group, pins: dict, recipe, spec_path) -> list:
             bad.append(f"{where}: {name} {got} != the spec's {domain} range {want}")
 
     if recipe.level_shifter != "none":
+        # The cell's input range is its data pins' (a latch's clock is in the output's domain).
         domains = {d: sorted({recipe.pin(p).domain for p in ps})
-                   for d, ps in (("input", recipe.inputs), ("output", recipe.outputs))}
+                   for d, ps in (("input", data_pins(recipe)), ("output", recipe.outputs))}
         for kind, doms in domains.items():
             if len(doms) == 1:
                 check(f"cell {recipe.cell}", c, f"{kind}_voltage_range", doms[0])
-        for name in recipe.inputs + recipe.outputs:
+        for name in data_pins(recipe) + recipe.outputs:
             if name in pins:
                 kind = "input" if name in recipe.inputs else "output"
                 check(f"pin {name}", pins[name], f"{kind}_voltage_range", recipe.pin(name).domain)
@@ -694,7 +783,7 @@ def attr_problems(path, recipe, spec_path=None) -> list:
     pins = {g.args[0]: g for g in c.find("pin") if g.args}
     return (_supply_problems(lib, c, recipe) + _level_shifter_problems(lib, c, pins, recipe)
             + _pin_problems(pins, recipe) + _arc_problems(pins, recipe)
-            + _leakage_problems(c, recipe) + _rating_problems(c, pins, recipe, spec_path)
+            + _check_problems(c, pins, recipe) + _leakage_problems(c, recipe) + _rating_problems(c, pins, recipe, spec_path)
             + _limit_problems(lib, pins, recipe, spec_path))
 
 

@@ -28,6 +28,15 @@ Writes runs/<tag>/paper_bench.json and .md and prints the table.
 re-runs the bench on build/ext/<cell>.spice (default ls_up_x1) at mos_tt and mos_ss (kit cell
 beside it, plus, for LH, the Magic-extracted kit cell) and rewrites the "extracted" section of
 reports/<cell>_paper.md, with areas (LEF SIZE; the kit cell's GDS outline) and widths.
+
+A latch (recipe kind latch, LH: ls_dlat_x1) runs beside the kit pair sg13g2_dlhq_1 (stdcell
+SPICE, GATE on a 1.2 V clock) -> sg13g2_LevelUp (io SPICE), 1 pF on LevelUp's output:
+- the paper deck (run_bench, run_latch_bench): the clock held high (transparent), D the 1 MHz
+  square wave; delay and power as above (D in A's place, Q in X's);
+- CLK->Q: D takes its new value while the clock is low, then the clock rises;
+- setup and hold of D against the clock's falling edge, by bisection (CONSTRAINT_CRITERION).
+From the command line a latch runs all three (latch_bench); --report --cell ls_dlat_x1 adds
+the pair with the Magic-extracted LevelUp to every deck and runs one ngspice at a time.
 """
 import argparse
 import json
@@ -39,7 +48,8 @@ from flow import cells
 from flow.kit import REPO, fresh_run_dir, kit_root, run_stamp
 from flow.spice.netlist import (Subckt, instance_line, ngspice_netlist, ngspice_subckt,
                                 parse_mos, read_subckt)
-from flow.spice.run import full_swing_high, full_swing_low, measures, model_header, run_deck
+from flow.spice.run import (SimError, full_swing_high, full_swing_low, measures, model_header,
+                            run_deck)
 
 VDD = 1.2
 VDDH = 3.3
@@ -258,6 +268,9 @@ def run_bench(netlist, subckt="ls_up_x1", roles=None, corner="mos_tt", tag=None,
     kit_root()
     netlist = Path(netlist).resolve()
     rec = recipe_of(subckt, recipe)
+    if is_latch(rec):
+        # A latch's paper deck (clock held high); its CLK->Q and constraints: latch_bench.
+        return run_latch_bench(netlist, subckt, roles, corner, tag, with_ref, cload, rec, tmax)
     io = shift_of(rec)
     run_dir = fresh_run_dir(tag or f"paper_bench_{subckt}_{corner}")
     deck = build_deck(netlist, subckt, roles or [], corner, with_ref, cload, rec, tmax)
@@ -280,6 +293,8 @@ def run_bench(netlist, subckt="ls_up_x1", roles=None, corner="mos_tt", tag=None,
 
 
 def markdown(result: dict) -> str:
+    if result.get("kind") == "latch":
+        return latch_markdown(result)
     f = lambda v, s, d: "n/a" if v is None else f"{v * s:.{d}f}"
     cond = result["conditions"]
     cload = cond["cload_f"]
@@ -398,7 +413,10 @@ def report_tmax(cell: str) -> float:
 
 
 def ref_name(cell: str) -> str:
-    """The kit cell's row in the cell's report (sg13g2_LevelUp or the LevelDown core)."""
+    """The kit cell's row in the cell's report (sg13g2_LevelUp, the LevelDown core, or for a
+    latch the kit pair sg13g2_dlhq_1 + sg13g2_LevelUp)."""
+    if is_latch(cells.recipe(cell)):
+        return LATCH_REF_NAME
     return report_shift(cell).ref.name
 
 
@@ -520,7 +538,10 @@ def extracted_section(runs: dict, cell: str = REPORT_CELL) -> str:
 def write_report(path=None, corners=REPORT_CORNERS, cell: str = REPORT_CELL) -> str:
     """Replace (or append) the extracted section of the cell's report; return the section."""
     path = report_path(cell) if path is None else path
-    section = extracted_section(report_runs(corners, cell), cell)
+    if is_latch(cells.recipe(cell)):
+        section = latch_section(latch_report_runs(corners, cell), cell)
+    else:
+        section = extracted_section(report_runs(corners, cell), cell)
     path = Path(path)
     text = path.read_text() if path.is_file() else ""
     if SECTION_BEGIN in text and SECTION_END in text:
@@ -552,6 +573,586 @@ def read_report_rows(path=REPORT) -> dict:
     return rows
 
 
+# ---------------------------------------------------------------- latches
+
+# A level-shifting latch (recipe kind "latch", LH: D on VDD, Q on VDDH, Q = IQ) against the
+# kit's pair that does its job: sg13g2_dlhq_1 (the core latch, its GATE on a 1.2 V clock,
+# from the kit's stdcell SPICE) whose Q drives sg13g2_LevelUp (io SPICE), 1 pF on LevelUp's
+# output. Every deck holds all cells side by side, each with its own sources:
+# - the paper deck (run_latch_bench): the paper's method with the clock held high, so the
+#   latch is transparent: D a 1 MHz square wave, D->Q delay and power measured exactly as a
+#   combinational cell's (_measures, figures); the clock is a DC source, not in the power;
+# - the CLK->Q deck: D takes its new value while the clock is low, then the clock rises;
+# - the constraint decks: setup and hold of D against the clock's falling edge, by a
+#   bisection whose every step is one deck with all cells and cases.
+LATCH_KIT_CELL = "sg13g2_dlhq_1"
+LATCH_KIT_DECK_NAME = "kitref_sg13g2_dlhq_1"
+LATCH_KIT_ROLES = ("Q", "D", "CLK", "VDD", "VSS")   # .subckt sg13g2_dlhq_1 Q D GATE VDD VSS
+LATCH_REF_NAME = "sg13g2_dlhq_1 + sg13g2_LevelUp"
+LATCH_REF_EXT_NAME = "sg13g2_dlhq_1 + sg13g2_LevelUp (Magic-extracted)"
+REF_EXT_DECK_NAME = "kitext_sg13g2_levelup"
+# The short decks (CLK->Q, constraints) resolve edges of 50 ps: max step 10 ps.
+SHORT_TMAX = 1e-11
+# Their transient runs this far past the last measure: ngspice-45 aborted the CLK->Q deck
+# at its stop time ("Timestep too small ... at time = 6e-08") whenever the stop time was a
+# whole number of 10 ps steps (60 ns, 59.7 ns; any cell's supply branch); 60.0037 ns ran,
+# as did 20 ps and 100 ps steps (CLK->Q within 0.3 % of the 10 ps run at 20 ps).
+TRAN_TAIL = 3.7e-12
+# CLK->Q deck: the clock is high from t = 0 (the operating point sets the old value), falls
+# (50 %) at KQ_FALL; D takes its new value at KQ_D; the clock rises at KQ_RISE.
+KQ_FALL, KQ_D, KQ_RISE, KQ_STOP = 5e-9, 10e-9, 20e-9, 60e-9
+# Constraint decks: the clock is high from t = 0 and falls (50 %) at CN_EDGE; D's edge (50 %)
+# is at CN_EDGE - s for setup (s = t(CLK 50 %) - t(D 50 %)) and CN_EDGE + s for hold
+# (s = t(D 50 %) - t(CLK 50 %)); Q is judged from CN_START to CN_STOP.
+CN_START, CN_EDGE, CN_STOP = 2e-9, 10e-9, 50e-9
+# Separations (s) at which setup must fail (first) and pass (second); hold likewise. Setup
+# fails at -3 ns (D moves after the clock fell) and passes at 7 ns; hold fails at -7 ns (D
+# moves well before the clock falls, so it is written) and passes at 3 ns.
+SETUP_BRACKET = (-3e-9, 7e-9)
+HOLD_BRACKET = (-7e-9, 3e-9)
+BISECT_STEPS = 12             # 10 ns / 2^12 = 2.4 ps
+# A node is on a rail when within this fraction of its swing (the characteriser's criterion).
+RAIL_FRACTION = 0.10
+CONSTRAINT_CRITERION = (
+    "setup: the least s = t(CLK 50 %) - t(D 50 %) at which every observed output ends "
+    f"({(CN_STOP - CN_EDGE) * 1e9:g} ns after the clock's falling edge) within "
+    f"{RAIL_FRACTION:.0%} of its swing of the new value's rail; hold: the least "
+    "s = t(D 50 %) - t(CLK 50 %) at which every observed output never leaves its old rail by "
+    f"more than {RAIL_FRACTION:.0%} of its swing and ends there. Observed outputs: the cell's "
+    f"Q; for the kit pair both {LATCH_KIT_CELL}'s Q and LevelUp's output.")
+
+
+def stdcell_netlist() -> Path:
+    return kit_root() / "libs.ref/sg13g2_stdcell/spice/sg13g2_stdcell.spice"
+
+
+def stdcell_lef() -> Path:
+    return kit_root() / "libs.ref/sg13g2_stdcell/lef/sg13g2_stdcell.lef"
+
+
+def is_latch(recipe) -> bool:
+    return recipe.kind == "latch"
+
+
+@dataclass(frozen=True)
+class LatchPins:
+    d: str
+    clk: str
+    q: str
+    clk_domain: str
+
+
+def latch_pins(recipe) -> LatchPins:
+    """The latch bench's view of a recipe: data D on VDD, enable CLK, one output on VDDH
+    that follows the stored value (IQ); ValueError naming the recipe otherwise."""
+    if not is_latch(recipe):
+        raise ValueError(f"{recipe.cell}: kind {recipe.kind}, the latch bench needs a latch")
+    if recipe.level_shifter != "LH":
+        raise ValueError(f"{recipe.cell}: level_shifter {recipe.level_shifter}; the latch "
+                         f"bench's kit pair ({LATCH_REF_NAME}) is LH")
+    if len(recipe.outputs) != 1 or len(recipe.inputs) != 2:
+        raise ValueError(f"{recipe.cell}: the latch bench needs inputs data and enable and one "
+                         f"output, not {recipe.inputs} -> {recipe.outputs}")
+    d, clk, q = recipe.latch["data_in"], recipe.latch["enable"], recipe.outputs[0]
+    if (recipe.pin(d).domain, recipe.pin(q).domain) != ("VDD", "VDDH"):
+        raise ValueError(f"{recipe.cell}: data {d} on {recipe.pin(d).domain} and output {q} on "
+                         f"{recipe.pin(q).domain}, the bench needs VDD and VDDH")
+    if recipe.latch_output(q, 1) != 1:
+        raise ValueError(f"{recipe.cell}: output {q} is the inverted state; the bench needs IQ")
+    return LatchPins(d, clk, q, recipe.pin(clk).domain)
+
+
+@dataclass(frozen=True)
+class LatchUnit:
+    """One cell of the latch decks: the cell under test or a kit pair."""
+    name: str          # its row in the tables
+    tag: str           # its prefix in the deck
+    clk_v: float       # its clock's swing
+    observe: tuple     # ((net role, volts), ...): "Q" (carries the load), "M" (dlhq_1's Q)
+    place: object      # (instance name, {role: net}) -> its instance lines
+
+
+def _latch_nets(s: str) -> dict:
+    return {"D": f"d_{s}", "CLK": f"c_{s}", "Q": f"q_{s}", "M": f"m_{s}",
+            "VDD": f"{s}_vdd", "VDDH": f"{s}_vddh"}
+
+
+def latch_units(netlist: Path, cell: str, roles: list, recipe, with_ref: bool = True,
+                ref_ext=None) -> tuple:
+    """(subckt definitions for the deck, [LatchUnit]): the cell under test, then (with_ref)
+    the kit pair, then (ref_ext: a Magic-extracted sg13g2_LevelUp netlist, ports A X VDD
+    VDDH VSS) the pair with that LevelUp."""
+    pins = latch_pins(recipe)
+    dut = read_subckt(netlist, cell)
+    defs = [ngspice_netlist(netlist)]
+
+    def ours(inst, n):
+        return instance_line(inst, dut, roles, {pins.d: n["D"], pins.clk: n["CLK"],
+                                                pins.q: n["Q"], "VDD": n["VDD"],
+                                                "VDDH": n["VDDH"], "VSS": "0"}) + "\n"
+
+    units = [LatchUnit(cell, "dut", DOMAIN_VOLTS[pins.clk_domain], (("Q", VDDH),), ours)]
+    if not with_ref:
+        return "".join(defs), units
+    dl = read_subckt(stdcell_netlist(), LATCH_KIT_CELL)
+    lu = read_subckt(ref_netlist(), REF_NAME)
+    defs += [ngspice_subckt(dl, rename=LATCH_KIT_DECK_NAME), ngspice_subckt(lu, rename=REF_DECK_NAME)]
+
+    def pair(level_up, lu_roles, lu_deck_name):
+        def place(inst, n):
+            return (instance_line(f"{inst}l", dl, list(LATCH_KIT_ROLES),
+                                  {"Q": n["M"], "D": n["D"], "CLK": n["CLK"], "VDD": n["VDD"],
+                                   "VSS": "0"}, LATCH_KIT_DECK_NAME) + "\n"
+                    + instance_line(f"{inst}u", level_up, lu_roles,
+                                    {"A": n["M"], "X": n["Q"], "VDD": n["VDD"],
+                                     "VDDH": n["VDDH"], "VSS": "0"}, lu_deck_name) + "\n")
+        return place
+
+    observe = (("M", VDD), ("Q", VDDH))
+    units.append(LatchUnit(LATCH_REF_NAME, "ref", VDD, observe, pair(lu, REF_ROLES, REF_DECK_NAME)))
+    if ref_ext is not None:
+        ext = read_subckt(Path(ref_ext), REF_NAME)
+        defs.append(ngspice_subckt(ext, rename=REF_EXT_DECK_NAME))
+        units.append(LatchUnit(LATCH_REF_EXT_NAME, "rex", VDD, observe,
+                               pair(ext, [], REF_EXT_DECK_NAME)))
+    return "".join(defs), units
+
+
+def _latch_head(title: str, corner: str, defs: str) -> str:
+    return "".join([f"* {title}, corner {corner}\n", model_header(corner), ".temp 27\n",
+                    ".option method=gear\n", defs])
+
+
+def _steps(volts: float, start: int, edges) -> str:
+    """pwl of a source at `start` (0/1 of volts) that moves to each (t 50 %, value) of edges
+    in a linear edge of EDGE centred on t."""
+    pts, level = [(0.0, start * volts)], start * volts
+    for t, value in edges:
+        pts += [(t - EDGE / 2, level), (t + EDGE / 2, value * volts)]
+        level = value * volts
+    return "pwl(" + " ".join(f"{t:.6g} {v:.6g}" for t, v in pts) + ")"
+
+
+def _unit_block(u: LatchUnit, s: str, d_src: str, clk_src: str, cload: float) -> str:
+    n = _latch_nets(s)
+    return "\n".join([f"v{s}_d {n['D']} 0 {d_src}", f"v{s}_clk {n['CLK']} 0 {clk_src}",
+                      f"v{s}_vdd {n['VDD']} 0 {VDD}", f"v{s}_vddh {n['VDDH']} 0 {VDDH}",
+                      u.place(f"x{s}", n).rstrip("\n"), f"c{s}_load {n['Q']} 0 {cload}"]) + "\n"
+
+
+def build_latch_deck(netlist, cell: str, roles: list, corner: str, with_ref: bool = True,
+                     cload: float = CLOAD, recipe=None, tmax: float = TMAX, ref_ext=None) -> str:
+    """The paper deck of a latch: clock held high, D a 1 MHz square wave (as A of a
+    combinational cell: T0, PERIOD, EDGE), nets a_<tag> (D) and x_<tag> (Q) so that
+    _measures and figures read it as they read a combinational cell."""
+    rec = recipe_of(cell, recipe)
+    pins = latch_pins(rec)
+    defs, units = latch_units(Path(netlist), cell, roles, rec, with_ref, ref_ext)
+    io = Shift(pins.d, pins.q, "VDD", "VDDH", None)
+    parts = [_latch_head(f"paper bench (latch, transparent): {cell} from {netlist}", corner, defs)]
+    t1 = T_MEAS
+    for u in units:
+        t = u.tag
+        n = {"D": f"a_{t}", "CLK": f"c_{t}", "Q": f"x_{t}", "M": f"m_{t}",
+             "VDD": f"{t}_vdd", "VDDH": f"{t}_vddh"}
+        parts.append("\n".join([
+            f"v{t}_a a_{t} 0 pulse(0 {VDD} {T0} {EDGE} {EDGE} {PERIOD/2 - EDGE} {PERIOD})",
+            f"v{t}_clk c_{t} 0 {u.clk_v}",          # held high: transparent
+            f"v{t}_vdd {t}_vdd 0 {VDD}", f"v{t}_vddh {t}_vddh 0 {VDDH}",
+            u.place(f"x{t}", n).rstrip("\n"), f"c{t}_load x_{t} 0 {cload}"]) + "\n")
+        parts.append(_measures(t, io))
+        parts.append(f".meas tran {t}_pclk avg par('-v(c_{t})*i(v{t}_clk)') from={t1} to={t1 + PERIOD}\n")
+        if any(r == "M" for r, _ in u.observe):
+            parts.append(
+                f".meas tran {t}_mtlh trig v(a_{t}) val={VDD/2} rise=1 td={t1 - 1e-9} "
+                f"targ v(m_{t}) val={VDD/2} rise=1 td={t1 - 1e-9}\n"
+                f".meas tran {t}_mthl trig v(a_{t}) val={VDD/2} fall=1 td={t1 + PERIOD/2 - 1e-9} "
+                f"targ v(m_{t}) val={VDD/2} fall=1 td={t1 + PERIOD/2 - 1e-9}\n")
+    parts.append(f".tran 1p {T_STOP} 0 {tmax}\n.end\n")
+    return "".join(parts)
+
+
+def run_latch_bench(netlist, subckt: str, roles=None, corner: str = "mos_tt", tag=None,
+                    with_ref: bool = True, cload: float = CLOAD, recipe=None,
+                    tmax: float = TMAX, ref_ext=None) -> dict:
+    """The paper deck of a latch (see build_latch_deck); its figures per cell as run_bench's,
+    plus p_clk_w (the held clock source's power, not in the total) and, for a kit pair,
+    latch_tlh_s / latch_thl_s (D to dlhq_1's own Q)."""
+    kit_root()
+    netlist = Path(netlist).resolve()
+    rec = recipe_of(subckt, recipe)
+    pins = latch_pins(rec)
+    run_dir = fresh_run_dir(tag or f"paper_bench_{subckt}_{corner}")
+    _, units = latch_units(netlist, subckt, roles or [], rec, with_ref, ref_ext)
+    deck = build_latch_deck(netlist, subckt, roles or [], corner, with_ref, cload, rec, tmax,
+                            ref_ext)
+    meas = measures(run_deck(run_dir, deck))
+    result = {"kind": "latch", "netlist": str(netlist), "subckt": subckt, "corner": corner,
+              "recipe": str(rec.recipe_path), "level_shifter": rec.level_shifter,
+              "conditions": {"vdd": VDD, "vddh": VDDH, "cload_f": cload, "freq_hz": FREQ,
+                             "edge_s": EDGE, "tmax_s": tmax,
+                             "input": f"{pins.d} on VDD, {pins.clk} held high",
+                             "output": f"{pins.q} on VDDH",
+                             "power_from": "VDD and VDDH sources of the cell (the pair's: "
+                                           "dlhq_1 and LevelUp on one VDD, LevelUp on VDDH)",
+                             "efficiency": "C*VDDH^2*f / (P_VDD + P_VDDH)"},
+              "cells": {}, "run_dir": str(run_dir)}
+    for u in units:
+        fig = figures(meas, u.tag, cload, VDDH)
+        fig["p_clk_w"] = meas.get(f"{u.tag}_pclk")
+        if any(r == "M" for r, _ in u.observe):
+            fig["latch_tlh_s"] = meas.get(f"{u.tag}_mtlh")
+            fig["latch_thl_s"] = meas.get(f"{u.tag}_mthl")
+        result["cells"][u.name] = fig
+    (run_dir / "paper_bench.json").write_text(json.dumps(result, indent=2))
+    (run_dir / "paper_bench.md").write_text(markdown(result))
+    return result
+
+
+def _on_rail(v: float, volts: float, value: int) -> bool:
+    return abs(v - value * volts) <= RAIL_FRACTION * volts
+
+
+def _need(meas: dict, key: str, where) -> float:
+    if key not in meas:
+        raise SimError(f"measure {key} missing in {where}")
+    return meas[key]
+
+
+def build_clkq_deck(head: str, units: list, cload: float = CLOAD) -> str:
+    """Per cell two instances, Q rising (suffix k1) and falling (k0): see KQ_FALL."""
+    parts = [head]
+    for u in units:
+        for new in (1, 0):
+            s = f"{u.tag}_k{new}"
+            n = _latch_nets(s)
+            parts.append(_unit_block(u, s, _steps(VDD, 1 - new, [(KQ_D, new)]),
+                                     _steps(u.clk_v, 1, [(KQ_FALL, 0), (KQ_RISE, 1)]), cload))
+            edge = "rise" if new else "fall"
+            parts.append(f".meas tran {s}_dly trig v({n['CLK']}) val={u.clk_v / 2} rise=1 "
+                         f"td={KQ_RISE - 1e-9} targ v({n['Q']}) val={VDDH / 2} {edge}=1 "
+                         f"td={KQ_RISE - 1e-9}\n")
+            for role, _ in u.observe:
+                o, node = role.lower(), n[role]
+                parts.append(f".meas tran {s}_{o}_start find v({node}) at={KQ_FALL - 0.5e-9}\n"
+                             f".meas tran {s}_{o}_held find v({node}) at={KQ_RISE - 0.1e-9}\n"
+                             f".meas tran {s}_{o}_end find v({node}) at={KQ_STOP}\n")
+    parts.append(f".tran 1p {KQ_STOP + TRAN_TAIL} 0 {SHORT_TMAX}\n.end\n")
+    return "".join(parts)
+
+
+def clkq_figures(meas: dict, units: list, where) -> dict:
+    """{cell: {clkq_rise_s, clkq_fall_s, clkq_s}}; SimError when a cell did not start on its
+    old value, did not hold it while the clock was low, or did not end on the new one."""
+    out = {}
+    for u in units:
+        fig = {}
+        for new in (1, 0):
+            s = f"{u.tag}_k{new}"
+            for role, volts in u.observe:
+                o = role.lower()
+                for key, value, what in (("start", 1 - new, "start on"), ("held", 1 - new, "hold"),
+                                         ("end", new, "end on")):
+                    v = _need(meas, f"{s}_{o}_{key}", where)
+                    if not _on_rail(v, volts, value):
+                        raise SimError(f"{u.name}: {role} did not {what} {value} in the CLK->Q "
+                                       f"deck ({s}: {v:.3f} V) in {where}")
+            fig["clkq_rise_s" if new else "clkq_fall_s"] = _need(meas, f"{s}_dly", where)
+        fig["clkq_s"] = (fig["clkq_rise_s"] + fig["clkq_fall_s"]) / 2
+        out[u.name] = fig
+    return out
+
+
+@dataclass(frozen=True)
+class ConstraintJob:
+    unit: LatchUnit
+    check: str         # "setup" or "hold"
+    new: int           # D's new value (1: D rising)
+    sep: float         # s, seconds (see CN_EDGE)
+
+    @property
+    def d_edge(self) -> float:
+        return CN_EDGE - self.sep if self.check == "setup" else CN_EDGE + self.sep
+
+
+def build_constraint_deck(head: str, jobs: list, cload: float = CLOAD) -> str:
+    """One instance per job (suffix <tag>_<index>): clock falls at CN_EDGE, D at job.d_edge."""
+    parts = [head]
+    for i, j in enumerate(jobs):
+        s = f"{j.unit.tag}_{i}"
+        n = _latch_nets(s)
+        parts.append(_unit_block(j.unit, s, _steps(VDD, 1 - j.new, [(j.d_edge, j.new)]),
+                                 _steps(j.unit.clk_v, 1, [(CN_EDGE, 0)]), cload))
+        for role, _ in j.unit.observe:
+            o, node = role.lower(), n[role]
+            parts.append(f".meas tran {s}_{o}_start find v({node}) at={CN_START}\n"
+                         f".meas tran {s}_{o}_end find v({node}) at={CN_STOP}\n"
+                         f".meas tran {s}_{o}_max max v({node}) from={CN_START} to={CN_STOP}\n"
+                         f".meas tran {s}_{o}_min min v({node}) from={CN_START} to={CN_STOP}\n")
+    parts.append(f".tran 1p {CN_STOP + TRAN_TAIL} 0 {SHORT_TMAX}\n.end\n")
+    return "".join(parts)
+
+
+def constraint_pass(meas: dict, job: ConstraintJob, s: str, where) -> bool:
+    """Whether job (instance suffix s) meets its criterion (CONSTRAINT_CRITERION) on every
+    observed output; SimError when a measure is missing or an output did not start on its
+    old value (the deck, not the cell, is wrong then)."""
+    old = 1 - job.new
+    ok = True
+    for role, volts in job.unit.observe:
+        o = role.lower()
+        start = _need(meas, f"{s}_{o}_start", where)
+        if not _on_rail(start, volts, old):
+            raise SimError(f"{job.unit.name}: {role} starts at {start:.3f} V, not on its old "
+                           f"value {old} ({s}, {job.check}) in {where}")
+        end = _need(meas, f"{s}_{o}_end", where)
+        if job.check == "setup":
+            ok = ok and _on_rail(end, volts, job.new)
+        else:
+            far = (_need(meas, f"{s}_{o}_max", where) if old == 0
+                   else volts - _need(meas, f"{s}_{o}_min", where))
+            ok = ok and _on_rail(end, volts, old) and far <= RAIL_FRACTION * volts
+    return ok
+
+
+def bisect_many(evaluate, brackets: dict, steps: int = BISECT_STEPS) -> dict:
+    """{key: the least separation found to pass}, for every key at once. brackets: {key: (lo,
+    hi)}, the criterion fails at lo and passes at hi; evaluate([(key, s), ...]) -> [passes,
+    ...] (one deck a call). First both ends are run: SimError when an end does not fail or
+    pass as expected (the check cannot decide, no value); then `steps` halvings, each keeping
+    the half whose ends differ; the value is the passing end."""
+    keys = list(brackets)
+    ends = evaluate([(k, brackets[k][0]) for k in keys] + [(k, brackets[k][1]) for k in keys])
+    if len(ends) != 2 * len(keys):
+        raise SimError(f"bisection: {len(ends)} verdicts for {2 * len(keys)} cases")
+    bad = [f"{k}: s={brackets[k][0]:.4g} {'passes' if ends[i] else 'fails'}, "
+           f"s={brackets[k][1]:.4g} {'passes' if ends[len(keys) + i] else 'fails'}"
+           for i, k in enumerate(keys) if ends[i] or not ends[len(keys) + i]]
+    if bad:
+        raise SimError("bisection bracket does not decide (must fail at its low end and pass "
+                       "at its high end): " + "; ".join(bad))
+    lo = {k: brackets[k][0] for k in keys}
+    hi = {k: brackets[k][1] for k in keys}
+    for _ in range(steps):
+        mid = {k: (lo[k] + hi[k]) / 2 for k in keys}
+        verdicts = evaluate([(k, mid[k]) for k in keys])
+        if len(verdicts) != len(keys):
+            raise SimError(f"bisection: {len(verdicts)} verdicts for {len(keys)} cases")
+        for k, ok in zip(keys, verdicts):
+            (hi if ok else lo)[k] = mid[k]
+    return hi
+
+
+CONSTRAINT_CASES = (("setup", 1), ("setup", 0), ("hold", 1), ("hold", 0))
+CONSTRAINT_KEYS = {("setup", 1): "setup_rise_s", ("setup", 0): "setup_fall_s",
+                   ("hold", 1): "hold_rise_s", ("hold", 0): "hold_fall_s"}
+
+
+def constraint_figures(run_dir: Path, head: str, units: list, cload: float = CLOAD,
+                       steps: int = BISECT_STEPS) -> tuple:
+    """({cell: {setup_rise_s, setup_fall_s, hold_rise_s, hold_fall_s}}, decks run): every
+    cell's four cases bisected together, one deck (constraint_NN.cir in run_dir) a step."""
+    by_key = {(u.name, c, new): u for u in units for c, new in CONSTRAINT_CASES}
+    brackets = {k: SETUP_BRACKET if k[1] == "setup" else HOLD_BRACKET for k in by_key}
+    count = [0]
+
+    def evaluate(pairs):
+        jobs = [ConstraintJob(by_key[k], k[1], k[2], s) for k, s in pairs]
+        name = f"constraint_{count[0]:02d}"
+        count[0] += 1
+        out = run_deck(run_dir, build_constraint_deck(head, jobs, cload), name)
+        meas = measures(out)
+        where = run_dir / f"{name}.cir"
+        return [constraint_pass(meas, j, f"{j.unit.tag}_{i}", where) for i, j in enumerate(jobs)]
+
+    found = bisect_many(evaluate, brackets, steps)
+    out = {u.name: {} for u in units}
+    for (name, c, new), s in found.items():
+        out[name][CONSTRAINT_KEYS[(c, new)]] = s
+    return out, count[0]
+
+
+def latch_bench(netlist, subckt: str, roles=None, corner: str = "mos_tt", tag=None,
+                with_ref: bool = True, cload: float = CLOAD, recipe=None, tmax: float = TMAX,
+                ref_ext=None) -> dict:
+    """The paper deck (run_latch_bench), then the CLK->Q deck and the constraint decks in
+    the same run folder; every cell's figures gain clkq_* and setup_*/hold_*; the result's
+    "runs" gives each part's decks and wall seconds."""
+    import time
+    t0 = time.monotonic()
+    result = run_latch_bench(netlist, subckt, roles, corner, tag, with_ref, cload, recipe,
+                             tmax, ref_ext)
+    t1 = time.monotonic()
+    run_dir = Path(result["run_dir"])
+    netlist = Path(result["netlist"])
+    rec = recipe_of(subckt, recipe)
+    defs, units = latch_units(netlist, subckt, roles or [], rec, with_ref, ref_ext)
+    head = _latch_head(f"latch bench: {subckt} from {netlist}", corner, defs)
+    kq = clkq_figures(measures(run_deck(run_dir, build_clkq_deck(head, units, cload), "clkq")),
+                      units, run_dir / "clkq.cir")
+    t2 = time.monotonic()
+    cons, n_decks = constraint_figures(run_dir, head, units, cload)
+    t3 = time.monotonic()
+    for u in units:
+        result["cells"][u.name].update(kq[u.name])
+        result["cells"][u.name].update(cons[u.name])
+    result["constraints"] = {"criterion": CONSTRAINT_CRITERION, "setup_bracket_s": SETUP_BRACKET,
+                             "hold_bracket_s": HOLD_BRACKET, "steps": BISECT_STEPS,
+                             "resolution_s": (SETUP_BRACKET[1] - SETUP_BRACKET[0]) / 2 ** BISECT_STEPS,
+                             "edge_s": EDGE, "short_tmax_s": SHORT_TMAX}
+    result["runs"] = {"paper": {"decks": 1, "seconds": round(t1 - t0, 1)},
+                      "clkq": {"decks": 1, "seconds": round(t2 - t1, 1)},
+                      "constraints": {"decks": n_decks, "seconds": round(t3 - t2, 1)}}
+    (run_dir / "paper_bench.json").write_text(json.dumps(result, indent=2))
+    (run_dir / "paper_bench.md").write_text(markdown(result))
+    return result
+
+
+def latch_markdown(result: dict) -> str:
+    f = lambda v, s, d: "n/a" if v is None else f"{v * s:.{d}f}"
+    cond = result["conditions"]
+    rows = [f"Corner {result['corner']}, VDD {VDD} V, VDDH {VDDH} V, {FREQ/1e6:g} MHz on D, "
+            f"C_L {cond['cload_f']*1e12:g} pF, max step {cond['tmax_s']*1e12:g} ps, input "
+            f"{cond['input']}, output {cond['output']}; power from {cond['power_from']}.", "",
+            "| cell | D->Q t_LH (ps) | D->Q t_HL (ps) | delay (ps) | CLK->Q rise / fall (ps) | "
+            "setup D rise / fall (ps) | hold D rise / fall (ps) | P total (uW) | "
+            "P internal (uW) | Q low / high (V) |",
+            "|---|---|---|---|---|---|---|---|---|---|"]
+    for name, c in result["cells"].items():
+        pair = lambda a, b: f"{f(c.get(a), 1e12, 1)} / {f(c.get(b), 1e12, 1)}"
+        rows.append(f"| {name} | {f(c['tlh_s'], 1e12, 1)} | {f(c['thl_s'], 1e12, 1)} | "
+                    f"{f(c['delay_s'], 1e12, 1)} | {pair('clkq_rise_s', 'clkq_fall_s')} | "
+                    f"{pair('setup_rise_s', 'setup_fall_s')} | {pair('hold_rise_s', 'hold_fall_s')} | "
+                    f"{f(c.get('p_total_w'), 1e6, 4)} | {f(c.get('p_internal_w'), 1e6, 4)} | "
+                    f"{f(c['x_low_v'], 1, 3)} / {f(c['x_high_v'], 1, 3)} |")
+    return "\n".join(rows) + "\n"
+
+
+def latch_report_runs(corners=REPORT_CORNERS, cell: str = REPORT_CELL) -> dict:
+    """{corner: latch_bench result} on build/ext/<cell>.spice, the kit pair and the pair with
+    the Magic-extracted LevelUp in every deck; one ngspice at a time."""
+    netlist = ext_netlist(cell)
+    if not netlist.is_file():
+        raise FileNotFoundError(f"{netlist} missing: run `make views` first")
+    rec = cells.recipe(cell)
+    latch_pins(rec)
+    ref_ext = _extract_levelup(cell)
+    return {c: latch_bench(netlist, cell, [], c, f"paper_report_ext_{cell}_{c}", True, CLOAD,
+                           rec, REPORT_TMAX[rec.level_shifter], ref_ext) for c in corners}
+
+
+def _latch_row(corner: str, name: str, c: dict) -> str:
+    f = lambda v, s, d: "n/a" if v is None else f"{v * s:.{d}f}"
+    ps = lambda k: f(c.get(k), 1e12, 1)
+    return (f"| {corner} | {name} | {ps('tlh_s')} | {ps('thl_s')} | {ps('delay_s')} | "
+            f"{ps('clkq_rise_s')} | {ps('clkq_fall_s')} | {ps('clkq_s')} | "
+            f"{ps('setup_rise_s')} | {ps('setup_fall_s')} | {ps('hold_rise_s')} | "
+            f"{ps('hold_fall_s')} | {f(c.get('p_vdd_w'), 1e6, 4)} | "
+            f"{f(c.get('p_vddh_w'), 1e6, 4)} | {f(c.get('p_total_w'), 1e6, 4)} | "
+            f"{f(c.get('p_internal_w'), 1e6, 4)} | "
+            f"{f(c['x_low_v'], 1, 3)} / {f(c['x_high_v'], 1, 3)} |")
+
+
+def latch_section(runs: dict, cell: str) -> str:
+    """The extracted section of a latch's report: a table per corner (the cell under test,
+    the kit pair, the pair with the Magic-extracted LevelUp), the areas, the run times."""
+    root = kit_root()
+    rec = cells.recipe(cell)
+    pins = latch_pins(rec)
+    w, h = lef_size_um(REPO / "build" / "lib" / "lef" / f"{cell}.lef", cell)
+    gw, gh = gds_extent_um(REPO / "build" / "lib" / "gds" / f"{cell}.gds", cell)["bbox"]
+    dw, dh = lef_size_um(stdcell_lef(), LATCH_KIT_CELL)
+    lu_gds = gds_extent_um(root / "libs.ref/sg13g2_io/gds/sg13g2_io.gds", REF_NAME)
+    if lu_gds["prBoundary"]:
+        lu_kind, (lw, lh) = "GDS prBoundary 189/4", lu_gds["prBoundary"]
+    else:
+        lu_kind, (lw, lh) = "GDS bbox of all layers (it has no prBoundary)", lu_gds["bbox"]
+    netlist = ext_netlist(cell)
+    n_dev = len(read_subckt(netlist, cell).mos)
+    w_ours = total_width_um(netlist, cell)
+    w_dl = total_width_um(stdcell_netlist(), LATCH_KIT_CELL)
+    w_lu = total_width_um(ref_netlist(), REF_NAME)
+    n_dl = len(read_subckt(stdcell_netlist(), LATCH_KIT_CELL).mos)
+    n_lu = len(read_subckt(ref_netlist(), REF_NAME).mos)
+    any_run = next(iter(runs.values()))
+    cons = any_run["constraints"]
+    rows_of = lambda r: [(ext_row(cell) if name == cell else name, c) for name, c in r["cells"].items()]
+    lines = [SECTION_BEGIN, "## Extracted layout (paper bench, latch)", "",
+             "Written by " + run_stamp(f"python -m flow.paper_bench --report --cell {cell}")
+             + " (one ngspice at a time; re-run it after a layout change; "
+             f"tests/test_30_cell_sim.py re-runs the mos_tt paper deck on build/ext/{cell}.spice "
+             f"and holds the {ext_row(cell)} delay and P total below to 1 %).",
+             f"Netlist: `build/ext/{cell}.spice` (Magic, devices + C, {n_dev} devices) of "
+             f"`build/lib/gds/{cell}.gds`; {LATCH_REF_NAME}: the kit's {LATCH_KIT_CELL} "
+             f"(stdcell SPICE, its GATE on a {VDD} V clock) whose Q drives {REF_NAME} (io "
+             f"SPICE); the third row is the same pair with the Magic-extracted {REF_NAME} "
+             "(from the kit GDS, same extraction flow). All three are in every deck, each with "
+             f"its own sources; VDD {VDD} V, VDDH {VDDH} V, 27 C, Gear, {CLOAD * 1e12:g} pF on "
+             f"{pins.q} (on LevelUp's output for the pairs), {EDGE * 1e12:g} ps edges.", "",
+             f"- delay: the paper deck, {pins.clk} held high (transparent; {pins.clk} at "
+             f"{VDDH} V, GATE at {VDD} V), {pins.d} a {FREQ / 1e6:g} MHz square wave; 50 % "
+             f"{pins.d} to 50 % {pins.q}, mean of {pins.q} rising (t_LH) and falling (t_HL); "
+             f"max step {any_run['conditions']['tmax_s'] * 1e9:g} ns.",
+             f"- power: that deck's second full {pins.d} cycle, drawn from the cell's VDD and "
+             f"VDDH sources (the pair: {LATCH_KIT_CELL} and LevelUp on one VDD source, LevelUp "
+             f"on VDDH); internal = total - C*VDDH^2*f ({CLOAD * VDDH ** 2 * FREQ * 1e6:.2f} "
+             "uW). The D and clock sources' power is not in the total.",
+             f"- CLK->Q: {pins.d} takes its new value while the clock is low, then the clock "
+             f"rises; 50 % clock to 50 % {pins.q}; one deck, max step {SHORT_TMAX * 1e12:g} ps.",
+             f"- setup / hold (against the clock's falling edge, per {pins.d} direction): "
+             f"{cons['criterion']} Bisection: brackets {SETUP_BRACKET[0] * 1e9:g} to "
+             f"{SETUP_BRACKET[1] * 1e9:g} ns (setup) and {HOLD_BRACKET[0] * 1e9:g} to "
+             f"{HOLD_BRACKET[1] * 1e9:g} ns (hold), both ends checked, then {BISECT_STEPS} "
+             f"halvings (resolution {cons['resolution_s'] * 1e12:.1f} ps), the passing end "
+             f"given; one deck a step, all cells and cases in it; max step "
+             f"{SHORT_TMAX * 1e12:g} ps. The pairs' setup and hold are {LATCH_KIT_CELL}'s "
+             f"(GATE at {VDD} V): LevelUp only follows its Q.", ""]
+    head = ("| corner | cell | D->Q t_LH (ps) | D->Q t_HL (ps) | delay (ps) | CLK->Q rise (ps) | "
+            "CLK->Q fall (ps) | CLK->Q (ps) | setup D rise (ps) | setup D fall (ps) | "
+            "hold D rise (ps) | hold D fall (ps) | P_VDD (uW) | P_VDDH (uW) | P total (uW) | "
+            "P internal (uW) | Q low / high (V) |")
+    for corner, r in runs.items():
+        t = r["runs"]
+        lines += [f"{corner}: run folder `runs/{Path(r['run_dir']).name}`, paper deck "
+                  f"{t['paper']['seconds']:.0f} s, CLK->Q deck {t['clkq']['seconds']:.0f} s, "
+                  f"{t['constraints']['decks']} constraint decks "
+                  f"{t['constraints']['seconds']:.0f} s.", "", head, "|" + "---|" * 17]
+        lines += [_latch_row(corner, name, c) for name, c in rows_of(r)]
+        own = [f"{name}: {c['latch_tlh_s'] * 1e12:.1f} / {c['latch_thl_s'] * 1e12:.1f} ps"
+               for name, c in r["cells"].items()
+               if c.get("latch_tlh_s") is not None and c.get("latch_thl_s") is not None]
+        if own:
+            lines += ["", f"D to {LATCH_KIT_CELL}'s own Q (rise / fall, inside the pairs' D->Q "
+                      "delay): " + "; ".join(own) + "."]
+        lines.append("")
+    pair_area = dw * dh + lw * lh
+    lines += ["| cell | outline | W x H (um) | area (um^2) | total transistor W (um) |",
+              "|---|---|---|---|---|",
+              f"| {cell} | LEF SIZE (build/lib/lef) | {w:.3f} x {h:.3f} | {w * h:.2f} | "
+              f"{w_ours:.2f} (extracted, {n_dev} devices) |",
+              f"| {cell} | GDS bbox of all layers | {gw:.3f} x {gh:.3f} | {gw * gh:.2f} | |",
+              f"| {LATCH_KIT_CELL} | kit LEF SIZE (sg13g2_stdcell.lef) | {dw:.3f} x {dh:.3f} | "
+              f"{dw * dh:.2f} | {w_dl:.2f} (stdcell SPICE, {n_dl} devices) |",
+              f"| {REF_NAME} | {lu_kind} | {lw:.3f} x {lh:.3f} | {lw * lh:.2f} | "
+              f"{w_lu:.2f} (io SPICE, {n_lu} devices) |",
+              f"| {LATCH_REF_NAME} | sum of the two | | {pair_area:.2f} | {w_dl + w_lu:.2f} |", "",
+              f"{REF_NAME} has no LEF and no prBoundary: its outline is the bounding box of all "
+              "its shapes in `libs.ref/sg13g2_io/gds/sg13g2_io.gds`. The pair's area is the sum "
+              "of two outlines, not of a placed pair. The pair's clock is the 1.2 V core clock; "
+              f"{cell}'s {pins.clk} is a {DOMAIN_VOLTS[pins.clk_domain]:g} V clock, whose level "
+              "shifter (one for many bits) is in neither figure.", ""]
+    tt = runs.get("mos_tt")
+    if tt:
+        o, r = tt["cells"][cell], tt["cells"][LATCH_REF_NAME]
+        lines.append(f"At mos_tt the extracted {cell} is {o['delay_s'] / r['delay_s']:.2f}x the "
+                     f"kit pair's D->Q delay (schematic SPICE), {o['clkq_s'] / r['clkq_s']:.2f}x "
+                     f"its CLK->Q delay and {o['p_internal_w'] / r['p_internal_w']:.2f}x its "
+                     f"internal power, in {w * h / pair_area:.2f}x the two kit outlines' area "
+                     f"and {w_ours / (w_dl + w_lu):.2f}x their transistor width.")
+    lines.append(SECTION_END)
+    return "\n".join(lines) + "\n"
+
+
 def main(argv=None) -> int:
     ap = argparse.ArgumentParser(description=__doc__.splitlines()[0])
     ap.add_argument("netlist", nargs="?")
@@ -571,15 +1172,20 @@ def main(argv=None) -> int:
     ap.add_argument("--report", action="store_true",
                     help="re-run the benches on build/ext/CELL.spice (mos_tt, mos_ss) and "
                          "rewrite the extracted section of reports/CELL_paper.md")
-    ap.add_argument("--cell", default=REPORT_CELL, help="the registry cell of --report (an LH or HL level shifter)")
+    ap.add_argument("--cell", default=REPORT_CELL, help="the registry cell of --report (an LH or "
+                    "HL level shifter, or an LH latch such as ls_dlat_x1)")
     a = ap.parse_args(argv)
     if a.report:
         print(write_report(cell=a.cell))
         return 0
     if not a.netlist:
         ap.error("NETLIST is required (or --report)")
-    res = run_bench(a.netlist, a.subckt, a.pins.split(), a.corner, a.tag, not a.no_ref,
-                    a.cload, a.recipe, a.tmax)
+    if is_latch(recipe_of(a.subckt, a.recipe)):
+        res = latch_bench(a.netlist, a.subckt, a.pins.split(), a.corner, a.tag, not a.no_ref,
+                          a.cload, a.recipe, a.tmax)
+    else:
+        res = run_bench(a.netlist, a.subckt, a.pins.split(), a.corner, a.tag, not a.no_ref,
+                        a.cload, a.recipe, a.tmax)
     print(markdown(res))
     print(json.dumps(res, indent=2))
     return 0

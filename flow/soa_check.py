@@ -11,7 +11,8 @@ What is run (one ngspice deck per temperature of the section, at its MOS process
 VDDH; one thread each, WORKERS at a time, each in its own run folder):
 - stimulus: every input walks every input state twice, one input edge at a time (a Gray-code
   cycle through all states, twice round, back to the all-0 state it starts from; one input:
-  0 1 0 1 0). Each edge is a linear full-swing ramp of the input's domain whose slew
+  0 1 0 1 0; a latch's cycle starts at its first state with the enable high, so that its
+  state is set before it holds). Each edge is a linear full-swing ramp of the input's domain whose slew
   (lower to upper slew threshold, x slew_derate_from_library) is the fastest slew of the
   cell's Liberty slew axis: the thresholds and the axis are read from the Liberty file given
   (the one source of the trip points; the least index_1 value of all its tables).
@@ -140,14 +141,43 @@ def sequence(inputs: list) -> list:
     return [{p: (c >> b) & 1 for b, p in enumerate(inputs)} for c in codes]
 
 
-def input_sources(recipe, corner, stim: Stimulus) -> tuple:
-    """(PWL source lines, [(time the state is reached + hold, state)]): the sequence's edges,
-    one every hold, starting at T0_S."""
+def cell_sequence(recipe) -> list:
+    """sequence() of the recipe's inputs; a latch's cycle starts at its first state with the
+    enable high (the same cycle, rotated), so that its state is set from the first hold."""
     seq = sequence(recipe.inputs)
+    if recipe.kind != "latch":
+        return seq
+    cycle = seq[:len(seq) // 2]
+    k = next(i for i, st in enumerate(cycle) if st[recipe.latch["enable"]])
+    cycle = cycle[k:] + cycle[:k]
+    return cycle * 2 + [cycle[0]]
+
+
+def wanted(recipe, seq: list) -> list:
+    """Each state's output values: the function's; a latch's outputs follow its data while the
+    enable is high and hold while it is low (the sequence starts with it high)."""
+    if recipe.kind != "latch":
+        return [{o: recipe.value(o, st) for o in recipe.outputs} for st in seq]
+    en, d = recipe.latch["enable"], recipe.latch["data_in"]
+    out, stored = [], None
+    for st in seq:
+        if st[en]:
+            stored = st[d]
+        if stored is None:
+            raise SoaError(f"{recipe.cell}: the stimulus holds the latch before it has been written")
+        out.append({o: recipe.latch_output(o, stored) for o in recipe.outputs})
+    return out
+
+
+def input_sources(recipe, corner, stim: Stimulus) -> tuple:
+    """(PWL source lines, [(time the state is reached + hold, state, {output: value})]): the
+    sequence's edges, one every hold, starting at T0_S."""
+    seq = cell_sequence(recipe)
+    want = wanted(recipe, seq)
     hold = stim.hold_s()
     nodes = recipe.nodes()
     pts = {p: [(0.0, corner.volts(recipe.pin(p).domain) * seq[0][p])] for p in recipe.inputs}
-    checks = [(T0_S, seq[0])]
+    checks = [(T0_S, seq[0], want[0])]
     for k in range(1, len(seq)):
         t = T0_S + (k - 1) * hold
         for p in recipe.inputs:
@@ -156,7 +186,7 @@ def input_sources(recipe, corner, stim: Stimulus) -> tuple:
                 v0, v1 = (0.0, v) if seq[k][p] else (v, 0.0)
                 ramp = stim.ramp_rise_s if seq[k][p] else stim.ramp_fall_s
                 pts[p] += ramp_points(t, ramp, v0, v1)
-        checks.append((t + hold, seq[k]))
+        checks.append((t + hold, seq[k], want[k]))
     lines = "".join(f"vin_{p.lower()} {nodes[p]} 0 PWL("
                     + " ".join(f"{num(t)} {num(v)}" for t, v in pts[p]) + ")\n"
                     for p in recipe.inputs)
@@ -273,13 +303,13 @@ def device_peaks(raw: dict, sub, nodes: dict, temp: float, load: str, found: dic
 def check_levels(raw: dict, recipe, corner, checks: list, where: str) -> None:
     """Every output of both instances at its function's rail at the end of every hold."""
     t = raw["time"]
-    for t_check, state in checks:
+    for t_check, state, values in checks:
         i = min(range(len(t)), key=lambda j: abs(t[j] - t_check))
         for k in range(len(LOADS)):
             for o in recipe.outputs:
                 v = _series(raw, out_node(o, k), where)[i]
                 vout = corner.volts(recipe.pin(o).domain)
-                want = recipe.value(o, state)
+                want = values[o]
                 ok = full_swing_high(v, vout) if want else full_swing_low(v, vout)
                 if not ok:
                     raise SoaError(f"{where}: {o} of the {LOADS[k]}-load instance is "

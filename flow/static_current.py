@@ -17,6 +17,12 @@ output at the rail recipe.value() names (>= 95 % of its domain's voltage for 1, 
 flow.spice.run.FULL_SWING_HIGH / _LOW).
 A DC path through on devices (a fight, a half-on output stage) makes the supply current
 exceed the off-device sum, and fails.
+A latch (recipe kind "latch") is checked in each of recipe.held_states() (its inputs and its
+output): with the enable low it is bistable, so the state is set by a sequence
+(latch_sources): after each input's toggle as above, the enable rises at T_LAST with the
+data at the stored value (written), falls STAGGER later when the state holds it low, and the
+data goes to the state's value STAGGER after that (far outside the setup/hold window: the
+latch is closed); every output is then checked at the rail of its value in the state.
 Works on the schematic CDL or on an extracted netlist (any netlist of the recipe's cell;
 roles give the pin of each subckt port when the ports are not named as the recipe's pins);
 only the cell's own transistors are probed (flatten an extracted netlist first).
@@ -71,9 +77,38 @@ def input_sources(recipe, corner: Corner, state: dict) -> tuple:
     return "".join(lines), last
 
 
+def latch_sources(recipe, corner: Corner, state: dict) -> tuple:
+    """(PWL source lines, time of the last input edge) that leave a latch in the held state
+    `state` {input and output: 0/1} (module doc)."""
+    en, d = recipe.latch["enable"], recipe.latch["data_in"]
+    stored = next(v for o, v in state.items() if o in recipe.outputs)
+    # IQ from the first output (its function is IQ or its complement, its own inverse)
+    stored = recipe.latch_output(recipe.outputs[0], stored)
+    pts = {}
+    for k, p in enumerate(recipe.inputs):
+        dt = k * STAGGER
+        pts[p] = [(0, 0), (T_RISE + dt, 0), (T_RISE + dt + EDGE, 1), (T_FALL + dt, 1),
+                  (T_FALL + dt + EDGE, 0)]
+    t_write = T_LAST + len(recipe.inputs) * STAGGER
+    steps = [(t_write - STAGGER, d, stored), (t_write, en, 1)]
+    if state[en] == 0:
+        steps.append((t_write + STAGGER, en, 0))
+    steps.append((t_write + 2 * STAGGER, d, state[d]))
+    for t, p, v in steps:
+        level = pts[p][-1][1]
+        pts[p] += [(t, level), (t + EDGE, v)]
+    last = max(t for t, _, _ in steps)
+    nodes = recipe.nodes()
+    lines = [f"v{p.lower()} {nodes[p]} 0 pwl(" + " ".join(
+        f"{t:.6g} {u * input_volts(recipe, corner, p, 1):.6g}" for t, u in pts[p]) + ")\n"
+        for p in recipe.inputs]
+    return "".join(lines), last
+
+
 def build_deck(netlist: Path, sub, recipe, roles, corner: Corner, state: dict) -> tuple:
     """(deck, end time) of the transient that holds `state`."""
-    sources, last = input_sources(recipe, corner, state)
+    sources, last = (latch_sources if recipe.kind == "latch" else input_sources)(
+        recipe, corner, state)
     supplies, _ = supply_sources(recipe, corner)
     t_end = last + T_HOLD
     deck = "".join([
@@ -143,7 +178,8 @@ def analyse(raw: dict, sub, recipe, roles, corner: Corner, state: dict, t_last: 
     at_rail = {}
     for o, v in outputs_v.items():
         vout = corner.volts(recipe.pin(o).domain)
-        at_rail[o] = full_swing_high(v, vout) if recipe.value(o, state) else full_swing_low(v, vout)
+        want = state[o] if recipe.kind == "latch" else recipe.value(o, state)
+        at_rail[o] = full_swing_high(v, vout) if want else full_swing_low(v, vout)
     return {"state": dict(state), "t_end_s": t[n], "outputs_v": outputs_v,
             "at_rail": all(at_rail.values()), "output_at_rail": at_rail,
             "i_supply_a": i_supply,
@@ -154,6 +190,11 @@ def analyse(raw: dict, sub, recipe, roles, corner: Corner, state: dict, t_last: 
             "pass": bool(all(at_rail.values()) and off_sum > 0
                          and static <= RATIO_LIMIT * off_sum),
             "devices": devices}
+
+
+def held_states(recipe) -> list:
+    """The states checked: every input state, or a latch's held states (inputs and output)."""
+    return recipe.held_states() if recipe.kind == "latch" else recipe.states()
 
 
 def run_static(netlist, recipe, roles=None, corner="mos_tt", tag=None) -> dict:
@@ -168,7 +209,7 @@ def run_static(netlist, recipe, roles=None, corner="mos_tt", tag=None) -> dict:
               "method": f"per state: sum of |I| of the supplies after {T_HOLD*1e6:g} us hold vs "
                         f"sum of |Id| (0 V ammeters at the drain of the held state) of devices "
                         f"with Vgs < {VGS_OFF} V; limit {RATIO_LIMIT:g}x", "states": []}
-    for state in recipe.states():
+    for state in held_states(recipe):
         name = "_".join(f"{p.lower()}{v}" for p, v in state.items())
         run_dir = fresh_run_dir(f"{tag or 'static_' + recipe.cell + '_' + corner}_{name}")
         deck, t_last = build_deck(netlist, sub, recipe, roles, c, state)

@@ -34,6 +34,23 @@ cell_fall at the table's middle point (index_1[n1 // 2], index_2[n2 // 2], read 
 flow.liberty_check, never from the model's comment): the model prints 4 decimals of ns
 (0.05 ps) and Icarus rounds to its 1 ps precision (0.5 ps).
 
+A latch (recipe kind "latch"; python -m flow.verilog_model --cell ls_dlat_x1 [--char
+build/char/ls_dlat_x1_typ.char]): the module may also hold `parameter real NAME = VALUE;`
+(the five of CHECK_PARAMS, each once), the declarations of LATCH_DECLS (and `wire
+<data>_late`), always/initial blocks (procedural code, judged by simulation, not read) and
+internal assigns; its specify block holds one level path per combinational arc, the edge
+path `(posedge EN => (OUT +: DATA))` (`-:` for a negative data arc) of the rising_edge arc,
+`$setuphold(negedge EN, posedge|negedge DATA, SETUP_RISE|SETUP_FALL, HOLD_RISE|HOLD_FALL,
+notifier)` for each data edge and `$width(posedge EN, MPW, 0, notifier)`. Then
+(latch_misses): the parameters equal the typ .char's checks at the constraint axis' middle
+point (to the printed 4 decimals) and the typ Liberty's (within DELAY_TOL_PS); the model on
+func_check.latch_sequence (its windows from the typ .char) samples latch_expected; and the
+window twins (window_twins: a data edge TWIN_PS inside / outside the hold limit and the setup
+limit, each data direction, and an enable pulse TWIN_PS narrower / wider than the minimum
+pulse width): the inside ones must sample x, the outside ones the stored value. The delay
+bench (delay_edges) measures the data arc transparent (the enable high, as its `when` says)
+and the enable arc by its rising edge with the data set before it to 1, then 0.
+
 USE_POWER_PINS (power_pins=True): iverilog gets -DUSE_POWER_PINS and the testbench connects
 the power pins to 1 and the ground pins to 0; without it they are left out, as a netlist
 without power pins does.
@@ -51,6 +68,7 @@ if __package__ in (None, ""):
     sys.path.insert(0, str(Path(__file__).resolve().parent.parent))
 from flow import cells  # noqa: E402
 from flow import liberty_check as lc  # noqa: E402
+from flow import func_check as fc  # noqa: E402
 from flow.func_check import BIT_NS, EDGE_NS, pattern, sample_times_ns  # noqa: E402
 from flow.kit import REPO, fresh_run_dir  # noqa: E402
 
@@ -63,6 +81,14 @@ POWER_DEFINE = "USE_POWER_PINS"
 SUPPLY_LEVEL = {"power": 1, "ground": 0}
 EDGE_TABLE = {1: "cell_rise", 0: "cell_fall"}        # output value after the edge -> table
 POLARITY = {"+=>": "positive_unate", "-=>": "negative_unate"}
+# A latch model's timing-check parameters: name -> func_check.char_checks key.
+CHECK_PARAMS = {"SETUP_RISE": "setup_rise", "SETUP_FALL": "setup_fall", "HOLD_RISE": "hold_rise",
+                "HOLD_FALL": "hold_fall", "MPW": "mpw"}
+CHECK_TOL_NS = 0.5e-4  # the model prints 4 decimals of ns; the .char 5 significant digits
+# The declarations of a latch model (and `wire <data>_late`, its delayed data).
+LATCH_DECLS = {"localparam": {"LATE_RISE", "LATE_FALL"}, "reg": {"IQ", "notifier"},
+               "wire": {"IQN"}, "real": {"t_open", "t_close", "t_rise", "t_fall"}}
+TWIN_PS = 2.0          # the window twins' distance from a limit (Icarus keeps 1 ps)
 
 
 class ModelError(RuntimeError):
@@ -160,49 +186,237 @@ def expected(recipe, states=None) -> dict:
     return {o: [recipe.value(o, st) for st in states] for o in recipe.outputs}
 
 
+def simulate_events(verilog, recipe, start: dict, events: list, samples: list,
+                    run_name: str | None = None, power_pins: bool = False) -> dict:
+    """The model under a sequence of input events [(t ns, pin, 0/1)] from `start` {pin: 0/1};
+    {output: [sample at each of `samples` (ns): 0, 1 or None for x/z]}."""
+    evs = [(t, f"{p} = 1'b{v};") for t, p, v in events]
+    for k, t in enumerate(samples):
+        for o in recipe.outputs:
+            evs.append((t, f'$display("SAMPLE {o} {k} %b", {o});'))
+    out = _run(verilog, _bench(recipe, power_pins, start, evs),
+               run_name or f"vmodel_{recipe.cell}", power_pins)
+    found = {(o, int(k)): v for o, k, v in re.findall(r"^SAMPLE (\S+) (\d+) (\S+)$", out, re.M)}
+    want = [(o, k) for o in recipe.outputs for k in range(len(samples))]
+    if sorted(found) != sorted(want):
+        raise ModelError(f"expected {len(want)} samples, got {len(found)}: {out!r}")
+    return {o: [int(found[(o, k)]) if found[(o, k)] in ("0", "1") else None
+                for k in range(len(samples))] for o in recipe.outputs}
+
+
+# ---------------------------------------------------------------- latch windows
+
+def window_twins(recipe, checks: dict) -> list:
+    """The latch's check twins, each (name, LatchSequence, slot, flag): a data edge TWIN_PS
+    inside / outside the hold limit, inside / outside the setup limit (each direction of
+    the data edge), an enable pulse TWIN_PS narrower / wider than mpw. `slot` is the slot
+    whose sample must be x (flag True) or the stored value (flag False). Slot 0 stores
+    the first value transparently (the enable high from time 0); slot 1 closes the latch
+    as late as func_check.SETTLE_NS allows, with the twin's edge near the close; slot 2
+    reopens, slot 3 closes far from any edge. ModelError when a setup time does not fit."""
+    en, d = recipe.latch["enable"], recipe.latch["data_in"]
+    ns, out = TWIN_PS * 1e-3, []
+    s = fc.SLOT_NS
+    for first in (0, 1):                 # the data edge of slot 1 goes to 1 - first
+        nd = 1 - first
+        hold, setup = fc._hold(checks, nd), fc._setup(checks, nd)
+        close = 2 * s - fc.SETTLE_NS        # the latest close slot 1 allows
+        if close - setup - ns <= s:
+            raise ModelError(f"a setup time of {setup} ns does not fit a {s} ns slot")
+        for name, at, flag in ((f"hold_inside_{nd}", close + hold - ns, True),
+                               (f"hold_outside_{nd}", close + hold + ns, False),
+                               (f"setup_inside_{nd}", close - setup + ns, True),
+                               (f"setup_outside_{nd}", close - setup - ns, False)):
+            ev = [(close, en, 0), (at, d, nd), (2 * s + fc.EVENT_NS, en, 1),
+                  (3 * s + fc.EVENT_NS, en, 0)]
+            out.append((name, _twin_seq(recipe, first, ev, checks), 1, flag))
+    for name, width, flag in (("mpw_inside", checks["mpw"] - ns, True),
+                              ("mpw_outside", checks["mpw"] + ns, False)):
+        rise = 2 * s + fc.EVENT_NS
+        ev = [(s + fc.EVENT_NS, en, 0), (s + fc.EVENT_NS + 0.2, d, 1), (rise, en, 1),
+              (rise + width, en, 0)]
+        out.append((name, _twin_seq(recipe, 0, ev, checks), 2, flag))
+    return out
+
+
+def _twin_seq(recipe, first: int, events: list, checks: dict):
+    en, d = recipe.latch["enable"], recipe.latch["data_in"]
+    n = 4
+    return fc.LatchSequence({d: first, en: 1}, sorted(events), ["twin"] * n,
+                            sample_times_ns(n, fc.SLOT_NS), n * fc.SLOT_NS, None, dict(checks))
+
+
+def twin_misses(verilog, recipe, checks: dict, power_pins: bool = False,
+                run_name: str | None = None) -> list:
+    """Misses of the model on window_twins: a twin that must flag and samples a 0/1 at its
+    slot, or one that must not and does not sample latch_expected's value there (or samples
+    x anywhere)."""
+    misses = []
+    for name, seq, slot, flag in window_twins(recipe, checks):
+        got = simulate_events(verilog, recipe, seq.start, seq.events, seq.samples,
+                              run_name=f"{run_name or 'vtwin_' + recipe.cell}_{name}",
+                              power_pins=power_pins)
+        want = fc.latch_expected(recipe, seq)
+        for o in recipe.outputs:
+            if flag and got[o][slot] is not None:
+                misses.append(f"twin {name}: {o} samples {got[o]}, want x at slot {slot}")
+            if flag and want[o][slot] is not None:
+                misses.append(f"twin {name}: latch_expected {want[o]} does not flag slot {slot}")
+            if not flag and (got[o] != want[o] or None in got[o]):
+                misses.append(f"twin {name}: {o} samples {got[o]}, want {want[o]}")
+    return misses
+
+
+def model_params(verilog) -> dict:
+    """{NAME: value} of the model's `parameter real NAME = VALUE;` declarations."""
+    return {n: float(v) for n, v in re.findall(
+        r"^\s*parameter\s+real\s+(\w+)\s*=\s*([-+]?[\d.]+(?:[eE][-+]?\d+)?)\s*;",
+        Path(verilog).read_text(), re.M)}
+
+
+def liberty_checks(liberty, recipe) -> dict:
+    """The typ Liberty's checks at the constraint tables' middle point, keyed as
+    func_check.char_checks: the data pin's setup_falling / hold_falling timing() groups
+    (rise_constraint, fall_constraint; index_1 the data slew, index_2 the enable's), the
+    enable's min_pulse_width rise_constraint."""
+    lib = lc.parse(liberty)
+    tu = lc.time_unit_ns(lib)
+    cell = lib.one("cell", recipe.cell)
+    en, d = recipe.latch["enable"], recipe.latch["data_in"]
+    out = {}
+    for key, (pin, typ, table) in {"setup_rise": (d, "setup_falling", "rise_constraint"),
+                                   "setup_fall": (d, "setup_falling", "fall_constraint"),
+                                   "hold_rise": (d, "hold_falling", "rise_constraint"),
+                                   "hold_fall": (d, "hold_falling", "fall_constraint"),
+                                   "mpw": (en, "min_pulse_width", "rise_constraint")}.items():
+        found = [t for t in cell.one("pin", pin).find("timing")
+                 if t.simple.get("timing_type") == typ and t.simple.get("related_pin") == en]
+        if len(found) != 1:
+            raise lc.LibertyError(f"{liberty}: pin {pin}: {len(found)} {typ} timing() groups")
+        tab = found[0].one(table)
+        tmpl = lib.one("lu_table_template", tab.args[0])
+        idx = lc.numbers(tab.complex_attr("index_1")[0] if tab.complex_attr("index_1")
+                         else tmpl.complex_attr("index_1")[0])
+        vals = lc.numbers(tab.complex_attr("values")[0])
+        n, m = len(idx), len(idx) // 2
+        if len(vals) != (n if key == "mpw" else n * n):
+            raise lc.LibertyError(f"{liberty}: {pin} {typ} {table}: {len(vals)} values, "
+                                  f"index_1 {n}")
+        out[key] = (vals[m] if key == "mpw" else vals[m * n + m]) * tu
+    return out
+
+
+def check_misses(verilog, recipe, char, liberty) -> list:
+    """Misses of the model's timing-check parameters against the typ .char (the printed 4
+    decimals) and the typ Liberty (DELAY_TOL_PS), each at its middle point."""
+    params = model_params(verilog)
+    misses = []
+    if sorted(params) != sorted(CHECK_PARAMS):
+        misses.append(f"parameters {sorted(params)}, want {sorted(CHECK_PARAMS)}")
+    ref = {"char": (fc.char_checks(char, recipe), CHECK_TOL_NS),
+           "liberty": (liberty_checks(liberty, recipe), DELAY_TOL_PS * 1e-3)}
+    for name, key in CHECK_PARAMS.items():
+        if name not in params:
+            continue
+        for what, (vals, tol) in ref.items():
+            if abs(params[name] - vals[key]) > tol + 1e-9:
+                misses.append(f"{name} {params[name]} ns, the typ {what} {vals[key]} ns "
+                              f"(limit {tol * 1e3:g} ps)")
+    return misses
+
+
+def latch_misses(verilog, recipe, char, liberty, power_pins: bool = False,
+                 run_name: str | None = None) -> list:
+    """Everything this module checks of a latch's model beyond its statements and delays:
+    its timing-check parameters against the typ .char and Liberty (check_misses), its
+    samples on func_check.latch_sequence (the windows from the typ .char) against
+    latch_expected, and the window twins (twin_misses)."""
+    name = run_name or f"vlatch_{recipe.cell}"
+    misses = check_misses(verilog, recipe, char, liberty)
+    checks = fc.char_checks(char, recipe)
+    seq = fc.latch_sequence(recipe, checks)
+    got = simulate_events(verilog, recipe, seq.start, seq.events, seq.samples,
+                          run_name=f"{name}_seq", power_pins=power_pins)
+    want = fc.latch_expected(recipe, seq)
+    for o in recipe.outputs:
+        bad = [k for k in range(len(seq.samples)) if got[o][k] is None or got[o][k] != want[o][k]]
+        if bad:
+            misses.append(f"{o} on the latch sequence: slots {bad} ({[seq.kinds[k] for k in bad]})"
+                          f" sample {[got[o][k] for k in bad]}, want {[want[o][k] for k in bad]}")
+    return misses + twin_misses(verilog, recipe, checks, power_pins, f"{name}_twin")
+
+
 # ---------------------------------------------------------------- delays
 
-def delay_testbench(recipe, power_pins: bool = False) -> str:
-    """Per arc k: side inputs at the arc's `when`, the related input 0, 1, 0 for STEP_NS
-    each; prints `EDGE k value time` at each related-input edge and `OUT name value time`
-    at every output change (times in ns, to the 1 ps precision)."""
-    events, t = [], 0.0
+def delay_edges(recipe) -> tuple:
+    """(start state, events [(t ns, pin, 0/1)], edges [(arc index, t ns, name, output value
+    after the edge)]) of the delay bench. A combinational arc k (a latch's data arc, its
+    `when` holding the enable high): side inputs at the arc's `when` (0 where it names
+    none), the related input 0, then 1, then 0, each for STEP_NS. A latch's rising_edge arc:
+    the enable low, the data set to 1, the enable rises (the output takes its value), falls,
+    the data set to 0, the enable rises again: each change STEP_NS after the one before,
+    every data change far from an enable edge."""
+    events, edges, t = [], [], 0.0
     start = None
     for k, arc in enumerate(recipe.arcs):
-        state = {p: 0 if p == arc.related else dict(arc.when).get(p, 0) for p in recipe.inputs}
+        if arc.type == "rising_edge":
+            d = recipe.latch["data_in"]
+            state = {p: 0 for p in recipe.inputs}
+        else:
+            state = {p: 0 if p == arc.related else dict(arc.when).get(p, 0)
+                     for p in recipe.inputs}
         if start is None:
             start = state
         else:
-            events += [(t, f"{p} = 1'b{v};") for p, v in state.items()]
-        for value in (1, 0):
-            t += STEP_NS
-            events.append((t, f"{arc.related} = 1'b{value};"))
-            events.append((t, f'$display("EDGE {k} {value} %.3f", $realtime);'))
+            events += [(t, p, v) for p, v in state.items()]
+        if arc.type == "rising_edge":
+            for value in (1, 0):
+                for pin, v in ((d, value), (arc.related, 1)):
+                    t += STEP_NS
+                    events.append((t, pin, v))
+                edges.append((k, t, f"{arc.related} rise ({d}={value}) -> {arc.pin}",
+                              recipe.latch_output(arc.pin, value)))
+                t += STEP_NS
+                events.append((t, arc.related, 0))
+        else:
+            for value in (1, 0):
+                t += STEP_NS
+                events.append((t, arc.related, value))
+                edges.append((k, t, f"{arc.related} {'rise' if value else 'fall'} -> {arc.pin}",
+                              value if arc.sense == "positive_unate" else 1 - value))
         t += STEP_NS
-    events.append((t, '$display("END %.3f", $realtime);'))
+    return start, events, edges, t
+
+
+def delay_testbench(recipe, power_pins: bool = False) -> str:
+    """delay_edges as a testbench: prints `EDGE n time` at each measured edge n and `OUT
+    name value time` at every output change (times in ns, to the 1 ps precision)."""
+    start, events, edges, t_end = delay_edges(recipe)
+    evs = [(t, f"{p} = 1'b{v};") for t, p, v in events]
+    evs += [(t, f'$display("EDGE {n} %.3f", $realtime);') for n, (_, t, _, _) in enumerate(edges)]
+    evs.append((t_end, '$display("END %.3f", $realtime);'))
     watch = [f'  always @({o}) $display("OUT {o} %b %.3f", {o}, $realtime);'
              for o in recipe.outputs]
-    return _bench(recipe, power_pins, start, events, watch)
+    return _bench(recipe, power_pins, start, evs, watch)
 
 
 def measure_delays(verilog, recipe, power_pins: bool = False,
                    run_name: str | None = None) -> tuple:
     """({arc index: {"cell_rise": ns, "cell_fall": ns}}, [misses of the edges]) of the model
     under delay_testbench (module doc)."""
+    _, _, edges, _ = delay_edges(recipe)
     out = _run(verilog, delay_testbench(recipe, power_pins),
                run_name or f"vdelay_{recipe.cell}", power_pins)
-    edges = [(int(k), int(v), float(t)) for k, v, t in
-             re.findall(r"^EDGE (\d+) (\d) (\S+)$", out, re.M)]
+    seen_edges = [(int(n), float(t)) for n, t in re.findall(r"^EDGE (\d+) (\S+)$", out, re.M)]
     changes = [(o, v, float(t)) for o, v, t in re.findall(r"^OUT (\S+) (\S+) (\S+)$", out, re.M)]
-    if len(edges) != 2 * len(recipe.arcs):
-        raise ModelError(f"expected {2 * len(recipe.arcs)} input edges, got {len(edges)}: {out!r}")
+    if [n for n, _ in seen_edges] != list(range(len(edges))):
+        raise ModelError(f"expected {len(edges)} input edges, got {len(seen_edges)}: {out!r}")
     delays, misses = {}, []
-    for n, (k, value, t0) in enumerate(edges):
+    for n, (k, _, name, want) in enumerate(edges):
         arc = recipe.arcs[k]
-        t1 = edges[n + 1][2] if n + 1 < len(edges) else t0 + STEP_NS
+        t0 = seen_edges[n][1]
+        t1 = seen_edges[n + 1][1] if n + 1 < len(edges) else t0 + STEP_NS
         seen = [(v, t) for o, v, t in changes if o == arc.pin and t0 <= t < t1]
-        name = f"{arc.related} {'rise' if value else 'fall'} -> {arc.pin}"
-        want = value if arc.sense == "positive_unate" else 1 - value
         if [v for v, _ in seen] != [str(want)]:
             misses.append(f"{name}: output changes {seen}, want one to {want} ({arc.sense})")
             continue
@@ -259,6 +473,27 @@ def statement_misses(verilog, recipe) -> list:
             misses.append(f"line {line}: {tok!r} where {want!r} ({what}) belongs")
         return tok
 
+    def _skip_procedural():
+        """An always/initial item: up to its last `;` or `end` at the top level (an `else`
+        continues it)."""
+        nonlocal pos
+        pos += 1
+        depth, done = 0, False
+        while pos < len(toks):
+            tok = toks[pos][0]
+            if done and depth == 0 and tok != "else":
+                return
+            pos += 1
+            if tok == "else":
+                done = False
+            elif tok == "begin":
+                depth += 1
+            elif tok == "end":
+                depth -= 1
+                done = depth == 0
+            elif tok == ";" and depth == 0:
+                done = True
+
     def until(stop):
         nonlocal pos
         got = []
@@ -268,11 +503,12 @@ def statement_misses(verilog, recipe) -> list:
         take(stop)
         return got
 
+    latch = recipe.kind == "latch"
     supplies = [(n, "inout") for n in recipe.supplies()]
     signals = [(p.name, p.direction) for p in recipe.pins if p.direction in ("input", "output")]
     directives = []
     module = ports = None
-    assigns, paths = [], []
+    assigns, paths, params, checks = [], [], [], []
     while pos < len(toks):
         tok, line = toks[pos]
         if tok.startswith("`"):
@@ -314,18 +550,58 @@ def statement_misses(verilog, recipe) -> list:
             if tok == "assign":
                 take()
                 body = until(";")
-                assigns.append(body[0] if len(body) > 2 and body[1] == "=" else f"line {line}")
+                target = body[0] if len(body) > 2 and body[1] == "=" else None
+                # a latch model assigns internal nets too (its delayed data)
+                if not (latch and target not in recipe.outputs and "=" in body):
+                    assigns.append(target or f"line {line}")
+            elif latch and tok == "parameter":
+                take()
+                body = " ".join(until(";"))
+                m = re.fullmatch(r"real (\w+) = (- )?[\d.]+", body)
+                if not m:
+                    misses.append(f"line {line}: parameter {body!r}")
+                else:
+                    params.append(m.group(1))
+            elif latch and tok in ("localparam", "reg", "wire", "real"):
+                take()
+                body = until(";")
+                decl = body[1:] if body[:1] == ["real"] else body    # localparam real NAME
+                names = [b for k, b in enumerate(decl) if k == 0 or decl[k - 1] == ","]
+                known = LATCH_DECLS[tok] | ({f"{recipe.latch['data_in']}_late"}
+                                            if tok == "wire" else set())
+                if not set(names) <= known:
+                    misses.append(f"line {line}: unknown module item {tok} {' '.join(body)!r} "
+                                  f"(a latch model declares {tok} {sorted(known)})")
+            elif latch and tok in ("always", "initial"):
+                _skip_procedural()
             elif tok == "specify":
                 take()
                 while peek() not in (None, "endspecify"):
                     line = toks[pos][1]
-                    body = until(";")
-                    m = re.fullmatch(r"\( (\w+) ([-+]?=>) (\w+) \) = \( [\d.]+ , [\d.]+ \)",
-                                     " ".join(body))
-                    if not m:
-                        misses.append(f"line {line}: specify statement {' '.join(body)!r}")
-                    else:
+                    body = " ".join(until(";"))
+                    m = re.fullmatch(r"\( (\w+) ([-+]?=>) (\w+) \) = \( [\d.]+ , [\d.]+ \)", body)
+                    e = latch and re.fullmatch(r"\( posedge (\w+) => \( (\w+) ([-+]) : (\w+) \) \) "
+                                               r"= \( [\d.]+ , [\d.]+ \)", body)
+                    c = latch and (re.fullmatch(r"\$ (setuphold) \( negedge (\w+) , (posedge|negedge) "
+                                                r"(\w+) , (\w+) , (\w+) , notifier \)", body)
+                                   or re.fullmatch(r"\$ (width) \( posedge (\w+) , (\w+) , 0 , "
+                                                   r"notifier \)", body))
+                    if m:
                         paths.append(m.groups())
+                    elif e:
+                        paths.append((e.group(1), "posedge", e.group(2)))
+                        data = next((a for a in recipe.arcs if a.related == e.group(4)
+                                     and a.pin == e.group(2)), None)
+                        sense = {"+": "positive_unate", "-": "negative_unate"}[e.group(3)]
+                        if e.group(4) != recipe.latch["data_in"] or data is None or \
+                                data.sense != sense:
+                            misses.append(f"line {line}: edge path {body!r}: the data arc "
+                                          f"{recipe.latch['data_in']} -> {e.group(2)} is "
+                                          f"{data.sense if data else 'missing'}")
+                    elif c:
+                        checks.append(c.groups())
+                    else:
+                        misses.append(f"line {line}: specify statement {body!r}")
                 take("endspecify")
             else:
                 misses.append(f"line {line}: unknown module item starting {tok!r}")
@@ -343,9 +619,20 @@ def statement_misses(verilog, recipe) -> list:
             misses.append(f"ports {ports['signal']}, want {signals}")
     if sorted(assigns) != sorted(recipe.outputs):
         misses.append(f"assign statements to {assigns}, want one to each of {recipe.outputs}")
-    want_paths = sorted((a.related, a.pin) for a in recipe.arcs)
-    if sorted((i, o) for i, _, o in paths) != want_paths:
-        misses.append(f"specify paths {[(i, o) for i, _, o in paths]}, want {want_paths}")
+    want_paths = sorted((a.related, a.pin, "posedge" if a.type == "rising_edge" else "level")
+                        for a in recipe.arcs)
+    got_paths = sorted((i, o, "posedge" if op == "posedge" else "level") for i, op, o in paths)
+    if got_paths != want_paths:
+        misses.append(f"specify paths {got_paths}, want {want_paths}")
+    if latch:
+        en, d = recipe.latch["enable"], recipe.latch["data_in"]
+        want_checks = sorted([("setuphold", en, "posedge", d, "SETUP_RISE", "HOLD_RISE"),
+                              ("setuphold", en, "negedge", d, "SETUP_FALL", "HOLD_FALL"),
+                              ("width", en, "MPW")])
+        if sorted(checks) != want_checks:
+            misses.append(f"timing checks {sorted(checks)}, want {want_checks}")
+        if sorted(params) != sorted(CHECK_PARAMS):
+            misses.append(f"parameters {params}, want one each of {sorted(CHECK_PARAMS)}")
     for i, op, o in paths:
         arc = next((a for a in recipe.arcs if (a.related, a.pin) == (i, o)), None)
         if arc is not None and op in POLARITY and POLARITY[op] != arc.sense:
@@ -361,6 +648,7 @@ def _main(argv=None) -> int:
     ap.add_argument("--cell", required=True, help="a registry cell (cells/<cell>.recipe)")
     ap.add_argument("--verilog", help="default build/lib/verilog/<cell>.v")
     ap.add_argument("--liberty", help="default build/lib/lib/<cell>_typ.lib")
+    ap.add_argument("--char", help="a latch: its typ .char, default build/char/<cell>_typ.char")
     ap.add_argument("--use-power-pins", action="store_true",
                     help=f"compile with -D{POWER_DEFINE}, supplies tied to 1 / 0")
     args = ap.parse_args(argv)
@@ -368,10 +656,20 @@ def _main(argv=None) -> int:
     liberty = args.liberty or LIB_DIR / f"{args.cell}_typ.lib"
     try:
         recipe = cells.recipe(args.cell)
+        if recipe.kind == "latch":
+            char = args.char or REPO / "build" / "char" / f"{args.cell}_typ.char"
+            misses = statement_misses(verilog, recipe)
+            misses += latch_misses(verilog, recipe, char, liberty, args.use_power_pins)
+            misses += delay_misses(verilog, liberty, recipe, power_pins=args.use_power_pins)
+            for m in misses:
+                print("  " + m)
+            print(f"verilog_model: {'FAIL' if misses else 'PASS'}")
+            return 1 if misses else 0
         misses = statement_misses(verilog, recipe)
         samples = simulate(verilog, recipe, power_pins=args.use_power_pins)
         misses += delay_misses(verilog, liberty, recipe, power_pins=args.use_power_pins)
-    except (ModelError, cells.RecipeError, lc.LibertyError, OSError) as err:
+    except (ModelError, cells.RecipeError, lc.LibertyError, fc.CheckError, fc.SimError,
+            OSError) as err:
         print(f"verilog_model: FAIL {err}", file=sys.stderr)
         return 1
     states = pattern(recipe)

@@ -29,6 +29,7 @@
 #include "views/datasheet.h"
 #include "views/lef_writer.h"
 #include "views/liberty_writer.h"
+#include "views/verilog_writer.h"
 #include "views/soa_summary.h"
 
 namespace fs = std::filesystem;
@@ -116,19 +117,34 @@ std::string describe(const Recipe& r, const Subckt& sc) {
   bool first = true;
   for (const std::string& out : r.outputs()) {
     const Logic& f = r.functions.at(out);
-    o << (first ? "" : ", ") << json_str(out) << ": {\"expr\": " << json_str(f.text) << ", \"truth\": [";
-    for (unsigned bits = 0; bits < (1u << ins.size()); ++bits) o << (bits ? ", " : "") << f.eval(ins, bits);
-    o << "]}";
+    o << (first ? "" : ", ") << json_str(out) << ": {\"expr\": " << json_str(f.text) << ", \"truth\": ";
+    // A latch's output is a function of its state, not of its inputs: no truth table.
+    if (r.kind == "latch") {
+      o << "null}";
+    } else {
+      o << "[";
+      for (unsigned bits = 0; bits < (1u << ins.size()); ++bits) o << (bits ? ", " : "") << f.eval(ins, bits);
+      o << "]}";
+    }
     first = false;
   }
   o << "},\n  \"arcs\": [";
   for (size_t k = 0; k < r.arcs.size(); ++k) {
     const RecipeArc& a = r.arcs[k];
     o << (k ? ", " : "") << "{\"related\": " << json_str(a.related) << ", \"pin\": " << json_str(a.pin)
-      << ", \"sense\": " << json_str(a.sense) << ", \"when\": {";
+      << ", \"sense\": " << json_str(a.sense) << ", \"type\": " << json_str(a.type) << ", \"when\": {";
     for (size_t j = 0; j < a.when.size(); ++j) o << (j ? ", " : "") << json_str(a.when[j].first) << ": " << a.when[j].second;
     o << "}}";
   }
+  o << "],\n  \"latch\": ";
+  if (r.kind == "latch")
+    o << "{\"enable\": " << json_str(r.latch.enable) << ", \"data_in\": " << json_str(r.latch.data_in) << "}";
+  else
+    o << "null";
+  o << ",\n  \"checks\": [";
+  for (size_t k = 0; k < r.checks.size(); ++k)
+    o << (k ? ", " : "") << "{\"type\": " << json_str(r.checks[k].type) << ", \"pin\": " << json_str(r.checks[k].pin)
+      << ", \"related\": " << json_str(r.checks[k].related) << "}";
   o << "],\n  \"slews_ns\": " << json_nums(r.slews_ns) << ",\n  \"loads_pf\": " << json_nums(r.loads_pf) << "\n}\n";
   return o.str();
 }

@@ -56,7 +56,8 @@ def _objects(word: str) -> list:
 
 def read_sdc(text: str) -> dict:
     """{what: value} of the constraints the spec sets; a repeated value for one object that
-    differs is kept as a list so the comparison sees it."""
+    differs is kept as a list so the comparison sees it; any other command is kept as
+    ("command", name) (set_propagated_clock, which the flow adds, and current_design aside)."""
     got = {}
 
     def put(key, value):
@@ -116,6 +117,10 @@ def read_sdc(text: str) -> dict:
         elif cmd in ("set_max_transition", "set_max_capacitance", "set_max_fanout"):
             for obj in _objects(pos[-1]):
                 put((cmd[8:], obj), float(pos[0]))
+        elif cmd not in ("set_propagated_clock", "current_design"):
+            # anything else (a multicycle path, a time-borrow limit on the latches, a false
+            # path) has no spec value: kept so that the comparison names it
+            put(("command", cmd), line)
     return got
 
 
@@ -202,4 +207,74 @@ def sdc_misses(sdc_text: str, spec_path, verilog: Path = BLOCK_V) -> list:
     for key in got:
         if key not in want:
             misses.append(f"{key}: SDC {got[key]!r} has no spec value")
+    return misses
+
+
+def _instances(verilog: Path = BLOCK_V) -> list:
+    """[(cell, instance, [(pin, net)])] of the slice instances in the block's Verilog."""
+    text = re.sub(r"//[^\n]*", "", Path(verilog).read_text())
+    return [(cell, inst, re.findall(r"\.(\w+)\s*\(\s*([\w\[\]]+)\s*\)", body))
+            for cell, inst, body in re.findall(r"^[ \t]*(ls_\w+)\s+(\w+)\s*\(([^;]*)\)\s*;",
+                                               text, re.M)]
+
+
+def hv_nets(verilog: Path = BLOCK_V) -> dict:
+    """{net: {instance/pin}}: every net on a slice pin of the VDDH domain (the recipe says)
+    with the slice pins ls_block.v puts on it: 3.3 V nets, the latches' clock among them."""
+    from flow import cells
+    out = {}
+    for cell, inst, pins in _instances(verilog):
+        rec = cells.recipe(cell)
+        for pin, net in pins:
+            if rec.pin(pin).domain == "VDDH":
+                out.setdefault(net, set()).add(f"{inst}/{pin}")
+    return out
+
+
+def latch_slices(verilog: Path = BLOCK_V) -> list:
+    """[(instance, data pin, enable pin, output pin, [checks])] of the block's latch slices
+    (recipe kind latch): what every corner's STA must time."""
+    from flow import cells
+    out = []
+    for cell, inst, _ in _instances(verilog):
+        rec = cells.recipe(cell)
+        if rec.kind == "latch":
+            out.append((inst, rec.latch["data_in"], rec.latch["enable"], rec.outputs[0],
+                        [(c.type, c.pin, c.related) for c in rec.checks]))
+    return out
+
+
+def netlist_connections(text: str) -> list:
+    """[(master, instance, pin, net)] of a flat gate-level Verilog netlist (one statement a
+    cell, named connections; Verilog escaped names keep their backslash)."""
+    body = re.sub(r"//[^\n]*", "", text)
+    body = body[body.index(";") + 1:] if "module" in body else body      # past the header
+    out = []
+    for stmt in body.split(";"):
+        m = re.fullmatch(r"\s*(\w+)\s+(\\\S+|\w+)\s*\((.*)\)\s*", stmt, re.S)
+        if not m or m.group(1) in ("input", "output", "inout", "wire", "assign"):
+            continue
+        for pin, net in re.findall(r"\.(\w+)\s*\(\s*(\\\S+|[^()\s]+)\s*\)", m.group(3)):
+            out.append((m.group(1), m.group(2), pin, net))
+    return out
+
+
+def netlist_hv_misses(netlist_text: str, verilog: Path = BLOCK_V) -> list:
+    """Each 3.3 V net of the block whose routed net (the net on its slice pins in the
+    netlist) is split or carries any other cell pin: a 1.2 V buffer on a 3.3 V net, a clock
+    buffer on the latches' clock."""
+    conns = netlist_connections(netlist_text)
+    if not conns:
+        return ["netlist: no cell connections read"]
+    at, on = {}, {}
+    for master, inst, pin, net in conns:
+        at[f"{inst}/{pin}"] = net
+        on.setdefault(net, set()).add(f"{inst}/{pin}")
+    misses = []
+    for net, pins in sorted(hv_nets(verilog).items()):
+        routed = {at.get(p) for p in pins}
+        if len(routed) != 1 or None in routed:
+            misses.append(f"{net}: its slice pins {sorted(pins)} lie on {sorted(map(str, routed))}")
+        elif on[routed.pop()] != pins:
+            misses.append(f"{net}: {sorted(on[at[next(iter(pins))]])}, ls_block.v {sorted(pins)}")
     return misses

@@ -27,6 +27,7 @@ import pytest
 import planted
 from flow import cells, lef_check, verilog_model
 from flow.kit import REPO, fresh_run_dir, kit_env, kit_root, rule_um
+from unmet import miss
 
 BSLICE = cells.BSLICE
 TEMPLATE = cells.TEMPLATE
@@ -374,14 +375,21 @@ def _typ_lib(cell: str) -> Path:
 @pytest.mark.parametrize("cell", cells.names())
 def test_verilog_model(cell, power_pins):
     """The model's statements are the recipe's (module, ports and directions, one assign per
-    output, one specify path per arc); under Icarus it computes the recipe's function, and
+    output, one specify path per arc); under Icarus it computes the recipe's function (a
+    latch: flow.verilog_model.latch_misses, its sequence, checks and window twins), and
     every arc's rise and fall delay is the typ Liberty's middle table point within 1 ps;
     with and without USE_POWER_PINS (then VDD, VDDH, VSS tied to 1, 1, 0)."""
     model, lib, rec = _model(cell), _typ_lib(cell), cells.recipe(cell)
     tag = f"{cell}_{POWER_IDS[power_pins]}_{os.getpid()}"
     assert verilog_model.statement_misses(model, rec) == []
-    got = verilog_model.simulate(model, rec, run_name=f"test10_vfunc_{tag}", power_pins=power_pins)
-    assert got == verilog_model.expected(rec), got
+    if rec.kind == "latch":
+        # A latch has no truth table: its sequence, check values and window twins instead.
+        char = _need(REPO / "build" / "char" / f"{cell}_typ.char")
+        assert verilog_model.latch_misses(model, rec, char, lib, power_pins,
+                                          run_name=f"test10_vlatch_{tag}") == []
+    else:
+        got = verilog_model.simulate(model, rec, run_name=f"test10_vfunc_{tag}", power_pins=power_pins)
+        assert got == verilog_model.expected(rec), got
     delays, edge_misses = verilog_model.measure_delays(model, rec, power_pins,
                                                        run_name=f"test10_vdelay_{tag}")
     assert edge_misses == []
@@ -709,3 +717,22 @@ def test_down_shifter_places():
     core_ntap = region(1).interacting(db.Region(db.Box(0, mid - 1, round(1.0 / ly.dbu), mid + 1)))
     assert not core_ntap.is_empty(), "no core ntap on the VDD rail's centre line"
     assert (region(14) & core_ntap).is_empty(), "pSD drawn over the core ntap"
+
+
+LATCH = "ls_dlat_x1"
+
+
+@pytest.mark.parametrize("max_sites", [36, 37])
+@pytest.mark.xfail(strict=True, raises=AssertionError, reason=miss("generator-latch-max-sites"))
+def test_latch_places_clean_under_a_tighter_guard(max_sites):
+    """ls_dlat_x1 places at 36 sites under its recipe's guard of 38; with the guard at 36 or 37
+    the generator must draw a clean slice too. It places at 36 and its own check refuses the
+    layout (BS-401: a Metal2 space under M2.b at 36, VDDH touching qi at 37): the placement
+    model lets through what the geometry check then finds."""
+    out = run_dir(f"latch_guard_{max_sites}")
+    recipe = out / f"{LATCH}.recipe"
+    text = cells.files(LATCH)[0].read_text()
+    assert re.search(r"^max_sites\s+38$", text, re.M), "the recipe's guard is no longer 38"
+    recipe.write_text(re.sub(r"^max_sites\s+38$", f"max_sites {max_sites}", text, flags=re.M))
+    r = bslice(out / "views", cell=LATCH, cdl=cells.files(LATCH)[1], recipe=recipe)
+    assert r.returncode == 0, r.stderr

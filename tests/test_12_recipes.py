@@ -55,7 +55,8 @@ def test_describe_matches_schematic(cell):
     assert r.inputs and r.outputs and set(r.functions) == set(r.outputs)
     assert {a.pin for a in r.arcs} == set(r.outputs), r.arcs
     for out in r.outputs:
-        assert len(r.truth[out]) == 2 ** len(r.inputs)
+        # A latch's outputs follow its state: no truth table over its inputs.
+        assert len(r.truth.get(out, [])) == (0 if r.kind == "latch" else 2 ** len(r.inputs))
     assert {"VDD", "VDDH", "VSS"} <= set(r.supplies())
     assert r.slews_ns == sorted(r.slews_ns) and r.loads_pf == sorted(r.loads_pf)
 
@@ -82,16 +83,42 @@ def test_describe_two_input_function(tmp_path):
     assert r.value("Y", {"A": 1, "B": 1}) == 0 and r.value("Y", {"A": 0, "B": 1}) == 1
 
 
+def test_describe_latch():
+    """A latch as the drivers read it: the transparent data arc (the enable held high), the
+    enable's rising_edge arc, setup and hold of the data against the enable falling, the
+    enable's pulse width, and the kit's six held states (sg13g2_dlhq_1's leakage states)."""
+    r = cells.recipe("ls_dlat_x1")
+    assert r.kind == "latch" and r.latch == {"enable": "CLK", "data_in": "D"} and r.truth == {}
+    assert [(a.related, a.pin, a.sense, a.when, a.type) for a in r.arcs] == [
+        ("D", "Q", "positive_unate", (("CLK", 1),), "combinational"),
+        ("CLK", "Q", "non_unate", (), "rising_edge")]
+    assert [(c.type, c.pin, c.related) for c in r.checks] == [
+        ("setup_falling", "D", "CLK"), ("hold_falling", "D", "CLK"), ("min_pulse_width", "CLK", "CLK")]
+    assert [(s["D"], s["CLK"], s["Q"]) for s in r.held_states()] == [
+        (0, 0, 0), (0, 0, 1), (0, 1, 0), (1, 0, 0), (1, 0, 1), (1, 1, 1)]
+    with pytest.raises(ValueError):
+        r.value("Q", {"D": 1, "CLK": 1})
+
+
 # ---- bad input ----------------------------------------------------------------------------
 
 # case -> (recipe, cdl, message number, words the message must hold). A recipe case names
 # its recipe file and line; a schematic case its CDL file and line.
 R, C = REAL_RECIPE, REAL_CDL
 X4_CDL = cells.files("ls_up_x4")[1]
+DLAT_CDL = cells.files("ls_dlat_x1")[1]
 BAD = {
     "recipe unknown key": (CASES / "bad_recipe_unknown_key.recipe", C, 221, ["bad_recipe_unknown_key.recipe:", "pin_pitch_um", "unknown key"]),
     "recipe missing key": (CASES / "bad_recipe_missing_key.recipe", C, 224, ["bad_recipe_missing_key.recipe", "loads_pf", "missing key"]),
-    "recipe kind not built": (CASES / "bad_recipe_kind_latch.recipe", C, 227, ["bad_recipe_kind_latch.recipe:", "'kind'", "latch"]),
+    "recipe kind not built": (CASES / "bad_recipe_kind_clock_gate.recipe", DLAT_CDL, 227, ["bad_recipe_kind_clock_gate.recipe:", "'kind'", "clock_gate"]),
+    "latch kind without latch line": (CASES / "bad_recipe_kind_latch.recipe", C, 253, ["bad_recipe_kind_latch.recipe:", "'kind'", "latch enable PIN data_in PIN"]),
+    "latch line in combinational": (CASES / "bad_recipe_latch_in_combinational.recipe", C, 253, ["bad_recipe_latch_in_combinational.recipe:10:", "'latch'", "combinational"]),
+    "latch line malformed": (CASES / "bad_recipe_latch_malformed.recipe", DLAT_CDL, 252, ["bad_recipe_latch_malformed.recipe:11:", "'latch'"]),
+    "latch enable not an input": (CASES / "bad_recipe_latch_enable_output.recipe", DLAT_CDL, 254, ["bad_recipe_latch_enable_output.recipe:11:", "'latch'", "Q is not an input"]),
+    "latch enable is data": (CASES / "bad_recipe_latch_one_pin.recipe", DLAT_CDL, 257, ["bad_recipe_latch_one_pin.recipe:11:", "'latch'", "one pin"]),
+    "latch third input": (CASES / "bad_recipe_latch_third_input.recipe", DLAT_CDL, 255, ["bad_recipe_latch_third_input.recipe:12:", "'latch'"]),
+    "latch function of an input": (CASES / "bad_recipe_latch_function_input.recipe", DLAT_CDL, 244, ["bad_recipe_latch_function_input.recipe:12:", "'function'", "IQ or IQN"]),
+    "latch function constant": (CASES / "bad_recipe_latch_function_constant.recipe", DLAT_CDL, 256, ["bad_recipe_latch_function_constant.recipe:12:", "'function'", "neither IQ nor IQN"]),
     "recipe function pin": (CASES / "bad_recipe_function_pin.recipe", C, 244, ["bad_recipe_function_pin.recipe:", "'function'", "EN"]),
     "recipe pin not in cdl": (CASES / "bad_recipe_pin_not_in_cdl.recipe", C, 246, ["bad_recipe_pin_not_in_cdl.recipe:", "'pin'", " B "]),
     "cdl port not in recipe": (R, CASES / "ls_up_x1_port_not_in_recipe.cdl", 247, ["ls_up_x1_port_not_in_recipe.cdl:", "port B", "'pin'"]),

@@ -38,6 +38,8 @@ SPACE_CUT = planted.script("gds_space_cut")
 ONLY_CONTACT = planted.script("gds_only_contact_removed")
 SEAM_OPENED = planted.script("gds_seam_opened")
 HV_TIES_REMOVED = planted.script("gds_hv_ptaps_removed")
+LABELS_SWAPPED = planted.script("gds_labels_swapped")
+PORTS_SWAPPED = planted.script("net_ports_swapped")
 # The patches whose generator draws a device's drain open: a device of that name in the
 # schematic is where each applies.
 OPEN_DRAIN = {"MI1N": "src_mi1n_drain_open.diff"}
@@ -119,6 +121,31 @@ def _only_contact_lvs(cell):
     return choice, lvs.run_lvs(out, cell, cells.files(cell)[1])
 
 
+def swapped_pair(cell: str) -> tuple:
+    """The two signal pins the swap faults exchange: the first two in recipe order (a
+    latch's data and enable, a shifter's input and output)."""
+    rec = cells.recipe(cell)
+    return tuple((rec.inputs + rec.outputs)[:2])
+
+
+def _labels_swapped_lvs(cell):
+    """The cell's GDS with its two pins' labels exchanged (gds_labels_swapped.py), through
+    kit LVS against the cell's schematic."""
+    a, b = swapped_pair(cell)
+    out = run_dir(f"labels_swapped_{cell}") / f"{cell}.gds"
+    renamed = LABELS_SWAPPED.apply(gds_of(cell), cell, out, a, b)
+    return renamed, lvs.run_lvs(out, cell, cells.files(cell)[1])
+
+
+def _ports_swapped_lvs(cell, form):
+    """The cell's GDS through kit LVS against a copy of its written CDL with the two pins
+    exchanged (net_ports_swapped.py, form `devices` or `order`)."""
+    a, b = swapped_pair(cell)
+    dest = run_dir(f"ports_swapped_{form}_{cell}") / f"{cell}.cdl"
+    PORTS_SWAPPED.apply(REPO / "build" / "lib" / "cdl" / f"{cell}.cdl", cell, a, b, form, dest)
+    return lvs.run_lvs(gds_of(cell), cell, dest)
+
+
 def _made_up():
     """The made-up cell from its two files only: generator, then kit DRC and LVS against
     its own written CDL."""
@@ -194,6 +221,9 @@ def cell_jobs(cell: str) -> dict:
            for dev, patch in OPEN_DRAIN.items() if has_device(cell, dev)},
         "short": lambda: lvs.run_lvs(patched_gds(cell, "src_vddh_vdd_short.diff"), cell, cdl),
         "only_contact": lambda: _only_contact_lvs(cell),
+        "labels_swapped": lambda: _labels_swapped_lvs(cell),
+        "ports_swapped_devices": lambda: _ports_swapped_lvs(cell, "devices"),
+        "ports_swapped_order": lambda: _ports_swapped_lvs(cell, "order"),
         "xor": lambda: xor_check.equal_cells(gds_of(cell), cell),
     }
 
@@ -317,6 +347,29 @@ def test_lvs_catches_only_contact_removed(jobs, cell):
     assert choice.lost and choice.candidates >= 1, choice
     assert not res.match, f"LVS matched without the contact {choice}: {res.reason} in {res.run_dir}"
     assert "don't match" in res.reason or "not matching" in res.reason, res.reason
+
+
+@pytest.mark.parametrize("cell", CELLS)
+def test_lvs_catches_swapped_pins(jobs, cell):
+    """The cell's first two signal pins exchanged: in a copy of the layout's labels
+    (gds_labels_swapped.py), and in a copy of the schematic where its devices connect
+    (net_ports_swapped.py, form `devices`): kit LVS must mismatch both."""
+    renamed, res = jobs[(cell, "labels_swapped")].result()
+    assert renamed >= 2, renamed
+    for what, r in (("labels", res), ("schematic", jobs[(cell, "ports_swapped_devices")].result())):
+        assert not r.match, f"LVS matched with the {what} of {swapped_pair(cell)} swapped: {r.reason} in {r.run_dir}"
+        assert "don't match" in r.reason or "not matching" in r.reason, r.reason
+
+
+@pytest.mark.parametrize("cell", CELLS)
+@pytest.mark.xfail(strict=True, raises=AssertionError, reason=miss("lvs-pin-order"))
+def test_lvs_catches_pin_order_swapped(jobs, cell):
+    """The two pins exchanged in the .SUBCKT line only (net_ports_swapped.py, form `order`):
+    kit LVS must mismatch. It does not: the copy is the same circuit under the same names and
+    the kit's LVS pairs pins by name (a listed miss; the simulation against the model, which
+    drives the ports by position, is the check that fails this copy, test_30)."""
+    res = jobs[(cell, "ports_swapped_order")].result()
+    assert not res.match, f"LVS matched with the .SUBCKT order of {swapped_pair(cell)} swapped: {res.reason}"
 
 
 # ---- a cell from two files ---------------------------------------------------------------

@@ -3,6 +3,12 @@ the plan writes (flow/block/plan.py) and its STA corners, read by the tests' own
 (tests/sdc_spec.py), equal the spec; a twin spec with one value changed makes each
 comparison fail, naming the value. test_25 compares what the routed run used (6_final.sdc,
 each corner's STA log) the same way.
+
+The latches' 3.3 V clock (clk_hv: ls_clk's X on the ls_dlat_x1 enables) is a 3.3 V net like
+the slices' 3.3 V ports: the plan marks it dont_touch, and the tests' own netlist check
+(sdc_spec.netlist_hv_misses, which test_25 runs on the routed 6_final.v) passes a netlist
+with the block's slice connections and a 1.2 V clock buffer on clk, and fails its twins: a
+clock buffer splitting clk_hv, a buffer hanging on it, a buffer on a latch's 3.3 V output.
 """
 import re
 import tomllib
@@ -13,7 +19,7 @@ import pytest
 import sdc_spec
 from flow import cells
 from flow import liberty_check as lc
-from flow.block import plan
+from flow.block import plan, run_block
 from flow.kit import REPO
 
 SPEC = REPO / "spec/signoff.toml"
@@ -60,6 +66,10 @@ def test_plan_sdc_is_the_spec():
     assert got[("input_transition", "en_hv")] == spec["io"]["hv_input_transition_ns"]
     assert got[("input_delay", "en_hv")] == (spec["io"]["input_delay_ns"], spec["clock"]["name"])
     assert ("driving_cell", "en_hv") not in got
+    # the latches' 3.3 V outputs (ls_dlat_x1, an x1 drive): the x1 load and the output delay
+    for port in ("q_lat_hv[0]", "q_lat_hv[1]"):
+        assert got[("load", port)] == spec["io"]["hv_output_load_pf"], port
+        assert got[("output_delay", port)] == (spec["io"]["output_delay_ns"], spec["clock"]["name"])
 
 
 # ---- floorplan and pins -----------------------------------------------------------------
@@ -87,27 +97,29 @@ def test_floorplan_core_is_the_column(tmp_path):
     col = sizes(sdc_spec.BLOCK_V)
     x0, y0, x1, y1 = fp.core
     assert y1 - y0 == sum(h for _, h in col)
-    assert fp.rows * site[1] == y1 - y0 and fp.rows == 12      # six two-row slices
+    assert fp.rows * site[1] == y1 - y0 and fp.rows == 18      # nine two-row slices
     assert x1 - x0 > max(w for w, _ in col)
     assert all(v % site[0] == 0 for v in (x0, x1)) and all(v % site[1] == 0 for v in (y0, y1))
     assert fp.die[0] < x0 and fp.die[1] < y0 and fp.die[2] > x1 and fp.die[3] > y1
-    # a seventh slice: one instance line, two more rows
+    # a tenth slice: one instance line, two more rows
     v = tmp_path / "ls_block.v"
     v.write_text(sdc_spec.BLOCK_V.read_text().replace(
         "endmodule", "  ls_up_x1 lsx (.A(cnt[0]), .X(q_hv[0]));\nendmodule"))
-    fp7 = plan.floorplan(PLATFORM, v)
-    assert fp7.core[3] - fp7.core[1] == sum(h for _, h in sizes(v)) == y1 - y0 + col[0][1]
+    fp10 = plan.floorplan(PLATFORM, v)
+    assert fp10.core[3] - fp10.core[1] == sum(h for _, h in sizes(v)) == y1 - y0 + col[0][1]
 
 
 def test_pins_follow_the_recipe_domains():
-    """Ports on a slice pin of the VDDH domain (the 3.3 V output of an up shifter, the 3.3 V
-    input of a down shifter) on the right and their nets dont_touch; the rest on the left."""
+    """Ports on a slice pin of the VDDH domain (the 3.3 V output of an up shifter or a
+    latch, the 3.3 V input of a down shifter) on the right and their nets dont_touch; the
+    rest on the left; the latches' 3.3 V clock (no port) dont_touch, the core clock not."""
     ports, drivers, sinks = sdc_spec.design()
     hv = {p for p, d in ports.items() if d == "output" and p in drivers} | sdc_spec.hv_inputs()
     left, right, nets = plan.io_pins()
-    assert set(right) == hv and "en_hv" in right
-    assert set(left) == set(ports) - hv and "en" not in left + right
-    assert hv <= set(nets) and "en" not in nets
+    assert set(right) == hv and {"en_hv", "q_lat_hv[0]", "q_lat_hv[1]"} <= set(right)
+    assert set(left) == set(ports) - hv and "en" not in left + right and "clk" in left
+    assert hv <= set(nets) and "en" not in nets and "clk" not in nets
+    assert set(nets) == set(sdc_spec.hv_nets()) and "clk_hv" in nets
 
 
 SDC_TWINS = [
@@ -139,6 +151,19 @@ def test_sdc_twin_spec_fails(tmp_path, section, key, value, word):
     misses = sdc_spec.sdc_misses(plan.sdc_text(SPEC), path)
     assert misses and all(word in m for m in misses), misses
     assert sdc_spec.sdc_misses(plan.sdc_text(path), path) == []
+
+
+@pytest.mark.parametrize("line", [
+    "set_multicycle_path 0 -setup -to [get_pins {lat0/D}]",
+    "set_max_time_borrow 0.5 [get_pins {lat0/D lat1/D}]",
+    "set_false_path -to [get_ports {q_lat_hv[0]}]",
+])
+def test_sdc_with_an_exception_fails(line):
+    """The spec gives the latches no exception (the capture window is the one clk's rising
+    edge opens and its falling edge closes, as OpenSTA takes it by default): an SDC with a
+    multicycle path, a time-borrow limit or a false path added fails, naming the command."""
+    misses = sdc_spec.sdc_misses(plan.sdc_text(SPEC) + line + "\n", SPEC)
+    assert len(misses) == 1 and f"'command', '{line.split()[0]}'" in misses[0], misses
 
 
 def test_sdc_reader_reads_write_sdc_form():
@@ -228,13 +253,15 @@ def test_corner_twin_spec_fails(tmp_path, corner, key, value, word):
     assert misses and all(word in m for m in misses), misses
 
 
-def test_plan_refuses_an_instance_of_no_registry_cell():
-    """ls_block.v's ls_dn_x1 with a registry that lacks it: the plan names it instead of
-    dropping the slice and calling en_hv a 1.2 V input."""
-    reg = [c for c in cells.names() if c != "ls_dn_x1"]
+@pytest.mark.parametrize("cell,inst", [("ls_dn_x1", "ls_en"), ("ls_dlat_x1", "lat0")])
+def test_plan_refuses_an_instance_of_no_registry_cell(cell, inst):
+    """ls_block.v's ls_dn_x1 (or ls_dlat_x1) with a registry that lacks it: the plan names it
+    instead of dropping the slice and calling en_hv a 1.2 V input (q_lat_hv an output of no
+    slice)."""
+    reg = [c for c in cells.names() if c != cell]
     for call in (lambda: plan.column(registry=reg), lambda: plan.sdc_text(SPEC, registry=reg),
                  lambda: plan.io_pins(registry=reg)):
-        with pytest.raises(plan.PlanError, match=r"ls_en of ls_dn_x1, which is no registry cell"):
+        with pytest.raises(plan.PlanError, match=rf"{inst} of {cell}, which is no registry cell"):
             call()
 
 
@@ -248,3 +275,113 @@ def test_plan_refuses_what_the_spec_does_not_give(tmp_path):
     two_rc = twin(tmp_path, None, "rc", '"IHP_rcx_patterns.rules"', corner="fast")
     with pytest.raises(plan.PlanError, match="one SPEF"):
         plan.sta_corners(PLATFORM, two_rc)
+
+
+# ---- the 3.3 V nets in a netlist: no 1.2 V cell, no clock buffer -------------------------
+
+def slice_netlist(extra: str = "", edit=None) -> str:
+    """A gate-level netlist with the block's slice connections (from ls_block.v), the core
+    clock buffered by a 1.2 V clock buffer on its way to ls_clk's A (allowed: clk is a 1.2 V
+    net), plus `extra` cells; `edit` (old, new) changes one connection text."""
+    lines = ["module ls_block (clk);", " input clk;",
+             " sg13g2_buf_2 clkbuf_0_clk (.A(clk), .X(clknet_0_clk));"]
+    for cell, inst, pins in sdc_spec._instances():
+        conn = ", ".join(f".{p}({'clknet_0_clk' if (cell, p, n) == ('ls_up_x4', 'A', 'clk') else n})"
+                         for p, n in pins)
+        lines.append(f" {cell} {inst} ({conn});")
+    text = "\n".join(lines + [extra, "endmodule", ""])
+    if edit:
+        assert edit[0] in text, edit
+        text = text.replace(edit[0], edit[1], 1)
+    return text
+
+
+def test_netlist_hv_check_passes_the_block_connections():
+    text = slice_netlist()
+    assert "clknet_0_clk" in text and "clk_hv" in text
+    assert sdc_spec.netlist_hv_misses(text) == []
+    # a 1.2 V buffer on a counter bit is no 3.3 V net's business
+    assert sdc_spec.netlist_hv_misses(slice_netlist(
+        " sg13g2_buf_1 place3 (.A(cnt[1]), .X(net3));",
+        (".D(cnt[1])", ".D(net3)"))) == []
+
+
+HV_NET_TWINS = [
+    ("clock buffer splitting clk_hv", " sg13g2_buf_4 clkbuf_hv (.A(clk_hv), .X(clk_hv_buf));",
+     (".CLK(clk_hv)", ".CLK(clk_hv_buf)"), "clk_hv"),
+    ("buffer hanging on clk_hv", " sg13g2_buf_1 load_hv (.A(clk_hv), .X(n9));", None, "clk_hv"),
+    ("buffer on a latch output", " sg13g2_buf_1 obuf (.A(q_lat_hv_0), .X(q_lat_hv[0]));",
+     (".Q(q_lat_hv[0])", ".Q(q_lat_hv_0)"), "q_lat_hv[0]"),
+]
+
+
+@pytest.mark.parametrize("what,extra,edit,net", HV_NET_TWINS, ids=[w for w, *_ in HV_NET_TWINS])
+def test_netlist_hv_check_fails_a_buffer_on_a_hv_net(what, extra, edit, net):
+    misses = sdc_spec.netlist_hv_misses(slice_netlist(extra, edit))
+    assert len(misses) == 1 and misses[0].startswith(f"{net}:"), misses
+
+
+def test_netlist_hv_check_fails_an_unread_netlist():
+    assert sdc_spec.netlist_hv_misses("module ls_block (clk);\nendmodule\n")
+
+
+# ---- run_block's judgement of the latch checks and the 3.3 V nets -------------------------
+
+LATCH_LOG = """\
+STA-CHECK setup_falling lat0/D lat0/CLK: slack 5.244227 path_slack 0.049599 borrow 0.000000 max_borrow 5.194628 open_edge clk ^ 0.000000
+STA-CHECK hold_falling lat0/D lat0/CLK: slack 4.230550 edge clk v 5.000000
+STA-CHECK min_pulse_width lat0/CLK lat0/CLK: slack 5.12
+"""
+LATCH_CHECKS = ["setup_falling lat0/D lat0/CLK", "hold_falling lat0/D lat0/CLK",
+                "min_pulse_width lat0/CLK lat0/CLK"]
+LATCH_TWINS = [
+    ("setup margin just past", "slack 5.244227 path", "slack -0.000001 path", False),
+    ("setup margin just inside", "slack 5.244227 path", "slack 0.000000 path", True),
+    ("latch path just past", "path_slack 0.049599", "path_slack -0.000001", False),
+    ("latch path just inside", "path_slack 0.049599", "path_slack 0.000000", True),
+    ("window opened by the falling edge", "open_edge clk ^", "open_edge clk v", False),
+    ("window opened by another clock", "open_edge clk ^", "open_edge clk_hv ^", False),
+    ("hold just past", "slack 4.230550 edge", "slack -0.000001 edge", False),
+    ("hold just inside", "slack 4.230550 edge", "slack 0.000000 edge", True),
+    ("hold against the rising edge", "edge clk v", "edge clk ^", False),
+    ("pulse width just past", "slack 5.12\n", "slack -0.01\n", False),
+    ("pulse width just inside", "slack 5.12\n", "slack 0.0\n", True),
+    ("setup untimed", "STA-CHECK setup_falling lat0/D lat0/CLK: slack 5.244227",
+     "STA-CHECK setup_falling lat0/D lat0/CLK: untimed X", False),
+    ("hold line missing", "STA-CHECK hold_falling", "STA-CHECKX hold_falling", False),
+]
+
+
+def test_run_block_latch_checks_pass_the_log():
+    ok, detail = run_block.latch_checks(LATCH_LOG, LATCH_CHECKS, "clk")
+    assert ok and len(detail) == 3, detail
+    assert detail[0].startswith("lat0/D setup_falling 5.244 to the closing edge"), detail
+
+
+@pytest.mark.parametrize("what,old,new,passes", LATCH_TWINS, ids=[w for w, *_ in LATCH_TWINS])
+def test_run_block_latch_checks_twins(what, old, new, passes):
+    assert old in LATCH_LOG, old
+    ok, detail = run_block.latch_checks(LATCH_LOG.replace(old, new, 1), LATCH_CHECKS, "clk")
+    assert ok is passes, (what, detail)
+
+
+def test_run_block_hv_net_check(tmp_path):
+    """run_block's own check of the routed netlist's 3.3 V nets passes the block's slice
+    connections and fails each buffer twin (the tests' netlist check sees the same)."""
+    col = run_block.column()
+    good = tmp_path / "good.v"
+    good.write_text(slice_netlist())
+    rep = run_block.Report()
+    run_block.hv_nets_unbuffered(good, col, rep)
+    assert not rep.failed, rep.lines
+    for what, extra, edit, net in HV_NET_TWINS:
+        bad = tmp_path / "bad.v"
+        bad.write_text(slice_netlist(extra, edit))
+        rep = run_block.Report()
+        run_block.hv_nets_unbuffered(bad, col, rep)
+        assert rep.failed and "FAIL  3.3 V nets unbuffered" in rep.lines[-1], what
+        assert f" {net}: ls_block.v" in rep.lines[-1] or f": {net}: ls_block.v" in rep.lines[-1], \
+            (what, rep.lines)
+    rep = run_block.Report()
+    run_block.hv_nets_unbuffered(tmp_path / "missing.v", col, rep)
+    assert rep.failed

@@ -5,8 +5,16 @@
   read as 1 at >= 95 % of its domain's voltage, 0 at <= 5 %, else None (not full swing). The
   sequences must equal the Verilog model's (build/lib/verilog/<cell>.v under Icarus,
   flow.verilog_model, same pattern and instants), and the model's must be the recipe's function.
-- Static current (flow.static_current): per input state of the recipe, reached by real edges
-  of every input and held 20 us, static = sum of |I| of the supplies at the end of the hold;
+- A latch (recipe kind "latch"): the same comparison on flow.func_check.latch_sequence, a
+  fixed-seed random sequence of data and enable events that keeps every data edge outside
+  the typ setup/hold windows (build/char/<cell>_typ.char) by the module's stated margins, the
+  output sampled at the end of each slot in ngspice (mos_tt, mos_ss) and in the model, both
+  equal to flow.func_check.latch_expected. Twins: the sequence with one data edge inside a
+  hold window, which the model must flag (x) and the comparison then fails; and a copy of
+  the extracted netlist with D and CLK swapped in its subckt port order, instantiated in the
+  recipe's port order, which must fail the comparison.
+- Static current (flow.static_current): per input state of the recipe (a latch: per held
+  state, set by a sequence), reached by real edges of every input and held 20 us, static = sum of |I| of the supplies at the end of the hold;
   the off-device leakage is the sum of |Id| (0 V ammeters on both channel ends; the drain is
   the higher end of an nmos, the lower of a pmos) over the transistors whose gate-source
   voltage (source = the other end) is below 0.3 V, from the same transient. Check: static
@@ -38,6 +46,7 @@ import pytest
 import planted
 from flow import cells, paper_bench, static_current, verilog_model
 from flow.extract import extract
+from flow import func_check
 from flow.func_check import FUNC_CORNERS, pattern, run_pattern, sequences
 from flow.kit import REPO, NoKit, fresh_run_dir, kit_root
 from flow.spice.netlist import prepare_netlist
@@ -70,14 +79,46 @@ def verilog(cell):
     return need(REPO / f"build/lib/verilog/{cell}.v")
 
 
-def spice_samples(netlist, recipe, tag: str) -> dict:
-    """{process: {output: sampled logic sequence}} at mos_tt and mos_ss, two ngspice at a time."""
+def typ_char(cell):
+    return need(REPO / f"build/char/{cell}_typ.char")
+
+
+def latch_seq(recipe, inside=None):
+    """The latch's sequence, its windows from the typ .char (flow.func_check module doc)."""
+    checks = func_check.char_checks(typ_char(recipe.cell), recipe)
+    return func_check.latch_sequence(recipe, checks, inside=inside)
+
+
+def spice_samples(netlist, recipe, tag: str, roles=()) -> dict:
+    """{process: {output: sampled logic sequence}} at mos_tt and mos_ss, two ngspice at a time
+    (a latch: on latch_seq; roles: the pin of each subckt port, empty: by name)."""
     run_dir = fresh_run_dir(tag)
     dut = prepare_netlist(netlist, run_dir / "dut.sp")
     with ThreadPoolExecutor(max_workers=2) as pool:
-        futs = {p: pool.submit(run_pattern, dut, recipe, FUNC_CORNERS[c], run_dir / c)
+        if recipe.kind == "latch":
+            seq = latch_seq(recipe)
+            futs = {p: pool.submit(func_check.run_latch, dut, recipe, FUNC_CORNERS[c],
+                                   run_dir / c, seq, roles) for p, c in CORNERS.items()}
+            return {p: func_check.latch_sequences(f.result()) for p, f in futs.items()}
+        futs = {p: pool.submit(run_pattern, dut, recipe, FUNC_CORNERS[c], run_dir / c, None,
+                               func_check.BIT_NS, roles)
                 for p, c in CORNERS.items()}
         return {p: sequences(f.result()) for p, f in futs.items()}
+
+
+def simulate_model(path, recipe, run_name: str) -> dict:
+    """The model's samples on the pattern the spice runs see (a latch: latch_seq)."""
+    if recipe.kind == "latch":
+        seq = latch_seq(recipe)
+        return verilog_model.simulate_events(path, recipe, seq.start, seq.events, seq.samples,
+                                             run_name=run_name)
+    return verilog_model.simulate(path, recipe, run_name=run_name)
+
+
+def expected(recipe) -> dict:
+    if recipe.kind == "latch":
+        return func_check.latch_expected(recipe, latch_seq(recipe))
+    return verilog_model.expected(recipe)
 
 
 @pytest.fixture(scope="module")
@@ -87,26 +128,32 @@ def cell(recipe):
 
 @pytest.fixture(scope="module")
 def model_samples(cell):
-    samples = verilog_model.simulate(verilog(cell.cell), cell,
-                                     run_name=f"test30_vmodel_{cell.cell}")
+    samples = simulate_model(verilog(cell.cell), cell, f"test30_vmodel_{cell.cell}")
     # the model itself must follow the recipe, or the comparison below would prove nothing
-    assert samples == verilog_model.expected(cell), samples
+    assert samples == expected(cell), samples
     return samples
+
+
+def specify_path(arc) -> str:
+    """The regex of an arc's specify path statement as bslice writes it, up to its delays."""
+    if arc.type == "rising_edge":
+        return rf"(\(posedge {arc.related} => \({arc.pin} [-+]: \w+\)\) = )\([^)]*\);"
+    return rf"(\({arc.related} [-+]?=> {arc.pin}\) = )\([^)]*\);"
 
 
 def test_verilog_model_delay_is_honoured(cell, tmp_path):
     """The Icarus run sees the model's specify delays: a copy whose every arc's delay
-    exceeds a bit period gives wrong samples."""
+    exceeds a bit period (a latch: twice a slot) gives wrong samples."""
     slow = tmp_path / f"{cell.cell}.v"
     text = verilog(cell.cell).read_text()
+    late = 2 * func_check.SLOT_NS if cell.kind == "latch" else 5.0
     for arc in cell.arcs:
-        text, n = re.subn(rf"(\({arc.related} [-+]?=> {arc.pin}\) = )\([^)]*\);",
-                          r"\g<1>(5.0, 5.0);", text)
+        text, n = re.subn(specify_path(arc), rf"\g<1>({late}, {late});", text)
         same = sum((a.related, a.pin) == (arc.related, arc.pin) for a in cell.arcs)
         assert n == same, f"specify path ({arc.related} => {arc.pin}) found {n} times"
     slow.write_text(text)
-    got = verilog_model.simulate(slow, cell, run_name=f"test30_vmodel_slow_{cell.cell}")
-    assert got != verilog_model.expected(cell), got
+    got = simulate_model(slow, cell, f"test30_vmodel_slow_{cell.cell}")
+    assert got != expected(cell), got
 
 
 def test_extracted_matches_verilog_model(cell, model_samples):
@@ -135,7 +182,7 @@ def extracted_static():
 @pytest.mark.parametrize("corner", ["mos_tt", "mos_ss"])
 def test_extracted_static_current(cell, corner, extracted_static):
     res = extracted_static(cell, corner)
-    assert [s["state"] for s in res["states"]] == cell.states()
+    assert [s["state"] for s in res["states"]] == static_current.held_states(cell)
     for s in res["states"]:
         assert s["at_rail"], (s["state"], s["outputs_v"])
         assert s["off_leakage_sum_a"] > 0 and any(d["off"] for d in s["devices"])
@@ -189,7 +236,10 @@ def test_only_contact_removed_fails_the_comparison(cell, model_samples, only_con
 
 # ------------------------------------------------------- the KSF circuit (ls_up_x1, ls_up_x4)
 # Registry cells drawn from the KSF circuit (they have its MN3, the n4 pull-down).
-KSF = [c for c in cells.names() if re.search(r"^MN3 ", cells.files(c)[1].read_text(), re.M)]
+# (a latch drawn from it, ls_dlat_x1, has its own damaged copies below: the open-n4 checks
+# read a combinational function)
+KSF = [c for c in cells.names() if re.search(r"^MN3 ", cells.files(c)[1].read_text(), re.M)
+       and cells.recipe(c).kind == "combinational"]
 
 
 @pytest.fixture(scope="module", params=KSF)
@@ -305,3 +355,121 @@ def test_report_area_is_the_lef_size(cell):
     assert m, f"{report}: no LEF SIZE row in the extracted section"
     assert (float(m.group(1)), float(m.group(2))) == (w, h)
     assert abs(float(m.group(3)) - w * h) <= 0.01
+
+
+# ------------------------------------------------------- latches (recipe kind "latch")
+LATCHES = [c for c in cells.names() if cells.recipe(c).kind == "latch"]
+
+
+@pytest.fixture(scope="module", params=LATCHES)
+def latch(request):
+    return cells.recipe(request.param)
+
+
+def test_latches_found():
+    assert "ls_dlat_x1" in LATCHES, LATCHES
+
+
+def test_latch_sequence_covers_every_kind(latch):
+    """The fixed-seed sequence has at least five slots of every event kind, and its hold
+    slots put the data edge before the enable's fall when the typ hold is negative (the case
+    a zero-delay latch would get wrong)."""
+    seq = latch_seq(latch)
+    counts = {k: seq.kinds.count(k) for k in func_check.LATCH_KINDS}
+    assert all(n >= 5 for n in counts.values()), counts
+    assert seq == latch_seq(latch), "the sequence is not repeatable"
+    d, en = latch.latch["data_in"], latch.latch["enable"]
+    for k in (k for k, kind in enumerate(seq.kinds) if kind == "hold"):
+        slot = [e for e in seq.events if k * func_check.SLOT_NS < e[0] <= (k + 1) * func_check.SLOT_NS]
+        (t_close,), ((t_d, v),) = [t for t, p, _ in slot if p == en], [(t, v) for t, p, v in slot if p == d]
+        hold = func_check._hold(seq.checks, v)
+        assert t_d == pytest.approx(t_close + hold + func_check.HOLD_MARGIN_NS), slot
+        if hold + func_check.HOLD_MARGIN_NS < 0:
+            assert t_d < t_close, slot
+
+
+def test_latch_model_checks(latch):
+    """The model's statements, its check values (typ .char and Liberty), its function on the
+    sequence and the window twins, and its delays (flow.verilog_model)."""
+    model, c = verilog(latch.cell), latch.cell
+    lib = need(REPO / f"build/lib/lib/{c}_typ.lib")
+    assert verilog_model.statement_misses(model, latch) == []
+    assert verilog_model.latch_misses(model, latch, typ_char(c), lib,
+                                      run_name=f"test30_vlatch_{c}") == []
+    assert verilog_model.delay_misses(model, lib, latch, run_name=f"test30_vdelay_{c}") == []
+
+
+def test_latch_hold_window_twin_fails_the_comparison(latch):
+    """The sequence with one data edge in the middle of a hold window (flow.func_check,
+    inside="hold"): the model flags it (x from that slot until the enable opens again) and
+    the comparison with the extracted netlist at mos_tt fails there and only there."""
+    c = latch.cell
+    res = func_check.latch_func_check(ext(c), latch, verilog(c), typ_char(c), corners=("typ",),
+                                      run_name=f"test30_latch_twin_{c}", inside="hold")
+    k = res["sequence"].inside
+    assert k is not None and res["sequence"].kinds[k] == "hold"
+    for o in latch.outputs:
+        assert res["model"][o][k] is None and res["expect"][o][k] is None, res["model"][o]
+        flagged = [j for j, v in enumerate(res["model"][o]) if v is None]
+        assert flagged == [j for j, v in enumerate(res["expect"][o]) if v is None], flagged
+        assert flagged and flagged[0] == k, flagged
+    assert not res["pass"]
+    slots = {int(re.search(r" slot (\d+) ", m).group(1)) for m in res["mismatches"]}
+    assert k in slots and slots <= set(flagged), res["mismatches"]
+
+
+def swapped_ports(netlist, recipe, a: str, b: str, dest):
+    """A copy of the netlist with ports a and b swapped in its subckt line (the nets inside
+    keep their names, so by position the bench drives a where b belongs)."""
+    lines = netlist.read_text().splitlines()
+    for k, line in enumerate(lines):
+        toks = line.split()
+        if toks and toks[0].lower() == ".subckt" and toks[1] == recipe.cell:
+            i, j = toks.index(a), toks.index(b)
+            toks[i], toks[j] = toks[j], toks[i]
+            lines[k] = " ".join(toks)
+            dest.write_text("\n".join(lines) + "\n")
+            return dest
+    raise ValueError(f"no .subckt {recipe.cell} in {netlist}")
+
+
+def test_latch_data_enable_swapped_fails_the_comparison(latch, tmp_path):
+    """The comparison of test_extracted_matches_verilog_model fails on a copy of the extracted
+    netlist whose subckt port order has the data and enable pins swapped, instantiated in
+    the recipe's port order (as a netlist by position would)."""
+    d, en = latch.latch["data_in"], latch.latch["enable"]
+    bad = swapped_ports(ext(latch.cell), latch, d, en, tmp_path / f"{latch.cell}_swapped.spice")
+    assert bad.read_text() != ext(latch.cell).read_text()
+    got = spice_samples(bad, latch, f"test30_func_swapped_{latch.cell}", roles=list(latch.ports))
+    want = expected(latch)
+    for process, samples in got.items():
+        assert samples != want, process
+
+
+# damage of the latch model -> (old text, new text, the twins whose misses it must cause)
+def _latch_model_damages(recipe) -> dict:
+    d = recipe.latch["data_in"]
+    return {
+        # a zero-delay latch stores a data edge between close + hold and the close
+        "zero-delay data": (f"  assign #(LATE_RISE, LATE_FALL) {d}_late = {d};\n",
+                            f"  assign {d}_late = {d};\n", {"hold_outside_0", "hold_outside_1"}),
+        # no procedural check flags a window or a narrow pulse
+        "no flag": ("      IQ <= 1'bx;\n", "      IQ <= IQ;\n",
+                    {"hold_inside_0", "hold_inside_1", "setup_inside_0", "setup_inside_1",
+                     "mpw_inside"}),
+    }
+
+
+@pytest.mark.parametrize("damage", ["zero-delay data", "no flag"])
+def test_latch_model_damage_is_caught(latch, damage, tmp_path):
+    """Twins of the window twins (flow.verilog_model.twin_misses) on damaged copies of the
+    model: each fails exactly the twins it must."""
+    old, new, names = _latch_model_damages(latch)[damage]
+    text = verilog(latch.cell).read_text()
+    assert text.count(old) == 1, old
+    bad = tmp_path / f"{latch.cell}.v"
+    bad.write_text(text.replace(old, new))
+    checks = func_check.char_checks(typ_char(latch.cell), latch)
+    misses = verilog_model.twin_misses(bad, latch, checks,
+                                       run_name=f"test30_vtwin_{damage.replace(' ', '_')}")
+    assert {m.split()[1].rstrip(":") for m in misses} == names, misses

@@ -255,6 +255,26 @@ def test_sequence_walks_every_state_twice():
     assert all(sum(seq[k][p] != seq[k + 1][p] for p in "AB") == 1 for k in range(len(seq) - 1))
 
 
+def test_latch_sequence_starts_transparent():
+    """A latch's stimulus: the same Gray cycle, rotated to start with the enable high (its
+    state is written before it holds), every input state twice, one input a step; the
+    outputs wanted follow the data while the enable is high and hold while it is low."""
+    rec = cells.recipe("ls_dlat_x1")
+    seq = soa_check.cell_sequence(rec)
+    assert seq[0]["CLK"] == 1 and seq[0] == seq[-1]
+    for s in ({"D": d, "CLK": c} for d in (0, 1) for c in (0, 1)):
+        assert sum(x == s for x in seq[1:]) == 2, seq
+    assert all(sum(seq[k][p] != seq[k + 1][p] for p in ("D", "CLK")) == 1 for k in range(len(seq) - 1))
+    want = soa_check.wanted(rec, seq)
+    stored = None
+    for st, w in zip(seq, want):
+        stored = st["D"] if st["CLK"] else stored
+        assert w == {"Q": stored}, (st, w)
+    # Held before any write: no wanted value, so the check cannot run.
+    with pytest.raises(soa_check.SoaError, match="before it has been written"):
+        soa_check.wanted(rec, [{"D": 0, "CLK": 0}] + seq)
+
+
 # ---------------------------------------------------------------- bad input fails
 
 def _fast_lib():

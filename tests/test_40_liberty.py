@@ -343,6 +343,57 @@ def test_attribute_check_fails_on_a_wrong_function(recipe, tmp_path):
     assert any(p.startswith(f"{out}: function") for p in problems), problems
 
 
+LATCH = "ls_dlat_x1"
+# edit of the latch's typ Liberty -> a word the attribute check must name
+LATCH_DAMAGES = {
+    "enable and data swapped": (('enable : "CLK";', 'enable : "D";'), "latch enable"),
+    "clock attribute dropped": (("clock : true;", ""), "clock is not true"),
+    "enable arc falling": (("timing_type : rising_edge;", "timing_type : falling_edge;"),
+                           "timing_type falling_edge != rising_edge"),
+    "hold group retyped": (("timing_type : hold_falling;", "timing_type : hold_rising;"),
+                           "hold_falling timing() groups"),
+    "clock as a data pin": (("clock : true;", "clock : true;\n      level_shifter_data_pin : true;"),
+                            "claims level_shifter_data_pin"),
+    "held state dropped": (('when : "D&!CLK&Q";', 'when : "D&!CLK&!Q";'), "leakage_power states"),
+}
+
+
+@pytest.mark.parametrize("damage", sorted(LATCH_DAMAGES))
+def test_latch_attribute_check_fails_on_damage(damage, tmp_path):
+    """Twins of test_cell_attributes for the latch: each edit of a copy of its typ Liberty
+    is named by the attribute check."""
+    (old, new), word = LATCH_DAMAGES[damage]
+    src = typ(LATCH)
+    text = src.read_text()
+    assert old in text, old
+    bad = tmp_path / src.name
+    bad.write_text(text.replace(old, new, 1))
+    problems = lc.attr_problems(bad, cells.recipe(LATCH))
+    assert any(word in p for p in problems), (word, problems)
+
+
+def test_latch_sta_roles():
+    """OpenSTA shows the latch's arcs in its roles (Latch D to Q, Latch En to Q) and its
+    three checks; a copy whose setup group is dropped is refused (a check missing)."""
+    rec = cells.recipe(LATCH)
+    ok, problems, out = lc.sta_read(typ(LATCH), rec, run_name=f"test40_sta_{LATCH}")
+    assert ok, problems
+    roles = {(r, p, role) for r, p, _, _, role in lc.sta_arcs(out)}
+    assert {("D", "Q", "Latch D to Q"), ("CLK", "Q", "Latch En to Q"), ("CLK", "D", "setup"),
+            ("CLK", "D", "hold"), ("CLK", "CLK", "width")} == roles
+
+
+def test_latch_sta_check_missing_fails(tmp_path):
+    rec = cells.recipe(LATCH)
+    text = typ(LATCH).read_text()
+    start = text.index("timing () {\n        related_pin : \"CLK\";\n        timing_type : setup_falling;")
+    end = text.index("timing () {", start + 10)
+    bad = tmp_path / f"{LATCH}_typ.lib"
+    bad.write_text(text[:start] + text[end:])
+    ok, problems, _ = lc.sta_read(bad, rec, run_name=f"test40_sta_nosetup_{LATCH}")
+    assert not ok and any("setup check" in p for p in problems), problems
+
+
 @pytest.fixture(scope="module")
 def kit():
     try:

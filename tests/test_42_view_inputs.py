@@ -15,6 +15,7 @@ from flow import cells
 from flow.kit import REPO, fresh_run_dir, kit_env, kit_root
 
 CELL = "ls_up_x1"
+LATCH = "ls_dlat_x1"
 CASES = REPO / "tests" / "cases"
 CHAR = REPO / "build" / "char"
 
@@ -33,6 +34,16 @@ def snapshot(folder):
 @pytest.fixture(scope="module")
 def good():
     """A full set of views of CELL in a fresh folder; (folder, chars, run)."""
+    return views_of(CELL)
+
+
+@pytest.fixture(scope="module")
+def good_latch():
+    """The same for the latch, whose .char adds its checks, edge arc and held states."""
+    return views_of(LATCH)
+
+
+def views_of(CELL):
     kit_root()
     recipe, cdl = cells.files(CELL)
     chars = [need(CHAR / f"{CELL}_{c}.char") for c in ("typ", "slow", "fast")]
@@ -82,6 +93,35 @@ def test_bad_char_refused_views_kept(good, case, tmp_path):
     before = snapshot(out)
     bad = damaged_char(chars[1], tmp_path / chars[1].name, **kw)
     r = run(chars=[chars[0], bad, chars[2]])
+    assert r.returncode != 0 and r.stderr.startswith(code + ":"), r.stderr
+    assert str(bad) in r.stderr, "the message does not name the file"
+    assert snapshot(out) == before
+
+
+# A latch's .char: its checks over index_c, its enable arc's type, its held states.
+LATCH_CHAR_CASES = {
+    "no_hold_check": (dict(drop="check hold_falling"), "BS-554"),
+    "no_setup_fall": (dict(drop="check setup_falling D CLK fall_constraint"), "BS-554"),
+    "setup_row_short": (dict(replace=("check setup_falling D CLK rise_constraint",
+                                      "check setup_falling D CLK rise_constraint 0.1 0.2")), "BS-552"),
+    "check_of_no_kind": (dict(replace=("check min_pulse_width", "check min_period CLK CLK rise_constraint 1 1 1")),
+                         "BS-551"),
+    "index_c_other_slews": (dict(replace=("index_c", "index_c 0.02 0.3 1")), "BS-555"),
+    "edge_arc_as_combinational": (dict(replace=("arc CLK Q", "arc CLK Q non_unate")), "BS-553"),
+    "arc_word_unknown": (dict(replace=("arc CLK Q", "arc CLK Q non_unate falling_edge")), "BS-550"),
+    "held_state_missing": (dict(drop="leakage D=0,CLK=0,Q=1"), "BS-525"),
+    "held_state_extra": (dict(replace=("leakage D=1,CLK=1,Q=1",
+                                       "leakage D=1,CLK=1,Q=1 1\nleakage D=1,CLK=1,Q=0 1")), "BS-556"),
+}
+
+
+@pytest.mark.parametrize("case", sorted(LATCH_CHAR_CASES))
+def test_bad_latch_char_refused_views_kept(good_latch, case, tmp_path):
+    out, chars, run = good_latch
+    kw, code = LATCH_CHAR_CASES[case]
+    before = snapshot(out)
+    bad = damaged_char(chars[0], tmp_path / chars[0].name, **kw)
+    r = run(chars=[bad, chars[1], chars[2]])
     assert r.returncode != 0 and r.stderr.startswith(code + ":"), r.stderr
     assert str(bad) in r.stderr, "the message does not name the file"
     assert snapshot(out) == before

@@ -32,8 +32,12 @@ from flow import liberty_bench as lb
 from flow.kit import REPO, NoKit, fresh_run_dir, kit_root
 
 CORNERS = list(spec.corners())
-CASES = [(c, k) for c in cells.names() for k in CORNERS]
+LIB_DIR = REPO / "build" / "lib" / "lib"
+LATCHES = [c for c in cells.names() if cells.recipe(c).kind == "latch"]
+CASES = [(c, k) for c in cells.names() if c not in LATCHES for k in CORNERS]
+LATCH_CASES = [(c, k) for c in LATCHES for k in CORNERS]
 NO_CASE = ("<no cells/*.recipe>", "")
+COMB_ENTRIES = [e for e in lb.ENTRIES if e not in lb.CHECK_ENTRIES]   # a combinational cell's
 
 
 def need(path):
@@ -60,7 +64,7 @@ def case(request):
         kit_root()
     except NoKit as err:
         pytest.fail(f"nokit: {err}")
-    lib = need(REPO / f"build/lib/lib/{cell}_{corner}.lib")
+    lib = need(LIB_DIR / f"{cell}_{corner}.lib")
     net = need(REPO / f"build/ext/{cell}.spice")
     # `make views` measured this Liberty on this netlist (and stopped had it failed); its
     # saved measurement is reused when it names exactly these files, else measured afresh.
@@ -150,7 +154,7 @@ def rows_of(cmp, entry) -> list:
 def test_bench_passes_on_the_fresh_liberty(case):
     assert case.measured["cell"] == case.cell
     assert case.base.corner == case.corner
-    for entry in lb.ENTRIES:
+    for entry in COMB_ENTRIES:
         if entry != "cell_leakage_power" or "cell_leakage_power" in case.lc.cell.simple:
             assert rows_of(case.base, entry), f"no {entry} row"
     for kind in lb.KINDS:   # five points of every table of every arc
@@ -173,7 +177,8 @@ def test_summary_format(case):
         want = max((r.ratio for r in rows_of(case.base, entry)), key=lambda x: abs(x - 1))
         assert float(ratio) == pytest.approx(want, rel=1e-4)
     assert entries == [e for e in lb.ENTRIES if e in entries]
-    present = set(lb.ENTRIES) - ({"cell_leakage_power"} - set(case.lc.cell.simple))
+    present = set(lb.ENTRIES) - ({"cell_leakage_power"} - set(case.lc.cell.simple)) \
+        - set(lb.CHECK_ENTRIES)     # a combinational cell has no timing checks
     assert set(entries) == present
 
 
@@ -238,7 +243,7 @@ def scaled_twin(case, tmp_path, entry, factor):
         (entry, case.cell)
 
 
-@pytest.mark.parametrize("entry", lb.ENTRIES)
+@pytest.mark.parametrize("entry", COMB_ENTRIES)
 def test_one_point_at_1055_fails_and_at_1045_passes(case, tmp_path, entry):
     for factor, ok in ((1.055, False), (1.045, True), (1 / 1.055, False), (1 / 1.045, True)):
         (tmp_path / str(factor)).mkdir()
@@ -452,7 +457,7 @@ def test_a_short_window_fails_loudly(monkeypatch):
     if not CASES:
         pytest.fail(f"the registry is empty: no *.recipe in {cells.CELLS_DIR}")
     cell = CASES[0][0]
-    lc = lb.read_cell(need(REPO / f"build/lib/lib/{cell}_slow.lib"), cell)
+    lc = lb.read_cell(need(LIB_DIR / f"{cell}_slow.lib"), cell)
     run_dir = fresh_run_dir(f"test45_short_window_{cell}")
     b = lb.open_bench(lc, need(REPO / f"build/ext/{cell}.spice"), run_dir)
     with ThreadPoolExecutor(max_workers=lb.WORKERS) as pool:
@@ -465,3 +470,264 @@ def test_a_short_window_fails_loudly(monkeypatch):
     raw = lb.run_edges(b, job, run_dir / "pin")
     with pytest.raises(lb.BenchError, match="input current has not settled"):
         lb.pin_figures(b, job, raw, dc, side, "short window")
+
+
+# ---------------------------------------------------------------- latches
+
+@pytest.fixture(scope="module", params=LATCH_CASES or [NO_CASE], ids=lambda c: "_".join(c))
+def latch_case(request):
+    """A latch at one corner, as `case` (the same reuse of the saved measurement)."""
+    cell, corner = request.param
+    if request.param == NO_CASE:
+        pytest.fail(f"no latch in the registry ({cells.CELLS_DIR}): the latch bench is "
+                    f"untested")
+    try:
+        kit_root()
+    except NoKit as err:
+        pytest.fail(f"nokit: {err}")
+    lib = need(LIB_DIR / f"{cell}_{corner}.lib")
+    net = need(REPO / f"build/ext/{cell}.spice")
+    out = lb.BENCH_DIR / f"{cell}_{corner}.json"
+    saved = lb.load_measured(out) if out.is_file() else {}
+    if (saved.get("liberty_sha256"), saved.get("netlist_sha256")) != (lb.file_sha256(lib),
+                                                                      lb.file_sha256(net)):
+        lb.measure(lib, net, cell, lb.recipe_when(cell), out=out,
+                   run_name=f"test45_{cell}_{corner}")
+    c = Case(cell, corner, lib, lb.load_measured(out))
+    assert c.lc.latch, f"{lib}: no latch group"
+    return c
+
+
+def check_group(path, case, ttype):
+    """The timing() group of type ttype (setup_falling, hold_falling, min_pulse_width)."""
+    found = [c.group for c in lb.read_cell(path, case.cell).checks if c.timing_type == ttype]
+    assert len(found) == 1, ttype
+    return found[0]
+
+
+def arc_timing(path, case, related):
+    return next(a for a in lb.read_cell(path, case.cell).arcs if a.related == related).timing[0]
+
+
+def twin_of(case, tmp_path, text):
+    return lb.compare(write(tmp_path, case, text), case.measured)
+
+
+def test_latch_bench_passes_on_the_fresh_liberty(latch_case):
+    case = latch_case
+    assert case.measured["latch"]["enable"] == case.lc.latch["enable"]
+    for entry in lb.ENTRIES:
+        assert rows_of(case.base, entry), f"no {entry} row"
+    for kind in lb.KINDS:   # five points of both arcs' tables
+        assert len(rows_of(case.base, kind)) == 5 * len(case.lc.arcs) == 10, kind
+    for entry in lb.CHECK_ENTRIES:   # four corners of each table, mpw's two ends
+        assert len(rows_of(case.base, entry)) == (2 if entry == "min_pulse_width" else 4)
+    assert [r.liberty for r in rows_of(case.base, "timing_type")] == \
+        ["combinational", "rising_edge"]
+    assert len(rows_of(case.base, "leakage_power")) == 6
+    path = lb.write_summary(case.base)
+    assert path == lb.BENCH_DIR / f"{case.cell}_{case.corner}.bench"
+    assert case.base.ok, "\n" + lb.table_text(case.base)
+
+
+def test_latch_summary_lists_the_checks_in_order(latch_case):
+    lines = lb.summary(latch_case.base).splitlines()
+    entries = [line.split()[1] for line in lines[2:]]
+    assert entries == list(lb.ENTRIES)
+    assert entries[-5:] == ["setup_rise", "setup_fall", "hold_rise", "hold_fall",
+                            "min_pulse_width"]
+    for line in lines[2:]:
+        _, entry, ratio = line.split()
+        want = max((r.ratio for r in rows_of(latch_case.base, entry)),
+                   key=lambda x: abs(x - 1))
+        assert float(ratio) == pytest.approx(want, rel=1e-4)
+
+
+def scaled_check(case, tmp_path, ttype, kind, fn):
+    """The Liberty with every value of one constraint table replaced by fn(value)."""
+    group = check_group(case.lib, case, ttype).one(kind)
+    rows = [[fn(v) for v in row] for row in file_values(group)]
+    return twin_of(case, tmp_path, set_values(case.lib.read_text(), group, rows))
+
+
+def test_latch_setup_doubled_fails(latch_case, tmp_path):
+    for kind, entry in (("rise_constraint", "setup_rise"), ("fall_constraint", "setup_fall")):
+        (tmp_path / kind).mkdir()
+        twin = scaled_check(latch_case, tmp_path / kind, "setup_falling", kind, lambda v: 2 * v)
+        assert len(failing(twin, entry)) == 4, entry
+
+
+def test_latch_hold_doubled_and_halved_fail(latch_case, tmp_path):
+    for k, fn in enumerate((lambda v: 2 * v, lambda v: v / 2)):
+        for kind, entry in (("rise_constraint", "hold_rise"), ("fall_constraint", "hold_fall")):
+            (tmp_path / f"{k}{kind}").mkdir()
+            twin = scaled_check(latch_case, tmp_path / f"{k}{kind}", "hold_falling", kind, fn)
+            assert len(failing(twin, entry)) == 4, (k, entry)
+
+
+def test_latch_setup_and_hold_swapped_fails(latch_case, tmp_path):
+    case = latch_case
+    text = case.lib.read_text()
+    groups = {t: check_group(case.lib, case, t) for t in ("setup_falling", "hold_falling")}
+    tables = {(t, k): file_values(g.one(k)) for t, g in groups.items()
+              for k in ("rise_constraint", "fall_constraint")}
+    edits = []
+    for (t, k), rows in tables.items():
+        other = "hold_falling" if t == "setup_falling" else "setup_falling"
+        edits.append((groups[t].one(k), tables[(other, k)]))
+    for g, rows in sorted(edits, key=lambda e: -e[0].line):   # later first: lines stay valid
+        text = set_values(text, g, rows)
+    twin = twin_of(case, tmp_path, text)
+    for entry in ("setup_rise", "setup_fall", "hold_rise", "hold_fall"):
+        assert len(failing(twin, entry)) == 4, entry
+
+
+def test_latch_min_pulse_width_halved_fails(latch_case, tmp_path):
+    twin = scaled_check(latch_case, tmp_path, "min_pulse_width", "rise_constraint",
+                        lambda v: v / 2)
+    assert len(failing(twin, "min_pulse_width")) == 2
+
+
+def test_latch_enable_arc_rise_fall_swapped_fails(latch_case, tmp_path):
+    case = latch_case
+    tg = arc_timing(case.lib, case, case.lc.latch["enable"])
+    rise, fall = tg.one("cell_rise"), tg.one("cell_fall")
+    r, f = file_values(rise), file_values(fall)
+    text = case.lib.read_text()
+    for g, rows in sorted(((rise, f), (fall, r)), key=lambda x: -x[0].line):
+        text = set_values(text, g, rows)
+    twin = twin_of(case, tmp_path, text)
+    en = case.lc.latch["enable"]
+    arc = next(a for a in case.measured["arcs"] if a["related"] == en)
+    apart = [p for p in arc["points"] if abs(p["cell_rise"] / p["cell_fall"] - 1)
+             > 2.2 * lb.REL_TOL]
+    assert apart, "the enable arc's rise and fall delays are too close for a swap to show"
+    for kind in ("cell_rise", "cell_fall"):
+        bad = [r for r in failing(twin, kind) if r.where.startswith(f"{en}->")]
+        assert len(bad) >= len(apart), kind
+
+
+def test_latch_enable_and_data_swapped_fails(latch_case, tmp_path):
+    case = latch_case
+    en, dp = case.lc.latch["enable"], case.lc.latch["data_in"]
+    text = case.lib.read_text()
+    m = re.search(r"latch\s*\([^)]*\)\s*\{[^}]*\}", text)
+    body = m.group(0)
+    swapped = re.sub(r'enable\s*:\s*"[^"]*"', f'enable : "{dp}"', body)
+    swapped = re.sub(r'data_in\s*:\s*"[^"]*"', f'data_in : "{en}"', swapped)
+    assert swapped != body
+    twin = twin_of(case, tmp_path, text[:m.start()] + swapped + text[m.end():])
+    assert sorted(r.where for r in failing(twin, "latch")) == ["data_in", "enable"]
+
+
+def test_latch_rising_edge_as_falling_edge_fails(latch_case, tmp_path):
+    case = latch_case
+    tg = arc_timing(case.lib, case, case.lc.latch["enable"])
+    twin = twin_of(case, tmp_path, set_simple(case.lib.read_text(), tg, "timing_type",
+                                              "falling_edge"))
+    assert [r.liberty for r in failing(twin, "timing_type")] == ["falling_edge"]
+
+
+def test_latch_without_its_timing_checks_fails(latch_case, tmp_path):
+    """The setup, hold and min_pulse_width timing() groups removed: each check entry fails
+    ("missing"), none passes."""
+    case = latch_case
+    text = case.lib.read_text()
+    for ttype in ("min_pulse_width", "hold_falling", "setup_falling"):
+        g = check_group(write(tmp_path, case, text), case, ttype)
+        start = text.rindex("timing", 0, line_offset(text, g.line) + len(text.split("\n")[g.line - 1]))
+        depth, k = 0, text.index("{", start)
+        while True:
+            depth += {"{": 1, "}": -1}.get(text[k], 0)
+            k += 1
+            if depth == 0:
+                break
+        text = text[:start] + text[k:]
+    twin = twin_of(case, tmp_path, text)
+    assert not lb.read_cell(tmp_path / case.lib.name, case.cell).checks
+    for entry in lb.CHECK_ENTRIES:
+        rows = rows_of(twin, entry)
+        assert rows and not any(r.ok for r in rows), entry
+    assert not twin.ok
+
+
+def test_latch_one_check_point_just_past_its_limits_fails(latch_case, tmp_path):
+    """One corner of each constraint table set just past / just inside the window
+    [boundary - CHECK_BELOW_S, boundary + tolerance]: only that row's verdict changes."""
+    case = latch_case
+    d = case.lc.defs
+    caps = case.measured["checks"]["capture"]
+    for ttype, kind, entry in (("setup_falling", "rise_constraint", "setup_rise"),
+                               ("hold_falling", "fall_constraint", "hold_fall"),
+                               ("min_pulse_width", "rise_constraint", "min_pulse_width")):
+        group = check_group(case.lib, case, ttype).one(kind)
+        tab = lb.read_check_table(case.lc.lib, group, d)
+        if entry == "min_pulse_width":
+            bound = next(p["width_s"] for p in case.measured["checks"]["pulse"]
+                         if lb._close(p["en_slew_s"], tab.constrained_s[0]))
+        else:
+            m = next(c for c in caps if c["rising"] == (kind == "rise_constraint")
+                     and lb._close(c["d_slew_s"], tab.constrained_s[0])
+                     and lb._close(c["en_slew_s"], tab.related_s[0]))
+            bound = m[f"{entry.split('_')[0]}_s"]
+        tol = lb.check_tol(entry, bound)
+        for delta, ok in ((tol + 0.5e-12, False), (tol - 0.5e-12, True),
+                          (-lb.CHECK_BELOW_S - 0.5e-12, False),
+                          (-lb.CHECK_BELOW_S + 0.5e-12, True)):
+            rows = file_values(group)
+            rows[0][0] = (bound + delta) / d.time_s
+            folder = tmp_path / f"{entry}{delta}"
+            folder.mkdir()
+            twin = twin_of(case, folder, set_values(case.lib.read_text(), group, rows))
+            key = next((r.entry, r.where) for r in twin.rows if r.entry == entry
+                       and "[0" in r.where and (r.where.endswith(
+                           f"slew {tab.constrained_s[0] / d.time_s:.4g}")
+                           or "[0,0]" in r.where))
+            only_change(case, twin, key, ok)
+
+
+# ---------------------------------------------------------------- latch pieces
+
+def test_worst_of_checks_takes_the_ratio_farthest_from_one():
+    for order in ((0.9, 1.2), (1.2, 0.9)):
+        cmp = lb.Comparison("c", "typ", [lb.Row("setup_rise", str(k), v, 1.0, True)
+                                         for k, v in enumerate(order)])
+        assert lb.worst(cmp) == {"setup_rise": 1.2}
+    for order in ((0.7, 1.2), (1.2, 0.7)):
+        cmp = lb.Comparison("c", "typ", [lb.Row("hold_fall", str(k), v, 1.0, True)
+                                         for k, v in enumerate(order)])
+        assert lb.worst(cmp) == {"hold_fall": 0.7}
+
+
+def test_check_within_window():
+    """Just inside / just past both ends, for a positive and a negative boundary; a hold
+    doubled or halved and a setup doubled are outside (HOLD_TOL_REL < 0.5)."""
+    for b in (500e-12, -500e-12):
+        for entry, tol in (("setup_rise", lb.SETUP_TOL_S),
+                           ("hold_fall", lb.HOLD_TOL_REL * abs(b)),
+                           ("min_pulse_width", lb.PULSE_TOL_S)):
+            assert lb.check_tol(entry, b) == tol
+            assert lb.check_within(entry, b + tol - 0.1e-12, b)
+            assert not lb.check_within(entry, b + tol + 0.1e-12, b)
+            assert lb.check_within(entry, b - lb.CHECK_BELOW_S + 0.1e-12, b)
+            assert not lb.check_within(entry, b - lb.CHECK_BELOW_S - 0.1e-12, b)
+    hold = -500e-12
+    assert not lb.check_within("hold_rise", hold / 2, hold)
+    assert not lb.check_within("hold_rise", hold * 2, hold)
+    assert not lb.check_within("setup_rise", 2 * 500e-12, 500e-12)
+
+
+@pytest.mark.parametrize("b", [12e-12, -167e-12])
+def test_hold_window_near_zero_is_absolute(b):
+    """A hold boundary near 0 (a slow enable edge): the window above it is HOLD_TOL_ABS_S, not
+    0.35 x |boundary|; just inside passes, just past fails, on both signs."""
+    tol = lb.check_tol("hold_rise", b)
+    assert tol == lb.HOLD_TOL_ABS_S > lb.HOLD_TOL_REL * abs(b)
+    assert lb.check_within("hold_rise", b + tol - 0.1e-12, b)
+    assert not lb.check_within("hold_rise", b + tol + 0.1e-12, b)
+    assert not lb.check_within("hold_rise", b - lb.CHECK_BELOW_S - 0.1e-12, b)
+
+
+def test_corner_points():
+    assert lb.corner_points(3, 3) == [(0, 0), (0, 2), (2, 0), (2, 2)]
+    assert lb.corner_points(2, 4) == [(0, 0), (0, 3), (1, 0), (1, 3)]

@@ -17,6 +17,7 @@ from flow import cells, static_current, verilog_model
 from flow import characterize as ch
 from flow.cells import Arc, Pin, Recipe
 from flow.extract import ExtractError, extract, schematic_model_counts
+from flow import func_check as func_check_mod
 from flow.func_check import func_check, pattern
 from flow.kit import NoKit, REPO, fresh_run_dir, kit_root
 from flow.spice.netlist import prepare_netlist
@@ -322,8 +323,28 @@ def test_parasitics_slow_the_extracted_cell(levelup):
 
 # ---------------------------------------------------------------- the registry cells
 
+# The schematic, without the layout's wiring, brings D to the latch sooner than the extracted
+# netlist its windows come from: at the sequence's 50 ps past the typ hold limit it still
+# stores the new value in hold slots 14 and 23 (typ and ss_nom), where the extracted cell
+# keeps the old one. Its hold edges keep 0.5 ns past the limit (a functional check, not a
+# timing one: the timing is the extracted netlist's).
+SCHEMATIC_HOLD_MARGIN_NS = 0.5
+
+
+def latch_function(netlist, recipe, tag, hold_margin_ns=func_check_mod.HOLD_MARGIN_NS):
+    """A latch has no truth table: its netlist against its Verilog model on the fixed-seed
+    sequence (flow.func_check.latch_func_check) at typ and ss_nom, the corners its margins
+    are sized for (the slow corner is not run: UNMET.md gap-latch-function-slow)."""
+    res = func_check_mod.latch_func_check(
+        netlist, recipe, REPO / f"build/lib/verilog/{recipe.cell}.v",
+        REPO / f"build/char/{recipe.cell}_typ.char", run_name=tag, hold_margin_ns=hold_margin_ns)
+    assert res["pass"], res["mismatches"]
+
+
 def test_schematic_functional(recipe):
     cdl = REPO / f"cells/{recipe.cell}.cdl"
+    if recipe.kind == "latch":
+        return latch_function(cdl, recipe, f"test_func_{recipe.cell}_sch", SCHEMATIC_HOLD_MARGIN_NS)
     res = func_check(cdl, recipe, ("typ", "ss_nom"), run_name=f"test_func_{recipe.cell}_sch")
     assert all(r.ok for rows in res.values() for r in rows), res
     # The slow PVT corner (1.08/3.0 V, 125 C) is slower than 4 ns bits: give it 12 ns bits.
@@ -356,6 +377,8 @@ def test_extracts_like_its_schematic(extracted):
 
 def test_extracted_functional(extracted):
     recipe, ex = extracted
+    if recipe.kind == "latch":
+        return latch_function(ex.spice, recipe, f"test_func_{recipe.cell}")
     res = func_check(ex.spice, recipe, ("typ", "ss_nom"), run_name=f"test_func_{recipe.cell}")
     assert all(r.ok for rows in res.values() for r in rows), res
     res = func_check(ex.spice, recipe, ("slow",), run_name=f"test_func_{recipe.cell}_slow",
@@ -392,7 +415,8 @@ def test_table_and_one_arc(extracted):
         assert all(len(v) == points for v in arc["table"].values())
         assert all(0 < x < 5 for x in arc["table"]["cell_rise"] + arc["table"]["cell_fall"])
     assert set(t["pin_cap"]) == set(recipe.inputs)
-    assert len(t["leakage"]) == len(recipe.states())
+    states = recipe.held_states() if recipe.kind == "latch" else recipe.states()
+    assert len(t["leakage"]) == len(states)
     tabled, sim, ok = ch.check_arc(out, ex.spice, recipe, "cell_fall", 2, 2,
                                    run_name=f"test_arccheck_{recipe.cell}")
     assert ok, (tabled, sim)
@@ -412,3 +436,111 @@ def test_pin_cap_window_must_settle(extracted, monkeypatch):
     monkeypatch.setattr(ch, "PIN_CAP_TAIL_NS", 0.5)
     with pytest.raises(ch.SimError, match="still moves"):
         ch.pin_cap(dut, recipe, ch.CORNERS["slow"], pin, run / "short")
+
+
+# ---------------------------------------------------------------- the latch (ls_dlat_x1)
+
+LATCH = "ls_dlat_x1"
+
+
+def _boundary(b):
+    """A monotone pass/fail with its boundary at b (passes at b and above), counting calls."""
+    calls = []
+
+    def passes(x):
+        calls.append(x)
+        return x >= b
+    return passes, calls
+
+
+@pytest.mark.parametrize("b", [-4.0 + 1e-3, 4.0 - 1e-3])
+def test_bisect_boundary_just_inside_the_bracket(b):
+    passes, calls = _boundary(b)
+    got = ch.bisect(passes, -4.0, 4.0, 10)
+    assert b <= got <= b + 8.0 / 2 ** 10, got
+    assert len(calls) == 2 + 10          # the two ends, then the fixed number of steps
+
+
+@pytest.mark.parametrize("b, end", [(-4.0 - 1e-3, "must fail"), (4.0 + 1e-3, "must pass")])
+def test_bisect_boundary_past_a_bracket_end_raises(b, end):
+    passes, _ = _boundary(b)
+    with pytest.raises(ch.SimError, match=end):
+        ch.bisect(passes, -4.0, 4.0, 10)
+
+
+def test_bisect_returns_the_passing_value_nearest_the_boundary_both_orders():
+    """Pass above b: the least passing value, not the greatest (4); pass below b (the bracket
+    given the other way round, as hold is in setup's separation): the greatest, not -4."""
+    res = 8.0 / 2 ** 10
+    up = ch.bisect(lambda x: x >= 0.3, -4.0, 4.0, 10)
+    assert 0.3 <= up <= 0.3 + res, up
+    down = ch.bisect(lambda x: x <= 0.3, 4.0, -4.0, 10)
+    assert 0.3 - res <= down <= 0.3, down
+
+
+def test_worst_pulse_width_is_the_wider_both_orders():
+    assert ch.worst_pulse_width({1: 0.25, 0: 0.5}) == 0.5
+    assert ch.worst_pulse_width({1: 0.5, 0: 0.25}) == 0.5
+
+
+def test_latch_char_lines_read_back(tmp_path):
+    """The constraint lines the latch writer makes, and its arc and leakage lines, parsed
+    back by read_table; a check line before index_c or without values is refused."""
+    r = cells.recipe(LATCH)
+    idx = ch.index_c(r)
+    assert idx == [r.slews_ns[0], r.slews_ns[len(r.slews_ns) // 2], r.slews_ns[-1]]
+    setup = {True: [0.1 * k for k in range(9)], False: [0.2 * k for k in range(9)]}
+    hold = {True: [-0.1 * k for k in range(9)], False: [-0.2 * k for k in range(9)]}
+    lines = (["cell ls_dlat_x1", "corner typ", "index_1 0.02 0.1", "index_2 0.001 0.1"]
+             + [ch.arc_line(r, a) for a in r.arcs[:1]] + ["table cell_rise 1 2 3 4"]
+             + [ch.arc_line(r, a) for a in r.arcs[1:]] + ["table cell_rise 5 6 7 8"]
+             + ch.constraint_lines(r, idx, setup, hold, [0.4, 0.5, 0.6])
+             + [f"leakage {ch.latch_assignment(r, st)} {k + 1}"
+                for k, st in enumerate(r.held_states())])
+    path = tmp_path / "latch.char"
+    path.write_text("\n".join(lines) + "\n")
+    t = ch.read_table(path)
+    assert [a["line"] for a in t["arcs"]] == ["arc D Q positive_unate CLK=1",
+                                              "arc CLK Q non_unate rising_edge"]
+    assert t["arcs"][1]["table"]["cell_rise"] == [5, 6, 7, 8]
+    assert t["index_c"] == idx
+    assert t["checks"][("setup_falling", "D", "CLK", "rise_constraint")] == \
+        pytest.approx(setup[True])
+    assert t["checks"][("setup_falling", "D", "CLK", "fall_constraint")] == \
+        pytest.approx(setup[False])
+    assert t["checks"][("hold_falling", "D", "CLK", "fall_constraint")] == \
+        pytest.approx(hold[False])
+    assert t["checks"][("min_pulse_width", "CLK", "CLK", "rise_constraint")] == [0.4, 0.5, 0.6]
+    assert len(t["checks"]) == 5
+    assert list(t["leakage"]) == ["D=0,CLK=0,Q=0", "D=0,CLK=0,Q=1", "D=0,CLK=1,Q=0",
+                                  "D=1,CLK=0,Q=0", "D=1,CLK=0,Q=1", "D=1,CLK=1,Q=1"]
+    for bad in ([l for l in lines if not l.startswith("index_c")],          # no index_c
+                [l if not l.startswith("check min") else "check min_pulse_width CLK CLK"
+                 for l in lines]):                                           # no values
+        path.write_text("\n".join(bad) + "\n")
+        with pytest.raises(ch.SimError, match="check line"):
+            ch.read_table(path)
+
+
+def test_latch_side_state_is_the_arc_when():
+    r = cells.recipe(LATCH)
+    assert ch.side_state(r, r.arcs[0]) == {"CLK": 1}
+    with pytest.raises(ch.SimError, match="free"):          # the enable arc holds nothing
+        ch.side_state(r, r.arcs[1])
+
+
+def test_latch_setup_resimulates_finer():
+    """One typ setup (and hold) point of the table `make views` wrote, re-run with a 4x
+    finer step (smallest D and CLK slews, D rising): within 5 % or 5 ps; the same
+    re-simulation against the setup moved by 10 % either way disagrees."""
+    r = cells.recipe(LATCH)
+    out = REPO / f"build/char/{LATCH}_typ.char"
+    if not out.is_file():
+        pytest.fail(f"{out} missing: run `make views`")
+    res = ch.check_constraint(out, REPO / f"build/ext/{LATCH}.spice", r, 0, 0, rising=True,
+                              run_name="test_concheck_dlat")
+    assert all(ok for _, _, ok in res.values()), res
+    tabled, sim, _ = res["setup_falling"]
+    assert 0 < tabled < 4.0
+    assert not ch.constraint_agrees(tabled * 1.1, sim)
+    assert not ch.constraint_agrees(tabled * 0.9, sim)

@@ -1,7 +1,7 @@
 """Schematic-level ngspice checks of the registry cells' CDLs (kit SG13G2 models).
 
 Layout limits and the static-current check run on every registry cell (cells/<cell>.cdl
-with its recipe); the swing, the paper bench beside sg13g2_LevelUp, the damaged CDLs of
+with its recipe; a latch in each of its held states, flow.static_current); the swing, the paper bench beside sg13g2_LevelUp, the damaged CDLs of
 tests/cases and the extracted-form netlist are ls_up_x1's circuit and stay on it.
 Twins at each gate's limit: the paper bench's full-swing check on behavioural stand-ins
 (tests/cases/ls_up_x1_swing_*.spi: high level at 94 / 96 % of VDDH, low level at 6 / 4 %),
@@ -133,7 +133,8 @@ def schematic_static():
 @pytest.mark.parametrize("corner", ["mos_tt", "mos_ss"])
 def test_static_current(recipe, corner, schematic_static):
     res = schematic_static(recipe, corner)
-    assert [s["state"] for s in res["states"]] == recipe.states()
+    # a latch: its held states (inputs and output), each set by a sequence
+    assert [s["state"] for s in res["states"]] == static_current.held_states(recipe)
     for s in res["states"]:
         assert s["at_rail"], s["outputs_v"]
         assert any(d["off"] for d in s["devices"])

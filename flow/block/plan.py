@@ -12,7 +12,13 @@ this plan; test_26 compares it with spec/signoff.toml through its own reading.
   (a port on a slice input of the VDDH domain), the spec's hv_input_transition_ns instead;
   on each 3.3 V output the load of the slice that drives it: hv_output_load_pf for an x1
   slice, hv_output_load_x<N>_pf for an xN one (the drive is the cell name's _x<N>);
-  [derate] early/late on cells and nets; [limits] on the design.
+  [derate] early/late on cells and nets; [limits] on the design. A latch slice needs no
+  exception: its enable is clk through the clock slice (a combinational up shifter, so the
+  clock propagates through it), and OpenSTA captures the counter's data, launched at clk's
+  rising edge, in the window the same edge opens at the enable and the falling edge closes
+  (time borrowing up to the closing edge less the setup_falling check); the hold_falling
+  check is against the falling edge. A multicycle path would move the capture to another
+  window than the one the latch holds from clk's fall (sta.tcl's head).
 - STA corners (sta_corners): per spec corner, the kit stdcell Liberty and the slices' own
   Liberty of that corner, and the RC rule file; the platform makes one SPEF per run, so all
   corners must name one RC file (PlanError otherwise).
@@ -23,7 +29,9 @@ this plan; test_26 compares it with spec/signoff.toml through its own reading.
   power ring. A new slice in ls_block.v adds its rows by itself.
 - Pins (io_pins): ports on a slice pin of the VDDH domain (3.3 V inputs and outputs) on
   the right, next to the column, the others on the left; the nets on a slice's VDDH pin
-  (dont_touch: no 1.2 V buffer).
+  (dont_touch: no 1.2 V buffer), the latches' 3.3 V clock among them (clock slice X to the
+  latch enables, a net with no port: ORFS's clock tree synthesis takes the clock slice's A
+  as a macro sink of clk and builds nothing behind it).
 Edge cases: an instance of a master that is no registry cell, a port the spec gives no
 value for (a 1.2 V output, an output driven by no slice, a drive without its load key), a
 missing Liberty or LEF, a slice not a whole number

@@ -24,12 +24,21 @@ of the spec.
    - kit LVS (run_lvs.py --run_mode=deep) of 6_final.gds against write_cdl -include_fillers
      + kit stdcell CDL + the slices' transistor-level CDL: "Netlists match" (the script's exit
      code says nothing)
+   - the routed netlist's 3.3 V nets (6_final.v): each joins exactly the slice pins of the
+     VDDH domain that ls_block.v puts on it (and its port), no other cell: no 1.2 V buffer,
+     clock buffer included, on an up shifter's output, a down shifter's input or the
+     latches' 3.3 V clock
    - OpenSTA per spec corner on 6_final.v + 6_final.spef + 6_final.sdc + that corner's
      Liberty: no setup warnings, every slice arc on a timed max and min path with slack
      >= 0, setup and hold slack >= 0, no slew/cap/fanout violations; each 3.3 V input
      port (on a slice input of the VDDH domain) timed, its worst setup path entering that
-     slice pin and leaving by the slice's output. The per-corner lines give setup and hold
-     WNS and each 3.3 V input's path, slacks and input transition.
+     slice pin and leaving by the slice's output; each latch slice's checks of its recipe
+     (setup_falling, hold_falling at D against its enable, min_pulse_width of the enable)
+     timed with slack >= 0, the setup check against the enable's falling (closing) edge of
+     the window that the launching rising edge opens, the hold check against a falling
+     edge (sta.tcl's head says how OpenSTA's latch paths and time borrowing are read).
+     The per-corner lines give setup and hold WNS, each 3.3 V input's path, slacks and
+     input transition, and each latch's check and arc slacks.
 """
 import argparse
 import json
@@ -72,6 +81,18 @@ def io_env(verilog: Path = HERE / "ls_block.v") -> dict:
     left, right, hv_nets = plan.io_pins(verilog)
     return {"BLOCK_LEFT_PINS": " ".join(left), "BLOCK_RIGHT_PINS": " ".join(right),
             "BLOCK_HV_NETS": " ".join(hv_nets)}
+
+
+def latches(verilog: Path = HERE / "ls_block.v") -> list:
+    """[(instance, data pin, enable pin, [output pins], [Check])] of the column's latch
+    slices (recipe kind latch)."""
+    out = []
+    for sl in plan.column(verilog):
+        rec = cells.recipe(sl.cell)
+        if rec.kind == "latch":
+            out.append((sl.inst, rec.latch["data_in"], rec.latch["enable"], list(rec.outputs),
+                        list(rec.checks)))
+    return out
 
 
 def hv_inputs(verilog: Path = HERE / "ls_block.v") -> dict:
@@ -211,16 +232,58 @@ def kit_lvs(kit: Path, res: Path, views: dict, col: list, rundir: Path, env: dic
               f"in the schematic, {dt:.0f} s")
 
 
+def latch_checks(text: str, checks: list, clock: str) -> tuple:
+    """(all met, [detail]) of sta.tcl's STA-CHECK lines for `checks` ("type inst/pin
+    inst/related"): each timed with slack >= 0; a setup_falling check's latch path met too
+    (slack >= 0) and its window opened by `clock`'s rising edge; a hold_falling check against
+    `clock`'s falling edge. A check without its line, or with a line not in sta.tcl's form,
+    is not met."""
+    got = dict(re.findall(r"^STA-CHECK (\S+ \S+ \S+): (.*)$", text, re.M))
+    num = r"(-?[\d.]+(?:e-?\d+)?)"
+    all_ok, detail = True, []
+    for c in checks:
+        kind, pin = c.split()[:2]
+        line = got.get(c, "untimed")
+        if kind == "setup_falling":
+            m = re.fullmatch(rf"slack {num} path_slack {num} borrow {num} max_borrow {num} "
+                             rf"open_edge (\S+) (\S) {num}", line)
+            ok = bool(m) and float(m.group(1)) >= 0 and float(m.group(2)) >= 0 \
+                and m.group(5) == clock and m.group(6) == "^"
+            what = (f"{float(m.group(1)):.3f} to the closing edge (latch path "
+                    f"{float(m.group(2)):.3f}, borrow {float(m.group(3)):.3f} of "
+                    f"{float(m.group(4)):.3f}, opened by {m.group(5)} {m.group(6)})") if m else line
+        elif kind == "hold_falling":
+            m = re.fullmatch(rf"slack {num} edge (\S+) (\S) {num}", line)
+            ok = bool(m) and float(m.group(1)) >= 0 and m.group(2) == clock and m.group(3) == "v"
+            what = f"{float(m.group(1)):.3f} (against {m.group(2)} {m.group(3)})" if m else line
+        else:
+            m = re.fullmatch(rf"slack {num}", line)
+            ok = bool(m) and float(m.group(1)) >= 0
+            what = f"{float(m.group(1)):.3f}" if m else line
+        all_ok = all_ok and ok
+        detail.append(f"{pin} {kind} {what}")
+    return all_ok, detail
+
+
 def sta(corner, res: Path, col: list, rundir: Path, env: dict, rep: Report):
     """OpenSTA of the routed block at one plan corner (plan.StaCorner): setup and hold met,
-    no limit violated, every slice arc on a timed max and min path, and each 3.3 V input
-    port's worst setup path through the slice pin it meets and on through that slice's arc."""
+    no limit violated, every slice arc on a timed max and min path, each 3.3 V input
+    port's worst setup path through the slice pin it meets and on through that slice's arc,
+    and every check of every latch slice timed with slack >= 0 (the setup check's margin to
+    the closing edge, its latch path's slack too; opened by a rising edge, the hold check
+    against a falling one)."""
     libs = [corner.stdcell_lib] + list(corner.slice_libs)
     arcs = [f"{inst}/{a.related}:{inst}/{a.pin}" for inst, master in col
             for a in cells.recipe(master).arcs]
     hv_in = hv_inputs()
+    lats = latches()
+    checks = [f"{c.type} {inst}/{c.pin} {inst}/{c.related}" for inst, _, _, _, cs in lats
+              for c in cs]
     senv = dict(env, STA_LIBS=" ".join(str(x) for x in libs), STA_DIR=str(res),
-                STA_SLICE_ARCS=" ".join(arcs), STA_HV_INPUTS=" ".join(hv_in))
+                STA_SLICE_ARCS=" ".join(arcs), STA_HV_INPUTS=" ".join(hv_in),
+                STA_LATCHES=" ".join(f"{inst}/{d}:{inst}/{en}:{inst}/{q}"
+                                     for inst, d, en, outs, _ in lats for q in outs),
+                STA_CELL_EARLY=str(spec.load()["derate"]["cell_early"]))
     log = rundir / f"sta_{corner.name}.log"
     rc, _ = run(["sta", "-no_init", "-no_splash", "-exit", HERE / "sta.tcl"], log, env=senv)
     text = log.read_text()
@@ -239,6 +302,7 @@ def sta(corner, res: Path, col: list, rundir: Path, env: dict, rep: Report):
         wmax = wmin = float("-inf")
         viol = -1
         arc_ok = False
+    check_ok, check_detail = latch_checks(text, checks, spec.load()["clock"]["name"])
     # 3.3 V inputs: timed, and the setup path goes port -> slice pin -> that slice's output
     hv_detail, hv_ok = [], True
     for port, (inst, pin) in hv_in.items():
@@ -259,7 +323,7 @@ def sta(corner, res: Path, col: list, rundir: Path, env: dict, rep: Report):
                          f"(to {m.group(5)}), input transition "
                          f"{'/'.join(sorted(set(slews.values())))} ns")
     ok = (rc == 0 and not setup_txt and not warn and not untimed and len(timed) == len(arcs)
-          and arc_ok and hv_ok and wmax >= 0 and wmin >= 0 and viol == 0
+          and arc_ok and hv_ok and check_ok and wmax >= 0 and wmin >= 0 and viol == 0
           and read == [str(x) for x in libs])
     detail = (f"setup WNS {wmax * 1e9:.3f} ns, hold WNS {wmin * 1e9:.3f} ns, "
               f"{viol} slew/cap/fanout violations, slice arcs timed {len(timed)}/{len(arcs)}"
@@ -267,11 +331,60 @@ def sta(corner, res: Path, col: list, rundir: Path, env: dict, rep: Report):
               f"libs {' '.join(Path(x).name for x in read)}, RC {corner.rc.name}")
     if hv_detail:
         detail += "; 3.3 V inputs: " + "; ".join(hv_detail)
+    if checks:
+        lat_arcs = {a: (s, h) for a, s, h in timed if a.split("/")[0] in {x[0] for x in lats}}
+        detail += (f"; latch checks (ns): {', '.join(check_detail)}; latch arcs (setup/hold "
+                   f"slack, ns): " + ", ".join(f"{a} {float(s):.3f}/{float(h):.3f}"
+                                               for a, (s, h) in lat_arcs.items()))
     if setup_txt:
         detail += f"; check_setup: {setup_txt[:200]}"
     if warn:
         detail += f"; {len(warn)} warning/error lines, first: {warn[0][:160]}"
     rep.check(ok, f"OpenSTA {corner.name} (6_final.v + SPEF + 6_final.sdc)", detail)
+
+
+def netlist_pins(text: str) -> list:
+    """[(master, instance, pin, net)] of a flat gate-level Verilog netlist with named
+    connections (ORFS's 6_final.v); escaped names (\\cnt[0] ) keep their form."""
+    body = re.sub(r"//[^\n]*", "", text)
+    out = []
+    for master, inst, conns in re.findall(r"^[ \t]*(\w+)\s+(\\\S+|\w+)\s*\((.*?)\)\s*;", body,
+                                          re.M | re.S):
+        if master in ("module", "input", "output", "inout", "wire", "assign"):
+            continue
+        for pin, net in re.findall(r"\.(\w+)\s*\(\s*(\\\S+\s|[^()\s]+)\s*\)", conns):
+            out.append((master, inst, pin, net.strip()))
+    return out
+
+
+def hv_nets_unbuffered(netlist: Path, col: list, rep: Report):
+    """Every 3.3 V net of ls_block.v (a net on a slice pin of the VDDH domain) joins, in the
+    routed netlist, exactly the slice pins that ls_block.v puts on it and no other cell pin:
+    a 1.2 V buffer (a clock buffer on the latches' clock among them) splits it or sits on it."""
+    conns = netlist_pins(netlist.read_text()) if netlist.is_file() else []
+    on_net, routed = {}, {}
+    insts = {inst for inst, _ in col}
+    for master, inst, pin, net in conns:
+        on_net.setdefault(net, set()).add(f"{inst}/{pin}")
+        if inst in insts:
+            routed[f"{inst}/{pin}"] = net
+    design = {}
+    for sl in plan.column():
+        rec = cells.recipe(sl.cell)
+        for pin, net in sl.pins:
+            if rec.pin(pin).domain == "VDDH":
+                design.setdefault(net, set()).add(f"{sl.inst}/{pin}")
+    bad = []
+    for net, want in sorted(design.items()):
+        nets = sorted({str(routed.get(p)) for p in want})
+        got = on_net.get(nets[0], set()) if len(nets) == 1 else set()
+        if got != want:
+            bad.append(f"{net}: ls_block.v {' '.join(sorted(want))}; routed on "
+                       f"{' '.join(nets)}: {' '.join(sorted(got)) or '-'}")
+    rep.check(bool(conns) and bool(design) and not bad,
+              "3.3 V nets unbuffered (6_final.v: only their slice VDDH pins)",
+              "; ".join(bad) if bad else
+              ", ".join(f"{n}: {' '.join(sorted(w))}" for n, w in sorted(design.items())))
 
 
 def rc_model(logs: Path, rc: Path, rep: Report):
@@ -359,6 +472,7 @@ def main(argv=None) -> int:
     rc, _ = run([kit_python(), HERE / "gds_pins.py", gds, DESIGN] + ports, rundir / "pins.log",
                 env=env)
     rep.check(rc == 0, "top-level pin labels (datatype 25)", f"see {rundir / 'pins.log'}")
+    hv_nets_unbuffered(res / "6_final.v", col, rep)
     kit_drc(kit, gds, rundir, env, rep)
     kit_lvs(kit, res, views, col, rundir, env, rep)
     rc_model(logs, corners[0].rc, rep)

@@ -76,8 +76,9 @@ def supply_sources(recipe, corner: Corner) -> tuple:
 
 
 def assignment(recipe, values: dict) -> str:
-    """`A=0,B=1` in recipe input order (the .char file's and the Liberty writer's form)."""
-    return ",".join(f"{n}={int(values[n])}" for n in recipe.inputs if n in values)
+    """`A=0,B=1` in recipe input order, then the outputs a latch's held state names
+    (`D=0,CLK=0,Q=1`): the .char file's and the Liberty writer's form."""
+    return ",".join(f"{n}={int(values[n])}" for n in recipe.inputs + recipe.outputs if n in values)
 
 
 def full_swing_high(volts: float, vout: float) -> bool:

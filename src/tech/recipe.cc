@@ -9,10 +9,10 @@ namespace bs {
 namespace {
 
 const std::vector<std::string> kKeys = {"cell", "kind", "level_shifter", "pin", "function", "slews_ns", "loads_pf",
-                                        "max_sites", "nmos_finger_max_um", "strip"};
+                                        "latch", "max_sites", "nmos_finger_max_um", "strip"};
 const std::vector<std::string> kRepeated = {"pin", "function", "strip"};
 const std::vector<std::string> kRequired = {"cell", "kind", "level_shifter", "pin", "function", "slews_ns", "loads_pf"};
-// Kinds the recipe format knows; only the first is built today.
+// Kinds the recipe format knows; the first two are built today.
 const std::vector<std::string> kKinds = {"combinational", "latch", "clock_gate", "clock_mux"};
 // The template's supplies: rails VSS and VDD on Metal1, VDDH on its Metal3 track.
 const std::vector<std::pair<std::string, std::string>> kSupplies = {{"VDD", "power"}, {"VDDH", "power"}, {"VSS", "ground"}};
@@ -99,7 +99,8 @@ Recipe read_recipe(const std::string& path, const std::string& cell) {
     } else if (l.key == "kind") {
       r.kind = w[0];
       if (w.size() != 1 || !has(kKinds, r.kind)) throw Error(226, at(path, l) + ": '" + r.kind + "' is not combinational, latch, clock_gate or clock_mux");
-      if (r.kind != "combinational") throw Error(227, at(path, l) + ": kind '" + r.kind + "' is not built yet (combinational is)");
+      if (r.kind != "combinational" && r.kind != "latch")
+        throw Error(227, at(path, l) + ": kind '" + r.kind + "' is not built yet (combinational and latch are)");
     } else if (l.key == "level_shifter") {
       r.level_shifter = w[0];
       if (w.size() != 1 || (r.level_shifter != "LH" && r.level_shifter != "HL" && r.level_shifter != "none"))
@@ -127,6 +128,10 @@ Recipe read_recipe(const std::string& path, const std::string& cell) {
       r.pins.push_back(p);
     } else if (l.key == "function") {
       functions.push_back(&l);
+    } else if (l.key == "latch") {
+      if (w.size() != 4 || w[0] != "enable" || w[2] != "data_in")
+        throw Error(252, at(path, l) + ": a latch is 'latch enable PIN data_in PIN'");
+      r.latch = {w[1], w[3]};
     } else if (l.key == "slews_ns") {
       r.slews_ns = numbers(path, l);
     } else if (l.key == "loads_pf") {
@@ -156,6 +161,18 @@ Recipe read_recipe(const std::string& path, const std::string& cell) {
   if (r.inputs().empty() || r.outputs().empty()) throw Error(240, r.where("pin") + ": a cell needs an input and an output pin");
 
   const std::vector<std::string> ins = r.inputs();
+  const bool latch = r.kind == "latch";
+  if (latch != r.lines.count("latch"))
+    throw Error(253, latch ? r.where("kind") + ": kind latch needs a 'latch enable PIN data_in PIN' line"
+                           : r.where("latch") + ": a latch line in a cell of kind " + r.kind);
+  if (latch) {
+    for (const std::string& p : {r.latch.enable, r.latch.data_in})
+      if (!has(ins, p)) throw Error(254, r.where("latch") + ": " + p + " is not an input pin");
+    if (r.latch.enable == r.latch.data_in) throw Error(257, r.where("latch") + ": enable and data_in are one pin");
+    if (ins.size() != 2) throw Error(255, r.where("latch") + ": a latch's inputs are its enable and data_in pins only");
+  }
+  // A latch's outputs are functions of its state (IQ, IQN), a combinational cell's of its inputs.
+  const std::vector<std::string> vars = latch ? std::vector<std::string>{"IQ", "IQN"} : ins;
   for (const Line* l : functions) {
     const std::string out = l->words[0];
     const RecipePin* p = r.pin(out);
@@ -170,15 +187,32 @@ Recipe read_recipe(const std::string& path, const std::string& cell) {
       throw Error(243, at(path, *l) + ": " + e.what());
     }
     for (const std::string& v : fn.vars)
-      if (!has(ins, v)) throw Error(244, at(path, *l) + ": " + v + " in the function of " + out + " is not an input pin");
+      if (!has(vars, v))
+        throw Error(244, at(path, *l) + ": " + v + " in the function of " + out +
+                             (latch ? " is not the latch's state IQ or IQN" : " is not an input pin"));
     r.functions.emplace(out, fn);
   }
   for (const std::string& out : r.outputs())
     if (!r.functions.count(out)) throw Error(245, r.where("function") + ": output " + out + " has no function");
 
+  // A latch: per output, the data arc (transparent: the enable held high; its sense from the
+  // function of IQ, with IQN = !IQ) and the enable's rising_edge arc; the data checked against
+  // the enable's falling edge, the enable's high pulse width.
+  for (const std::string& out : latch ? r.outputs() : std::vector<std::string>{}) {
+    const Logic& fn = r.functions.at(out);
+    const std::vector<std::string> state = {"IQ", "IQN"};
+    const int f0 = fn.eval(state, 2u), f1 = fn.eval(state, 1u);
+    if (f0 == f1) throw Error(256, r.where("function") + ": output " + out + " of a latch depends on neither IQ nor IQN");
+    r.arcs.push_back({r.latch.data_in, out, f1 > f0 ? "positive_unate" : "negative_unate", {{r.latch.enable, 1}}});
+    r.arcs.push_back({r.latch.enable, out, "non_unate", {}, "rising_edge"});
+  }
+  if (latch)
+    r.checks = {{"setup_falling", r.latch.data_in, r.latch.enable},
+                {"hold_falling", r.latch.data_in, r.latch.enable},
+                {"min_pulse_width", r.latch.enable, r.latch.enable}};
   // Arcs: for each output and input, the assignments of the other inputs under which the
   // input changes the output. Unate inputs give one arc, held at the first such assignment.
-  for (const std::string& out : r.outputs()) {
+  for (const std::string& out : latch ? std::vector<std::string>{} : r.outputs()) {
     const Logic& fn = r.functions.at(out);
     for (size_t k = 0; k < ins.size(); ++k) {
       bool pos = false, neg = false;

@@ -1,7 +1,10 @@
 // A cell's recipe (cells/<cell>.recipe): what the schematic does not say. Key-value lines
 // like the template's; `#` starts a comment; `pin` and `function` repeat.
 //   cell NAME                      the schematic's subckt
-//   kind combinational             (latch, clock_gate, clock_mux: keys reserved, not built yet)
+//   kind combinational|latch       (clock_gate, clock_mux: reserved, not built yet)
+//   latch enable PIN data_in PIN   kind latch only: the Liberty latch (IQ, IQN), transparent
+//                                  while the enable pin is high; the outputs' functions name
+//                                  IQ or IQN
 //   level_shifter LH|HL|none       LH: inputs on VDD, outputs on VDDH; HL the other way
 //   pin NAME input|output DOMAIN   DOMAIN VDD or VDDH: the supply the pin swings to
 //   pin NAME power|ground          the template's supplies: VDD, VDDH power; VSS ground
@@ -30,11 +33,26 @@ struct RecipePin {
   int line = 0;
 };
 
-// One timing arc: `related` input to `pin` output, unate; `when` holds the other inputs at
-// values that let the related pin through (the characterisation bench's side inputs).
+// One timing arc: `related` input to `pin` output; `when` holds the other inputs at values
+// that let the related pin through (the characterisation bench's side inputs). A latch's
+// data arc is combinational (transparent, the enable held high); its enable arc is
+// `rising_edge` and non_unate (the output takes the stored value, either way).
 struct RecipeArc {
-  std::string related, pin, sense;  // sense: positive_unate or negative_unate
+  std::string related, pin, sense;  // sense: positive_unate, negative_unate or non_unate
   std::vector<std::pair<std::string, int>> when;
+  std::string type = "combinational";  // Liberty timing_type: combinational or rising_edge
+};
+
+// A timing check of a sequential cell: Liberty timing_type on `pin` against `related`
+// (setup_falling and hold_falling of a latch's data against its enable closing;
+// min_pulse_width of the enable high, where pin and related are the enable).
+struct RecipeCheck {
+  std::string type, pin, related;
+};
+
+// The latch of kind latch: Liberty `latch (IQ, IQN) { enable; data_in; }`.
+struct RecipeLatch {
+  std::string enable, data_in;
 };
 
 struct Recipe {
@@ -42,7 +60,9 @@ struct Recipe {
   std::string cell, kind, level_shifter;
   std::vector<RecipePin> pins;
   std::map<std::string, Logic> functions;  // output pin -> its function
-  std::vector<RecipeArc> arcs;             // derived from the functions
+  std::vector<RecipeArc> arcs;             // derived from the functions (and the latch)
+  RecipeLatch latch;                       // kind latch only
+  std::vector<RecipeCheck> checks;         // kind latch: setup, hold, pulse width
   std::vector<double> slews_ns, loads_pf;
   int max_sites = 40;
   Coord nmos_finger_max = 0;               // 0: NMOS fingers as the schematic draws them

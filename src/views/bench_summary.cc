@@ -9,7 +9,9 @@
 namespace bs {
 
 const std::vector<std::string> kBenchEntries = {"cell_rise",   "cell_fall",   "rise_transition", "fall_transition",   "rise_power",
-                                                "fall_power",  "capacitance", "leakage_power",   "cell_leakage_power"};
+                                                "fall_power",  "capacitance", "leakage_power",   "cell_leakage_power",
+                                                // A latch's checks: the Liberty value over the bench's capture boundary.
+                                                "setup_rise",  "setup_fall",  "hold_rise",       "hold_fall",         "min_pulse_width"};
 
 BenchSummary read_bench(const std::string& path) {
   std::ifstream f(path);

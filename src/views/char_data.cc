@@ -15,6 +15,12 @@ const CharArc* CharData::arc(const std::string& related, const std::string& pin)
   return nullptr;
 }
 
+const CharCheck* CharData::check(const std::string& type, const std::string& pin) const {
+  for (const CharCheck& k : checks)
+    if (k.type == type && k.pin == pin) return &k;
+  return nullptr;
+}
+
 CharData read_char(const std::string& path) {
   std::ifstream f(path);
   if (!f) throw Error(510, "cannot read characterisation file " + path);
@@ -47,10 +53,26 @@ CharData read_char(const std::string& path) {
     else if (k == "temp") ls >> c.temp;
     else if (k == "index_1") c.slews_ns = nums(ls);
     else if (k == "index_2") c.loads_pf = nums(ls);
+    else if (k == "index_c") c.constraint_slews_ns = nums(ls);
     else if (k == "arc") {
       CharArc a;
-      ls >> a.related >> a.pin >> a.sense >> a.when;
+      ls >> a.related >> a.pin >> a.sense;
+      // Then the side inputs ("B=1,C=0") and the timing type, each optional.
+      for (std::string w; ls >> w;) {
+        if (w.find('=') != std::string::npos) a.when = w;
+        else if (w == "rising_edge") a.type = w;
+        else throw Error(550, path + ":" + std::to_string(no) + ": arc " + a.related + " " + a.pin + ": '" + w + "' is neither side inputs nor rising_edge");
+      }
       c.arcs.push_back(a);
+    } else if (k == "check") {
+      std::string type, pin, related, table;
+      if (!(ls >> type >> pin >> related >> table) ||
+          (type != "setup_falling" && type != "hold_falling" && type != "min_pulse_width") ||
+          (table != "rise_constraint" && table != "fall_constraint"))
+        throw Error(551, path + ":" + std::to_string(no) + ": a check is 'check setup_falling|hold_falling|min_pulse_width PIN RELATED rise_constraint|fall_constraint VALUES'");
+      auto it = std::find_if(c.checks.begin(), c.checks.end(), [&](const CharCheck& x) { return x.type == type && x.pin == pin; });
+      if (it == c.checks.end()) it = c.checks.insert(c.checks.end(), CharCheck{type, pin, related, {}});
+      it->tables[table] = nums(ls);
     } else if (k == "table") {
       std::string name;
       ls >> name;
@@ -90,6 +112,13 @@ CharData read_char(const std::string& path) {
       if (v.size() != c.slews_ns.size() * c.loads_pf.size())
         throw Error(517, path + ": arc " + a.related + " " + a.pin + " table " + n + " has " + std::to_string(v.size()) + " values");
   }
+  for (const CharCheck& k : c.checks) {
+    const size_t n = c.constraint_slews_ns.size(), want = k.type == "min_pulse_width" ? n : n * n;
+    for (auto& [t, v] : k.tables)
+      if (n == 0 || v.size() != want)
+        throw Error(552, path + ": check " + k.type + " " + k.pin + " " + t + " has " + std::to_string(v.size()) + " values, index_c " +
+                             std::to_string(n) + " gives " + std::to_string(want));
+  }
   if (c.vdd <= 0 || c.vddh <= 0) throw Error(518, path + ": missing vdd or vddh");
   return c;
 }
@@ -99,6 +128,30 @@ std::string state_text(const Recipe& r, unsigned bits) {
   const std::vector<std::string> ins = r.inputs();
   for (size_t k = 0; k < ins.size(); ++k) s += (k ? "," : "") + ins[k] + "=" + std::to_string(bits >> k & 1u);
   return s;
+}
+
+std::vector<std::string> leakage_states(const Recipe& r) {
+  std::vector<std::string> v;
+  if (r.kind != "latch") {
+    for (unsigned bits = 0; bits < (1u << r.inputs().size()); ++bits) v.push_back(state_text(r, bits));
+    return v;
+  }
+  // Inputs in recipe order, then the outputs, each output at its value when the latch holds q.
+  for (int d = 0; d < 2; ++d)
+    for (int en = 0; en < 2; ++en)
+      for (int q = en ? d : 0; q <= (en ? d : 1); ++q) {
+        std::map<std::string, int> val = {{r.latch.data_in, d}, {r.latch.enable, en}};
+        for (const std::string& out : r.outputs()) val[out] = r.functions.at(out).eval({"IQ", "IQN"}, q ? 1u : 2u);
+        std::string s;
+        for (const std::string& p : r.signals()) s += (s.empty() ? "" : ",") + p + "=" + std::to_string(val.at(p));
+        v.push_back(s);
+      }
+  return v;
+}
+
+std::vector<double> constraint_slews(const Recipe& r) {
+  const auto& s = r.slews_ns;
+  return {s.front(), s[s.size() / 2], s.back()};
 }
 
 void check_char(const CharData& c, const Recipe& r) {
@@ -115,15 +168,31 @@ void check_char(const CharData& c, const Recipe& r) {
     if (!ca) throw Error(521, c.path + ": no arc " + a.related + " -> " + a.pin + " (" + r.where("function") + ")");
     if (ca->sense != a.sense) throw Error(522, c.path + ": arc " + a.related + " -> " + a.pin + " is " + ca->sense + ", the function says " + a.sense);
   }
+  for (const RecipeArc& a : r.arcs) {
+    const CharArc* ca = c.arc(a.related, a.pin);
+    if (ca->type != a.type) throw Error(553, c.path + ": arc " + a.related + " -> " + a.pin + " is " + ca->type + ", the recipe's is " + a.type);
+  }
+  for (const RecipeCheck& k : r.checks) {
+    const CharCheck* ck = c.check(k.type, k.pin);
+    const bool pulse = k.type == "min_pulse_width";
+    if (!ck || ck->related != k.related || !ck->tables.count("rise_constraint") || (!pulse && !ck->tables.count("fall_constraint")))
+      throw Error(554, c.path + ": no " + k.type + " check of " + k.pin + " against " + k.related + " with its " +
+                           (pulse ? "rise_constraint" : "rise_constraint and fall_constraint") + " (" + r.where("latch") + ")");
+  }
+  if (c.checks.size() != r.checks.size() || (!r.checks.empty() && !same(c.constraint_slews_ns, constraint_slews(r))))
+    throw Error(555, c.path + ": " + std::to_string(c.checks.size()) + " checks over index_c, the recipe has " + std::to_string(r.checks.size()) +
+                         " over the first, middle and last of slews_ns (" + r.where("slews_ns") + ")");
   if (c.arcs.size() != r.arcs.size()) throw Error(523, c.path + ": " + std::to_string(c.arcs.size()) + " arcs, the recipe has " + std::to_string(r.arcs.size()));
   const std::vector<std::string> ins = r.inputs();
   for (const std::string& in : ins)
     if (!c.pin_cap_pf.count(in)) throw Error(524, c.path + ": no pin_cap for input " + in);
-  for (unsigned bits = 0; bits < (1u << ins.size()); ++bits) {
-    const std::string s = state_text(r, bits);
+  const std::vector<std::string> states = leakage_states(r);
+  for (const std::string& s : states) {
     if (std::none_of(c.leakage_nw.begin(), c.leakage_nw.end(), [&](const auto& l) { return l.first == s; }))
-      throw Error(525, c.path + ": no leakage for input state " + s);
+      throw Error(525, c.path + ": no leakage for state " + s);
   }
+  if (c.leakage_nw.size() != states.size())
+    throw Error(556, c.path + ": " + std::to_string(c.leakage_nw.size()) + " leakage states, the recipe has " + std::to_string(states.size()));
   for (const RecipePin& p : r.pins)
     if ((p.direction == "input" || p.direction == "output") && !c.supply_range_v.count(p.domain))
       throw Error(527, c.path + ": no `range " + p.domain + " MIN MAX` line for pin " + p.name + " (spec/signoff.toml [supply])");

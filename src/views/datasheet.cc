@@ -7,6 +7,7 @@
 
 #include "core/format.h"
 #include "views/liberty_writer.h"
+#include "views/verilog_writer.h"
 
 namespace bs {
 namespace {
@@ -21,6 +22,8 @@ std::string datasheet_text(const SlicePlan& plan, const Placement& pl, const Rec
   std::string funcs;
   for (const std::string& out : r.outputs()) funcs += (funcs.empty() ? "" : ", ") + out + " = " + r.functions.at(out).text;
   o << "# " << plan.cell << "\n\n";
+  // A latch says what its state follows.
+  if (r.kind == "latch") funcs += " (latch: IQ follows " + r.latch.data_in + " while " + r.latch.enable + " is high)";
   if (r.level_shifter == "none")
     o << "Slice (" << r.kind << "); " << funcs << ". One bit per slice.\n\n";
   else
@@ -75,8 +78,20 @@ std::string datasheet_text(const SlicePlan& plan, const Placement& pl, const Rec
     o << "\n## Timing, " << c.corner << " (" << c.process << ", " << c.vdd << " V / " << c.vddh << " V, " << c.temp << " C)\n\n";
     for (const CharArc& a : c.arcs) {
       ModelDelay md = model_delay(c, a);
-      o << a.related << "->" << a.pin << " at input slew " << c.slews_ns[md.slew_index] << " ns, load " << c.loads_pf[md.load_index]
+      o << (&a == &c.arcs.front() ? "" : " ") << a.related << "->" << a.pin << " at input slew " << c.slews_ns[md.slew_index] << " ns, load " << c.loads_pf[md.load_index]
         << " pF: rise " << f3(md.rise_ns) << " ns, fall " << f3(md.fall_ns) << " ns.";
+    }
+    // A latch's checks at the middle of index_c (both slews), and its pulse width there.
+    const size_t m = c.constraint_slews_ns.size() / 2;
+    for (const CharCheck& k : c.checks) {
+      if (k.type == "min_pulse_width") {
+        o << " Least " << k.pin << " high pulse (" << k.type << ") at slew " << c.constraint_slews_ns[m] << " ns: "
+          << f3(k.tables.at("rise_constraint")[m]) << " ns.";
+        continue;
+      }
+      o << " " << k.type << " of " << k.pin << " against " << k.related << " at slews " << c.constraint_slews_ns[m] << " ns: " << k.pin
+        << " rising " << f3(c.constraint_at(k, "rise_constraint", m, m)) << " ns, falling " << f3(c.constraint_at(k, "fall_constraint", m, m))
+        << " ns.";
     }
     for (const std::string& in : r.inputs()) o << " Input capacitance of " << in << ": " << c.pin_cap_pf.at(in) * 1000 << " fF.";
     for (auto& [w, nw] : c.leakage_nw) o << " Leakage " << w << ": " << nw << " nW.";
@@ -89,7 +104,11 @@ std::string datasheet_text(const SlicePlan& plan, const Placement& pl, const Rec
   if (!bench.empty()) {
     o << "\n## Independent bench (flow/liberty_bench.py): worst Liberty / simulated ratio per entry type\n\n"
          "Its own decks and measurement code, at each table's index corners and one interior point; it fails a value "
-         "beyond 5 % (2 ps for timing).\n\n| entry |";
+         "beyond 5 % (2 ps for timing)"
+      << (r.kind == "latch" ? "; a latch's setup, hold and pulse width against its own capture boundary, each within the "
+                              "window flow/liberty_bench.py states (the ratio is the Liberty's value over the boundary)"
+                            : "")
+      << ".\n\n| entry |";
     for (const BenchSummary& b : bench) o << " " << b.corner << " |";
     o << "\n|---|";
     for (size_t k = 0; k < bench.size(); ++k) o << "---|";

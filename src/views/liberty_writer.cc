@@ -29,6 +29,33 @@ std::string values(const CharData& c, const CharArc& a, const std::string& t, co
   return s + indent + ");\n";
 }
 
+// A check's table over index_c: rows of constrained slews, or one row (a pulse width).
+std::string check_values(const CharData& c, const CharCheck& k, const std::string& t, const char* indent) {
+  const std::vector<double>& v = k.tables.at(t);
+  const size_t n = c.constraint_slews_ns.size(), rows = v.size() / n;
+  std::string s = std::string(indent) + "values ( \\\n";
+  for (size_t i = 0; i < rows; ++i)
+    s += std::string(indent) + "  " + list(std::vector<double>(v.begin() + i * n, v.begin() + (i + 1) * n)) + (i + 1 < rows ? ", \\\n" : " \\\n");
+  return s + indent + ");\n";
+}
+
+// The timing groups of the checks on `pin` (the constrained pin: setup and hold on the data,
+// the pulse width on the enable).
+std::string check_groups(const CharData& c, const std::string& pin) {
+  std::string s;
+  for (const CharCheck& k : c.checks) {
+    if (k.pin != pin) continue;
+    const bool pulse = k.type == "min_pulse_width";
+    s += "      timing () {\n        related_pin : \"" + k.related + "\";\n        timing_type : " + k.type + ";\n";
+    for (const char* t : {"rise_constraint", "fall_constraint"}) {
+      if (!k.tables.count(t)) continue;
+      s += std::string("        ") + t + (pulse ? " (mpw_template) {\n" : " (constraint_template) {\n") + check_values(c, k, t, "          ") + "        }\n";
+    }
+    s += "      }\n";
+  }
+  return s;
+}
+
 // File name without folders: the views must not depend on where the repository lies.
 std::string base_name(const std::string& p) { return p.substr(p.find_last_of('/') + 1); }
 
@@ -113,11 +140,16 @@ std::string liberty_text(const CharData& c, const Recipe& r, double area_um2) {
     o << "  power_lut_template (energy_template) {\n    variable_1 : input_transition_time;\n"
       << "    variable_2 : total_output_net_capacitance;\n    index_1 (" << list(c.slews_ns) << ");\n    index_2 ("
       << list(c.loads_pf) << ");\n  }\n";
+  if (!c.checks.empty())
+    o << "  lu_table_template (constraint_template) {\n    variable_1 : constrained_pin_transition;\n"
+      << "    variable_2 : related_pin_transition;\n    index_1 (" << list(c.constraint_slews_ns) << ");\n    index_2 ("
+      << list(c.constraint_slews_ns) << ");\n  }\n  lu_table_template (mpw_template) {\n"
+      << "    variable_1 : constrained_pin_transition;\n    index_1 (" << list(c.constraint_slews_ns) << ");\n  }\n";
   o << "  cell (" << c.cell << ") {\n    area : " << g5(area_um2) << ";\n    dont_touch : true;\n    dont_use : true;\n";
   const bool ls = r.level_shifter != "none";
   const std::string out_domain = r.pin(r.outputs().front())->domain;
+  const std::string in_domain = r.level_shifter == "LH" ? "VDD" : "VDDH";
   if (ls) {
-    const std::string in_domain = r.level_shifter == "LH" ? "VDD" : "VDDH";
     o << "    is_level_shifter : true;\n    level_shifter_type : " << r.level_shifter << ";\n";
     o << "    input_voltage_range " << range(c, in_domain) << ";\n";
     o << "    output_voltage_range " << range(c, out_domain) << ";\n";
@@ -140,12 +172,16 @@ std::string liberty_text(const CharData& c, const Recipe& r, double area_um2) {
   power_down += " + VSS";
   for (const RecipePin& p : r.pins) {
     if (p.direction == "input") {
-      o << "    pin (" << p.name << ") {\n      direction : input;\n      capacitance : " << g5(c.pin_cap_pf.at(p.name))
-        << ";\n      related_power_pin : " << p.domain << ";\n      related_ground_pin : VSS;\n";
-      if (ls)
+      o << "    pin (" << p.name << ") {\n      direction : input;\n";
+      if (r.kind == "latch" && p.name == r.latch.enable) o << "      clock : true;\n";
+      o << "      capacitance : " << g5(c.pin_cap_pf.at(p.name)) << ";\n      related_power_pin : " << p.domain
+        << ";\n      related_ground_pin : VSS;\n";
+      // A level shifter's data pins are those of the domain it shifts from (a latch's clock
+      // swings in the output's domain and is not shifted).
+      if (ls && p.domain == in_domain)
         o << "      level_shifter_data_pin : true;\n      input_signal_level : " << p.domain << ";\n      input_voltage_range "
           << range(c, p.domain) << ";\n";
-      o << "    }\n";
+      o << check_groups(c, p.name) << "    }\n";
     } else if (p.direction == "output") {
       o << "    pin (" << p.name << ") {\n      direction : output;\n      function : \"" << r.functions.at(p.name).text
         << "\";\n      related_power_pin : " << p.domain << ";\n      related_ground_pin : VSS;\n      power_down_function : \""
@@ -156,7 +192,7 @@ std::string liberty_text(const CharData& c, const Recipe& r, double area_um2) {
         if (ra.pin != p.name) continue;
         const CharArc& a = *c.arc(ra.related, ra.pin);
         o << "      timing () {\n        related_pin : \"" << a.related << "\";\n        timing_sense : " << a.sense
-          << ";\n        timing_type : combinational;\n";
+          << ";\n        timing_type : " << ra.type << ";\n";
         for (const char* t : {"cell_rise", "rise_transition", "cell_fall", "fall_transition"})
           o << "        " << t << " (delay_template) {\n" << values(c, a, t, "          ") << "        }\n";
         o << "      }\n";
@@ -173,44 +209,9 @@ std::string liberty_text(const CharData& c, const Recipe& r, double area_um2) {
       o << "    }\n";
     }
   }
+  if (r.kind == "latch")
+    o << "    latch (IQ, IQN) {\n      enable : \"" << r.latch.enable << "\";\n      data_in : \"" << r.latch.data_in << "\";\n    }\n";
   o << "  }\n}\n";
-  return o.str();
-}
-
-ModelDelay model_delay(const CharData& c, const CharArc& a) {
-  // The middle of the table: a typical slew into a typical load.
-  ModelDelay d;
-  d.slew_index = c.slews_ns.size() / 2;
-  d.load_index = c.loads_pf.size() / 2;
-  d.rise_ns = c.at(a, "cell_rise", d.slew_index, d.load_index);
-  d.fall_ns = c.at(a, "cell_fall", d.slew_index, d.load_index);
-  return d;
-}
-
-std::string verilog_text(const CharData& c, const Recipe& r) {
-  std::ostringstream o;
-  const size_t si = c.slews_ns.size() / 2, li = c.loads_pf.size() / 2;
-  std::string what = r.level_shifter == "LH" ? "1.2 V to 3.3 V level shifter slice" : r.level_shifter == "HL" ? "3.3 V to 1.2 V level shifter slice" : "slice";
-  std::string funcs;
-  for (const std::string& out : r.outputs()) funcs += (funcs.empty() ? "" : ", ") + out + " = " + r.functions.at(out).text;
-  o << "// " << c.cell << ": " << what << ", " << funcs << ".\n"
-    << "// specify delays from the " << c.corner << " Liberty (cell_rise/cell_fall at input slew " << g5(c.slews_ns[si])
-    << " ns, load " << g5(c.loads_pf[li]) << " pF).\n"
-    << "`timescale 1ns/1ps\n`celldefine\nmodule " << c.cell << " (\n`ifdef USE_POWER_PINS\n";
-  for (const RecipePin& p : r.pins)
-    if (p.direction == "power" || p.direction == "ground") o << "  inout " << p.name << ",\n";
-  o << "`endif\n";
-  const std::vector<std::string> sig = r.signals();
-  for (size_t k = 0; k < sig.size(); ++k)
-    o << "  " << r.pin(sig[k])->direction << " " << sig[k] << (k + 1 < sig.size() ? ",\n" : "\n");
-  o << ");\n";
-  for (const std::string& out : r.outputs()) o << "  assign " << out << " = " << r.functions.at(out).verilog() << ";\n";
-  o << "  specify\n";
-  for (const RecipeArc& ra : r.arcs) {
-    ModelDelay d = model_delay(c, *c.arc(ra.related, ra.pin));
-    o << "    (" << ra.related << " => " << ra.pin << ") = (" << fmt("%.4f", d.rise_ns) << ", " << fmt("%.4f", d.fall_ns) << ");\n";
-  }
-  o << "  endspecify\nendmodule\n`endcelldefine\n";
   return o.str();
 }
 

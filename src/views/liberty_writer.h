@@ -25,15 +25,4 @@ double max_capacitance_pf(const CharData& c, const Recipe& r, const std::string&
 // kit's sg13g2_stdcell convention).
 double cell_leakage_nw(const CharData& c);
 
-// The Verilog model's delays of one arc: (rise, fall) in ns at the table point it names.
-struct ModelDelay {
-  double rise_ns = 0, fall_ns = 0;
-  size_t slew_index = 0, load_index = 0;
-};
-ModelDelay model_delay(const CharData& c, const CharArc& a);
-
-// Verilog model: each output assigned its function, specify delays of every arc from the
-// Liberty (model_delay); power pins under `ifdef USE_POWER_PINS`.
-std::string verilog_text(const CharData& c, const Recipe& r);
-
 }  // namespace bs

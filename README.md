@@ -54,8 +54,11 @@ A cell is data, not code: `cells/<cell>.cdl` and `cells/<cell>.recipe`. `make`, 
 (parametrised over `flow.cells.names()`) and the block read that registry; a new cell is its
 two files (and, to join the block's column, one instance line in `flow/block/ls_block.v`).
 Today: `ls_up_x1` (22 sites), `ls_up_x4` (four times its output drive, loads to four times
-x1's, 49 sites) and the down shifter `ls_dn_x1` (HL: an hv inverter on VDD, then an lv
-inverter; its VDDH port touches no device; 20 sites). The block's column holds four x1 and
+x1's, 49 sites), the down shifter `ls_dn_x1` (HL: an hv inverter on VDD, then an lv
+inverter; its VDDH port touches no device; 20 sites) and the level-shifting latch
+`ls_dlat_x1` (kind `latch`: D through ls_up_x1's KSF converter into a 3.3 V latch of hv
+devices, transparent while the 3.3 V CLK is high; 27 devices, 36 sites over a bound of 33;
+section "The latch"). The block's column holds four x1 and
 one x4 (driving the spec's x4 load) and one `ls_dn_x1` (the 3.3 V input `en_hv` to the
 counter's enable); its
 slices are right-aligned, and beside a slice narrower than the column a hard placement
@@ -84,11 +87,12 @@ and `strip` repeat. The only reader is bslice (`src/tech/recipe.h`); the Python 
 | key | value | meaning |
 |---|---|---|
 | `cell` | name | the schematic's subckt (must match) |
-| `kind` | `combinational` | `latch`, `clock_gate`, `clock_mux` are reserved and refused until built |
+| `kind` | `combinational` or `latch` | `clock_gate`, `clock_mux` are reserved and refused until built |
+| `latch` | `enable PIN data_in PIN` | kind `latch` only: the Liberty `latch (IQ, IQN)`, transparent while the enable is high; its inputs are these two pins; its outputs' functions name `IQ` or `IQN` |
 | `level_shifter` | `LH`, `HL` or `none` | LH: inputs on VDD, outputs on VDDH; HL the other way; Liberty `level_shifter_type` |
 | `pin` | `NAME input\|output VDD\|VDDH` | a signal pin and the supply it swings to (its domain: Liberty related power pin, bench supply) |
 | `pin` | `VDD power`, `VDDH power`, `VSS ground` | the template's supplies; all three listed |
-| `function` | `OUTPUT EXPR` | Liberty syntax (`!`, `'`, `&`, `*`, juxtaposition, `\|`, `+`, `^`, parentheses); the arcs and their timing sense follow from it |
+| `function` | `OUTPUT EXPR` | Liberty syntax (`!`, `'`, `&`, `*`, juxtaposition, `\|`, `+`, `^`, parentheses); the arcs and their timing sense follow from it. A latch's arcs: its data to the output, transparent (combinational, the enable held high; unate as the function of `IQ`), and its enable's `rising_edge` (non_unate); its checks: `setup_falling` and `hold_falling` of the data against the enable, `min_pulse_width` of the enable high |
 | `slews_ns` | increasing numbers | characterisation input slews (Liberty index_1) |
 | `loads_pf` | increasing numbers | characterisation output loads (index_2): an x4 takes four times an x1's |
 | `max_sites` | whole number (hint) | the widest slice the placer may try (default 40) |
@@ -171,6 +175,46 @@ datasheet states width / bound. ls_up_x1 places at its bound (22 sites); its old
   the DC input current taken out); the characteriser refuses a window whose last 5 ns still
   move more than 1 % of the charge (at ss, 125 C the first stage's Miller charge flows for ns
   after the ramp: the earlier ramp + 1 ns window read 21 % low).
+
+## The latch
+
+`ls_dlat_x1` (`cells/ls_dlat_x1.{cdl,recipe}`): D (1.2 V) through the KSF converter to x; an
+input clocked inverter (enabled while CLK is high) from x to qi, an inverter qi -> qb and a weak
+clocked feedback qb -> qi (enabled while CLK is low), the output inverter qi -> Q (ls_up_x1's
+output stage); CLK is buffered twice (clkb, clkbb), as sg13g2_dlhq_1 buffers its GATE. Sizes:
+reports/ls_dlat_x1_sizing.md. Its recipe names the Liberty latch
+(`latch enable CLK data_in D`, `function Q IQ`); from it bslice derives the arcs (D -> Q
+transparent, CLK held high; CLK -> Q `rising_edge`) and checks (`setup_falling`,
+`hold_falling` of D against CLK, `min_pulse_width` of CLK high), and the six held states of
+the kit's dlhq_1 leakage groups (D, CLK, Q).
+
+Characterisation (flow/characterize.py, its docstring gives the decks): the transparent arc
+on the arcs' bench with CLK high; the CLK -> Q arc by a sequence (D set while CLK is low, then
+CLK rises); the checks by bisection, 10 steps over a fixed bracket of -4 .. 4 ns (7.8 ps;
+pulse width 9 steps over 0 .. 4 ns), a bracket end that does not fail or pass as it must being
+an error, over index_c (the first, middle and last slew, D's slew by CLK's), the first load:
+- setup (value t(CLK falls, 50 %) - t(D, 50 %)): the least separation at which Q ends on the
+  new rail (within 10 % of the swing, 5 ns after CLK fell) and D -> Q is at most 1.10 x the
+  transparent D -> Q of the same deck (D 4 ns ahead);
+- hold (value t(D) - t(CLK falls), may be negative): the least separation at which Q keeps
+  its old value, never leaving its old rail by more than 10 % of the swing;
+- min_pulse_width (CLK high, 50 % to 50 %): the least width that writes, the larger over
+  D's two values;
+- leakage per held state: a transient that sets the state and settles (CLK low leaves the
+  latch bistable: no operating point stands for it).
+The independent bench (flow/liberty_bench.py) measures every entry by its own decks; for the
+checks its criterion is the capture boundary alone (the rail Q ends at), the Liberty's setup
+and pulse width within [boundary - 2 ps, boundary + 10 ps] and its hold within
+[boundary - 2 ps, boundary + 0.35 x |boundary|] (the characteriser's 10 % glitch puts hold
+12-27 % of the boundary above it; a halved or doubled value, or setup swapped for hold, falls
+outside).
+
+The slew axis starts at 0.05 ns, not 0.02 ns like the shifters': the safe-operating stimulus
+is the fastest slew, and on the extracted layout a 0.02 ns CLK edge (mos_ff, 3.6 V) kicks the
+clocked feedback's inner node to MFN2 |Vds| 3.960 V, the hv limit with no margin (the CLK
+wiring couples about 2.6 fF into clkb; at 0.05 ns: 3.937 V). Our fastest 3.3 V driver,
+ls_up_x4, makes no edge under 0.07 ns at fast; a core cell can drive D faster than 0.05 ns,
+which the tables do not cover (`gap-latch-fast-slews` in UNMET.md).
 
 ## The block against the spec
 
@@ -303,6 +347,8 @@ patch, and finds a test that plants each):
 | `gds_nets_shorted.py`: two labelled nets joined by vias and a metal path | a GDS | the kit's sg13g2_inv_1 (A to Y); a drawn VDD rail and VDDH track | kit LVS mismatch; the net count (test_60) |
 | `gds_seam_opened.py`: the mirrored column of an abutment array 5 nm off the seam | the mixed array's GDS | every registry cell and tst_inv2_x1 | kit DRC NW.b in every row with a 3.3 V NWell on both sides (test_20) |
 | `gds_hv_ptaps_removed.py`: the substrate ties in the ThickGateOx removed | the stress cell's GDS | tst_stress_x2 | LU.b expected, not fired: a listed miss (`miss-stress-latch-up`) |
+| `gds_labels_swapped.py`: two pins' labels exchange names (the first two signal pins: a latch's D and CLK, a shifter's A and X) | a cell's GDS | every registry cell | kit LVS mismatch (test_20); the extraction of the copy drives the wrong pins, against the Verilog model (test_30) |
+| `net_ports_swapped.py`: two pins exchanged, form `devices` (where the devices connect, the .SUBCKT line kept) or `order` (in the .SUBCKT line only) | a netlist (the written CDL; the extracted netlist) | every registry cell | `devices`: kit LVS mismatch (test_20) and the simulation against the model (test_30); `order`: the simulation against the model, which drives ports by position (test_30); kit LVS pairs pins by name and matches it: `miss-lvs-pin-order` in UNMET.md |
 | `net_supply_shunt.py`: a resistor from the output's supply to VSS, the tightest state at 10.5x / 9.5x its off-device leakage | a netlist (`build/ext/<cell>.spice`, `cells/<cell>.cdl`) | ls_up_x1, ls_up_x4, ls_dn_x1 | the static-current check: 10.5x fails, 9.5x passes (test_30 extracted, test_80 schematic) |
 
 Edited copies of views (a Liberty value, a LEF statement, a Verilog delay) are made inside the

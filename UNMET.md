@@ -13,6 +13,10 @@ whose reason names its `miss-` row (tests/unmet.py reads this file, test_01 hold
 | `fig-ls_up_x1-internal-power` | ls_up_x1 internal power, extracted, 1 pF, 1 MHz, mos_tt | <= sg13g2_LevelUp's in the same deck (0.49 uW) | 0.80 uW (1.63x), keepers at the hv model's least width 0.30 um | `PDK=ihp-sg13g2 .venv/bin/python -m flow.paper_bench --report` (reports/ls_up_x1_paper.md) |
 | `fig-ls_dn_x1-delay` | ls_dn_x1 delay, extracted, 1 pF, 1 MHz, mos_tt / mos_ss | <= the sg13g2_LevelDown core's in the same deck (840 / 1048 ps) | 1031 / 1296 ps (1.23x / 1.24x); X's fall through MI1P, whose width the safe-operating limit holds down at the 0.02 ns slew (a 24-site sizing meets the delay with 0.014 V of margin and fails on its schematic; reports/ls_dn_x1_paper.md, "Sizing on the extracted layout") | `PDK=ihp-sg13g2 .venv/bin/python -m flow.paper_bench --report --cell ls_dn_x1` (reports/ls_dn_x1_paper.md) |
 | `fig-ls_dn_x1-internal-power` | ls_dn_x1 internal power, extracted, 1 pF, 1 MHz, mos_tt | <= the sg13g2_LevelDown core's in the same deck (0.056 uW) | 0.075 uW (1.35x); 0.047 uW on the schematic: the wiring on n1 | `PDK=ihp-sg13g2 .venv/bin/python -m flow.paper_bench --report --cell ls_dn_x1` (reports/ls_dn_x1_paper.md) |
+| `fig-ls_dlat_x1-internal-power` | ls_dlat_x1 internal power, extracted, 1 pF, D at 1 MHz with CLK high, mos_tt | <= sg13g2_dlhq_1 followed by sg13g2_LevelUp in the same deck (0.565 uW) | 1.361 uW (2.41x); mos_ss 1.330 against 0.554 uW | `PDK=ihp-sg13g2 .venv/bin/python -m flow.paper_bench --report --cell ls_dlat_x1` (reports/ls_dlat_x1_paper.md) |
+| `fig-ls_dlat_x1-delay` | ls_dlat_x1 D->Q (CLK high), extracted, 1 pF, mos_tt / mos_ss | <= sg13g2_dlhq_1 + sg13g2_LevelUp in the same deck (2778 / 3340 ps) | 3011 / 3622 ps (1.08x / 1.08x); CLK->Q is 0.93x the pair's | as above |
+| `fig-ls_dlat_x1-setup` | ls_dlat_x1 setup of D against CLK falling, the paper bench's criterion, mos_tt | <= the pair's (sg13g2_dlhq_1's: 96 / 42 ps, D rising / falling) | 381 / 1097 ps: D passes the KSF converter before the latch | as above |
+| `fig-ls_dlat_x1-area` | ls_dlat_x1 area (LEF SIZE) | <= sg13g2_dlhq_1's LEF size plus sg13g2_LevelUp's GDS outline (126.03 um2) | 130.64 um2 (1.04x; 36 sites over a bound of 33) | as above |
 
 ## Cells not built
 
@@ -21,7 +25,6 @@ and LVS, extraction, characterisation, the routed block).
 
 | key | cell | what it waits for besides |
 |---|---|---|
-| `cell-ls_dlat_x1` | ls_dlat_x1: a 3.3 V latch whose D arrives through the converter | a latch recipe kind; sequential characterisation (setup, hold, the latch group in Liberty, a Verilog latch with timing checks) |
 | `cell-ls_icg_x2` | ls_icg_x2: clock gate, enable latched on the 1.2 V side, ANDed with the clock | lv series stacks and transmission gates in the routing model (an lv NAND2 into the KSF converter finds no placement within 80 sites today, BS-301); clock-gating checks in Liberty |
 | `cell-ls_cmux2_x2` | ls_cmux2_x2: glitch-free 2:1 clock mux | lv stacks and latches in the routing model, as above; a glitch check on its switching |
 | `cell-reset-latch` | a latch with reset | the latch of `cell-ls_dlat_x1` and lv stacks |
@@ -99,6 +102,10 @@ fails a check except where said.
 
 | key | gap | what it waits for |
 |---|---|---|
+| `gap-latch-fast-slews` | ls_dlat_x1's Liberty and safe-operating rating start at 0.05 ns input slews: at a 0.02 ns CLK edge (mos_ff, 3.6 V) the CLK wiring's coupling (about 2.6 fF into clkb, extracted) and the clock edges kick the clocked feedback's inner node to MFN2 \|Vds\| 3.960 V, the hv limit with no margin. A 1.2 V D edge from the core can be faster than 0.05 ns (STA extrapolates the tables there); nothing in the block checks that the slew at a latch pin is within the rating | a clock input stage and feedback whose inner nodes are not kicked (or a placement that keeps the clock's wiring off them), then the axis back to 0.02 ns; a min-slew check in the block |
+| `gap-latch-hold-near-zero` | the independent bench takes ls_dlat_x1's hold within max(0.35 x \|boundary\|, 120 ps) above its capture boundary: where a slow CLK edge brings the boundary near 0 (D 0.05 ns, CLK 1 ns: -167 ps typ, +12 ps fast) the characteriser's 10 % glitch criterion lies 74-97 ps above it, so a factor of 2 in hold is caught only where \|hold\| >= 240 ps | a second bench criterion for hold that tracks the glitch (not only the rail Q ends at), or a hold measured by both criteria in one deck |
+| `gap-sta-latch-dq-min` | OpenSTA 3.1.0 propagates no min arrival through a latch's D->Q arc (clocked, or with its enable held at 1 by case analysis), so the block's D->Q hold figure for the latches is a bound flow/block/sta.tcl computes (the CLK->Q hold slack plus the early-derated least D->Q less the largest CLK->Q, from report_dcalc), not a timed path | an STA that times the transparent arc on its min side |
+| `gap-latch-function-slow` | ls_dlat_x1's function against its Verilog model runs at typ and ss_nom only (schematic and extracted): the sequence keeps its data edges out of the typ setup/hold windows by margins sized for mos_ss at nominal supplies, and the slow corner (1.08 / 3.0 V, 125 C) widens the windows past them | a sequence whose margins come from the slow Liberty's windows, run at slow |
 | `gap-generator-off-grid` | ls_up_x1 with MI2N and MI2P both 1.5x: bslice writes the slice and kit DRC finds 97 markers (Cont and Metal1 off the 5 nm grid, pSD.i1) that bslice's own check does not see | a grid and pSD-enclosure check in bslice, the size sweep |
 | `gap-power-sequencing` | no bench of either supply off or ramping; the Liberty's power_down_function is not checked against one | the sequencing bench and its limits in the spec |
 | `gap-cannot-run` | some checks pass where they cannot run: a CDL line bslice does not understand is drawn, `.char` values that do not parse read as 0, a truncated ngspice raw file is read as whole, a crashed LVS run passes test_60; the block's STA log and report parsers have no test on a made-up or garbled log | a numbered error on every unparsed line, and a garbled-input test per gate |
@@ -111,3 +118,5 @@ A test case that fails, kept in as a strict xfail whose reason names the row.
 | key | test | why it fails | what it waits for |
 |---|---|---|---|
 | `miss-stress-latch-up` | tests/test_20_signoff_cell.py::test_stress_cell_without_hv_ties_breaks_latch_up_rule: the stress cell without its ThickGateOx substrate ties must show LU.b at the kit DRC | the kit deck flags an NMOS Activ only when no part of it lies within LU.b (20 um) of a ptap; the stress cell (26.4 um) keeps its thin-oxide ties at x < 1.12 um and its last NMOS Activ starts at 16.26 um, so none is that far (kit DRC clean, measured on the copy) | a slice wide enough that an NMOS lies more than 20 um from the thin-oxide ties |
+| `miss-lvs-pin-order` | tests/test_20_signoff_cell.py::test_lvs_catches_pin_order_swapped: every registry cell's written CDL with its first two signal pins exchanged in the .SUBCKT line only (tests/damage/net_ports_swapped.py, form `order`) must fail kit LVS | the copy is the same circuit under the same pin names, and the kit's KLayout LVS pairs top-level pins by name: "netlists match" on every cell (the same pins exchanged where the devices connect, form `devices`, and in the layout's labels do fail it) | a pin-order comparison in the LVS step (the schematic's .SUBCKT order against the recipe's, which the views and the block instantiate by) |
+| `miss-generator-latch-max-sites` | tests/test_10_generator.py::test_latch_places_clean_under_a_tighter_guard: ls_dlat_x1 with max_sites 36 or 37 (it places at 36) must be drawn clean, as under its recipe's 38 | the placement model admits a placement whose Metal2 spacing (36) or VDDH-to-qi clearance (37) bslice's own geometry check then refuses (BS-401); nothing bad is written, but a placeable cell is refused | a placement model that holds every rule its own check holds (the size sweep finds the same class of defect) |
