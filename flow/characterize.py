@@ -175,14 +175,11 @@ def arc_deck(job: ArcJob) -> tuple:
         f"t90_f WHEN v({x})={num(hi)} FALL=1", f"t10_f WHEN v({x})={num(lo)} FALL=1",
         f"vx_r FIND v({x}) AT={num(t_f)}n", f"vx_f FIND v({x}) AT={num(t_end)}n",
     ]
-    for src in sources:
-        meas += [f"q{src}_r INTEG i({src}) FROM={num(t_r)}n TO={num(t_f)}n",
-                 f"q{src}_f INTEG i({src}) FROM={num(t_f)}n TO={num(t_end)}n",
-                 f"i{src}_r AVG i({src}) FROM={num(t_f - tail)}n TO={num(t_f)}n",
-                 f"i{src}_f AVG i({src}) FROM={num(t_end - tail)}n TO={num(t_end)}n"]
+    spans = {"r": (t_r, t_f), "f": (t_f, t_end)}
+    meas += supply_measures(sources, spans, tail)
     deck += [f".meas tran {m}\n" for m in meas]
     deck.append(".end\n")
-    windows = {"r": (t_f - t_r) * 1e-9, "f": (t_end - t_f) * 1e-9}
+    windows = {e: (b - a) * 1e-9 for e, (a, b) in spans.items()}
     return "".join(deck), [m.split()[0] for m in meas], vout, sources, windows
 
 
@@ -193,6 +190,23 @@ def simulate_arc_point(job: ArcJob) -> dict:
     if not (full_swing_high(m["vx_r"], vout) and full_swing_low(m["vx_f"], vout)):
         raise SimError(f"{job.arc.pin} did not settle to the rails (vx_r={m['vx_r']:.3f}, "
                        f"vx_f={m['vx_f']:.3f}) in {job.run_dir}")
+    return point_figures(m, job.load_pf, vout, sources, windows)
+
+
+def supply_measures(sources, spans: dict, tail: float) -> list:
+    """The .meas lines of each supply source over each edge window e: (start, end) ns: the
+    charge it delivers (q<src>_<e>) and its settled current over the window's last `tail` ns
+    (i<src>_<e>)."""
+    meas = []
+    for src in sources:
+        meas += [f"q{src}_{e} INTEG i({src}) FROM={num(a)}n TO={num(b)}n" for e, (a, b) in spans.items()]
+        meas += [f"i{src}_{e} AVG i({src}) FROM={num(b - tail)}n TO={num(b)}n" for e, (a, b) in spans.items()]
+    return meas
+
+
+def point_figures(m: dict, load_pf: float, vout: float, sources: dict, windows: dict) -> dict:
+    """The six figures of a table point from its measures (ta/tx/t10/t90 and the supplies'
+    charges and settled currents of the r and f windows): ns for timing, pJ for energy."""
     res = {
         "cell_rise": (m["tx_r"] - m["ta_r"]) * 1e9,
         "cell_fall": (m["tx_f"] - m["ta_f"]) * 1e9,
@@ -205,7 +219,7 @@ def simulate_arc_point(job: ArcJob) -> dict:
         for src, v in sources.items():
             energy += -v * m[f"q{src}_{e}"] + v * m[f"i{src}_{e}"] * windows[e]
         if e == "r":
-            energy -= job.load_pf * 1e-12 * vout ** 2
+            energy -= load_pf * 1e-12 * vout ** 2
         res["rise_power" if e == "r" else "fall_power"] = energy * 1e12
     return res
 
@@ -471,14 +485,11 @@ def enable_arc_deck(job: ArcJob) -> tuple:
         f"vx_h0 FIND v({x}) AT={num(t_r)}n", f"vx_r FIND v({x}) AT={num(t_c2)}n",
         f"vx_h1 FIND v({x}) AT={num(t_f)}n", f"vx_f FIND v({x}) AT={num(t_end)}n",
     ]
-    for src in sources:
-        meas += [f"q{src}_r INTEG i({src}) FROM={num(t_r)}n TO={num(t_c2)}n",
-                 f"q{src}_f INTEG i({src}) FROM={num(t_f)}n TO={num(t_end)}n",
-                 f"i{src}_r AVG i({src}) FROM={num(t_c2 - tail)}n TO={num(t_c2)}n",
-                 f"i{src}_f AVG i({src}) FROM={num(t_end - tail)}n TO={num(t_end)}n"]
+    spans = {"r": (t_r, t_c2), "f": (t_f, t_end)}
+    meas += supply_measures(sources, spans, tail)
     deck += [f".meas tran {m}\n" for m in meas]
     deck.append(".end\n")
-    windows = {"r": (t_c2 - t_r) * 1e-9, "f": (t_end - t_f) * 1e-9}
+    windows = {e: (b - a) * 1e-9 for e, (a, b) in spans.items()}
     return "".join(deck), [m.split()[0] for m in meas], vout, sources, windows
 
 
@@ -493,20 +504,7 @@ def simulate_enable_arc_point(job: ArcJob) -> dict:
         ok = full_swing_high(m[key], vout) if high else full_swing_low(m[key], vout)
         if not ok:
             raise SimError(f"{job.arc.pin} not {what} ({key}={m[key]:.3f} V) in {job.run_dir}")
-    res = {
-        "cell_rise": (m["tx_r"] - m["ta_r"]) * 1e9,
-        "cell_fall": (m["tx_f"] - m["ta_f"]) * 1e9,
-        "rise_transition": (m["t90_r"] - m["t10_r"]) * 1e9,
-        "fall_transition": (m["t10_f"] - m["t90_f"]) * 1e9,
-    }
-    for e in ("r", "f"):
-        energy = 0.0
-        for src, v in sources.items():
-            energy += -v * m[f"q{src}_{e}"] + v * m[f"i{src}_{e}"] * windows[e]
-        if e == "r":
-            energy -= job.load_pf * 1e-12 * vout ** 2
-        res["rise_power" if e == "r" else "fall_power"] = energy * 1e12
-    return res
+    return point_figures(m, job.load_pf, vout, sources, windows)
 
 
 def simulate_point(job: ArcJob) -> dict:

@@ -883,6 +883,31 @@ def unsettled(t, y, static, total, a, z) -> float:
     return rest / max(abs(total), 1e-300)
 
 
+def edge_energy(res: dict, problems: list, where: str, oe: str, t, power, raw, out: str,
+                window: tuple, w_before: float, w_after: float, up: bool, rails: tuple, vout,
+                tail_len: float) -> None:
+    """An output edge's internal energy into res[<oe>_power] (module doc: the supplies' energy
+    over the window less the settled power of the state before it, less the load's share on
+    a rising output) and its unsettled share into res[<oe>_unsettled]; into problems when
+    the supply power or the output has not settled by the window's end (the output judged
+    over the last TAIL_FRAC x tail_len)."""
+    a, z = window
+    olo, ohi = rails
+    e_gross = integral(t, power, a, z) - w_before * (z - a)
+    e_load = ohi * integral(t, raw[f"i(vl_{out.lower()})"], a, z) if up else 0.0
+    res[f"{oe}_power"] = e_gross - e_load
+    share = unsettled(t, power, w_after, e_gross, a, z)
+    res[f"{oe}_unsettled"] = share
+    if share > SETTLE_REL:
+        problems.append(f"{where}: the supply power has not settled at the window's "
+                        f"end ({share:.3g} of the edge's energy > {SETTLE_REL:g})")
+    rail = ohi if up else olo
+    dev = max(abs(vout[k] - rail)
+              for k in range(_index(t, z - TAIL_FRAC * tail_len), _index(t, z) + 1))
+    if dev > SETTLE_V_REL * (ohi - olo):
+        problems.append(f"{where}: {out} {dev:.3g} V off its rail in the window's tail")
+
+
 def edge_figures(b: Bench, job: EdgeJob, raw: dict, dc: dict, side: dict, where: str) -> dict:
     """Both output edges of one arc transient: the six table figures (s, J), whether the
     output moves up on the input's rise and on its fall, and `memory`: the edges whose
@@ -923,21 +948,9 @@ def edge_figures(b: Bench, job: EdgeJob, raw: dict, dc: dict, side: dict, where:
         st = dc[state_key(dict(side, **{job.related: 1 if in_edge == "rise" else 0}),
                           lc.inputs)]
         # leakage: the settled (DC) power of the state before the edge, over the window
-        e_gross = integral(t, power, a, z) - sum(old["supply_w"].values()) * (z - a)
-        e_load = 0.0
-        if up:
-            e_load = ohi * integral(t, raw[f"i(vl_{out.lower()})"], a, z)
-        res[f"{oe}_power"] = e_gross - e_load
-        share = unsettled(t, power, sum(st["supply_w"].values()), e_gross, a, z)
-        res[f"{oe}_unsettled"] = share
-        if share > SETTLE_REL:
-            problems.append(f"{where} {oe}: the supply power has not settled at the window's "
-                            f"end ({share:.3g} of the edge's energy > {SETTLE_REL:g})")
-        rail = ohi if up else olo
-        dev = max(abs(vout[k] - rail)
-                  for k in range(_index(t, z - TAIL_FRAC * w), _index(t, z) + 1))
-        if dev > SETTLE_V_REL * oswing:
-            problems.append(f"{where} {oe}: {out} {dev:.3g} V off its rail in the window's tail")
+        edge_energy(res, problems, f"{where} {oe}", oe, t, power, raw, out, (a, z),
+                    sum(old["supply_w"].values()), sum(st["supply_w"].values()), up,
+                    (olo, ohi), vout, w)
         if st["level"][out] != int(up):
             memory.append(f"{where}: the input's {in_edge} settles {out} at {int(up)}, "
                           f"DC {st['level'][out]}")
@@ -1314,6 +1327,20 @@ def _held_of(held: dict, d: int, e: int, s: int) -> dict:
     return held[f"{d}{e}{s}"]
 
 
+def latch_steps(lc: LibCell, windows: list):
+    """Each window (pin, new level, start, end) of an enable sequence with the latch's
+    (data, enable, stored) before and after its edge, from the sequences' start (the enable
+    active, data and stored value 1)."""
+    en, dp, act = lc.latch["enable"], lc.latch["data_in"], lc.latch["active"]
+    state = {dp: 1, en: act, "s": 1}
+    for p, to, a, z in windows:
+        before = (state[dp], state[en], state["s"])
+        state[p] = to
+        if state[en] == act:
+            state["s"] = state[dp]
+        yield p, to, a, z, before, (state[dp], state[en], state["s"])
+
+
 def enable_figures(b: Bench, job: SeqJob, windows: list, raw: dict, held: dict,
                    where: str) -> dict:
     """The enable arc's table figures from one enable_job transient (s, J): the output's edge
@@ -1329,13 +1356,7 @@ def enable_figures(b: Bench, job: SeqJob, windows: list, raw: dict, held: dict,
     power = _power(b, raw)
     th = d.thresholds
     res, moves, problems = {}, [], []
-    state = {dp: 1, en: act, "s": 1}
-    for p, to, a, z in windows:
-        before = (state[dp], state[en], state["s"])
-        state[p] = to
-        if state[en] == act:
-            state["s"] = state[dp]
-        after = (state[dp], state[en], state["s"])
+    for p, to, a, z, before, after in latch_steps(lc, windows):
         v0, v1 = value_at(t, vout, a), value_at(t, vout, z)
         dev = max(abs(vout[k] - v0) for k in range(_index(t, a), _index(t, z) + 1))
         if dev > LEVEL_REL * oswing:
@@ -1361,20 +1382,9 @@ def enable_figures(b: Bench, job: SeqJob, windows: list, raw: dict, held: dict,
         res[f"cell_{oe}"] = t_out - t_in
         res[f"{oe}_transition"] = abs(t_hi - t_lo) / th["slew_derate_from_library"]
         old, new = _held_of(held, *before), _held_of(held, *after)
-        e_gross = integral(t, power, a, z) - sum(old["supply_w"].values()) * (z - a)
-        e_load = ohi * integral(t, raw[f"i(vl_{out.lower()})"], a, z) if up else 0.0
-        res[f"{oe}_power"] = e_gross - e_load
-        share = unsettled(t, power, sum(new["supply_w"].values()), e_gross, a, z)
-        res[f"{oe}_unsettled"] = share
-        if share > SETTLE_REL:
-            problems.append(f"{where} {oe}: the supply power has not settled at the window's "
-                            f"end ({share:.3g} of the edge's energy > {SETTLE_REL:g})")
-        rail = ohi if up else olo
-        tail = max(abs(vout[k] - rail)
-                   for k in range(_index(t, z - TAIL_FRAC * (z - a)), _index(t, z) + 1))
-        if tail > SETTLE_V_REL * oswing:
-            problems.append(f"{where} {oe}: {out} {tail:.3g} V off its rail in the window's "
-                            f"tail")
+        edge_energy(res, problems, f"{where} {oe}", oe, t, power, raw, out, (a, z),
+                    sum(old["supply_w"].values()), sum(new["supply_w"].values()), up,
+                    (olo, ohi), vout, z - a)
     if problems:
         raise BenchError("; ".join(problems))
     return dict(res, moves=moves)
@@ -1391,16 +1401,11 @@ def enable_pin_figures(b: Bench, job: SeqJob, windows: list, raw: dict, held: di
     lo, hi = lc.swing(en)
     i_del = [-i for i in raw[f"i(vs_{en.lower()})"]]
     caps, problems = {"rise": [], "fall": []}, []
-    state = {dp: 1, en: act, "s": 1}
-    for p, to, a, z in windows:
-        before = (state[dp], state[en], state["s"])
-        state[p] = to
-        if state[en] == act:
-            state["s"] = state[dp]
+    for p, to, a, z, before, after in latch_steps(lc, windows):
         if p != en:
             continue
         old = _held_of(held, *before)["input_a"][en]
-        new = _held_of(held, state[dp], state[en], state["s"])["input_a"][en]
+        new = _held_of(held, *after)["input_a"][en]
         q = integral(t, i_del, a, z) - old * (z - a)
         share = unsettled(t, i_del, new, q, a, z)
         if share > SETTLE_REL:

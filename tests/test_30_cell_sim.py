@@ -247,16 +247,22 @@ def ksf(request):
     return cells.recipe(request.param)
 
 
-@pytest.fixture(scope="module")
-def open_n4_netlist(ksf):
+def open_n4_extraction(recipe, tag: str):
+    """The cell drawn by the generator built with src_mn3_drain_open.diff (MN3's drain, n4,
+    open), extracted by Magic; the netlist's path."""
     need_kit()
-    c = ksf.cell
-    run_dir = fresh_run_dir(f"test30_open_n4_{c}")
+    c = recipe.cell
+    run_dir = fresh_run_dir(f"{tag}_{c}")
     r = planted.run_generator("src_mn3_drain_open.diff", c, run_dir / "views")
     assert r.returncode == 0, f"the generator with src_mn3_drain_open.diff refused {c}: {r.stderr}"
-    ex = extract(run_dir / "views/gds" / f"{c}.gds", c, list(ksf.ports),
-                 run_name=f"test30_open_n4_extract_{c}")
+    ex = extract(run_dir / "views/gds" / f"{c}.gds", c, list(recipe.ports),
+                 run_name=f"{tag}_extract_{c}")
     return ex.spice
+
+
+@pytest.fixture(scope="module")
+def open_n4_netlist(ksf):
+    return open_n4_extraction(ksf, "test30_open_n4")
 
 
 def test_ksf_cells_found():
@@ -418,29 +424,30 @@ def test_latch_hold_window_twin_fails_the_comparison(latch):
     assert k in slots and slots <= set(flagged), res["mismatches"]
 
 
-def swapped_ports(netlist, recipe, a: str, b: str, dest):
-    """A copy of the netlist with ports a and b swapped in its subckt line (the nets inside
-    keep their names, so by position the bench drives a where b belongs)."""
-    lines = netlist.read_text().splitlines()
-    for k, line in enumerate(lines):
-        toks = line.split()
-        if toks and toks[0].lower() == ".subckt" and toks[1] == recipe.cell:
-            i, j = toks.index(a), toks.index(b)
-            toks[i], toks[j] = toks[j], toks[i]
-            lines[k] = " ".join(toks)
-            dest.write_text("\n".join(lines) + "\n")
-            return dest
-    raise ValueError(f"no .subckt {recipe.cell} in {netlist}")
+PORTS_SWAPPED = planted.script("net_ports_swapped")
+LABELS_SWAPPED = planted.script("gds_labels_swapped")
 
 
-def test_latch_data_enable_swapped_fails_the_comparison(latch, tmp_path):
-    """The comparison of test_extracted_matches_verilog_model fails on a copy of the extracted
-    netlist whose subckt port order has the data and enable pins swapped, instantiated in
-    the recipe's port order (as a netlist by position would)."""
+@pytest.mark.parametrize("where", ["subckt order", "layout labels"])
+def test_latch_data_enable_swapped_fails_the_comparison(latch, where, tmp_path):
+    """The comparison of test_extracted_matches_verilog_model fails with the data and enable
+    pins swapped: in a copy of the extracted netlist's .SUBCKT line (net_ports_swapped.py,
+    form `order`; the bench instantiates it in the recipe's port order, as a netlist by
+    position would: kit LVS cannot see this copy, test_20), and in a copy of the layout's
+    labels (gds_labels_swapped.py), extracted and driven by name."""
     d, en = latch.latch["data_in"], latch.latch["enable"]
-    bad = swapped_ports(ext(latch.cell), latch, d, en, tmp_path / f"{latch.cell}_swapped.spice")
-    assert bad.read_text() != ext(latch.cell).read_text()
-    got = spice_samples(bad, latch, f"test30_func_swapped_{latch.cell}", roles=list(latch.ports))
+    c = latch.cell
+    if where == "subckt order":
+        bad = PORTS_SWAPPED.apply(ext(c), c, d, en, "order", tmp_path / f"{c}_swapped.spice")
+        assert bad.read_text() != ext(c).read_text()
+        roles = list(latch.ports)
+    else:
+        need_kit()
+        gds = tmp_path / f"{c}.gds"
+        assert LABELS_SWAPPED.apply(need(REPO / f"build/lib/gds/{c}.gds"), c, gds, d, en) >= 2
+        bad = extract(gds, c, list(latch.ports), run_name=f"test30_labels_swapped_extract_{c}").spice
+        roles = []
+    got = spice_samples(bad, latch, f"test30_func_swapped_{c}_{where.split()[1]}", roles=roles)
     want = expected(latch)
     for process, samples in got.items():
         assert samples != want, process
@@ -473,3 +480,26 @@ def test_latch_model_damage_is_caught(latch, damage, tmp_path):
     misses = verilog_model.twin_misses(bad, latch, checks,
                                        run_name=f"test30_vtwin_{damage.replace(' ', '_')}")
     assert {m.split()[1].rstrip(":") for m in misses} == names, misses
+
+
+# The latches drawn from the KSF circuit (its MN3, the n4 pull-down): src_mn3_drain_open.diff
+# on them too.
+LATCH_KSF = [c for c in LATCHES if re.search(r"^MN3 ", cells.files(c)[1].read_text(), re.M)]
+
+
+@pytest.fixture(scope="module", params=LATCH_KSF)
+def latch_ksf(request):
+    return cells.recipe(request.param)
+
+
+def test_latch_open_n4_fails_the_comparison(latch_ksf):
+    """The generator built with src_mn3_drain_open.diff draws the latch with MN3's drain (n4)
+    open: the converter's x cannot fall, so the latch never stores a falling D. Its
+    extraction on the latch's sequence at mos_tt and mos_ss must differ from the model's."""
+    c = latch_ksf.cell
+    netlist = open_n4_extraction(latch_ksf, "test30_latch_open_n4")
+    want = simulate_model(verilog(c), latch_ksf, f"test30_vmodel_open_n4_{c}")
+    assert want == expected(latch_ksf), want
+    got = spice_samples(netlist, latch_ksf, f"test30_func_latch_open_n4_{c}")
+    for process, samples in got.items():
+        assert samples != want, process

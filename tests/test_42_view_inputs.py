@@ -86,16 +86,21 @@ CHAR_CASES = {
 }
 
 
-@pytest.mark.parametrize("case", sorted(CHAR_CASES))
-def test_bad_char_refused_views_kept(good, case, tmp_path):
-    out, chars, run = good
-    kw, code = CHAR_CASES[case]
+def refused_views_kept(views, which: int, kw: dict, code: str, tmp_path):
+    """bslice with the corner `which` of the views' .char files damaged (damaged_char(**kw))
+    stops with message `code` naming that file and leaves the views as they were."""
+    out, chars, run = views
     before = snapshot(out)
-    bad = damaged_char(chars[1], tmp_path / chars[1].name, **kw)
-    r = run(chars=[chars[0], bad, chars[2]])
+    bad = damaged_char(chars[which], tmp_path / chars[which].name, **kw)
+    r = run(chars=[bad if k == which else c for k, c in enumerate(chars)])
     assert r.returncode != 0 and r.stderr.startswith(code + ":"), r.stderr
     assert str(bad) in r.stderr, "the message does not name the file"
     assert snapshot(out) == before
+
+
+@pytest.mark.parametrize("case", sorted(CHAR_CASES))
+def test_bad_char_refused_views_kept(good, case, tmp_path):
+    refused_views_kept(good, 1, *CHAR_CASES[case], tmp_path)
 
 
 # A latch's .char: its checks over index_c, its enable arc's type, its held states.
@@ -112,19 +117,17 @@ LATCH_CHAR_CASES = {
     "held_state_missing": (dict(drop="leakage D=0,CLK=0,Q=1"), "BS-525"),
     "held_state_extra": (dict(replace=("leakage D=1,CLK=1,Q=1",
                                        "leakage D=1,CLK=1,Q=1 1\nleakage D=1,CLK=1,Q=0 1")), "BS-556"),
+    # a hold so negative that D would reach the model's latch only after its D -> Q delay:
+    # the Verilog model cannot follow its checks
+    "hold_past_the_data_delay": (dict(replace=("check hold_falling D CLK rise_constraint",
+                                               "check hold_falling D CLK rise_constraint" + " -5" * 9)),
+                                 "BS-560"),
 }
 
 
 @pytest.mark.parametrize("case", sorted(LATCH_CHAR_CASES))
 def test_bad_latch_char_refused_views_kept(good_latch, case, tmp_path):
-    out, chars, run = good_latch
-    kw, code = LATCH_CHAR_CASES[case]
-    before = snapshot(out)
-    bad = damaged_char(chars[0], tmp_path / chars[0].name, **kw)
-    r = run(chars=[bad, chars[1], chars[2]])
-    assert r.returncode != 0 and r.stderr.startswith(code + ":"), r.stderr
-    assert str(bad) in r.stderr, "the message does not name the file"
-    assert snapshot(out) == before
+    refused_views_kept(good_latch, 0, *LATCH_CHAR_CASES[case], tmp_path)
 
 
 BENCH_CASES = {

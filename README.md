@@ -219,9 +219,15 @@ which the tables do not cover (`gap-latch-fast-slews` in UNMET.md).
 ## The block against the spec
 
 `flow/block/run_block.py` (test_25) routes `ls_block` and signs it off: a 5-bit 1.2 V counter
-and a column of six slices, bottom to top four `ls_up_x1` and one `ls_up_x4` (the counter's
-bits out to the 3.3 V ports `q_hv[4:0]`) and one `ls_dn_x1` (instance `ls_en`: the 3.3 V input
-port `en_hv` on its A, the counter's 1.2 V enable on its X). What the flow is asked to do
+and a column of nine slices, bottom to top four `ls_up_x1` and one `ls_up_x4` (the counter's
+bits out to the 3.3 V ports `q_hv[4:0]`), one `ls_dn_x1` (instance `ls_en`: the 3.3 V input
+port `en_hv` on its A, the counter's 1.2 V enable on its X), one `ls_up_x4` (`ls_clk`: the
+core clock `clk` on its A, the 3.3 V clock `clk_hv` on its X) and two `ls_dlat_x1` (`lat0`,
+`lat1`: counter bits 0 and 1 on D, `clk_hv` on CLK, the 3.3 V ports `q_lat_hv[1:0]` on Q).
+`clk_hv` is a 3.3 V net like every net on a VDDH pin: dont_touch, never buffered by the core's
+1.2 V cells, clock tree synthesis included (CTS takes `ls_clk/A` as a sink of `clk` and builds
+nothing behind it); the run checks that each 3.3 V net of `6_final.v` joins exactly the slice
+pins `ls_block.v` gives it. What the flow is asked to do
 comes from `flow/block/plan.py`:
 - the column: every instance of a registry cell in `ls_block.v`, bottom to top, with its pin
   connections (an instance of any other master is refused, naming it); PDN, macro placement,
@@ -231,7 +237,7 @@ comes from `flow/block/plan.py`:
   recipes' pin domains: a port or net on a slice pin of the VDDH domain, an up shifter's
   output or a down shifter's input, is 3.3 V (`plan.io_pins`);
 - the floorplan (`plan.floorplan`): the core is as tall as the column, the slices' LEF heights
-  summed on the kit's CoreSite grid (six two-row slices: twelve rows), so the column runs from
+  summed on the kit's CoreSite grid (nine two-row slices: eighteen rows), so the column runs from
   the core's bottom edge to its top; it is as wide as the widest slice plus 45 sites of rows,
   with a 32-site / 4-row margin for the ring. run_block.py hands `DIE_AREA`/`CORE_AREA` to
   ORFS (`config.mk` no longer fixes them) and checks the placed column's top is the core's;
@@ -263,16 +269,28 @@ it loads, the kit stdcell's (20-80 %); the slices' Liberty is 10-90 %, so the sp
 on `en_hv` shows as 0.67 ns at `ls_en/A`. The spec does not say which thresholds its 0.5 ns
 means.
 
-The figures below: `make test` (test_25's run of `flow/block/run_block.py`, ORFS with
-NUM_CORES=2, KLayout DRC `--mp=2`) at commit 60e78a3 on views from `make` at that tree,
-2026-12-17, on an 8-core machine. Die 75.84 x 75.6 um, core 45.12 x 45.36 um (12 rows); route
-DRC 0, kit DRC 0 markers, kit LVS "netlists match" (6 slices, 63 fillers).
+The latches: the counter launches on clk's rising edge, which also opens the latches
+(`clk_hv` follows `clk` through `ls_clk`), and clk's falling edge closes them; OpenSTA times
+the counter-to-D path into the window that rising edge opens (time borrowing), and the run
+judges the setup margin to the closing edge (path slack + largest borrow - borrow, the
+largest borrow already net of `setup_falling`), the hold against the falling edge, and the
+pulse width of CLK; no exception in the SDC (an added multicycle, borrow limit or false path
+fails test_26). `STA-CHECK` lines give each latch check; every recipe check of every latch
+must be timed with slack >= 0. The D -> Q arc's min side is a bound, not a timed path
+(OpenSTA propagates no min arrival through a latch's D -> Q: `gap-sta-latch-dq-min`).
 
-| corner | setup WNS (ns) | hold WNS (ns) | en_hv -> ls_en A->X -> counter: setup / hold slack (ns) |
-|---|---|---|---|
-| typ | 6.405 | 0.273 | 6.516 (to cnt[4] D) / 2.192 (to cnt[0] D) |
-| slow | 5.320 | 0.469 | 5.880 / 2.322 |
-| fast | 6.933 | 0.165 | 6.933 / 2.095 |
+The figures below: `flow/block/run_block.py --name dlatblk_2` (ORFS NUM_CORES=2, KLayout DRC
+`--mp=2`, cores 0-1) on the tree of commit 3fe6d3b and its views, 2026-12-17, on an 8-core
+machine. Die 75.84 x 98.28 um, core 45.12 x 68.04 um (18 rows); route DRC 0, kit DRC 0
+markers, kit LVS "netlists match" (9 slices, 107 fillers). The fast corner's setup WNS of
+0.000 ns is the latch path's borrowing, not a violation: its margin to the closing edge is
+4.973 ns.
+
+| corner | setup WNS (ns) | hold WNS (ns) | en_hv -> ls_en A->X -> counter: setup / hold slack (ns) | lat0 D: setup to the closing edge / hold (ns) | lat0 CLK->Q: setup / hold slack (ns) | lat0 CLK pulse width slack (ns) |
+|---|---|---|---|---|---|---|
+| typ | 0.018 | 0.269 | 6.591 / 2.132 | 5.037 / 4.571 | 6.407 / 3.115 | 5.020 |
+| slow | 0.236 | 0.462 | 5.999 / 2.228 | 5.118 / 4.333 | 5.405 / 3.949 | 5.080 |
+| fast | 0.000 | 0.162 | 6.983 / 2.053 | 4.973 / 4.708 | 6.894 / 2.711 | 4.980 |
 
 ## Safe operating area
 
@@ -307,7 +325,8 @@ it (the tests are parametrised over the registry and every corner):
   entry type of every arc: cell_rise/fall and rise/fall_transition and rise/fall_power at
   each table's four index corners and one interior point off the diagonal, the pin
   capacitance, leakage per state, cell_leakage_power, and timing sense, type and function,
-  each found by simulation. It fails a value beyond 5 % (or 2 ps for timing); a failure stops
+  each found by simulation; a latch's enable arc, held states and checks by its own
+  sequences (section "The latch"). It fails a value beyond 5 % (or 2 ps for timing); a failure stops
   `make`. Its worst Liberty/simulated ratio per entry type and corner is in each datasheet.
 - **Committed vs fresh Liberty** (`liberty_check compare`): every group and attribute in
   order; numbers within 1 % (or 0.5 ps for time), units and voltage maps exact, everything
@@ -319,7 +338,18 @@ it (the tests are parametrised over the registry and every corner):
   the GDS, the rest against the recipe.
 - **Verilog** (`verilog_model`): the model simulated in Icarus with and without
   `USE_POWER_PINS`; its function against the recipe and its delays, measured, against the
-  typ Liberty's middle table point (1 ps).
+  typ Liberty's middle table point (1 ps). A latch's model: `specify` paths D => Q and
+  (posedge CLK => (Q +: D)), `$setuphold` of D against CLK falling and `$width` of CLK high,
+  with the typ .char's values at the middle of its tables (parameters, written once). Icarus
+  ignores timing checks, so the model flags the same windows in plain procedural code (IQ
+  goes x), and it delays D by -hold before its latch (a negative hold: D reaches the cell's
+  latch through the converter, so an edge between close + hold and the close is not
+  stored). Checked: the parameters against the .char and the Liberty, the model on the
+  latch's fixed-seed sequence, and window twins 2 ps inside (flagged) and outside (not) each
+  limit. `func_check` runs the extracted netlist (and the schematic) against the model on
+  that sequence (seed 20261217, 64 slots of 6 ns: data, enable, setup-side, hold-side and
+  pulse events, kept out of the typ windows by stated margins) at mos_tt and mos_ss; a twin
+  with one D edge inside the hold window must fail it, as must D and CLK swapped (test_30).
 - **Twins**: every gate has a case just past its limit that must fail and one just inside
   that must pass (each test module's docstring lists its twins).
 
@@ -337,19 +367,19 @@ patch, and finds a test that plants each):
 
 | fault | copy it patches | cells | the check that fails it (test) |
 |---|---|---|---|
-| `src_nwell_gap_dropped.diff`: the placer draws the NWells half NW.b apart (or, with one NWell, half NW.b short of a mirrored neighbour's) | `src/solve/placer.cc` | ls_up_x1, ls_up_x4, ls_dn_x1 | bslice's own check rejects the layout (BS-401, NW.b1) and writes it to `rejected/` only (test_10, which measures the written gap: 0.31 um); the kit DRC of that layout fires NW.b, ls_dn_x1 beside a mirrored ls_up_x1 (test_20). A gap between NW.b and NW.b1 the kit deck would not see: `copy-nwell-gap-written` in UNMET.md |
+| `src_nwell_gap_dropped.diff`: the placer draws the NWells half NW.b apart (or, with one NWell, half NW.b short of a mirrored neighbour's) | `src/solve/placer.cc` | every registry cell | bslice's own check rejects the layout (BS-401, NW.b1) and writes it to `rejected/` only (test_10, which measures the written gap: 0.31 um); the kit DRC of that layout fires NW.b, ls_dn_x1 beside a mirrored ls_up_x1 (test_20). A gap between NW.b and NW.b1 the kit deck would not see: `copy-nwell-gap-written` in UNMET.md |
 | `src_dog_bone_ears_dropped.diff`: a dog-bone finger without its ears | `src/cell/slice_builder.cc` | ls_up_x1 with a 0.15 um MI1N (`tests/cases/ls_up_x1_narrow_mi1n.cdl`); no registry cell has a finger narrower than one contact | bslice's own check, BS-401 Cnt.g (test_10) |
-| `src_mi1n_drain_open.diff`: MI1N's drain loses its Via1s | `src/cell/slice_builder.cc` | ls_up_x1, ls_up_x4, ls_dn_x1 | kit LVS mismatch (test_20) |
-| `src_mn3_drain_open.diff`: MN3's drain (n4) loses its Via1s | `src/cell/slice_builder.cc` | ls_up_x1, ls_up_x4 (the KSF cells) | the extracted netlist's function against the Verilog model at mos_tt and mos_ss, and the static-current check at A=0 (test_30) |
-| `src_vddh_vdd_short.diff`: a via stack joins the VDD rail to the VDDH track | `src/cell/slice_builder.cc` | ls_up_x1, ls_up_x4, ls_dn_x1 | kit LVS mismatch (test_20) |
-| `gds_space_cut.py`: one Metal1 space cut to half M1.b | a cell's GDS | ls_up_x1, ls_up_x4, ls_dn_x1; the kit's sg13g2_inv_1 | kit DRC M1.b (test_20, test_60); the XOR no longer finds the kit cell (test_60) |
-| `gds_only_contact_removed.py`: the only contact of a transistor's gate or diffusion removed | a cell's GDS | ls_up_x1, ls_up_x4, ls_dn_x1 | kit LVS mismatch (test_20); the extracted function against the Verilog model, or for a floating gate whose stage still switches the static-current check (test_30) |
+| `src_mi1n_drain_open.diff`: MI1N's drain loses its Via1s | `src/cell/slice_builder.cc` | every registry cell | kit LVS mismatch (test_20) |
+| `src_mn3_drain_open.diff`: MN3's drain (n4) loses its Via1s | `src/cell/slice_builder.cc` | ls_up_x1, ls_up_x4 (the KSF cells); ls_dlat_x1 (its converter) | the extracted netlist's function against the Verilog model at mos_tt and mos_ss, and for the shifters the static-current check at A=0 (test_30; the latch on its sequence) |
+| `src_vddh_vdd_short.diff`: a via stack joins the VDD rail to the VDDH track | `src/cell/slice_builder.cc` | every registry cell | kit LVS mismatch (test_20) |
+| `gds_space_cut.py`: one Metal1 space cut to half M1.b | a cell's GDS | every registry cell; the kit's sg13g2_inv_1 | kit DRC M1.b (test_20, test_60); the XOR no longer finds the kit cell (test_60) |
+| `gds_only_contact_removed.py`: the only contact of a transistor's gate or diffusion removed | a cell's GDS | every registry cell | kit LVS mismatch (test_20); the extracted function against the Verilog model, or for a floating gate whose stage still switches the static-current check (test_30) |
 | `gds_nets_shorted.py`: two labelled nets joined by vias and a metal path | a GDS | the kit's sg13g2_inv_1 (A to Y); a drawn VDD rail and VDDH track | kit LVS mismatch; the net count (test_60) |
 | `gds_seam_opened.py`: the mirrored column of an abutment array 5 nm off the seam | the mixed array's GDS | every registry cell and tst_inv2_x1 | kit DRC NW.b in every row with a 3.3 V NWell on both sides (test_20) |
 | `gds_hv_ptaps_removed.py`: the substrate ties in the ThickGateOx removed | the stress cell's GDS | tst_stress_x2 | LU.b expected, not fired: a listed miss (`miss-stress-latch-up`) |
 | `gds_labels_swapped.py`: two pins' labels exchange names (the first two signal pins: a latch's D and CLK, a shifter's A and X) | a cell's GDS | every registry cell | kit LVS mismatch (test_20); the extraction of the copy drives the wrong pins, against the Verilog model (test_30) |
 | `net_ports_swapped.py`: two pins exchanged, form `devices` (where the devices connect, the .SUBCKT line kept) or `order` (in the .SUBCKT line only) | a netlist (the written CDL; the extracted netlist) | every registry cell | `devices`: kit LVS mismatch (test_20) and the simulation against the model (test_30); `order`: the simulation against the model, which drives ports by position (test_30); kit LVS pairs pins by name and matches it: `miss-lvs-pin-order` in UNMET.md |
-| `net_supply_shunt.py`: a resistor from the output's supply to VSS, the tightest state at 10.5x / 9.5x its off-device leakage | a netlist (`build/ext/<cell>.spice`, `cells/<cell>.cdl`) | ls_up_x1, ls_up_x4, ls_dn_x1 | the static-current check: 10.5x fails, 9.5x passes (test_30 extracted, test_80 schematic) |
+| `net_supply_shunt.py`: a resistor from the output's supply to VSS, the tightest state at 10.5x / 9.5x its off-device leakage | a netlist (`build/ext/<cell>.spice`, `cells/<cell>.cdl`) | every registry cell | the static-current check: 10.5x fails, 9.5x passes (test_30 extracted, test_80 schematic) |
 
 Edited copies of views (a Liberty value, a LEF statement, a Verilog delay) are made inside the
 tests that check those views (test_10, test_40, test_42, test_45), and wrong inputs are files

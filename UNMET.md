@@ -103,7 +103,6 @@ fails a check except where said.
 | key | gap | what it waits for |
 |---|---|---|
 | `gap-latch-fast-slews` | ls_dlat_x1's Liberty and safe-operating rating start at 0.05 ns input slews: at a 0.02 ns CLK edge (mos_ff, 3.6 V) the CLK wiring's coupling (about 2.6 fF into clkb, extracted) and the clock edges kick the clocked feedback's inner node to MFN2 \|Vds\| 3.960 V, the hv limit with no margin. A 1.2 V D edge from the core can be faster than 0.05 ns (STA extrapolates the tables there); nothing in the block checks that the slew at a latch pin is within the rating | a clock input stage and feedback whose inner nodes are not kicked (or a placement that keeps the clock's wiring off them), then the axis back to 0.02 ns; a min-slew check in the block |
-| `gap-latch-hold-near-zero` | the independent bench takes ls_dlat_x1's hold within max(0.35 x \|boundary\|, 120 ps) above its capture boundary: where a slow CLK edge brings the boundary near 0 (D 0.05 ns, CLK 1 ns: -167 ps typ, +12 ps fast) the characteriser's 10 % glitch criterion lies 74-97 ps above it, so a factor of 2 in hold is caught only where \|hold\| >= 240 ps | a second bench criterion for hold that tracks the glitch (not only the rail Q ends at), or a hold measured by both criteria in one deck |
 | `gap-sta-latch-dq-min` | OpenSTA 3.1.0 propagates no min arrival through a latch's D->Q arc (clocked, or with its enable held at 1 by case analysis), so the block's D->Q hold figure for the latches is a bound flow/block/sta.tcl computes (the CLK->Q hold slack plus the early-derated least D->Q less the largest CLK->Q, from report_dcalc), not a timed path | an STA that times the transparent arc on its min side |
 | `gap-latch-function-slow` | ls_dlat_x1's function against its Verilog model runs at typ and ss_nom only (schematic and extracted): the sequence keeps its data edges out of the typ setup/hold windows by margins sized for mos_ss at nominal supplies, and the slow corner (1.08 / 3.0 V, 125 C) widens the windows past them | a sequence whose margins come from the slow Liberty's windows, run at slow |
 | `gap-generator-off-grid` | ls_up_x1 with MI2N and MI2P both 1.5x: bslice writes the slice and kit DRC finds 97 markers (Cont and Metal1 off the 5 nm grid, pSD.i1) that bslice's own check does not see | a grid and pSD-enclosure check in bslice, the size sweep |
@@ -120,3 +119,4 @@ A test case that fails, kept in as a strict xfail whose reason names the row.
 | `miss-stress-latch-up` | tests/test_20_signoff_cell.py::test_stress_cell_without_hv_ties_breaks_latch_up_rule: the stress cell without its ThickGateOx substrate ties must show LU.b at the kit DRC | the kit deck flags an NMOS Activ only when no part of it lies within LU.b (20 um) of a ptap; the stress cell (26.4 um) keeps its thin-oxide ties at x < 1.12 um and its last NMOS Activ starts at 16.26 um, so none is that far (kit DRC clean, measured on the copy) | a slice wide enough that an NMOS lies more than 20 um from the thin-oxide ties |
 | `miss-lvs-pin-order` | tests/test_20_signoff_cell.py::test_lvs_catches_pin_order_swapped: every registry cell's written CDL with its first two signal pins exchanged in the .SUBCKT line only (tests/damage/net_ports_swapped.py, form `order`) must fail kit LVS | the copy is the same circuit under the same pin names, and the kit's KLayout LVS pairs top-level pins by name: "netlists match" on every cell (the same pins exchanged where the devices connect, form `devices`, and in the layout's labels do fail it) | a pin-order comparison in the LVS step (the schematic's .SUBCKT order against the recipe's, which the views and the block instantiate by) |
 | `miss-generator-latch-max-sites` | tests/test_10_generator.py::test_latch_places_clean_under_a_tighter_guard: ls_dlat_x1 with max_sites 36 or 37 (it places at 36) must be drawn clean, as under its recipe's 38 | the placement model admits a placement whose Metal2 spacing (36) or VDDH-to-qi clearance (37) bslice's own geometry check then refuses (BS-401); nothing bad is written, but a placeable cell is refused | a placement model that holds every rule its own check holds (the size sweep finds the same class of defect) |
+| `miss-latch-hold-near-zero` | tests/test_45_liberty_bench.py::test_latch_hold_doubled_and_halved_fail_at_every_point: ls_dlat_x1's hold tables doubled or halved must fail the independent bench at every tabled point | the bench takes hold within max(0.35 x \|boundary\|, 120 ps) above its capture boundary; where a slow CLK edge brings the boundary near 0 (D 0.05 ns, CLK 1 ns: -167 ps typ, +12 ps fast) the characteriser's 10 % glitch criterion lies 74-97 ps above it, so a factor of 2 stays inside there (it is caught at every point 240 ps or more from 0) | a second bench criterion for hold that tracks the glitch (not only the rail Q ends at), so that its window can be tight near 0 |
