@@ -850,7 +850,7 @@ def check_arc(lib_path, netlist, recipe, arc, kind: str = "cell_fall", i: int = 
     run_dir = fresh_run_dir(run_name or f"libarc_{name}_{k}_{kind}_{i}_{j}")
     dut = ch.prepare_netlist(netlist, run_dir / "dut.sp")
     job = ch.ArcJob(dut, recipe, arc, corner, slew, load, run_dir / "arc", step_div=4.0)
-    sim = ch.simulate_arc_point(job)[kind]
+    sim = ch.simulate_point(job)[kind]     # a latch's enable arc has its own bench
     ok = abs(sim - tabled) <= max(ARC_REL * abs(tabled), ARC_ABS_PS * 1e-3)
     return tabled, sim, ok
 

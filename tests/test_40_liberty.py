@@ -221,6 +221,16 @@ def _swap_first_two(text):
     return m.group(0), m.group(2) + m.group(1)
 
 
+def _last_group_kind(text):
+    """The cell's last internal_power group renamed (with its related_pin line, so the edit
+    is that group's: a latch's output has two, and the first renamed would pair the second
+    with the fresh file's first)."""
+    m = re.compile(r'internal_power \(\) \{\n\s*related_pin : "\w+";').match(
+        text, text.rindex("internal_power ()"))
+    assert m, "no internal_power group with its related_pin"
+    return m.group(0), m.group(0).replace("internal_power ()", "internal_powerx ()")
+
+
 def _short_row(text):
     m = re.search(r'"([^",]+), ', text[text.index("values ("):])
     assert m, "no table row"
@@ -253,7 +263,7 @@ DAMAGES = {
                            "input_signal_level"),
     "pg_type": (lambda t: ("pg_type : primary_ground;", "pg_type : backup_ground;"), "pg_type"),
     "pg_pin argument": (lambda t: ("pg_pin (VSS)", "pg_pin (GND)"), "group pg_pin("),
-    "group kind": (lambda t: ("internal_power ()", "internal_powerx ()"), "group internal_power"),
+    "group kind": (_last_group_kind, "group internal_power"),
     "removed attribute": (lambda t: ("\n      related_ground_pin : VSS;", ""), "related_ground_pin"),
     "added attribute": (lambda t: ("direction : input;", "direction : input;\n      clock : false;"),
                         "clock : false in committed"),
