@@ -517,12 +517,14 @@ def kit_cells() -> dict:
     level-shifter type (flow.paper_bench.KIT_REFS: sg13g2_LevelUp; the four transistors of
     sg13g2_LevelDown without its secondary protection, driven on its inner net padres),
     written from the kit at run time into a run folder, each with the stimulus of the first
-    registry cell of its type."""
+    combinational registry cell of its type (the kit cells are one-input shifters; a latch's
+    inputs are not theirs)."""
     from flow import paper_bench
     run = fresh_run_dir("soa_kit_netlists")
     out = {}
     for kind, ref in paper_bench.KIT_REFS.items():
-        ours = next((c for c in cells.names() if cells.recipe(c).level_shifter == kind), None)
+        ours = next((c for c in cells.names() if cells.recipe(c).level_shifter == kind
+                     and cells.recipe(c).kind == "combinational"), None)
         if ours is None:
             raise SoaError(f"no registry cell of level-shifter type {kind} to take the stimulus of "
                            f"{ref.name} from")

@@ -21,7 +21,12 @@ CP-SAT from the machine's `/opt/or-tools` (`ORTOOLS_ROOT`; no Debian or PyPI pac
 C++ headers, so `make` stops with a message naming the folder when it is missing). The
 kit is read from `$PDK_ROOT/ihp-sg13g2` (default `/opt/pdk`); the Makefile exports
 `PDK=ihp-sg13g2` (the machine sets `sky130A`). A kit-dependent step without an SG13G2 kit says
-`nokit` and fails. On 2 cores (`HOME=$(mktemp -d) taskset -c 6,7 bash .ci/run` on a fresh clone of
+`nokit` and fails. With the latch in the registry (`HOME=$(mktemp -d) taskset -c 6,7 bash .ci/run`
+on a fresh clone of commit 3fe6d3b, 2026-12-17, other runs on the machine's other cores)
+`.ci/run` took 49 min 16 s: `make views` about 29 min (ls_dlat_x1 alone about 19: three
+corners of characterisation at about 3.6 min and of the independent bench at about 2.3 min
+each), the tests 20 min 39 s (1220 passed, 7 listed misses; 4 failures and 2 errors, mended in
+the commits after it). Before the latch, on 2 cores (`HOME=$(mktemp -d) taskset -c 6,7 bash .ci/run` on a fresh clone of
 commit d910fa8, 2026-12-17, an 8-core machine otherwise idle) `.ci/run` took 35 min 49 s, of
 which the tests (945 passed, 1 listed miss) took 18 min 51 s, the builds of the five patched
 generators (`tests/damage/`) among them: 31 to 39 s each in a `pytest tests` run on 2 cores
