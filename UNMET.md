@@ -27,7 +27,7 @@ and LVS, extraction, characterisation, the routed block).
 |---|---|---|
 | `cell-ls_icg_x2` | ls_icg_x2: clock gate, enable latched on the 1.2 V side, ANDed with the clock | lv series stacks and transmission gates in the routing model (an lv NAND2 into the KSF converter finds no placement within 80 sites today, BS-301); clock-gating checks in Liberty |
 | `cell-ls_cmux2_x2` | ls_cmux2_x2: glitch-free 2:1 clock mux | lv stacks and latches in the routing model, as above; a glitch check on its switching |
-| `cell-reset-latch` | a latch with reset | the latch of `cell-ls_dlat_x1` and lv stacks |
+| `cell-reset-latch` | a latch with reset | a reset pin in the latch kind (ls_dlat_x1's has none) and lv stacks |
 | `cell-scan-clock-gate` | a clock gate with scan enable | `cell-ls_icg_x2` |
 | `cell-clock-mux4` | a 4:1 clock mux | `cell-ls_cmux2_x2` |
 | `cell-tap` | a tap slice: rails, VDDH track, ntap1 and ptap1, no device | a recipe with no device and no function |
@@ -46,9 +46,9 @@ today (`gap-generator-off-grid`).
 | `drive-ls_dn_x2` | ls_dn_x2 | its sizing and the size sweep |
 | `drive-ls_dn_x4` | ls_dn_x4 | its sizing and the size sweep |
 | `drive-ls_dn_x8` | ls_dn_x8 | its sizing and the size sweep |
-| `drive-ls_dlat_x2` | ls_dlat_x2 | `cell-ls_dlat_x1` |
-| `drive-ls_dlat_x4` | ls_dlat_x4 | `cell-ls_dlat_x1` |
-| `drive-ls_dlat_x8` | ls_dlat_x8 | `cell-ls_dlat_x1` |
+| `drive-ls_dlat_x2` | ls_dlat_x2 | its sizing and the size sweep |
+| `drive-ls_dlat_x4` | ls_dlat_x4 | its sizing and the size sweep |
+| `drive-ls_dlat_x8` | ls_dlat_x8 | its sizing and the size sweep |
 | `drive-ls_icg_x4` | ls_icg_x4 | `cell-ls_icg_x2` |
 | `drive-ls_icg_x8` | ls_icg_x8 | `cell-ls_icg_x2` |
 | `drive-ls_cmux2_x4` | ls_cmux2_x4 | `cell-ls_cmux2_x2` |
@@ -67,7 +67,7 @@ hold the 1 pF point (ls_dn_x1's also 15 pF); no run measures the full-swing freq
 | `method-ls_up_x4-paper` | ls_up_x4 | sg13g2_LevelUp | the same |
 | `method-ls_dn_x1-paper` | ls_dn_x1 | the sg13g2_LevelDown core | the same (1 and 15 pF run) |
 | `method-kit-buffer` | every cell | a kit buffer (sg13g2_buf_1) | no bench sets any cell beside a kit buffer |
-| `method-dlhq` | the latches | sg13g2_dlhq_1 | waits for `cell-ls_dlat_x1` |
+| `method-dlhq` | ls_dlat_x1 | sg13g2_dlhq_1 followed by sg13g2_LevelUp (reports/ls_dlat_x1_paper.md) | power with the clock toggling (and the 3.3 V clock's own shifter), the least clock pulse and the full-swing frequency beside the pair; mos_ff, mos_sf, mos_fs |
 | `method-lgcp` | the clock gates | sg13g2_lgcp_1 | waits for `cell-ls_icg_x2` |
 | `method-mux2` | the clock muxes | sg13g2_mux2_1 | waits for `cell-ls_cmux2_x2` |
 
