@@ -210,14 +210,15 @@ an error, over index_c (the first, middle and last slew, D's slew by CLK's), the
 The independent bench (flow/liberty_bench.py) measures every entry by its own decks; for the
 checks its criterion is the capture boundary alone (the rail Q ends at), the Liberty's setup
 and pulse width within [boundary - 2 ps, boundary + 10 ps] and its hold within
-[boundary - 2 ps, boundary + 0.35 x |boundary|] (the characteriser's 10 % glitch puts hold
-12-27 % of the boundary above it; a halved or doubled value, or setup swapped for hold, falls
-outside).
+[boundary - 2 ps, boundary + max(0.35 x |boundary|, 120 ps)] (the characteriser's 10 % glitch
+puts hold 12-27 % of the boundary above it, and 74-97 ps above a boundary near 0, where a slow
+CLK edge meets a fast D edge; a halved or doubled value, or setup swapped for hold, falls
+outside wherever |hold| >= 240 ps: `miss-latch-hold-near-zero` in UNMET.md).
 
 The slew axis starts at 0.05 ns, not 0.02 ns like the shifters': the safe-operating stimulus
 is the fastest slew, and on the extracted layout a 0.02 ns CLK edge (mos_ff, 3.6 V) kicks the
 clocked feedback's inner node to MFN2 |Vds| 3.960 V, the hv limit with no margin (the CLK
-wiring couples about 2.6 fF into clkb; at 0.05 ns: 3.937 V). Our fastest 3.3 V driver,
+wiring couples about 2.6 fF into clkb; at 0.05 ns: 3.936 V, `make views`). Our fastest 3.3 V driver,
 ls_up_x4, makes no edge under 0.07 ns at fast; a core cell can drive D faster than 0.05 ns,
 which the tables do not cover (`gap-latch-fast-slews` in UNMET.md).
 
