@@ -26,6 +26,7 @@ import pytest
 
 import planted
 from flow import cells, lef_check, verilog_model
+from flow import liberty_check as lc
 from flow.kit import REPO, fresh_run_dir, kit_env, kit_root, rule_um
 from unmet import miss
 
@@ -342,16 +343,60 @@ def test_nwell_gap_dropped_rejected(runs):
 
 # ---- committed views -------------------------------------------------------------------
 
+_FIGURE = re.compile(r"[-+]?\d+(?:\.\d+)?(?:[eE][-+]?\d+)?")
+
+
+def doc_differences(committed: str, built: str) -> list:
+    """Where a committed datasheet differs from the regenerated one: its words byte for byte,
+    its figures within the Liberty compare's relative tolerance (flow.liberty_check.REL_TOL,
+    1 %). The datasheet restates simulated figures, and a transient's last printed digit
+    differs between runs: ls_dlat_x1's held-state leakage D=0,CLK=1,Q=0 read 0.0213 nW in
+    the working tree's run and 0.021299 nW in a fresh-clone CI (its VDDH current
+    -2.052135e-12 against -2.052104e-12 A, commit ef691ee, 2026-12-17)."""
+    words = (_FIGURE.split(committed), _FIGURE.split(built))
+    if words[0] != words[1]:
+        diff = next(k for k, (a, b) in enumerate(zip(*words)) if a != b) \
+            if any(a != b for a, b in zip(*words)) else min(map(len, words))
+        return [f"text differs at piece {diff}: {words[0][diff:diff + 1]} vs {words[1][diff:diff + 1]}"]
+    out = []
+    for k, (a, b) in enumerate(zip(_FIGURE.findall(committed), _FIGURE.findall(built))):
+        x, y = float(a), float(b)
+        if abs(x - y) > lc.REL_TOL * max(abs(x), abs(y)):
+            out.append(f"figure {k}: committed {a}, regenerated {b}")
+    return out
+
+
 @pytest.mark.parametrize("cell", cells.names())
 @pytest.mark.parametrize("view", ["lef", "verilog", "doc"])
 def test_committed_view_is_current(view, cell):
-    """The committed LEF, Verilog and datasheet equal the regenerated ones byte for byte
-    (the Liberty files are compared figure by figure in test_40)."""
+    """The committed LEF and Verilog equal the regenerated ones byte for byte, the datasheet
+    in its words and within 1 % in its figures (doc_differences; the Liberty files are
+    compared figure by figure in test_40)."""
     name = {"lef": f"{cell}.lef", "verilog": f"{cell}.v", "doc": f"{cell}.md"}[view]
     built = _need(BUILD_LIB / view / name)
     committed = _need(REPO / "lib" / view / name, "git checkout lib/")
+    if view == "doc":
+        assert doc_differences(committed.read_text(), built.read_text()) == [], \
+            f"{committed} differs from the regenerated {built}: copy it and commit"
+        return
     assert committed.read_bytes() == built.read_bytes(), \
         f"{committed} differs from the regenerated {built}: copy it and commit"
+
+
+@pytest.mark.parametrize("edit,differs", [
+    (lambda t: t.replace("0.021178 nW", "0.021305 nW", 1), False),   # 0.6 %: within
+    (lambda t: t.replace("0.021178 nW", "0.021405 nW", 1), True),    # 1.07 %: past
+    (lambda t: t.replace("0.021178 nW", "0.020965 nW", 1), True),    # 1.01 % low: past
+    (lambda t: t.replace("Leakage D=0,CLK=0,Q=0", "Leakage D=0,CLK=0,Q=1", 1), True),   # a word
+    (lambda t: t.replace("ls_dlat_x1", "ls_dlat_x2", 1), True),
+    (lambda t: t + "| extra |\n", True),
+])
+def test_doc_comparison_twins(edit, differs):
+    """doc_differences on edited copies of the latch's committed datasheet: a figure 0.6 %
+    off passes, 1.01 % under or 1.07 % over fails; a word changed or a line added fails."""
+    text = (REPO / "lib" / "doc" / "ls_dlat_x1.md").read_text()
+    assert "0.021178 nW" in text
+    assert bool(doc_differences(text, edit(text))) == differs
 
 
 _NUM = r"[-+]?\d*\.?\d+(?:[eE][-+]?\d+)?"
