@@ -1,4 +1,5 @@
-"""Locate the IHP SG13G2 kit and the run folders; the one place that says `nokit`.
+"""Locate the IHP SG13G2 kit, the shared folder and the run folders; the one place that says
+`nokit`.
 
 Every kit-dependent driver calls kit_root() first. With no kit, or a kit that is not
 SG13G2, it prints `nokit: ...` and raises NoKit, so the step fails and never passes.
@@ -12,6 +13,9 @@ from pathlib import Path
 
 REPO = Path(__file__).resolve().parent.parent
 RUNS = REPO / "runs"
+# The project's shared folder beside the clone (as CI lays it): the sign-off spec that
+# spec/signoff.toml copies, and the cases the issues name. BSLICE_SHARED moves it.
+SHARED = Path(os.environ.get("BSLICE_SHARED") or REPO.parent / "shared")
 
 
 class NoKit(RuntimeError):

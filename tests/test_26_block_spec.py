@@ -9,8 +9,14 @@ the slices' 3.3 V ports: the plan marks it dont_touch, and the tests' own netlis
 (sdc_spec.netlist_hv_misses, which test_25 runs on the routed 6_final.v) passes a netlist
 with the block's slice connections and a 1.2 V clock buffer on clk, and fails its twins: a
 clock buffer splitting clk_hv, a buffer hanging on it, a buffer on a latch's 3.3 V output.
+
+The block uses every registry cell: ls_block.v uses each; a copy without one cell's
+instances, a registry with one cell more, and the shared case c-block-every-cell (ls_up_x1's
+instances made ls_up_x4; run_block.py stops at the plan) are refused, each missing cell named.
 """
 import re
+import subprocess
+import sys
 import tomllib
 from pathlib import Path
 
@@ -20,7 +26,7 @@ import sdc_spec
 from flow import cells
 from flow import liberty_check as lc
 from flow.block import plan, run_block
-from flow.kit import REPO
+from flow.kit import REPO, SHARED
 
 SPEC = REPO / "spec/signoff.toml"
 PLATFORM = Path("/opt/orfs/flow/platforms/ihp-sg13g2")
@@ -385,3 +391,63 @@ def test_run_block_hv_net_check(tmp_path):
     rep = run_block.Report()
     run_block.hv_nets_unbuffered(tmp_path / "missing.v", col, rep)
     assert rep.failed
+
+
+# ---- the block uses every registry cell --------------------------------------------------
+
+def _without(cell: str, tmp_path) -> Path:
+    """ls_block.v with every instance of `cell` deleted (its nets left dangling: the plan
+    must refuse the block before it reads them)."""
+    text = plan.VERILOG.read_text()
+    new, n = re.subn(rf"^[ \t]*{cell}\s+\w+\s*\([^;]*\)\s*;[ \t]*\n", "", text, flags=re.M)
+    assert n >= 1, cell
+    path = tmp_path / f"ls_block_no_{cell}.v"
+    path.write_text(new)
+    return path
+
+
+def test_every_registry_cell_has_an_instance():
+    col = plan.column()
+    assert {sl.cell for sl in col} == set(cells.names())
+
+
+@pytest.mark.parametrize("cell", cells.names())
+def test_plan_refuses_a_block_without_a_registry_cell(tmp_path, cell):
+    """ls_block.v with one registry cell's instances deleted: the plan names that cell, and
+    only it, in column, sdc_text, io_pins and floorplan."""
+    v = _without(cell, tmp_path)
+    for call in (lambda: plan.column(v), lambda: plan.sdc_text(SPEC, v),
+                 lambda: plan.io_pins(v), lambda: plan.floorplan(PLATFORM, v)):
+        with pytest.raises(plan.PlanError, match=rf"registry cell {cell} with no instance") as e:
+            call()
+        assert not any(c in str(e.value) for c in cells.names() if c != cell), e.value
+
+
+def test_plan_names_every_registry_cell_left_out(tmp_path):
+    """Two cells left out (one of them only in a registry the block has never heard of):
+    both named, in order."""
+    reg = cells.names() + ["ls_up_x1b"]
+    a = sorted(reg)[0]
+    v = _without(a, tmp_path)
+    with pytest.raises(plan.PlanError,
+                       match=rf"registry cells {', '.join(sorted([a, 'ls_up_x1b']))} with no"):
+        plan.column(v, reg)
+    with pytest.raises(plan.PlanError, match="registry cell ls_up_x1b with no instance"):
+        plan.column(registry=reg)
+
+
+def test_shared_case_block_without_ls_up_x1(tmp_path):
+    """The shared case c-block-every-cell: the demo block with its ls_up_x1 instances made
+    ls_up_x4. run_block.py refuses it at the plan, naming ls_up_x1, before ORFS runs; a
+    missing case file fails (no skip)."""
+    case = SHARED / "cases/c-block-every-cell/ls_block_no_ls_up_x1.v"
+    assert case.is_file(), f"{case} missing"
+    with pytest.raises(plan.PlanError, match="registry cell ls_up_x1 with no instance"):
+        plan.column(case)
+    p = subprocess.run([sys.executable, str(REPO / "flow/block/run_block.py"), "--verilog",
+                        str(case), "--name", "block_every_cell_case"], cwd=REPO,
+                       capture_output=True, text=True, timeout=600)
+    assert p.returncode == 1, p.stdout + p.stderr
+    assert re.search(r"^FAIL  block plan .*registry cell ls_up_x1 with no instance", p.stdout,
+                     re.M), p.stdout
+    assert "ORFS flow" not in p.stdout and "ls_block: FAIL" in p.stdout, p.stdout

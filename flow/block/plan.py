@@ -2,10 +2,10 @@
 the ls_block ports and slice column, the SDC and the STA corners. run_block.py runs exactly
 this plan; test_26 compares it with spec/signoff.toml through its own reading.
 
-    python -m flow.block.plan [--spec FILE]     # prints the SDC and the corners
+    python -m flow.block.plan [--spec FILE] [--verilog FILE]   # prints the SDC and the corners
 
 - Column: every instance of a registry cell (flow.cells) in ls_block.v, in file order
-  (bottom to top), with its pin connections.
+  (bottom to top), with its pin connections; every registry cell has at least one.
 - SDC (sdc_text): the spec's [clock] on the port of that name (period, setup and hold
   uncertainty), [io] input delay on every input but the clock that is not a 3.3 V input,
   output delay on every output; the driving cell on the 1.2 V inputs and, on a 3.3 V input
@@ -32,7 +32,8 @@ this plan; test_26 compares it with spec/signoff.toml through its own reading.
   (dont_touch: no 1.2 V buffer), the latches' 3.3 V clock among them (clock slice X to the
   latch enables, a net with no port: ORFS's clock tree synthesis takes the clock slice's A
   as a macro sink of clk and builds nothing behind it).
-Edge cases: an instance of a master that is no registry cell, a port the spec gives no
+Edge cases: an instance of a master that is no registry cell, a registry cell with no
+instance, a port the spec gives no
 value for (a 1.2 V output, an output driven by no slice, a drive without its load key), a
 missing Liberty or LEF, a slice not a whole number
 of rows or sites, or a column cell whose name has no drive raise PlanError naming it;
@@ -105,7 +106,9 @@ def column(verilog: Path = VERILOG, registry=None) -> list:
     """[Slice] of every instance of a registry cell, in file order (bottom to top). An
     instance (named connections) of any other master is refused: the block instantiates
     only slices, and a slice whose cell is not (yet) in cells/ must not drop out of the
-    column silently, its ports turning 1.2 V."""
+    column silently, its ports turning 1.2 V. A registry cell with no instance is refused
+    too, each such cell named: the block signs off every cell, so a cell left out of
+    ls_block.v (or added to cells/ without its line) must not leave the block passing."""
     registry = set(registry if registry is not None else cells.names())
     out = []
     for master, inst, body in re.findall(r"^[ \t]*(\w+)\s+(\w+)\s*\(([^;]*)\)\s*;", _text(verilog),
@@ -116,6 +119,11 @@ def column(verilog: Path = VERILOG, registry=None) -> list:
         elif body.lstrip().startswith("."):
             raise PlanError(f"{verilog}: instance {inst} of {master}, which is no registry cell "
                             f"(no cells/{master}.recipe)")
+    unused = sorted(registry - {sl.cell for sl in out})
+    if unused:
+        raise PlanError(f"{verilog}: registry cell{'s' if len(unused) > 1 else ''} "
+                        f"{', '.join(unused)} with no instance in the column (the routed block "
+                        f"must use every cell of cells/*.recipe)")
     return out
 
 
@@ -306,16 +314,18 @@ def _main(argv=None) -> int:
     ap = argparse.ArgumentParser(description=__doc__.splitlines()[0])
     ap.add_argument("--spec", default=str(spec.SPEC))
     ap.add_argument("--platform", default="/opt/orfs/flow/platforms/ihp-sg13g2")
+    ap.add_argument("--verilog", default=str(VERILOG), help="the block (default ls_block.v)")
     args = ap.parse_args(argv)
+    v = Path(args.verilog)
     try:
-        print(sdc_text(args.spec), end="")
-        for c in sta_corners(Path(args.platform), args.spec):
+        print(sdc_text(args.spec, v), end="")
+        for c in sta_corners(Path(args.platform), args.spec, v):
             print(f"# corner {c.name}: {c.stdcell_lib.name} + "
                   f"{' '.join(p.name for p in c.slice_libs)}, RC {c.rc.name}")
-        fp = floorplan(Path(args.platform))
+        fp = floorplan(Path(args.platform), v)
         print(f"# floorplan: DIE_AREA {fp.text(fp.die)}, CORE_AREA {fp.text(fp.core)} "
               f"({fp.rows} rows, column {' '.join(s[0] for s in fp.slices)})")
-        left, right, hv = io_pins()
+        left, right, hv = io_pins(v)
         print(f"# pins: left {' '.join(left)}; right {' '.join(right)}; 3.3 V nets {' '.join(hv)}")
     except (PlanError, spec.SpecError) as err:
         print(f"plan: FAIL {err}", file=sys.stderr)

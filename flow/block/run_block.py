@@ -1,11 +1,12 @@
 """Routed ls_block: ORFS (ihp-sg13g2) with a column of slices, then sign-off at every corner
 of the spec.
 
-    python flow/block/run_block.py [--name block]
+    python flow/block/run_block.py [--name block] [--verilog FILE]
 
 1. The plan (flow/block/plan.py): the column is every instance of a registry cell in
-   ls_block.v, in file order, bottom to top (a cell joins the block with one instance line
-   there); the SDC is written from spec/signoff.toml; each spec corner pairs the kit stdcell
+   ls_block.v (or --verilog's file, run as ls_block.v), in file order, bottom to top (a cell
+   joins the block with one instance line there); a registry cell with no instance fails
+   the plan, named (the block signs off every cell); the SDC is written from spec/signoff.toml; each spec corner pairs the kit stdcell
    Liberty with the slices' own Liberty of that corner and the spec's RC rule file (the
    flow's RCX_RULES); DIE_AREA/CORE_AREA make the core as tall as the column; the pins
    and 3.3 V nets follow the recipes' pin domains (plan.io_pins). Slice views:
@@ -265,7 +266,8 @@ def latch_checks(text: str, checks: list, clock: str) -> tuple:
     return all_ok, detail
 
 
-def sta(corner, res: Path, col: list, rundir: Path, env: dict, rep: Report):
+def sta(corner, res: Path, col: list, rundir: Path, env: dict, rep: Report,
+        verilog: Path = HERE / "ls_block.v"):
     """OpenSTA of the routed block at one plan corner (plan.StaCorner): setup and hold met,
     no limit violated, every slice arc on a timed max and min path, each 3.3 V input
     port's worst setup path through the slice pin it meets and on through that slice's arc,
@@ -275,8 +277,8 @@ def sta(corner, res: Path, col: list, rundir: Path, env: dict, rep: Report):
     libs = [corner.stdcell_lib] + list(corner.slice_libs)
     arcs = [f"{inst}/{a.related}:{inst}/{a.pin}" for inst, master in col
             for a in cells.recipe(master).arcs]
-    hv_in = hv_inputs()
-    lats = latches()
+    hv_in = hv_inputs(verilog)
+    lats = latches(verilog)
     checks = [f"{c.type} {inst}/{c.pin} {inst}/{c.related}" for inst, _, _, _, cs in lats
               for c in cs]
     senv = dict(env, STA_LIBS=" ".join(str(x) for x in libs), STA_DIR=str(res),
@@ -357,7 +359,8 @@ def netlist_pins(text: str) -> list:
     return out
 
 
-def hv_nets_unbuffered(netlist: Path, col: list, rep: Report):
+def hv_nets_unbuffered(netlist: Path, col: list, rep: Report,
+                       verilog: Path = HERE / "ls_block.v"):
     """Every 3.3 V net of ls_block.v (a net on a slice pin of the VDDH domain) joins, in the
     routed netlist, exactly the slice pins that ls_block.v puts on it and no other cell pin:
     a 1.2 V buffer (a clock buffer on the latches' clock among them) splits it or sits on it."""
@@ -369,7 +372,7 @@ def hv_nets_unbuffered(netlist: Path, col: list, rep: Report):
         if inst in insts:
             routed[f"{inst}/{pin}"] = net
     design = {}
-    for sl in plan.column():
+    for sl in plan.column(verilog):
         rec = cells.recipe(sl.cell)
         for pin, net in sl.pins:
             if rec.pin(pin).domain == "VDDH":
@@ -411,7 +414,10 @@ def pins_on_tracks(logs: Path, col: list, rep: Report):
 def main(argv=None) -> int:
     ap = argparse.ArgumentParser(description=__doc__.splitlines()[0])
     ap.add_argument("--name", default="block", help="run folder name under runs/")
+    ap.add_argument("--verilog", default=str(HERE / "ls_block.v"),
+                    help="the block's Verilog, run as ls_block.v (default flow/block/ls_block.v)")
     args = ap.parse_args(argv)
+    verilog = Path(args.verilog).resolve()
 
     kit = kit_root()
     env = kit_env()
@@ -422,10 +428,10 @@ def main(argv=None) -> int:
     rep.note(f"run folder: {rundir}")
 
     try:
-        col = column()
-        corners = plan.sta_corners(platform)
-        sdc = plan.sdc_text()
-        fp = plan.floorplan(platform)
+        col = column(verilog)
+        corners = plan.sta_corners(platform, verilog=verilog)
+        sdc = plan.sdc_text(verilog=verilog)
+        fp = plan.floorplan(platform, verilog)
     except (plan.PlanError, spec.SpecError, cells.RecipeError) as err:
         rep.check(False, "block plan (flow/block/plan.py)", str(err))
         return finish(rep, rundir)
@@ -439,7 +445,7 @@ def main(argv=None) -> int:
     cfg = rundir / "config"
     cfg.mkdir()
     for f in CONFIG_FILES:
-        shutil.copy(HERE / f, cfg / f)
+        shutil.copy(verilog if f == "ls_block.v" else HERE / f, cfg / f)
     (cfg / "constraint.sdc").write_text(sdc)
     work = rundir / "work"
     join = lambda paths: " ".join(str(p) for p in paths)
@@ -447,7 +453,7 @@ def main(argv=None) -> int:
     fenv = dict(env, FLOW_HOME=str(flow_home), SLICE_CELLS=" ".join(masters),
                 SLICE_INSTANCES=" ".join(inst for inst, _ in col),
                 SLICE_LEFS=join(views["lef"]), SLICE_GDS=join(views["gds"]),
-                DIE_AREA=fp.text(fp.die), CORE_AREA=fp.text(fp.core), **io_env())
+                DIE_AREA=fp.text(fp.die), CORE_AREA=fp.text(fp.core), **io_env(verilog))
     rep.note(f"floorplan: DIE_AREA {fp.text(fp.die)}, CORE_AREA {fp.text(fp.core)} "
              f"({fp.rows} rows = the column's {len(col)} slices)")
     # ORFS's own timing-driven steps read one library per corner name it knows.
@@ -468,16 +474,16 @@ def main(argv=None) -> int:
     check_column(logs / "2_2_floorplan_macro.log", fp, col, rep)
     pins_on_tracks(logs, col, rep)
     route_drc(logs, reports, rep)
-    ports = [p.name for p in plan.ports()] + SUPPLY_PORTS
+    ports = [p.name for p in plan.ports(verilog)] + SUPPLY_PORTS
     rc, _ = run([kit_python(), HERE / "gds_pins.py", gds, DESIGN] + ports, rundir / "pins.log",
                 env=env)
     rep.check(rc == 0, "top-level pin labels (datatype 25)", f"see {rundir / 'pins.log'}")
-    hv_nets_unbuffered(res / "6_final.v", col, rep)
+    hv_nets_unbuffered(res / "6_final.v", col, rep, verilog)
     kit_drc(kit, gds, rundir, env, rep)
     kit_lvs(kit, res, views, col, rundir, env, rep)
     rc_model(logs, corners[0].rc, rep)
     for corner in corners:
-        sta(corner, res, col, rundir, env, rep)
+        sta(corner, res, col, rundir, env, rep, verilog)
     return finish(rep, rundir)
 
 

@@ -57,7 +57,8 @@ known, so the margin to the hour CI must keep is read from the slowest.
 
 A cell is data, not code: `cells/<cell>.cdl` and `cells/<cell>.recipe`. `make`, every test
 (parametrised over `flow.cells.names()`) and the block read that registry; a new cell is its
-two files (and, to join the block's column, one instance line in `flow/block/ls_block.v`).
+two files and one instance line in `flow/block/ls_block.v` (the block's plan refuses a
+block that leaves any registry cell out, naming it: the routed block signs off every cell).
 Today: `ls_up_x1` (22 sites), `ls_up_x4` (four times its output drive, loads to four times
 x1's, 49 sites), the down shifter `ls_dn_x1` (HL: an hv inverter on VDD, then an lv
 inverter; its VDDH port touches no device; 20 sites) and the level-shifting latch
@@ -236,7 +237,9 @@ nothing behind it); the run checks that each 3.3 V net of `6_final.v` joins exac
 pins `ls_block.v` gives it. What the flow is asked to do
 comes from `flow/block/plan.py`:
 - the column: every instance of a registry cell in `ls_block.v`, bottom to top, with its pin
-  connections (an instance of any other master is refused, naming it); PDN, macro placement,
+  connections (an instance of any other master is refused, naming it, and so is a registry
+  cell with no instance: each such cell is named, and the run stops at the plan; test_26,
+  with the shared case `c-block-every-cell`); PDN, macro placement,
   tapcell blockages and pins all take it from there, so a new cell joins with one instance
   line. Nothing assumes a slice is an up shifter: which ports sit on the right (`io.tcl`) and
   which nets are dont_touch (`pre_floorplan.tcl`, `io.tcl`; no 1.2 V buffer) follow the
