@@ -11,7 +11,8 @@ each corner's Liberty on the extracted netlist (a failure stops `make`); the saf
 check (flow.soa_check) runs the extracted netlist under the spec's stress stimulus (a failing
 cell stops `make`: it is not shipped); a last bslice run restates the bench's worst ratios
 and the check's worst devices in the datasheet (build/bench/<cell>_<corner>.bench,
-build/soa/<cell>.soa). bslice stages its files and replaces nothing unless all were
+build/soa/<cell>.soa). Before any cell, spec/signoff.toml must be a true copy of the shared
+spec (flow.spec.drift): a drifted copy stops `make` naming each key. bslice stages its files and replaces nothing unless all were
 written, so a failing step leaves the previous views intact.
 """
 from __future__ import annotations
@@ -125,6 +126,17 @@ def main(argv=None) -> int:
     ap.add_argument("--corners", nargs="+", default=["typ", "slow", "fast"])
     args = ap.parse_args(argv)
     kit_root()
+    try:
+        drifted = spec.drift(spec.SPEC, spec.SOURCE)
+    except spec.SpecError as err:
+        print(f"make_views: FAIL {err}", file=sys.stderr)
+        return 1
+    if drifted:
+        for line in drifted:
+            print(f"make_views: spec drift: {line}", file=sys.stderr)
+        print(f"make_views: FAIL {spec.SPEC} is not a copy of {spec.SOURCE}: no view is made "
+              f"from it (cp {spec.SOURCE} {spec.SPEC})", file=sys.stderr)
+        return 1
     for cell in args.cells:
         try:
             make_cell(cell, args.corners)

@@ -1,10 +1,20 @@
 """The sign-off spec (spec/signoff.toml, a copy of ../shared/spec/signoff.toml): supply
 ranges, library corners, clock, IO, derates and limits. Every consumer reads it here.
 
-    python -m flow.spec            # prints the corners and supply ranges
+    python -m flow.spec              # prints the corners and supply ranges
+    python -m flow.spec --drift [COPY [SOURCE]]   # the copy against the shared spec: exit 1
+                                                  # on any difference, naming key and values
+
+The shared file is the spec; the project's file is only its copy (made by cp), read by every
+step so that a run needs nothing outside the clone. drift() holds the copy to its source:
+every key whose value differs, with both values, every key on one side only, and, where all
+values agree, a copy whose bytes differ (a comment edited: not a cp). make_views runs it
+before any cell, so no view is made from a drifted copy (test_02).
 
 Edge cases: a missing file, a missing section or key, or a corner whose process is not a
 kit MOS corner raise SpecError naming the file and the key; nothing falls back to a default.
+A missing or unparsable shared spec is a SpecError too: the comparison cannot run, and that
+is never a pass.
 """
 from __future__ import annotations
 
@@ -15,10 +25,11 @@ from pathlib import Path
 
 if __package__ in (None, ""):
     sys.path.insert(0, str(Path(__file__).resolve().parent.parent))
-from flow.kit import REPO  # noqa: E402
+from flow.kit import REPO, SHARED  # noqa: E402
 from flow.spice.run import Corner  # noqa: E402
 
 SPEC = REPO / "spec" / "signoff.toml"
+SOURCE = SHARED / "spec" / "signoff.toml"     # what SPEC is a copy of
 PROCESSES = ("mos_tt", "mos_ss", "mos_ff", "mos_sf", "mos_fs")
 
 
@@ -130,7 +141,64 @@ def corner_table(name: str, path: Path | str = SPEC) -> dict:
     raise SpecError(f"{path}: no corner {name!r}")
 
 
-def _main() -> int:
+def _flat(value, key: str = "") -> dict:
+    """{dotted key: value} of a parsed TOML document. A [[table]] array is keyed by each
+    table's name where every table has a distinct one (corner[slow].vdd), else by index;
+    any other array is one value."""
+    if isinstance(value, dict):
+        out = {}
+        for k, v in value.items():
+            out.update(_flat(v, f"{key}.{k}" if key else k))
+        return out
+    if isinstance(value, list) and value and all(isinstance(t, dict) for t in value):
+        names = [t.get("name") for t in value]
+        by_name = all(isinstance(n, str) for n in names) and len(set(names)) == len(names)
+        out = {}
+        for i, t in enumerate(value):
+            out.update(_flat(t, f"{key}[{names[i] if by_name else i}]"))
+        return out
+    return {key: value}
+
+
+def drift(copy: Path | str = SPEC, source: Path | str = SOURCE) -> list:
+    """Lines naming where `copy` differs from `source` (module doc); [] when it is a true
+    copy. SpecError when either file is missing or does not parse."""
+    mine, theirs = _flat(load(copy)), _flat(load(source))
+    out = []
+    for k in sorted(set(mine) | set(theirs)):
+        if k not in mine:
+            out.append(f"{k}: {theirs[k]!r} in {source}, missing from {copy}")
+        elif k not in theirs:
+            out.append(f"{k}: {mine[k]!r} in {copy}, no such key in {source}")
+        elif mine[k] != theirs[k] or type(mine[k]) is not type(theirs[k]):
+            out.append(f"{k}: {theirs[k]!r} in {source}, {mine[k]!r} in {copy}")
+    if not out and Path(copy).read_bytes() != Path(source).read_bytes():
+        out.append(f"{copy} holds the values of {source} but not its text (comments or layout "
+                   f"edited): copy it again with cp")
+    return out
+
+
+def _main(argv=None) -> int:
+    argv = sys.argv[1:] if argv is None else argv
+    if argv[:1] == ["--drift"]:
+        copy, source = (argv[1:] + [str(SPEC), str(SOURCE)][len(argv[1:]):])[:2]
+        try:
+            lines = drift(copy, source)
+        except SpecError as err:
+            print(f"spec: FAIL {err}", file=sys.stderr)
+            return 1
+        for line in lines:
+            print(f"spec: DRIFT {line}", file=sys.stderr)
+        if lines:
+            print(f"spec: FAIL {copy} is not a copy of {source} "
+                  f"(cp {source} {copy})", file=sys.stderr)
+            return 1
+        print(f"spec: {copy} is a copy of {source}")
+        return 0
+    if argv:
+        print(f"spec: FAIL unknown arguments {argv} (none, or --drift [COPY [SOURCE]])",
+              file=sys.stderr)
+        return 1
     try:
         for c in corners().values():
             print(f"corner {c.name}: {c.process} VDD {c.vdd} V, VDDH {c.vddh} V, {c.temp} C")

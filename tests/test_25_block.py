@@ -32,9 +32,11 @@ import tomllib
 import pytest
 
 import sdc_spec
-from flow.kit import REPO, RUNS
+from flow.kit import REPO, RUNS, SHARED
 
-SPEC = REPO / "spec/signoff.toml"
+# What the run used is compared with the shared spec, not with the project's copy the run read
+# (test_02 holds the copy to it): an edited copy fails here too.
+SPEC = SHARED / "spec/signoff.toml"
 PLATFORM_LIB = "/opt/orfs/flow/platforms/ihp-sg13g2/lib"
 CORNERS = [c["name"] for c in tomllib.loads(SPEC.read_text())["corner"]]
 CHECKS = [

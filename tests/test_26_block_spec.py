@@ -29,6 +29,7 @@ from flow.block import plan, run_block
 from flow.kit import REPO, SHARED
 
 SPEC = REPO / "spec/signoff.toml"
+SOURCE = SHARED / "spec/signoff.toml"   # the spec SPEC copies (test_02)
 PLATFORM = Path("/opt/orfs/flow/platforms/ihp-sg13g2")
 
 
@@ -60,6 +61,8 @@ def twin(tmp_path, section, key, value, corner=None):
 def test_plan_sdc_is_the_spec():
     text = plan.sdc_text(SPEC)
     assert sdc_spec.sdc_misses(text, SPEC) == []
+    # what the plan writes by default (from the project's copy) against the shared spec
+    assert sdc_spec.sdc_misses(plan.sdc_text(), SOURCE) == []
     got = sdc_spec.read_sdc(text)
     ports, drivers, _ = sdc_spec.design()
     # every output has its load, every non-clock input its delay: nothing is left out
@@ -240,6 +243,7 @@ def corner_misses(corners, spec_path) -> list:
 def test_sta_corners_are_the_spec():
     corners = plan.sta_corners(PLATFORM, SPEC)
     assert corner_misses(corners, SPEC) == []
+    assert corner_misses(plan.sta_corners(PLATFORM), SOURCE) == []
     assert all(str(p).startswith(str(REPO / "build/lib/lib")) for c in corners for p in c.slice_libs)
 
 

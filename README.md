@@ -170,7 +170,13 @@ datasheet states width / bound. ls_up_x1 places at its bound (22 sites); its old
   Liberty at the middle point of its axes, power pins under `ifdef USE_POWER_PINS`); CDL is
   the schematic as drawn (finger counts after folding; pin directions from the recipe).
 - The sign-off spec is `spec/signoff.toml`, copied by `cp` from `../shared/spec/`; `flow/spec.py`
-  is its one reader. From it the Liberty takes, identically in every corner's file,
+  is its one reader. The shared file is the spec, the copy only a copy: `make views` first
+  holds the copy to it (`python -m flow.spec --drift`: every key whose value or type differs,
+  with both values, every key on one side only, and a copy whose values agree but whose text
+  does not) and stops on any difference; a missing shared spec stops it too (the comparison
+  cannot run). test_02 runs the same with the shared case `c-spec-drift` and one-edit twins;
+  test_25 and test_26 compare what the plan wrote and the run used with the shared file.
+  `BSLICE_SHARED` names the shared folder where it is not `../shared` beside the clone. From it the Liberty takes, identically in every corner's file,
   `input_voltage_range`/`output_voltage_range` (the `[supply]` range of the pin's domain) and
   its limits: `default_max_transition` is the spec's `max_transition_ns` (the slew axis reaches
   it: 0.02-1.0 ns), and each output's `max_capacitance` is the largest load, up to the spec's
