@@ -15,6 +15,7 @@
 #include "cell/slice_plan.h"
 #include "check/geom_check.h"
 #include "core/error.h"
+#include "core/number.h"
 #include "core/format.h"
 #include "core/gds_writer.h"
 #include "solve/placer.h"
@@ -186,9 +187,16 @@ int run(int argc, char** argv) {
     else if (a == "--cell") cell = next();
     else if (a == "--out") out = next();
     else if (a == "--kit") kit = next();
-    else if (a == "--seed") lim.seed = std::stoi(next());
-    else if (a == "--dtime") lim.width_dtime = std::stod(next());
-    else if (a == "--length-dtime") lim.length_dtime = std::stod(next());
+    else if (a == "--seed" || a == "--dtime" || a == "--length-dtime") {
+      // Read whole (core/number.h): "3x" is not 3.
+      const std::string v = next();
+      double x = 0;
+      int seed = 0;
+      if (a == "--seed" ? !parse_whole(v, seed) : !(parse_number(v, x) && x >= 0))
+        throw Error(902, "option " + a + ": '" + v + "' is not a " + (a == "--seed" ? "whole number" : "number >= 0") + "\n" + kUsageText);
+      if (a == "--seed") lim.seed = seed;
+      else (a == "--dtime" ? lim.width_dtime : lim.length_dtime) = x;
+    }
     else if (a == "--char") chars.push_back(next());
     else if (a == "--bench") benches.push_back(next());
     else if (a == "--soa") soa_path = next();

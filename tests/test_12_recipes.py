@@ -235,6 +235,71 @@ def test_bad_cases_are_checked_cases():
     assert not (CASES / "ls_foo.recipe").exists()
 
 
+# ---- a device line read whole ---------------------------------------------------------------
+
+# MP1's line of ls_up_x1's schematic, one edit each -> (message number, words it must hold).
+# A word that is not PARAMETER=VALUE, an unknown parameter, one given twice or a value not
+# read whole is refused on MP1's line: drawn as if absent (or as its numeric prefix), it
+# would make a layout of another circuit than the one written.
+MP1 = "MP1 n2 n4 VDDH VDDH sg13_hv_pmos m=1 w=0.90u l=450.00n ng=1"
+CDL_EDITS = {
+    "unknown parameter": (MP1 + " foo=bar", 208, ["MP1", "unknown parameter 'foo'"]),
+    "area parameter": (MP1 + " ad=0.1p", 208, ["MP1", "'ad'"]),
+    "word not key=value": (MP1 + " bar", 215, ["MP1", "'bar'"]),
+    "empty parameter name": (MP1 + " =3", 215, ["MP1", "'=3'"]),
+    "parameter twice": (MP1 + " w=0.95u", 216, ["MP1", "'w' given twice"]),
+    "ng and nf": (MP1 + " nf=1", 216, ["MP1", "'nf' given twice"]),
+    "w numeric prefix": (MP1.replace("w=0.90u", "w=0.90ux"), 204, ["w=0.90ux"]),
+    "w unit word": (MP1.replace("w=0.90u", "w=0.90um"), 204, ["w=0.90um"]),
+    "l garbled": (MP1.replace("l=450.00n", "l=450.0.0n"), 204, ["l=450.0.0n"]),
+    "w no number": (MP1.replace("w=0.90u", "w=u"), 204, ["w=u"]),
+    "ng numeric prefix": (MP1.replace("ng=1", "ng=1x"), 204, ["ng=1x"]),
+    "ng not whole": (MP1.replace("ng=1", "ng=1.0"), 204, ["ng=1.0"]),
+    "m garbled": (MP1.replace("m=1", "m=1e0"), 204, ["m=1e0"]),
+}
+# Twins read as the line means: the same values in other accepted forms (metres with an
+# exponent, upper-case names, nf for ng) describe the same device.
+CDL_SAME = {
+    "exponent metres": MP1.replace("w=0.90u", "w=9e-7"),
+    "upper-case names": MP1.replace("w=0.90u", "W=0.90U").replace("ng=1", "NG=1"),
+    "nf for ng": MP1.replace("ng=1", "nf=1"),
+}
+
+
+def _edited_cdl(tmp_path, line):
+    text = REAL_CDL.read_text()
+    assert text.count(MP1 + "\n") == 1, "MP1's line changed: update MP1"
+    cdl = tmp_path / "ls_up_x1.cdl"
+    cdl.write_text(text.replace(MP1 + "\n", line + "\n"))
+    return cdl, text.splitlines().index(MP1) + 1
+
+
+@pytest.mark.parametrize("case", sorted(CDL_EDITS))
+def test_device_line_read_whole(case, tmp_path, written):
+    line, number, words = CDL_EDITS[case]
+    cdl, no = _edited_cdl(tmp_path, line)
+    out, before = written
+    r = bslice(out, REAL_RECIPE, cdl)
+    assert r.returncode == 2 and r.stderr.startswith(f"BS-{number}:"), r.stderr
+    assert f"{cdl}:{no}: " in r.stderr, f"no file:line in {r.stderr}"
+    for w in words:
+        assert w in r.stderr, f"message does not name {w!r}: {r.stderr}"
+    assert snapshot(out) == before, "a refused run changed the output folder"
+
+
+@pytest.mark.parametrize("case", sorted(CDL_SAME))
+def test_device_line_other_forms_same_device(case, tmp_path):
+    """The CDL bslice writes (the schematic as drawn: w, l and fingers of every device) is
+    the same as from the registry's line."""
+    cdl, _ = _edited_cdl(tmp_path, CDL_SAME[case])
+    drawn = {}
+    for name, path in (("real", REAL_CDL), ("twin", cdl)):
+        r = bslice(tmp_path / name, REAL_RECIPE, path)
+        assert r.returncode == 0, r.stderr
+        drawn[name] = (tmp_path / name / "cdl/ls_up_x1.cdl").read_text()
+    assert drawn["twin"] == drawn["real"]
+
+
 # ---- one number, one call site -------------------------------------------------------------
 
 def test_message_numbers_unique():

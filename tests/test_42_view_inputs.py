@@ -1,6 +1,9 @@
 """bslice's view inputs: the .char files (with the spec's supply ranges and limits) and the
 independent bench's summaries. Each broken input gets its numbered message and leaves the
-views already written untouched; a good bench summary is restated in the datasheet.
+views already written untouched; a good bench summary is restated in the datasheet. A
+garbled .char line (a value not all a number, a line with too few or too many values, a
+key or item twice, an unknown key) is refused naming file, line and key, never read as 0 or
+as a numeric prefix; the shared case c-char-garbled runs as its command gives it.
 
 Runs bslice on a solved placement (build/lib/place, from `make views`) with build/char's
 files, so no solve and no simulation: a few seconds.
@@ -12,7 +15,7 @@ import subprocess
 import pytest
 
 from flow import cells
-from flow.kit import REPO, fresh_run_dir, kit_env, kit_root
+from flow.kit import REPO, SHARED, fresh_run_dir, kit_env, kit_root
 
 CELL = "ls_up_x1"
 LATCH = "ls_dlat_x1"
@@ -128,6 +131,111 @@ LATCH_CHAR_CASES = {
 @pytest.mark.parametrize("case", sorted(LATCH_CHAR_CASES))
 def test_bad_latch_char_refused_views_kept(good_latch, case, tmp_path):
     refused_views_kept(good_latch, 0, *LATCH_CHAR_CASES[case], tmp_path)
+
+
+# Garbled lines: each value read whole, each line of its key's form, nothing given twice, no
+# unknown key. (line prefix, its replacement, message, key the message names); the message
+# names the file, the line and the key, and the views stay as they were.
+GARBLED = {
+    "pin_cap word": ("pin_cap A ", "pin_cap A abc", "BS-511", "pin_cap"),
+    "pin_cap no value": ("pin_cap A ", "pin_cap A", "BS-557", "pin_cap"),
+    "pin_cap two values": ("pin_cap A ", "pin_cap A 0.012 0.013", "BS-557", "pin_cap"),
+    "table value suffix": ("table cell_rise ", "table cell_rise 0.4486x3" + " 0.5" * 24, "BS-511", "table"),
+    "table value comma": ("table fall_power ", "table fall_power 0.47," + " 0.5" * 24, "BS-511", "table"),
+    "table value nan": ("table rise_transition ", "table rise_transition nan" + " 0.5" * 24, "BS-511", "table"),
+    "table no values": ("table cell_fall ", "table cell_fall", "BS-557", "table"),
+    "table twice": ("table fall_transition ", None, "BS-559", "table"),
+    "leakage no value": ("leakage A=1 ", "leakage A=1", "BS-557", "leakage"),
+    "leakage hex": ("leakage A=1 ", "leakage A=1 0x1p-5", "BS-511", "leakage"),
+    "leakage twice": ("leakage A=0 ", None, "BS-559", "leakage"),
+    "vdd trailing word": ("vdd ", "vdd 1.08 V", "BS-557", "vdd"),
+    "vdd twice": ("vdd ", None, "BS-559", "vdd"),
+    "temp garbled": ("temp ", "temp 125C", "BS-511", "temp"),
+    "index_1 garbled": ("index_1 ", "index_1 0.02 0.05 0.1 0.3 1.0.0", "BS-511", "index_1"),
+    "range garbled": ("range VDDH ", "range VDDH 3 3.6V", "BS-511", "range"),
+    "limit garbled": ("limit max_capacitance ", "limit max_capacitance 0.3pf", "BS-511", "limit"),
+    "limit no value": ("limit max_transition ", "limit max_transition", "BS-557", "limit"),
+    "unknown key": ("limit max_transition ", "max_fanout 8", "BS-558", "max_fanout"),
+    "cell two names": ("cell ", "cell ls_up_x1 ls_up_x4", "BS-557", "cell"),
+}
+
+
+def garbled_char(src, dest, prefix, new):
+    """`src` with the first line starting with `prefix` replaced by `new` (None: that line
+    given twice); returns (dest, the line's number)."""
+    lines = src.read_text().splitlines()
+    k = next(i for i, line in enumerate(lines) if line.startswith(prefix))
+    if new is None:
+        lines.insert(k + 1, lines[k])
+        k += 1
+    else:
+        lines[k] = new
+    dest.write_text("\n".join(lines) + "\n")
+    return dest, k + 1
+
+
+@pytest.mark.parametrize("case", sorted(GARBLED))
+def test_garbled_char_refused_naming_line_and_key(good, case, tmp_path):
+    """A garbled line in the slow .char of ls_up_x1, the typ and fast files good: refused with
+    its number, naming file, line and key; the views kept (none of the three read as 0)."""
+    out, chars, run = good
+    prefix, new, code, key = GARBLED[case]
+    before = snapshot(out)
+    bad, no = garbled_char(chars[1], tmp_path / chars[1].name, prefix, new)
+    r = run(chars=[chars[0], bad, chars[2]])
+    assert r.returncode == 2 and r.stderr.startswith(code + ":"), r.stderr
+    assert f"{bad}:{no}: key '{key}'" in r.stderr, r.stderr
+    assert snapshot(out) == before
+
+
+LATCH_GARBLED = {
+    "check value garbled": ("check setup_falling D CLK rise_constraint ",
+                            "check setup_falling D CLK rise_constraint 0.4x" + " 0.5" * 8, "BS-511", "check"),
+    "check twice": ("check hold_falling D CLK fall_constraint ", None, "BS-559", "check"),
+    "index_c garbled": ("index_c ", "index_c 0.05 0.3 one", "BS-511", "index_c"),
+    "held state no value": ("leakage D=0,CLK=0,Q=1 ", "leakage D=0,CLK=0,Q=1", "BS-557", "leakage"),
+    "arc twice": ("arc CLK Q ", None, "BS-559", "arc"),
+}
+
+
+@pytest.mark.parametrize("case", sorted(LATCH_GARBLED))
+def test_garbled_latch_char_refused_naming_line_and_key(good_latch, case, tmp_path):
+    out, chars, run = good_latch
+    prefix, new, code, key = LATCH_GARBLED[case]
+    before = snapshot(out)
+    bad, no = garbled_char(chars[0], tmp_path / chars[0].name, prefix, new)
+    r = run(chars=[bad, chars[1], chars[2]])
+    assert r.returncode == 2 and r.stderr.startswith(code + ":"), r.stderr
+    assert f"{bad}:{no}: key '{key}'" in r.stderr, r.stderr
+    assert snapshot(out) == before
+
+
+SHARED_CHAR = SHARED / "cases/c-char-garbled"
+SHARED_GARBLED = {"ls_up_x1_typ_pin_cap_word.char": ("BS-511", 16, "pin_cap", "'abc'"),
+                  "ls_up_x1_typ_number_suffix.char": ("BS-511", 10, "table", "'0.4486x3'"),
+                  "ls_up_x1_typ_value_missing.char": ("BS-557", 18, "leakage", "1 values")}
+
+
+@pytest.mark.parametrize("name", sorted(SHARED_GARBLED))
+def test_shared_case_char_garbled(name, tmp_path):
+    """The shared case c-char-garbled, as its command runs it (bslice solves the cell and
+    writes into a new OUT): each garbled file exits non-zero with its message naming file,
+    line and key, and OUT is not made; the reference file beside them writes the views."""
+    recipe, cdl = cells.files(CELL)
+    def run(char, out):
+        return subprocess.run(cells.command(recipe, cdl, CELL, "--out", out, "--char", char),
+                              capture_output=True, text=True, env=kit_env(), timeout=300)
+    ref = SHARED_CHAR / "ls_up_x1_typ_reference.char"
+    assert ref.is_file(), f"{ref} missing"
+    r = run(ref, tmp_path / "ref")
+    assert r.returncode == 0, r.stderr
+    assert (tmp_path / "ref/lib/ls_up_x1_typ.lib").is_file()
+    code, no, key, what = SHARED_GARBLED[name]
+    bad = SHARED_CHAR / name
+    r = run(bad, tmp_path / "out")
+    assert r.returncode == 2 and r.stderr.startswith(f"{code}: {bad}:{no}: key '{key}'"), r.stderr
+    assert what in r.stderr, r.stderr
+    assert not (tmp_path / "out").exists()
 
 
 BENCH_CASES = {

@@ -28,11 +28,15 @@ struct Subckt {
   const Device& device(const std::string& name) const;  // throws BS-209
 };
 
-// Parses SPICE numbers with suffixes (u, n, p, m, f, k); returns metres-free value in um.
+// Parses a SPICE length in metres, a number read whole and then one scale factor alone
+// (meg, k, m, u, n, p, f; case ignored): "0.9u" -> 0.9, "9e-7" -> 0.9. Returns um; throws
+// std::invalid_argument for anything else ("0.9ux", "0.9um", "u", "1eu").
 double parse_spice_um(const std::string& text);
 
-// Returns subcircuit `cell` from `path`. Throws BS-201 (file), BS-202..206 (a line it cannot
-// parse, with its line number) or BS-207 (no such subcircuit).
+// Returns subcircuit `cell` from `path`. Throws BS-201 (file), BS-202..206, BS-208, BS-215 or
+// BS-216 (a line it cannot parse, with its line number and the device and word: a word not
+// PARAMETER=VALUE, a parameter other than w, l, ng/nf, m, one given twice, a value not read
+// whole) or BS-207 (no such subcircuit).
 Subckt read_cdl(const std::string& path, const std::string& cell);
 
 }  // namespace bs

@@ -3,6 +3,7 @@
 #include <algorithm>
 
 #include "core/error.h"
+#include "core/number.h"
 #include "tech/kv_lines.h"
 
 namespace bs {
@@ -26,14 +27,8 @@ std::string at(const std::string& path, const Line& l) { return path + ":" + std
 std::vector<double> numbers(const std::string& path, const Line& l) {
   std::vector<double> v;
   for (const std::string& w : l.words) {
-    size_t used = 0;
     double x = 0;
-    try {
-      x = std::stod(w, &used);
-    } catch (const std::exception&) {
-      used = 0;
-    }
-    if (used != w.size() || !(x > 0)) throw Error(230, at(path, l) + ": '" + w + "' is not a positive number");
+    if (!parse_number(w, x) || !(x > 0)) throw Error(230, at(path, l) + ": '" + w + "' is not a positive number");
     if (!v.empty() && x <= v.back()) throw Error(231, at(path, l) + ": values must increase");
     v.push_back(x);
   }
@@ -147,13 +142,9 @@ Recipe read_recipe(const std::string& path, const std::string& cell) {
     } else if (l.key == "strip") {
       r.strips.push_back({l.no, w});
     } else if (l.key == "nmos_finger_max_um") {
-      std::vector<double> v;
-      try {
-        v.push_back(std::stod(w[0]));
-      } catch (const std::exception&) {
-      }
-      if (w.size() != 1 || v.empty() || !(v[0] > 0)) throw Error(238, at(path, l) + ": '" + w[0] + "' is not a width in um");
-      r.nmos_finger_max = nm_from_um(v[0]);
+      double v = 0;
+      if (w.size() != 1 || !parse_number(w[0], v) || !(v > 0)) throw Error(238, at(path, l) + ": '" + w[0] + "' is not a width in um");
+      r.nmos_finger_max = nm_from_um(v);
     }
   }
   for (const auto& [name, dir] : kSupplies)

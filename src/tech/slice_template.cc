@@ -4,6 +4,7 @@
 #include <sstream>
 
 #include "core/error.h"
+#include "core/number.h"
 #include "tech/kv_lines.h"
 
 namespace bs {
@@ -31,14 +32,9 @@ struct KeyValues {
   }
   Coord length(const std::string& key) const {
     std::string w = word(key);
-    try {
-      size_t used = 0;
-      double v = std::stod(w, &used);
-      if (used != w.size() || v < 0) throw std::invalid_argument(w);
-      return nm_from_um(v);
-    } catch (const std::exception&) {
-      throw Error(114, path + ": key '" + key + "' is not a length in um: '" + w + "'");
-    }
+    double v = 0;
+    if (!parse_number(w, v) || v < 0) throw Error(114, path + ": key '" + key + "' is not a length in um: '" + w + "'");
+    return nm_from_um(v);
   }
 };
 
@@ -103,11 +99,7 @@ SliceTemplate read_template(const std::string& path, const Rules& rules, const K
   t.kit = kv.word("kit");
   if (t.kit != "ihp-sg13g2") throw Error(116, path + ": key 'kit' is '" + t.kit + "', only ihp-sg13g2 is known");
   t.pitch = kv.length("pitch_um");
-  try {
-    t.rows = std::stoi(kv.word("rows"));
-  } catch (const std::exception&) {
-    throw Error(117, path + ": key 'rows' is not an integer");
-  }
+  if (!parse_whole(kv.word("rows"), t.rows)) throw Error(117, path + ": key 'rows' is not an integer");
   if (t.rows != 2) throw Error(118, path + ": key 'rows' must be 2 (a slice is two core rows)");
   t.row_height = t.pitch / t.rows;
   if (t.row_height * t.rows != t.pitch || t.row_height != site.height)

@@ -3,9 +3,11 @@
 #include <algorithm>
 #include <cmath>
 #include <fstream>
+#include <set>
 #include <sstream>
 
 #include "core/error.h"
+#include "core/number.h"
 
 namespace bs {
 
@@ -26,80 +28,97 @@ CharData read_char(const std::string& path) {
   if (!f) throw Error(510, "cannot read characterisation file " + path);
   CharData c;
   c.path = path;
+  std::set<std::string> seen;  // what a file gives once: a key, a pin's capacitance, a table
   std::string line;
   int no = 0;
-  auto nums = [&](std::istringstream& ls) {
-    std::vector<double> v;
-    std::string w;
-    while (ls >> w) {
-      try {
-        v.push_back(std::stod(w));
-      } catch (const std::exception&) {
-        throw Error(511, path + ":" + std::to_string(no) + ": not a number: " + w);
-      }
-    }
-    return v;
-  };
   while (std::getline(f, line)) {
     ++no;
     std::istringstream ls(line);
     std::string k;
     if (!(ls >> k) || k[0] == '#') continue;
-    if (k == "cell") ls >> c.cell;
-    else if (k == "corner") ls >> c.corner;
-    else if (k == "process") ls >> c.process;
-    else if (k == "vdd") ls >> c.vdd;
-    else if (k == "vddh") ls >> c.vddh;
-    else if (k == "temp") ls >> c.temp;
-    else if (k == "index_1") c.slews_ns = nums(ls);
-    else if (k == "index_2") c.loads_pf = nums(ls);
-    else if (k == "index_c") c.constraint_slews_ns = nums(ls);
-    else if (k == "arc") {
+    std::vector<std::string> w;
+    for (std::string x; ls >> x;) w.push_back(x);
+    const std::string at = path + ":" + std::to_string(no) + ": key '" + k + "'";
+    // Every value is read whole (core/number.h): a garbled one stops the run, never reads
+    // as 0 or as its numeric prefix.
+    auto num = [&](const std::string& word) {
+      double v = 0;
+      if (!parse_number(word, v)) throw Error(511, at + ": '" + word + "' is not a number");
+      return v;
+    };
+    auto nums = [&](size_t from) {
+      std::vector<double> v;
+      for (size_t i = from; i < w.size(); ++i) v.push_back(num(w[i]));
+      return v;
+    };
+    // `lo`..`hi` values after the key, else the line's form is wrong.
+    auto form = [&](size_t lo, size_t hi, const std::string& text) {
+      if (w.size() < lo || w.size() > hi)
+        throw Error(557, at + ": " + std::to_string(w.size()) + " values, the line is `" + text + "`");
+    };
+    auto once = [&](const std::string& what) {
+      if (!seen.insert(what).second) throw Error(559, at + ": " + what + " given twice");
+    };
+    const size_t many = static_cast<size_t>(-1);
+    if (k == "cell" || k == "corner" || k == "process") {
+      form(1, 1, k + " NAME");
+      once(k);
+      (k == "cell" ? c.cell : k == "corner" ? c.corner : c.process) = w[0];
+    } else if (k == "vdd" || k == "vddh" || k == "temp") {
+      form(1, 1, k + " VALUE");
+      once(k);
+      (k == "vdd" ? c.vdd : k == "vddh" ? c.vddh : c.temp) = num(w[0]);
+    } else if (k == "index_1" || k == "index_2" || k == "index_c") {
+      form(1, many, k + " VALUES");
+      once(k);
+      (k == "index_1" ? c.slews_ns : k == "index_2" ? c.loads_pf : c.constraint_slews_ns) = nums(0);
+    } else if (k == "arc") {
+      form(3, 5, "arc RELATED PIN SENSE [SIDE_INPUTS] [rising_edge]");
       CharArc a;
-      ls >> a.related >> a.pin >> a.sense;
+      a.related = w[0], a.pin = w[1], a.sense = w[2];
+      once("arc " + a.related + " " + a.pin);
       // Then the side inputs ("B=1,C=0") and the timing type, each optional.
-      for (std::string w; ls >> w;) {
-        if (w.find('=') != std::string::npos) a.when = w;
-        else if (w == "rising_edge") a.type = w;
-        else throw Error(550, path + ":" + std::to_string(no) + ": arc " + a.related + " " + a.pin + ": '" + w + "' is neither side inputs nor rising_edge");
+      for (size_t i = 3; i < w.size(); ++i) {
+        if (w[i].find('=') != std::string::npos) a.when = w[i];
+        else if (w[i] == "rising_edge") a.type = w[i];
+        else throw Error(550, path + ":" + std::to_string(no) + ": arc " + a.related + " " + a.pin + ": '" + w[i] + "' is neither side inputs nor rising_edge");
       }
       c.arcs.push_back(a);
     } else if (k == "check") {
-      std::string type, pin, related, table;
-      if (!(ls >> type >> pin >> related >> table) ||
-          (type != "setup_falling" && type != "hold_falling" && type != "min_pulse_width") ||
-          (table != "rise_constraint" && table != "fall_constraint"))
+      if (w.size() < 5 || (w[0] != "setup_falling" && w[0] != "hold_falling" && w[0] != "min_pulse_width") ||
+          (w[3] != "rise_constraint" && w[3] != "fall_constraint"))
         throw Error(551, path + ":" + std::to_string(no) + ": a check is 'check setup_falling|hold_falling|min_pulse_width PIN RELATED rise_constraint|fall_constraint VALUES'");
+      const std::string &type = w[0], &pin = w[1], &related = w[2], &table = w[3];
+      once("check " + type + " " + pin + " " + table);
       auto it = std::find_if(c.checks.begin(), c.checks.end(), [&](const CharCheck& x) { return x.type == type && x.pin == pin; });
       if (it == c.checks.end()) it = c.checks.insert(c.checks.end(), CharCheck{type, pin, related, {}});
-      it->tables[table] = nums(ls);
+      it->tables[table] = nums(4);
     } else if (k == "table") {
-      std::string name;
-      ls >> name;
-      if (c.arcs.empty()) throw Error(512, path + ":" + std::to_string(no) + ": table " + name + " before any arc line");
-      c.arcs.back().tables[name] = nums(ls);
+      form(2, many, "table NAME VALUES");
+      if (c.arcs.empty()) throw Error(512, path + ":" + std::to_string(no) + ": table " + w[0] + " before any arc line");
+      once("table " + w[0] + " of arc " + c.arcs.back().related + " " + c.arcs.back().pin);
+      c.arcs.back().tables[w[0]] = nums(1);
     } else if (k == "pin_cap") {
-      std::string pin;
-      double v = 0;
-      ls >> pin >> v;
-      c.pin_cap_pf[pin] = v;
+      form(2, 2, "pin_cap PIN PF");
+      once("pin_cap " + w[0]);
+      c.pin_cap_pf[w[0]] = num(w[1]);
     } else if (k == "leakage") {
-      std::string when;
-      double v = 0;
-      ls >> when >> v;
-      c.leakage_nw.push_back({when, v});
+      form(2, 2, "leakage STATE NW");
+      once("leakage " + w[0]);
+      c.leakage_nw.push_back({w[0], num(w[1])});
     } else if (k == "range") {
-      std::string domain;
-      ls >> domain;
-      const std::vector<double> v = nums(ls);
-      if (v.size() != 2 || !(v[0] > 0 && v[0] < v[1]))
-        throw Error(526, path + ":" + std::to_string(no) + ": range " + domain + " needs min < max, both > 0");
-      c.supply_range_v[domain] = {v[0], v[1]};
+      form(3, 3, "range DOMAIN MIN MAX");
+      once("range " + w[0]);
+      const std::vector<double> v = nums(1);
+      if (!(v[0] > 0 && v[0] < v[1]))
+        throw Error(526, path + ":" + std::to_string(no) + ": range " + w[0] + " needs min < max, both > 0");
+      c.supply_range_v[w[0]] = {v[0], v[1]};
     } else if (k == "limit") {
-      std::string name;
-      double v = 0;
-      ls >> name >> v;
-      c.limits[name] = v;
+      form(2, 2, "limit NAME VALUE");
+      once("limit " + w[0]);
+      c.limits[w[0]] = num(w[1]);
+    } else {
+      throw Error(558, at + ": unknown key (the .char keys: cell corner process vdd vddh temp index_1 index_2 index_c arc table check pin_cap leakage range limit)");
     }
   }
   if (c.cell.empty() || c.corner.empty()) throw Error(513, path + ": missing cell or corner");

@@ -53,8 +53,11 @@ struct CharData {
   }
 };
 
-// Reads a .char file; throws BS-510..518, BS-526 and BS-550..552 naming the file and the
-// missing or malformed item.
+// Reads a .char file; throws BS-510..518, BS-526, BS-550..552 and BS-557..559 naming the file
+// and the missing or malformed item, and for a line its number and key. Every line must be
+// one of the keys, with its count of values, each read whole (a value that is not all a
+// number is BS-511, never 0 or its numeric prefix); a key, pin, state, range, limit, arc,
+// check table or arc table given twice is BS-559, an unknown key BS-558.
 // Each arc needs the four timing tables; power tables are optional.
 CharData read_char(const std::string& path);
 

@@ -109,7 +109,14 @@ Every pin must be a port of the schematic and every port a pin. Bad input (a rec
 unknown or missing, a pin/port mismatch, a device that is not a kit MOS or lies outside its
 model's range, a net with one terminal, a device that fits no lane, a cell beyond
 `max_sites`) gets its own numbered message naming the file, the line and the key or device;
-bslice writes nothing then (test_12). Each message number has exactly one call site.
+bslice writes nothing then (test_12). Each message number has exactly one call site. Every
+number bslice reads (schematic, recipe, template, `.char`, command line) is read whole
+(`src/core/number.h`): `0.4486x3`, `abc`, `nan` or an empty value is refused, never read as
+its numeric prefix or as 0. A device line takes `w`, `l`, `ng` (or `nf`) and `m`, each once,
+each `NAME=VALUE`, a length a number and one scale factor (`0.9u`, `9e-7`); any other word
+or parameter is refused (BS-208, BS-215, BS-216, BS-204), not drawn as if absent. A `.char`
+line must be one of its keys with its count of values, nothing given twice (BS-511,
+BS-557..559, naming file, line and key; test_42, with the shared case `c-char-garbled`).
 
 How `plan_slice` builds a plan: device classes from the kit model names; wide fingers folded
 to the lane height (the NMOS lane is as high as the widest NMOS finger drawn, the PMOS lanes

@@ -89,14 +89,12 @@ fails a check except where said.
 | key | damaged copy | what the checks say today |
 |---|---|---|
 | `copy-nwell-gap-written` | the written GDS with the 1.2 V to 3.3 V NWell gap at 1.795 and 1.000 um (NW.b1 1.80 um) | kit DRC 0 markers, LVS match: the deck joins the two NWells into one net and fires only below NW.b (0.62 um); only bslice's own check, at generation, holds NW.b1 |
-| `copy-ports-swapped` | two ports swapped in the schematic's subcircuit line (A X -> X A) | LVS matches (pins matched by name) |
 | `copy-finger-count` | a device's finger count changed in the schematic (MN3 4 -> 3) | LVS matches (the deck does not read ng) |
 | `copy-ptap-removed` | one of the four ptaps removed | DRC 0, LVS match |
 | `copy-floating-shape` | a floating GatPoly or Metal2 shape added (and the LEF's OBS with it) | DRC 0, LVS match, the LEF check passes |
 | `copy-boundary-narrower` | prBoundary and the LEF SIZE both 5 nm narrower | every check passes |
 | `copy-liberty-unsampled-point` | a Liberty delay or power value halved where the independent bench does not sample | the bench passes; only the committed-against-fresh comparison sees it |
 | `copy-power-down-function` | power_down_function changed in the Liberty | only the committed-against-fresh comparison sees it |
-| `copy-wl-grid-step` | one device's W or L one 5 nm grid step off in a schematic copy (past the LVS setup's relative tolerance) | LVS fails, but no CI test plants it on a registry cell |
 
 ## Known gaps
 
@@ -107,7 +105,7 @@ fails a check except where said.
 | `gap-latch-function-slow` | ls_dlat_x1's function against its Verilog model runs at typ and ss_nom only (schematic and extracted): the sequence keeps its data edges out of the typ setup/hold windows by margins sized for mos_ss at nominal supplies, and the slow corner (1.08 / 3.0 V, 125 C) widens the windows past them | a sequence whose margins come from the slow Liberty's windows, run at slow |
 | `gap-generator-off-grid` | ls_up_x1 with MI2N and MI2P both 1.5x: bslice writes the slice and kit DRC finds 97 markers (Cont and Metal1 off the 5 nm grid, pSD.i1) that bslice's own check does not see | a grid and pSD-enclosure check in bslice, the size sweep |
 | `gap-power-sequencing` | no bench of either supply off or ramping; the Liberty's power_down_function is not checked against one | the sequencing bench and its limits in the spec |
-| `gap-cannot-run` | some checks pass where they cannot run: a CDL line bslice does not understand is drawn, `.char` values that do not parse read as 0, a truncated ngspice raw file is read as whole, a crashed LVS run passes test_60; the block's STA log and report parsers have no test on a made-up or garbled log | a numbered error on every unparsed line, and a garbled-input test per gate |
+| `gap-cannot-run` | some checks pass where they cannot run: a truncated ngspice raw file is read as whole, a crashed LVS run passes test_60; the block's STA log and report parsers have no test on a made-up or garbled log | a numbered error on every unparsed line, and a garbled-input test per gate |
 | `gap-min-max` | no test on unequal inputs in both orders for max_capacitance, default_max_transition, the bench's worst ratio per entry type, the worst static-current ratio, the lower bound against the width, the STA worst slack per corner | those tests |
 
 ## Known misses
@@ -117,6 +115,5 @@ A test case that fails, kept in as a strict xfail whose reason names the row.
 | key | test | why it fails | what it waits for |
 |---|---|---|---|
 | `miss-stress-latch-up` | tests/test_20_signoff_cell.py::test_stress_cell_without_hv_ties_breaks_latch_up_rule: the stress cell without its ThickGateOx substrate ties must show LU.b at the kit DRC | the kit deck flags an NMOS Activ only when no part of it lies within LU.b (20 um) of a ptap; the stress cell (26.4 um) keeps its thin-oxide ties at x < 1.12 um and its last NMOS Activ starts at 16.26 um, so none is that far (kit DRC clean, measured on the copy) | a slice wide enough that an NMOS lies more than 20 um from the thin-oxide ties |
-| `miss-lvs-pin-order` | tests/test_20_signoff_cell.py::test_lvs_catches_pin_order_swapped: every registry cell's written CDL with its first two signal pins exchanged in the .SUBCKT line only (tests/damage/net_ports_swapped.py, form `order`) must fail kit LVS | the copy is the same circuit under the same pin names, and the kit's KLayout LVS pairs top-level pins by name: "netlists match" on every cell (the same pins exchanged where the devices connect, form `devices`, and in the layout's labels do fail it) | a pin-order comparison in the LVS step (the schematic's .SUBCKT order against the recipe's, which the views and the block instantiate by) |
 | `miss-generator-latch-max-sites` | tests/test_10_generator.py::test_latch_places_clean_under_a_tighter_guard: ls_dlat_x1 with max_sites 36 or 37 (it places at 36) must be drawn clean, as under its recipe's 38 | the placement model admits a placement whose Metal2 spacing (36) or VDDH-to-qi clearance (37) bslice's own geometry check then refuses (BS-401); nothing bad is written, but a placeable cell is refused | a placement model that holds every rule its own check holds (the size sweep finds the same class of defect) |
 | `miss-latch-hold-near-zero` | tests/test_45_liberty_bench.py::test_latch_hold_doubled_and_halved_fail_at_every_point: ls_dlat_x1's hold tables doubled or halved must fail the independent bench at every tabled point | the bench takes hold within max(0.35 x \|boundary\|, 120 ps) above its capture boundary; where a slow CLK edge brings the boundary near 0 (D 0.05 ns, CLK 1 ns: -167 ps typ, +12 ps fast) the characteriser's 10 % glitch criterion lies 74-97 ps above it, so a factor of 2 stays inside there (it is caught at every point 240 ps or more from 0) | a second bench criterion for hold that tracks the glitch (not only the rail Q ends at), so that its window can be tight near 0 |
