@@ -122,6 +122,7 @@ BAD = {
     "recipe function pin": (CASES / "bad_recipe_function_pin.recipe", C, 244, ["bad_recipe_function_pin.recipe:", "'function'", "EN"]),
     "recipe pin not in cdl": (CASES / "bad_recipe_pin_not_in_cdl.recipe", C, 246, ["bad_recipe_pin_not_in_cdl.recipe:", "'pin'", " B "]),
     "cdl port not in recipe": (R, CASES / "ls_up_x1_port_not_in_recipe.cdl", 247, ["ls_up_x1_port_not_in_recipe.cdl:", "port B", "'pin'"]),
+    "cdl port order not the recipe's": (R, CASES / "ls_up_x1_ports_reordered.cdl", 258, ["ls_up_x1_ports_reordered.cdl:11:", "X A VDD VDDH VSS", "A X VDD VDDH VSS", "'pin'"]),
     "model not a kit device": (R, CASES / "ls_up_x1_model_not_kit.cdl", 210, ["ls_up_x1_model_not_kit.cdl:", "MN2", "nokit_nmos"]),
     "finger width outside model": (R, CASES / "ls_up_x1_mp3_below_model_w.cdl", 211, ["ls_up_x1_mp3_below_model_w.cdl:", "MP3", "0.295", "0.300", "sg13g2_moshv_parm.lib"]),
     "length outside model": (R, CASES / "ls_up_x1_mn2_below_model_l.cdl", 212, ["ls_up_x1_mn2_below_model_l.cdl:", "MN2", "0.445", "0.450", "sg13g2_moshv_parm.lib"]),

@@ -15,6 +15,7 @@ script applied to a copy of a GDS.
 import os
 import re
 import subprocess
+import sys
 import time
 from concurrent.futures import ThreadPoolExecutor
 from pathlib import Path
@@ -24,7 +25,7 @@ import pytest
 
 import planted
 from flow import array, bench, cells, drc, lvs, xor_check
-from flow.kit import REPO, fresh_run_dir, kit_root
+from flow.kit import REPO, SHARED, fresh_run_dir, kit_root
 from flow.make_views import BSLICE, bslice
 from flow.spice.netlist import read_subckt
 from unmet import miss
@@ -40,6 +41,13 @@ SEAM_OPENED = planted.script("gds_seam_opened")
 HV_TIES_REMOVED = planted.script("gds_hv_ptaps_removed")
 LABELS_SWAPPED = planted.script("gds_labels_swapped")
 PORTS_SWAPPED = planted.script("net_ports_swapped")
+SIZE_STEP = planted.script("net_device_size_step")
+# The kit deck compares W and L with KLayout's default relative tolerance, 1e-6 (kit-notes,
+# "LVS"): a copy with one device's W or L twice that far off must fail LVS, one half that far
+# must still match (the twin: the failure is the tolerance's, not the edit's).
+LVS_REL_TOLERANCE = 1e-6
+SIZE_STEPS = {"w_past": ("w", 2.0), "l_past": ("l", 2.0), "w_within": ("w", 0.5)}
+LVS_ONLY = SHARED / "cases/c-lvs-only"
 # The patches whose generator draws a device's drain open: a device of that name in the
 # schematic is where each applies.
 OPEN_DRAIN = {"MI1N": "src_mi1n_drain_open.diff"}
@@ -146,6 +154,35 @@ def _ports_swapped_lvs(cell, form):
     return lvs.run_lvs(gds_of(cell), cell, dest)
 
 
+def _size_step_lvs(cell, param, times):
+    """The cell's GDS through LVS against a copy of its written CDL whose first device's W or
+    L is `times` the LVS tolerance off (net_device_size_step.py): (device, old, new um, result)."""
+    dest = run_dir(f"size_step_{param}_{times:g}_{cell}") / f"{cell}.cdl"
+    src = REPO / "build" / "lib" / "cdl" / f"{cell}.cdl"
+    device, old, new = SIZE_STEP.apply(src, cell, param, LVS_REL_TOLERANCE * times, dest)
+    return device, old, new, lvs.run_lvs(gds_of(cell), cell, dest)
+
+
+def _lvs_only_case():
+    """The shared case c-lvs-only: its three schematics of ls_up_x1 through the LVS step's
+    command line against ls_up_x1's GDS: {file: (exit code, output)}."""
+    out = {}
+    for name in ("ls_up_x1_reference.cdl", "ls_up_x1_w_step.cdl", "ls_up_x1_port_order.cdl"):
+        path = LVS_ONLY / name
+        if not path.is_file():
+            out[name] = (None, f"{path} missing")
+            continue
+        r = subprocess.run([sys.executable, "-m", "flow.lvs", str(gds_of("ls_up_x1")), "ls_up_x1",
+                            str(path)], cwd=REPO, capture_output=True, text=True, timeout=600)
+        out[name] = (r.returncode, r.stdout + r.stderr)
+    return out
+
+
+def recipe_ports(recipe: Path, cdl: Path, cell: str) -> list:
+    """A test cell's port order, as the LVS step takes a registry cell's: its recipe's pins."""
+    return [p.name for p in cells.recipe_file(recipe, cdl, cell).pins]
+
+
 def _made_up():
     """The made-up cell from its two files only: generator, then kit DRC and LVS against
     its own written CDL."""
@@ -153,7 +190,9 @@ def _made_up():
     r = bslice(MADE_UP, out=out, folder=CASES)
     gds = out / "gds" / f"{MADE_UP}.gds"
     drawn = (out / "cdl" / f"{MADE_UP}.cdl").read_text()
-    return r.stdout, drawn, drc.run_drc(gds, MADE_UP), lvs.run_lvs(gds, MADE_UP, CASES / f"{MADE_UP}.cdl")
+    files = (CASES / f"{MADE_UP}.recipe", CASES / f"{MADE_UP}.cdl")
+    return r.stdout, drawn, drc.run_drc(gds, MADE_UP), lvs.run_lvs(gds, MADE_UP, files[1],
+                                                                   ports=recipe_ports(*files, MADE_UP))
 
 
 # The mixed array: every registry cell and the made-up cell (a second width while the registry
@@ -193,7 +232,9 @@ def _stress():
     drawn = (out / "cdl" / f"{STRESS}.cdl").read_text()
     bad = out / f"{STRESS}_no_hv_ties.gds"
     removed = HV_TIES_REMOVED.apply(gds, STRESS, bad)
-    return (r.stdout, drawn, drc.run_drc(gds, STRESS), lvs.run_lvs(gds, STRESS, CASES / f"{STRESS}.cdl"),
+    files = (CASES / f"{STRESS}.recipe", CASES / f"{STRESS}.cdl")
+    return (r.stdout, drawn, drc.run_drc(gds, STRESS),
+            lvs.run_lvs(gds, STRESS, files[1], ports=recipe_ports(*files, STRESS)),
             (removed, drc.run_drc(bad, STRESS)))
 
 
@@ -206,7 +247,8 @@ def _down():
     out = run_dir("down")
     r = subprocess.run(cells.command(*DOWN_FILES, DOWN, "--out", out), check=True, capture_output=True, text=True)
     gds = out / "gds" / f"{DOWN}.gds"
-    return r.stdout, drc.run_drc(gds, DOWN), lvs.run_lvs(gds, DOWN, DOWN_FILES[1])
+    return r.stdout, drc.run_drc(gds, DOWN), lvs.run_lvs(gds, DOWN, DOWN_FILES[1],
+                                                         ports=recipe_ports(*DOWN_FILES, DOWN))
 
 
 def cell_jobs(cell: str) -> dict:
@@ -224,12 +266,14 @@ def cell_jobs(cell: str) -> dict:
         "labels_swapped": lambda: _labels_swapped_lvs(cell),
         "ports_swapped_devices": lambda: _ports_swapped_lvs(cell, "devices"),
         "ports_swapped_order": lambda: _ports_swapped_lvs(cell, "order"),
+        **{f"size_{k}": (lambda p=p, t=t: _size_step_lvs(cell, p, t)) for k, (p, t) in SIZE_STEPS.items()},
         "xor": lambda: xor_check.equal_cells(gds_of(cell), cell),
     }
 
 
 JOBS = {(cell, name): job for cell in CELLS for name, job in cell_jobs(cell).items()}
 JOBS[(MADE_UP, "made_up")] = _made_up
+JOBS[("ls_up_x1", "lvs_only_case")] = _lvs_only_case
 JOBS[(DOWN, "down")] = _down
 JOBS[("mixed", "array")] = _mixed
 JOBS[(STRESS, "stress")] = _stress   # last: the longest solves
@@ -362,14 +406,45 @@ def test_lvs_catches_swapped_pins(jobs, cell):
 
 
 @pytest.mark.parametrize("cell", CELLS)
-@pytest.mark.xfail(strict=True, raises=AssertionError, reason=miss("lvs-pin-order"))
 def test_lvs_catches_pin_order_swapped(jobs, cell):
     """The two pins exchanged in the .SUBCKT line only (net_ports_swapped.py, form `order`):
-    kit LVS must mismatch. It does not: the copy is the same circuit under the same names and
-    the kit's LVS pairs pins by name (a listed miss; the simulation against the model, which
-    drives the ports by position, is the check that fails this copy, test_30)."""
+    the LVS step must mismatch. The copy is the same circuit under the same names, which the
+    kit deck (pairing pins by name) matches; the step holds the .SUBCKT order to the cell's
+    (its recipe's pin lines) and fails it on that alone."""
     res = jobs[(cell, "ports_swapped_order")].result()
     assert not res.match, f"LVS matched with the .SUBCKT order of {swapped_pair(cell)} swapped: {res.reason}"
+    a, b = swapped_pair(cell)
+    assert res.reason.startswith("pin order:") and f" {b} {a} " in res.reason, res.reason
+    assert res.reason.endswith(" match (1 circuits)"), "the kit deck itself should match this copy"
+
+
+@pytest.mark.parametrize("cell", CELLS)
+@pytest.mark.parametrize("step", sorted(SIZE_STEPS))
+def test_lvs_catches_size_step(jobs, cell, step):
+    """The first device of the written CDL with its W or L twice the LVS tolerance off
+    (net_device_size_step.py) must fail LVS; its twin, half the tolerance off, must match."""
+    device, old, new, res = jobs[(cell, f"size_{step}")].result()
+    param, times = SIZE_STEPS[step]
+    assert new != old and abs(new - old) == pytest.approx(old * LVS_REL_TOLERANCE * times), (old, new)
+    if times > 1:
+        assert not res.match, f"LVS matched {device} {param} {old} -> {new} um: {res.reason} in {res.run_dir}"
+        assert "don't match" in res.reason or "not matching" in res.reason, res.reason
+    else:
+        assert res.match, f"LVS failed {device} {param} {old} -> {new} um (within tolerance): {res.reason}"
+
+
+def test_shared_case_lvs_only():
+    """The shared case c-lvs-only through `python -m flow.lvs GDS ls_up_x1 FILE`: the paper's
+    schematic matches (exit 0); MP1 0.90 -> 0.905 um and A/X exchanged in the .SUBCKT line
+    each fail (exit 1), the latter on the pin order."""
+    out = JOBS[("ls_up_x1", "lvs_only_case")]()
+    for name, (rc, text) in out.items():
+        assert rc is not None, text
+    assert out["ls_up_x1_reference.cdl"][0] == 0 and "MATCH" in out["ls_up_x1_reference.cdl"][1]
+    assert out["ls_up_x1_w_step.cdl"][0] == 1 and "MISMATCH" in out["ls_up_x1_w_step.cdl"][1]
+    rc, text = out["ls_up_x1_port_order.cdl"]
+    assert rc == 1 and "MISMATCH (pin order: the schematic's .SUBCKT ls_up_x1 X A VDD VDDH VSS, " \
+        "the cell's A X VDD VDDH VSS" in text, text
 
 
 # ---- a cell from two files ---------------------------------------------------------------

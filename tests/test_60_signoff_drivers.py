@@ -13,11 +13,13 @@ import pytest
 import planted
 from flow import array, drc, lvs, xor_check
 from flow.kit import fresh_run_dir, grid_nm, kit_root, rule_nm, rule_um
+from flow.spice.netlist import read_subckt
 
 CASES = Path(__file__).parent / "cases"
 CELL = "sg13g2_inv_1"
 # Deliberate test bugs (tests/damage/), each applied to a copy of the kit cell's GDS.
 SHORT = planted.script("gds_nets_shorted")
+PORTS_SWAPPED = planted.script("net_ports_swapped")
 SPACE_CUT = planted.script("gds_space_cut")
 ONLY_CONTACT = planted.script("gds_only_contact_removed")
 
@@ -52,30 +54,60 @@ def inv_cdl(work):
     return out
 
 
+@pytest.fixture(scope="module")
+def inv_ports():
+    """The inverter's port order as the kit's library netlist gives it: the order the LVS
+    step holds a schematic's .SUBCKT line to (the kit cell has no recipe)."""
+    ports = read_subckt(kit_root() / "libs.ref/sg13g2_stdcell/cdl/sg13g2_stdcell.cdl", CELL).ports
+    assert sorted(ports) == ["A", "VDD", "VSS", "Y"], ports
+    return ports
+
+
 # ---- LVS: both directions -------------------------------------------------------------
 
-def test_lvs_kit_cell_matches(inv_gds, inv_cdl):
-    res = lvs.run_lvs(inv_gds, CELL, inv_cdl)
+def test_lvs_kit_cell_matches(inv_gds, inv_cdl, inv_ports):
+    res = lvs.run_lvs(inv_gds, CELL, inv_cdl, ports=inv_ports)
     assert res.match, res.reason
+
+
+def test_lvs_pin_order_swapped_mismatches(work, inv_gds, inv_cdl, inv_ports):
+    """A and Y exchanged in the .SUBCKT line only (net_ports_swapped.py, form `order`): the
+    kit deck matches it (pins paired by name), the LVS step fails it on the order; the same
+    order given as the cell's (the twin) matches, so the verdict is the order's alone."""
+    dest = work / "inv_order_swapped.cdl"
+    PORTS_SWAPPED.apply(inv_cdl, CELL, "A", "Y", "order", dest)
+    res = lvs.run_lvs(inv_gds, CELL, dest, ports=inv_ports)
+    assert not res.match and res.reason.startswith("pin order:"), res.reason
+    assert res.reason.endswith("match (1 circuits)"), res.reason
+    swapped = read_subckt(dest, CELL).ports
+    assert lvs.run_lvs(inv_gds, CELL, dest, ports=swapped).match
+
+
+def test_lvs_without_a_port_order_cannot_pass(inv_gds, inv_cdl):
+    """A cell outside the registry with no port order given: an error, never a match."""
+    with pytest.raises(lvs.LvsError, match="no registry cell"):
+        lvs.run_lvs(inv_gds, CELL, inv_cdl)
+    assert lvs.main([str(inv_gds), CELL, str(inv_cdl)]) == 1
 
 
 @pytest.mark.parametrize("case", ["sg13g2_inv_1_pins_swapped.cdl",
                                   "sg13g2_inv_1_device_removed.cdl"])
-def test_lvs_wrong_schematic_mismatches(inv_gds, case):
-    res = lvs.run_lvs(inv_gds, CELL, CASES / case)
+def test_lvs_wrong_schematic_mismatches(inv_gds, inv_ports, case):
+    res = lvs.run_lvs(inv_gds, CELL, CASES / case, ports=inv_ports)
     assert not res.match
     assert "don't match" in res.reason
 
 
-def test_lvs_layout_short_mismatches(work, inv_gds, inv_cdl):
+def test_lvs_layout_short_mismatches(work, inv_gds, inv_cdl, inv_ports):
     shorted = work / "inv_short_A_Y.gds"
     assert SHORT.apply(inv_gds, CELL, shorted, "A", "Y") == 10  # Metal2 route
-    res = lvs.run_lvs(shorted, CELL, inv_cdl)
+    res = lvs.run_lvs(shorted, CELL, inv_cdl, ports=inv_ports)
     assert not res.match, res.reason
 
 
-def test_lvs_cli_exit_codes(inv_gds, inv_cdl):
-    assert lvs.main([str(inv_gds), CELL, str(CASES / "sg13g2_inv_1_device_removed.cdl")]) == 1
+def test_lvs_cli_exit_codes(inv_gds, inv_cdl, inv_ports):
+    assert lvs.main([str(inv_gds), CELL, str(CASES / "sg13g2_inv_1_device_removed.cdl"),
+                     "--ports", *inv_ports]) == 1
 
 
 # ---- DRC ------------------------------------------------------------------------------

@@ -253,6 +253,15 @@ void check_recipe_ports(const Recipe& r, const Subckt& sc) {
     if (!r.pin(port))
       throw Error(247, sc.path + ":" + std::to_string(sc.line) + ": port " + port + " of subckt " + sc.name +
                            " is not in the recipe " + r.path + " (key 'pin')");
+  // The cell's port order is the recipe's pin order: the LEF, Liberty, Verilog model and every
+  // positional instance (the block, the benches) take it, and the LVS step holds a schematic's
+  // .SUBCKT line to it (flow/lvs.py). A schematic in another order is another cell's.
+  std::string want, got;
+  for (const RecipePin& p : r.pins) want += (want.empty() ? "" : " ") + p.name;
+  for (const std::string& port : sc.ports) got += (got.empty() ? "" : " ") + port;
+  if (want != got)
+    throw Error(258, sc.path + ":" + std::to_string(sc.line) + ": subckt " + sc.name + " lists its ports " + got +
+                         ", the recipe's pin lines " + want + " (" + r.where("pin") + "): the port order is the recipe's");
 }
 
 }  // namespace bs

@@ -81,8 +81,9 @@ struct Recipe {
 // BS-220..245, each naming the file, the line and the key.
 Recipe read_recipe(const std::string& path, const std::string& cell);
 
-// Recipe pins against the schematic's ports: every pin a port and every port a pin.
-// Throws BS-246 (a recipe pin not in the CDL) or BS-247 (a CDL port not in the recipe).
+// Recipe pins against the schematic's ports: every pin a port and every port a pin, in the
+// recipe's order. Throws BS-246 (a recipe pin not in the CDL), BS-247 (a CDL port not in the
+// recipe) or BS-258 (the .SUBCKT line in another order than the recipe's pin lines).
 void check_recipe_ports(const Recipe& r, const Subckt& sc);
 
 }  // namespace bs

@@ -105,7 +105,12 @@ and `strip` repeat. The only reader is bslice (`src/tech/recipe.h`); the Python 
 | `nmos_finger_max_um` | width (hint) | fold NMOS fingers to at most this (default: as the schematic draws them) |
 | `strip` | device names (hint) | these devices in one strip, in this order, sharing diffusions |
 
-Every pin must be a port of the schematic and every port a pin. Bad input (a recipe key
+Every pin must be a port of the schematic and every port a pin, and the schematic's `.SUBCKT`
+line lists them in the recipe's pin order (BS-258): the port order is the recipe's, and every
+view and positional instance takes it. The kit's LVS deck pairs pins by name, so the LVS step
+(`flow/lvs.py`) holds a schematic's `.SUBCKT` line to that order itself: a copy with two
+ports exchanged there fails it, as the shared case `c-lvs-only` asks (test_20; a cell outside
+the registry, such as a kit cell, is given its order, and without one the step fails). Bad input (a recipe key
 unknown or missing, a pin/port mismatch, a device that is not a kit MOS or lies outside its
 model's range, a net with one terminal, a device that fits no lane, a cell beyond
 `max_sites`) gets its own numbered message naming the file, the line and the key or device;
@@ -400,7 +405,8 @@ patch, and finds a test that plants each):
 | `gds_seam_opened.py`: the mirrored column of an abutment array 5 nm off the seam | the mixed array's GDS | every registry cell and tst_inv2_x1 | kit DRC NW.b in every row with a 3.3 V NWell on both sides (test_20) |
 | `gds_hv_ptaps_removed.py`: the substrate ties in the ThickGateOx removed | the stress cell's GDS | tst_stress_x2 | LU.b expected, not fired: a listed miss (`miss-stress-latch-up`) |
 | `gds_labels_swapped.py`: two pins' labels exchange names (the first two signal pins: a latch's D and CLK, a shifter's A and X) | a cell's GDS | every registry cell | kit LVS mismatch (test_20); the extraction of the copy drives the wrong pins, against the Verilog model (test_30) |
-| `net_ports_swapped.py`: two pins exchanged, form `devices` (where the devices connect, the .SUBCKT line kept) or `order` (in the .SUBCKT line only) | a netlist (the written CDL; the extracted netlist) | every registry cell | `devices`: kit LVS mismatch (test_20) and the simulation against the model (test_30); `order`: the simulation against the model, which drives ports by position (test_30); kit LVS pairs pins by name and matches it: `miss-lvs-pin-order` in UNMET.md |
+| `net_ports_swapped.py`: two pins exchanged, form `devices` (where the devices connect, the .SUBCKT line kept) or `order` (in the .SUBCKT line only) | a netlist (the written CDL; the extracted netlist) | every registry cell | `devices`: kit LVS mismatch (test_20) and the simulation against the model (test_30); `order`: the LVS step's pin-order check (the kit deck pairs pins by name and matches it; the step holds the .SUBCKT line to the recipe's pin order, test_20, and the kit inverter's own order, test_60) and the simulation against the model, which drives ports by position (test_30) |
+| `net_device_size_step.py`: the first device of a subcircuit with its W or L times (1 + rel) | a netlist (the written CDL) | every registry cell | kit LVS mismatch at rel = 2e-6 (W and L: twice the deck's relative 1e-6 tolerance); the twin at 0.5e-6 (W) matches (test_20) |
 | `net_supply_shunt.py`: a resistor from the output's supply to VSS, the tightest state at 10.5x / 9.5x its off-device leakage | a netlist (`build/ext/<cell>.spice`, `cells/<cell>.cdl`) | every registry cell | the static-current check: 10.5x fails, 9.5x passes (test_30 extracted, test_80 schematic) |
 
 Edited copies of views (a Liberty value, a LEF statement, a Verilog delay) are made inside the
