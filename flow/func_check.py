@@ -5,6 +5,8 @@
     python -m flow.func_check --netlist build/ext/ls_dlat_x1.spice --cell ls_dlat_x1 \
         [--verilog build/lib/verilog/ls_dlat_x1.v] [--char build/char/ls_dlat_x1_typ.char] \
         [--corners typ ss_nom] [--inside hold]
+    python -m flow.func_check --netlist build/ext/ls_dlat_x1.spice --cell ls_dlat_x1 \
+        --char build/char/ls_dlat_x1_slow.char --corners slow --annotate [--inside hold]
 
 The inputs walk pattern(recipe): a single-input cell gets PATTERN, which holds 1,1 and 0,0
 so a keeper must hold a state across a bit; a multi-input cell walks every input state in
@@ -32,10 +34,19 @@ and both are compared with latch_expected(), the recipe's latch semantics (trans
 the enable is high; at its fall the data value from before the window is stored).
 inside="hold" (the twin): the first hold slot's data edge lies at the middle of its window
 instead; the model must flag it (its output goes x), so the comparison fails there.
+
+The windows are one corner's. typ and ss_nom (LATCH_CORNERS) run on the typ .char's, which
+are the model's own parameters. The slow corner (ANNOTATED: 1.08 / 3.0 V, 125 C, where the
+setup times double and the holds move a further 0.4-0.9 ns before the close) runs on a
+sequence drawn from the slow .char's windows (same seed and kinds; a slot stretched to fit
+the longest setup, slot_ns()), against the model annotated with those windows (its check
+parameters overridden on the instance, as an SDF of that corner would time it), and the
+twin's data edge lies in the slow hold window.
 """
 from __future__ import annotations
 
 import argparse
+import math
 import random
 import sys
 from concurrent.futures import ThreadPoolExecutor
@@ -176,11 +187,18 @@ LATCH_KINDS = ("d", "en", "setup", "hold", "pulse")
 # mos_ss with Gear at 5 ps (34 s each), trapezoidal at 5 ps (33 s) and trapezoidal at 2 ps
 # (81 s), every sample on its expected rail in all four (scratch script calling run_latch,
 # 2026-12-17, one core each).
-LATCH_OPTIONS = ".options method=gear reltol=1e-4\n"
+# minbreak 0.1 ps: at the slow corner the extracted latch's 64 slots aborted with "Timestep
+# too small" (timestep 6.25e-24 s at 325.687 ns, the corner of a D ramp: the step had come
+# to within rounding of that breakpoint); with breakpoints merged within 0.1 ps, or the ramp
+# times rounded to 1 ps, the deck runs (45 s, every sample on its rail), as it did at a 2 ps
+# step (113 s) (runs/tsv, 2026-12-18, one core each).
+LATCH_OPTIONS = ".options method=gear reltol=1e-4 minbreak=1e-13\n"
 LATCH_MAX_STEP_PS = 5.0
 # The sequence keeps out of the typ windows by margins sized for mos_ss at nominal supplies;
-# the slow corner (low supplies, 125 C) widens the windows past them.
+# the slow corner (low supplies, 125 C) widens the windows past them, so it runs on a sequence
+# of its own: its windows from the slow .char, the model annotated with them (ANNOTATED).
 LATCH_CORNERS = ("typ", "ss_nom")
+ANNOTATED = ("slow",)   # corners run on their own .char's windows, the model annotated
 
 
 class CheckError(RuntimeError):
@@ -238,6 +256,22 @@ class LatchSequence(NamedTuple):
     t_end: float         # ns
     inside: object       # the twin's slot (its data edge inside its window), else None
     checks: dict         # the check values the sequence keeps out of (char_checks)
+    slot_ns: float = SLOT_NS
+
+
+def slot_ns(checks: dict, hold_margin_ns: float = HOLD_MARGIN_NS) -> float:
+    """A slot long enough for the checks: SLOT_NS, or where a slot's latest event (a setup
+    slot's close, a pulse's fall, a hold slot's data edge) comes later than SETTLE_NS before
+    its end, that event's time plus SETTLE_NS, rounded up to 0.5 ns. The typ and mos_ss
+    windows fit SLOT_NS; the slow corner's longest setup (D falling, through the converter at
+    1.08 V and 125 C) does not."""
+    setup = max(checks["setup_rise"], checks["setup_fall"])
+    hold = max(checks["hold_rise"], checks["hold_fall"])
+    latest = max(EVENT_NS + SETUP_FACTOR * setup,
+                 EVENT_NS + setup + max(0.0, hold + hold_margin_ns),
+                 EVENT_NS + PULSE_FACTOR * checks["mpw"],
+                 PULSE_DATA_NS + SETUP_FACTOR * setup)
+    return max(SLOT_NS, math.ceil((latest + SETTLE_NS) / 0.5) * 0.5)
 
 
 def _setup(checks, v):
@@ -263,8 +297,9 @@ def latch_sequence(recipe, checks: dict, seed: int = LATCH_SEED, n_slots: int = 
     start = {d: 0, en: 1}
     state = dict(start)
     events, kinds, twin = [], [], None
+    slot = slot_ns(checks, hold_margin_ns)
     for k in range(n_slots):
-        t0 = k * SLOT_NS
+        t0 = k * slot
         kind = rng.choice(("d", "en", "setup", "hold") if state[en] else ("d", "en", "pulse"))
         nd = 1 - state[d]
         if kind == "d":
@@ -289,16 +324,16 @@ def latch_sequence(recipe, checks: dict, seed: int = LATCH_SEED, n_slots: int = 
             fall = max(fall, t0 + PULSE_DATA_NS + SETUP_FACTOR * _setup(checks, nd))
             ev = [(t0 + PULSE_DATA_NS, d, nd), (rise, en, 1), (fall, en, 0)]
         for t, pin, v in ev:
-            if not t0 < t <= t0 + SLOT_NS - SETTLE_NS:
-                raise SimError(f"slot {k} ({kind}): an event at {t - t0:.3f} ns of a {SLOT_NS} ns "
+            if not t0 < t <= t0 + slot - SETTLE_NS:
+                raise SimError(f"slot {k} ({kind}): an event at {t - t0:.3f} ns of a {slot} ns "
                                f"slot (checks {checks}): longer than a slot allows")
             state[pin] = v
         events += sorted(ev)
         kinds.append(kind)
     if inside and twin is None:
         raise SimError(f"seed {seed}, {n_slots} slots: no hold slot for the twin")
-    samples = sample_times_ns(n_slots, SLOT_NS)
-    return LatchSequence(start, events, kinds, samples, n_slots * SLOT_NS, twin, dict(checks))
+    samples = sample_times_ns(n_slots, slot)
+    return LatchSequence(start, events, kinds, samples, n_slots * slot, twin, dict(checks), slot)
 
 
 def latch_expected(recipe, seq: LatchSequence) -> dict:
@@ -379,18 +414,26 @@ def run_latch(dut: Path, recipe, corner: Corner, run_dir: Path, seq: LatchSequen
 
 def latch_func_check(netlist, recipe, verilog, char, corners=LATCH_CORNERS,
                      run_name: str | None = None, roles=(), inside: str | None = None,
-                     hold_margin_ns: float = HOLD_MARGIN_NS) -> dict:
+                     hold_margin_ns: float = HOLD_MARGIN_NS, annotate: bool = False,
+                     n_slots: int = LATCH_SLOTS) -> dict:
     """The netlist at each corner against the Verilog model (Icarus) on latch_sequence (the
-    checks from the typ .char `char`): {"sequence", "model": {output: [0/1/None]}, "expect",
-    "spice": {corner: [LatchSample]}, "mismatches": [text], "pass"}. A sample passes when
-    ngspice's full-swing level, the model's and latch_expected's are one value."""
+    checks from the .char `char`: the typ one for LATCH_CORNERS, a corner's own for that
+    corner): {"sequence", "model": {output: [0/1/None]}, "expect", "spice": {corner:
+    [LatchSample]}, "mismatches": [text], "pass"}. A sample passes when ngspice's full-swing
+    level, the model's and latch_expected's are one value. annotate: the model's check
+    parameters are `char`'s (the model as an SDF of that corner would time it: its own are
+    the typ .char's), so that model, sequence and expectation take one set of windows.
+    n_slots: the sequence's first slots only (a twin needs no more than its slot)."""
     from flow import verilog_model   # it imports this module
-    seq = latch_sequence(recipe, char_checks(char, recipe), inside=inside,
-                         hold_margin_ns=hold_margin_ns)
+    checks = char_checks(char, recipe)
+    seq = latch_sequence(recipe, checks, inside=inside, hold_margin_ns=hold_margin_ns,
+                         n_slots=n_slots)
     run_dir = fresh_run_dir(run_name or f"func_{recipe.cell}")
     dut = prepare_netlist(netlist, run_dir / "dut.sp")
+    params = {name: checks[key] for name, key in verilog_model.CHECK_PARAMS.items()} \
+        if annotate else None
     model = verilog_model.simulate_events(verilog, recipe, seq.start, seq.events, seq.samples,
-                                          run_name=f"{run_dir.name}_vmodel")
+                                          run_name=f"{run_dir.name}_vmodel", params=params)
     with ThreadPoolExecutor(max_workers=WORKERS) as pool:
         futures = {c: pool.submit(run_latch, dut, recipe, FUNC_CORNERS[c], run_dir / c, seq,
                                   roles) for c in corners}
@@ -432,9 +475,9 @@ def _latch_main(args, recipe) -> int:
     verilog = args.verilog or REPO / "build" / "lib" / "verilog" / f"{recipe.cell}.v"
     char = args.char or REPO / "build" / "char" / f"{recipe.cell}_typ.char"
     res = latch_func_check(args.netlist, recipe, verilog, char, args.corners or LATCH_CORNERS,
-                           inside=args.inside)
+                           inside=args.inside, annotate=args.annotate)
     seq = res["sequence"]
-    print(f"latch sequence: seed {LATCH_SEED}, {len(seq.kinds)} slots of {SLOT_NS} ns, checks "
+    print(f"latch sequence: seed {LATCH_SEED}, {len(seq.kinds)} slots of {seq.slot_ns} ns, checks "
           f"{seq.checks}" + (f", data edge inside the window of slot {seq.inside}"
                              if seq.inside is not None else ""))
     show = lambda v: "x" if v is None else str(v)
@@ -462,6 +505,8 @@ def _main(argv=None) -> int:
     ap.add_argument("--verilog", help="a latch: its model, default build/lib/verilog/<cell>.v")
     ap.add_argument("--char", help="a latch: its typ .char, default build/char/<cell>_typ.char")
     ap.add_argument("--inside", choices=["hold"], help="a latch: the twin sequence")
+    ap.add_argument("--annotate", action="store_true",
+                    help="a latch: the model timed with --char's windows (a corner other than typ)")
     args = ap.parse_args(argv)
     try:
         recipe = cells.recipe(args.cell)

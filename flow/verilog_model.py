@@ -133,14 +133,21 @@ def _run(verilog, tb_text: str, run_name: str, power_pins: bool) -> str:
     return run.stdout
 
 
-def _bench(recipe, power_pins: bool, start: dict, events: list, extra=()) -> str:
+def _bench(recipe, power_pins: bool, start: dict, events: list, extra=(), params=None) -> str:
     """A testbench: inputs as regs, outputs as wires, the model by name; one initial block
     sets the inputs to `start` {pin: 0/1} at time 0, then runs `events` [(time ns,
-    statement)] in time order; `extra` lines after it."""
+    statement)] in time order; `extra` lines after it. `params` {NAME: value} overrides the
+    model's parameters on its instance (a latch's CHECK_PARAMS: the model annotated with
+    another corner's windows, as an SDF would); ModelError for a name not in CHECK_PARAMS."""
     decl, conns = _ports(recipe, power_pins)
+    bad = sorted(set(params or {}) - set(CHECK_PARAMS))
+    if bad:
+        raise ModelError(f"parameters {bad} are not the model's {sorted(CHECK_PARAMS)}")
+    over = ", ".join(f".{k}({float(v)!r})" for k, v in sorted((params or {}).items()))
+    inst = f"  {recipe.cell} {'#(' + over + ') ' if over else ''}dut ({conns});"
     lines = [f"`timescale {TIMESCALE}", "module tb;",
              *(f"  reg {p};" for p in recipe.inputs), *(f"  wire {p};" for p in recipe.outputs),
-             *decl, f"  {recipe.cell} dut ({conns});", "  initial begin",
+             *decl, inst, "  initial begin",
              *(f"    {p} = 1'b{start[p]};" for p in recipe.inputs)]
     t_now = 0.0
     for t, stmt in sorted(events, key=lambda e: e[0]):
@@ -187,14 +194,15 @@ def expected(recipe, states=None) -> dict:
 
 
 def simulate_events(verilog, recipe, start: dict, events: list, samples: list,
-                    run_name: str | None = None, power_pins: bool = False) -> dict:
+                    run_name: str | None = None, power_pins: bool = False,
+                    params=None) -> dict:
     """The model under a sequence of input events [(t ns, pin, 0/1)] from `start` {pin: 0/1};
-    {output: [sample at each of `samples` (ns): 0, 1 or None for x/z]}."""
+    {output: [sample at each of `samples` (ns): 0, 1 or None for x/z]}. `params`: _bench's."""
     evs = [(t, f"{p} = 1'b{v};") for t, p, v in events]
     for k, t in enumerate(samples):
         for o in recipe.outputs:
             evs.append((t, f'$display("SAMPLE {o} {k} %b", {o});'))
-    out = _run(verilog, _bench(recipe, power_pins, start, evs),
+    out = _run(verilog, _bench(recipe, power_pins, start, evs, params=params),
                run_name or f"vmodel_{recipe.cell}", power_pins)
     found = {(o, int(k)): v for o, k, v in re.findall(r"^SAMPLE (\S+) (\d+) (\S+)$", out, re.M)}
     want = [(o, k) for o in recipe.outputs for k in range(len(samples))]

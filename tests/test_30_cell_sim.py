@@ -12,7 +12,10 @@
   equal to flow.func_check.latch_expected. Twins: the sequence with one data edge inside a
   hold window, which the model must flag (x) and the comparison then fails; and a copy of
   the extracted netlist with D and CLK swapped in its subckt port order, instantiated in the
-  recipe's port order, which must fail the comparison.
+  recipe's port order, which must fail the comparison. At the spec's slow corner (1.08 /
+  3.0 V, 125 C) the same on a sequence drawn from the slow .char's windows, against the
+  model annotated with them (func_check.ANNOTATED); its twin puts one data edge inside the
+  slow hold window and must fail.
 - Static current (flow.static_current): per input state of the recipe (a latch: per held
   state, set by a sequence), reached by real edges of every input and held 20 us, static = sum of |I| of the supplies at the end of the hold;
   the off-device leakage is the sum of |Id| (0 V ammeters on both channel ends; the drain is
@@ -39,6 +42,7 @@
 Missing build files or kit: the test fails with a message (never skips).
 """
 import re
+import tomllib
 from concurrent.futures import ThreadPoolExecutor
 
 import pytest
@@ -48,7 +52,7 @@ from flow import cells, paper_bench, static_current, verilog_model
 from flow.extract import extract
 from flow import func_check
 from flow.func_check import FUNC_CORNERS, pattern, run_pattern, sequences
-from flow.kit import REPO, NoKit, fresh_run_dir, kit_root
+from flow.kit import REPO, SHARED, NoKit, fresh_run_dir, kit_root
 from flow.spice.netlist import prepare_netlist
 
 # Cells with a paper-bench report (python -m flow.paper_bench --report --cell CELL).
@@ -422,6 +426,77 @@ def test_latch_hold_window_twin_fails_the_comparison(latch):
     assert not res["pass"]
     slots = {int(re.search(r" slot (\d+) ", m).group(1)) for m in res["mismatches"]}
     assert k in slots and slots <= set(flagged), res["mismatches"]
+
+
+def slow_char(cell):
+    return need(REPO / f"build/char/{cell}_slow.char")
+
+
+def test_slow_is_the_spec_corner():
+    """The annotated corner is the shared spec's slow corner (mos_ss, 1.08 / 3.0 V, 125 C)."""
+    assert func_check.ANNOTATED == ("slow",)
+    want = tomllib.loads((SHARED / "spec/signoff.toml").read_text())["corner"]
+    slow = next(c for c in want if c["name"] == "slow")
+    got = func_check.FUNC_CORNERS["slow"]
+    assert (got.process, got.vdd, got.vddh, got.temp) == \
+        (slow["process"], slow["vdd"], slow["vddh"], slow["temperature"])
+
+
+def test_latch_slow_sequence_from_slow_windows(latch):
+    """The slow sequence: the same seed and kinds as the typ one, its windows the slow
+    .char's (wider: every setup longer, every hold earlier, than typ's), its slot stretched
+    to fit them, every data edge outside those windows by the stated margins."""
+    typ = latch_seq(latch)
+    checks = func_check.char_checks(slow_char(latch.cell), latch)
+    seq = func_check.latch_sequence(latch, checks)
+    assert seq.checks == checks and seq.kinds == typ.kinds
+    assert all(checks[k] > typ.checks[k] for k in ("setup_rise", "setup_fall", "mpw")), checks
+    assert all(checks[k] < typ.checks[k] for k in ("hold_rise", "hold_fall")), checks
+    assert seq.slot_ns == func_check.slot_ns(checks) >= func_check.SLOT_NS
+    d, en = latch.latch["data_in"], latch.latch["enable"]
+    closes = [t for t, p, v in seq.events if p == en and v == 0]
+    for t, p, v in seq.events:
+        if p == d:
+            near = min(closes, key=lambda c: abs(c - t))
+            assert not near - func_check._setup(checks, v) <= t <= near + func_check._hold(checks, v), (t, near)
+
+
+def test_latch_matches_model_at_slow(latch):
+    """The extracted netlist at the spec's slow corner against the model annotated with the
+    slow .char's windows, on the sequence drawn from them: every slot of every output
+    agrees with the model and with latch_expected."""
+    c = latch.cell
+    res = func_check.latch_func_check(ext(c), latch, verilog(c), slow_char(c),
+                                      corners=func_check.ANNOTATED, annotate=True,
+                                      run_name=f"test30_latch_slow_{c}")
+    assert res["pass"], res["mismatches"]
+    assert all(v is not None for o in latch.outputs for v in res["model"][o]), res["model"]
+    assert res["model"] == res["expect"]
+
+
+def test_latch_slow_hold_window_twin_fails(latch):
+    """The slow sequence up to and including its first hold slot, that slot's data edge in
+    the middle of the slow hold window: the annotated model flags it, and the comparison at
+    slow fails there and only there. The same slots with the model as written (typ windows,
+    not annotated) do not flag it: the twin tests the slow windows, not the typ ones."""
+    c = latch.cell
+    checks = func_check.char_checks(slow_char(c), latch)
+    k = func_check.latch_sequence(latch, checks, inside="hold").inside
+    res = func_check.latch_func_check(ext(c), latch, verilog(c), slow_char(c),
+                                      corners=func_check.ANNOTATED, annotate=True,
+                                      inside="hold", n_slots=k + 1,
+                                      run_name=f"test30_latch_slow_twin_{c}")
+    assert res["sequence"].inside == k and res["sequence"].kinds[k] == "hold"
+    for o in latch.outputs:
+        flagged = [j for j, v in enumerate(res["model"][o]) if v is None]
+        assert flagged == [k], res["model"][o]
+    assert not res["pass"]
+    slots = {int(re.search(r" slot (\d+) ", m).group(1)) for m in res["mismatches"]}
+    assert slots == {k}, res["mismatches"]
+    seq = res["sequence"]
+    plain = verilog_model.simulate_events(verilog(c), latch, seq.start, seq.events, seq.samples,
+                                          run_name=f"test30_latch_slow_twin_plain_{c}")
+    assert all(v[k] is not None for v in plain.values()), plain
 
 
 PORTS_SWAPPED = planted.script("net_ports_swapped")

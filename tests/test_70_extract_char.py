@@ -333,8 +333,9 @@ SCHEMATIC_HOLD_MARGIN_NS = 0.5
 
 def latch_function(netlist, recipe, tag, hold_margin_ns=func_check_mod.HOLD_MARGIN_NS):
     """A latch has no truth table: its netlist against its Verilog model on the fixed-seed
-    sequence (flow.func_check.latch_func_check) at typ and ss_nom, the corners its margins
-    are sized for (the slow corner is not run: UNMET.md gap-latch-function-slow)."""
+    sequence (flow.func_check.latch_func_check) at typ and ss_nom, on the typ .char's windows
+    (the slow corner, on the slow .char's windows with the model annotated, runs on the
+    extracted netlist in test_30)."""
     res = func_check_mod.latch_func_check(
         netlist, recipe, REPO / f"build/lib/verilog/{recipe.cell}.v",
         REPO / f"build/char/{recipe.cell}_typ.char", run_name=tag, hold_margin_ns=hold_margin_ns)

@@ -377,6 +377,11 @@ it (the tests are parametrised over the registry and every corner):
   that sequence (seed 20261217, 64 slots of 6 ns: data, enable, setup-side, hold-side and
   pulse events, kept out of the typ windows by stated margins) at mos_tt and mos_ss; a twin
   with one D edge inside the hold window must fail it, as must D and CLK swapped (test_30).
+  At the spec's slow corner (mos_ss, 1.08 / 3.0 V, 125 C) the extracted netlist runs on the
+  same seed's sequence drawn from the slow .char's windows (slots stretched to fit its
+  longest setup), against the model annotated with those windows (its five check
+  parameters overridden on the instance, as an SDF of that corner would time it); a twin
+  with one D edge inside the slow hold window must fail it (test_30).
 - **Twins**: every gate has a case just past its limit that must fail and one just inside
   that must pass (each test module's docstring lists its twins).
 

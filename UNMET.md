@@ -102,7 +102,6 @@ fails a check except where said.
 |---|---|---|
 | `gap-latch-fast-slews` | ls_dlat_x1's Liberty and safe-operating rating start at 0.05 ns input slews: at a 0.02 ns CLK edge (mos_ff, 3.6 V) the CLK wiring's coupling (about 2.6 fF into clkb, extracted) and the clock edges kick the clocked feedback's inner node to MFN2 \|Vds\| 3.960 V, the hv limit with no margin. A 1.2 V D edge from the core can be faster than 0.05 ns (STA extrapolates the tables there); nothing in the block checks that the slew at a latch pin is within the rating | a clock input stage and feedback whose inner nodes are not kicked (or a placement that keeps the clock's wiring off them), then the axis back to 0.02 ns; a min-slew check in the block |
 | `gap-sta-latch-dq-min` | OpenSTA 3.1.0 propagates no min arrival through a latch's D->Q arc (clocked, or with its enable held at 1 by case analysis), so the block's D->Q hold figure for the latches is a bound flow/block/sta.tcl computes (the CLK->Q hold slack plus the early-derated least D->Q less the largest CLK->Q, from report_dcalc), not a timed path | an STA that times the transparent arc on its min side |
-| `gap-latch-function-slow` | ls_dlat_x1's function against its Verilog model runs at typ and ss_nom only (schematic and extracted): the sequence keeps its data edges out of the typ setup/hold windows by margins sized for mos_ss at nominal supplies, and the slow corner (1.08 / 3.0 V, 125 C) widens the windows past them | a sequence whose margins come from the slow Liberty's windows, run at slow |
 | `gap-generator-off-grid` | ls_up_x1 with MI2N and MI2P both 1.5x: bslice writes the slice and kit DRC finds 97 markers (Cont and Metal1 off the 5 nm grid, pSD.i1) that bslice's own check does not see | a grid and pSD-enclosure check in bslice, the size sweep |
 | `gap-power-sequencing` | no bench of either supply off or ramping; the Liberty's power_down_function is not checked against one | the sequencing bench and its limits in the spec |
 | `gap-cannot-run` | some checks pass where they cannot run: a truncated ngspice raw file is read as whole, a crashed LVS run passes test_60; the block's STA log and report parsers have no test on a made-up or garbled log | a numbered error on every unparsed line, and a garbled-input test per gate |
