@@ -38,8 +38,13 @@ generator: deps venv
 views: generator
 	$(PY) -m flow.make_views
 
+# Two pytest workers, one test module each (--dist loadfile: a module's fixtures and run
+# folders stay in one process). Each module runs at most 2 ngspice or kit runs at once; two
+# modules at once fill the core a module leaves idle while one long ngspice run goes on
+# (the tests took 35 min of CPU in 24 min of wall time on 2 cores with one worker).
+TEST_WORKERS ?= 2
 test: views
-	$(PY) -m pytest -p no:cacheprovider -q --durations=25 tests
+	$(PY) -m pytest -p no:cacheprovider -q -n $(TEST_WORKERS) --dist loadfile --durations=25 tests
 
 # Solver figures and CPU seconds per cell, characterisation seconds per corner; the table also
 # goes to reports/bench.md. BENCH_ARGS="--no-char" or "--cells ls_up_x1" narrows it.

@@ -80,7 +80,10 @@ def runs(request):
     res = {"cell": cell, "a": a, "b": b, "snap_a": snapshot(a), "snap_b": snapshot(b)}
     res["bad_tmpl"] = run(b, template=CASES / "bad_nwell_gap.tmpl")
     res["snap_b_bad_tmpl"] = snapshot(b)
-    res["no_gap"] = planted.run_generator("src_nwell_gap_dropped.diff", cell, b)
+    # The fault is in the width model's NWell spacing; the damaged run stops after the width
+    # proof (--length-dtime 0): the Metal2 length pass took 54 of its 57 s on ls_dlat_x1.
+    res["no_gap"] = planted.run_generator("src_nwell_gap_dropped.diff", cell, b,
+                                          extra=("--length-dtime", "0"))
     res["snap_b_no_gap"] = snapshot(b)
     return res
 

@@ -6,7 +6,8 @@ kit LVS from nothing but their two files; and a mixed abutment array of all of t
 stacked on and beside every other, right edges on one seam, array.build_mixed_array) with its twin.
 
 The kit runs are independent, so a module fixture starts them all on a 2-worker pool
-(each kit DRC/LVS and each bslice run is single-threaded: 2 cores in total); each test
+(each kit DRC/LVS and each bslice run is single-threaded: 2 at a time in this module, which
+`make test` runs beside one other module); each test
 waits for its own result. Inputs come from `make views` (build/lib/gds/<cell>.gds).
 The damaged copies are the deliberate test bugs of tests/damage/ (tests/planted.py): a
 patch to a copy of src/ whose generator draws the cell into a fresh run folder, or a KLayout

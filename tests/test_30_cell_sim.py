@@ -87,20 +87,33 @@ def typ_char(cell):
     return need(REPO / f"build/char/{cell}_typ.char")
 
 
-def latch_seq(recipe, inside=None):
+# A damaged latch copy must fail on the sequence's first DAMAGE_SLOTS slots, which hold every
+# event kind at least twice (test_latch_sequence_covers_every_kind): the model's and the
+# expected samples there are the full sequence's first ones (the same draws, and neither
+# looks ahead), and a quarter of the slots cost the twin a quarter of the transient.
+DAMAGE_SLOTS = 24
+
+
+def latch_seq(recipe, inside=None, n_slots=func_check.LATCH_SLOTS):
     """The latch's sequence, its windows from the typ .char (flow.func_check module doc)."""
     checks = func_check.char_checks(typ_char(recipe.cell), recipe)
-    return func_check.latch_sequence(recipe, checks, inside=inside)
+    return func_check.latch_sequence(recipe, checks, inside=inside, n_slots=n_slots)
 
 
-def spice_samples(netlist, recipe, tag: str, roles=()) -> dict:
+def first(samples: dict, n: int) -> dict:
+    """{output: the first n samples}."""
+    return {o: v[:n] for o, v in samples.items()}
+
+
+def spice_samples(netlist, recipe, tag: str, roles=(), n_slots=func_check.LATCH_SLOTS) -> dict:
     """{process: {output: sampled logic sequence}} at mos_tt and mos_ss, two ngspice at a time
-    (a latch: on latch_seq; roles: the pin of each subckt port, empty: by name)."""
+    (a latch: on latch_seq, its first n_slots slots; roles: the pin of each subckt port,
+    empty: by name)."""
     run_dir = fresh_run_dir(tag)
     dut = prepare_netlist(netlist, run_dir / "dut.sp")
     with ThreadPoolExecutor(max_workers=2) as pool:
         if recipe.kind == "latch":
-            seq = latch_seq(recipe)
+            seq = latch_seq(recipe, n_slots=n_slots)
             futs = {p: pool.submit(func_check.run_latch, dut, recipe, FUNC_CORNERS[c],
                                    run_dir / c, seq, roles) for p, c in CORNERS.items()}
             return {p: func_check.latch_sequences(f.result()) for p, f in futs.items()}
@@ -229,8 +242,9 @@ def test_only_contact_removed_fails_the_comparison(cell, model_samples, only_con
     state where the NMOS is on)."""
     choice, netlist = only_contact_netlist
     assert choice.lost, choice
-    got = spice_samples(netlist, cell, f"test30_func_only_contact_{cell.cell}")
-    if all(samples != model_samples for samples in got.values()):
+    n = DAMAGE_SLOTS if cell.kind == "latch" else len(pattern(cell))
+    got = spice_samples(netlist, cell, f"test30_func_only_contact_{cell.cell}", n_slots=n)
+    if all(samples != first(model_samples, n) for samples in got.values()):
         return
     assert choice.piece == "gate", (choice, got)
     res = static_current.run_static(netlist, cell, [], "mos_tt",
@@ -387,6 +401,11 @@ def test_latch_sequence_covers_every_kind(latch):
     seq = latch_seq(latch)
     counts = {k: seq.kinds.count(k) for k in func_check.LATCH_KINDS}
     assert all(n >= 5 for n in counts.values()), counts
+    early = {k: seq.kinds[:DAMAGE_SLOTS].count(k) for k in func_check.LATCH_KINDS}
+    assert all(n >= 2 for n in early.values()), early
+    short = latch_seq(latch, n_slots=DAMAGE_SLOTS)
+    assert short.kinds == seq.kinds[:DAMAGE_SLOTS] and short.samples == seq.samples[:DAMAGE_SLOTS]
+    assert [e for e in seq.events if e[0] < short.t_end] == short.events
     assert seq == latch_seq(latch), "the sequence is not repeatable"
     d, en = latch.latch["data_in"], latch.latch["enable"]
     for k in (k for k, kind in enumerate(seq.kinds) if kind == "hold"):
@@ -414,8 +433,10 @@ def test_latch_hold_window_twin_fails_the_comparison(latch):
     inside="hold"): the model flags it (x from that slot until the enable opens again) and
     the comparison with the extracted netlist at mos_tt fails there and only there."""
     c = latch.cell
+    k = latch_seq(latch, inside="hold").inside
     res = func_check.latch_func_check(ext(c), latch, verilog(c), typ_char(c), corners=("typ",),
-                                      run_name=f"test30_latch_twin_{c}", inside="hold")
+                                      run_name=f"test30_latch_twin_{c}", inside="hold",
+                                      n_slots=k + 1)
     k = res["sequence"].inside
     assert k is not None and res["sequence"].kinds[k] == "hold"
     for o in latch.outputs:
@@ -522,8 +543,9 @@ def test_latch_data_enable_swapped_fails_the_comparison(latch, where, tmp_path):
         assert LABELS_SWAPPED.apply(need(REPO / f"build/lib/gds/{c}.gds"), c, gds, d, en) >= 2
         bad = extract(gds, c, list(latch.ports), run_name=f"test30_labels_swapped_extract_{c}").spice
         roles = []
-    got = spice_samples(bad, latch, f"test30_func_swapped_{c}_{where.split()[1]}", roles=roles)
-    want = expected(latch)
+    got = spice_samples(bad, latch, f"test30_func_swapped_{c}_{where.split()[1]}", roles=roles,
+                        n_slots=DAMAGE_SLOTS)
+    want = first(expected(latch), DAMAGE_SLOTS)
     for process, samples in got.items():
         assert samples != want, process
 
@@ -575,6 +597,7 @@ def test_latch_open_n4_fails_the_comparison(latch_ksf):
     netlist = open_n4_extraction(latch_ksf, "test30_latch_open_n4")
     want = simulate_model(verilog(c), latch_ksf, f"test30_vmodel_open_n4_{c}")
     assert want == expected(latch_ksf), want
-    got = spice_samples(netlist, latch_ksf, f"test30_func_latch_open_n4_{c}")
+    got = spice_samples(netlist, latch_ksf, f"test30_func_latch_open_n4_{c}",
+                        n_slots=DAMAGE_SLOTS)
     for process, samples in got.items():
-        assert samples != want, process
+        assert samples != first(want, DAMAGE_SLOTS), process

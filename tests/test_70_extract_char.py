@@ -377,11 +377,15 @@ def test_extracts_like_its_schematic(extracted):
 
 
 def test_extracted_functional(extracted):
+    """This module's extraction is build/ext's (same_extraction), which test_30 runs against
+    the Verilog model at typ and ss_nom on the same pattern and sequence (a latch also at the
+    slow corner, with its twins). Here what test_30 does not run: a combinational cell at the
+    slow corner (1.08 / 3.0 V, 125 C, 12 ns bits)."""
     recipe, ex = extracted
+    assert same_extraction(REPO / f"build/ext/{recipe.cell}.spice", ex.spice), \
+        "build/ext differs from a fresh extraction of build/lib/gds: run `make views`"
     if recipe.kind == "latch":
-        return latch_function(ex.spice, recipe, f"test_func_{recipe.cell}")
-    res = func_check(ex.spice, recipe, ("typ", "ss_nom"), run_name=f"test_func_{recipe.cell}")
-    assert all(r.ok for rows in res.values() for r in rows), res
+        return
     res = func_check(ex.spice, recipe, ("slow",), run_name=f"test_func_{recipe.cell}_slow",
                      bit_ns=12.0)
     assert all(r.ok for rows in res.values() for r in rows), res
