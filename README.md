@@ -21,20 +21,37 @@ CP-SAT from the machine's `/opt/or-tools` (`ORTOOLS_ROOT`; no Debian or PyPI pac
 C++ headers, so `make` stops with a message naming the folder when it is missing). The
 kit is read from `$PDK_ROOT/ihp-sg13g2` (default `/opt/pdk`); the Makefile exports
 `PDK=ihp-sg13g2` (the machine sets `sky130A`). A kit-dependent step without an SG13G2 kit says
-`nokit` and fails. With the latch in the registry (`HOME=$(mktemp -d) taskset -c 6,7 bash .ci/run`
-on a fresh clone of commit 3fe6d3b, 2026-12-17, other runs on the machine's other cores)
-`.ci/run` took 49 min 16 s: `make views` about 29 min (ls_dlat_x1 alone about 19: three
-corners of characterisation at about 3.6 min and of the independent bench at about 2.3 min
-each), the tests 20 min 39 s (1220 passed, 7 listed misses; 4 failures and 2 errors, mended in
-the commits after it). Before the latch, on 2 cores (`HOME=$(mktemp -d) taskset -c 6,7 bash .ci/run` on a fresh clone of
-commit d910fa8, 2026-12-17, an 8-core machine otherwise idle) `.ci/run` took 35 min 49 s, of
-which the tests (945 passed, 1 listed miss) took 18 min 51 s, the builds of the five patched
-generators (`tests/damage/`) among them: 31 to 39 s each in a `pytest tests` run on 2 cores
-(`taskset -c 6,7`, 2026-12-17) of the working tree just before commit 6991910. Earlier
-fresh-clone runs of the same command on the same machine took 28 min 9 s (commit 6991910, DRC
-at 2 threads a deck), 50 min 18 s (commit 6e22933) and 60 min 32 s (commit 243a414, other runs
-on the other cores). What moves the figure that much between runs on an idle machine is not
-known, so the margin to the hour CI must keep is read from the slowest.
+`nokit` and fails.
+
+`make test` runs two test modules at a time (pytest-xdist, `-n 2 --dist loadfile`; `make test
+TEST_WORKERS=1` runs one): each module keeps at most two ngspice or kit runs going, and a
+module's one-ngspice phases (the latch's 64-slot transients) left a core idle behind them, so
+that one worker used 35 min of CPU in 24 min 26 s of wall time on 2 cores (`taskset -c 0,1
+pytest tests`, working tree of commit db4c551 with the views built, 2026-12-18); two workers
+took 18 min 25 s for the same 1327 passed and 4 listed misses (the same command with `-n 2
+--dist loadfile`, on that tree with the nwell-gap copy's run cut to its width proof; commit
+56bc53e then also ran the damaged latch copies on the sequence's first 24 slots and dropped
+test_70's repeat of test_30's typ and ss_nom runs, giving the 17 min 4 s below).
+
+CI time, the figure of commit 56bc53e (the commits after it change only README.md and
+UNMET.md): `CI=true HOME=$(mktemp -d) taskset -c 0,1 bash .ci/run` on a fresh clone with
+`../shared` beside it, 2026-12-18, an 8-core machine with three other fresh-clone runs of the
+same commit pinned to its six other cores (the slowest condition; commit d37873d took 68 min
+14 s in it): 45 min 13 s, green (1327 passed, 4 listed misses). Of it:
+the generator and the venv 0.5 min, `make views` 27.6 min (ls_dlat_x1 17.4 min, ls_up_x4 6.8,
+ls_up_x1 1.9, ls_dn_x1 1.5: each cell's extraction, three corners of characterisation and of
+the independent bench, and the safe-operating check), the tests 17 min 4 s. The three runs
+beside it, each on its own 2 cores at the same time: 45 min 1 s, 46 min 15 s and 46 min 9 s.
+
+That leaves 14 min to the hour, not room for the 10 to 20 cells the release asks for: every cell
+adds its `make views` (above: 1.5 to 7 min a combinational cell, 17 min the latch) and its
+share of the tests, so three more combinational cells of ls_up_x4's size, or one more latch,
+would fill it. This is not mended here: the work per cell (three corners of tables, the
+independent bench's re-simulation of every entry type, the latch's bisected checks, 425 and
+212 ngspice runs a corner) is what the sign-off asks for, and 2 cores run it at about the rate
+above. `fig-ci-cell-room` in UNMET.md holds it. Earlier fresh-clone figures on the same kind of
+machine: 49 min 16 s (commit 3fe6d3b, other runs on the other cores), 35 min 49 s (d910fa8,
+idle, before the latch), 28 min 9 s (6991910), 50 min 18 s (6e22933), 60 min 32 s (243a414).
 
 ## Layout of the repository
 
@@ -402,7 +419,7 @@ patch, and finds a test that plants each):
 | `src_nwell_gap_dropped.diff`: the placer draws the NWells half NW.b apart (or, with one NWell, half NW.b short of a mirrored neighbour's) | `src/solve/placer.cc` | every registry cell | bslice's own check rejects the layout (BS-401, NW.b1) and writes it to `rejected/` only (test_10, which measures the written gap: 0.31 um); the kit DRC of that layout fires NW.b, ls_dn_x1 beside a mirrored ls_up_x1 (test_20). A gap between NW.b and NW.b1 the kit deck would not see: `copy-nwell-gap-written` in UNMET.md |
 | `src_dog_bone_ears_dropped.diff`: a dog-bone finger without its ears | `src/cell/slice_builder.cc` | ls_up_x1 with a 0.15 um MI1N (`tests/cases/ls_up_x1_narrow_mi1n.cdl`); no registry cell has a finger narrower than one contact | bslice's own check, BS-401 Cnt.g (test_10) |
 | `src_mi1n_drain_open.diff`: MI1N's drain loses its Via1s | `src/cell/slice_builder.cc` | every registry cell | kit LVS mismatch (test_20) |
-| `src_mn3_drain_open.diff`: MN3's drain (n4) loses its Via1s | `src/cell/slice_builder.cc` | ls_up_x1, ls_up_x4 (the KSF cells); ls_dlat_x1 (its converter) | the extracted netlist's function against the Verilog model at mos_tt and mos_ss, and for the shifters the static-current check at A=0 (test_30; the latch on its sequence) |
+| `src_mn3_drain_open.diff`: MN3's drain (n4) loses its Via1s | `src/cell/slice_builder.cc` | ls_up_x1, ls_up_x4 (the KSF cells); ls_dlat_x1 (its converter) | the extracted netlist's function against the Verilog model at mos_tt and mos_ss, and for the shifters the static-current check at A=0 (test_30; the latch on its sequence's first 24 slots, which hold every event kind twice, as its other damaged copies) |
 | `src_vddh_vdd_short.diff`: a via stack joins the VDD rail to the VDDH track | `src/cell/slice_builder.cc` | every registry cell | kit LVS mismatch (test_20) |
 | `gds_space_cut.py`: one Metal1 space cut to half M1.b | a cell's GDS | every registry cell; the kit's sg13g2_inv_1 | kit DRC M1.b (test_20, test_60); the XOR no longer finds the kit cell (test_60) |
 | `gds_only_contact_removed.py`: the only contact of a transistor's gate or diffusion removed | a cell's GDS | every registry cell | kit LVS mismatch (test_20); the extracted function against the Verilog model, or for a floating gate whose stage still switches the static-current check (test_30) |
