@@ -427,6 +427,23 @@ def test_plan_refuses_a_block_without_a_registry_cell(tmp_path, cell):
         assert not any(c in str(e.value) for c in cells.names() if c != cell), e.value
 
 
+@pytest.mark.parametrize("comment", ["//", "/*"])
+def test_commented_out_instance_is_not_in_the_block(tmp_path, comment):
+    """Every ls_up_x1 instance commented out (line comments, or one block comment around
+    each): the plan names ls_up_x1, as when the lines are gone."""
+    text = plan.VERILOG.read_text()
+    pat = re.compile(r"^([ \t]*ls_up_x1\s+\w+\s*\([^;]*\)\s*;)", re.M)
+    if comment == "//":
+        new, n = pat.subn(lambda m: "\n".join("// " + l for l in m.group(1).split("\n")), text)
+    else:
+        new, n = pat.subn(lambda m: "/* " + m.group(1) + " */", text)
+    assert n >= 1
+    v = tmp_path / "ls_block.v"
+    v.write_text(new)
+    with pytest.raises(plan.PlanError, match="registry cell ls_up_x1 with no instance"):
+        plan.column(v)
+
+
 def test_plan_names_every_registry_cell_left_out(tmp_path):
     """Two cells left out (one of them only in a registry the block has never heard of):
     both named, in order."""

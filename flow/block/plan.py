@@ -83,7 +83,10 @@ class Slice:
 
 
 def _text(verilog: Path) -> str:
-    return re.sub(r"//[^\n]*", "", Path(verilog).read_text())
+    """The Verilog without its comments (/* */ and //): an instance commented out is not in
+    the block, and must not count as one of the registry's."""
+    text = re.sub(r"/\*.*?\*/", " ", Path(verilog).read_text(), flags=re.S)
+    return re.sub(r"//[^\n]*", "", text)
 
 
 def ports(verilog: Path = VERILOG) -> list:
