@@ -43,8 +43,8 @@ HV_TIES_REMOVED = planted.script("gds_hv_ptaps_removed")
 LABELS_SWAPPED = planted.script("gds_labels_swapped")
 PORTS_SWAPPED = planted.script("net_ports_swapped")
 SIZE_STEP = planted.script("net_device_size_step")
-# The kit deck compares W and L with KLayout's default relative tolerance, 1e-6 (kit-notes,
-# "LVS"): a copy with one device's W or L twice that far off must fail LVS, one half that far
+# The kit deck compares W and L with KLayout's default relative tolerance, 1e-6 (SG13G2 kit
+# notes for boundary-slice, section LVS): a copy with one device's W or L twice that far off must fail LVS, one half that far
 # must still match (the twin: the failure is the tolerance's, not the edit's).
 LVS_REL_TOLERANCE = 1e-6
 SIZE_STEPS = {"w_past": ("w", 2.0), "l_past": ("l", 2.0), "w_within": ("w", 0.5)}

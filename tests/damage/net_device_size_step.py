@@ -5,8 +5,8 @@ device line of the subcircuit (the device is the file's, chosen by position, not
 the same fault lands on every cell), its `w` or `l` value times (1 + `rel`), written in um
 with ten decimals. The layout is not touched: the copy describes a device of another size than
 the one drawn, which LVS must fail once the step is past the LVS setup's tolerance (the kit
-deck compares W and L with KLayout's default relative 1e-6, kit-notes "LVS"); a step within
-it must still match (the twin).
+deck compares W and L with KLayout's default relative 1e-6: SG13G2 kit notes for
+boundary-slice, section LVS); a step within it must still match (the twin).
 """
 import re
 from pathlib import Path

@@ -34,7 +34,8 @@ took 18 min 25 s for the same 1327 passed and 4 listed misses (the same command 
 test_70's repeat of test_30's typ and ss_nom runs, giving the 17 min 4 s below).
 
 CI time, the figure of commit 56bc53e (the commits after it change README.md and UNMET.md,
-and the block plan's reading of comments in ls_block.v, with its test_26 twins): `CI=true HOME=$(mktemp -d) taskset -c 0,1 bash .ci/run` on a fresh clone with
+two comments that cite the kit notes, and the block plan's reading of comments in ls_block.v,
+with its test_26 twins): `CI=true HOME=$(mktemp -d) taskset -c 0,1 bash .ci/run` on a fresh clone with
 `../shared` beside it, 2026-12-18, an 8-core machine with three other fresh-clone runs of the
 same commit pinned to its six other cores (the slowest condition; commit d37873d took 68 min
 14 s in it): 45 min 13 s, green (1327 passed, 4 listed misses). Of it:
