@@ -180,8 +180,8 @@ def drift(copy: Path | str = SPEC, source: Path | str = SOURCE) -> list:
 
 def _main(argv=None) -> int:
     argv = sys.argv[1:] if argv is None else argv
-    if argv[:1] == ["--drift"]:
-        copy, source = (argv[1:] + [str(SPEC), str(SOURCE)][len(argv[1:]):])[:2]
+    if argv[:1] == ["--drift"] and len(argv) <= 3:
+        copy, source = argv[1] if len(argv) > 1 else SPEC, argv[2] if len(argv) > 2 else SOURCE
         try:
             lines = drift(copy, source)
         except SpecError as err:

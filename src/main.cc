@@ -181,21 +181,23 @@ int run(int argc, char** argv) {
       if (i + 1 >= argc) throw Error(901, "option " + a + " needs a value\n" + kUsageText);
       return argv[++i];
     };
+    // Option values are read whole (core/number.h): "3x" is not 3.
+    auto not_a = [&](const std::string& v, const char* what) {
+      return Error(902, "option " + a + ": '" + v + "' is not a " + what + "\n" + kUsageText);
+    };
     if (a == "--template") tmpl_path = next();
     else if (a == "--cdl") cdl_path = next();
     else if (a == "--recipe") recipe_path = next();
     else if (a == "--cell") cell = next();
     else if (a == "--out") out = next();
     else if (a == "--kit") kit = next();
-    else if (a == "--seed" || a == "--dtime" || a == "--length-dtime") {
-      // Read whole (core/number.h): "3x" is not 3.
+    else if (a == "--seed") {
       const std::string v = next();
-      double x = 0;
-      int seed = 0;
-      if (a == "--seed" ? !parse_whole(v, seed) : !(parse_number(v, x) && x >= 0))
-        throw Error(902, "option " + a + ": '" + v + "' is not a " + (a == "--seed" ? "whole number" : "number >= 0") + "\n" + kUsageText);
-      if (a == "--seed") lim.seed = seed;
-      else (a == "--dtime" ? lim.width_dtime : lim.length_dtime) = x;
+      if (!parse_whole(v, lim.seed)) throw not_a(v, "whole number");
+    } else if (a == "--dtime" || a == "--length-dtime") {
+      const std::string v = next();
+      double& x = a == "--dtime" ? lim.width_dtime : lim.length_dtime;
+      if (!parse_number(v, x) || x < 0) throw not_a(v, "number >= 0");
     }
     else if (a == "--char") chars.push_back(next());
     else if (a == "--bench") benches.push_back(next());

@@ -44,8 +44,9 @@ LABELS_SWAPPED = planted.script("gds_labels_swapped")
 PORTS_SWAPPED = planted.script("net_ports_swapped")
 SIZE_STEP = planted.script("net_device_size_step")
 # The kit deck compares W and L with KLayout's default relative tolerance, 1e-6 (SG13G2 kit
-# notes for boundary-slice, section LVS): a copy with one device's W or L twice that far off must fail LVS, one half that far
-# must still match (the twin: the failure is the tolerance's, not the edit's).
+# notes for boundary-slice, section LVS): a copy with one device's W or L twice that far off
+# must fail LVS, one half that far must still match (the twin: the failure is the
+# tolerance's, not the edit's).
 LVS_REL_TOLERANCE = 1e-6
 SIZE_STEPS = {"w_past": ("w", 2.0), "l_past": ("l", 2.0), "w_within": ("w", 0.5)}
 LVS_ONLY = SHARED / "cases/c-lvs-only"
@@ -434,11 +435,11 @@ def test_lvs_catches_size_step(jobs, cell, step):
         assert res.match, f"LVS failed {device} {param} {old} -> {new} um (within tolerance): {res.reason}"
 
 
-def test_shared_case_lvs_only():
+def test_shared_case_lvs_only(jobs):
     """The shared case c-lvs-only through `python -m flow.lvs GDS ls_up_x1 FILE`: the paper's
     schematic matches (exit 0); MP1 0.90 -> 0.905 um and A/X exchanged in the .SUBCKT line
     each fail (exit 1), the latter on the pin order."""
-    out = JOBS[("ls_up_x1", "lvs_only_case")]()
+    out = jobs[("ls_up_x1", "lvs_only_case")].result()
     for name, (rc, text) in out.items():
         assert rc is not None, text
     assert out["ls_up_x1_reference.cdl"][0] == 0 and "MATCH" in out["ls_up_x1_reference.cdl"][1]
