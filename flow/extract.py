@@ -19,6 +19,7 @@ from pathlib import Path
 if __package__ in (None, ""):
     sys.path.insert(0, str(Path(__file__).resolve().parent.parent))
 from flow.kit import fresh_run_dir, kit_env, kit_root  # noqa: E402
+from flow.spice.netlist import si_value  # noqa: E402
 
 KIT_MOS = ("sg13_lv_nmos", "sg13_lv_pmos", "sg13_hv_nmos", "sg13_hv_pmos")
 TCL_DIR = Path(__file__).resolve().parent / "magic"
@@ -78,11 +79,10 @@ def _clip_cell(gds: Path, cell: str, out: Path) -> None:
 
 
 def _parse_value(text: str) -> float:
-    scale = {"f": 1e-15, "p": 1e-12, "n": 1e-9, "u": 1e-6, "m": 1e-3, "": 1.0}
-    m = re.fullmatch(r"([-+0-9.eE]+)([fpnum]?)", text)
-    if not m:
-        raise ExtractError(f"bad number {text!r}")
-    return float(m.group(1)) * scale[m.group(2)]
+    try:
+        return si_value(text)
+    except ValueError as err:
+        raise ExtractError(str(err)) from None
 
 
 def parse_magic_spice(text: str):

@@ -13,6 +13,16 @@ from pathlib import Path
 
 MOS_MODELS = ("sg13_lv_nmos", "sg13_lv_pmos", "sg13_hv_nmos", "sg13_hv_pmos")
 GROUND_NETS = ("sub!",)   # CDL global substrate: node 0 in a bench
+SI_SCALE = {"f": 1e-15, "p": 1e-12, "n": 1e-9, "u": 1e-6, "m": 1e-3, "": 1.0}
+
+
+def si_value(text: str) -> float:
+    """A SPICE number with an optional scale letter (f, p, n, u, m), as Magic and our CDL
+    write them: "0.30u" -> 3e-07, "450.00n" -> 4.5e-07. ValueError for anything else."""
+    m = re.fullmatch(r"([-+0-9.eE]+)([fpnum]?)", text)
+    if not m:
+        raise ValueError(f"bad number {text!r}")
+    return float(m.group(1)) * SI_SCALE[m.group(2)]
 
 
 @dataclass

@@ -11,14 +11,7 @@ boundary-slice, section LVS); a step within it must still match (the twin).
 import re
 from pathlib import Path
 
-SCALE_UM = {"": 1e6, "meg": 1e12, "k": 1e9, "m": 1e3, "u": 1.0, "n": 1e-3, "p": 1e-6, "f": 1e-9}
-
-
-def _um(text: str) -> float:
-    m = re.fullmatch(r"([-+0-9.eE]+?)(meg|[kmunpf]?)", text.lower())
-    if not m:
-        raise ValueError(f"{text!r} is not a SPICE length")
-    return float(m.group(1)) * SCALE_UM[m.group(2)]
+from flow.spice.netlist import si_value
 
 
 def size_step(text: str, subckt: str, param: str, rel: float) -> tuple:
@@ -39,7 +32,7 @@ def size_step(text: str, subckt: str, param: str, rel: float) -> tuple:
             for i, w in enumerate(words):
                 key, _, value = w.partition("=")
                 if key.lower() == param and value:
-                    old = _um(value)
+                    old = si_value(value) * 1e6
                     new = old * (1 + rel)
                     words[i] = f"{key}={new:.10f}u"
                     lines[k] = " ".join(words) + "\n"
