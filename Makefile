@@ -41,7 +41,7 @@ views: generator
 # Two pytest workers, one test module each (--dist loadfile: a module's fixtures and run
 # folders stay in one process). Each module runs at most 2 ngspice or kit runs at once; two
 # modules at once fill the core a module leaves idle while one long ngspice run goes on
-# (the tests took 35 min of CPU in 24 min of wall time on 2 cores with one worker).
+# (one worker: 35 min of CPU in 24 min 26 s of wall time on 2 cores; README, "The two commands").
 TEST_WORKERS ?= 2
 test: views
 	$(PY) -m pytest -p no:cacheprovider -q -n $(TEST_WORKERS) --dist loadfile --durations=25 tests

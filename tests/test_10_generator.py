@@ -81,7 +81,9 @@ def runs(request):
     res["bad_tmpl"] = run(b, template=CASES / "bad_nwell_gap.tmpl")
     res["snap_b_bad_tmpl"] = snapshot(b)
     # The fault is in the width model's NWell spacing; the damaged run stops after the width
-    # proof (--length-dtime 0): the Metal2 length pass took 54 of its 57 s on ls_dlat_x1.
+    # proof (--length-dtime 0): the Metal2 length pass took 54 of its 57 s on ls_dlat_x1
+    # (that generator run on the cell with and without the option, one core, tree of commit
+    # db4c551, 2026-12-18).
     res["no_gap"] = planted.run_generator("src_nwell_gap_dropped.diff", cell, b,
                                           extra=("--length-dtime", "0"))
     res["snap_b_no_gap"] = snapshot(b)

@@ -482,6 +482,23 @@ def test_latch_slow_sequence_from_slow_windows(latch):
             assert not near - func_check._setup(checks, v) <= t <= near + func_check._hold(checks, v), (t, near)
 
 
+@pytest.mark.parametrize("order", ["rise_longer", "fall_longer"])
+def test_slot_takes_the_longest_window(order):
+    """slot_ns sizes a slot by the longer setup and the later hold, in either order of the
+    rise and fall values: a setup of 2.4 ns (0.5 + 1.5 x 2.4 + 2.5 = 6.6 -> 7.0 ns; the
+    shorter 0.5 ns would give SLOT_NS), and a hold of 3.0 ns past the close (0.5 + 0.2 +
+    3.05 + 2.5 = 6.25 -> 6.5 ns; the earlier -1.0 ns would give SLOT_NS)."""
+    def checks(setup, hold):
+        rise_first = order == "rise_longer"
+        return {"setup_rise": setup[0] if rise_first else setup[1],
+                "setup_fall": setup[1] if rise_first else setup[0],
+                "hold_rise": hold[0] if rise_first else hold[1],
+                "hold_fall": hold[1] if rise_first else hold[0], "mpw": 0.1}
+    assert func_check.slot_ns(checks((2.4, 0.5), (-1.0, -1.0))) == 7.0
+    assert func_check.slot_ns(checks((0.2, 0.2), (3.0, -1.0))) == 6.5
+    assert func_check.slot_ns(checks((0.5, 0.5), (-1.0, -1.0))) == func_check.SLOT_NS
+
+
 def test_latch_matches_model_at_slow(latch):
     """The extracted netlist at the spec's slow corner against the model annotated with the
     slow .char's windows, on the sequence drawn from them: every slot of every output

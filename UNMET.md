@@ -36,7 +36,7 @@ and LVS, extraction, characterisation, the routed block).
 
 ## Drives not built
 
-Today: ls_up_x1, ls_up_x4, ls_dn_x1. The others of x2, x4 and x8 are not drawn; the size sweep
+Today: ls_up_x1, ls_up_x4, ls_dn_x1, ls_dlat_x1. The others of x2, x4 and x8 are not drawn; the size sweep
 that would show each is clean is not built, and a 1.5x output stage of ls_up_x1 is not clean
 today (`gap-generator-off-grid`).
 
@@ -105,7 +105,7 @@ fails a check except where said.
 | `gap-sta-latch-dq-min` | OpenSTA 3.1.0 propagates no min arrival through a latch's D->Q arc (clocked, or with its enable held at 1 by case analysis), so the block's D->Q hold figure for the latches is a bound flow/block/sta.tcl computes (the CLK->Q hold slack plus the early-derated least D->Q less the largest CLK->Q, from report_dcalc), not a timed path | an STA that times the transparent arc on its min side |
 | `gap-generator-off-grid` | ls_up_x1 with MI2N and MI2P both 1.5x: bslice writes the slice and kit DRC finds 97 markers (Cont and Metal1 off the 5 nm grid, pSD.i1) that bslice's own check does not see | a grid and pSD-enclosure check in bslice, the size sweep |
 | `gap-power-sequencing` | no bench of either supply off or ramping; the Liberty's power_down_function is not checked against one | the sequencing bench and its limits in the spec |
-| `gap-cannot-run` | some checks pass where they cannot run: a truncated ngspice raw file is read as whole, a crashed LVS run passes test_60; the block's STA log and report parsers have no test on a made-up or garbled log | a numbered error on every unparsed line, and a garbled-input test per gate |
+| `gap-cannot-run` | some checks pass where they cannot run: a truncated ngspice raw file is read as whole, the characteriser's own reader of a `.char` (`read_table`, used by its point re-simulations) takes `nan` and keeps an unknown key that has a number, where bslice refuses both, the tests' reading of `ls_block.v` (`tests/sdc_spec.py`) strips `//` comments but not `/* */` ones as the plan does, a crashed LVS run passes test_60; the block's STA log and report parsers have no test on a made-up or garbled log | a numbered error on every unparsed line, and a garbled-input test per gate |
 | `gap-min-max` | no test on unequal inputs in both orders for max_capacitance, default_max_transition, the bench's worst ratio per entry type, the worst static-current ratio, the lower bound against the width, the STA worst slack per corner | those tests |
 
 ## Known misses
