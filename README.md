@@ -33,9 +33,11 @@ took 18 min 25 s for the same 1327 passed and 4 listed misses (the same command 
 56bc53e then also ran the damaged latch copies on the sequence's first 24 slots and dropped
 test_70's repeat of test_30's typ and ss_nom runs, giving the 17 min 4 s below).
 
-CI time, the figure of commit 56bc53e (the commits after it change README.md and UNMET.md,
-two comments that cite the kit notes, and the block plan's reading of comments in ls_block.v,
-with its test_26 twins): `CI=true HOME=$(mktemp -d) taskset -c 0,1 bash .ci/run` on a fresh clone with
+CI time, the figure of commit 56bc53e (the commits after it add no simulation or kit run to
+the CI's work: documents and comments, the block plan's reading of `/* */` comments in
+ls_block.v with its test_26 twins, one reader of SPICE numbers and of bslice's numeric
+options, `spec --drift`'s argument count, slot_ns's twins, and test_20 no longer running the
+shared LVS case a second time): `CI=true HOME=$(mktemp -d) taskset -c 0,1 bash .ci/run` on a fresh clone with
 `../shared` beside it, 2026-12-18, an 8-core machine with three other fresh-clone runs of the
 same commit pinned to its six other cores (the slowest condition; commit d37873d took 68 min
 14 s in it): 45 min 13 s, green (1327 passed, 4 listed misses). Of it:
