@@ -45,10 +45,15 @@ the generator and the venv 0.5 min, `make views` 27.6 min (ls_dlat_x1 17.4 min, 
 ls_up_x1 1.9, ls_dn_x1 1.5: each cell's extraction, three corners of characterisation and of
 the independent bench, and the safe-operating check), the tests 17 min 4 s. The three runs
 beside it, each on its own 2 cores at the same time: 45 min 1 s, 46 min 15 s and 46 min 9 s.
+A later fresh clone, of commit c674230 (`HOME=$(mktemp -d) taskset -c 0,1 bash .ci/run`,
+2026-12-18, the machine otherwise idle, green: 1331 passed, 4 listed misses), took 51 min 28 s:
+`make views` 32 min (ls_dlat_x1 19.5, ls_up_x4 7.2), the tests 19 min 36 s, every step slower
+than in the loaded runs. What moves the figure that much between runs is not known, so the
+margin to the hour is read from the slowest.
 
-That leaves 14 min to the hour, not room for the 10 to 20 cells the release asks for: every cell
+That leaves 8.5 min to the hour, not room for the 10 to 20 cells the release asks for: every cell
 adds its `make views` (above: 1.5 to 7 min a combinational cell, 17 min the latch) and its
-share of the tests, so three more combinational cells of ls_up_x4's size, or one more latch,
+share of the tests, so one more combinational cell of ls_up_x4's size, or one more latch,
 would fill it. This is not mended here: the work per cell (three corners of tables, the
 independent bench's re-simulation of every entry type, the latch's bisected checks, 425 and
 212 ngspice runs a corner) is what the sign-off asks for, and 2 cores run it at about the rate
