@@ -126,6 +126,23 @@ def side_state(recipe, arc) -> dict:
 
 # ---------------------------------------------------------------- one arc point
 
+# Time steps of an arc bench: at most ARC_TMAX_PS anywhere, and at most ramp / RAMP_SEGMENTS
+# inside the input's ramps, which are written as that many collinear PWL segments (every PWL
+# corner is an ngspice breakpoint). A cap of ramp / 25 over the whole run instead held a
+# 0.02 ns slew's run (ramp 25 ps) to 1 ps steps through 64 ns of settled output: ls_up_x4's
+# point (0.02 ns, 0.4 pF) took 44.5 s against 8.3 s at 0.1 ns, and the two fastest slews were
+# 62 % of the cell's arc runs (runs/views_char_ls_up_x4_typ, commit e5ba1d7, 2026-12-18).
+ARC_TMAX_PS = 5.0
+RAMP_SEGMENTS = 25
+
+
+def ramp_pwl(t0: float, ramp: float, v0: float, v1: float, step_div: float = 1.0) -> list:
+    """(ns, V) corners of a linear ramp from v0 at t0 to v1 at t0 + ramp in RAMP_SEGMENTS x
+    step_div collinear segments (the first corner is where the level starts to move)."""
+    n = max(1, round(RAMP_SEGMENTS * step_div))
+    return [(t0 + ramp * k / n, v0 + (v1 - v0) * k / n) for k in range(n + 1)]
+
+
 @dataclass(frozen=True)
 class ArcJob:
     netlist: Path          # ngspice copy of the cell (prepare_netlist)
@@ -154,15 +171,15 @@ def arc_deck(job: ArcJob) -> tuple:
     t_r = 2.0
     t_f = t_r + hold
     t_end = t_f + hold
-    tmax_ps = min(5.0, ramp * 1000 / 25) / job.step_div
+    tmax_ps = ARC_TMAX_PS / job.step_div
     _, sources = supply_sources(r, c)
+    pwl = ([(0.0, first)] + ramp_pwl(t_r, ramp, first, second, job.step_div)
+           + ramp_pwl(t_f, ramp, second, first, job.step_div))
     deck = [bench_head(f"arc {r.cell} {arc.related}->{arc.pin} {c.name} slew={job.slew_ns}ns "
                        f"load={job.load_pf}pF", job.netlist, r, c),
             ".options method=gear reltol=1e-4\n",
             dc_inputs(r, c, side_state(r, arc)),
-            f"v{arc.related.lower()} {a} 0 PWL(0 {num(first)} {num(t_r)}n {num(first)} "
-            f"{num(t_r + ramp)}n {num(second)} {num(t_f)}n {num(second)} "
-            f"{num(t_f + ramp)}n {num(first)})\n",
+            f"v{arc.related.lower()} {a} 0 {_pwl(pwl)}\n",
             dut_line(job.netlist, r, job.roles),
             f"CL {x} 0 {num(job.load_pf)}p\n",
             f".tran {num(tmax_ps)}p {num(t_end + 0.1)}n 0 {num(tmax_ps)}p\n"]
@@ -311,8 +328,8 @@ def pin_cap(netlist: Path, recipe, corner: Corner, pin: str, run_dir: Path,
 LATCH_D_LEAD_NS = 4.0
 # After the enable falls, D moves this much later (the latch has closed).
 LATCH_CLOSE_NS = 1.0
-# Time step cap of the enable-arc bench. Not the arcs' min(5 ps, ramp/25): that bench is
-# long (twice: D moved, settled, enable edge, window) and ngspice already cuts its step to a
+# Time step cap of the enable-arc bench: the arcs' ARC_TMAX_PS, its ramps one PWL segment
+# each (not RAMP_SEGMENTS), as measured below. That bench is long (twice: D moved, settled, enable edge, window) and ngspice already cuts its step to a
 # tenth of a ramp at the ramp's corners (breakpoints). Measured on the enable arc at 0.02 ns /
 # 0.001 pF, typ: a 5 ps cap differs from 1 ps by 0.03 ps in cell_rise, 0.24 ps in
 # rise_transition, 0.1 % in power (4 s against 16 s a run; scratch script on the draft

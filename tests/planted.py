@@ -11,14 +11,23 @@ A fault file is one of three kinds, by its name:
 Each file's first line says that it is a deliberate test bug; the comments after it say what
 it breaks (test_95 checks both, and that every fault file is planted by some test).
 
-Builds are made once a test session (per patch, under a lock: test_20's two workers may ask
-for the same one) with 2 jobs, the cores a test session has.
+Builds share one cmake tree per state of the source (runs/patched_tree_<hash of src/,
+CMakeLists.txt and the OR-Tools prefix>), under a file lock, so that every pytest worker and
+every patch uses it: a patch is applied there, the tree is built (make recompiles the files
+the patch touched and relinks), the binary is kept as runs/patched_tree_<hash>/bin/<patch>_
+<hash of the diff>/bslice, and the patch is reversed. A patch is built once a session however
+many workers ask for it. (A full copy of src/ built per patch and per worker took 50-60 s a
+build with 2 jobs, ten builds in a `make test`: runs/patched_src_*, commit e5ba1d7,
+2026-12-18.) A patch that does not apply (patch --dry-run) leaves the tree untouched.
 """
+import fcntl
+import hashlib
 import importlib.util
-import os
 import re
+import shutil
 import subprocess
 import threading
+from contextlib import contextmanager
 from functools import lru_cache
 from pathlib import Path
 
@@ -26,7 +35,7 @@ import klayout.db as db
 import pytest
 
 from flow import cells
-from flow.kit import REPO, fresh_run_dir, kit_env
+from flow.kit import REPO, RUNS, kit_env
 
 FAULTS = Path(__file__).parent / "damage"
 HEADER = "DELIBERATE TEST BUG"   # the first line of every fault file says so
@@ -79,27 +88,80 @@ def patched_generator(patch: str) -> Path:
         return build_patched(fault(patch))
 
 
+def _source_key() -> str:
+    """Hash of what a patched build compiles besides the patch: src/, CMakeLists.txt and the
+    OR-Tools prefix."""
+    h = hashlib.sha256(_prefix_path().encode())
+    files = [REPO / "CMakeLists.txt"] + sorted(p for p in (REPO / "src").rglob("*") if p.is_file())
+    for f in files:
+        h.update(str(f.relative_to(REPO)).encode() + b"\0" + f.read_bytes() + b"\0")
+    return h.hexdigest()[:16]
+
+
+def shared_tree() -> Path:
+    """The cmake tree the patched builds of this source share (module doc)."""
+    return RUNS / f"patched_tree_{_source_key()}"
+
+
+@contextmanager
+def _tree_lock(path: Path):
+    """An exclusive lock across processes (pytest-xdist workers) on path."""
+    path.parent.mkdir(parents=True, exist_ok=True)
+    with open(path, "w") as fh:
+        fcntl.flock(fh, fcntl.LOCK_EX)
+        try:
+            yield
+        finally:
+            fcntl.flock(fh, fcntl.LOCK_UN)
+
+
+def _run(cmd, what: str) -> None:
+    r = subprocess.run(cmd, capture_output=True, text=True)
+    if r.returncode != 0:
+        pytest.fail(f"{what}: {' '.join(map(str, cmd[:3]))} failed: {r.stdout[-2000:]}{r.stderr[-2000:]}")
+
+
 @lru_cache(maxsize=None)
 def build_patched(diff: Path) -> Path:
-    """bslice built from a copy of src/ and CMakeLists.txt with the diff applied (any path:
-    test_95's twins pass a garbled copy); the test fails if it does not apply or build."""
+    """bslice built from the source with the diff applied (any path: test_95's twins pass a
+    garbled copy), in the shared tree (module doc); the test fails if it does not apply or
+    build."""
     patch = diff.name
-    root = fresh_run_dir(f"patched_{diff.stem}_{os.getpid()}")
-    subprocess.run(["cp", "-r", str(REPO / "src"), str(REPO / "CMakeLists.txt"), str(root)], check=True)
-    applied = subprocess.run(["patch", "-p1", "--batch", "--forward", "--fuzz=0", "-d", str(root), "-i", str(diff)],
-                             capture_output=True, text=True)
-    if applied.returncode != 0:
-        pytest.fail(f"{patch} does not apply to src/: {applied.stdout}{applied.stderr}")
-    build = root / "build"
-    for cmd in (["cmake", "-S", str(root), "-B", str(build), f"-DCMAKE_PREFIX_PATH={_prefix_path()}", "-Wno-dev"],
-                ["cmake", "--build", str(build), "-j", "2"]):
-        r = subprocess.run(cmd, capture_output=True, text=True)
+    tree = shared_tree()
+    digest = hashlib.sha256(diff.read_bytes()).hexdigest()[:12]
+    binary = tree / "bin" / f"{diff.stem}_{digest}" / "bslice"
+    build = tree / "build"
+    with _tree_lock(tree.with_name(tree.name + ".lock")):
+        if binary.is_file():
+            return binary
+        if not (build / "CMakeCache.txt").is_file():
+            if tree.exists():
+                shutil.rmtree(tree)
+            tree.mkdir(parents=True)
+            _run(["cp", "-r", str(REPO / "src"), str(REPO / "CMakeLists.txt"), str(tree)], patch)
+            _run(["cmake", "-S", str(tree), "-B", str(build), f"-DCMAKE_PREFIX_PATH={_prefix_path()}",
+                  "-Wno-dev"], patch)
+        base = ["patch", "-p1", "--batch", "--forward", "--fuzz=0", "-d", str(tree), "-i", str(diff)]
+        dry = subprocess.run(base + ["--dry-run"], capture_output=True, text=True)
+        if dry.returncode != 0:
+            pytest.fail(f"{patch} does not apply to src/: {dry.stdout}{dry.stderr}")
+        _run(base, patch)
+        try:
+            r = subprocess.run(["cmake", "--build", str(build), "-j", "2"], capture_output=True, text=True)
+            built = build / "bin" / "bslice"
+            if r.returncode == 0 and built.is_file():
+                binary.parent.mkdir(parents=True, exist_ok=True)
+                shutil.copy2(built, binary)
+        finally:
+            # the tree back to the source (make sees the restored files as newer and
+            # recompiles them for the next patch)
+            _run(["patch", "-p1", "-R", "--batch", "--fuzz=0", "-d", str(tree), "-i", str(diff)],
+                 f"{patch} (reversing it)")
         if r.returncode != 0:
-            pytest.fail(f"{patch}: {' '.join(cmd[:2])} failed: {r.stdout[-2000:]}{r.stderr[-2000:]}")
-    binary = build / "bin" / "bslice"
-    if not binary.is_file():
-        pytest.fail(f"{patch}: the build wrote no {binary}")
-    return binary
+            pytest.fail(f"{patch}: cmake --build failed: {r.stdout[-2000:]}{r.stderr[-2000:]}")
+        if not binary.is_file():
+            pytest.fail(f"{patch}: the build wrote no {build / 'bin' / 'bslice'}")
+        return binary
 
 
 def run_generator(patch: str, cell: str, out: Path, folder: Path = cells.CELLS_DIR, cdl: Path = None,

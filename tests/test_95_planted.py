@@ -52,6 +52,22 @@ def test_patch_builds(patch):
     assert binary.is_file() and binary.stat().st_size > 0
 
 
+def test_shared_tree_is_the_source_again_after_every_patch():
+    """Every patch is reversed after its build in the tree the patched builds share: its src/
+    and CMakeLists.txt are the repository's, file for file (a patch left in would be built
+    into every later patched generator)."""
+    for patch in PATCHES:
+        planted.patched_generator(patch)
+    tree = planted.shared_tree()
+    repo = planted.FAULTS.parents[1]
+    want = {p.relative_to(repo): p.read_bytes() for p in [repo / "CMakeLists.txt",
+                                                          *(repo / "src").rglob("*")] if p.is_file()}
+    got = {p.relative_to(tree): p.read_bytes() for p in [tree / "CMakeLists.txt",
+                                                         *(tree / "src").rglob("*")] if p.is_file()}
+    assert sorted(got) == sorted(want)
+    assert [f for f in want if got[f] != want[f]] == []
+
+
 @pytest.mark.parametrize("name", FILES)
 def test_fault_file_in_readme_table(name):
     """README.md's table names each fault with the copy it patches and the check that fails it."""

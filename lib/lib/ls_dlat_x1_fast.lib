@@ -174,38 +174,38 @@ library (ls_dlat_x1_fast) {
         timing_type : combinational;
         cell_rise (delay_template) {
           values ( \
-            "0.593, 0.60652, 0.6442, 0.70243, 0.78766", \
-            "0.60988, 0.62339, 0.66108, 0.71932, 0.80456", \
-            "0.64414, 0.65767, 0.69535, 0.75359, 0.83883", \
-            "0.74936, 0.76288, 0.80057, 0.85881, 0.94405", \
-            "0.91574, 0.92926, 0.96696, 1.0252, 1.1104" \
+            "0.59311, 0.60663, 0.64431, 0.70256, 0.78779", \
+            "0.60996, 0.62348, 0.66118, 0.71942, 0.80465", \
+            "0.64416, 0.65769, 0.69537, 0.75361, 0.83885", \
+            "0.74936, 0.76287, 0.80057, 0.85881, 0.94405", \
+            "0.91573, 0.92926, 0.96695, 1.0252, 1.1104" \
           );
         }
         rise_transition (delay_template) {
           values ( \
-            "0.09635, 0.10903, 0.15512, 0.24501, 0.39209", \
-            "0.09651, 0.10935, 0.15541, 0.24515, 0.39217", \
-            "0.09662, 0.10921, 0.1553, 0.24519, 0.39217", \
-            "0.09649, 0.10936, 0.15541, 0.24518, 0.39218", \
-            "0.09661, 0.10934, 0.15538, 0.24522, 0.39219" \
+            "0.09657, 0.10921, 0.15534, 0.24517, 0.39218", \
+            "0.09656, 0.10936, 0.1554, 0.2452, 0.39219", \
+            "0.09662, 0.10921, 0.1553, 0.2452, 0.39217", \
+            "0.0965, 0.10937, 0.15541, 0.24518, 0.39218", \
+            "0.09661, 0.10935, 0.15537, 0.24521, 0.39219" \
           );
         }
         cell_fall (delay_template) {
           values ( \
-            "0.8137, 0.8272, 0.8653, 0.9218, 0.9971", \
-            "0.8272, 0.8407, 0.8788, 0.9353, 1.0105", \
-            "0.8544, 0.8679, 0.906, 0.9625, 1.0378", \
-            "0.917, 0.9305, 0.9685, 1.025, 1.1003", \
+            "0.8139, 0.8273, 0.8653, 0.9219, 0.9972", \
+            "0.8272, 0.8407, 0.8788, 0.9353, 1.0106", \
+            "0.8544, 0.8679, 0.9059, 0.9625, 1.0377", \
+            "0.9169, 0.9305, 0.9685, 1.025, 1.1003", \
             "0.9862, 0.9997, 1.0378, 1.0943, 1.1695" \
           );
         }
         fall_transition (delay_template) {
           values ( \
-            "0.1091, 0.1233, 0.1639, 0.2268, 0.3183", \
-            "0.1094, 0.1236, 0.1641, 0.2269, 0.3184", \
+            "0.1093, 0.1237, 0.1641, 0.227, 0.3184", \
+            "0.1093, 0.1237, 0.1641, 0.227, 0.3184", \
+            "0.1094, 0.1237, 0.164, 0.227, 0.3184", \
             "0.1094, 0.1237, 0.1641, 0.227, 0.3184", \
-            "0.1094, 0.1237, 0.1641, 0.227, 0.3185", \
-            "0.1095, 0.1237, 0.1642, 0.2269, 0.3184" \
+            "0.1095, 0.1236, 0.1641, 0.227, 0.3184" \
           );
         }
       }
@@ -254,20 +254,20 @@ library (ls_dlat_x1_fast) {
         related_pin : "D";
         rise_power (energy_template) {
           values ( \
-            "0.87016, 0.85657, 0.82253, 0.79407, 0.77455", \
-            "0.87006, 0.85647, 0.82244, 0.79398, 0.77446", \
-            "0.87046, 0.85687, 0.82284, 0.79437, 0.77485", \
-            "0.87776, 0.86417, 0.83013, 0.80166, 0.78214", \
-            "0.90788, 0.89429, 0.86024, 0.83176, 0.81221" \
+            "0.87022, 0.85663, 0.82261, 0.79415, 0.77463", \
+            "0.8701, 0.85651, 0.82249, 0.79403, 0.77451", \
+            "0.87045, 0.85686, 0.82283, 0.79437, 0.77484", \
+            "0.87776, 0.86416, 0.83013, 0.80166, 0.78213", \
+            "0.90786, 0.89427, 0.86023, 0.83174, 0.8122" \
           );
         }
         fall_power (energy_template) {
           values ( \
-            "1.0659, 1.0542, 1.023, 0.98698, 0.95847", \
-            "1.0641, 1.0524, 1.0211, 0.98516, 0.95666", \
-            "1.0624, 1.0507, 1.0195, 0.98356, 0.95503", \
-            "1.0627, 1.0511, 1.0198, 0.98396, 0.95541", \
-            "1.0652, 1.0535, 1.0223, 0.98645, 0.95791" \
+            "1.066, 1.0543, 1.0231, 0.98707, 0.95857", \
+            "1.0641, 1.0524, 1.0211, 0.98522, 0.95663", \
+            "1.0624, 1.0508, 1.0195, 0.98357, 0.95505", \
+            "1.0627, 1.0511, 1.0198, 0.98395, 0.95541", \
+            "1.0652, 1.0535, 1.0223, 0.98645, 0.9579" \
           );
         }
       }

@@ -174,37 +174,37 @@ library (ls_dlat_x1_slow) {
         timing_type : combinational;
         cell_rise (delay_template) {
           values ( \
-            "1.6028, 1.6333, 1.7209, 1.8598, 2.0598", \
-            "1.6231, 1.6537, 1.7412, 1.8802, 2.0801", \
-            "1.6641, 1.6946, 1.7822, 1.9211, 2.121", \
+            "1.6029, 1.6335, 1.721, 1.8599, 2.0599", \
+            "1.6233, 1.6538, 1.7414, 1.8803, 2.0803", \
+            "1.6641, 1.6946, 1.7822, 1.9212, 2.1211", \
             "1.7874, 1.8179, 1.9055, 2.0444, 2.2443", \
             "1.9953, 2.0258, 2.1134, 2.2523, 2.4522" \
           );
         }
         rise_transition (delay_template) {
           values ( \
-            "0.18551, 0.21926, 0.33673, 0.55506, 0.90597", \
-            "0.18569, 0.21945, 0.33685, 0.55514, 0.90601", \
-            "0.1856, 0.21938, 0.33683, 0.55514, 0.90601", \
-            "0.18565, 0.21943, 0.33685, 0.55514, 0.90601", \
-            "0.18568, 0.21944, 0.33685, 0.55514, 0.906" \
+            "0.18561, 0.21936, 0.33684, 0.55513, 0.90602", \
+            "0.18564, 0.21943, 0.33684, 0.55514, 0.90601", \
+            "0.1856, 0.21939, 0.33683, 0.55514, 0.90602", \
+            "0.18565, 0.21943, 0.33684, 0.55514, 0.906", \
+            "0.18567, 0.21945, 0.33685, 0.55514, 0.906" \
           );
         }
         cell_fall (delay_template) {
           values ( \
-            "2.3133, 2.3441, 2.4297, 2.5537, 2.7139", \
-            "2.3269, 2.3578, 2.4433, 2.5673, 2.7275", \
-            "2.357, 2.3878, 2.4734, 2.5974, 2.7576", \
-            "2.4525, 2.4834, 2.5689, 2.6929, 2.853", \
+            "2.3134, 2.3442, 2.4298, 2.5538, 2.714", \
+            "2.327, 2.3578, 2.4434, 2.5674, 2.7276", \
+            "2.357, 2.3879, 2.4734, 2.5974, 2.7576", \
+            "2.4525, 2.4833, 2.5689, 2.6928, 2.853", \
             "2.5919, 2.6227, 2.7082, 2.8321, 2.9922" \
           );
         }
         fall_transition (delay_template) {
           values ( \
-            "0.2276, 0.2592, 0.3487, 0.4854, 0.6758", \
+            "0.2278, 0.2593, 0.3488, 0.4855, 0.6759", \
+            "0.2278, 0.2593, 0.3488, 0.4855, 0.6759", \
+            "0.2277, 0.2593, 0.3488, 0.4854, 0.6759", \
             "0.2278, 0.2593, 0.3489, 0.4854, 0.6759", \
-            "0.2277, 0.2593, 0.3489, 0.4854, 0.6758", \
-            "0.2278, 0.2593, 0.3488, 0.4854, 0.6759", \
             "0.2278, 0.2594, 0.3489, 0.4854, 0.6759" \
           );
         }
@@ -254,20 +254,20 @@ library (ls_dlat_x1_slow) {
         related_pin : "D";
         rise_power (energy_template) {
           values ( \
-            "0.54583, 0.53805, 0.52265, 0.51178, 0.50497", \
-            "0.54565, 0.53787, 0.52247, 0.51159, 0.50477", \
-            "0.54548, 0.5377, 0.52229, 0.5114, 0.50458", \
+            "0.54584, 0.53806, 0.52267, 0.51179, 0.50498", \
+            "0.54567, 0.53789, 0.52249, 0.51161, 0.50479", \
+            "0.54548, 0.5377, 0.5223, 0.51141, 0.50458", \
             "0.54544, 0.53765, 0.52223, 0.51133, 0.50449", \
             "0.54596, 0.53817, 0.52274, 0.51181, 0.50495" \
           );
         }
         fall_power (energy_template) {
           values ( \
-            "0.6824, 0.67523, 0.65667, 0.63649, 0.62148", \
-            "0.68157, 0.67445, 0.65591, 0.6358, 0.62086", \
-            "0.68027, 0.67315, 0.65472, 0.63477, 0.61993", \
+            "0.68242, 0.67525, 0.65669, 0.63651, 0.6215", \
+            "0.68157, 0.67444, 0.65591, 0.63583, 0.62086", \
+            "0.68028, 0.67315, 0.65472, 0.63477, 0.61993", \
             "0.67772, 0.67067, 0.65247, 0.63288, 0.61832", \
-            "0.67571, 0.66875, 0.65083, 0.63162, 0.61737" \
+            "0.67571, 0.66874, 0.65083, 0.63162, 0.61737" \
           );
         }
       }

@@ -174,26 +174,26 @@ library (ls_dlat_x1_typ) {
         timing_type : combinational;
         cell_rise (delay_template) {
           values ( \
-            "0.90393, 0.92313, 0.9777, 1.0643, 1.1902", \
-            "0.92305, 0.94225, 0.99683, 1.0835, 1.2094", \
-            "0.96169, 0.98089, 1.0355, 1.1221, 1.248", \
+            "0.90403, 0.92323, 0.97781, 1.0644, 1.1903", \
+            "0.92319, 0.94239, 0.99697, 1.0836, 1.2095", \
+            "0.96173, 0.98092, 1.0355, 1.1221, 1.248", \
             "1.079, 1.0982, 1.1528, 1.2394, 1.3653", \
             "1.2785, 1.2977, 1.3523, 1.4389, 1.5648" \
           );
         }
         rise_transition (delay_template) {
           values ( \
-            "0.12413, 0.14421, 0.2158, 0.35219, 0.57144", \
-            "0.1243, 0.14448, 0.21596, 0.3523, 0.5715", \
-            "0.12439, 0.14443, 0.21595, 0.3523, 0.5715", \
+            "0.12426, 0.14447, 0.21601, 0.35229, 0.5715", \
+            "0.12425, 0.14447, 0.21601, 0.35229, 0.57149", \
+            "0.12439, 0.14443, 0.21594, 0.3523, 0.57149", \
             "0.12438, 0.14444, 0.21594, 0.3523, 0.57149", \
-            "0.12434, 0.14438, 0.21601, 0.3523, 0.57148" \
+            "0.12434, 0.14438, 0.21601, 0.35229, 0.57148" \
           );
         }
         cell_fall (delay_template) {
           values ( \
-            "1.296, 1.3156, 1.3701, 1.45, 1.5549", \
-            "1.3097, 1.3291, 1.3837, 1.4637, 1.5686", \
+            "1.2962, 1.3156, 1.3701, 1.4502, 1.5551", \
+            "1.3098, 1.3292, 1.3837, 1.4638, 1.5686", \
             "1.3398, 1.3592, 1.4138, 1.4938, 1.5987", \
             "1.4241, 1.4436, 1.4981, 1.5781, 1.683", \
             "1.5297, 1.5492, 1.6037, 1.6837, 1.7886" \
@@ -201,10 +201,10 @@ library (ls_dlat_x1_typ) {
         }
         fall_transition (delay_template) {
           values ( \
-            "0.149, 0.1692, 0.2263, 0.3143, 0.4398", \
-            "0.1494, 0.1693, 0.2264, 0.3145, 0.4399", \
             "0.1493, 0.1694, 0.2265, 0.3145, 0.4399", \
-            "0.1494, 0.1692, 0.2264, 0.3145, 0.4399", \
+            "0.1493, 0.1693, 0.2265, 0.3145, 0.4399", \
+            "0.1493, 0.1694, 0.2265, 0.3145, 0.4399", \
+            "0.1493, 0.1693, 0.2264, 0.3145, 0.4399", \
             "0.1493, 0.1694, 0.2264, 0.3145, 0.4399" \
           );
         }
@@ -254,18 +254,18 @@ library (ls_dlat_x1_typ) {
         related_pin : "D";
         rise_power (energy_template) {
           values ( \
-            "0.67803, 0.6675, 0.64486, 0.62838, 0.61741", \
-            "0.67779, 0.66727, 0.64463, 0.62815, 0.61718", \
-            "0.67768, 0.66716, 0.64452, 0.62803, 0.61706", \
-            "0.67837, 0.66784, 0.64519, 0.6287, 0.61772", \
-            "0.68326, 0.67273, 0.65008, 0.63357, 0.62258" \
+            "0.67805, 0.66753, 0.6449, 0.62842, 0.61745", \
+            "0.67783, 0.6673, 0.64467, 0.62819, 0.61722", \
+            "0.67769, 0.66716, 0.64452, 0.62804, 0.61706", \
+            "0.67837, 0.66784, 0.64519, 0.6287, 0.61771", \
+            "0.68326, 0.67273, 0.65007, 0.63357, 0.62257" \
           );
         }
         fall_power (energy_template) {
           values ( \
-            "0.84826, 0.83915, 0.81535, 0.78912, 0.76945", \
-            "0.84696, 0.83791, 0.81411, 0.78792, 0.76828", \
-            "0.84533, 0.83626, 0.81256, 0.78646, 0.76683", \
+            "0.84829, 0.83918, 0.81538, 0.78916, 0.7695", \
+            "0.84697, 0.8379, 0.81411, 0.78796, 0.76828", \
+            "0.84534, 0.83627, 0.81256, 0.78646, 0.76684", \
             "0.84349, 0.83447, 0.81089, 0.78497, 0.7654", \
             "0.84375, 0.83477, 0.8113, 0.78549, 0.76596" \
           );

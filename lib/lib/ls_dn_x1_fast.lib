@@ -96,38 +96,38 @@ library (ls_dn_x1_fast) {
         timing_type : combinational;
         cell_rise (delay_template) {
           values ( \
-            "0.14637, 0.15037, 0.16371, 0.18523, 0.21361", \
-            "0.15057, 0.15457, 0.16792, 0.18943, 0.21782", \
-            "0.15738, 0.16139, 0.17474, 0.19624, 0.2246", \
-            "0.17944, 0.18344, 0.19684, 0.21827, 0.2466", \
-            "0.13891, 0.14286, 0.15686, 0.18086, 0.21319" \
+            "0.14639, 0.15041, 0.16376, 0.18526, 0.21364", \
+            "0.15059, 0.1546, 0.16795, 0.18946, 0.21784", \
+            "0.15737, 0.16138, 0.17473, 0.19623, 0.22459", \
+            "0.1794, 0.18339, 0.1968, 0.21824, 0.24657", \
+            "0.1389, 0.14285, 0.15685, 0.18085, 0.21318" \
           );
         }
         rise_transition (delay_template) {
           values ( \
-            "0.07444, 0.07762, 0.09048, 0.11539, 0.15309", \
-            "0.07455, 0.07773, 0.09055, 0.11543, 0.15314", \
-            "0.07477, 0.07802, 0.09079, 0.11568, 0.15334", \
-            "0.08252, 0.08548, 0.09769, 0.12164, 0.15826", \
-            "0.12967, 0.13193, 0.14207, 0.16441, 0.20026" \
+            "0.07476, 0.07799, 0.09077, 0.11568, 0.1533", \
+            "0.07488, 0.07796, 0.09077, 0.11571, 0.15333", \
+            "0.07472, 0.07797, 0.09091, 0.11575, 0.15335", \
+            "0.08249, 0.08544, 0.09764, 0.12158, 0.15824", \
+            "0.12965, 0.13189, 0.14202, 0.16439, 0.20023" \
           );
         }
         cell_fall (delay_template) {
           values ( \
-            "0.4068, 0.4105, 0.4236, 0.4465, 0.4775", \
-            "0.4187, 0.4223, 0.4354, 0.4583, 0.4893", \
-            "0.4396, 0.4433, 0.4564, 0.4793, 0.5102", \
-            "0.5346, 0.5383, 0.5514, 0.5743, 0.6052", \
-            "0.8998, 0.9034, 0.9165, 0.9394, 0.9703" \
+            "0.4069, 0.4105, 0.4237, 0.4466, 0.4776", \
+            "0.4189, 0.4225, 0.4357, 0.4585, 0.4896", \
+            "0.44, 0.4437, 0.4568, 0.4797, 0.5106", \
+            "0.5347, 0.5384, 0.5515, 0.5744, 0.6053", \
+            "0.8998, 0.9034, 0.9166, 0.9394, 0.9703" \
           );
         }
         fall_transition (delay_template) {
           values ( \
-            "0.1732, 0.1746, 0.1811, 0.1966, 0.2224", \
-            "0.1733, 0.1746, 0.1812, 0.1966, 0.2224", \
-            "0.1734, 0.1747, 0.1813, 0.1967, 0.2226", \
+            "0.1734, 0.1748, 0.1813, 0.1968, 0.2226", \
+            "0.1734, 0.1748, 0.1813, 0.1967, 0.2226", \
+            "0.1734, 0.1747, 0.1813, 0.1967, 0.2227", \
             "0.1733, 0.1747, 0.1813, 0.1967, 0.2226", \
-            "0.1734, 0.1748, 0.1812, 0.1967, 0.2226" \
+            "0.1734, 0.1748, 0.1812, 0.1967, 0.2227" \
           );
         }
       }
@@ -135,20 +135,20 @@ library (ls_dn_x1_fast) {
         related_pin : "A";
         rise_power (energy_template) {
           values ( \
-            "0.037016, 0.035345, 0.031352, 0.028573, 0.027989", \
-            "0.037025, 0.035354, 0.031362, 0.028584, 0.027991", \
-            "0.036999, 0.035332, 0.031351, 0.028571, 0.027923", \
-            "0.039587, 0.037778, 0.033268, 0.029679, 0.028259", \
-            "0.054574, 0.052139, 0.045003, 0.037188, 0.032358" \
+            "0.037236, 0.035573, 0.031612, 0.028847, 0.028267", \
+            "0.037129, 0.035482, 0.031493, 0.028718, 0.028148", \
+            "0.037003, 0.035336, 0.031358, 0.02858, 0.027933", \
+            "0.03958, 0.03777, 0.033258, 0.029682, 0.028279", \
+            "0.054575, 0.052143, 0.045003, 0.037189, 0.032356" \
           );
         }
         fall_power (energy_template) {
           values ( \
-            "0.10267, 0.10012, 0.091812, 0.080456, 0.070935", \
-            "0.10235, 0.099773, 0.091508, 0.080123, 0.070603", \
-            "0.10189, 0.099331, 0.091036, 0.079647, 0.070129", \
-            "0.10074, 0.098163, 0.089884, 0.078523, 0.06898", \
-            "0.099759, 0.097179, 0.088892, 0.077533, 0.067987" \
+            "0.10259, 0.10002, 0.091693, 0.08038, 0.070856", \
+            "0.10225, 0.099665, 0.091394, 0.08004, 0.070522", \
+            "0.1018, 0.099223, 0.09095, 0.079574, 0.070037", \
+            "0.10073, 0.098152, 0.089871, 0.078511, 0.068968", \
+            "0.099759, 0.09718, 0.088893, 0.077533, 0.067987" \
           );
         }
       }

@@ -96,37 +96,37 @@ library (ls_dn_x1_slow) {
         timing_type : combinational;
         cell_rise (delay_template) {
           values ( \
-            "0.29489, 0.30663, 0.34241, 0.39528, 0.46263", \
-            "0.30114, 0.31288, 0.34866, 0.40154, 0.46889", \
-            "0.3114, 0.32314, 0.35892, 0.41179, 0.47912", \
-            "0.35164, 0.36338, 0.39912, 0.45188, 0.51907", \
-            "0.44413, 0.45653, 0.49515, 0.55234, 0.62393" \
+            "0.29491, 0.30665, 0.34243, 0.3953, 0.46264", \
+            "0.30117, 0.31291, 0.34869, 0.40156, 0.46891", \
+            "0.31143, 0.32317, 0.35895, 0.41182, 0.47915", \
+            "0.35162, 0.36335, 0.3991, 0.45186, 0.51905", \
+            "0.44412, 0.45652, 0.49514, 0.55233, 0.62392" \
           );
         }
         rise_transition (delay_template) {
           values ( \
-            "0.15349, 0.16375, 0.19947, 0.26074, 0.35092", \
-            "0.15354, 0.16378, 0.19951, 0.26077, 0.35093", \
-            "0.15363, 0.16393, 0.19961, 0.26084, 0.35102", \
-            "0.15363, 0.16394, 0.19965, 0.26104, 0.35135", \
-            "0.19583, 0.20524, 0.239, 0.29717, 0.38199" \
+            "0.15368, 0.16387, 0.19965, 0.26088, 0.35098", \
+            "0.1537, 0.16389, 0.19965, 0.26088, 0.35097", \
+            "0.15365, 0.16389, 0.19965, 0.26088, 0.35102", \
+            "0.15363, 0.16394, 0.19965, 0.26103, 0.35135", \
+            "0.1958, 0.20522, 0.23898, 0.29716, 0.38199" \
           );
         }
         cell_fall (delay_template) {
           values ( \
-            "1.0746, 1.0871, 1.1298, 1.1984, 1.2835", \
-            "1.086, 1.0985, 1.1412, 1.2097, 1.2949", \
-            "1.1055, 1.1179, 1.1605, 1.229, 1.3142", \
-            "1.1917, 1.2041, 1.2466, 1.3151, 1.4002", \
+            "1.0747, 1.0871, 1.1298, 1.1984, 1.2836", \
+            "1.0863, 1.0987, 1.1413, 1.2099, 1.2952", \
+            "1.1059, 1.1183, 1.1609, 1.2294, 1.3146", \
+            "1.1918, 1.2042, 1.2467, 1.3152, 1.4003", \
             "1.537, 1.5493, 1.5919, 1.6603, 1.7454" \
           );
         }
         fall_transition (delay_template) {
           values ( \
-            "0.4475, 0.4526, 0.4749, 0.5193, 0.5833", \
-            "0.4475, 0.4527, 0.4749, 0.5193, 0.5832", \
             "0.4475, 0.4527, 0.4749, 0.5194, 0.5833", \
-            "0.4475, 0.4528, 0.4749, 0.5193, 0.5833", \
+            "0.4475, 0.4527, 0.4749, 0.5194, 0.5833", \
+            "0.4475, 0.4527, 0.4749, 0.5194, 0.5833", \
+            "0.4475, 0.4528, 0.4749, 0.5194, 0.5833", \
             "0.4475, 0.4527, 0.4749, 0.5194, 0.5833" \
           );
         }
@@ -135,20 +135,20 @@ library (ls_dn_x1_slow) {
         related_pin : "A";
         rise_power (energy_template) {
           values ( \
-            "0.017251, 0.016919, 0.01657, 0.016807, 0.017396", \
-            "0.017267, 0.016935, 0.016585, 0.016821, 0.017411", \
-            "0.017269, 0.016937, 0.016587, 0.016821, 0.0174", \
-            "0.017181, 0.016849, 0.016483, 0.016655, 0.017124", \
-            "0.018577, 0.017977, 0.016972, 0.016614, 0.016722" \
+            "0.017375, 0.01705, 0.016708, 0.016944, 0.017536", \
+            "0.017323, 0.016994, 0.016648, 0.016892, 0.017475", \
+            "0.017264, 0.016934, 0.016586, 0.016822, 0.017401", \
+            "0.017181, 0.016848, 0.016483, 0.016655, 0.017124", \
+            "0.018576, 0.017977, 0.016969, 0.016611, 0.01672" \
           );
         }
         fall_power (energy_template) {
           values ( \
-            "0.050749, 0.04938, 0.045524, 0.041728, 0.039662", \
-            "0.050666, 0.04928, 0.045455, 0.041643, 0.039579", \
-            "0.050523, 0.049154, 0.04531, 0.041496, 0.039432", \
-            "0.050041, 0.048654, 0.044816, 0.041017, 0.038935", \
-            "0.049312, 0.047925, 0.044081, 0.040282, 0.038199" \
+            "0.050678, 0.049301, 0.045452, 0.041682, 0.039606", \
+            "0.050604, 0.049215, 0.045393, 0.041586, 0.039528", \
+            "0.050473, 0.049094, 0.045261, 0.041457, 0.039379", \
+            "0.050034, 0.048647, 0.044809, 0.04101, 0.038928", \
+            "0.049312, 0.047925, 0.044082, 0.040282, 0.038199" \
           );
         }
       }

@@ -96,37 +96,37 @@ library (ls_dn_x1_typ) {
         timing_type : combinational;
         cell_rise (delay_template) {
           values ( \
-            "0.19846, 0.20542, 0.22742, 0.26094, 0.30406", \
-            "0.20375, 0.21071, 0.23272, 0.26624, 0.30935", \
-            "0.21241, 0.21937, 0.24137, 0.27488, 0.31797", \
-            "0.24533, 0.25226, 0.27413, 0.30749, 0.35045", \
-            "0.26878, 0.276, 0.30004, 0.3378, 0.38585" \
+            "0.19849, 0.20545, 0.22745, 0.26096, 0.30408", \
+            "0.20378, 0.21074, 0.23274, 0.26626, 0.30937", \
+            "0.21242, 0.21938, 0.24139, 0.27489, 0.31799", \
+            "0.24531, 0.25223, 0.27411, 0.30746, 0.35042", \
+            "0.26877, 0.276, 0.30002, 0.33779, 0.38583" \
           );
         }
         rise_transition (delay_template) {
           values ( \
-            "0.10118, 0.10715, 0.12919, 0.16847, 0.22653", \
-            "0.10125, 0.10718, 0.12924, 0.16852, 0.22657", \
-            "0.10149, 0.10744, 0.12948, 0.16868, 0.2267", \
-            "0.10209, 0.10815, 0.13022, 0.16952, 0.22751", \
-            "0.15154, 0.15653, 0.17635, 0.21408, 0.26987" \
+            "0.10148, 0.10744, 0.12948, 0.16868, 0.22668", \
+            "0.10147, 0.10745, 0.12942, 0.16864, 0.22667", \
+            "0.10152, 0.10742, 0.12937, 0.16865, 0.22669", \
+            "0.10208, 0.10814, 0.13021, 0.16951, 0.22749", \
+            "0.1515, 0.15651, 0.17631, 0.21402, 0.26985" \
           );
         }
         cell_fall (delay_template) {
           values ( \
-            "0.6748, 0.6816, 0.7053, 0.7451, 0.7964", \
-            "0.6862, 0.693, 0.7167, 0.7564, 0.8078", \
-            "0.7062, 0.7129, 0.7365, 0.7762, 0.8276", \
-            "0.7969, 0.8035, 0.8271, 0.8668, 0.9182", \
+            "0.6749, 0.6816, 0.7053, 0.7452, 0.7965", \
+            "0.6866, 0.6933, 0.7169, 0.7567, 0.8081", \
+            "0.7066, 0.7133, 0.7369, 0.7767, 0.828", \
+            "0.797, 0.8036, 0.8272, 0.8669, 0.9183", \
             "1.157, 1.1637, 1.1873, 1.227, 1.2783" \
           );
         }
         fall_transition (delay_template) {
           values ( \
-            "0.28, 0.2826, 0.2941, 0.3197, 0.3592", \
-            "0.28, 0.2826, 0.2942, 0.3197, 0.3592", \
             "0.2801, 0.2827, 0.2943, 0.3198, 0.3593", \
-            "0.28, 0.2826, 0.2943, 0.3198, 0.3593", \
+            "0.2801, 0.2826, 0.2942, 0.3198, 0.3593", \
+            "0.2802, 0.2827, 0.2942, 0.3197, 0.3594", \
+            "0.2801, 0.2826, 0.2943, 0.3198, 0.3593", \
             "0.2801, 0.2827, 0.2943, 0.3198, 0.3593" \
           );
         }
@@ -135,20 +135,20 @@ library (ls_dn_x1_typ) {
         related_pin : "A";
         rise_power (energy_template) {
           values ( \
-            "0.023574, 0.022786, 0.021489, 0.02128, 0.021804", \
-            "0.023591, 0.022803, 0.021506, 0.021295, 0.021814", \
-            "0.023584, 0.022798, 0.021505, 0.02129, 0.02178", \
-            "0.023763, 0.022948, 0.021537, 0.021114, 0.021361", \
-            "0.02866, 0.027305, 0.024223, 0.022237, 0.021591" \
+            "0.023739, 0.022958, 0.021668, 0.021463, 0.021987", \
+            "0.023667, 0.022884, 0.021588, 0.021379, 0.021899", \
+            "0.023575, 0.02279, 0.0215, 0.021287, 0.021778", \
+            "0.023764, 0.02295, 0.021542, 0.021124, 0.021376", \
+            "0.02866, 0.027306, 0.024222, 0.022235, 0.021587" \
           );
         }
         fall_power (energy_template) {
           values ( \
-            "0.070593, 0.068664, 0.062786, 0.055966, 0.05165", \
-            "0.070417, 0.068466, 0.062624, 0.055783, 0.051469", \
-            "0.07014, 0.06821, 0.062344, 0.055499, 0.051185", \
-            "0.069347, 0.067397, 0.06154, 0.054716, 0.050379", \
-            "0.068461, 0.06651, 0.060647, 0.053823, 0.049486" \
+            "0.070505, 0.068561, 0.062687, 0.055903, 0.051578", \
+            "0.070333, 0.068377, 0.062536, 0.055704, 0.051401", \
+            "0.070071, 0.068128, 0.062275, 0.055445, 0.051114", \
+            "0.069338, 0.067388, 0.061531, 0.054707, 0.050371", \
+            "0.068461, 0.066511, 0.060648, 0.053824, 0.049487" \
           );
         }
       }

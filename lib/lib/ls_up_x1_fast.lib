@@ -96,38 +96,38 @@ library (ls_up_x1_fast) {
         timing_type : combinational;
         cell_rise (delay_template) {
           values ( \
-            "0.25507, 0.26348, 0.29118, 0.33898, 0.4125", \
-            "0.26511, 0.27352, 0.30123, 0.34903, 0.42254", \
-            "0.28187, 0.29029, 0.318, 0.36582, 0.43934", \
+            "0.25506, 0.26348, 0.2912, 0.33902, 0.41255", \
+            "0.26514, 0.27356, 0.30128, 0.34909, 0.42262", \
+            "0.28197, 0.29038, 0.3181, 0.36592, 0.43944", \
             "0.35049, 0.3589, 0.3866, 0.43437, 0.50781", \
-            "0.59233, 0.60095, 0.6289, 0.67611, 0.74773" \
+            "0.59232, 0.60095, 0.6289, 0.67611, 0.74773" \
           );
         }
         rise_transition (delay_template) {
           values ( \
-            "0.11291, 0.12323, 0.16237, 0.24063, 0.3815", \
-            "0.11297, 0.1233, 0.1624, 0.24067, 0.38153", \
-            "0.11328, 0.12362, 0.16263, 0.24083, 0.38163", \
-            "0.11309, 0.12333, 0.16243, 0.24072, 0.38161", \
-            "0.12811, 0.13797, 0.17571, 0.25152, 0.38916" \
+            "0.11327, 0.12363, 0.16267, 0.2408, 0.38164", \
+            "0.11327, 0.12364, 0.16266, 0.2408, 0.38163", \
+            "0.1133, 0.12353, 0.16264, 0.24084, 0.38165", \
+            "0.1131, 0.12333, 0.16244, 0.24072, 0.38162", \
+            "0.1281, 0.13796, 0.17569, 0.25151, 0.38914" \
           );
         }
         cell_fall (delay_template) {
           values ( \
-            "0.4946, 0.5027, 0.5287, 0.5715, 0.6323", \
-            "0.5018, 0.5098, 0.5358, 0.5786, 0.6395", \
+            "0.4946, 0.5026, 0.5287, 0.5715, 0.6323", \
+            "0.5019, 0.5098, 0.5358, 0.5786, 0.6396", \
             "0.5154, 0.5234, 0.5494, 0.5922, 0.653", \
-            "0.5694, 0.5774, 0.6033, 0.6461, 0.7069", \
-            "0.6948, 0.7028, 0.7287, 0.7715, 0.8322" \
+            "0.5693, 0.5773, 0.6033, 0.646, 0.7068", \
+            "0.6947, 0.7028, 0.7287, 0.7715, 0.8322" \
           );
         }
         fall_transition (delay_template) {
           values ( \
-            "0.1072, 0.1155, 0.1435, 0.1958, 0.2813", \
-            "0.1074, 0.1155, 0.1436, 0.1959, 0.2813", \
-            "0.1078, 0.1159, 0.1438, 0.1961, 0.2815", \
-            "0.1078, 0.116, 0.1439, 0.1961, 0.2815", \
-            "0.108, 0.1162, 0.1442, 0.1964, 0.2817" \
+            "0.1077, 0.1159, 0.1438, 0.196, 0.2814", \
+            "0.1078, 0.1159, 0.1438, 0.1961, 0.2814", \
+            "0.1078, 0.116, 0.1438, 0.196, 0.2814", \
+            "0.1078, 0.1161, 0.1439, 0.1961, 0.2815", \
+            "0.108, 0.1162, 0.1443, 0.1964, 0.2817" \
           );
         }
       }
@@ -135,20 +135,20 @@ library (ls_up_x1_fast) {
         related_pin : "A";
         rise_power (energy_template) {
           values ( \
-            "0.40743, 0.39888, 0.38161, 0.368, 0.36079", \
-            "0.40714, 0.39861, 0.38133, 0.36773, 0.36051", \
-            "0.40699, 0.39852, 0.38125, 0.36761, 0.36036", \
-            "0.40807, 0.39958, 0.38238, 0.36865, 0.36097", \
-            "0.47267, 0.46272, 0.44088, 0.42031, 0.40347" \
+            "0.4074, 0.39885, 0.38168, 0.36813, 0.36093", \
+            "0.40714, 0.39867, 0.38144, 0.36783, 0.36063", \
+            "0.40706, 0.39857, 0.3813, 0.36767, 0.36042", \
+            "0.40808, 0.39958, 0.38238, 0.36866, 0.36098", \
+            "0.47266, 0.46271, 0.44089, 0.42031, 0.40347" \
           );
         }
         fall_power (energy_template) {
           values ( \
-            "0.59722, 0.59058, 0.57332, 0.55846, 0.55188", \
-            "0.59548, 0.58882, 0.57158, 0.55668, 0.55006", \
-            "0.59371, 0.58703, 0.56977, 0.55483, 0.54815", \
-            "0.59129, 0.58458, 0.56729, 0.55234, 0.54556", \
-            "0.59605, 0.58936, 0.57197, 0.55684, 0.54987" \
+            "0.59733, 0.59067, 0.57343, 0.5586, 0.55198", \
+            "0.59561, 0.58892, 0.57167, 0.55677, 0.55014", \
+            "0.59373, 0.58704, 0.56978, 0.55487, 0.54815", \
+            "0.59128, 0.58457, 0.56728, 0.55233, 0.54555", \
+            "0.59603, 0.58935, 0.57196, 0.55683, 0.54985" \
           );
         }
       }

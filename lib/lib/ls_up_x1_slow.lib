@@ -96,38 +96,38 @@ library (ls_up_x1_slow) {
         timing_type : combinational;
         cell_rise (delay_template) {
           values ( \
-            "0.91871, 0.94375, 1.0255, 1.1616, 1.3527", \
-            "0.93098, 0.95603, 1.0377, 1.1738, 1.3649", \
-            "0.95127, 0.97632, 1.058, 1.1941, 1.3852", \
+            "0.91873, 0.94378, 1.0255, 1.1616, 1.3527", \
+            "0.93106, 0.95611, 1.0378, 1.1739, 1.365", \
+            "0.95146, 0.9765, 1.0582, 1.1943, 1.3854", \
             "1.0332, 1.0583, 1.14, 1.2761, 1.4672", \
             "1.3229, 1.3479, 1.4296, 1.5657, 1.7567" \
           );
         }
         rise_transition (delay_template) {
           values ( \
-            "0.37381, 0.4013, 0.50323, 0.69792, 1.0107", \
-            "0.37383, 0.40132, 0.50325, 0.69792, 1.0107", \
-            "0.37391, 0.4014, 0.50329, 0.69796, 1.0107", \
-            "0.37379, 0.40128, 0.50321, 0.69787, 1.0106", \
-            "0.37324, 0.40075, 0.50265, 0.69734, 1.0102" \
+            "0.37395, 0.40139, 0.50332, 0.69799, 1.0107", \
+            "0.37389, 0.40141, 0.50332, 0.69797, 1.0107", \
+            "0.37388, 0.4014, 0.50329, 0.69796, 1.0107", \
+            "0.3738, 0.40128, 0.50322, 0.69787, 1.0106", \
+            "0.37323, 0.40075, 0.50265, 0.69734, 1.0102" \
           );
         }
         cell_fall (delay_template) {
           values ( \
-            "1.5675, 1.5855, 1.6423, 1.7324, 1.8552", \
-            "1.5757, 1.5937, 1.6505, 1.7407, 1.8635", \
-            "1.5903, 1.6083, 1.6651, 1.7553, 1.8781", \
+            "1.5675, 1.5854, 1.6423, 1.7324, 1.8552", \
+            "1.5758, 1.5938, 1.6506, 1.7408, 1.8636", \
+            "1.5904, 1.6084, 1.6652, 1.7554, 1.8782", \
             "1.6534, 1.6713, 1.7281, 1.8182, 1.941", \
-            "1.867, 1.885, 1.9417, 2.0318, 2.1545" \
+            "1.867, 1.8849, 1.9417, 2.0318, 2.1545" \
           );
         }
         fall_transition (delay_template) {
           values ( \
-            "0.2334, 0.251, 0.3102, 0.4165, 0.5854", \
-            "0.2334, 0.251, 0.3102, 0.4165, 0.5855", \
-            "0.2337, 0.2513, 0.3104, 0.4167, 0.5856", \
+            "0.2336, 0.2512, 0.3103, 0.4166, 0.5855", \
+            "0.2337, 0.2513, 0.3104, 0.4167, 0.5855", \
+            "0.2337, 0.2513, 0.3104, 0.4167, 0.5855", \
             "0.2337, 0.2515, 0.3105, 0.4168, 0.5857", \
-            "0.2339, 0.2516, 0.3108, 0.4169, 0.5858" \
+            "0.2339, 0.2516, 0.3107, 0.4169, 0.5858" \
           );
         }
       }
@@ -135,20 +135,20 @@ library (ls_up_x1_slow) {
         related_pin : "A";
         rise_power (energy_template) {
           values ( \
-            "0.31429, 0.30584, 0.28504, 0.26765, 0.2562", \
-            "0.31417, 0.30571, 0.28492, 0.26752, 0.25608", \
-            "0.31401, 0.30556, 0.28477, 0.26738, 0.25593", \
+            "0.31428, 0.30585, 0.28507, 0.26768, 0.25624", \
+            "0.31417, 0.30572, 0.28494, 0.26755, 0.2561", \
+            "0.31403, 0.30558, 0.28479, 0.2674, 0.25595", \
             "0.31375, 0.3053, 0.28451, 0.26712, 0.25568", \
-            "0.31382, 0.30537, 0.28461, 0.26727, 0.25582" \
+            "0.31381, 0.30537, 0.28461, 0.26727, 0.25582" \
           );
         }
         fall_power (energy_template) {
           values ( \
-            "0.39089, 0.38736, 0.37806, 0.36968, 0.36539", \
-            "0.3905, 0.38695, 0.37769, 0.36931, 0.36505", \
-            "0.38997, 0.38643, 0.37715, 0.36878, 0.36456", \
+            "0.39092, 0.38738, 0.37808, 0.36971, 0.36541", \
+            "0.39052, 0.38696, 0.37771, 0.36932, 0.36506", \
+            "0.38998, 0.38643, 0.37716, 0.3688, 0.36456", \
             "0.38838, 0.38479, 0.37549, 0.36722, 0.36311", \
-            "0.38561, 0.38196, 0.37264, 0.36459, 0.36081" \
+            "0.38561, 0.38195, 0.37264, 0.36459, 0.36081" \
           );
         }
       }

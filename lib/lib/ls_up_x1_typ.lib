@@ -96,38 +96,38 @@ library (ls_up_x1_typ) {
         timing_type : combinational;
         cell_rise (delay_template) {
           values ( \
-            "0.44863, 0.46235, 0.50737, 0.58379, 0.69447", \
-            "0.46011, 0.47383, 0.51886, 0.59528, 0.70597", \
-            "0.47918, 0.49291, 0.53794, 0.61437, 0.72507", \
-            "0.55657, 0.5703, 0.61532, 0.69173, 0.8024", \
-            "0.83308, 0.84678, 0.89174, 0.96797, 1.0783" \
+            "0.44863, 0.46236, 0.50739, 0.58382, 0.69452", \
+            "0.46016, 0.47389, 0.51893, 0.59535, 0.70605", \
+            "0.47932, 0.49305, 0.53809, 0.61451, 0.72521", \
+            "0.55658, 0.57031, 0.61533, 0.69174, 0.80242", \
+            "0.83308, 0.84678, 0.89173, 0.96797, 1.0783" \
           );
         }
         rise_transition (delay_template) {
           values ( \
-            "0.19014, 0.20627, 0.26779, 0.38355, 0.58586", \
-            "0.1902, 0.20632, 0.26782, 0.38357, 0.58588", \
-            "0.19038, 0.20644, 0.26792, 0.38366, 0.58594", \
-            "0.19009, 0.20633, 0.26779, 0.38351, 0.58585", \
-            "0.1894, 0.20553, 0.26709, 0.38309, 0.58579" \
+            "0.1903, 0.20651, 0.26796, 0.38366, 0.58594", \
+            "0.19038, 0.20651, 0.26795, 0.38365, 0.58595", \
+            "0.19035, 0.20649, 0.26793, 0.38363, 0.58594", \
+            "0.1901, 0.20633, 0.26779, 0.38351, 0.58585", \
+            "0.1894, 0.20553, 0.2671, 0.38309, 0.58578" \
           );
         }
         cell_fall (delay_template) {
           values ( \
-            "0.8328, 0.8442, 0.8808, 0.94, 1.0222", \
-            "0.8405, 0.852, 0.8885, 0.9477, 1.0299", \
-            "0.8546, 0.866, 0.9026, 0.9618, 1.0441", \
+            "0.8327, 0.8442, 0.8807, 0.94, 1.0222", \
+            "0.8406, 0.852, 0.8886, 0.9478, 1.0301", \
+            "0.8547, 0.8661, 0.9026, 0.9619, 1.0441", \
             "0.9158, 0.9272, 0.9637, 1.0229, 1.1051", \
-            "1.0924, 1.1037, 1.1402, 1.1994, 1.2816" \
+            "1.0923, 1.1037, 1.1402, 1.1994, 1.2816" \
           );
         }
         fall_transition (delay_template) {
           values ( \
-            "0.1462, 0.1577, 0.1966, 0.2679, 0.3823", \
-            "0.1463, 0.1578, 0.1966, 0.268, 0.3824", \
-            "0.1467, 0.1581, 0.1968, 0.2682, 0.3824", \
+            "0.1465, 0.158, 0.1968, 0.2681, 0.3824", \
+            "0.1467, 0.158, 0.1968, 0.2681, 0.3825", \
+            "0.1467, 0.1581, 0.1969, 0.2681, 0.3825", \
             "0.1468, 0.1581, 0.197, 0.2682, 0.3826", \
-            "0.1468, 0.1582, 0.197, 0.2683, 0.3826" \
+            "0.1468, 0.1582, 0.1971, 0.2683, 0.3826" \
           );
         }
       }
@@ -135,19 +135,19 @@ library (ls_up_x1_typ) {
         related_pin : "A";
         rise_power (energy_template) {
           values ( \
-            "0.34714, 0.3386, 0.32021, 0.30608, 0.29765", \
-            "0.34693, 0.33839, 0.32001, 0.30588, 0.29744", \
-            "0.34672, 0.33819, 0.31981, 0.30568, 0.29724", \
+            "0.34712, 0.3386, 0.32027, 0.30615, 0.29772", \
+            "0.34694, 0.33842, 0.32005, 0.30593, 0.29749", \
+            "0.34675, 0.33822, 0.31985, 0.30572, 0.29729", \
             "0.34658, 0.33805, 0.31969, 0.30557, 0.29708", \
             "0.35136, 0.34284, 0.32454, 0.31022, 0.30094" \
           );
         }
         fall_power (energy_template) {
           values ( \
-            "0.47862, 0.47372, 0.46126, 0.45103, 0.44694", \
-            "0.4778, 0.47288, 0.46046, 0.45022, 0.44613", \
-            "0.4768, 0.4719, 0.45944, 0.44921, 0.44511", \
-            "0.47435, 0.46941, 0.45697, 0.44679, 0.44269", \
+            "0.47869, 0.47379, 0.46131, 0.4511, 0.44699", \
+            "0.47784, 0.47292, 0.4605, 0.45026, 0.44616", \
+            "0.47681, 0.4719, 0.45945, 0.44923, 0.44512", \
+            "0.47435, 0.46942, 0.45697, 0.4468, 0.44269", \
             "0.47366, 0.46872, 0.45632, 0.44624, 0.44219" \
           );
         }

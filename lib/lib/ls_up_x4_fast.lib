@@ -96,36 +96,36 @@ library (ls_up_x4_fast) {
         timing_type : combinational;
         cell_rise (delay_template) {
           values ( \
-            "0.19814, 0.20842, 0.23853, 0.28699, 0.3607", \
-            "0.20818, 0.21846, 0.24858, 0.29704, 0.37074", \
-            "0.22492, 0.2352, 0.26533, 0.31382, 0.38751", \
+            "0.19814, 0.20842, 0.23856, 0.28705, 0.36076", \
+            "0.20822, 0.21849, 0.24864, 0.29712, 0.37083", \
+            "0.22501, 0.23529, 0.26543, 0.31392, 0.38761", \
             "0.29309, 0.30337, 0.33351, 0.38193, 0.45548", \
-            "0.51734, 0.5287, 0.56105, 0.61073, 0.68254" \
+            "0.51735, 0.5287, 0.56104, 0.61072, 0.68252" \
           );
         }
         rise_transition (delay_template) {
           values ( \
-            "0.07913, 0.08944, 0.12955, 0.20852, 0.35081", \
-            "0.07925, 0.08954, 0.12962, 0.20858, 0.35086", \
-            "0.07967, 0.09002, 0.12993, 0.20882, 0.351", \
-            "0.07958, 0.08979, 0.13002, 0.20884, 0.35108", \
-            "0.10363, 0.11341, 0.15212, 0.22729, 0.36384" \
+            "0.07941, 0.09, 0.12992, 0.20876, 0.35096", \
+            "0.07952, 0.08986, 0.12998, 0.20874, 0.35095", \
+            "0.07965, 0.08992, 0.13, 0.20879, 0.35099", \
+            "0.07957, 0.08979, 0.13003, 0.20884, 0.35109", \
+            "0.1036, 0.11343, 0.15207, 0.22727, 0.36379" \
           );
         }
         cell_fall (delay_template) {
           values ( \
-            "0.4993, 0.5088, 0.5366, 0.5792, 0.6379", \
-            "0.5061, 0.5156, 0.5434, 0.586, 0.6447", \
-            "0.5192, 0.5287, 0.5564, 0.599, 0.6577", \
-            "0.5748, 0.5843, 0.612, 0.6545, 0.7133", \
+            "0.4993, 0.5088, 0.5366, 0.5792, 0.638", \
+            "0.5061, 0.5156, 0.5433, 0.586, 0.6447", \
+            "0.5192, 0.5288, 0.5565, 0.599, 0.6578", \
+            "0.5748, 0.5843, 0.612, 0.6545, 0.7132", \
             "0.7065, 0.716, 0.7437, 0.7862, 0.845" \
           );
         }
         fall_transition (delay_template) {
           values ( \
-            "0.0745, 0.0841, 0.1136, 0.1652, 0.2497", \
-            "0.0748, 0.0845, 0.1138, 0.1654, 0.2497", \
-            "0.0756, 0.085, 0.1144, 0.1657, 0.2501", \
+            "0.0753, 0.0846, 0.1141, 0.1655, 0.2498", \
+            "0.0755, 0.0848, 0.1141, 0.1655, 0.2499", \
+            "0.0755, 0.085, 0.1143, 0.1657, 0.25", \
             "0.0758, 0.0852, 0.1146, 0.1659, 0.2502", \
             "0.0762, 0.0857, 0.1151, 0.1664, 0.2505" \
           );
@@ -135,20 +135,20 @@ library (ls_up_x4_fast) {
         related_pin : "A";
         rise_power (energy_template) {
           values ( \
-            "1.2152, 1.1673, 1.0816, 1.0243, 0.99429", \
-            "1.2148, 1.167, 1.0813, 1.0239, 0.9938", \
-            "1.2146, 1.1668, 1.0813, 1.0238, 0.99352", \
-            "1.2189, 1.1713, 1.0859, 1.0277, 0.99495", \
-            "1.5217, 1.4649, 1.344, 1.2459, 1.1671" \
+            "1.2153, 1.1675, 1.0821, 1.0248, 0.99486", \
+            "1.215, 1.1671, 1.0816, 1.0243, 0.99416", \
+            "1.2148, 1.167, 1.0815, 1.024, 0.99371", \
+            "1.2189, 1.1713, 1.086, 1.0277, 0.99502", \
+            "1.5218, 1.4651, 1.3437, 1.2458, 1.167" \
           );
         }
         fall_power (energy_template) {
           values ( \
-            "1.5545, 1.5207, 1.4417, 1.3806, 1.3488", \
-            "1.5504, 1.5167, 1.4373, 1.3759, 1.3438", \
-            "1.5467, 1.5128, 1.4335, 1.3716, 1.3389", \
-            "1.54, 1.5063, 1.427, 1.3648, 1.3314", \
-            "1.5417, 1.508, 1.429, 1.3661, 1.3316" \
+            "1.5552, 1.5212, 1.4424, 1.3812, 1.3494", \
+            "1.5509, 1.5172, 1.4379, 1.3764, 1.3442", \
+            "1.5467, 1.5128, 1.4335, 1.3716, 1.339", \
+            "1.5401, 1.5064, 1.427, 1.3648, 1.3314", \
+            "1.5417, 1.508, 1.4289, 1.3661, 1.3316" \
           );
         }
       }

@@ -96,36 +96,36 @@ library (ls_up_x4_slow) {
         timing_type : combinational;
         cell_rise (delay_template) {
           values ( \
-            "0.70005, 0.73013, 0.81872, 0.95618, 1.1431", \
-            "0.71237, 0.74245, 0.83103, 0.9685, 1.1555", \
-            "0.73272, 0.7628, 0.85139, 0.98885, 1.1758", \
-            "0.81477, 0.84485, 0.93344, 1.0709, 1.2578", \
+            "0.70008, 0.73016, 0.81875, 0.95622, 1.1432", \
+            "0.71246, 0.74254, 0.83112, 0.96859, 1.1556", \
+            "0.7329, 0.76298, 0.85157, 0.98904, 1.176", \
+            "0.81479, 0.84487, 0.93346, 1.0709, 1.2579", \
             "1.1036, 1.1337, 1.2223, 1.3597, 1.5465" \
           );
         }
         rise_transition (delay_template) {
           values ( \
-            "0.26282, 0.2919, 0.39897, 0.59626, 0.91332", \
-            "0.26284, 0.29194, 0.39899, 0.59628, 0.91334", \
-            "0.26295, 0.29204, 0.3991, 0.59634, 0.91338", \
-            "0.26294, 0.29206, 0.39909, 0.59638, 0.91341", \
-            "0.26289, 0.29199, 0.39906, 0.59633, 0.91347" \
+            "0.26295, 0.29205, 0.39908, 0.59635, 0.91337", \
+            "0.26294, 0.29205, 0.3991, 0.59635, 0.91337", \
+            "0.26292, 0.29201, 0.39912, 0.59634, 0.91338", \
+            "0.26294, 0.29206, 0.39909, 0.59637, 0.91341", \
+            "0.26289, 0.29199, 0.39907, 0.59634, 0.91348" \
           );
         }
         cell_fall (delay_template) {
           values ( \
-            "1.5138, 1.5358, 1.5978, 1.6882, 1.8072", \
-            "1.5219, 1.5439, 1.6059, 1.6965, 1.8154", \
-            "1.5363, 1.5583, 1.6203, 1.7108, 1.8299", \
+            "1.5137, 1.5358, 1.5978, 1.6882, 1.8073", \
+            "1.522, 1.544, 1.606, 1.6965, 1.8154", \
+            "1.5364, 1.5584, 1.6204, 1.7109, 1.83", \
             "1.5991, 1.621, 1.6829, 1.7734, 1.8925", \
             "1.8222, 1.844, 1.9059, 1.9964, 2.1155" \
           );
         }
         fall_transition (delay_template) {
           values ( \
-            "0.1707, 0.1917, 0.2542, 0.3583, 0.5236", \
-            "0.1709, 0.1919, 0.2544, 0.3584, 0.5237", \
-            "0.1712, 0.1922, 0.2546, 0.3586, 0.5239", \
+            "0.1711, 0.192, 0.2544, 0.3585, 0.5237", \
+            "0.1711, 0.1922, 0.2545, 0.3586, 0.5238", \
+            "0.1714, 0.1923, 0.2546, 0.3588, 0.5238", \
             "0.1717, 0.1926, 0.255, 0.3591, 0.5242", \
             "0.1723, 0.1932, 0.2557, 0.3596, 0.5246" \
           );
@@ -135,19 +135,19 @@ library (ls_up_x4_slow) {
         related_pin : "A";
         rise_power (energy_template) {
           values ( \
-            "0.92921, 0.88811, 0.79704, 0.73321, 0.69292", \
-            "0.92907, 0.88795, 0.79687, 0.73304, 0.69274", \
-            "0.9289, 0.88775, 0.79666, 0.73282, 0.6925", \
-            "0.92875, 0.88754, 0.79637, 0.73249, 0.69208", \
+            "0.92921, 0.88816, 0.79716, 0.73334, 0.69307", \
+            "0.92909, 0.888, 0.79696, 0.73313, 0.69283", \
+            "0.92896, 0.88782, 0.79674, 0.7329, 0.69259", \
+            "0.92876, 0.88754, 0.79638, 0.73249, 0.69208", \
             "0.92985, 0.88856, 0.79734, 0.73334, 0.69238" \
           );
         }
         fall_power (energy_template) {
           values ( \
-            "0.98396, 0.96386, 0.91829, 0.88376, 0.86755", \
-            "0.98318, 0.96313, 0.91744, 0.88294, 0.86673", \
-            "0.98218, 0.96211, 0.91644, 0.88185, 0.86561", \
-            "0.97933, 0.95913, 0.91333, 0.87876, 0.86239", \
+            "0.98403, 0.96392, 0.91836, 0.88386, 0.86764", \
+            "0.98324, 0.96318, 0.91749, 0.88301, 0.86678", \
+            "0.98219, 0.96211, 0.91643, 0.88185, 0.86562", \
+            "0.97934, 0.95913, 0.91334, 0.87876, 0.86239", \
             "0.97419, 0.95393, 0.90817, 0.87379, 0.85754" \
           );
         }

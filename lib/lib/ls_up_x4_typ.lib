@@ -96,38 +96,38 @@ library (ls_up_x4_typ) {
         timing_type : combinational;
         cell_rise (delay_template) {
           values ( \
-            "0.34579, 0.36243, 0.41145, 0.4889, 0.59897", \
-            "0.35729, 0.37394, 0.42295, 0.50041, 0.61047", \
-            "0.37638, 0.39303, 0.44205, 0.51951, 0.62958", \
-            "0.45362, 0.47027, 0.51929, 0.59674, 0.70677", \
-            "0.72797, 0.74458, 0.79348, 0.87055, 0.97993" \
+            "0.34581, 0.36245, 0.41147, 0.48894, 0.59902", \
+            "0.35736, 0.374, 0.42303, 0.50049, 0.61057", \
+            "0.37654, 0.39317, 0.4422, 0.51966, 0.62973", \
+            "0.45364, 0.47029, 0.5193, 0.59675, 0.70678", \
+            "0.72796, 0.74458, 0.79348, 0.87055, 0.97993" \
           );
         }
         rise_transition (delay_template) {
           values ( \
-            "0.13294, 0.14969, 0.21348, 0.33095, 0.53608", \
-            "0.13301, 0.14977, 0.21353, 0.331, 0.53611", \
-            "0.1332, 0.14999, 0.2137, 0.33114, 0.5362", \
-            "0.13317, 0.15005, 0.21376, 0.33115, 0.53625", \
-            "0.13318, 0.14988, 0.21403, 0.33191, 0.53721" \
+            "0.1332, 0.14998, 0.21368, 0.33112, 0.53618", \
+            "0.13323, 0.1499, 0.21368, 0.33111, 0.53617", \
+            "0.13325, 0.14988, 0.21371, 0.33111, 0.53619", \
+            "0.13318, 0.15004, 0.21377, 0.33115, 0.53625", \
+            "0.13318, 0.14989, 0.21402, 0.33191, 0.5372" \
           );
         }
         cell_fall (delay_template) {
           values ( \
             "0.8344, 0.848, 0.8873, 0.9462, 1.0256", \
-            "0.8419, 0.8555, 0.8946, 0.9537, 1.033", \
-            "0.8555, 0.8691, 0.9083, 0.9672, 1.0467", \
+            "0.8419, 0.8555, 0.8948, 0.9537, 1.0331", \
+            "0.8555, 0.8692, 0.9084, 0.9673, 1.0468", \
             "0.9164, 0.93, 0.9692, 1.0281, 1.1075", \
             "1.1027, 1.1163, 1.1555, 1.2144, 1.2938" \
           );
         }
         fall_transition (delay_template) {
           values ( \
-            "0.1046, 0.118, 0.1586, 0.2283, 0.3406", \
-            "0.1049, 0.1183, 0.1588, 0.2284, 0.3407", \
-            "0.1055, 0.1187, 0.1593, 0.2288, 0.341", \
-            "0.1057, 0.119, 0.1594, 0.2291, 0.3412", \
-            "0.1062, 0.1195, 0.16, 0.2294, 0.3414" \
+            "0.1053, 0.1185, 0.1589, 0.2285, 0.3408", \
+            "0.1052, 0.1186, 0.159, 0.2286, 0.3409", \
+            "0.1055, 0.1188, 0.1592, 0.2287, 0.3409", \
+            "0.1057, 0.119, 0.1595, 0.2291, 0.3412", \
+            "0.1061, 0.1195, 0.16, 0.2294, 0.3414" \
           );
         }
       }
@@ -135,17 +135,17 @@ library (ls_up_x4_typ) {
         related_pin : "A";
         rise_power (energy_template) {
           values ( \
-            "1.0226, 0.97853, 0.89503, 0.84136, 0.81026", \
-            "1.0224, 0.97827, 0.89478, 0.84107, 0.80995", \
-            "1.0221, 0.97802, 0.89456, 0.8408, 0.8096", \
-            "1.0223, 0.97817, 0.89468, 0.84073, 0.80907", \
+            "1.0226, 0.97862, 0.89524, 0.84159, 0.81049", \
+            "1.0224, 0.97839, 0.89496, 0.84126, 0.81015", \
+            "1.0222, 0.97815, 0.8947, 0.84094, 0.80973", \
+            "1.0223, 0.97821, 0.89471, 0.84076, 0.8091", \
             "1.0545, 1.0104, 0.92613, 0.86835, 0.82926" \
           );
         }
         fall_power (energy_template) {
           values ( \
-            "1.2285, 1.2029, 1.1444, 1.1012, 1.0809", \
-            "1.2266, 1.201, 1.1424, 1.0991, 1.0788", \
+            "1.2288, 1.2031, 1.1447, 1.1015, 1.0812", \
+            "1.2268, 1.2012, 1.1426, 1.0993, 1.0789", \
             "1.2244, 1.1988, 1.1402, 1.0967, 1.0762", \
             "1.2192, 1.1935, 1.1349, 1.0913, 1.0703", \
             "1.2137, 1.1881, 1.13, 1.0868, 1.0655" \

@@ -13,7 +13,7 @@ module ls_dn_x1 (
 );
   assign X = A;
   specify
-    (A => X) = (0.2414, 0.7365);
+    (A => X) = (0.2414, 0.7369);
   endspecify
 endmodule
 `endcelldefine

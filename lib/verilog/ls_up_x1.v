@@ -13,7 +13,7 @@ module ls_up_x1 (
 );
   assign X = A;
   specify
-    (A => X) = (0.5379, 0.9026);
+    (A => X) = (0.5381, 0.9026);
   endspecify
 endmodule
 `endcelldefine

@@ -13,7 +13,7 @@ module ls_up_x4 (
 );
   assign X = A;
   specify
-    (A => X) = (0.4420, 0.9083);
+    (A => X) = (0.4422, 0.9084);
   endspecify
 endmodule
 `endcelldefine

@@ -87,10 +87,10 @@ Its own decks and measurement code, at each table's index corners and one interi
 | entry | typ | slow | fast |
 |---|---|---|---|
 | cell_rise | 1.0005 | 1.0008 | 1.0004 |
-| cell_fall | 1.0007 | 1.0015 | 0.9995 |
-| rise_transition | 0.9989 | 0.9993 | 0.9983 |
-| fall_transition | 0.9985 | 1.0014 | 0.9955 |
-| rise_power | 0.9990 | 0.9981 | 0.9993 |
+| cell_fall | 1.0007 | 1.0015 | 1.0004 |
+| rise_transition | 0.9999 | 0.9998 | 1.0006 |
+| fall_transition | 1.0006 | 1.0014 | 0.9973 |
+| rise_power | 0.9990 | 0.9981 | 0.9994 |
 | fall_power | 0.9967 | 0.9921 | 0.9990 |
 | capacitance | 0.9985 | 0.9974 | 0.9991 |
 | leakage_power | 1.0000 | 1.0000 | 1.0000 |

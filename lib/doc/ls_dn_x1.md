@@ -54,7 +54,7 @@ A->X at input slew 0.1 ns, load 0.02 pF: rise 0.359 ns, fall 1.161 ns. Input cap
 
 ## Timing, fast (mos_ff, 1.32 V / 3.6 V, -40 C)
 
-A->X at input slew 0.1 ns, load 0.02 pF: rise 0.175 ns, fall 0.456 ns. Input capacitance of A: 5.4288 fF. Leakage A=0: 0.81787 nW. Leakage A=1: 0.39015 nW. Cell leakage (mean of the states): 0.60401 nW. max_capacitance of X: 0.1 pF (transition within 1 ns).
+A->X at input slew 0.1 ns, load 0.02 pF: rise 0.175 ns, fall 0.457 ns. Input capacitance of A: 5.4288 fF. Leakage A=0: 0.81787 nW. Leakage A=1: 0.39015 nW. Cell leakage (mean of the states): 0.60401 nW. max_capacitance of X: 0.1 pF (transition within 1 ns).
 
 ## Independent bench (flow/liberty_bench.py): worst Liberty / simulated ratio per entry type
 
@@ -62,12 +62,12 @@ Its own decks and measurement code, at each table's index corners and one interi
 
 | entry | typ | slow | fast |
 |---|---|---|---|
-| cell_rise | 0.9999 | 1.0000 | 0.9998 |
-| cell_fall | 0.9994 | 0.9997 | 0.9993 |
-| rise_transition | 0.9966 | 0.9990 | 0.9948 |
-| fall_transition | 0.9997 | 1.0001 | 0.9992 |
-| rise_power | 0.9939 | 0.9954 | 0.9929 |
-| fall_power | 1.0010 | 0.9987 | 1.0006 |
+| cell_rise | 1.0000 | 1.0000 | 1.0000 |
+| cell_fall | 1.0001 | 1.0000 | 1.0001 |
+| rise_transition | 0.9996 | 0.9997 | 0.9991 |
+| fall_transition | 0.9997 | 1.0001 | 1.0004 |
+| rise_power | 1.0023 | 1.0034 | 1.0028 |
+| fall_power | 0.9996 | 0.9987 | 0.9995 |
 | capacitance | 1.0021 | 1.0017 | 1.0008 |
 | leakage_power | 1.0000 | 1.0000 | 1.0000 |
 | cell_leakage_power | 1.0000 | 1.0000 | 1.0000 |

@@ -69,12 +69,12 @@ Its own decks and measurement code, at each table's index corners and one interi
 
 | entry | typ | slow | fast |
 |---|---|---|---|
-| cell_rise | 0.9998 | 0.9998 | 0.9998 |
-| cell_fall | 1.0001 | 1.0000 | 1.0001 |
-| rise_transition | 0.9992 | 0.9997 | 0.9969 |
-| fall_transition | 0.9973 | 0.9992 | 0.9949 |
-| rise_power | 1.0001 | 1.0000 | 1.0001 |
-| fall_power | 0.9991 | 1.0048 | 0.9993 |
+| cell_rise | 1.0000 | 1.0000 | 1.0001 |
+| cell_fall | 1.0001 | 1.0000 | 0.9999 |
+| rise_transition | 0.9999 | 1.0000 | 1.0001 |
+| fall_transition | 0.9994 | 0.9997 | 0.9994 |
+| rise_power | 1.0003 | 1.0002 | 1.0004 |
+| fall_power | 1.0010 | 1.0049 | 0.9994 |
 | capacitance | 1.0006 | 1.0007 | 1.0006 |
 | leakage_power | 1.0000 | 1.0000 | 1.0000 |
 | cell_leakage_power | 1.0000 | 1.0000 | 1.0000 |

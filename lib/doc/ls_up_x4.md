@@ -60,7 +60,7 @@ A->X at input slew 0.1 ns, load 0.08 pF: rise 0.442 ns, fall 0.908 ns. Input cap
 
 ## Timing, slow (mos_ss, 1.08 V / 3 V, 125 C)
 
-A->X at input slew 0.1 ns, load 0.08 pF: rise 0.851 ns, fall 1.620 ns. Input capacitance of A: 42.548 fF. Leakage A=0: 1.1828 nW. Leakage A=1: 0.92333 nW. Cell leakage (mean of the states): 1.0531 nW. max_capacitance of X: 0.3 pF (transition within 1 ns).
+A->X at input slew 0.1 ns, load 0.08 pF: rise 0.852 ns, fall 1.620 ns. Input capacitance of A: 42.548 fF. Leakage A=0: 1.1828 nW. Leakage A=1: 0.92333 nW. Cell leakage (mean of the states): 1.0531 nW. max_capacitance of X: 0.3 pF (transition within 1 ns).
 
 ## Timing, fast (mos_ff, 1.32 V / 3.6 V, -40 C)
 
@@ -72,12 +72,12 @@ Its own decks and measurement code, at each table's index corners and one interi
 
 | entry | typ | slow | fast |
 |---|---|---|---|
-| cell_rise | 0.9998 | 0.9998 | 0.9997 |
-| cell_fall | 0.9999 | 0.9999 | 0.9998 |
-| rise_transition | 0.9983 | 0.9996 | 0.9965 |
-| fall_transition | 0.9952 | 0.9983 | 0.9889 |
-| rise_power | 0.9999 | 0.9996 | 0.9998 |
-| fall_power | 1.0049 | 1.0071 | 1.0023 |
+| cell_rise | 1.0000 | 1.0000 | 1.0001 |
+| cell_fall | 1.0001 | 0.9998 | 1.0001 |
+| rise_transition | 1.0003 | 1.0000 | 1.0012 |
+| fall_transition | 1.0018 | 1.0006 | 0.9995 |
+| rise_power | 1.0002 | 0.9996 | 1.0004 |
+| fall_power | 1.0052 | 1.0072 | 1.0028 |
 | capacitance | 1.0007 | 1.0012 | 1.0006 |
 | leakage_power | 1.0000 | 1.0000 | 1.0000 |
 | cell_leakage_power | 1.0000 | 1.0000 | 1.0000 |
