@@ -19,9 +19,14 @@ netlist build/ext/<cell>.spice that `make views` leaves (runs/bench_char_<cell>_
 timed as wall seconds and CPU seconds of its ngspice children (it runs
 characterize.WORKERS at a time); --no-char leaves it out.
 
-The table (markdown) is printed and written to reports/bench.md with the machine's core count
-and the date; a failed cell is reported on stderr, the exit status is 1 and the report is not
-written. Speed figures live here, never in a test.
+The table (markdown) is printed and written to reports/bench.md with the machine's core count,
+the date and the commit of the tree it ran on (`git describe --always --dirty`); a failed cell
+is reported on stderr, the exit status is 1 and the report is not written. Speed figures live
+here, never in a test. The report is a record of that run: its solver columns (devices ..
+m2_um: counts and CP-SAT's deterministic time, the same on every machine for one source) are
+held to the commit that carries the report by test_15 (every registry cell, against the
+stats `make views` keeps in build/lib/place/<cell>.stats) and test_20 (the stress cell); its
+seconds are the named run's and are not re-measured (README, "Benchmark").
 """
 from __future__ import annotations
 
@@ -126,11 +131,53 @@ def format_table(rows: list) -> str:
     return "\n".join(lines) + "\n"
 
 
-def format_report(rows: list, cores: int, date: str, char: bool) -> str:
+def tree_commit() -> str:
+    """The commit of the tree the bench runs on, `-dirty` when it has uncommitted changes."""
+    r = subprocess.run(["git", "-C", str(REPO), "describe", "--always", "--dirty", "--abbrev=7"],
+                       capture_output=True, text=True)
+    if r.returncode != 0 or not r.stdout.strip():
+        raise BenchError(f"git describe failed in {REPO}: {r.stderr.strip()}")
+    return r.stdout.strip()
+
+
+SOLVER_COLUMNS = COLUMNS[1:8]     # devices .. m2_um: bslice-stats, machine-independent
+
+
+def read_report(path: Path = REPORT) -> dict:
+    """{cell: {column: text}} of the report's table (format_table's form); BenchError on a
+    missing file, no table, a header other than COLUMNS, a row of another width or a cell
+    given twice."""
+    if not Path(path).is_file():
+        raise BenchError(f"{path} does not exist (make bench writes it)")
+    lines = [ln for ln in Path(path).read_text().splitlines() if ln.startswith("|")]
+    head = "| " + " | ".join(COLUMNS) + " |"
+    if not lines or lines[0] != head:
+        raise BenchError(f"{path}: no table with the columns {COLUMNS}")
+    rows = {}
+    for n, ln in enumerate(lines[2:], 3):
+        vals = [v.strip() for v in ln.strip().strip("|").split("|")]
+        if len(vals) != len(COLUMNS):
+            raise BenchError(f"{path}: table row {n} has {len(vals)} columns, not {len(COLUMNS)}: {ln}")
+        if vals[0] in rows:
+            raise BenchError(f"{path}: cell {vals[0]} twice")
+        rows[vals[0]] = dict(zip(COLUMNS, vals))
+    return rows
+
+
+def solver_misses(row: dict, stats: dict) -> list:
+    """The solver columns of a report row (read_report) that differ from bslice's stats
+    (parse_stats), as format_row writes them."""
+    want = dict(zip(COLUMNS, format_row(Row(stats, 0.0))))
+    return [f"{stats['cell']} {c}: report {row.get(c)}, bslice {want[c]}"
+            for c in SOLVER_COLUMNS if row.get(c) != want[c]]
+
+
+def format_report(rows: list, cores: int, date: str, char: bool, commit: str = "") -> str:
     how = ("characterisation per corner: wall / CPU seconds of flow.characterize on build/ext/<cell>.spice "
            f"({characterize.WORKERS} ngspice at a time)" if char else "characterisation not run (--no-char)")
     return (f"# Benchmark (`make bench`, flow/bench.py)\n\n"
-            f"{date}, machine with {cores} cores. bslice cpu s: user + system seconds of one bslice run "
+            f"{date}, machine with {cores} cores"
+            + (f", tree of commit {commit}" if commit else "") + ". bslice cpu s: user + system seconds of one bslice run "
             f"(width proof, then Metal2 length); width cpu s: of a second run that stops after the width "
             f"proof (--length-dtime 0); "
             f"{how}. The other columns are bslice's `bslice-stats:` line.\n\n" + format_table(rows))
@@ -215,7 +262,8 @@ def main(argv=None) -> int:
         return 1
     date = datetime.date.today().isoformat()
     args.report.parent.mkdir(parents=True, exist_ok=True)
-    args.report.write_text(format_report(rows, os.cpu_count() or 0, date, not args.no_char))
+    args.report.write_text(format_report(rows, os.cpu_count() or 0, date, not args.no_char,
+                                         tree_commit()))
     print(f"bench: wrote {args.report}")
     return 0
 

@@ -3,7 +3,8 @@
     python -m flow.make_views [--cells ls_up_x1 ...] [--corners typ slow fast]
 
 Per cell (flow.cells: cells/<cell>.cdl + cells/<cell>.recipe): bslice solves the placement
-and draws GDS + LEF + the CDL as drawn, keeping the placement in build/lib/place/; Magic
+and draws GDS + LEF + the CDL as drawn, keeping the placement in build/lib/place/ (and that
+run's `bslice-stats:` line, <cell>.stats); Magic
 extracts the GDS (devices + C); ngspice characterises every arc of the extracted netlist per
 corner; bslice runs again with the tables and that placement (solved once per cell) and
 writes Liberty, Verilog and the datasheet; the independent bench (flow.liberty_bench) checks
@@ -26,7 +27,7 @@ from pathlib import Path
 if __package__ in (None, ""):
     sys.path.insert(0, str(Path(__file__).resolve().parent.parent))
 from flow.kit import REPO, kit_root  # noqa: E402
-from flow import cells, characterize, extract, liberty_bench, soa_check, spec  # noqa: E402
+from flow import bench, cells, characterize, extract, liberty_bench, soa_check, spec  # noqa: E402
 
 BSLICE = cells.BSLICE
 OUT = REPO / "build" / "lib"
@@ -65,6 +66,10 @@ def make_cell(cell: str, corners) -> None:
     rec = cells.recipe(cell)
     r = bslice(cell)
     print(r.stdout.strip())
+    # The solving run's stats (the later runs reuse its placement): reports/bench.md's
+    # solver columns are held to them (test_15).
+    (OUT / "place" / f"{cell}.stats").write_text(
+        "".join(ln + "\n" for ln in r.stdout.splitlines() if ln.startswith(bench.STATS_PREFIX)))
     netlist = extracted_netlist(rec)
     CHAR.mkdir(parents=True, exist_ok=True)
     # Corners one after another: each runs its own 2 ngspice workers.

@@ -1,8 +1,12 @@
 """flow/bench.py's reading of bslice's `bslice-stats:` line and its table, on literal sample
-lines (no bslice, no kit, no timing: speed figures live in `make bench`, never in a test)."""
+lines (no bslice, no kit, no timing: speed figures live in `make bench`, never in a test);
+and reports/bench.md, the committed record of a `make bench` run: a row for every registry
+cell and the stress cell, its solver columns those of this commit's bslice (the stats `make
+views` keeps in build/lib/place/<cell>.stats; the stress cell's in test_20)."""
 import pytest
 
-from flow import bench
+from flow import bench, cells
+from flow.kit import REPO
 from flow.bench import BenchError, Row, format_report, format_table, parse_stats
 
 LINE = ("bslice-stats: cell=ls_up_x1 devices=11 terminals=22 nets=6 sites=24 bound_sites=22 "
@@ -79,6 +83,8 @@ def test_report_names_cores_date_and_holds_the_table():
     assert f"{bench.characterize.WORKERS} ngspice at a time" in text
     assert text.endswith(format_table(rows()))
     assert "not run (--no-char)" in format_report(rows(), 8, "2025-01-31", char=False)
+    assert "cores, tree of commit abc1234." in format_report(rows(), 8, "2025-01-31", char=True,
+                                                            commit="abc1234")
 
 
 def test_unknown_cell_refused():
@@ -86,3 +92,65 @@ def test_unknown_cell_refused():
         bench.folder_of("no_such_cell")
     assert bench.folder_of(bench.STRESS) == bench.CASES
     assert (bench.CASES / f"{bench.STRESS}.cdl").is_file() and (bench.CASES / f"{bench.STRESS}.recipe").is_file()
+
+
+# ------------------------------------------------------------------ reports/bench.md
+
+def _views_stats(cell: str) -> dict:
+    path = REPO / "build" / "lib" / "place" / f"{cell}.stats"
+    assert path.is_file(), f"{path} missing: run `make views`"
+    return parse_stats(path.read_text(), cell)
+
+
+def test_report_rows_are_every_registry_cell_and_the_stress_cell():
+    """reports/bench.md has one row per registry cell and the stress cell, and no other."""
+    assert sorted(bench.read_report()) == sorted(cells.names() + [bench.STRESS])
+
+
+@pytest.mark.parametrize("cell", cells.names())
+def test_report_solver_figures_are_this_commits(cell):
+    """The row's devices .. m2_um are what bslice prints for the cell at this commit (the
+    solving run of `make views`): a report left from an older solver fails here."""
+    row = bench.read_report()[cell]
+    assert bench.solver_misses(row, _views_stats(cell)) == []
+
+
+@pytest.mark.parametrize("column", bench.SOLVER_COLUMNS)
+def test_a_stale_solver_figure_fails(tmp_path, column):
+    """Each solver column of one row changed (a digit more in its last place): one miss,
+    naming that column; the row as written passes."""
+    cell = cells.names()[0]
+    stats = _views_stats(cell)
+    row = dict(zip(bench.COLUMNS, bench.format_row(Row(stats, 0.0))))
+    assert bench.solver_misses(row, stats) == []
+    row[column] = row[column] + "1"
+    bad = bench.solver_misses(row, stats)
+    assert len(bad) == 1 and f" {column}:" in bad[0], bad
+
+
+def test_report_without_a_registry_row_or_garbled_fails(tmp_path):
+    """A copy of the report without one registry cell's row lacks it; a row cut short, a
+    header changed, a missing file: BenchError, never a pass."""
+    text = bench.REPORT.read_text()
+    cell = cells.names()[0]
+    lines = text.splitlines(keepends=True)
+    short = tmp_path / "no_row.md"
+    short.write_text("".join(ln for ln in lines if not ln.startswith(f"| {cell} |")))
+    assert cell not in bench.read_report(short)
+    cut = tmp_path / "cut.md"
+    cut.write_text("".join(ln.rsplit("|", 2)[0] + "|\n" if ln.startswith(f"| {cell} |") else ln
+                           for ln in lines))
+    with pytest.raises(BenchError, match="columns"):
+        bench.read_report(cut)
+    head = tmp_path / "head.md"
+    head.write_text(text.replace("| m2_um |", "| m2 |", 1))
+    with pytest.raises(BenchError, match="no table"):
+        bench.read_report(head)
+    with pytest.raises(BenchError, match="does not exist"):
+        bench.read_report(tmp_path / "absent.md")
+
+
+def test_report_names_the_commit_of_its_tree():
+    """The header names the commit the bench ran on (make bench writes it)."""
+    import re
+    assert re.search(r"tree of commit [0-9a-f]{7,}", bench.REPORT.read_text())

@@ -535,13 +535,16 @@ def test_stress_cell_from_its_two_files(jobs):
     """tests/cases/tst_stress_x2.{cdl,recipe}: ls_up_x1's KSF circuit twice (A1 -> X1,
     A2 -> X2) and an hv NAND2 of X1, X2 giving Y (26 devices, 14 signal nets), within its
     recipe's 60 sites; the generator places and routes it and the kit's DRC (no marker) and
-    LVS (match) pass it. (An earlier placer, on z3, found no placement within 40 sites.)"""
+    LVS (match) pass it, and reports/bench.md's row states its solver figures. (An earlier
+    placer, on z3, found no placement within 40 sites.)"""
     out, drawn, drc_res, lvs_res, _ = jobs[(STRESS, "stress")].result()
     if isinstance(out, subprocess.CalledProcessError):
         pytest.fail(f"bslice refused {STRESS} (exit {out.returncode}): {out.stderr[:800]}")
     stats = bench.parse_stats(out, STRESS)
     assert (stats["devices"], stats["nets"]) == (26, 14), stats
     assert stats["bound_sites"] <= stats["sites"] <= 60, stats
+    # reports/bench.md's stress row is this commit's solver (test_15 holds the registry's rows)
+    assert bench.solver_misses(bench.read_report()[STRESS], stats) == []
     assert len(re.findall(r"^M\S+ ", drawn, re.M)) == 26, drawn
     assert drc_res.clean, f"{drc_res.total} DRC markers: {dict(drc_res.counts)} in {drc_res.run_dir}"
     assert lvs_res.match, f"LVS: {lvs_res.reason} ({lvs_res.run_dir})"

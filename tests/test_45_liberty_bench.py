@@ -30,7 +30,7 @@ import pytest
 from unmet import miss
 from flow import cells, spec
 from flow import liberty_bench as lb
-from flow.kit import REPO, NoKit, fresh_run_dir, kit_root
+from flow.kit import REPO, SHARED, NoKit, fresh_run_dir, kit_root
 
 CORNERS = list(spec.corners())
 LIB_DIR = REPO / "build" / "lib" / "lib"
@@ -580,6 +580,27 @@ def test_latch_hold_doubled_and_halved_fail_at_every_point(tmp_path):
         (tmp_path / corner).mkdir()
         for k, entry, twin in _hold_twins(measured_case(cell, corner), tmp_path / corner):
             assert len(failing(twin, entry)) == 4, (cell, corner, k, entry)
+
+
+HOLD_CENTRE = SHARED / "cases/c-latch-hold-centre"
+
+
+@pytest.mark.parametrize("name", ["ls_dlat_x1_typ_hold_centre_half.lib",
+                                  "ls_dlat_x1_typ_hold_centre_double.lib"])
+@pytest.mark.xfail(strict=True, raises=AssertionError, reason=miss("latch-constraint-interior"))
+def test_shared_case_hold_centre_fails(name):
+    """The shared case c-latch-hold-centre: typ's Liberty with hold_falling rise_constraint's
+    middle point (D and CLK slew 0.2 ns, -0.344 ns) halved or doubled must fail the independent
+    bench there (on the typ measurement `make views` made). The bench re-simulates each 3x3
+    check table's four corners only: no row stands for [1,1], so it passes (a listed miss). A
+    missing case file fails, never xfails."""
+    path = HOLD_CENTRE / name
+    if not path.is_file():
+        pytest.fail(f"{path} missing")
+    cmp = lb.compare(path, measured_case("ls_dlat_x1", "typ").measured)
+    centre = [r for r in cmp.rows if r.entry == "hold_rise" and "[1,1]" in r.where]
+    assert centre and not all(r.ok for r in centre), [r.where for r in cmp.rows
+                                                      if r.entry == "hold_rise"]
 
 
 def test_latch_setup_and_hold_swapped_fails(latch_case, tmp_path):

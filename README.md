@@ -98,8 +98,10 @@ blockage reaches to the column's left edge, so no core cell stands above or belo
 `tests/cases/tst_inv2_x1.{cdl,recipe}` is a made-up cell that goes through the generator,
 kit DRC and LVS from its two files alone (test_20); so must the stress cell
 `tests/cases/tst_stress_x2` (26 devices, 14 signal nets; also a row of `make bench`), which
-today's placer proves unplaceable within its 40 sites (BS-301) until the placement/routing
-model's rewrite lands. `tests/cases/ls_dn_x1_ksf.{cdl,recipe}` (cell `ls_dn_x1`, another
+today's placer places within its recipe's `max_sites 60` (55 sites over a lower bound of 35,
+`reports/bench.md`; test_20 holds the width to the recipe's 60 and the report's row to this
+commit's bslice, and signs the cell off by kit DRC and LVS). An earlier placer found no
+placement within 40 sites (BS-301); the recipe's 60 is room for the planner's strips. `tests/cases/ls_dn_x1_ksf.{cdl,recipe}` (cell `ls_dn_x1`, another
 circuit than the registry's) is a down shifter (HL), the KSF circuit turned around, unsized:
 21 sites, at its bound, kit DRC clean and LVS matched (test_10, test_20);
 `tests/cases/ls_dn_x1_ksf_sized.{cdl,recipe}` is the same circuit sized, the candidate
@@ -256,8 +258,12 @@ checks its criterion is the capture boundary alone (the rail Q ends at), the Lib
 and pulse width within [boundary - 2 ps, boundary + 10 ps] and its hold within
 [boundary - 2 ps, boundary + max(0.35 x |boundary|, 120 ps)] (the characteriser's 10 % glitch
 puts hold 12-27 % of the boundary above it, and 74-97 ps above a boundary near 0, where a slow
-CLK edge meets a fast D edge; a halved or doubled value, or setup swapped for hold, falls
-outside wherever |hold| >= 240 ps: `miss-latch-hold-near-zero` in UNMET.md).
+CLK edge meets a fast D edge). The bench re-simulates the four corners of each 3x3 setup and
+hold table (first and last of both slews) and the first and last min_pulse_width; the other
+five points of each table (the middle slew of D or of CLK) are compared with nothing
+(`miss-latch-constraint-interior` in UNMET.md: the shared case c-latch-hold-centre, hold's
+centre point halved or doubled, passes). At those four corners a halved or doubled value, or
+setup swapped for hold, falls outside wherever |hold| >= 240 ps (`miss-latch-hold-near-zero`).
 
 The slew axis starts at 0.05 ns, not 0.02 ns like the shifters': the safe-operating stimulus
 is the fastest slew, and on the extracted layout a 0.02 ns CLK edge (mos_ff, 3.6 V) kicks the
@@ -462,8 +468,12 @@ after the width proof (`--length-dtime 0`, the goal's figure: proven least width
 one core) and, per corner (typ, slow, fast), the wall and CPU seconds of characterising the
 cell. A bslice without that line, or a
 failed run, fails the bench (exit 1) with the cell and the reason. Each bslice run gets its
-own folder `runs/bench_<cell>`. The table also goes to `reports/bench.md` with the core count
-and the date. Speed goals are measured and judged there, never in tests: tests limit work by
+own folder `runs/bench_<cell>`. The table also goes to `reports/bench.md` with the core count,
+the date and the commit of the tree it ran on (`git describe --dirty`): a record of that run,
+its seconds that machine's. Its solver columns (devices .. m2_um, machine-independent) are
+held to the commit that carries the report, every registry cell's by test_15 (against the
+`bslice-stats:` line `make views` keeps in `build/lib/place/<cell>.stats`) and the stress
+cell's by test_20: a solver change without a new `make bench` fails CI. Speed goals are measured and judged there, never in tests: tests limit work by
 counts (CP-SAT's deterministic time, run and marker counts), not seconds.
 
 ## Known limits

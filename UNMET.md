@@ -116,4 +116,5 @@ A test case that fails, kept in as a strict xfail whose reason names the row.
 |---|---|---|---|
 | `miss-stress-latch-up` | tests/test_20_signoff_cell.py::test_stress_cell_without_hv_ties_breaks_latch_up_rule: the stress cell without its ThickGateOx substrate ties must show LU.b at the kit DRC | the kit deck flags an NMOS Activ only when no part of it lies within LU.b (20 um) of a ptap; the stress cell (26.4 um) keeps its thin-oxide ties at x < 1.12 um and its last NMOS Activ starts at 16.26 um, so none is that far (kit DRC clean, measured on the copy) | a slice wide enough that an NMOS lies more than 20 um from the thin-oxide ties |
 | `miss-generator-latch-max-sites` | tests/test_10_generator.py::test_latch_places_clean_under_a_tighter_guard: ls_dlat_x1 with max_sites 36 or 37 (it places at 36) must be drawn clean, as under its recipe's 38 | the placement model admits a placement whose Metal2 spacing (36) or VDDH-to-qi clearance (37) bslice's own geometry check then refuses (BS-401); nothing bad is written, but a placeable cell is refused | a placement model that holds every rule its own check holds (the size sweep finds the same class of defect) |
+| `miss-latch-constraint-interior` | tests/test_45_liberty_bench.py::test_shared_case_hold_centre_fails: the shared case c-latch-hold-centre (ls_dlat_x1 typ, hold_falling rise_constraint's middle point halved or doubled) must fail the independent bench | the bench re-simulates the four corners of each 3x3 setup and hold table (flow/liberty_bench.py corner_points) and the first and last min_pulse_width; the five other points of each table are compared with nothing, so both copies pass | a capture bisection at every table point (about 150 s of CPU a corner more: ten bisections of 16 runs; not taken while the hour of CI is short, `fig-ci-cell-room`) |
 | `miss-latch-hold-near-zero` | tests/test_45_liberty_bench.py::test_latch_hold_doubled_and_halved_fail_at_every_point: ls_dlat_x1's hold tables doubled or halved must fail the independent bench at every tabled point | the bench takes hold within max(0.35 x \|boundary\|, 120 ps) above its capture boundary; where a slow CLK edge brings the boundary near 0 (D 0.05 ns, CLK 1 ns: -167 ps typ, +12 ps fast) the characteriser's 10 % glitch criterion lies 74-97 ps above it, so a factor of 2 stays inside there (it is caught at every point 240 ps or more from 0) | a second bench criterion for hold that tracks the glitch (not only the rail Q ends at), so that its window can be tight near 0 |
