@@ -12,7 +12,9 @@ each corner's Liberty on the extracted netlist (a failure stops `make`); the saf
 check (flow.soa_check) runs the extracted netlist under the spec's stress stimulus (a failing
 cell stops `make`: it is not shipped); a last bslice run restates the bench's worst ratios
 and the check's worst devices in the datasheet (build/bench/<cell>_<corner>.bench,
-build/soa/<cell>.soa). Before any cell, spec/signoff.toml must be a true copy of the shared
+build/soa/<cell>.soa); then the written GDS, LEF and datasheet are read against the slice
+template (flow.template_check: pitch, sites, rails, VDDH track, pin tracks, NWell gap, taps;
+a miss stops `make`). Before any cell, spec/signoff.toml must be a true copy of the shared
 spec (flow.spec.drift): a drifted copy stops `make` naming each key. bslice stages its files and replaces nothing unless all were
 written, so a failing step leaves the previous views intact.
 """
@@ -27,7 +29,8 @@ from pathlib import Path
 if __package__ in (None, ""):
     sys.path.insert(0, str(Path(__file__).resolve().parent.parent))
 from flow.kit import REPO, kit_root  # noqa: E402
-from flow import bench, cells, characterize, extract, liberty_bench, soa_check, spec  # noqa: E402
+from flow import (bench, cells, characterize, extract, liberty_bench, soa_check, spec,  # noqa: E402
+                  template_check)
 
 BSLICE = cells.BSLICE
 OUT = REPO / "build" / "lib"
@@ -106,6 +109,18 @@ def bench_views(cell: str, corners, netlist: Path, chars) -> None:
     r = bslice(cell, chars=chars, extra=place + [a for b in benches for a in ("--bench", b)]
                + ["--soa", soa])
     print(r.stdout.strip())
+    template_views(cell)
+
+
+def template_views(cell: str) -> None:
+    """The written GDS, LEF and datasheet against the slice template (flow.template_check):
+    a slice drawn or stated other than its template stops here, each miss named."""
+    misses = template_check.check(cells.TEMPLATE, cell, gds=OUT / "gds" / f"{cell}.gds",
+                                  lef=OUT / "lef" / f"{cell}.lef",
+                                  datasheet=OUT / "doc" / f"{cell}.md")
+    print(f"make_views: {cell} against {cells.TEMPLATE.name} {'FAIL' if misses else 'PASS'}")
+    if misses:
+        raise BenchFailed(f"{cell} is not drawn as its template says:\n" + "\n".join(misses))
 
 
 def soa_summary(cell: str, corners, netlist: Path) -> Path:
@@ -146,7 +161,7 @@ def main(argv=None) -> int:
         try:
             make_cell(cell, args.corners)
         except (subprocess.CalledProcessError, cells.RecipeError, BenchFailed,
-                liberty_bench.BenchError, soa_check.SoaError) as err:
+                liberty_bench.BenchError, soa_check.SoaError, template_check.InputError) as err:
             print(getattr(err, "stderr", None) or str(err), file=sys.stderr)
             return 1
     return 0

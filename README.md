@@ -394,6 +394,17 @@ it (the tests are parametrised over the registry and every corner):
   max_capacitance.
 - **LEF** (`lef_check`): every statement read; pins and obstructions shape for shape against
   the GDS, the rest against the recipe.
+- **Template** (`template_check`, run by `make` after the datasheet is written, and by
+  test_17): the written GDS, LEF and datasheet against `templates/sg13g2_slice.tmpl` read by its
+  own reader: prBoundary pitch high and whole sites wide, the Metal1 rails (VSS at y=0 and
+  y=pitch, VDD at pitch/2, rail_width wide, full width), the VDDH Metal3 track (its y and
+  width, full width), every signal pin centred on the Metal2 track grid, the NWell gap (and
+  the 3.3 V NWell's right edge), at least one ptap1 and one ntap1; the datasheet's Template
+  rows state those values and the drawn width. A miss stops `make`. Before it, a slice with
+  its VDDH track 0.30 um wide passed kit DRC, kit LVS and the LEF check and its datasheet said
+  0.380 (the shared case c-template-geometry's LEF, refused by test_17; the case's README
+  names a GDS its folder does not hold: test_17 makes its own GDS copies, 10 nm past each
+  item on each side).
 - **Verilog** (`verilog_model`): the model simulated in Icarus with and without
   `USE_POWER_PINS`; its function against the recipe and its delays, measured, against the
   typ Liberty's middle table point (1 ps). A latch's model: `specify` paths D => Q and
@@ -430,7 +441,7 @@ patch, and finds a test that plants each):
 
 | fault | copy it patches | cells | the check that fails it (test) |
 |---|---|---|---|
-| `src_nwell_gap_dropped.diff`: the placer draws the NWells half NW.b apart (or, with one NWell, half NW.b short of a mirrored neighbour's) | `src/solve/placer.cc` | every registry cell | bslice's own check rejects the layout (BS-401, NW.b1) and writes it to `rejected/` only (test_10, which measures the written gap: 0.31 um); the kit DRC of that layout fires NW.b, ls_dn_x1 beside a mirrored ls_up_x1 (test_20). A gap between NW.b and NW.b1 the kit deck would not see: `copy-nwell-gap-written` in UNMET.md |
+| `src_nwell_gap_dropped.diff`: the placer draws the NWells half NW.b apart (or, with one NWell, half NW.b short of a mirrored neighbour's) | `src/solve/placer.cc` | every registry cell | bslice's own check rejects the layout (BS-401, NW.b1) and writes it to `rejected/` only (test_10, which measures the written gap: 0.31 um); the kit DRC of that layout fires NW.b, ls_dn_x1 beside a mirrored ls_up_x1 (test_20). A written gap between NW.b and NW.b1, which the kit deck does not see, the template check refuses (flow/template_check.py; test_17's 1.795 and 1.000 um copies) |
 | `src_dog_bone_ears_dropped.diff`: a dog-bone finger without its ears | `src/cell/slice_builder.cc` | ls_up_x1 with a 0.15 um MI1N (`tests/cases/ls_up_x1_narrow_mi1n.cdl`); no registry cell has a finger narrower than one contact | bslice's own check, BS-401 Cnt.g (test_10) |
 | `src_mi1n_drain_open.diff`: MI1N's drain loses its Via1s | `src/cell/slice_builder.cc` | every registry cell | kit LVS mismatch (test_20) |
 | `src_mn3_drain_open.diff`: MN3's drain (n4) loses its Via1s | `src/cell/slice_builder.cc` | ls_up_x1, ls_up_x4 (the KSF cells); ls_dlat_x1 (its converter) | the extracted netlist's function against the Verilog model at mos_tt and mos_ss, and for the shifters the static-current check at A=0 (test_30; the latch on its sequence's first 24 slots, which hold every event kind twice, as its other damaged copies) |
