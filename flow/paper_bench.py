@@ -488,8 +488,7 @@ def extracted_section(runs: dict, cell: str = REPORT_CELL) -> str:
              "Written by " + run_stamp("python -m flow.paper_bench --report"
                                        + ("" if cell == REPORT_CELL else f" --cell {cell}"))
              + " (two ngspice at once; re-run it after a layout change; "
-             f"tests/test_30_cell_sim.py re-runs the mos_tt bench on build/ext/{cell}.spice "
-             f"and holds the {cell} (extracted) delay and P total below to 1 %).",
+             "tests/test_31_paper_recheck.py re-simulates every row with its own bench (tests/paper_recheck.py, apart from this one) and holds every figure of this section to it).",
              f"Netlist: `build/ext/{cell}.spice` (Magic, devices + C, {n_dev} devices) of "
              f"`build/lib/gds/{cell}.gds`. The bench (1 MHz, 1 pF, 50 ps edges, "
              f"VDD {VDD} V, VDDH {VDDH} V, 27 C, Gear, max step {tmax * 1e9:g} ns"
@@ -1080,8 +1079,7 @@ def latch_section(runs: dict, cell: str) -> str:
     lines = [SECTION_BEGIN, "## Extracted layout (paper bench, latch)", "",
              "Written by " + run_stamp(f"python -m flow.paper_bench --report --cell {cell}")
              + " (one ngspice at a time; re-run it after a layout change; "
-             f"tests/test_30_cell_sim.py re-runs the mos_tt paper deck on build/ext/{cell}.spice "
-             f"and holds the {ext_row(cell)} delay and P total below to 1 %).",
+             "tests/test_31_paper_recheck.py re-simulates every row with its own bench (tests/paper_recheck.py, apart from this one) and holds every figure of this section to it).",
              f"Netlist: `build/ext/{cell}.spice` (Magic, devices + C, {n_dev} devices) of "
              f"`build/lib/gds/{cell}.gds`; {LATCH_REF_NAME}: the kit's {LATCH_KIT_CELL} "
              f"(stdcell SPICE, its GATE on a {VDD} V clock) whose Q drives {REF_NAME} (io "

@@ -34,11 +34,10 @@
   carries a transistor's terminal), Magic-extracted: the same comparison fails, or, for a
   floating gate whose stage still switches, the static-current check (test_20 has its kit
   LVS).
-- Paper bench (flow.paper_bench, the cell beside the kit cell of its level-shifter type:
-  sg13g2_LevelUp, or sg13g2_LevelDown's core) re-run at mos_tt on the extracted netlist of
-  every cell with a report (reports/<cell>_paper.md; every LH and HL registry cell has one),
-  at the report's time step: full swing, and the committed report's extracted delay and total
-  power agree within 1 %.
+- Paper reports (reports/<cell>_paper.md; every LH and HL registry cell has one): the LEF
+  SIZE row of the extracted section is the committed LEF's. Every figure of those sections
+  is re-simulated by an independent bench in tests/test_31_paper_recheck.py (this module
+  no longer re-runs flow.paper_bench for the two figures it held to 1 %).
 Missing build files or kit: the test fails with a message (never skips).
 """
 import re
@@ -307,65 +306,9 @@ def test_open_n4_fails_the_static_check(ksf, open_n4_netlist):
     assert not res["pass"]
 
 
-def _num(text: str) -> float:
-    return float(text.split()[0])
-
-
 def test_every_level_shifter_has_a_paper_report():
     shifters = [c for c in cells.names() if cells.recipe(c).level_shifter in ("LH", "HL")]
     assert shifters and set(shifters) <= set(PAPER), (shifters, PAPER)
-
-
-@pytest.fixture(scope="module", params=PAPER)
-def tt_bench(request):
-    need_kit()
-    c = request.param
-    res = paper_bench.run_bench(ext(c), c, [], "mos_tt", tag=f"test30_paper_tt_{c}",
-                                tmax=paper_bench.report_tmax(c))
-    assert res["cells"][c]["full_swing"], res["cells"][c]
-    return c, res
-
-
-def report_mismatches(report, res, cell) -> list:
-    """Figures of the report's extracted mos_tt rows that differ from a fresh run by > 1 %."""
-    rows = paper_bench.read_report_rows(report)
-    bad = []
-    ref = paper_bench.ref_name(cell)
-    for name, key in ((paper_bench.ext_row(cell), cell), (ref, ref)):
-        row = rows.get(("mos_tt", name))
-        if row is None:
-            bad.append(f"no mos_tt row {name!r} (python -m flow.paper_bench --report --cell {cell})")
-            continue
-        c = res["cells"][key]
-        for col, fresh in (("delay (ps)", c["delay_s"] * 1e12),
-                           ("P total (uW)", c["p_total_w"] * 1e6)):
-            if abs(_num(row[col]) - fresh) > 0.01 * abs(fresh):
-                bad.append(f"{name} {col}: report {row[col]} vs fresh {fresh:.4g}")
-    return bad
-
-
-def test_report_extracted_tt_figures_reproduce(tt_bench):
-    cell, res = tt_bench
-    assert report_mismatches(need(paper_bench.report_path(cell)), res, cell) == []
-
-
-def test_report_check_catches_a_stale_figure(tt_bench, tmp_path):
-    """A copy of the report with the extracted tt delay 2 % off fails the same check."""
-    cell, res = tt_bench
-    report = need(paper_bench.report_path(cell))
-    text = report.read_text()
-    row = paper_bench.read_report_rows(report)[("mos_tt", paper_bench.ext_row(cell))]
-    old = row["delay (ps)"]
-    line = next(l for l in text.splitlines()
-                if l.startswith(f"| mos_tt | {paper_bench.ext_row(cell)} |"))
-    cols = line.split("|")
-    idx = list(row).index("delay (ps)") + 1          # cols[0] is before the first "|"
-    assert cols[idx].strip() == old
-    cols[idx] = f" {float(old) * 1.02:.1f} "
-    stale = tmp_path / "report.md"
-    stale.write_text(text.replace(line, "|".join(cols)))
-    bad = report_mismatches(stale, res, cell)
-    assert len(bad) == 1 and "delay" in bad[0], bad
 
 
 @pytest.mark.parametrize("cell", PAPER)

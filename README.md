@@ -386,6 +386,20 @@ it (the tests are parametrised over the registry and every corner):
   each found by simulation; a latch's enable arc, held states and checks by its own
   sequences (section "The latch"). It fails a value beyond 5 % (or 2 ps for timing); a failure stops
   `make`. Its worst Liberty/simulated ratio per entry type and corner is in each datasheet.
+- **Paper-method reports** (`tests/paper_recheck.py`, test_31): every figure of the section
+  `python -m flow.paper_bench --report` writes in each `reports/<cell>_paper.md` (t_LH, t_HL,
+  delay, P_VDD, P_VDDH, P total, P internal, efficiency, output levels; the latch's CLK->Q too),
+  every row (the extracted cell, the kit cell, the Magic-extracted kit cell; mos_tt and
+  mos_ss), against a bench written apart from `flow/paper_bench.py` (its own decks, one cell a
+  deck, its own raw-file reading and arithmetic): delays within 2 % + 1 ps, powers 2 % +
+  0.003 uW, P internal within 2 % of P total + 0.003 uW, each row's arithmetic to its printed
+  digits, the area table against the LEF, GDS and netlists. A factor of 2 in any figure, t_LH
+  and t_HL or P_VDD and P_VDDH swapped, and the shared case c-paper-report-figures (P internal
+  holding P_VDDH) fail. The latch's setup and hold columns are held by a two-point test (the
+  report's criterion must fail 2 % + 5 ps below the value and pass as far above), not by a
+  bisection. Not re-checked: the reports' text outside those sections, records of earlier
+  runs and netlists (sizing rounds, schematic tables, static-current tables):
+  `gap-report-records` in UNMET.md.
 - **Committed vs fresh Liberty** (`liberty_check compare`): every group and attribute in
   order; numbers within 1 % (or 0.5 ps for time), units and voltage maps exact, everything
   else equal.

@@ -102,6 +102,7 @@ fails a check except where said.
 | `gap-latch-fast-slews` | ls_dlat_x1's Liberty and safe-operating rating start at 0.05 ns input slews: at a 0.02 ns CLK edge (mos_ff, 3.6 V) the CLK wiring's coupling (about 2.6 fF into clkb, extracted) and the clock edges kick the clocked feedback's inner node to MFN2 \|Vds\| 3.960 V, the hv limit with no margin. A 1.2 V D edge from the core can be faster than 0.05 ns (STA extrapolates the tables there); nothing in the block checks that the slew at a latch pin is within the rating | a clock input stage and feedback whose inner nodes are not kicked (or a placement that keeps the clock's wiring off them), then the axis back to 0.02 ns; a min-slew check in the block |
 | `gap-sta-latch-dq-min` | OpenSTA 3.1.0 propagates no min arrival through a latch's D->Q arc (clocked, or with its enable held at 1 by case analysis), so the block's D->Q hold figure for the latches is a bound flow/block/sta.tcl computes (the CLK->Q hold slack plus the early-derated least D->Q less the largest CLK->Q, from report_dcalc), not a timed path | an STA that times the transparent arc on its min side |
 | `gap-case-template-geometry-gds` | the shared case c-template-geometry's README names `ls_up_x1_vddh_0p30.gds` beside its LEF; the folder (read-only here) holds the LEF alone, so the case's GDS is not run as given: test_17 refuses the case's LEF (VDDH 0.300 um found, 0.38 in the template) and makes its own GDS copies of ls_up_x1 (the VDDH track 10 nm narrower, wider, moved, short; every other template item likewise) | the case's GDS in ../shared/cases/c-template-geometry/ |
+| `gap-report-records` | the figures of reports/*_paper.md and *_sizing.md outside the sections `python -m flow.paper_bench --report` writes (sizing rounds, the schematic all-corner tables, the static-current tables, the latch sizing runs) are records of earlier runs, some of netlists no longer in the repository; no bench re-simulates them (tests/paper_recheck.py holds the written sections only) | each such table written by a command that names its netlist and re-checked like the extracted sections, or moved out of the reports |
 | `gap-generator-off-grid` | ls_up_x1 with MI2N and MI2P both 1.5x: bslice writes the slice and kit DRC finds 97 markers (Cont and Metal1 off the 5 nm grid, pSD.i1) that bslice's own check does not see | a grid and pSD-enclosure check in bslice, the size sweep |
 | `gap-power-sequencing` | no bench of either supply off or ramping; the Liberty's power_down_function is not checked against one | the sequencing bench and its limits in the spec |
 | `gap-cannot-run` | some checks pass where they cannot run: a truncated ngspice raw file is read as whole, the characteriser's own reader of a `.char` (`read_table`, used by its point re-simulations) takes `nan` and keeps an unknown key that has a number, where bslice refuses both, the tests' reading of `ls_block.v` (`tests/sdc_spec.py`) strips `//` comments but not `/* */` ones as the plan does, a crashed LVS run passes test_60; the block's STA log and report parsers have no test on a made-up or garbled log | a numbered error on every unparsed line, and a garbled-input test per gate |

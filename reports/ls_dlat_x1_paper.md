@@ -60,7 +60,7 @@ names its commit, date and run folders. It ran with the process pinned to one co
 <!-- extracted:begin (python -m flow.paper_bench --report) -->
 ## Extracted layout (paper bench, latch)
 
-Written by `python -m flow.paper_bench --report --cell ls_dlat_x1`, commit e325251-dirty, 2026-12-17, 8 cores (one ngspice at a time; re-run it after a layout change; tests/test_30_cell_sim.py re-runs the mos_tt paper deck on build/ext/ls_dlat_x1.spice and holds the ls_dlat_x1 (extracted) delay and P total below to 1 %).
+Written by `python -m flow.paper_bench --report --cell ls_dlat_x1`, commit e325251-dirty, 2026-12-17, 8 cores (one ngspice at a time; re-run it after a layout change; tests/test_31_paper_recheck.py re-simulates every row with its own bench (tests/paper_recheck.py, apart from this one) and holds every figure of this section to it).
 Netlist: `build/ext/ls_dlat_x1.spice` (Magic, devices + C, 44 devices) of `build/lib/gds/ls_dlat_x1.gds`; sg13g2_dlhq_1 + sg13g2_LevelUp: the kit's sg13g2_dlhq_1 (stdcell SPICE, its GATE on a 1.2 V clock) whose Q drives sg13g2_LevelUp (io SPICE); the third row is the same pair with the Magic-extracted sg13g2_LevelUp (from the kit GDS, same extraction flow). All three are in every deck, each with its own sources; VDD 1.2 V, VDDH 3.3 V, 27 C, Gear, 1 pF on Q (on LevelUp's output for the pairs), 50 ps edges.
 
 - delay: the paper deck, CLK held high (transparent; CLK at 3.3 V, GATE at 1.2 V), D a 1 MHz square wave; 50 % D to 50 % Q, mean of Q rising (t_LH) and falling (t_HL); max step 0.1 ns.

@@ -182,7 +182,7 @@ shipped cell's output stage then) today's placer finds no placement within 60 si
 <!-- extracted:begin (python -m flow.paper_bench --report) -->
 ## Extracted layout (paper bench, first form)
 
-Written by `python -m flow.paper_bench --report --cell ls_dn_x1`, commit a69c733, 2026-12-17, 8 cores (two ngspice at once; re-run it after a layout change; tests/test_30_cell_sim.py re-runs the mos_tt bench on build/ext/ls_dn_x1.spice and holds the ls_dn_x1 (extracted) delay and P total below to 1 %).
+Written by `python -m flow.paper_bench --report --cell ls_dn_x1`, commit a69c733, 2026-12-17, 8 cores (two ngspice at once; re-run it after a layout change; tests/test_31_paper_recheck.py re-simulates every row with its own bench (tests/paper_recheck.py, apart from this one) and holds every figure of this section to it).
 Netlist: `build/ext/ls_dn_x1.spice` (Magic, devices + C, 19 devices) of `build/lib/gds/ls_dn_x1.gds`. The bench (1 MHz, 1 pF, 50 ps edges, VDD 1.2 V, VDDH 3.3 V, 27 C, Gear, max step 0.02 ns; input A on VDDH, output X on VDD, load power C*VDD^2*f); sg13g2_LevelDown core is the four transistors of the kit's sg13g2_LevelDown (io SPICE, without its sg13g2_SecondaryProtection, driven on its inner net padres) in the same deck; no extraction of that core alone is run (the kit draws it with its protection).
 
 | corner | cell | t_LH (ps) | t_HL (ps) | delay (ps) | P_VDD (uW) | P_VDDH (uW) | P total (uW) | P internal (uW) | efficiency | X low / high (V) |

@@ -12,7 +12,7 @@ VDDH power less C*VDDH^2*f.
 <!-- extracted:begin (python -m flow.paper_bench --report) -->
 ## Extracted layout (paper bench, first form)
 
-Written by `python -m flow.paper_bench --report --cell ls_up_x4`, commit ea9dadf, 2026-12-17, 8 cores (two ngspice at once; re-run it after a layout change; tests/test_30_cell_sim.py re-runs the mos_tt bench on build/ext/ls_up_x4.spice and holds the ls_up_x4 (extracted) delay and P total below to 1 %).
+Written by `python -m flow.paper_bench --report --cell ls_up_x4`, commit ea9dadf, 2026-12-17, 8 cores (two ngspice at once; re-run it after a layout change; tests/test_31_paper_recheck.py re-simulates every row with its own bench (tests/paper_recheck.py, apart from this one) and holds every figure of this section to it).
 Netlist: `build/ext/ls_up_x4.spice` (Magic, devices + C, 65 devices) of `build/lib/gds/ls_up_x4.gds`. The bench (1 MHz, 1 pF, 50 ps edges, VDD 1.2 V, VDDH 3.3 V, 27 C, Gear, max step 0.1 ns); sg13g2_LevelUp is the kit io SPICE in the same deck; the Magic-extracted kit cell (same extraction flow, from the kit GDS) runs alone in its own deck.
 
 | corner | cell | t_LH (ps) | t_HL (ps) | delay (ps) | P_VDD (uW) | P_VDDH (uW) | P total (uW) | P internal (uW) | efficiency | X low / high (V) |
