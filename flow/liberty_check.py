@@ -72,7 +72,7 @@ from pathlib import Path
 
 if __package__ in (None, ""):
     sys.path.insert(0, str(Path(__file__).resolve().parent.parent))
-from flow import cells, spec  # noqa: E402
+from flow import cells, comments, spec  # noqa: E402
 from flow.kit import fresh_run_dir  # noqa: E402
 
 REL_TOL = 0.01
@@ -128,9 +128,12 @@ _TOKEN = re.compile(r'"(?:[^"\\]|\\.)*"|[{}();:,]|[^\s{}();:,"]+')
 
 
 def _tokens(text: str):
-    """(token, line) pairs; comments and line-continuation backslashes removed."""
-    text = re.sub(r"/\*.*?\*/", lambda m: "\n" * m.group(0).count("\n"), text, flags=re.S)
-    text = re.sub(r"//[^\n]*", "", text)
+    """(token, line) pairs; comments (flow.comments) and line-continuation backslashes
+    removed. LibertyError on a block comment that never ends."""
+    try:
+        text = comments.strip(text, "Liberty")
+    except comments.CommentError as err:
+        raise LibertyError(str(err)) from None
     text = re.sub(r"\\\s*\n", " \n", text)
     out = []
     for lineno, line in enumerate(text.split("\n"), start=1):

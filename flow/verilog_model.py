@@ -66,7 +66,7 @@ from pathlib import Path
 
 if __package__ in (None, ""):
     sys.path.insert(0, str(Path(__file__).resolve().parent.parent))
-from flow import cells  # noqa: E402
+from flow import cells, comments  # noqa: E402
 from flow import liberty_check as lc  # noqa: E402
 from flow import func_check as fc  # noqa: E402
 from flow.func_check import BIT_NS, EDGE_NS, pattern, sample_times_ns  # noqa: E402
@@ -452,12 +452,16 @@ def delay_misses(verilog, liberty, recipe, power_pins: bool = False,
 _TOKEN = re.compile(r"`\w+|[A-Za-z_][A-Za-z0-9_$]*|\d+(\.\d+)?|[-+]?=>|\S")
 
 
-def _tokens(text: str) -> list:
-    """(token, line) pairs, comments removed; a directive's line is one token."""
-    text = re.sub(r"/\*.*?\*/", lambda m: "\n" * m.group(0).count("\n"), text, flags=re.S)
+def _tokens(text: str, where: str = "<text>") -> list:
+    """(token, line) pairs, comments removed (flow.comments); a directive's line is one
+    token. ModelError on a block comment that never ends."""
+    try:
+        text = comments.strip(text, where)
+    except comments.CommentError as err:
+        raise ModelError(str(err)) from None
     out = []
     for lineno, line in enumerate(text.splitlines(), start=1):
-        line = line.split("//", 1)[0].strip()
+        line = line.strip()
         if line.startswith("`"):
             out.append((" ".join(line.split()), lineno))
             continue
@@ -467,7 +471,7 @@ def _tokens(text: str) -> list:
 
 def statement_misses(verilog, recipe) -> list:
     """Misses of the model file's statements against the recipe (module doc)."""
-    toks = _tokens(Path(verilog).read_text())
+    toks = _tokens(Path(verilog).read_text(), str(verilog))
     pos, misses = 0, []
 
     def peek():

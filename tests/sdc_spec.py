@@ -6,9 +6,13 @@ from spec/signoff.toml and ls_block.v by itself.
 """
 import re
 import tomllib
+import sys
 from pathlib import Path
 
-BLOCK_V = Path(__file__).resolve().parent.parent / "flow/block/ls_block.v"
+REPO = Path(__file__).resolve().parent.parent
+BLOCK_V = REPO / "flow/block/ls_block.v"
+sys.path.insert(0, str(REPO))
+from flow import comments  # noqa: E402  the one reader of Verilog comments (Verilog's rules)
 
 
 def _words(line: str) -> list:
@@ -127,7 +131,7 @@ def read_sdc(text: str) -> dict:
 def design(verilog: Path = BLOCK_V) -> tuple:
     """(ports {name: direction} bit by bit, {output port: driving slice cell}, {input port:
     (slice cell, pin) it drives}) from the block's Verilog."""
-    text = re.sub(r"//[^\n]*", "", verilog.read_text())
+    text = comments.strip(verilog.read_text(), str(verilog))
     head = re.search(r"module\s+\w+\s*\((.*?)\);", text, re.S).group(1)
     ports = {}
     for d, rng, name in re.findall(r"(input|output)\s+wire\s+(\[\d+:\d+\]\s*)?(\w+)", head):
@@ -151,7 +155,7 @@ def design(verilog: Path = BLOCK_V) -> tuple:
 def slice_cells(verilog: Path = BLOCK_V) -> list:
     """Every slice cell the block instantiates, sorted: up shifters (which drive an output
     port) and down shifters (which an input port drives) alike."""
-    text = re.sub(r"//[^\n]*", "", verilog.read_text())
+    text = comments.strip(verilog.read_text(), str(verilog))
     return sorted(set(re.findall(r"^[ \t]*(ls_\w+)\s+\w+\s*\([^;]*\)\s*;", text, re.M)))
 
 
@@ -212,7 +216,7 @@ def sdc_misses(sdc_text: str, spec_path, verilog: Path = BLOCK_V) -> list:
 
 def _instances(verilog: Path = BLOCK_V) -> list:
     """[(cell, instance, [(pin, net)])] of the slice instances in the block's Verilog."""
-    text = re.sub(r"//[^\n]*", "", Path(verilog).read_text())
+    text = comments.strip(Path(verilog).read_text(), str(verilog))
     return [(cell, inst, re.findall(r"\.(\w+)\s*\(\s*([\w\[\]]+)\s*\)", body))
             for cell, inst, body in re.findall(r"^[ \t]*(ls_\w+)\s+(\w+)\s*\(([^;]*)\)\s*;",
                                                text, re.M)]
@@ -247,7 +251,7 @@ def latch_slices(verilog: Path = BLOCK_V) -> list:
 def netlist_connections(text: str) -> list:
     """[(master, instance, pin, net)] of a flat gate-level Verilog netlist (one statement a
     cell, named connections; Verilog escaped names keep their backslash)."""
-    body = re.sub(r"//[^\n]*", "", text)
+    body = comments.strip(text, "netlist")
     body = body[body.index(";") + 1:] if "module" in body else body      # past the header
     out = []
     for stmt in body.split(";"):

@@ -23,7 +23,7 @@ from pathlib import Path
 import pytest
 
 import sdc_spec
-from flow import cells
+from flow import cells, comments
 from flow import liberty_check as lc
 from flow.block import plan, run_block
 from flow.kit import REPO, SHARED
@@ -97,7 +97,7 @@ def test_floorplan_core_is_the_column(tmp_path):
                    r"SITE\s+CoreSite\b.*?SIZE\s+([\d.]+)\s+BY\s+([\d.]+)")
 
     def sizes(verilog):
-        text = re.sub(r"//[^\n]*", "", verilog.read_text())
+        text = comments.strip(verilog.read_text(), str(verilog))
         insts = re.findall(r"^[ \t]*(ls_\w+)\s+\w+\s*\(", text, re.M)
         return [_lef_um(REPO / f"build/lib/lef/{c}.lef",
                         rf"MACRO\s+{c}\b.*?SIZE\s+([\d.]+)\s+BY\s+([\d.]+)") for c in insts]
@@ -441,6 +441,61 @@ def test_commented_out_instance_is_not_in_the_block(tmp_path, comment):
     v = tmp_path / "ls_block.v"
     v.write_text(new)
     with pytest.raises(plan.PlanError, match="registry cell ls_up_x1 with no instance"):
+        plan.column(v)
+
+
+def test_shared_case_block_comment_names_only_the_cell_commented_out():
+    """The shared case c-block-comment: only the ls_dn_x1 line in /* */, below a line comment
+    that holds "cells/*.recipe". Verilog's rules (flow.comments): that `/*` opens nothing, so
+    the plan names ls_dn_x1 alone; a missing case file fails (no skip)."""
+    case = SHARED / "cases/c-block-comment/ls_block_dn_in_block_comment.v"
+    assert case.is_file(), f"{case} missing"
+    with pytest.raises(plan.PlanError, match="registry cell ls_dn_x1 with no instance") as e:
+        plan.column(case)
+    assert "ls_up_x1" not in str(e.value), e.value
+
+
+# The comment rules on every instance: what each block holds (the column's instance names).
+# Each text: the demo's instance lines kept, one comment form put around or before them.
+COMMENT_FORMS = {
+    # a line comment holding "/*": opens nothing, every instance stays
+    "slash_star_in_line_comment": ("// see cells/*.recipe\n", "", None),
+    # a line comment holding "*/" then a block comment: the block comment still ends at its own */
+    "star_slash_in_line_comment": ("// a */ b\n/* gone\n", " */\n", "all"),
+    # a block comment holding "//": the line after the block comment is not commented out
+    "line_comment_in_block_comment": ("/* a // b */\n", "", None),
+}
+
+
+@pytest.mark.parametrize("form", sorted(COMMENT_FORMS))
+def test_plan_reads_comments_as_verilog_does(tmp_path, form):
+    """Each form around the whole column: the plan keeps every instance (None) or none
+    ("all", every registry cell named)."""
+    before, after, gone = COMMENT_FORMS[form]
+    text = plan.VERILOG.read_text()
+    pat = re.compile(r"^[ \t]*\w+\s+\w+\s*\(\s*\.[^;]*\)\s*;", re.M)
+    found = list(pat.finditer(text))
+    assert found
+    a, b = found[0].start(), found[-1].end()
+    v = tmp_path / "ls_block.v"
+    v.write_text(text[:a] + before + text[a:b] + after + text[b:])
+    if gone is None:
+        assert [s.inst for s in plan.column(v)] == [s.inst for s in plan.column()]
+    else:
+        with pytest.raises(plan.PlanError, match="with no instance") as e:
+            plan.column(v)
+        assert all(c in str(e.value) for c in cells.names()), e.value
+
+
+def test_plan_refuses_an_unterminated_block_comment(tmp_path):
+    """A /* with no */ after it: a PlanError naming the file and the line it opens on, not a
+    block that silently ends there."""
+    text = plan.VERILOG.read_text()
+    lines = text.splitlines(keepends=True)
+    k = next(i for i, l in enumerate(lines) if l.lstrip().startswith("ls_dn_x1"))
+    v = tmp_path / "ls_block.v"
+    v.write_text("".join(lines[:k]) + "/* never closed\n" + "".join(lines[k:]).replace("*/", ""))
+    with pytest.raises(plan.PlanError, match=rf"ls_block.v:{k + 1}: a block comment"):
         plan.column(v)
 
 

@@ -49,7 +49,7 @@ from pathlib import Path
 
 if __package__ in (None, ""):
     sys.path.insert(0, str(Path(__file__).resolve().parent.parent.parent))
-from flow import cells, spec  # noqa: E402
+from flow import cells, comments, spec  # noqa: E402
 from flow.kit import REPO  # noqa: E402
 
 HERE = Path(__file__).resolve().parent
@@ -83,10 +83,13 @@ class Slice:
 
 
 def _text(verilog: Path) -> str:
-    """The Verilog without its comments (/* */ and //): an instance commented out is not in
-    the block, and must not count as one of the registry's."""
-    text = re.sub(r"/\*.*?\*/", " ", Path(verilog).read_text(), flags=re.S)
-    return re.sub(r"//[^\n]*", "", text)
+    """The Verilog without its comments (flow.comments: Verilog's rules, // and /* */ read
+    left to right): an instance commented out is not in the block, and must not count as one
+    of the registry's. An unterminated /* is a PlanError naming its line."""
+    try:
+        return comments.strip(Path(verilog).read_text(), str(verilog))
+    except comments.CommentError as err:
+        raise PlanError(str(err)) from None
 
 
 def ports(verilog: Path = VERILOG) -> list:

@@ -54,7 +54,7 @@ from pathlib import Path
 
 HERE = Path(__file__).resolve().parent
 sys.path.insert(0, str(HERE.parent.parent))
-from flow import cells, spec  # noqa: E402
+from flow import cells, comments, spec  # noqa: E402
 from flow.block import plan  # noqa: E402
 from flow.kit import REPO, fresh_run_dir, kit_env, kit_python, kit_root  # noqa: E402
 
@@ -345,10 +345,11 @@ def sta(corner, res: Path, col: list, rundir: Path, env: dict, rep: Report,
     rep.check(ok, f"OpenSTA {corner.name} (6_final.v + SPEF + 6_final.sdc)", detail)
 
 
-def netlist_pins(text: str) -> list:
+def netlist_pins(text: str, where: str = "<netlist>") -> list:
     """[(master, instance, pin, net)] of a flat gate-level Verilog netlist with named
-    connections (ORFS's 6_final.v); escaped names (\\cnt[0] ) keep their form."""
-    body = re.sub(r"//[^\n]*", "", text)
+    connections (ORFS's 6_final.v); escaped names (\\cnt[0] ) keep their form; comments removed
+    by flow.comments (`where` names the file in its error)."""
+    body = comments.strip(text, where)
     out = []
     for master, inst, conns in re.findall(r"^[ \t]*(\w+)\s+(\\\S+|\w+)\s*\((.*?)\)\s*;", body,
                                           re.M | re.S):
@@ -364,7 +365,7 @@ def hv_nets_unbuffered(netlist: Path, col: list, rep: Report,
     """Every 3.3 V net of ls_block.v (a net on a slice pin of the VDDH domain) joins, in the
     routed netlist, exactly the slice pins that ls_block.v puts on it and no other cell pin:
     a 1.2 V buffer (a clock buffer on the latches' clock among them) splits it or sits on it."""
-    conns = netlist_pins(netlist.read_text()) if netlist.is_file() else []
+    conns = netlist_pins(netlist.read_text(), str(netlist)) if netlist.is_file() else []
     on_net, routed = {}, {}
     insts = {inst for inst, _ in col}
     for master, inst, pin, net in conns:

@@ -288,7 +288,11 @@ comes from `flow/block/plan.py`:
 - the column: every instance of a registry cell in `ls_block.v`, bottom to top, with its pin
   connections (an instance of any other master is refused, naming it, and so is a registry
   cell with no instance: each such cell is named, and the run stops at the plan; test_26,
-  with the shared case `c-block-every-cell`); PDN, macro placement,
+  with the shared cases `c-block-every-cell` and `c-block-comment`). Comments are read as
+  Verilog reads them (`flow/comments.py`, the one remover of `//` and `/* */` for every
+  Verilog and Liberty reader here, the tests' too): left to right, so a `/*` inside a line
+  comment opens nothing, a `//` inside a block comment is part of it, neither counts inside a
+  string or an escaped name, and a `/*` that never ends is an error naming its line; PDN, macro placement,
   tapcell blockages and pins all take it from there, so a new cell joins with one instance
   line. Nothing assumes a slice is an up shifter: which ports sit on the right (`io.tcl`) and
   which nets are dont_touch (`pre_floorplan.tcl`, `io.tcl`; no 1.2 V buffer) follow the
