@@ -67,11 +67,19 @@ def has_device(cell: str, name: str) -> bool:
     return any(m.name == name for m in read_subckt(cells.files(cell)[1], cell).mos)
 
 
+# The damaged generators stop after the width proof (a whole, placed and routed slice; the
+# Metal2 length pass only shortens its wires): their faults are in what is drawn, not in how
+# long its Metal2 is. The length pass is most of a latch run (54 of 57 s: test_10, which stops
+# its NWell-gap run the same way); the three latch jobs took 115-150 s of wall time each with
+# it (runs/test20_patched_ls_dlat_x1_*, commit e5ba1d7, 2026-12-18, their builds included).
+WIDTH_PROOF_ONLY = ("--length-dtime", "0")
+
+
 def patched_gds(cell: str, patch: str) -> Path:
     """The cell drawn by the generator built with `patch` (tests/damage/) into a fresh folder;
     the GDS it wrote as a view (a refusal fails the job)."""
     out = run_dir(f"patched_{cell}_{Path(patch).stem}")
-    r = planted.run_generator(patch, cell, out)
+    r = planted.run_generator(patch, cell, out, extra=WIDTH_PROOF_ONLY)
     if r.returncode != 0:
         raise AssertionError(f"the generator with {patch} refused {cell} (exit {r.returncode}): {r.stderr}")
     return out / "gds" / f"{cell}.gds"
@@ -82,7 +90,7 @@ def nwell_gap_rejected(cell: str) -> Path:
     its own geometry check must reject it (exit 2, BS-401) and write the layout to rejected/
     only; that layout."""
     out = run_dir(f"patched_{cell}_nwell_gap_dropped")
-    r = planted.run_generator("src_nwell_gap_dropped.diff", cell, out)
+    r = planted.run_generator("src_nwell_gap_dropped.diff", cell, out, extra=WIDTH_PROOF_ONLY)
     assert r.returncode == 2 and r.stderr.startswith("BS-401:"), f"exit {r.returncode}: {r.stderr}"
     rej = out / "rejected" / f"{cell}.gds"
     assert rej.is_file(), f"no rejected layout: {r.stderr}"
