@@ -1049,14 +1049,21 @@ def band(col: str, sim, row_sim: dict) -> float:
 def simulated(cell: str, bench: Bench) -> dict:
     """{(corner, row): figures} (report units), every deck through `bench` (all submitted
     before the first is waited for)."""
+    us = submit_decks(cell, bench)
+    return {(corner, row): bench.row_figures(u, corner) for corner in CORNERS
+            for row, u in us.items()}
+
+
+def submit_decks(cell: str, bench: Bench) -> dict:
+    """Submit the paper deck (and a latch's CLK->Q deck) of every row unit of the cell at
+    every corner to `bench`; the units {row: unit}."""
     us = units(cell)
     for corner in CORNERS:
         for u in us.values():
             bench.paper(u, corner)
             if u.clk_v:
                 bench.clkq(u, corner)
-    return {(corner, row): bench.row_figures(u, corner) for corner in CORNERS
-            for row, u in us.items()}
+    return us
 
 
 def prepare(path, cell: str, bench: Bench) -> tuple:
@@ -1065,12 +1072,7 @@ def prepare(path, cell: str, bench: Bench) -> tuple:
     path = Path(path)
     sec = read_section(path)
     rows, columns = figure_rows(path, sec, cell)
-    us = units(cell)
-    for corner in CORNERS:
-        for u in us.values():
-            bench.paper(u, corner)
-            if u.clk_v:
-                bench.clkq(u, corner)
+    us = submit_decks(cell, bench)
     for (corner, row), vals in rows.items():
         for col in columns:
             key, kind = COLUMN_KEYS[col]
