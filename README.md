@@ -33,33 +33,31 @@ took 18 min 25 s for the same 1327 passed and 4 listed misses (the same command 
 56bc53e then also ran the damaged latch copies on the sequence's first 24 slots and dropped
 test_70's repeat of test_30's typ and ss_nom runs, giving the 17 min 4 s below).
 
-CI time, the figure of commit 56bc53e (the commits after it add no simulation or kit run to
-the CI's work: documents and comments, the block plan's reading of `/* */` comments in
-ls_block.v with its test_26 twins, one reader of SPICE numbers and of bslice's numeric
-options, `spec --drift`'s argument count, slot_ns's twins, and test_20 no longer running the
-shared LVS case a second time): `CI=true HOME=$(mktemp -d) taskset -c 0,1 bash .ci/run` on a fresh clone with
-`../shared` beside it, 2026-12-18, an 8-core machine with three other fresh-clone runs of the
-same commit pinned to its six other cores (the slowest condition; commit d37873d took 68 min
-14 s in it): 45 min 13 s, green (1327 passed, 4 listed misses). Of it:
-the generator and the venv 0.5 min, `make views` 27.6 min (ls_dlat_x1 17.4 min, ls_up_x4 6.8,
-ls_up_x1 1.9, ls_dn_x1 1.5: each cell's extraction, three corners of characterisation and of
-the independent bench, and the safe-operating check), the tests 17 min 4 s. The three runs
-beside it, each on its own 2 cores at the same time: 45 min 1 s, 46 min 15 s and 46 min 9 s.
-A later fresh clone, of commit c674230 (`HOME=$(mktemp -d) taskset -c 0,1 bash .ci/run`,
-2026-12-18, the machine otherwise idle, green: 1331 passed, 4 listed misses), took 51 min 28 s:
-`make views` 32 min (ls_dlat_x1 19.5, ls_up_x4 7.2), the tests 19 min 36 s, every step slower
-than in the loaded runs. What moves the figure that much between runs is not known, so the
-margin to the hour is read from the slowest.
+CI time, the figure of commit 18c9022 (the commit after it changes only README.md and
+UNMET.md): `CI=true HOME=$(mktemp -d) taskset -c 0,1 bash .ci/run` on a fresh clone with
+`../shared` beside it, 2026-12-18, an 8-core machine with two other fresh-clone runs of the
+same commit started with it on cores 2,3 and 4,5 (three CI runs at once, the slowest condition
+measured): 46 min 50 s, green (1490 passed, 6 listed misses). Of it `make views` (with the generator's build and
+the venv) 28 min and the tests 18 min 50 s. The two runs beside it: 47 min 5 s and 47 min 25 s.
+The commit before these changes (e5ba1d7) took 60 min 28 s and 64 min 1 s on this kind of
+machine under load (views about 40 min, tests 21-23 min), over the hour. What was cut, none of
+it a check: the arc benches' time step (at most 5 ps with the input ramps cut into 25 PWL
+segments, where a ramp/25 cap had held the 0.02 ns rows to 1 ps for the whole run: `make
+views` from 70.8 to 53.7 min of CPU, each cell's tables within 0.2 %); the damaged generators
+built once a session in one shared cmake tree (make recompiles what a patch touches) instead
+of a full copy per patch and per pytest worker (ten builds of 50-60 s); test_20's damaged
+generators stopped after the width proof; test_30's re-run of the paper bench replaced by
+test_31's independent one. The tests on a built tree took 18 min 18 s (`taskset -c 0,1 pytest
+-n 2 --dist loadfile tests`, tree of commit b695ce0, 2026-12-18, with `make bench` on two
+other cores), against 22 min 2 s before.
 
-That leaves 8.5 min to the hour, not room for the 10 to 20 cells the release asks for: every cell
-adds its `make views` (above: 1.5 to 7 min a combinational cell, 17 min the latch) and its
-share of the tests, so one more combinational cell of ls_up_x4's size, or one more latch,
-would fill it. This is not mended here: the work per cell (three corners of tables, the
-independent bench's re-simulation of every entry type, the latch's bisected checks, 425 and
-212 ngspice runs a corner) is what the sign-off asks for, and 2 cores run it at about the rate
-above. `fig-ci-cell-room` in UNMET.md holds it. Earlier fresh-clone figures on the same kind of
-machine: 49 min 16 s (commit 3fe6d3b, other runs on the other cores), 35 min 49 s (d910fa8,
-idle, before the latch), 28 min 9 s (6991910), 50 min 18 s (6e22933), 60 min 32 s (243a414).
+That leaves 12.5 min (read from the slowest, 47 min 25 s) to the hour, still not room for the 10 to
+20 cells the release asks for: each latch adds about 13 min of `make views` on 2 cores (three
+corners of 425 ngspice runs of tables and bisected checks, the independent bench's 270 a
+corner) and each combinational cell 1 to 4 min, plus its share of the tests. This is not
+mended here; `fig-ci-cell-room` in UNMET.md holds it. Earlier fresh-clone figures on the same
+kind of machine: 45 min 13 s (56bc53e, three runs at once), 51 min 28 s (c674230, idle),
+49 min 16 s (3fe6d3b), 35 min 49 s (d910fa8, before the latch), 60 min 32 s (243a414).
 
 ## Layout of the repository
 

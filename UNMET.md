@@ -17,7 +17,7 @@ whose reason names its `miss-` row (tests/unmet.py reads this file, test_01 hold
 | `fig-ls_dlat_x1-delay` | ls_dlat_x1 D->Q (CLK high), extracted, 1 pF, mos_tt / mos_ss | <= sg13g2_dlhq_1 + sg13g2_LevelUp in the same deck (2778 / 3340 ps) | 3011 / 3622 ps (1.08x / 1.08x); CLK->Q is 0.93x the pair's | as above |
 | `fig-ls_dlat_x1-setup` | ls_dlat_x1 setup of D against CLK falling, the paper bench's criterion, mos_tt | <= the pair's (sg13g2_dlhq_1's: 96 / 42 ps, D rising / falling) | 381 / 1097 ps: D passes the KSF converter before the latch | as above |
 | `fig-ls_dlat_x1-area` | ls_dlat_x1 area (LEF SIZE) | <= sg13g2_dlhq_1's LEF size plus sg13g2_LevelUp's GDS outline (126.03 um2) | 130.64 um2 (1.04x; 36 sites over a bound of 33) | as above |
-| `fig-ci-cell-room` | `.ci/run` on 2 cores, fresh clone, other runs on the machine's other cores | within 60 min with room for the 10 to 20 cells the release asks for | 45 min 13 s for today's four cells (commit 56bc53e, 2026-12-18, three other runs beside it; they took 45:01, 46:15 and 46:09), and 51 min 28 s for commit c674230 on the machine otherwise idle (2026-12-18); `make views` per cell 1.5 (ls_dn_x1) to 7.2 min (ls_up_x4), 17.4 to 19.5 min ls_dlat_x1: one more combinational cell of ls_up_x4's size or one more latch fills the hour | `CI=true HOME=$(mktemp -d) taskset -c 0,1 bash .ci/run` on a fresh clone (README, "The two commands") |
+| `fig-ci-cell-room` | `.ci/run` on 2 cores, fresh clone, other runs on the machine's other cores | within 60 min with room for the 10 to 20 cells the release asks for | 46 min 50 s for today's four cells (commit 18c9022, 2026-12-18, two other fresh-clone runs beside it: 47 min 5 s and 47 min 25 s); `make views` about 13 min a latch, 1 to 4 min a combinational cell: 12.5 min (read from the slowest, 47 min 25 s) to the hour is room for about one more latch | `CI=true HOME=$(mktemp -d) taskset -c 0,1 bash .ci/run` on a fresh clone (README, "The two commands") |
 
 ## Cells not built
 
