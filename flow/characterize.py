@@ -329,8 +329,8 @@ LATCH_D_LEAD_NS = 4.0
 # After the enable falls, D moves this much later (the latch has closed).
 LATCH_CLOSE_NS = 1.0
 # Time step cap of the enable-arc bench: the arcs' ARC_TMAX_PS, its ramps one PWL segment
-# each (not RAMP_SEGMENTS), as measured below. That bench is long (twice: D moved, settled, enable edge, window) and ngspice already cuts its step to a
-# tenth of a ramp at the ramp's corners (breakpoints). Measured on the enable arc at 0.02 ns /
+# each (not RAMP_SEGMENTS), as measured below. That bench is long (twice: D moved, settled,
+# enable edge, window) and ngspice already cuts its step to a tenth of a ramp at the ramp's corners (breakpoints). Measured on the enable arc at 0.02 ns /
 # 0.001 pF, typ: a 5 ps cap differs from 1 ps by 0.03 ps in cell_rise, 0.24 ps in
 # rise_transition, 0.1 % in power (4 s against 16 s a run; scratch script on the draft
 # extraction, 2026-12-17, taskset -c 4,5).

@@ -407,11 +407,6 @@ def report_shift(cell: str) -> Shift:
     return shift_of(cells.recipe(cell))
 
 
-def report_tmax(cell: str) -> float:
-    """The largest time step of the cell's report runs (and of the test that re-runs them)."""
-    return REPORT_TMAX[cells.recipe(cell).level_shifter]
-
-
 def ref_name(cell: str) -> str:
     """The kit cell's row in the cell's report (sg13g2_LevelUp, the LevelDown core, or for a
     latch the kit pair sg13g2_dlhq_1 + sg13g2_LevelUp)."""
