@@ -192,7 +192,7 @@ LATCH_KINDS = ("d", "en", "setup", "hold", "pulse")
 # to within rounding of that breakpoint); with breakpoints merged within 0.1 ps, or the ramp
 # times rounded to 1 ps, the deck runs (45 s, every sample on its rail), as it did at a 2 ps
 # step (113 s) (the slow deck of `python -m flow.func_check ... --corners slow --annotate`
-# edited by hand in runs/tsv, one option each, tree before commit db4c551, 2026-12-18, one
+# edited in runs/tsv, one option changed a copy, tree before commit db4c551, 2026-12-18, one
 # core each).
 LATCH_OPTIONS = ".options method=gear reltol=1e-4 minbreak=1e-13\n"
 LATCH_MAX_STEP_PS = 5.0

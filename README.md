@@ -43,18 +43,25 @@ The commit before these changes (e5ba1d7) took 60 min 28 s and 64 min 1 s on thi
 machine under load (views about 40 min, tests 21-23 min), over the hour. What was cut, none of
 it a check: the arc benches' time step (at most 5 ps with the input ramps cut into 25 PWL
 segments, where a ramp/25 cap had held the 0.02 ns rows to 1 ps for the whole run: `make
-views` from 70.8 to 53.7 min of CPU, each cell's tables within 0.2 %); the damaged generators
-built once a session in one shared cmake tree (make recompiles what a patch touches) instead
-of a full copy per patch and per pytest worker (ten builds of 50-60 s); test_20's damaged
+views` from 70.8 min of CPU in 37 min 9 s to 53.7 min of CPU in 28 min 40 s (`time make views`,
+the tree of e5ba1d7 unpinned on the machine otherwise idle, then of 5e83392 under `taskset -c
+2,3`, 2026-12-18); one point of ls_up_x4, 0.02 ns into 0.4 pF at typ, 44.5 s against 8.1 s a
+run with its six figures within 0.1 %, ls_up_x1's at 0.02 ns into 0.001 pF within 0.2 %, one
+core each, the same day); the damaged generators built once a session in one shared cmake
+tree (make recompiles what a patch touches) instead of a full copy per patch and per pytest
+worker (ten builds of 50-60 s with 2 jobs in the tests of e5ba1d7's tree, runs/patched_src_*;
+test_95 alone now builds its five in 55 s, `taskset -c 4,5 pytest tests/test_95_planted.py`); test_20's damaged
 generators stopped after the width proof; test_30's re-run of the paper bench replaced by
 test_31's independent one. The tests on a built tree took 18 min 18 s (`taskset -c 0,1 pytest
 -n 2 --dist loadfile tests`, tree of commit b695ce0, 2026-12-18, with `make bench` on two
 other cores), against 22 min 2 s before.
 
 That leaves 12.5 min (read from the slowest, 47 min 25 s) to the hour, still not room for the 10 to
-20 cells the release asks for: each latch adds about 13 min of `make views` on 2 cores (three
+20 cells the release asks for: in that run `make views` took 19.5 min for ls_dlat_x1 (three
 corners of 425 ngspice runs of tables and bisected checks, the independent bench's 270 a
-corner) and each combinational cell 1 to 4 min, plus its share of the tests. This is not
+corner), 1.2 for ls_dn_x1, 1.6 for ls_up_x1 and 4.9 for ls_up_x4 (from its run folders'
+times), plus each cell's share of the tests: no second latch fits, about two cells of
+ls_up_x4's size do. This is not
 mended here; `fig-ci-cell-room` in UNMET.md holds it. Earlier fresh-clone figures on the same
 kind of machine: 45 min 13 s (56bc53e, three runs at once), 51 min 28 s (c674230, idle),
 49 min 16 s (3fe6d3b), 35 min 49 s (d910fa8, before the latch), 60 min 32 s (243a414).

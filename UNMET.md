@@ -17,7 +17,7 @@ whose reason names its `miss-` row (tests/unmet.py reads this file, test_01 hold
 | `fig-ls_dlat_x1-delay` | ls_dlat_x1 D->Q (CLK high), extracted, 1 pF, mos_tt / mos_ss | <= sg13g2_dlhq_1 + sg13g2_LevelUp in the same deck (2778 / 3340 ps) | 3011 / 3622 ps (1.08x / 1.08x); CLK->Q is 0.93x the pair's | as above |
 | `fig-ls_dlat_x1-setup` | ls_dlat_x1 setup of D against CLK falling, the paper bench's criterion, mos_tt | <= the pair's (sg13g2_dlhq_1's: 96 / 42 ps, D rising / falling) | 381 / 1097 ps: D passes the KSF converter before the latch | as above |
 | `fig-ls_dlat_x1-area` | ls_dlat_x1 area (LEF SIZE) | <= sg13g2_dlhq_1's LEF size plus sg13g2_LevelUp's GDS outline (126.03 um2) | 130.64 um2 (1.04x; 36 sites over a bound of 33) | as above |
-| `fig-ci-cell-room` | `.ci/run` on 2 cores, fresh clone, other runs on the machine's other cores | within 60 min with room for the 10 to 20 cells the release asks for | 46 min 50 s for today's four cells (commit 18c9022, 2026-12-18, two other fresh-clone runs beside it: 47 min 5 s and 47 min 25 s); `make views` about 13 min a latch, 1 to 4 min a combinational cell: 12.5 min (read from the slowest, 47 min 25 s) to the hour is room for about one more latch | `CI=true HOME=$(mktemp -d) taskset -c 0,1 bash .ci/run` on a fresh clone (README, "The two commands") |
+| `fig-ci-cell-room` | `.ci/run` on 2 cores, fresh clone, other runs on the machine's other cores | within 60 min with room for the 10 to 20 cells the release asks for | 46 min 50 s for today's four cells (commit 18c9022, 2026-12-18, two other fresh-clone runs beside it: 47 min 5 s and 47 min 25 s); `make views` in that run 19.5 min for ls_dlat_x1, 1.2 (ls_dn_x1), 1.6 (ls_up_x1) and 4.9 min (ls_up_x4): 12.5 min to the hour (read from the slowest run) holds no second latch, about two cells of ls_up_x4's size | `CI=true HOME=$(mktemp -d) taskset -c 0,1 bash .ci/run` on a fresh clone (README, "The two commands") |
 
 ## Cells not built
 
@@ -116,5 +116,5 @@ A test case that fails, kept in as a strict xfail whose reason names the row.
 |---|---|---|---|
 | `miss-stress-latch-up` | tests/test_20_signoff_cell.py::test_stress_cell_without_hv_ties_breaks_latch_up_rule: the stress cell without its ThickGateOx substrate ties must show LU.b at the kit DRC | the kit deck flags an NMOS Activ only when no part of it lies within LU.b (20 um) of a ptap; the stress cell (26.4 um) keeps its thin-oxide ties at x < 1.12 um and its last NMOS Activ starts at 16.26 um, so none is that far (kit DRC clean, measured on the copy) | a slice wide enough that an NMOS lies more than 20 um from the thin-oxide ties |
 | `miss-generator-latch-max-sites` | tests/test_10_generator.py::test_latch_places_clean_under_a_tighter_guard: ls_dlat_x1 with max_sites 36 or 37 (it places at 36) must be drawn clean, as under its recipe's 38 | the placement model admits a placement whose Metal2 spacing (36) or VDDH-to-qi clearance (37) bslice's own geometry check then refuses (BS-401); nothing bad is written, but a placeable cell is refused | a placement model that holds every rule its own check holds (the size sweep finds the same class of defect) |
-| `miss-latch-constraint-interior` | tests/test_45_liberty_bench.py::test_shared_case_hold_centre_fails: the shared case c-latch-hold-centre (ls_dlat_x1 typ, hold_falling rise_constraint's middle point halved or doubled) must fail the independent bench | the bench re-simulates the four corners of each 3x3 setup and hold table (flow/liberty_bench.py corner_points) and the first and last min_pulse_width; the five other points of each table are compared with nothing, so both copies pass | a capture bisection at every table point (about 150 s of CPU a corner more: ten bisections of 16 runs; not taken while the hour of CI is short, `fig-ci-cell-room`) |
+| `miss-latch-constraint-interior` | tests/test_45_liberty_bench.py::test_shared_case_hold_centre_fails: the shared case c-latch-hold-centre (ls_dlat_x1 typ, hold_falling rise_constraint's middle point halved or doubled) must fail the independent bench | the bench re-simulates the four corners of each 3x3 setup and hold table (flow/liberty_bench.py corner_points) and the first and last min_pulse_width; the five other points of each table are compared with nothing, so both copies pass | a capture bisection at every table point (about 150 s of CPU a corner more: ten bisections of 16 runs, where the typ bench's 128 capture runs took 118 s, runs/views_bench_ls_dlat_x1_typ, `make views` of e5ba1d7's tree, 2026-12-18, 2 workers; not taken while the hour of CI is short, `fig-ci-cell-room`) |
 | `miss-latch-hold-near-zero` | tests/test_45_liberty_bench.py::test_latch_hold_doubled_and_halved_fail_at_every_point: ls_dlat_x1's hold tables doubled or halved must fail the independent bench at every tabled point | the bench takes hold within max(0.35 x \|boundary\|, 120 ps) above its capture boundary; where a slow CLK edge brings the boundary near 0 (D 0.05 ns, CLK 1 ns: -167 ps typ, +12 ps fast) the characteriser's 10 % glitch criterion lies 74-97 ps above it, so a factor of 2 stays inside there (it is caught at every point 240 ps or more from 0) | a second bench criterion for hold that tracks the glitch (not only the rail Q ends at), so that its window can be tight near 0 |

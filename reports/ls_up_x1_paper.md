@@ -291,8 +291,8 @@ sg13g2_LevelUp has no LEF and no prBoundary: its outline is the bounding box of 
 At mos_tt the extracted ls_up_x1 is 0.98x the kit cell's delay (io SPICE) and 1.63x its internal power, in 0.84x its area (LEF SIZE vs kit bbox) and 0.82x its transistor width.
 <!-- extracted:end -->
 
-Why the extracted cell is slower than its schematic (mos_tt, 11.52 um layout, probe runs by
-hand, not part of the script): with every parasitic C line removed from the extracted netlist
+Why the extracted cell is slower than its schematic (mos_tt, 11.52 um layout, probe runs on
+edited copies of the extracted netlist, not part of the script): with every parasitic C line removed from the extracted netlist
 the bench gives t_LH 3659 / t_HL 3604 ps and P internal 0.646 uW, back at the schematic
 figures; with only the junction parameters (as/ad/ps/pd) removed it stays at 3984 / 4511 ps.
 So the wiring capacitance does it, and most of it sits on n2 (`a_589_80#`, the output
